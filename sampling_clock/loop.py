@@ -1,0 +1,231 @@
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy
+
+from sampling_clock import waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ("bias", "vddc", "pfd", "cp", "lpf", "vco", "ilfd", "ilfd_dac", "tapbuf", "tspc_div2", "outbuf")
+REF_HZ = 45e6
+REF_PERIOD = 1 / REF_HZ
+PHASE_STEP = 1e-9
+STEP = 1 / (50 * 1.44e9)
+
+# Preset codes and vctrl of each corner, read off the vco and ilfd benches at that corner
+PRESETS = {
+    "tt": {"band": 3, "trim": 8},
+    "ss": {"band": 3, "trim": 8},
+    "ff": {"band": 3, "trim": 8},
+}
+
+START = 600e-9    # pump off while the VCO, ring and divider start
+SETTLE = 2.5e-6   # pump on, time to settle after the phase step
+WINDOW = 10       # reference cycles judged at the end
+
+
+class LoopError(Exception):
+    pass
+
+
+def standalone_header(process, vdd, temp):
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    return f".lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n"
+
+
+def cell_text(transistors, netlist=None):
+    """The leaf cells: the sign-off netlist, or a mix of xschem netlists and behavioural stand-ins."""
+    if netlist is not None:
+        return f".include {netlist}\n"
+    lines = []
+    if set(BLOCKS) - set(transistors):
+        lines.append(f".include {ROOT}/spice/behavioural/digital.spice")
+    for block in BLOCKS:
+        if block in transistors:
+            path = ROOT / "build/netlist" / f"{block}.spice"
+            if not path.exists():
+                raise LoopError(f"{path} is missing: run make netlists")
+        else:
+            path = ROOT / "spice/behavioural" / f"{block}.spice"
+        lines.append(f".include {path}")
+    return "\n".join(lines) + "\n"
+
+
+def pwl(edges, vdd, rise=100e-12):
+    """A clock that rises at each edge time and falls half a reference period later, or sooner where edges crowd."""
+    points = ["0 0"]
+    for edge, following in zip(edges, list(edges[1:]) + [edges[-1] + REF_PERIOD]):
+        fall = edge + min(REF_PERIOD, following - edge) / 2
+        points += [f"{edge:.9e} 0", f"{edge + rise:.9e} {vdd}", f"{fall:.9e} {vdd}", f"{fall + rise:.9e} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def bits(name, value, width, vdd):
+    lines = []
+    for bit in range(width):
+        level = vdd if value >> bit & 1 else 0
+        lines.append(f"V{name}{bit} {name}{bit}_drive 0 {level}")
+        lines.append(f"R{name}{bit} {name}{bit}_drive {name}{bit} 1k")
+    return lines
+
+
+def deck(header, cells, vdd, preset, ref_edges, loop_on, stop, table, power_window=None):
+    lines = [
+        "sampling clock loop",
+        header.rstrip(),
+        cells.rstrip(),
+        f".include {ROOT}/spice/coil.spice",
+        f".include {ROOT}/spice/tspc_div16.spice",
+        f".include {ROOT}/spice/sampling_clock.spice",
+        "",
+        "* SUPPLY AND CONTROLS",
+        f"Vsupply vdd 0 {vdd}",
+        f"Vref ref_drive 0 {pwl(ref_edges, vdd)}",
+        "Rref ref_drive ref 50",
+        f"Vvco_en vco_en_drive 0 PWL(0 0 1n 0 1.1n {vdd})",
+        "Rvco_en vco_en_drive vco_en 1k",
+        f"Vloop_en loop_en_drive 0 PWL(0 0 {loop_on:.9e} 0 {loop_on + 100e-12:.9e} {vdd})",
+        "Rloop_en loop_en_drive loop_en 1k",
+        *bits("b", preset["band"], 3, vdd),
+        *bits("t", preset["trim"], 4, vdd),
+        "",
+        "* SAMPLING CLOCK AND ITS LOADS",
+        "xdut vdd 0 ref vco_en loop_en b0 b1 b2 t0 t1 t2 t3 clk0 clk90 clk180 clk270 fb sampling_clock",
+        "Cload0 clk0 0 200f",
+        "Cload90 clk90 0 200f",
+        "Cload180 clk180 0 200f",
+        "Cload270 clk270 0 200f",
+        ".ic v(xdut.vco_p)=1.0 v(xdut.vco_n)=0.8",
+        "",
+        ".control",
+        "set num_threads=1",
+        f"tran {STEP:.4e} {stop:.6e}",
+    ]
+    if power_window:
+        lines.append(f"meas tran supply_current avg i(Vsupply) from={power_window[0]:.6e} to={power_window[1]:.6e}")
+        lines.append("echo supply_current_a = $&supply_current")
+    lines += [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {table} v(ref) v(fb) v(xdut.vctrl) v(xdut.vddc)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def ngspice(path, folder):
+    began = time.monotonic()
+    with open(folder / (path.stem + ".log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / (path.stem + ".log")).read_text(errors="replace")
+    if done.returncode != 0 or "simulation(s) aborted" in text or "Error" in text and "tran" not in text:
+        raise LoopError(f"ngspice failed on {path.name} (exit {done.returncode}); see {folder / (path.stem + '.log')}")
+    return time.monotonic() - began, text
+
+
+def feedback_threshold(columns):
+    return float(numpy.median(columns["v(xdut.vddc)"])) / 2
+
+
+def nearest(edges, edge):
+    """Signed time from a reference edge to the nearest feedback edge."""
+    if len(edges) == 0:
+        raise LoopError("the feedback clock has no edges")
+    offset = edges[numpy.argmin(numpy.abs(edges - edge))] - edge
+    if abs(offset) > REF_PERIOD / 2:
+        raise LoopError(f"no feedback edge within half a reference period of {edge:.4e} s")
+    return float(offset)
+
+
+def run(folder, header, cells, vdd, corner):
+    preset = PRESETS[corner]
+    folder.mkdir(parents=True, exist_ok=True)
+
+    # PASS 1: pump off, find the feedback edges at the preset
+    free_edges = list(numpy.arange(REF_PERIOD / 4, START, REF_PERIOD))
+    first = folder / "loop_start.sp"
+    first.write_text(deck(header, cells, vdd, preset, free_edges, START + 1, START, "loop_start.txt"))
+    start_seconds, _ = ngspice(first, folder)
+    times, columns = waveform.read_table(folder / "loop_start.txt", ["v(fb)", "v(xdut.vddc)"])
+    fb_edges = waveform.crossings(times, columns["v(fb)"], feedback_threshold(columns), "rise")
+    if numpy.count_nonzero(fb_edges > START / 2) < 4:
+        raise LoopError(f"the divider gave {len(fb_edges)} feedback edges in the start run, too few in its second half")
+    spacing = numpy.diff(fb_edges)
+    if numpy.ptp(spacing[-3:]) > 0.01 * REF_PERIOD:
+        raise LoopError(f"the feedback period still moves at the end of the start run: {spacing[-3:]}")
+
+    # PASS 2: reference 1 ns ahead of every feedback edge, pump on after the last aligned one
+    # Every feedback edge of the start gets its reference edge, so the PFD never starts a cycle behind.
+    ref_edges = [edge - PHASE_STEP for edge in fb_edges[:-1]]
+    loop_on = fb_edges[-2] + 2e-9
+    stop = loop_on + SETTLE
+    ref_edges += list(ref_edges[-1] + REF_PERIOD * numpy.arange(1, int((stop - ref_edges[-1]) / REF_PERIOD) + 1))
+    window = (stop - WINDOW * REF_PERIOD, stop)
+    second = folder / "loop_lock.sp"
+    second.write_text(deck(header, cells, vdd, preset, ref_edges, loop_on, stop, "loop_lock.txt", window))
+    lock_seconds, log = ngspice(second, folder)
+
+    current = [line.split("=")[1] for line in log.splitlines() if line.startswith("supply_current_a =")]
+    if not current:
+        raise LoopError("the supply current was not measured")
+    power_mw = -float(current[-1]) * vdd * 1e3
+
+    times, columns = waveform.read_table(folder / "loop_lock.txt", ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.vddc)"])
+    ref_rise = waveform.crossings(times, columns["v(ref)"], vdd / 2, "rise")
+    fb_rise = waveform.crossings(times, columns["v(fb)"], feedback_threshold(columns), "rise")
+    judged = [(edge, nearest(fb_rise, edge)) for edge in ref_rise if edge > loop_on]
+    if len(judged) < WINDOW:
+        raise LoopError(f"only {len(judged)} reference cycles after the pump came on")
+    with open(folder / "loop_phase.txt", "w") as record:
+        record.write("time_s phase_error_s vctrl_v\n")
+        for edge, offset in judged:
+            record.write(f"{edge:.6e} {offset:.6e} {numpy.interp(edge, times, columns['v(xdut.vctrl)']):.5f}\n")
+    last = numpy.array([offset for _, offset in judged[-WINDOW:]])
+    return {
+        "lock_phase_ps": float(numpy.max(numpy.abs(last))) * 1e12,
+        "power_mw": power_mw,
+        "ngspice_minutes": (start_seconds + lock_seconds) / 60,
+        "vctrl_final_v": float(numpy.interp(stop, times, columns["v(xdut.vctrl)"])),
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Closed loop from preset codes with a 1 ns reference phase step")
+    parser.add_argument("--transistors", default=None, help="comma-separated blocks as transistors, the rest behavioural (outside sign-off)")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--out", default="build/loop")
+    arguments = parser.parse_args(argv)
+
+    if "SIGNOFF_NETLIST" in os.environ and arguments.transistors is None:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = cell_text(BLOCKS, os.environ["SIGNOFF_NETLIST"])
+        vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        corners = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}
+        process, vdd, temp = corners[arguments.corner]
+        transistors = [] if not arguments.transistors else arguments.transistors.split(",")
+        if unknown := set(transistors) - set(BLOCKS) - {"all"}:
+            parser.error(f"unknown blocks: {sorted(unknown)}")
+        header = standalone_header(process, vdd, temp)
+        cells = cell_text(BLOCKS if "all" in transistors else transistors)
+        corner = arguments.corner
+        folder = Path(arguments.out)
+
+    try:
+        figures = run(folder, header, cells, vdd, corner)
+    except (LoopError, waveform.MeasurementError) as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
