@@ -1,13 +1,21 @@
+SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/sampling_clock.toml
 
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists deps test loop signoff check plots clean
+.PHONY: all netlists deps test loop signoff check plots swaps clean
 
 all: netlists
+
+# SET-UP
+deps:
+	@command -v ngspice >/dev/null && command -v xschem >/dev/null && command -v signoff >/dev/null \
+	  || { echo "ngspice, xschem and signoff must be on PATH"; exit 1; }
+	$(PYTHON) -m pip install -q -r requirements.txt
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -18,6 +26,30 @@ build/netlist/%.spice: xschem/%.sch
 	  || { cat $(@D)/$*.log; echo "xschem failed on $< (an unconnected pin exits 10)"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 	@! grep -nE '^[^*].* net[0-9]+( |$$)' $@ || { echo "$@: unlabelled net"; exit 1; }
+
+# TESTS AND SIGN-OFF
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+loop: deps netlists
+	signoff sim $(CONFIG) loop --corner tt
+
+signoff: deps netlists
+	@mkdir -p build
+	@start=$$(date +%s); \
+	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
+	echo "signoff run took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
+	echo "--- signoff/pending"; grep -v '^#' signoff/pending | grep -v '^\s*$$'; \
+	tail -n 1 build/signoff.log | grep -q '^SIGNOFF FAIL' && exit 1; exit $$status
+
+check: test signoff
+
+# DESIGN RUNS OUTSIDE SIGN-OFF
+swaps: deps netlists
+	$(PYTHON) -m sampling_clock.swaps
+
+plots: deps
+	$(PYTHON) doc/plots/make_plots.py
 
 clean:
 	rm -rf build

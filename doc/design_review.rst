@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed by reading, before any design work, and each fault below was shown with a concrete failing case.
+The plan carries every fix. The table names the test or sign-off run that shows each fault is gone, or says "open"
+with the part still to be built that will cover it. Open parts are also listed in ``signoff/pending``.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The varactor's capacitance on ``vctrl`` (about 1 pF at 80 MHz/V on a 4 nH tank) was left out of C2. The old
+       filter then had 48.6 degrees of margin at nominal gain and 42.5 at +44 %, and a model built on the schematic's
+       C2 would still agree with the transistors.
+     - fatal
+     - Filter scaled to 500 uA, 10 kohm, 45 pF, with C2 of 1.8 pF in total that includes the measured varactor. The
+       model builds C2 from the measurement.
+     - ``vco`` bench prints ``vctrl_cap_pf`` at every corner. The model's use of it is open (model).
+   * - R2
+     - The ring's 400 to 800 MHz/V free-running shift, through the Adler relation, gave 12 to 26 ps pp for 18 mV of
+       ripple, and a VDD-fed output chain at ss another 5.7 ps pp.
+     - serious
+     - ILFD, DAC, taps, TSPC and pre-drivers on ``vddc`` (native follower, at least 20 dB at 10 MHz), only the last
+       inverter on VDD, lock range at least 300 MHz a side.
+     - ``ilfd`` bench prints the lock range at every corner, and ``benches/blocks/vddc.sp`` prints the rail's
+       rejection. The edge modulation under ripple is open (supply bench, model).
+   * - R3
+     - Varactor offsets from a VDD divider move the C-V curve with the rail, about 40 MHz/V of pushing and 9 ps pp
+       after loop peaking.
+     - serious
+     - Offsets from a bias current into a res_high_po string to VSS, MIM-decoupled, and bank switches biased from
+       the tank's common mode.
+     - ``vco`` bench prints ``pushing_mhz_per_v`` with the real bias network at every corner.
+   * - R4
+     - With a silent VCO or one beyond the ILFD's reach, every band count reads about 128 on the free-running ring,
+       and a frequency lock detector asserted ``locked`` while ``vctrl`` sat at a rail.
+     - fatal
+     - Band counts must fall as the code rises, a recount with the trim moved 3 codes must not change, ``locked``
+       is judged by phase slip, and two failed reruns set ``cal_fail``.
+     - open (logic and its bench)
+   * - R5
+     - Bands step about 2.8 counts, so a 3-step search can stop one band off, and the varactor knee moved 0.19 V
+       from -40 to 85 C, enough to leave the pump's range at 1.71 V.
+     - fatal
+     - One more count at the neighbouring band, a ``CALTOL`` of 3 counts, and varactor offsets that track |Vtp|.
+     - ``vco`` bench prints ``lock_vctrl_v`` at 85 C (ss) and -40 C (ff). The search cases and the cold-to-hot model
+       run are open (logic bench, model).
+   * - R6
+     - If ``ref`` stops, no window ends and ``locked`` stays high while the VCO drifts.
+     - serious
+     - A watchdog clocked by ``fb`` clears ``locked`` and drops ``loop_en`` after 64 ``fb`` cycles without ``ref``.
+     - open (logic bench)
+   * - R7
+     - A beta-multiplier pump current goes as 1/(mu R^2), so Icp R moved about 2 times from -40 to 85 C and the
+       bandwidth left 1 to 3 MHz.
+     - serious
+     - Icp is a ZTC gate-source voltage over a res_high_po resistor matched to the filter's.
+     - ``benches/blocks/bias.sp`` prints ``icp_r_rel`` at each corner. The model's print is open (model).
+   * - R8
+     - The transistor loop is about 144,000 steps, and with the block benches first it could pass 30 minutes.
+     - minor
+     - The ``loop`` bench has ``minutes = 60`` and prints ``ngspice_minutes``.
+     - ``loop`` bench at every corner in CI.
+   * - R9
+     - Four output chains switch 0.55 to 0.65 pF each, 6.2 to 7.0 mW, over the old budget.
+     - minor
+     - 7 mW for the output buffers, 19.6 mW in all.
+     - ``loop`` bench prints ``power_mw`` at typical, and ``benches/blocks/outbuf.sp`` prints each buffer's power.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S1
+     - A VCO whose lowest band bottoms out at 1.445 GHz reads 131 counts, inside ``CALTOL``. In lock it runs 0.35 %
+       fast, under one slip in a 128-cycle window, so ``locked`` rises on an unlocked clock and falls 13 us later,
+       and the rerun never sets ``cal_fail``. If every window slips, step 5 has no time-out.
+     - fatal
+     - ``locked`` also needs ``ref`` and ``fb`` within a 1 ns phase window, step 5 gets a time-out, and a time-out or
+       a loss within 4096 cycles of lock counts as a failed run.
+     - open (logic bench, case of a VCO that can't reach 1.44 GHz)
+   * - S2
+     - The first band count starts 8 cycles after ``vco_en``, before the VCO's filtered tail gate has settled, so
+       part of the window counts the free-running ring and the search can end on the wrong band.
+     - serious
+     - The search waits 64 reference cycles (1.42 us) after ``vco_en``, and the VCO's start time is held below that.
+     - ``vco`` bench prints ``start_us`` at every corner against the row ``vco_start``. The wait in the logic and
+       the model's delay are open.
+   * - S3
+     - The trim code had no stated direction. A ladder that slows the ring as the code rises sends the search to an
+       end code, about 216 MHz off, which the 300 MHz lock range hides.
+     - serious
+     - A higher trim code gives a higher free-running frequency, stated in the port table.
+     - ``ilfd`` bench prints the free-running frequency at every code and ``trim_step_min_mhz`` against the row
+       ``trim_direction`` at every corner. The model's trim curve from it is open (model).
