@@ -110,3 +110,10 @@ Second review
      - A higher trim code gives a higher free-running frequency, stated in the port table.
      - ``ilfd`` bench prints the free-running frequency at every code and ``trim_step_min_mhz`` against the row
        ``trim_direction`` at every corner. The model's trim curve from it is open (model).
+   * - S4
+     - Found in the block design, not in a review. The ``vddc`` rail settles within 1 % in 2.6 to 3.5 us, because
+       its gate filter must stay below 1 MHz for 20 dB at 10 MHz, but step 1 waited 0.7 us, so the first trim
+       counts would follow a moving rail.
+     - serious
+     - Step 1 waits 180 ``ref`` cycles (4.0 us). The lock budget becomes 35.9 us, and ``locked`` rises at 38.7 us.
+     - ``benches/blocks/vddc.sp`` prints the settling time. The wait in the logic is open (logic bench).

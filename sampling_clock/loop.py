@@ -18,13 +18,13 @@ STEP = 1 / (50 * 1.44e9)
 
 # Preset codes and vctrl of each corner, read off the vco and ilfd benches at that corner
 PRESETS = {
-    "tt": {"band": 3, "trim": 8},
+    "tt": {"band": 4, "trim": 8},
     "ss": {"band": 3, "trim": 8},
     "ff": {"band": 3, "trim": 8},
 }
 
 START = 600e-9    # pump off while the VCO, ring and divider start
-SETTLE = 2.5e-6   # pump on, time to settle after the phase step
+SETTLE = 2.0e-6   # pump on, time to settle after the phase step
 WINDOW = 10       # reference cycles judged at the end
 
 
@@ -100,6 +100,7 @@ def deck(header, cells, vdd, preset, ref_edges, loop_on, stop, table, power_wind
         "Cload180 clk180 0 200f",
         "Cload270 clk270 0 200f",
         ".ic v(xdut.vco_p)=1.0 v(xdut.vco_n)=0.8",
+        ".options klu",
         "",
         ".control",
         "set num_threads=1",
@@ -132,16 +133,6 @@ def feedback_threshold(columns):
     return float(numpy.median(columns["v(xdut.vddc)"])) / 2
 
 
-def nearest(edges, edge):
-    """Signed time from a reference edge to the nearest feedback edge."""
-    if len(edges) == 0:
-        raise LoopError("the feedback clock has no edges")
-    offset = edges[numpy.argmin(numpy.abs(edges - edge))] - edge
-    if abs(offset) > REF_PERIOD / 2:
-        raise LoopError(f"no feedback edge within half a reference period of {edge:.4e} s")
-    return float(offset)
-
-
 def run(folder, header, cells, vdd, corner):
     preset = PRESETS[corner]
     folder.mkdir(parents=True, exist_ok=True)
@@ -149,7 +140,7 @@ def run(folder, header, cells, vdd, corner):
     # PASS 1: pump off, find the feedback edges at the preset
     free_edges = list(numpy.arange(REF_PERIOD / 4, START, REF_PERIOD))
     first = folder / "loop_start.sp"
-    first.write_text(deck(header, cells, vdd, preset, free_edges, START + 1, START, "loop_start.txt"))
+    first.write_text(deck(header, cells, vdd, preset, free_edges, 2 * START, START, "loop_start.txt"))
     start_seconds, _ = ngspice(first, folder)
     times, columns = waveform.read_table(folder / "loop_start.txt", ["v(fb)", "v(xdut.vddc)"])
     fb_edges = waveform.crossings(times, columns["v(fb)"], feedback_threshold(columns), "rise")
@@ -176,9 +167,14 @@ def run(folder, header, cells, vdd, corner):
     power_mw = -float(current[-1]) * vdd * 1e3
 
     times, columns = waveform.read_table(folder / "loop_lock.txt", ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.vddc)"])
+    after = times > loop_on
+    times, columns = times[after], {name: values[after] for name, values in columns.items()}
+    offsets = waveform.edge_offsets(times, columns["v(ref)"], columns["v(fb)"], vdd / 2, feedback_threshold(columns))
     ref_rise = waveform.crossings(times, columns["v(ref)"], vdd / 2, "rise")
-    fb_rise = waveform.crossings(times, columns["v(fb)"], feedback_threshold(columns), "rise")
-    judged = [(edge, nearest(fb_rise, edge)) for edge in ref_rise if edge > loop_on]
+    ref_rise = ref_rise[(ref_rise - REF_PERIOD / 2 >= times[0]) & (ref_rise + REF_PERIOD / 2 <= times[-1])]
+    if len(ref_rise) != len(offsets):
+        raise LoopError(f"{len(ref_rise)} reference edges but {len(offsets)} offsets")
+    judged = list(zip(ref_rise, offsets))
     if len(judged) < WINDOW:
         raise LoopError(f"only {len(judged)} reference cycles after the pump came on")
     with open(folder / "loop_phase.txt", "w") as record:

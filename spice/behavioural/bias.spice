@@ -5,6 +5,6 @@ Vvar1 vvar1 VSS 0.45
 Vvar2 vvar2 VSS 0.75
 Vvar3 vvar3 VSS 1.05
 Vpreset vpreset VSS 0.9
-Ricp icp VSS 1meg
+Iicp icp VSS 50u
 Ren vco_en VSS 1meg
 .ends

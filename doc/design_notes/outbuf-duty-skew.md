@@ -1,0 +1,11 @@
+# outbuf: duty skew from the last stage and a weak cross-coupled pair
+
+The first cut had its cross-coupled pair at half the strength of stage 2 (1.5/0.75 um against 3/1.5 um) and a 2:1 pre-driver. With a 50 % input, benches/blocks/outbuf.sp gave 50.68 % at tt and 51.35 % at ss on both outputs. With a 47 % input it gave 49.64 % at tt, so the pair removed only about 65 % of the ring's duty error.
+
+There were two causes:
+- The last inverter sits on VDD but its gate only swings to vddc. Its switching point is above vddc/2, so the output falls late and rises early and the high time grows. Stage 3 is after the cross-coupled node, so this skew is not corrected.
+- With a weak pair, each stage-2 crossing is set mostly by its own chain's input edge, not by the mean of the two chains.
+
+A first correction of stage 3 alone (30/9 um) overshot to 48.25 % at ss and 49.39 % at ff. This showed that the skew follows the stage-3 ratio closely.
+
+The final version makes the pair 0.8 of stage 2 (4/2 um against 5/2.5 um) and sets stage 3 to 26/10 um. With a 50 % input the deck now gives 50.04 % at tt, 49.85 % at ss and 49.87 % at ff. With a 47 % input it gives 49.51 %, 49.25 % and 49.47 %.
