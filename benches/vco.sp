@@ -91,6 +91,7 @@ let tstep = 200n
 let tpoint = 400n
 let flock = 0
 let fstep = 0
+let drift = 0
 let kvco = 0
 let side = 0
 let dv = 0
@@ -279,8 +280,9 @@ if lockband >= 0
   let wave1[2] = 1n
   let wave2[2] = 1n
 
-  * GAIN AND VARACTOR CHARGE AT THE LOCK POINT
-  * A 20 mV step at 200 ns, after the start transient and the varactor gate bias have settled.
+  * VARACTOR CHARGE AT THE LOCK POINT
+  * A 20 mV step at 200 ns. The bias network is still settling from the start of the run, so the
+  * charge is corrected by its rate over the 50 ns before the step.
   let wave0[1] = vsup * bit0
   let wave0[3] = vsup * bit0
   let wave1[1] = vsup * bit1
@@ -305,9 +307,9 @@ if lockband >= 0
   let tfrom = tstep - 20n
   meas tran tlocka when vd=0 fall=1 from=$&tfrom
   meas tran tlockb when vd=0 fall=21 from=$&tfrom
-  let tfrom = tpoint - 20n
-  meas tran tstepa when vd=0 fall=1 from=$&tfrom
-  meas tran tstepb when vd=0 fall=21 from=$&tfrom
+  let tfrom = tstep - 100n
+  let tto = tstep - 52n
+  meas tran qearly avg charge from=$&tfrom to=$&tto
   let tfrom = tstep - 50n
   let tto = tstep - 2n
   meas tran qbefore avg charge from=$&tfrom to=$&tto
@@ -315,16 +317,30 @@ if lockband >= 0
   let tto = tpoint - 2n
   meas tran qafter avg charge from=$&tfrom to=$&tto
   let flock = 20 / (tlockb - tlocka)
-  let fstep = 20 / (tstepb - tstepa)
+  let drift = (qbefore - qearly) / 50n
+  let vctrl_cap_pf = -(qafter - qbefore - drift * (tpoint - tstep - 5n)) / 20m / 1p
+
+  * GAIN AT THE LOCK POINT
+  * A second run 20 mV higher, read in the same window, so that slow settling cancels.
+  let wavec = vector(4)
+  let wavec[1] = vlock + 20m
+  let wavec[2] = 1n
+  let wavec[3] = vlock + 20m
+  alter @Vctl[pwl] = wavec
+  tran 12p $&tstep 0 12p
+  let vd = v(vco_p) - v(vco_n)
+  let tfrom = tstep - 20n
+  meas tran tgaina when vd=0 fall=1 from=$&tfrom
+  meas tran tgainb when vd=0 fall=21 from=$&tfrom
+  let fstep = 20 / (tgainb - tgaina)
   let kvco = (fstep - flock) / 20m
   let lock_band = lockband
   let lock_vctrl_v = vlock + (ftarget - flock) / kvco
   let kvco_mhz_per_v = kvco / 1e6
-  let vctrl_cap_pf = -(qafter - qbefore) / 20m / 1p
   print lock_band lock_vctrl_v kvco_mhz_per_v vctrl_cap_pf
 
   * PUSHING
-  * VDD 50 mV down and up from a settled start, read at the same time as flock.
+  * VDD 50 mV down and up, each run from its own operating point and read in the same window as flock.
   let wavec = vector(4)
   let wavec[1] = vlock
   let wavec[2] = 1n

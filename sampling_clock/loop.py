@@ -18,18 +18,25 @@ STEP = 1 / (50 * 1.44e9)
 
 # Preset codes and vctrl of each corner, read off the vco and ilfd benches at that corner
 PRESETS = {
-    "tt": {"band": 4, "trim": 8},
+    "tt": {"band": 3, "trim": 8},
     "ss": {"band": 3, "trim": 8},
     "ff": {"band": 3, "trim": 8},
 }
 
-START = 600e-9    # pump off while the VCO, ring and divider start
+START = 400e-9    # pump off while the VCO, ring and divider start
 SETTLE = 2.0e-6   # pump on, time to settle after the phase step
 WINDOW = 10       # reference cycles judged at the end
 
 
 class LoopError(Exception):
     pass
+
+
+def standalone_init(folder):
+    """The kit's models bin by finger width only under HSPICE compatibility, which sign-off sets for its own runs."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
 
 
 def standalone_header(process, vdd, temp):
@@ -167,21 +174,26 @@ def run(folder, header, cells, vdd, corner):
     power_mw = -float(current[-1]) * vdd * 1e3
 
     times, columns = waveform.read_table(folder / "loop_lock.txt", ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.vddc)"])
-    after = times > loop_on
-    times, columns = times[after], {name: values[after] for name, values in columns.items()}
-    offsets = waveform.edge_offsets(times, columns["v(ref)"], columns["v(fb)"], vdd / 2, feedback_threshold(columns))
+    fb_level = feedback_threshold(columns)
+
+    # Phase record for the plot; cycles may slip while the loop acquires, so pairs are taken loosely here
     ref_rise = waveform.crossings(times, columns["v(ref)"], vdd / 2, "rise")
-    ref_rise = ref_rise[(ref_rise - REF_PERIOD / 2 >= times[0]) & (ref_rise + REF_PERIOD / 2 <= times[-1])]
-    if len(ref_rise) != len(offsets):
-        raise LoopError(f"{len(ref_rise)} reference edges but {len(offsets)} offsets")
-    judged = list(zip(ref_rise, offsets))
-    if len(judged) < WINDOW:
-        raise LoopError(f"only {len(judged)} reference cycles after the pump came on")
+    fb_rise = waveform.crossings(times, columns["v(fb)"], fb_level, "rise")
+    ref_rise = ref_rise[(ref_rise > loop_on) & (ref_rise + REF_PERIOD / 2 < times[-1])]
+    if len(ref_rise) < WINDOW or len(fb_rise) == 0:
+        raise LoopError(f"{len(ref_rise)} reference and {len(fb_rise)} feedback edges after the pump came on")
+    nearest = fb_rise[numpy.clip(numpy.searchsorted(fb_rise, ref_rise - REF_PERIOD / 2), 0, len(fb_rise) - 1)]
     with open(folder / "loop_phase.txt", "w") as record:
         record.write("time_s phase_error_s vctrl_v\n")
-        for edge, offset in judged:
-            record.write(f"{edge:.6e} {offset:.6e} {numpy.interp(edge, times, columns['v(xdut.vctrl)']):.5f}\n")
-    last = numpy.array([offset for _, offset in judged[-WINDOW:]])
+        for edge, fb_edge in zip(ref_rise, nearest):
+            record.write(f"{edge:.6e} {fb_edge - edge:.6e} {numpy.interp(edge, times, columns['v(xdut.vctrl)']):.5f}\n")
+
+    # The judged window must pair every reference edge with exactly one feedback edge
+    last = times > stop - (WINDOW + 1.5) * REF_PERIOD
+    offsets = waveform.edge_offsets(times[last], columns["v(ref)"][last], columns["v(fb)"][last], vdd / 2, fb_level)
+    if len(offsets) < WINDOW:
+        raise LoopError(f"only {len(offsets)} reference cycles in the judged window")
+    last = numpy.asarray(offsets[-WINDOW:])
     return {
         "lock_phase_ps": float(numpy.max(numpy.abs(last))) * 1e12,
         "power_mw": power_mw,
@@ -212,6 +224,7 @@ def main(argv=None):
         cells = cell_text(BLOCKS if "all" in transistors else transistors)
         corner = arguments.corner
         folder = Path(arguments.out)
+        standalone_init(folder)
 
     try:
         figures = run(folder, header, cells, vdd, corner)

@@ -17,6 +17,7 @@ def main(argv=None):
 
     process, vdd, temp = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}[arguments.corner]
     header = loop.standalone_header(process, vdd, temp)
+    loop.standalone_init(Path(arguments.out))
     summary = Path(arguments.out) / "summary.txt"
     summary.parent.mkdir(parents=True, exist_ok=True)
     failures = 0

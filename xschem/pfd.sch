@@ -192,34 +192,34 @@ C {lab_pin.sym} 2820 830 0 0 {name=l133 lab=up_g6_s2}
 C {lab_pin.sym} 2780 860 0 0 {name=l134 lab=reset_n}
 C {lab_pin.sym} 2820 890 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 2820 860 0 0 {name=l136 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 1080 0 0 {name=MP_up_out1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 1080 0 0 {name=MP_up_out1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 1050 0 0 {name=l137 lab=VDD}
 C {lab_pin.sym} 80 1080 0 0 {name=l138 lab=up_q}
 C {lab_pin.sym} 120 1110 0 0 {name=l139 lab=up_x}
 C {lab_pin.sym} 120 1080 0 0 {name=l140 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 1080 0 0 {name=MN_up_out1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 1080 0 0 {name=MN_up_out1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1050 0 0 {name=l141 lab=up_x}
 C {lab_pin.sym} 380 1080 0 0 {name=l142 lab=up_q}
 C {lab_pin.sym} 420 1110 0 0 {name=l143 lab=VSS}
 C {lab_pin.sym} 420 1080 0 0 {name=l144 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 1080 0 0 {name=MP_up_out2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1080 0 0 {name=MP_up_out2 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 1050 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 680 1080 0 0 {name=l146 lab=up_x}
 C {lab_pin.sym} 720 1110 0 0 {name=l147 lab=up}
 C {lab_pin.sym} 720 1080 0 0 {name=l148 lab=VDD}
 T {drives one pump gate input} 745 1005 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1080 0 0 {name=MN_up_out2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 1080 0 0 {name=MN_up_out2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1050 0 0 {name=l149 lab=up}
 C {lab_pin.sym} 980 1080 0 0 {name=l150 lab=up_x}
 C {lab_pin.sym} 1020 1110 0 0 {name=l151 lab=VSS}
 C {lab_pin.sym} 1020 1080 0 0 {name=l152 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1080 0 0 {name=MN_up_pass L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1080 0 0 {name=MN_up_pass L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1050 0 0 {name=l153 lab=upb}
 C {lab_pin.sym} 1280 1080 0 0 {name=l154 lab=VDD}
 C {lab_pin.sym} 1320 1110 0 0 {name=l155 lab=up_x}
 C {lab_pin.sym} 1320 1080 0 0 {name=l156 lab=VSS}
 T {pass gate matches the second inverter delay} 1345 1005 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 1080 0 0 {name=MP_up_pass L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 1080 0 0 {name=MP_up_pass L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 1050 0 0 {name=l157 lab=up_x}
 C {lab_pin.sym} 1580 1080 0 0 {name=l158 lab=VSS}
 C {lab_pin.sym} 1620 1110 0 0 {name=l159 lab=upb}
@@ -396,34 +396,34 @@ C {lab_pin.sym} 2820 1930 0 0 {name=l293 lab=dn_g6_s2}
 C {lab_pin.sym} 2780 1960 0 0 {name=l294 lab=reset_n}
 C {lab_pin.sym} 2820 1990 0 0 {name=l295 lab=VSS}
 C {lab_pin.sym} 2820 1960 0 0 {name=l296 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 100 2180 0 0 {name=MP_dn_out1 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 2180 0 0 {name=MP_dn_out1 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 2150 0 0 {name=l297 lab=VDD}
 C {lab_pin.sym} 80 2180 0 0 {name=l298 lab=dn_q}
 C {lab_pin.sym} 120 2210 0 0 {name=l299 lab=dn_x}
 C {lab_pin.sym} 120 2180 0 0 {name=l300 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 2180 0 0 {name=MN_dn_out1 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2180 0 0 {name=MN_dn_out1 L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 2150 0 0 {name=l301 lab=dn_x}
 C {lab_pin.sym} 380 2180 0 0 {name=l302 lab=dn_q}
 C {lab_pin.sym} 420 2210 0 0 {name=l303 lab=VSS}
 C {lab_pin.sym} 420 2180 0 0 {name=l304 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 2180 0 0 {name=MP_dn_out2 L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 2180 0 0 {name=MP_dn_out2 L=0.15 W=12 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 2150 0 0 {name=l305 lab=VDD}
 C {lab_pin.sym} 680 2180 0 0 {name=l306 lab=dn_x}
 C {lab_pin.sym} 720 2210 0 0 {name=l307 lab=dn}
 C {lab_pin.sym} 720 2180 0 0 {name=l308 lab=VDD}
 T {drives one pump gate input} 745 2105 0 0 0.18 0.18 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 2180 0 0 {name=MN_dn_out2 L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 2180 0 0 {name=MN_dn_out2 L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 2150 0 0 {name=l309 lab=dn}
 C {lab_pin.sym} 980 2180 0 0 {name=l310 lab=dn_x}
 C {lab_pin.sym} 1020 2210 0 0 {name=l311 lab=VSS}
 C {lab_pin.sym} 1020 2180 0 0 {name=l312 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 2180 0 0 {name=MN_dn_pass L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 2180 0 0 {name=MN_dn_pass L=0.15 W=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 2150 0 0 {name=l313 lab=dnb}
 C {lab_pin.sym} 1280 2180 0 0 {name=l314 lab=VDD}
 C {lab_pin.sym} 1320 2210 0 0 {name=l315 lab=dn_x}
 C {lab_pin.sym} 1320 2180 0 0 {name=l316 lab=VSS}
 T {pass gate matches the second inverter delay} 1345 2105 0 0 0.18 0.18 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 2180 0 0 {name=MP_dn_pass L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 2180 0 0 {name=MP_dn_pass L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 2150 0 0 {name=l317 lab=dn_x}
 C {lab_pin.sym} 1580 2180 0 0 {name=l318 lab=VSS}
 C {lab_pin.sym} 1620 2210 0 0 {name=l319 lab=dnb}

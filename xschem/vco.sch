@@ -17,64 +17,64 @@ C {ipin.sym} -400 -330 0 0 {name=p10 lab=vvar3}
 C {iopin.sym} -400 -300 0 0 {name=p11 lab=vco_p}
 C {iopin.sym} -400 -270 0 0 {name=p12 lab=vco_n}
 T {CORE} 0 -700 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -560 0 0 {name=Mtail L=1 W=800 nf=160 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -560 0 0 {name=Mtail L=1 W=720 nf=144 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -590 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 80 -560 0 0 {name=l2 lab=vtail}
 C {lab_pin.sym} 120 -530 0 1 {name=l3 lab=vtop}
 C {lab_pin.sym} 120 -560 0 1 {name=l4 lab=VDD}
-T {L=1 for output resistance, W=800 gives 2.4 mA at Vsg=1.3 V and stays saturated at 1.71 V} 170 -605 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -360 0 0 {name=Mp1 L=0.35 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {L=1 for output resistance; W=720 gives 2.8 mA at Vsg=1.33 V and keeps 0.3 V across it at ss} 170 -605 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -360 0 0 {name=Mp1 L=0.35 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -390 0 1 {name=l5 lab=vtop}
 C {lab_pin.sym} -20 -360 0 0 {name=l6 lab=vco_n}
 C {lab_pin.sym} 20 -330 0 1 {name=l7 lab=vco_p}
 C {lab_pin.sym} 20 -360 0 1 {name=l8 lab=vtop}
-T {lvt at its minimum L, wide so vtop leaves the tail 0.4 V at ss} 70 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -360 0 0 {name=Mp2 L=0.35 W=120 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {lvt at its minimum L; W=96 balances tail headroom at ss against amplitude pushing} 70 -405 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 -360 0 0 {name=Mp2 L=0.35 W=96 nf=24 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -390 0 1 {name=l9 lab=vtop}
 C {lab_pin.sym} 380 -360 0 0 {name=l10 lab=vco_p}
 C {lab_pin.sym} 420 -330 0 1 {name=l11 lab=vco_n}
 C {lab_pin.sym} 420 -360 0 1 {name=l12 lab=vtop}
 T {matches Mp1; well on vtop, away from VDD} 470 -405 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=Mn1 L=0.15 W=60 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -160 0 0 {name=Mn1 L=0.15 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 1 {name=l13 lab=vco_p}
 C {lab_pin.sym} -20 -160 0 0 {name=l14 lab=vco_n}
 C {lab_pin.sym} 20 -130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -160 0 1 {name=l16 lab=VSS}
-T {lvt for headroom, gm well above the tank loss at ss} 70 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -160 0 0 {name=Mn2 L=0.15 W=60 nf=15 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {lvt for headroom; W=48 starts the tank at ss with margin, wider adds pushing} 70 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 -160 0 0 {name=Mn2 L=0.15 W=48 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 420 -190 0 1 {name=l17 lab=vco_n}
 C {lab_pin.sym} 380 -160 0 0 {name=l18 lab=vco_p}
 C {lab_pin.sym} 420 -130 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 -160 0 1 {name=l20 lab=VSS}
 T {matches Mn1} 470 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=Cfix model=cap_mim_m3_1 W=29.8 L=29.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=Cfix model=cap_mim_m3_1 W=30.5 L=30.5 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -330 0 1 {name=l21 lab=vco_p}
 C {lab_pin.sym} 900 -270 0 1 {name=l22 lab=vco_n}
-T {fixed tank C, sets the top of band 0 at 1.60 GHz} 940 -345 0 0 0.2 0.2 {}
+T {fixed tank C, puts the top of band 0 near 1.60 GHz} 940 -345 0 0 0.2 0.2 {}
 T {VARACTOR SLICES} 0 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cc1p model=cap_mim_m3_1 W=25.6 L=25.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cc1p model=cap_mim_m3_1 W=20.9 L=20.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l23 lab=vco_p}
 C {lab_pin.sym} 0 230 0 1 {name=l24 lab=g1p}
-T {coupling cap about 6 times the slice Cmax, keeps 85 % of the tuning} 40 155 0 0 0.2 0.2 {}
+T {about 4 times the slice maximum C, keeps 80 % of its tuning} 40 155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=Rv1p L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l25 lab=vvar1}
 C {lab_pin.sym} 0 430 0 1 {name=l26 lab=g1p}
 C {lab_pin.sym} -20 400 0 0 {name=l27 lab=VSS}
-T {7.9 k: gate bias settles in 30 ns, costs 5 % of tank Q} 40 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=Mv1p L=0.5 W=67.2 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {7.9 k: gate bias settles in 35 ns, costs 5 % of tank Q} 40 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=Mv1p L=0.5 W=44.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l29 lab=g1p}
 C {lab_pin.sym} 20 630 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 20 600 0 1 {name=l31 lab=vctrl}
-T {well on vctrl, source and drain on VSS so no channel forms; 0.6 of the middle slice} 70 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 200 0 0 {name=Cc1n model=cap_mim_m3_1 W=25.6 L=25.6 MF=1 spiceprefix=X}
+T {hvt raises the knee 0.1 V; well on vctrl, source and drain on VSS so no channel forms} 70 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 200 0 0 {name=Cc1n model=cap_mim_m3_1 W=20.9 L=20.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 550 170 0 1 {name=l32 lab=vco_n}
 C {lab_pin.sym} 550 230 0 1 {name=l33 lab=g1n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 550 400 0 0 {name=Rv1n L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 550 370 0 1 {name=l34 lab=vvar1}
 C {lab_pin.sym} 550 430 0 1 {name=l35 lab=g1n}
 C {lab_pin.sym} 530 400 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 550 600 0 0 {name=Mv1n L=0.5 W=67.2 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 550 600 0 0 {name=Mv1n L=0.5 W=44.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 570 570 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 530 600 0 0 {name=l38 lab=g1n}
 C {lab_pin.sym} 570 630 0 1 {name=l39 lab=VSS}
@@ -83,7 +83,7 @@ T {matches the other side} 620 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=Cc2pa model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 170 0 1 {name=l41 lab=vco_p}
 C {lab_pin.sym} 1100 230 0 1 {name=l42 lab=g2p}
-T {coupling cap about 6 times the slice Cmax, keeps 85 % of the tuning} 1140 155 0 0 0.2 0.2 {}
+T {about 4 times the slice maximum C, keeps 80 % of its tuning} 1140 155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 200 0 0 {name=Cc2pb model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 170 0 1 {name=l43 lab=vco_p}
 C {lab_pin.sym} 1250 230 0 1 {name=l44 lab=g2p}
@@ -91,13 +91,13 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1100 400 0 0 {name=Rv2p L=7 model=res_high
 C {lab_pin.sym} 1100 370 0 1 {name=l45 lab=vvar2}
 C {lab_pin.sym} 1100 430 0 1 {name=l46 lab=g2p}
 C {lab_pin.sym} 1080 400 0 0 {name=l47 lab=VSS}
-T {7.9 k: gate bias settles in 30 ns, costs 5 % of tank Q} 1140 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1100 600 0 0 {name=Mv2p L=0.5 W=112 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {7.9 k: gate bias settles in 35 ns, costs 5 % of tank Q} 1140 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 600 0 0 {name=Mv2p L=0.5 W=112 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 1080 600 0 0 {name=l49 lab=g2p}
 C {lab_pin.sym} 1120 630 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 1120 600 0 1 {name=l51 lab=vctrl}
-T {middle slice; C falls as vctrl rises above vvar2 minus 0.25 V} 1170 555 0 0 0.2 0.2 {}
+T {middle slice; C falls as vctrl rises past vvar2} 1170 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 200 0 0 {name=Cc2na model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1650 170 0 1 {name=l52 lab=vco_n}
 C {lab_pin.sym} 1650 230 0 1 {name=l53 lab=g2n}
@@ -108,41 +108,41 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1650 400 0 0 {name=Rv2n L=7 model=res_high
 C {lab_pin.sym} 1650 370 0 1 {name=l56 lab=vvar2}
 C {lab_pin.sym} 1650 430 0 1 {name=l57 lab=g2n}
 C {lab_pin.sym} 1630 400 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1650 600 0 0 {name=Mv2n L=0.5 W=112 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1650 600 0 0 {name=Mv2n L=0.5 W=112 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1670 570 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1630 600 0 0 {name=l60 lab=g2n}
 C {lab_pin.sym} 1670 630 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 1670 600 0 1 {name=l62 lab=vctrl}
 T {matches the other side} 1720 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=Cc3pa model=cap_mim_m3_1 W=27.7 L=27.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=Cc3pa model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 170 0 1 {name=l63 lab=vco_p}
 C {lab_pin.sym} 2200 230 0 1 {name=l64 lab=g3p}
-T {coupling cap about 6 times the slice Cmax, keeps 85 % of the tuning} 2240 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 200 0 0 {name=Cc3pb model=cap_mim_m3_1 W=27.7 L=27.7 MF=1 spiceprefix=X}
+T {about 4 times the slice maximum C, keeps 80 % of its tuning} 2240 155 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 200 0 0 {name=Cc3pb model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2350 170 0 1 {name=l65 lab=vco_p}
 C {lab_pin.sym} 2350 230 0 1 {name=l66 lab=g3p}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2200 400 0 0 {name=Rv3p L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 370 0 1 {name=l67 lab=vvar3}
 C {lab_pin.sym} 2200 430 0 1 {name=l68 lab=g3p}
 C {lab_pin.sym} 2180 400 0 0 {name=l69 lab=VSS}
-T {7.9 k: gate bias settles in 30 ns, costs 5 % of tank Q} 2240 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 600 0 0 {name=Mv3p L=0.5 W=156.8 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {7.9 k: gate bias settles in 35 ns, costs 5 % of tank Q} 2240 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 600 0 0 {name=Mv3p L=0.5 W=179.2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2220 570 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 2180 600 0 0 {name=l71 lab=g3p}
 C {lab_pin.sym} 2220 630 0 1 {name=l72 lab=VSS}
 C {lab_pin.sym} 2220 600 0 1 {name=l73 lab=vctrl}
-T {1.4 of the middle slice, so KVCO stays flat from 0.7 to 1.1 V} 2270 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 200 0 0 {name=Cc3na model=cap_mim_m3_1 W=27.7 L=27.7 MF=1 spiceprefix=X}
+T {0.4 : 1 : 1.6 across the slices keeps KVCO flat from 0.65 to 1.15 V} 2270 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 200 0 0 {name=Cc3na model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2750 170 0 1 {name=l74 lab=vco_n}
 C {lab_pin.sym} 2750 230 0 1 {name=l75 lab=g3n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 200 0 0 {name=Cc3nb model=cap_mim_m3_1 W=27.7 L=27.7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 200 0 0 {name=Cc3nb model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 170 0 1 {name=l76 lab=vco_n}
 C {lab_pin.sym} 2900 230 0 1 {name=l77 lab=g3n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2750 400 0 0 {name=Rv3n L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2750 370 0 1 {name=l78 lab=vvar3}
 C {lab_pin.sym} 2750 430 0 1 {name=l79 lab=g3n}
 C {lab_pin.sym} 2730 400 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2750 600 0 0 {name=Mv3n L=0.5 W=156.8 nf=28 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2750 600 0 0 {name=Mv3n L=0.5 W=179.2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2770 570 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 2730 600 0 0 {name=l82 lab=g3n}
 C {lab_pin.sym} 2770 630 0 1 {name=l83 lab=VSS}
@@ -152,7 +152,7 @@ T {CAPACITOR BANK} 0 800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cb0p model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 970 0 1 {name=l85 lab=vco_p}
 C {lab_pin.sym} 0 1030 0 1 {name=l86 lab=s0p}
-T {0.31 pF unit, about 31 MHz a step at 1.44 GHz} 40 955 0 0 0.2 0.2 {}
+T {0.31 pF unit, about 33 MHz a step at 1.44 GHz} 40 955 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 150 1000 0 0 {name=Cb0n model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 150 970 0 1 {name=l87 lab=vco_n}
 C {lab_pin.sym} 150 1030 0 1 {name=l88 lab=s0n}
