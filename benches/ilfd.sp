@@ -43,7 +43,6 @@ Cclk270 clk270 0 200f
 * Release the ring from a skewed state, so it never waits at its balanced point.
 .ic v(q0)=0 v(q90)=0 v(q180)=1.2 v(q270)=1.2
 
-.param vdd=1.8
 .option noinit
 
 .control

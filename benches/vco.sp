@@ -12,7 +12,8 @@ Xrail VDD 0 vddc vddc
 Ven en_src 0 PWL(0 0 1n 0)
 Ren en_src vco_en 1k
 Xbias VDD 0 vco_en icp vtail vvar1 vvar2 vvar3 vpreset bias
-Xpump icp icp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=200 nf=10 ad=29 as=29 pd=240 ps=240 nrd=0.0015 nrs=0.0015 sa=0 sb=0 sd=0
+* pump reference diode, the load on icp in the loop
+Xpump icp icp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=200 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5 nrd=0.00145 nrs=0.00145 sa=0 sb=0 sd=0
 
 * OSCILLATOR AND COIL
 Vb0 b0_src 0 PWL(0 0 1n 0)
@@ -82,6 +83,7 @@ let fhigh = 0
 let overlap = 0
 let ftarget = 1.44e9
 let lockband = -1
+let failed = 0
 let vlock = 0
 let best = 1e3
 let flo = 0
@@ -191,8 +193,13 @@ let vd = v(vco_p) - v(vco_n)
 let s = 0
 while s < nslot
   let tfrom = slotend[s] - 10n
+  let tsweepa = -1
+  let tsweepb = -1
   meas tran tsweepa when vd=0 fall=1 from=$&tfrom
   meas tran tsweepb when vd=0 fall=11 from=$&tfrom
+  if tsweepa < 0 or tsweepb < 0
+    let failed = failed + 1
+  end
   let fslot[s] = 10 / (tsweepb - tsweepa)
   let s = s + 1
 end
@@ -243,13 +250,18 @@ end
 let f_low_ghz = flow / 1e9
 let f_high_ghz = fhigh / 1e9
 let overlap_mhz = overlap / 1e6
-print f_low_ghz f_high_ghz overlap_mhz
+if failed eq 0
+  print f_low_ghz f_high_ghz overlap_mhz
+else
+  echo "band sweep: $&failed windows without oscillation, no figures"
+  let lockband = -2
+end
 
 * LOCK POINT
 * The band that reaches 1.44 GHz nearest the middle of the control range, by linear
 * interpolation between levels.
 let band = 0
-while band < 8
+while band < 8 and lockband > -2
   let k = nlevel - 1
   while k > 0
     let flo = ftable[band * nlevel + k]
@@ -305,8 +317,13 @@ if lockband >= 0
   let vd = v(vco_p) - v(vco_n)
   let charge = integ(i(Vctl))
   let tfrom = tstep - 20n
+  let tlocka = -1
+  let tlockb = -1
   meas tran tlocka when vd=0 fall=1 from=$&tfrom
   meas tran tlockb when vd=0 fall=21 from=$&tfrom
+  if tlocka < 0 or tlockb < 0
+    let failed = failed + 1
+  end
   let tfrom = tstep - 100n
   let tto = tstep - 52n
   meas tran qearly avg charge from=$&tfrom to=$&tto
@@ -330,14 +347,21 @@ if lockband >= 0
   tran 12p $&tstep 0 12p
   let vd = v(vco_p) - v(vco_n)
   let tfrom = tstep - 20n
+  let tgaina = -1
+  let tgainb = -1
   meas tran tgaina when vd=0 fall=1 from=$&tfrom
   meas tran tgainb when vd=0 fall=21 from=$&tfrom
+  if tgaina < 0 or tgainb < 0
+    let failed = failed + 1
+  end
   let fstep = 20 / (tgainb - tgaina)
   let kvco = (fstep - flock) / 20m
   let lock_band = lockband
   let lock_vctrl_v = vlock + (ftarget - flock) / kvco
   let kvco_mhz_per_v = kvco / 1e6
-  print lock_band lock_vctrl_v kvco_mhz_per_v vctrl_cap_pf
+  if failed eq 0
+    print lock_band lock_vctrl_v kvco_mhz_per_v vctrl_cap_pf
+  end
 
   * PUSHING
   * VDD 50 mV down and up, each run from its own operating point and read in the same window as flock.
@@ -367,13 +391,20 @@ if lockband >= 0
         tran 12p $&tstep 0 12p
     let vd = v(vco_p) - v(vco_n)
     let tfrom = tstep - 20n
+    let tpusha = -1
+    let tpushb = -1
     meas tran tpusha when vd=0 fall=1 from=$&tfrom
     meas tran tpushb when vd=0 fall=21 from=$&tfrom
+    if tpusha < 0 or tpushb < 0
+      let failed = failed + 1
+    end
     let fpush[side] = 20 / (tpushb - tpusha)
     let side = side + 1
   end
   let pushing_mhz_per_v = (fpush[1] - fpush[0]) / 0.1 / 1e6
-  print pushing_mhz_per_v
+  if failed eq 0
+    print pushing_mhz_per_v
+  end
 
   * START-UP
   * The tail is off until vco_en rises at 50 ns. The frequency is compared, window by window,
@@ -400,12 +431,22 @@ if lockband >= 0
   alter @Ven[pwl] = wavee
     tran 12p $&tend 0 12p
   let vd = v(vco_p) - v(vco_n)
+  let tgrow = -1
   meas tran tgrow when vd=0.2 rise=1 from=$&ten
+  if tgrow < 0
+    let failed = failed + 1
+    let tgrow = tend
+  end
   let tsettle = tgrow
   let twindow = tgrow
   while twindow < tend - 12n
+    let tstarta = -1
+    let tstartb = -1
     meas tran tstarta when vd=0 fall=1 from=$&twindow
     meas tran tstartb when vd=0 fall=11 from=$&twindow
+    if tstarta < 0 or tstartb < 0
+      let failed = failed + 1
+    end
     let fwindow = 10 / (tstartb - tstarta)
     if abs(fwindow / flock - 1) > 2m
       let tsettle = tstartb
@@ -413,7 +454,9 @@ if lockband >= 0
     let twindow = twindow + 10n
   end
   let start_us = (tsettle - ten) / 1u
-  print start_us
+  if failed eq 0
+    print start_us
+  end
 end
 .endc
 

@@ -19,8 +19,8 @@ STEP = 1 / (50 * 1.44e9)
 # Preset codes and vctrl of each corner, read off the vco and ilfd benches at that corner
 PRESETS = {
     "tt": {"band": 3, "trim": 8},
-    "ss": {"band": 3, "trim": 8},
-    "ff": {"band": 3, "trim": 8},
+    "ss": {"band": 2, "trim": 8},
+    "ff": {"band": 5, "trim": 8},
 }
 
 START = 400e-9    # pump off while the VCO, ring and divider start

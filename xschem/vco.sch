@@ -55,12 +55,12 @@ T {VARACTOR SLICES} 0 0 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cc1p model=cap_mim_m3_1 W=20.9 L=20.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l23 lab=vco_p}
 C {lab_pin.sym} 0 230 0 1 {name=l24 lab=g1p}
-T {about 4 times the slice maximum C, keeps 80 % of its tuning} 40 155 0 0 0.2 0.2 {}
+T {about 5 times the slice maximum C, keeps 70 % of its tuning} 40 155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=Rv1p L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l25 lab=vvar1}
 C {lab_pin.sym} 0 430 0 1 {name=l26 lab=g1p}
 C {lab_pin.sym} -20 400 0 0 {name=l27 lab=VSS}
-T {7.9 k: gate bias settles in 35 ns, costs 5 % of tank Q} 40 355 0 0 0.2 0.2 {}
+T {7.9 k: 35 ns time constant on the gate bias, costs about 7 % of tank Q} 40 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=Mv1p L=0.5 W=44.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 20 570 0 1 {name=l28 lab=VSS}
 C {lab_pin.sym} -20 600 0 0 {name=l29 lab=g1p}
@@ -83,7 +83,7 @@ T {matches the other side} 620 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=Cc2pa model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 170 0 1 {name=l41 lab=vco_p}
 C {lab_pin.sym} 1100 230 0 1 {name=l42 lab=g2p}
-T {about 4 times the slice maximum C, keeps 80 % of its tuning} 1140 155 0 0 0.2 0.2 {}
+T {about 5 times the slice maximum C, keeps 70 % of its tuning} 1140 155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 200 0 0 {name=Cc2pb model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 170 0 1 {name=l43 lab=vco_p}
 C {lab_pin.sym} 1250 230 0 1 {name=l44 lab=g2p}
@@ -91,7 +91,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1100 400 0 0 {name=Rv2p L=7 model=res_high
 C {lab_pin.sym} 1100 370 0 1 {name=l45 lab=vvar2}
 C {lab_pin.sym} 1100 430 0 1 {name=l46 lab=g2p}
 C {lab_pin.sym} 1080 400 0 0 {name=l47 lab=VSS}
-T {7.9 k: gate bias settles in 35 ns, costs 5 % of tank Q} 1140 355 0 0 0.2 0.2 {}
+T {7.9 k: 35 ns time constant on the gate bias, costs about 7 % of tank Q} 1140 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 600 0 0 {name=Mv2p L=0.5 W=112 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 1120 570 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 1080 600 0 0 {name=l49 lab=g2p}
@@ -117,7 +117,7 @@ T {matches the other side} 1720 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=Cc3pa model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 170 0 1 {name=l63 lab=vco_p}
 C {lab_pin.sym} 2200 230 0 1 {name=l64 lab=g3p}
-T {about 4 times the slice maximum C, keeps 80 % of its tuning} 2240 155 0 0 0.2 0.2 {}
+T {about 5 times the slice maximum C, keeps 70 % of its tuning} 2240 155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 200 0 0 {name=Cc3pb model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2350 170 0 1 {name=l65 lab=vco_p}
 C {lab_pin.sym} 2350 230 0 1 {name=l66 lab=g3p}
@@ -125,7 +125,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 2200 400 0 0 {name=Rv3p L=7 model=res_high
 C {lab_pin.sym} 2200 370 0 1 {name=l67 lab=vvar3}
 C {lab_pin.sym} 2200 430 0 1 {name=l68 lab=g3p}
 C {lab_pin.sym} 2180 400 0 0 {name=l69 lab=VSS}
-T {7.9 k: gate bias settles in 35 ns, costs 5 % of tank Q} 2240 355 0 0 0.2 0.2 {}
+T {7.9 k: 35 ns time constant on the gate bias, costs about 7 % of tank Q} 2240 355 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 600 0 0 {name=Mv3p L=0.5 W=179.2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
 C {lab_pin.sym} 2220 570 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 2180 600 0 0 {name=l71 lab=g3p}
@@ -178,7 +178,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 0 1600 0 0 {name=Rb0p L=50 model=res_high_
 C {lab_pin.sym} 0 1570 0 1 {name=l101 lab=vco_p}
 C {lab_pin.sym} 0 1630 0 1 {name=l102 lab=s0p}
 C {lab_pin.sym} -20 1600 0 0 {name=l103 lab=VSS}
-T {50 k to the tank node: off nodes sit at the tank common mode and settle in 16 ns} 40 1555 0 0 0.2 0.2 {}
+T {50 k to the tank node: off nodes sit at the tank common mode, 17 ns time constant} 40 1555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 1600 0 0 {name=Rb0n L=50 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 200 1570 0 1 {name=l104 lab=vco_n}
 C {lab_pin.sym} 200 1630 0 1 {name=l105 lab=s0n}

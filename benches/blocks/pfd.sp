@@ -80,11 +80,11 @@ foreach phase -1000p 1000p -200p -100p -50p -20p 0 20p 50p 100p 200p
   let td = 5n + $phase
   alter @Vfb[pulse] = [ 0 1.5 $&td 100p 100p 11n 22.222n ]
   tran 5p 47n
-  let q = 0
+  let q = 1
   let valid = -1
   meas tran q integ i(Vc) from=24n to=46.222n
   meas tran valid when v(dn)=0.9 rise=1 td=25n
-  if valid < 0
+  if valid < 0 | q > 0.5
     echo "failed: transfer at $phase"
     quit 1
   end

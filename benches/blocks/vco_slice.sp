@@ -1,7 +1,5 @@
 VCO varactor slice, large-signal capacitance against vctrl
-* Run from the project root: ngspice -b benches/blocks/vco_slice.sp (needs "set ngbehavior=hsa" in .spiceinit).
-* Prints c_ff (fundamental capacitance seen by the tank side) for two hookups of one 112 um slice:
-* hookup 0 has source and drain on VSS, as in xschem/vco.sch; hookup 1 has them on vctrl.
+* The kit models need "set ngbehavior=hsa" in .spiceinit.
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vctl=0.9 hookup=0
@@ -14,6 +12,7 @@ XRv gate vvar 0 sky130_fd_pr__res_high_po_0p35 L=7
 Vvar vvar 0 0.78
 
 * SLICE
+* hookup 0 puts source and drain on VSS, as in the schematic; hookup 1 puts them on vctrl.
 Vctl vctrl 0 {vctl}
 Vsd sd 0 {hookup*vctl}
 XMv sd gate sd vctrl sky130_fd_pr__pfet_01v8_hvt L=0.5 W=112 nf=20 ad=16.24 as=17.86 pd=117.8 ps=129.6 nrd=0.0026 nrs=0.0026 sa=0 sb=0 sd=0
