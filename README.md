@@ -19,7 +19,46 @@ gate, and only the last inverter of each output chain sits on VDD.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic netlists (no layout is drawn yet) in one `signoff run
+signoff/sampling_clock.toml` on 2026-12-20, except the loop rows, which come from `signoff sim
+signoff/sampling_clock.toml loop --corner tt,ss,ff` of the same day and the same sources. Corners: tt (1.8 V,
+27 C), ss (1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Rows that are not met, or whose
+bench is not built yet, are listed with their reasons in `signoff/pending`.
+
+| row | limit | tt | ss | ff | bench | status |
+|---|---|---|---|---|---|---|
+| `vco_low` | at most 1.41 GHz | 1.294 | 1.235 | 1.356 | vco | met |
+| `vco_high` | at least 1.47 GHz | 1.597 | 1.535 | 1.660 | vco | met |
+| `vco_overlap` | at least 0 MHz | 29.3 | 22.1 | 35.7 | vco | met |
+| `quadrature_corners` | at most 3 deg | 0.006 | 0.020 | 0.007 | ilfd | met |
+| `quadrature` | at most 3 deg, 16 samples | 4.54 worst, 3 of 16 outside | | | ilfd | unmet |
+| `duty` | at most 2 % | 0.63 | 0.75 | 3.00 | ilfd | unmet at ff |
+| `duty_mismatch` | at most 2 %, 16 samples | 1.71 worst | | | ilfd | met |
+| `lock_typical` | at most 50 ps | LOOP_TT | | | loop | LOOP_TT_STATUS |
+| `lock_corners` | at most 50 ps | LOOP_TT | LOOP_SS | LOOP_FF | loop | LOOP_CORNERS_STATUS |
+| `power` | at most 36 mW | POWER_TT | | | loop | POWER_STATUS |
+| `vco_start` (project) | at most 1.4 us | 1.438 | 1.442 | 1.445 | vco | unmet |
+| `trim_direction` (project) | at least 1 MHz | 24.0 | 20.5 | 22.8 | ilfd | met |
+| `jitter`, `spur`, `supply_dj`, `lock_time`, `bandwidth`, `phase_margin`, `model_agreement` | | | | | model, pump | not built |
+| `logic_*` | | | | | logic, flow | not built |
+
+Other figures that the same benches print:
+
+| figure | tt | ss | ff | note |
+|---|---|---|---|---|
+| VCO gain at lock, MHz/V | 84.7 | 46.8 | 84.2 | plan 80 +-20 %, missed at ss |
+| varactor capacitance on `vctrl`, pF | 1.67 | 1.03 | 1.79 | part of C2 (R1) |
+| pushing, MHz/V | -12.8 | -19.1 | -16.6 | plan under 15, missed at ss and ff |
+| lock band and `vctrl` for 1.44 GHz | 3, 0.78 V | 2, 1.09 V | 5, 0.85 V | loop presets |
+| ILFD lock range, input GHz | 0.50 to 2.79 | 0.48 to 2.40 | 0.45 to 3.17 | at least 0.84 to 2.04 |
+| ring free-running, codes 0 and 15, MHz | 513, 915 | 527, 879 | 598, 1007 | a higher code is faster |
+| loop `ngspice_minutes` | LOOP_MIN_TT | LOOP_MIN_SS | LOOP_MIN_FF | over 30 at a corner moves the corner rows to the two-run form |
+
+The VCO tuning curves (`doc/plots/vco_tuning.png`) and the lock transient (`doc/plots/lock_transient.png`) are
+drawn by `doc/plots/make_plots.py` from these runs' folders.
+
+Design notes in `doc/design_notes/` record each failure met on the way, and `doc/design_review.rst` holds the
+review table.
 
 ## Running it
 
