@@ -59,7 +59,7 @@ let step = 0
 let lowlocked = 1.44e9
 let lowfree = 0.4e9
 let highlocked = 1.44e9
-let highfree = 3.0e9
+let highfree = 3.2e9
 let anchor = 0
 let code = 0
 let best = 0
@@ -96,7 +96,7 @@ while code < 16
   alter Vt1 dc = $&level1
   alter Vt2 dc = $&level2
   alter Vt3 dc = $&level3
-  tran 1p 20n 8n 18p
+  tran 1p 24n 8n 15p
   linearize v(q0) v(q180)
   let diff = v(q0) - v(q180)
   let n = length(diff)
@@ -143,16 +143,16 @@ alter Vt3 dc = $&level3
 
 * LOCK SEARCH
 * Step 0 runs at 1.44 GHz and gives the waveform, locked or not, so the outputs are judged as they are.
-* Steps 1 to 5 bisect the low edge and 6 to 10 the high edge.
+* Steps 1 to 6 bisect the low edge and 7 to 12 the high edge.
 * A run settles, then two equal windows must each hold one phase to the input, and the same phase.
-while step < 11
+while step < 13
   if step = 0
     let fin = 1.44e9
-    let settle = 24
-    let window = 10
-    let tmax = 1/(80*fin)
+    let settle = 30
+    let window = 12
+    let tmax = 1/(100*fin)
   else
-    if step < 6
+    if step < 7
       let fin = (lowlocked + lowfree)/2
     else
       let fin = (highlocked + highfree)/2
@@ -201,7 +201,7 @@ while step < 11
       break
     end
   else
-    if step < 6
+    if step < 7
       if locked = 1
         let lowlocked = fin
       else
