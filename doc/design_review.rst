@@ -112,7 +112,7 @@ Second review
        ``trim_direction`` at every corner. The model's trim curve from it is open (model).
    * - S4
      - Found in the block design, not in a review. The ``vddc`` rail settles within 1 % in 2.6 to 3.5 us, because
-       its gate filter must stay below 1 MHz for 20 dB at 10 MHz, but step 1 waited 0.7 us, so the first trim
+       its gate filter must stay below 1 MHz for 20 dB at 10 MHz (``benches/blocks/vddc.sp``, schematic), but step 1 waited 0.7 us, so the first trim
        counts would follow a moving rail.
      - serious
      - Step 1 waits 180 ``ref`` cycles (4.0 us). The lock budget becomes 35.9 us, and ``locked`` rises at 38.7 us.

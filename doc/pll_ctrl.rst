@@ -42,7 +42,7 @@ Sequence
 Every count compares ``fb`` edges with 128 ``ref`` cycles, and the target is 128 counts.
 
 1. After reset the sequencer waits 180 ``ref`` cycles (4.0 us) for the bias and ``vddc``. The rail's gate filter,
-   which gives it its rejection at 10 MHz, takes 2.6 to 3.5 us to settle within 1 % (``benches/blocks/vddc.sp``),
+   which gives it its rejection at 10 MHz, takes 2.6 to 3.5 us to settle within 1 % (``benches/blocks/vddc.sp``, schematic),
    and the ring's free-running count follows the rail.
 2. With ``vco_en`` low the ring free-runs, and a 4-step binary search on ``trim`` brings ``fb`` to 128 counts.
 3. ``vco_en`` rises, and the sequencer waits 64 ``ref`` cycles (1.42 us) before the first band count. The VCO's
