@@ -34,9 +34,9 @@ bench is not built yet, are listed with their reasons in `signoff/pending`.
 | `quadrature` | at most 3 deg, 16 samples | 4.54 worst, 3 of 16 outside | | | ilfd | unmet |
 | `duty` | at most 2 % | 0.63 | 0.75 | 3.00 | ilfd | unmet at ff |
 | `duty_mismatch` | at most 2 %, 16 samples | 1.71 worst | | | ilfd | met |
-| `lock_typical` | at most 50 ps | LOOP_TT | | | loop | LOOP_TT_STATUS |
-| `lock_corners` | at most 50 ps | LOOP_TT | LOOP_SS | LOOP_FF | loop | LOOP_CORNERS_STATUS |
-| `power` | at most 36 mW | POWER_TT | | | loop | POWER_STATUS |
+| `lock_typical` | at most 50 ps | 106.7 | | | loop | unmet |
+| `lock_corners` | at most 50 ps | 106.7 | 109.9 | 59.8 | loop | unmet |
+| `power` | at most 36 mW | 12.96 | (11.53) | (14.3) | loop | met (the row is at tt) |
 | `vco_start` (project) | at most 1.4 us | 1.438 | 1.442 | 1.445 | vco | unmet |
 | `trim_direction` (project) | at least 1 MHz | 24.0 | 20.5 | 22.8 | ilfd | met |
 | `jitter`, `spur`, `supply_dj`, `lock_time`, `bandwidth`, `phase_margin`, `model_agreement` | | | | | model, pump | not built |
@@ -52,7 +52,12 @@ Other figures that the same benches print:
 | lock band and `vctrl` for 1.44 GHz | 3, 0.78 V | 2, 1.09 V | 5, 0.85 V | loop presets |
 | ILFD lock range, input GHz | 0.50 to 2.79 | 0.48 to 2.40 | 0.45 to 3.17 | at least 0.84 to 2.04 |
 | ring free-running, codes 0 and 15, MHz | 513, 915 | 527, 879 | 598, 1007 | a higher code is faster |
-| loop `ngspice_minutes` | LOOP_MIN_TT | LOOP_MIN_SS | LOOP_MIN_FF | over 30 at a corner moves the corner rows to the two-run form |
+| loop `ngspice_minutes` | 41.5 | 39.7 | 46.4 | over 30 at a corner moves the corner rows to the two-run form |
+
+The transistor loop locks at every corner, but in the 2 us window it ends 60 to 110 ps off, against 50. The VCO still
+drifts while its varactor offsets recover, and the loop follows that drift with a steady phase error
+(`doc/design_notes/loop-slow-tail.md`). Every loop run takes over 30 ngspice minutes, so the corner lock rows
+move to the specification's two-run form next.
 
 The VCO tuning curves (`doc/plots/vco_tuning.png`) and the lock transient (`doc/plots/lock_transient.png`) are
 drawn by `doc/plots/make_plots.py` from these runs' folders.
