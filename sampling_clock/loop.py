@@ -16,12 +16,15 @@ REF_PERIOD = 1 / REF_HZ
 PHASE_STEP = 1e-9
 STEP = 1 / (50 * 1.44e9)
 
-# Preset codes and vctrl of each corner, read off the vco and ilfd benches at that corner
+# Preset band and trim of each corner, read off the vco and ilfd benches there; vctrl starts at the pump's preset
 PRESETS = {
     "tt": {"band": 3, "trim": 8},
     "ss": {"band": 2, "trim": 8},
     "ff": {"band": 5, "trim": 8},
 }
+
+# Outside sign-off: process, supply and temperature of each corner
+CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}
 
 START = 400e-9    # pump off while the VCO, ring and divider start
 SETTLE = 2.0e-6   # pump on, time to settle after the phase step
@@ -216,8 +219,7 @@ def main(argv=None):
         vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
         folder = Path(os.environ["SIGNOFF_DIR"])
     else:
-        corners = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}
-        process, vdd, temp = corners[arguments.corner]
+        process, vdd, temp = CORNERS[arguments.corner]
         transistors = [] if not arguments.transistors else arguments.transistors.split(",")
         if unknown := set(transistors) - set(BLOCKS) - {"all"}:
             parser.error(f"unknown blocks: {sorted(unknown)}")

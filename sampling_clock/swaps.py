@@ -15,7 +15,7 @@ def main(argv=None):
     parser.add_argument("--first", type=int, default=1, help="start with this many blocks already swapped")
     arguments = parser.parse_args(argv)
 
-    process, vdd, temp = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}[arguments.corner]
+    process, vdd, temp = loop.CORNERS[arguments.corner]
     header = loop.standalone_header(process, vdd, temp)
     loop.standalone_init(Path(arguments.out))
     summary = Path(arguments.out) / "summary.txt"
