@@ -19,7 +19,7 @@ gate, and only the last inverter of each output chain sits on VDD.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) in one `signoff run
+Every figure below comes from the schematic netlists (no layout is drawn yet) in the spec check of one `signoff run
 signoff/sampling_clock.toml` on 2026-12-20, except the loop rows, which come from `signoff sim
 signoff/sampling_clock.toml loop --corner tt,ss,ff` of the same day and the same sources. Corners: tt (1.8 V,
 27 C), ss (1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Rows that are not met, or whose
@@ -54,9 +54,9 @@ Other figures that the same benches print:
 | ring free-running, codes 0 and 15, MHz | 513, 915 | 527, 879 | 598, 1007 | a higher code is faster |
 | loop `ngspice_minutes` | 41.5 | 39.7 | 46.4 | over 30 at a corner moves the corner rows to the two-run form |
 
-The transistor loop locks at every corner, but in the 2 us window it ends 60 to 110 ps off, against 50. The VCO still
-drifts while its varactor offsets recover, and the loop follows that drift with a steady phase error
-(`doc/design_notes/loop-slow-tail.md`). Every loop run takes over 30 ngspice minutes, so the corner lock rows
+The transistor loop locks at every corner, but in the 2 us window it ends 60 to 110 ps off, against 50. `vctrl` is
+still ramping at the end, which we read as the VCO drifting while its varactor offsets recover, followed by the loop
+with a steady phase error (`doc/design_notes/loop-slow-tail.md`). Every loop run takes over 30 ngspice minutes, so the corner lock rows
 move to the specification's two-run form next.
 
 The VCO tuning curves (`doc/plots/vco_tuning.png`) and the lock transient (`doc/plots/lock_transient.png`) are
