@@ -16,7 +16,8 @@ REF_PERIOD = 1 / REF_HZ
 PHASE_STEP = 1e-9
 STEP = 1 / (50 * 1.44e9)
 
-# Preset band and trim of each corner, read off the vco and ilfd benches there; vctrl starts at the pump's preset
+# Preset band of each corner, read off the vco bench there; trim 8 sits inside the ring's lock range at every corner,
+# and vctrl starts at the pump's preset
 PRESETS = {
     "tt": {"band": 3, "trim": 8},
     "ss": {"band": 2, "trim": 8},
@@ -193,8 +194,8 @@ def run(folder, header, cells, vdd, corner):
             record.write(f"{edge:.6e} {fb_edge - edge:.6e} {numpy.interp(edge, times, columns['v(xdut.vctrl)']):.5f}\n")
 
     # The judged window must pair every reference edge with exactly one feedback edge
-    last = times > stop - (WINDOW + 1.5) * REF_PERIOD
-    offsets = waveform.edge_offsets(times[last], columns["v(ref)"][last], columns["v(fb)"][last], vdd / 2, fb_level)
+    tail = times > stop - (WINDOW + 1.5) * REF_PERIOD
+    offsets = waveform.edge_offsets(times[tail], columns["v(ref)"][tail], columns["v(fb)"][tail], vdd / 2, fb_level)
     if len(offsets) < WINDOW:
         raise LoopError(f"only {len(offsets)} reference cycles in the judged window")
     last = numpy.asarray(offsets[-WINDOW:])
