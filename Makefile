@@ -36,9 +36,10 @@ loop: deps netlists
 
 signoff: deps netlists
 	@mkdir -p build
-	@start=$$(date +%s); \
-	signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; \
-	echo "signoff run took $$(( ($$(date +%s) - start) / 60 )) min $$(( ($$(date +%s) - start) % 60 )) s"; \
+	@TIMEFORMAT='%R %U %S'; \
+	{ time { signoff run $(CONFIG) 2>&1 | tee build/signoff.log; status=$${PIPESTATUS[0]}; } ; } 2> build/signoff.time; \
+	read wall user system < build/signoff.time; \
+	echo "signoff run took $$(python3 -c "print(f'{$$wall / 60:.1f} min, {($$user + $$system) / 60:.1f} CPU-minutes')")"; \
 	echo "--- signoff/pending"; grep -v '^#' signoff/pending | grep -v '^\s*$$'; \
 	tail -n 1 build/signoff.log | grep -q '^SIGNOFF FAIL' && exit 1; exit $$status
 

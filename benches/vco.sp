@@ -109,6 +109,8 @@ let lock_band = 0
 let lock_vctrl_v = 0
 let kvco_mhz_per_v = 0
 let vctrl_cap_pf = 0
+let offset_pickup_pct = 0
+let pickcharge = vector(3)
 let pushing_mhz_per_v = 0
 let start_us = 0
 
@@ -337,6 +339,20 @@ if lockband >= 0
   let drift = (qbefore - qearly) / 50n
   let vctrl_cap_pf = -(qafter - qbefore - drift * (tpoint - tstep - 5n)) / 20m / 1p
 
+  * OFFSET PICKUP, FIRST HALF
+  let k = 1
+  while k <= 3
+    let tfrom = tstep + 20n
+    let tto = tstep + 60n
+    let pickstep = -1
+    meas tran pickstep avg v(vvar$&k) from=$&tfrom to=$&tto
+    if pickstep < 0
+      let failed = failed + 1
+    end
+    let pickcharge[k - 1] = pickstep
+    let k = k + 1
+  end
+
   * GAIN AT THE LOCK POINT
   * A second run 20 mV higher, read in the same window, so that slow settling cancels.
   let wavec = vector(4)
@@ -344,7 +360,8 @@ if lockband >= 0
   let wavec[2] = 1n
   let wavec[3] = vlock + 20m
   alter @Vctl[pwl] = wavec
-  tran 12p $&tstep 0 12p
+  let tto = tstep + 60n
+  tran 12p $&tto 0 12p
   let vd = v(vco_p) - v(vco_n)
   let tfrom = tstep - 20n
   let tgaina = -1
@@ -355,12 +372,31 @@ if lockband >= 0
     let failed = failed + 1
   end
   let fstep = 20 / (tgainb - tgaina)
+
+  * OFFSET PICKUP, SECOND HALF
+  * Each offset 20 to 60 ns after the step against this run, which sat at the new control voltage
+  * from the start, as a share of the step. The start-up drift is common to both runs and cancels.
+  let k = 1
+  while k <= 3
+    let tfrom = tstep + 20n
+    let tto = tstep + 60n
+    let pickheld = -1
+    meas tran pickheld avg v(vvar$&k) from=$&tfrom to=$&tto
+    if pickheld < 0
+      let failed = failed + 1
+    end
+    let pick = abs(pickcharge[k - 1] - pickheld) / 20m * 100
+    if pick > offset_pickup_pct
+      let offset_pickup_pct = pick
+    end
+    let k = k + 1
+  end
   let kvco = (fstep - flock) / 20m
   let lock_band = lockband
   let lock_vctrl_v = vlock + (ftarget - flock) / kvco
   let kvco_mhz_per_v = kvco / 1e6
   if failed eq 0
-    print lock_band lock_vctrl_v kvco_mhz_per_v vctrl_cap_pf
+    print lock_band lock_vctrl_v kvco_mhz_per_v vctrl_cap_pf offset_pickup_pct
   end
 
   * PUSHING
@@ -454,6 +490,11 @@ if lockband >= 0
     let twindow = twindow + 10n
   end
   let start_us = (tsettle - ten) / 1u
+  * A frequency still off in the last windows is a VCO that did not settle in the run, so no figure.
+  if tsettle > tend - 50n
+    echo "start-up: still more than 0.2 % off at the end of the run, no figure"
+    let failed = failed + 1
+  end
   if failed eq 0
     print start_us
   end

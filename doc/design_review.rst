@@ -117,3 +117,74 @@ Second review
      - serious
      - Step 1 waits 180 ``ref`` cycles (4.0 us). The lock budget becomes 35.9 us, and ``locked`` rises at 38.7 us.
      - ``benches/blocks/vddc.sp`` prints the settling time. The wait in the logic is open (logic bench).
+
+Review of the first transistor loop
+-----------------------------------
+
+Held after the first loop was signed off, by reading its netlists and sign-off runs, with short runs to trace the
+findings. Each row names the test or run that covers its fix, or says "open" with what will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - At band 3 and ``vctrl`` = 0.78 V, ``vvar3`` took up 0.12 V per volt of ``vctrl`` through the varactors and
+       released it through about 120 kohm and 0.8 pF. The loop followed that 1.5 us doublet and ended 106.7 ps off
+       at tt after 2 us.
+     - fatal
+     - Three PMOS source followers drive the offsets from under 1 kohm (``doc/design_notes/bias-offset-source.md``).
+     - ``lock_typical`` in the ``loop`` bench, ``vco_start`` in the ``vco`` bench, and the ``vco`` bench's
+       ``offset_pickup_pct`` at every corner.
+   * - T2
+     - The slices are pfets with drain and source on VSS and the well on ``vctrl``, so no channel forms and the
+       n-well loads the filter. With held offsets ``vctrl_cap_pf`` reads 2.81 pF at tt, so the shunt capacitance is
+       about 3.6 pF against the plan's 1.8.
+     - serious
+     - open (inversion-mode slices, a shunt MIM sized against the measured capacitance)
+     - open (slice C-V bench, the model's ``phase_margin``)
+   * - T3
+     - The trim DAC's small bias devices set every stage's current together, and 6 of 16 mismatch samples can't
+       reach 720 MHz at any code.
+     - fatal
+     - open (bias devices sized like the devices they bias, or a replica)
+     - open (a row that the code nearest 720 MHz lies within 1 to 14 in every sample)
+   * - T4
+     - Minimum-length ring devices in single fingers up to 36 um. Quadrature is 4.54 degrees worst of 16 samples and
+       duty 3.00 % at ff.
+     - serious
+     - open (ring sized for matching and fingered, duty corrected where it arises)
+     - ``quadrature``, ``duty`` (pending)
+   * - T5
+     - The ``ilfd`` bench drives the ring with sines whose swing and common mode were never taken from the VCO.
+     - serious
+     - open (drive from the transistor VCO and coil, and print quadrature and duty in the loop bench)
+     - open
+   * - T6
+     - ``start_us`` could not exceed the run's 1.45 us, and the tuning figures were read 25 to 400 ns after a step.
+     - serious
+     - ``start_us`` gives no figure when the VCO is still off in the last windows. Reading the tuning figures after
+       settling is open.
+     - ``vco_start`` in the ``vco`` bench. The tuning figures are open.
+   * - T7
+     - With the pump off nothing clears a PFD that wakes with DN set.
+     - minor
+     - open (PFD held in reset while ``loop_en`` is low). The loop bench leaves it idle with one extra reference
+       edge meanwhile.
+     - open (``pfd_reset_on_loop_en`` in ``signoff/pending``)
+   * - T8
+     - A waveform with an extra pair of crossings in a cycle gives a duty figure instead of an error.
+     - minor
+     - open (check that crossings alternate)
+     - open (a measurement test)
+   * - T9
+     - The pump's dummy buffer sinks only 40 uA, so a DN-only pulse drives ``dummy`` toward the rail and the UP
+       source dumps its drain charge into ``vctrl`` at the next UP.
+     - serious
+     - open (push-pull buffer output)
+     - open (``benches/blocks/cp.sp`` through a 5 ns DN-only pulse at every corner)

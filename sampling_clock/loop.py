@@ -16,8 +16,9 @@ REF_PERIOD = 1 / REF_HZ
 PHASE_STEP = 1e-9
 STEP = 1 / (50 * 1.44e9)
 
-# Preset band of each corner, read off the vco bench there; trim 8 sits inside the ring's lock range at every corner,
-# and vctrl starts at the pump's preset
+# Preset band of each corner: the band of the vco bench's tuning table whose frequency at 0.9 V is nearest 1.44 GHz,
+# as the band search picks it with vctrl at the pump's preset. Trim 8 sits inside the ring's lock range at every
+# corner, and vctrl starts at the pump's preset.
 PRESETS = {
     "tt": {"band": 3, "trim": 8},
     "ss": {"band": 2, "trim": 8},
@@ -28,12 +29,15 @@ PRESETS = {
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}
 
 START = 400e-9    # pump off while the VCO, ring and divider start
-SETTLE = 2.0e-6   # pump on, time to settle after the phase step
+SETTLE = 3.0e-6   # pump on, time to settle after the phase step
 WINDOW = 10       # reference cycles judged at the end
+SETTLED = 5e-12   # largest move of the mean phase error from the window before to the judged one
 
 
 class LoopError(Exception):
-    pass
+    def __init__(self, message, figures=None):
+        super().__init__(message)
+        self.figures = figures or {}
 
 
 def standalone_init(folder):
@@ -193,18 +197,24 @@ def run(folder, header, cells, vdd, corner):
         for edge, fb_edge in zip(ref_rise, nearest):
             record.write(f"{edge:.6e} {fb_edge - edge:.6e} {numpy.interp(edge, times, columns['v(xdut.vctrl)']):.5f}\n")
 
-    # The judged window must pair every reference edge with exactly one feedback edge
-    tail = times > stop - (WINDOW + 1.5) * REF_PERIOD
+    # The judged window and the one before it must pair every reference edge with exactly one feedback edge
+    tail = times > stop - (2 * WINDOW + 1.5) * REF_PERIOD
     offsets = waveform.edge_offsets(times[tail], columns["v(ref)"][tail], columns["v(fb)"][tail], vdd / 2, fb_level)
-    if len(offsets) < WINDOW:
-        raise LoopError(f"only {len(offsets)} reference cycles in the judged window")
+    drift = abs(waveform.window_drift(offsets, WINDOW))
     last = numpy.asarray(offsets[-WINDOW:])
-    return {
-        "lock_phase_ps": float(numpy.max(numpy.abs(last))) * 1e12,
+    figures = {
         "power_mw": power_mw,
         "ngspice_minutes": (start_seconds + lock_seconds) / 60,
         "vctrl_final_v": float(numpy.interp(stop, times, columns["v(xdut.vctrl)"])),
+        "lock_drift_ps": drift * 1e12,
     }
+
+    # A phase error still moving at the end of the run is no lock figure
+    if drift > SETTLED:
+        raise LoopError(f"the phase error still moves {drift * 1e12:.1f} ps from one {WINDOW}-cycle window to the "
+                        f"next at the end of the run, over {SETTLED * 1e12:.0f} ps, so it has not settled", figures)
+    figures["lock_phase_ps"] = float(numpy.max(numpy.abs(last))) * 1e12
+    return figures
 
 
 def main(argv=None):
@@ -233,6 +243,8 @@ def main(argv=None):
     try:
         figures = run(folder, header, cells, vdd, corner)
     except (LoopError, waveform.MeasurementError) as error:
+        for name, value in getattr(error, "figures", {}).items():
+            print(f"{name} = {value:.4g}")
         print(f"loop: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

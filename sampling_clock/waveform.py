@@ -244,3 +244,15 @@ def edge_offsets(t, ref, fb, level, fb_level=None):
         raise MeasurementError(
             f"fb rises {count[which]} times within half a ref period of the ref edge at {judged[which]:.6g} s")
     return fb_edges[first] - judged
+
+
+def window_drift(offsets, window):
+    """Move of the mean edge offset from the window before the last to the last, signed."""
+    offsets = np.asarray(offsets, dtype=float)
+    if window < 1:
+        raise MeasurementError(f"a window of {window} cycles")
+    if len(offsets) < 2 * window:
+        raise MeasurementError(f"{len(offsets)} edge offsets, two windows need {2 * window}")
+    if not np.isfinite(offsets[-2 * window:]).all():
+        raise MeasurementError("an edge offset in the last two windows is not a number")
+    return float(np.mean(offsets[-window:]) - np.mean(offsets[-2 * window:-window]))

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sampling_clock.waveform import (
-    MeasurementError, crossings, duty, duty_error_pct, edge_offsets, quadrature, read_table)
+    MeasurementError, crossings, duty, duty_error_pct, edge_offsets, quadrature, read_table, window_drift)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -325,6 +325,27 @@ def test_edge_offsets_rejects_missing_or_extra_edges():
         edge_offsets(time, ref, square(time, 1.0, period=REF_PERIOD / 2), VDD / 2)
     with pytest.raises(MeasurementError, match="fb never rises"):
         edge_offsets(time, ref, np.zeros_like(time), VDD / 2)
+
+
+@pytest.mark.parametrize("slope", [2e-12, -2e-12])
+def test_window_drift_sign_and_size(slope):
+    offsets = 40e-12 + slope * np.arange(30)
+    assert window_drift(offsets, 10) == pytest.approx(10 * slope, rel=1e-9)
+
+
+def test_window_drift_reads_only_the_last_two_windows():
+    offsets = np.concatenate([np.full(10, 900e-12), np.full(10, 5e-12), np.full(10, 8e-12)])
+    assert window_drift(offsets, 10) == pytest.approx(3e-12, rel=1e-9)
+    assert window_drift(offsets[-20:], 10) == pytest.approx(3e-12, rel=1e-9)
+
+
+def test_window_drift_rejects_short_or_broken_input():
+    with pytest.raises(MeasurementError, match="two windows need 20"):
+        window_drift(np.zeros(19), 10)
+    with pytest.raises(MeasurementError, match="not a number"):
+        window_drift(np.append(np.zeros(19), np.nan), 10)
+    with pytest.raises(MeasurementError, match="a window of 0"):
+        window_drift(np.zeros(20), 0)
 
 
 # POST SCRIPT

@@ -182,30 +182,26 @@ T {VARACTOR OFFSETS} 2700 -760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -600 0 0 {name=Mpv L=2 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2720 -630 0 0 {name=l115 lab=VDD}
 C {lab_pin.sym} 2680 -600 0 0 {name=l116 lab=pg}
-C {lab_pin.sym} 2720 -570 0 0 {name=l117 lab=vvar3}
+C {lab_pin.sym} 2720 -570 0 0 {name=l117 lab=s3}
 C {lab_pin.sym} 2720 -600 0 0 {name=l118 lab=VDD}
 T {5 uA, flat over temperature} 2745 -625 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2700 -450 0 0 {name=Rvar3 L=128 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 -480 0 0 {name=l119 lab=vvar3}
-C {lab_pin.sym} 2700 -420 0 0 {name=l120 lab=vvar2}
+C {lab_pin.sym} 2700 -480 0 0 {name=l119 lab=s3}
+C {lab_pin.sym} 2700 -420 0 0 {name=l120 lab=s2}
 C {lab_pin.sym} 2680 -450 0 0 {name=l121 lab=VSS}
 T {0.3 V step to vvar3} 2745 -475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p69.sym} 2700 -330 0 0 {name=Rvar2 L=128 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 -360 0 0 {name=l122 lab=vvar2}
-C {lab_pin.sym} 2700 -300 0 0 {name=l123 lab=vvar1}
+C {lab_pin.sym} 2700 -360 0 0 {name=l122 lab=s2}
+C {lab_pin.sym} 2700 -300 0 0 {name=l123 lab=s1}
 C {lab_pin.sym} 2680 -330 0 0 {name=l124 lab=VSS}
 T {0.3 V step to vvar2} 2745 -355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 2700 -210 0 0 {name=Rvar1 L=2 model=res_high_po_0p69 spiceprefix=X mult=1}
-C {lab_pin.sym} 2700 -240 0 0 {name=l125 lab=vvar1}
-C {lab_pin.sym} 2700 -180 0 0 {name=l126 lab=vd}
+C {sky130_fd_pr/res_high_po_0p69.sym} 2700 -210 0 0 {name=Rvar1 L=40 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {lab_pin.sym} 2700 -240 0 0 {name=l125 lab=s1}
+C {lab_pin.sym} 2700 -180 0 0 {name=l126 lab=VSS}
 C {lab_pin.sym} 2680 -210 0 0 {name=l127 lab=VSS}
-T {trims vvar1} 2745 -235 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -90 0 0 {name=Mvt L=1 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2720 -120 0 0 {name=l128 lab=vd}
+T {lifts vvar1 to 0.49 V at tt over the follower's Vgs} 2745 -235 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2680 -90 0 0 {name=l129 lab=VSS}
 C {lab_pin.sym} 2720 -60 0 0 {name=l130 lab=VSS}
-C {lab_pin.sym} 2720 -90 0 0 {name=l131 lab=vd}
-T {PMOS Vgs at low density moves every tap with |Vtp|} 2745 -115 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 -450 0 0 {name=Cvar1 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2950 -480 0 0 {name=l132 lab=vvar1}
 C {lab_pin.sym} 2950 -420 0 0 {name=l133 lab=VSS}
@@ -270,3 +266,47 @@ C {capa.sym} 4250 -450 0 0 {name=Cwen value=10f m=1}
 C {lab_pin.sym} 4250 -480 0 0 {name=l169 lab=vco_en}
 C {lab_pin.sym} 4250 -420 0 0 {name=l170 lab=VSS}
 T {wire estimate} 4295 -475 0 0 0.2 0.2 {}
+T {OFFSET FOLLOWERS} 2700 -1360 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 -900 0 0 {name=Cs1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2700 -930 0 0 {name=l900 lab=s1}
+C {lab_pin.sym} 2700 -870 0 0 {name=l901 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -1240 0 0 {name=Mfb1 L=2 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2720 -1270 0 0 {name=l902 lab=VDD}
+C {lab_pin.sym} 2680 -1240 0 0 {name=l903 lab=pg}
+C {lab_pin.sym} 2720 -1210 0 0 {name=l904 lab=vvar1}
+C {lab_pin.sym} 2720 -1240 0 0 {name=l905 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2700 -1080 0 0 {name=Mfs1 L=0.5 W=400 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2720 -1110 0 0 {name=l906 lab=vvar1}
+C {lab_pin.sym} 2680 -1080 0 0 {name=l907 lab=s1}
+C {lab_pin.sym} 2720 -1050 0 0 {name=l908 lab=VSS}
+C {lab_pin.sym} 2720 -1080 0 0 {name=l909 lab=vvar1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2950 -900 0 0 {name=Cs2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2950 -930 0 0 {name=l910 lab=s2}
+C {lab_pin.sym} 2950 -870 0 0 {name=l911 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2950 -1240 0 0 {name=Mfb2 L=2 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2970 -1270 0 0 {name=l912 lab=VDD}
+C {lab_pin.sym} 2930 -1240 0 0 {name=l913 lab=pg}
+C {lab_pin.sym} 2970 -1210 0 0 {name=l914 lab=vvar2}
+C {lab_pin.sym} 2970 -1240 0 0 {name=l915 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2950 -1080 0 0 {name=Mfs2 L=0.5 W=400 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2970 -1110 0 0 {name=l916 lab=vvar2}
+C {lab_pin.sym} 2930 -1080 0 0 {name=l917 lab=s2}
+C {lab_pin.sym} 2970 -1050 0 0 {name=l918 lab=VSS}
+C {lab_pin.sym} 2970 -1080 0 0 {name=l919 lab=vvar2}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 -900 0 0 {name=Cs3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3200 -930 0 0 {name=l920 lab=s3}
+C {lab_pin.sym} 3200 -870 0 0 {name=l921 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -1240 0 0 {name=Mfb3 L=2 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 -1270 0 0 {name=l922 lab=VDD}
+C {lab_pin.sym} 3180 -1240 0 0 {name=l923 lab=pg}
+C {lab_pin.sym} 3220 -1210 0 0 {name=l924 lab=vvar3}
+C {lab_pin.sym} 3220 -1240 0 0 {name=l925 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 -1080 0 0 {name=Mfs3 L=0.5 W=400 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3220 -1110 0 0 {name=l926 lab=vvar3}
+C {lab_pin.sym} 3180 -1080 0 0 {name=l927 lab=s3}
+C {lab_pin.sym} 3220 -1050 0 0 {name=l928 lab=VSS}
+C {lab_pin.sym} 3220 -1080 0 0 {name=l929 lab=vvar3}
+T {80 uA, 16 x the 5 uA string source} 2745 -1265 0 0 0.2 0.2 {}
+T {gm near 1.2 mS in weak inversion, so under 1 kohm out at ss and 85 C} 2745 -1105 0 0 0.2 0.2 {}
+T {its Vgs moves every offset with |Vtp|; 5 um fingers} 2745 -1060 0 0 0.2 0.2 {}
+T {1.8 pF, string noise pole under the loop bandwidth} 2745 -925 0 0 0.2 0.2 {}

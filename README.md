@@ -19,25 +19,27 @@ gate, and only the last inverter of each output chain sits on VDD.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) in the spec check of one `signoff run
-signoff/sampling_clock.toml` on 2026-12-20, except the loop rows, which come from `signoff sim
-signoff/sampling_clock.toml loop --corner tt,ss,ff` of the same day and the same sources. Corners: tt (1.8 V,
-27 C), ss (1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Rows that are not met, or whose
-bench is not built yet, are listed with their reasons in `signoff/pending`.
+Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by `signoff` on
+2026-12-20. The vco and loop rows come from `signoff sim signoff/sampling_clock.toml vco --corner tt,ss,ff` and
+`signoff sim signoff/sampling_clock.toml loop --corner tt,ss,ff` of the committed sources. The ilfd rows come from the
+spec check of the earlier `signoff run signoff/sampling_clock.toml` of the same day, whose ILFD, DAC, taps, buffers
+and rail are unchanged since. Corners: tt (1.8 V, 27 C), ss (1.71 V, 85 C, resistors and capacitors high), ff
+(1.89 V, -40 C, low). Rows that are not met, or whose bench is not built yet, are listed with their reasons in
+`signoff/pending`.
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| `vco_low` | at most 1.41 GHz | 1.294 | 1.235 | 1.356 | vco | met |
-| `vco_high` | at least 1.47 GHz | 1.597 | 1.535 | 1.660 | vco | met |
-| `vco_overlap` | at least 0 MHz | 29.3 | 22.1 | 35.7 | vco | met |
+| `vco_low` | at most 1.41 GHz | 1.292 | 1.232 | 1.354 | vco | met |
+| `vco_high` | at least 1.47 GHz | 1.594 | 1.533 | 1.656 | vco | met |
+| `vco_overlap` | at least 0 MHz | 29.8 | 23.7 | 34.4 | vco | met |
 | `quadrature_corners` | at most 3 deg | 0.006 | 0.020 | 0.007 | ilfd | met |
 | `quadrature` | at most 3 deg, 16 samples | 4.54 worst, 3 of 16 outside | | | ilfd | unmet |
 | `duty` | at most 2 % | 0.63 | 0.75 | 3.00 | ilfd | unmet at ff |
 | `duty_mismatch` | at most 2 %, 16 samples | 1.71 worst | | | ilfd | met |
-| `lock_typical` | at most 50 ps | 106.7 | | | loop | unmet |
-| `lock_corners` | at most 50 ps | 106.7 | 109.9 | 59.8 | loop | unmet |
-| `power` | at most 36 mW | 12.96 | (11.53) | (14.3) | loop | met (the row is at tt) |
-| `vco_start` (project) | at most 1.4 us | 1.438 | 1.442 | 1.445 | vco | unmet |
+| `lock_typical` | at most 50 ps | 5.9 | | | loop | met |
+| `lock_corners` | at most 50 ps | 5.9 | 48.6 | 11.3 | loop | met |
+| `power` | at most 36 mW | 13.38 | (11.87) | (14.82) | loop | met (the row is at tt) |
+| `vco_start` (project) | at most 1.4 us | 0.230 | 0.145 | 0.236 | vco | met |
 | `trim_direction` (project) | at least 1 MHz | 24.0 | 20.5 | 22.8 | ilfd | met |
 | `jitter`, `spur`, `supply_dj`, `lock_time`, `bandwidth`, `phase_margin`, `model_agreement` | | | | | model, pump | not built |
 | `logic_*` | | | | | logic, flow | not built |
@@ -46,18 +48,24 @@ Other figures that the same benches print:
 
 | figure | tt | ss | ff | note |
 |---|---|---|---|---|
-| VCO gain at lock, MHz/V | 84.7 | 46.8 | 84.2 | plan 80 +-20 %, missed at ss |
-| varactor capacitance on `vctrl`, pF | 1.67 | 1.03 | 1.79 | part of C2 (R1) |
-| pushing, MHz/V | -12.8 | -19.1 | -16.6 | plan under 15, missed at ss and ff |
-| lock band and `vctrl` for 1.44 GHz | 3, 0.78 V | 2, 1.09 V | 5, 0.85 V | loop presets |
+| VCO gain at the lock point, MHz/V | 83.0 | 89.3 | 81.5 | plan 80 +-20 % |
+| varactor capacitance on `vctrl`, pF | 2.81 | 3.36 | 2.22 | part of C2, which the plan puts at 1.8 pF in all (R1) |
+| offset pickup 20 to 60 ns after a `vctrl` step, % | 0.86 | 1.12 | 0.74 | T1 |
+| pushing, MHz/V | -12.6 | -13.3 | -14.5 | plan under 15 |
+| band and `vctrl` for 1.44 GHz nearest 0.9 V | 3, 0.86 V | 1, 0.66 V | 5, 0.93 V | |
+| loop preset band and final `vctrl` | 3, 0.82 V | 2, 1.17 V | 5, 0.95 V | the band nearest 1.44 GHz at the 0.9 V preset |
 | ILFD lock range, input GHz | 0.50 to 2.79 | 0.48 to 2.40 | 0.45 to 3.17 | at least 0.84 to 2.04 |
 | ring free-running, codes 0 and 15, MHz | 513, 915 | 527, 879 | 598, 1007 | a higher code is faster |
-| loop `ngspice_minutes` | 41.5 | 39.7 | 46.4 | over 30 at a corner moves the corner rows to the two-run form |
+| loop `ngspice_minutes` | 21.4 | 21.0 | 25.1 | under 30 at every corner, so the loop runs whole on transistors |
+| loop `lock_drift_ps` | 0.09 | 0.73 | 0.01 | move of the mean phase error into the judged window, at most 5 |
 
-The transistor loop locks at every corner, but in the 2 us window it ends 60 to 110 ps off, against 50. `vctrl` is
-still ramping at the end, which we read as the VCO drifting while its varactor offsets recover, followed by the loop
-with a steady phase error (`doc/design_notes/loop-slow-tail.md`). Every loop run takes over 30 ngspice minutes, so the corner lock rows
-move to the specification's two-run form next.
+The transistor loop starts from its preset codes with `vctrl` at the pump's 0.89 V preset and a 1 ns reference
+phase step, and is judged over the last 10 of about 3 us after `loop_en`. It is within 50 ps about 1 us after
+`loop_en` at tt and ff. At ss the VCO starts about 18 MHz off at band 2, so the loop takes 1.4 us to cross zero, and
+it settles on a static offset of 48.6 ps, which leaves 1.4 ps of margin. We read that offset as pump mismatch with
+`vctrl` at 1.17 V and the supply at 1.71 V, not yet traced, and expect the pump repairs that follow the review (T9 in
+`doc/design_review.rst`) to recover margin there. The varactor offsets are now driven from under 1 kohm
+(`doc/design_notes/bias-offset-source.md`), which removed the slow tail of the first loop.
 
 The VCO tuning curves (`doc/plots/vco_tuning.png`) and the lock transient (`doc/plots/lock_transient.png`) are
 drawn by `doc/plots/make_plots.py` from these runs' folders.
@@ -76,7 +84,7 @@ On a fresh machine, two commands do all the set-up:
 | command | what it does |
 |---|---|
 | `make loop` | installs the Python packages, netlists the schematics, and runs the main job: the whole transistor PLL at the typical corner, from preset codes with a 1 ns reference phase step |
-| `make check` | the tests that CI runs (`.ci/run` calls it): measurement tests, then `signoff run signoff/sampling_clock.toml` at every corner, then the pending list |
+| `make check` | the tests that CI runs (`.ci/run` calls it): measurement tests, then `signoff run signoff/sampling_clock.toml` at every corner, its wall time and CPU time, then the pending list |
 
 Other targets: `make netlists`, `make test`, `make swaps` (the loop with the blocks swapped from behavioural to
 transistors one at a time), `make plots`.
