@@ -19,11 +19,9 @@ gate, and only the last inverter of each output chain sits on VDD.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), simulated by `signoff` on
-2026-12-20. The vco and loop rows come from `signoff sim signoff/sampling_clock.toml vco --corner tt,ss,ff` and
-`signoff sim signoff/sampling_clock.toml loop --corner tt,ss,ff` of the committed sources. The ilfd rows come from the
-spec check of the earlier `signoff run signoff/sampling_clock.toml` of the same day, whose ILFD, DAC, taps, buffers
-and rail are unchanged since. Corners: tt (1.8 V, 27 C), ss (1.71 V, 85 C, resistors and capacitors high), ff
+Every figure below comes from the schematic netlists (no layout is drawn yet), in the spec check of one `signoff run
+signoff/sampling_clock.toml` through `.ci/run` on a clean clone on 2026-12-20. That run took 29.2 min and
+112.5 CPU-minutes on 8 cores. Corners: tt (1.8 V, 27 C), ss (1.71 V, 85 C, resistors and capacitors high), ff
 (1.89 V, -40 C, low). Rows that are not met, or whose bench is not built yet, are listed with their reasons in
 `signoff/pending`.
 
@@ -56,19 +54,20 @@ Other figures that the same benches print:
 | loop preset band and final `vctrl` | 3, 0.82 V | 2, 1.17 V | 5, 0.95 V | the band nearest 1.44 GHz at the 0.9 V preset |
 | ILFD lock range, input GHz | 0.50 to 2.79 | 0.48 to 2.40 | 0.45 to 3.17 | at least 0.84 to 2.04 |
 | ring free-running, codes 0 and 15, MHz | 513, 915 | 527, 879 | 598, 1007 | a higher code is faster |
-| loop `ngspice_minutes` | 21.4 | 21.0 | 25.1 | under 30 at every corner, so the loop runs whole on transistors |
+| loop `ngspice_minutes` | 19.1 | 18.6 | 21.6 | under 30 at every corner, so the loop runs whole on transistors |
 | loop `lock_drift_ps` | 0.09 | 0.73 | 0.01 | move of the mean phase error into the judged window, at most 5 |
 
 The transistor loop starts from its preset codes with `vctrl` at the pump's 0.89 V preset and a 1 ns reference
-phase step, and is judged over the last 10 of about 3 us after `loop_en`. It is within 50 ps about 1 us after
-`loop_en` at tt and ff. At ss the VCO starts about 18 MHz off at band 2, so the loop takes 1.4 us to cross zero, and
+phase step, and is judged over the last 10 reference cycles of a 3 us run after `loop_en`. It is within 50 ps
+about 1 us after `loop_en` at tt and ff. At ss the VCO starts about 18 MHz off at band 2, so the loop takes 1.4 us to cross zero, and
 it settles on a static offset of 48.6 ps, which leaves 1.4 ps of margin. We read that offset as pump mismatch with
 `vctrl` at 1.17 V and the supply at 1.71 V, not yet traced, and expect the pump repairs that follow the review (T9 in
 `doc/design_review.rst`) to recover margin there. The varactor offsets are now driven from under 1 kohm
 (`doc/design_notes/bias-offset-source.md`), which removed the slow tail of the first loop.
 
 The VCO tuning curves (`doc/plots/vco_tuning.png`) and the lock transient (`doc/plots/lock_transient.png`) are
-drawn by `doc/plots/make_plots.py` from these runs' folders.
+drawn by `doc/plots/make_plots.py` from the tt folders of `signoff sim signoff/sampling_clock.toml vco loop` runs of
+the same sources, which print the same figures as the sign-off run.
 
 Design notes in `doc/design_notes/` record each failure met on the way, and `doc/design_review.rst` holds the
 review table.
