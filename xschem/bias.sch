@@ -307,6 +307,6 @@ C {lab_pin.sym} 3180 -1080 0 0 {name=l927 lab=s3}
 C {lab_pin.sym} 3220 -1050 0 0 {name=l928 lab=VSS}
 C {lab_pin.sym} 3220 -1080 0 0 {name=l929 lab=vvar3}
 T {80 uA, 16 x the 5 uA string source} 2745 -1265 0 0 0.2 0.2 {}
-T {gm near 1.2 mS in weak inversion, so under 1 kohm out at ss and 85 C} 2745 -1105 0 0 0.2 0.2 {}
+T {gm near 1.2 mS in moderate inversion, so under 1 kohm out at ss} 2745 -1105 0 0 0.2 0.2 {}
 T {its Vgs moves every offset with |Vtp|; 5 um fingers} 2745 -1060 0 0 0.2 0.2 {}
 T {1.8 pF, string noise pole under the loop bandwidth} 2745 -925 0 0 0.2 0.2 {}

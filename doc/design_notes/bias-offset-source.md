@@ -6,7 +6,7 @@ The first transistor loop locked at every corner but ended 60 to 110 ps off afte
 
 The string now only sets the levels, and three PMOS source followers drive the offsets.
 
-- Each follower is a pfet_01v8_lvt of 400/0.5 um in 5 um fingers, with its body on its source, fed with 80 uA from the `pg` mirror. At that density it runs in weak inversion, so its gm is about 1.2 mS and its Vgs moves with |Vtp| as the old diode did.
+- Each follower is a pfet_01v8_lvt of 400/0.5 um in 5 um fingers, with its body on its source, fed with 80 uA from the `pg` mirror. At that density it runs in moderate inversion, close to weak, so its gm is about 1.1 to 1.3 mS and its Vgs moves with |Vtp| as the old diode did.
 - The diode that lifted the string is gone. The follower's Vgs takes its place, and the bottom resistor grew from 2 to 40 um to keep `vvar1` at 0.49 V at tt.
 - Each string tap carries 1.8 pF of MIM, which puts the string's noise below the loop bandwidth. The 0.8 pF on each offset stays.
 
