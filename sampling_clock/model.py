@@ -1,0 +1,333 @@
+import json
+import math
+from dataclasses import asdict, dataclass, field, fields
+from pathlib import Path
+
+import numpy
+
+BANDS = 8
+TRIMS = 16
+SUBSTEP = 0.5e-9    # longest step of the phase integration while the filter moves
+TIME_TOLERANCE = 1e-15
+
+
+def _placeholder_bands():
+    """Tuning curves shaped like the schematic VCO at tt: 80 MHz/V at 0.9 V, band 3 near 1.44 GHz."""
+    vctrl = [round(0.1 * step, 2) for step in range(19)]
+    bands = []
+    for band in range(BANDS):
+        centre = 1.5575e9 - 37.5e6 * band
+        bands.append([vctrl, [centre + 40e6 * math.tanh((v - 0.9) / 0.5) for v in vctrl]])
+    return bands
+
+
+# PARAMETERS
+@dataclass
+class Params:
+    corner: str = "tt"
+    ref_hz: float = 45e6
+    n: int = 32
+    icp_up_a: float = 500e-6
+    icp_dn_a: float = 500e-6
+    reset_overlap_s: float = 400e-12
+    r_ohm: float = 10e3
+    c1_f: float = 45e-12
+    c2_f: float = 1.8e-12                # shunt MIM plus the measured capacitance on vctrl
+    vctrl_preset_v: float = 0.9
+    vctrl_min_v: float = 0.4
+    vctrl_max_v: float = 1.4
+    bands: list = field(default_factory=_placeholder_bands)    # per code: [vctrl in V, VCO frequency in Hz]
+    vco_start_s: float = 1.0e-6
+    ring_hz: list = field(default_factory=lambda: [560e6 + 20e6 * code for code in range(TRIMS)])
+    lock_low_hz: float = 0.84e9          # ILFD lock range at its input
+    lock_high_hz: float = 2.04e9
+    divider_delay_s: float = 1.0e-9      # VCO edge to fb edge
+    supply: dict = field(default_factory=dict)
+
+    # Added fields
+    lock_trim: int = 8                   # trim code at which the lock range was measured
+    pump_vctrl_v: list = field(default_factory=list)    # optional pump currents against vctrl
+    pump_up_a: list = field(default_factory=list)
+    pump_dn_a: list = field(default_factory=list)
+    icp_nominal_a: float = 500e-6
+    r_nominal_ohm: float = 10e3
+    c2_mim_f: float = 0.0
+    vctrl_cap_f: float = 0.0
+    generator: str = "placeholder values typed in from the plan, not fitted"
+
+    def to_json(self, path):
+        Path(path).write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def from_json(cls, path):
+        data = json.loads(Path(path).read_text())
+        known = {item.name for item in fields(cls)}
+        if unknown := set(data) - known:
+            raise ValueError(f"{path}: unknown parameters {sorted(unknown)}")
+        params = cls(**data)
+        params.check()
+        return params
+
+    def check(self):
+        if len(self.bands) != BANDS:
+            raise ValueError(f"{len(self.bands)} tuning curves, expected {BANDS}")
+        for code, (vctrl, frequency) in enumerate(self.bands):
+            if len(vctrl) < 2 or len(vctrl) != len(frequency) or numpy.any(numpy.diff(vctrl) <= 0):
+                raise ValueError(f"band {code}: tuning curve needs rising vctrl points, one frequency each")
+        if len(self.ring_hz) != TRIMS:
+            raise ValueError(f"{len(self.ring_hz)} ring frequencies, expected {TRIMS}")
+        if min(self.r_ohm, self.c1_f, self.c2_f, self.ref_hz) <= 0 or self.n < 1:
+            raise ValueError("filter values, reference and division ratio must be positive")
+        if not self.lock_low_hz < self.lock_high_hz:
+            raise ValueError("the ILFD lock range is empty")
+
+    # Derived quantities
+    def vco_hz(self, vctrl, band):
+        vctrl_points, frequency = self.bands[band]
+        return numpy.interp(vctrl, vctrl_points, frequency)
+
+    def lock_band(self):
+        """The band the search settles on: nearest the target frequency with vctrl at the preset."""
+        target = self.n * self.ref_hz
+        return min(range(BANDS), key=lambda code: abs(self.vco_hz(self.vctrl_preset_v, code) - target))
+
+    def lock_point(self, band=None):
+        """vctrl and VCO gain in Hz/V where the band reaches n times the reference."""
+        band = self.lock_band() if band is None else band
+        vctrl_points, frequency = (numpy.asarray(values, dtype=float) for values in self.bands[band])
+        target = self.n * self.ref_hz
+        fine = numpy.linspace(vctrl_points[0], vctrl_points[-1], 2001)
+        curve = numpy.interp(fine, vctrl_points, frequency)
+        index = int(numpy.argmin(abs(curve - target)))
+        vctrl = float(fine[index])
+        span = 0.05
+        low, high = max(vctrl - span, vctrl_points[0]), min(vctrl + span, vctrl_points[-1])
+        gain = float((self.vco_hz(high, band) - self.vco_hz(low, band)) / (high - low))
+        return vctrl, gain
+
+    def pump_a(self, vctrl):
+        if self.pump_vctrl_v:
+            up = float(numpy.interp(vctrl, self.pump_vctrl_v, self.pump_up_a))
+            down = float(numpy.interp(vctrl, self.pump_vctrl_v, self.pump_dn_a))
+            return up, down
+        return self.icp_up_a, self.icp_dn_a
+
+
+# EDGE-BY-EDGE LOOP
+class Pll:
+    """State of the loop between reference edges: filter voltages, VCO and ring phase, PFD and divider.
+
+    The caller may change band, trim, vco_en and loop_en between calls of advance(); a change takes
+    effect at the present time."""
+
+    def __init__(self, params, time=0.0):
+        params.check()
+        self.params = params
+        self.band = params.lock_band()
+        self.trim = params.lock_trim
+        self.vco_en = False
+        self.loop_en = False
+
+        self.time = float(time)
+        self.vctrl = params.vctrl_preset_v
+        self.vc1 = params.vctrl_preset_v
+        self.vco_phase = 0.0           # VCO cycles
+        self.ring_phase = 0.0          # ring cycles at 720 MHz; fb rises at every 16th
+        self.up = False
+        self.down = False
+        self.reset_at = None
+        self.fb_pending = []
+        self.vco_on_at = None
+        self.pfd_enabled = False
+
+    # Pump and oscillators
+    def pump_current(self, vctrl):
+        """Net current into vctrl for the present PFD state."""
+        up, down = self.params.pump_a(vctrl)
+        return (up if self.up else 0.0) - (down if self.down else 0.0)
+
+    def vco_running(self, time):
+        return self.vco_on_at is not None and time >= self.vco_on_at + self.params.vco_start_s - TIME_TOLERANCE
+
+    def lock_range_hz(self):
+        """ILFD lock range at its input, moved with the ring's free-running frequency for the present trim."""
+        shift = 2 * (self.params.ring_hz[self.trim] - self.params.ring_hz[self.params.lock_trim])
+        return self.params.lock_low_hz + shift, self.params.lock_high_hz + shift
+
+    def ring_hz(self, vco_hz):
+        """Ring output frequency for a VCO frequency: half of it inside the lock range, Adler beat outside."""
+        vco_hz = numpy.asarray(vco_hz, dtype=float)
+        low, high = self.lock_range_hz()
+        half_width = (high - low) / 4
+        excess = numpy.where(vco_hz > high, (vco_hz - high) / 2, numpy.where(vco_hz < low, (vco_hz - low) / 2, 0.0))
+        offset = half_width + abs(excess)
+        beat = numpy.sqrt(numpy.maximum(offset ** 2 - half_width ** 2, 0.0))
+        return vco_hz / 2 - numpy.sign(excess) * beat
+
+    # Filter solved exactly for a constant pump current
+    def _filter(self, elapsed, current):
+        params = self.params
+        total = params.c1_f + params.c2_f
+        series = params.c1_f * params.c2_f / total
+        tau = params.r_ohm * series
+        mean = (params.c1_f * self.vc1 + params.c2_f * self.vctrl) / total + current * elapsed / total
+        settled = current * params.r_ohm * params.c1_f / total
+        difference = settled + (self.vctrl - self.vc1 - settled) * numpy.exp(-elapsed / tau)
+        return mean + params.c1_f / total * difference, mean - params.c2_f / total * difference
+
+    def _evolve(self, end):
+        """State at end and the ring's fb crossings on the way, with the PFD state held."""
+        params = self.params
+        span = end - self.time
+        if not self.loop_en:
+            self.vctrl = self.vc1 = params.vctrl_preset_v
+        current = self.pump_current(self.vctrl) if self.loop_en else 0.0
+        moving = current != 0.0 or abs(self.vctrl - self.vc1) > 1e-9
+        steps = max(1, math.ceil(span / SUBSTEP)) if moving else 1
+        elapsed = numpy.linspace(0.0, span, steps + 1)
+        vctrl, vc1 = self._filter(elapsed, current)
+
+        if self.vco_running(self.time):
+            vco = params.vco_hz(vctrl, self.band)
+            ring = self.ring_hz(vco)
+        else:
+            vco = numpy.zeros_like(elapsed)
+            ring = numpy.full_like(elapsed, params.ring_hz[self.trim])
+        vco_phase = self.vco_phase + numpy.concatenate(([0.0], numpy.cumsum((vco[1:] + vco[:-1]) / 2 * numpy.diff(elapsed))))
+        ring_phase = self.ring_phase + numpy.concatenate(([0.0], numpy.cumsum((ring[1:] + ring[:-1]) / 2 * numpy.diff(elapsed))))
+
+        # fb rises each time the ring phase passes a multiple of 16 cycles
+        crossings = []
+        count = numpy.floor(ring_phase / 16)
+        for index in numpy.nonzero(numpy.diff(count) > 0)[0]:
+            for multiple in range(int(count[index]) + 1, int(count[index + 1]) + 1):
+                fraction = (16 * multiple - ring_phase[index]) / (ring_phase[index + 1] - ring_phase[index])
+                crossings.append(self.time + elapsed[index] + fraction * (elapsed[index + 1] - elapsed[index]))
+
+        state = (end, float(numpy.clip(vctrl[-1], params.vctrl_min_v - 0.2, params.vctrl_max_v + 0.2)),
+                 float(numpy.clip(vc1[-1], params.vctrl_min_v - 0.2, params.vctrl_max_v + 0.2)),
+                 float(vco_phase[-1]), float(ring_phase[-1]))
+        return state, crossings
+
+    # PFD events
+    def _ref_edge(self, time):
+        if self.pfd_enabled:
+            self.up = True
+            self._arm_reset(time)
+
+    def _fb_edge(self, time):
+        if self.pfd_enabled:
+            self.down = True
+            self._arm_reset(time)
+
+    def _arm_reset(self, time):
+        if self.up and self.down and self.reset_at is None:
+            self.reset_at = time + self.params.reset_overlap_s
+
+    def _sync_enables(self):
+        if self.vco_en and self.vco_on_at is None:
+            self.vco_on_at = self.time
+        if not self.vco_en:
+            self.vco_on_at = None
+        if not self.loop_en:
+            self.up = self.down = False
+            self.reset_at = None
+        self.pfd_enabled = bool(self.loop_en)
+
+    def advance(self, t_end, ref_edges=()):
+        """Take the loop to t_end through the rising reference edges given, and return the fb rising edges."""
+        t_end = float(t_end)
+        edges = sorted(float(edge) for edge in ref_edges)
+        if t_end < self.time - TIME_TOLERANCE:
+            raise ValueError(f"t_end {t_end:.6e} lies before the present time {self.time:.6e}")
+        if edges and (edges[0] < self.time - TIME_TOLERANCE or edges[-1] > t_end + TIME_TOLERANCE):
+            raise ValueError("reference edges must lie between the present time and t_end")
+        self._sync_enables()
+        feedback = []
+        while True:
+            candidates = [t_end]
+            if edges:
+                candidates.append(edges[0])
+            if self.fb_pending:
+                candidates.append(self.fb_pending[0])
+            if self.reset_at is not None:
+                candidates.append(self.reset_at)
+            if self.vco_on_at is not None and not self.vco_running(self.time):
+                candidates.append(self.vco_on_at + self.params.vco_start_s)
+            target = max(min(candidates), self.time)
+
+            # A crossing whose fb edge lands before the target moves the target back to it
+            if target > self.time:
+                state, crossings = self._evolve(target)
+                delayed = [crossing + self.params.divider_delay_s for crossing in crossings]
+                if delayed and delayed[0] < target - TIME_TOLERANCE:
+                    target = delayed[0]
+                    state, crossings = self._evolve(target)
+                    delayed = [max(crossing + self.params.divider_delay_s, target) for crossing in crossings]
+                self.time, self.vctrl, self.vc1, self.vco_phase, self.ring_phase = state
+                self.fb_pending = sorted(self.fb_pending + delayed)
+
+            # Events due now
+            now = self.time
+            if self.reset_at is not None and self.reset_at <= now + TIME_TOLERANCE:
+                self.up = self.down = False
+                self.reset_at = None
+            while self.fb_pending and self.fb_pending[0] <= now + TIME_TOLERANCE:
+                self.fb_pending.pop(0)
+                feedback.append(now)
+                self._fb_edge(now)
+            while edges and edges[0] <= now + TIME_TOLERANCE:
+                edges.pop(0)
+                self._ref_edge(now)
+            if now >= t_end - TIME_TOLERANCE and not edges:
+                self.time = t_end
+                return feedback
+
+    # Helpers for benches that start the loop in a known state
+    def place_feedback(self, edge_time):
+        """Set the divider phase so that an fb edge falls at edge_time, with the present ring frequency held.
+
+        Earlier fb edges fall one divider period apart before it."""
+        if self.vco_running(self.time):
+            ring = float(self.ring_hz(self.params.vco_hz(self.vctrl, self.band)))
+        else:
+            ring = self.params.ring_hz[self.trim]
+        lead = edge_time - self.params.divider_delay_s - self.time
+        if lead < 0:
+            raise ValueError("the fb edge must fall at least one divider delay after the present time")
+        self.ring_phase = -((ring * lead) % 16)
+        self.fb_pending = []
+
+
+# SMALL-SIGNAL LOOP
+def open_loop_gain(params, frequency_hz):
+    """Loop gain at the locked operating point, with the half-period sampling delay and the divider delay."""
+    frequency_hz = numpy.asarray(frequency_hz, dtype=float)
+    s = 2j * numpy.pi * frequency_hz
+    vctrl, gain_hz_per_v = params.lock_point()
+    up, down = params.pump_a(vctrl)
+    icp = (up + down) / 2
+    total = params.c1_f + params.c2_f
+    series = params.c1_f * params.c2_f / total
+    impedance = (1 + s * params.r_ohm * params.c1_f) / (s * total * (1 + s * params.r_ohm * series))
+    delay = 1 / (2 * params.ref_hz) + params.divider_delay_s
+    return icp * impedance * gain_hz_per_v / (params.n * s) * numpy.exp(-s * delay)
+
+
+def loop_figures(params):
+    """Unity-gain frequency in Hz and phase margin in degrees."""
+    low, high = 1e3, 1e9
+    if abs(open_loop_gain(params, low)) < 1 or abs(open_loop_gain(params, high)) > 1:
+        raise ValueError("the loop gain does not cross unity between 1 kHz and 1 GHz")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(open_loop_gain(params, middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    unity = math.sqrt(low * high)
+
+    # Unwrap the phase from 1 kHz, because the delay can take it past -180 degrees
+    sweep = numpy.geomspace(1e3, unity, 400)
+    phase = numpy.unwrap(numpy.angle(open_loop_gain(params, sweep)))
+    return unity, 180 + math.degrees(phase[-1])
