@@ -105,10 +105,14 @@ module pll_ctrl (
       fb_seen_last <= fb_seen;
     end
 
-  always_comb begin
-    fb_seen[9] = gray_sync[9];
-    for (int i = 8; i >= 0; i--) fb_seen[i] = fb_seen[i + 1] ^ gray_sync[i];
-  end
+  function automatic logic [9:0] gray_to_binary(input logic [9:0] gray);
+    logic [9:0] binary;
+    binary[9] = gray[9];
+    for (int i = 8; i >= 0; i--) binary[i] = binary[i + 1] ^ gray[i];
+    return binary;
+  endfunction
+
+  assign fb_seen = gray_to_binary(gray_sync);
 
   assign count = fb_seen - count_start;
 
