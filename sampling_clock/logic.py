@@ -99,7 +99,8 @@ def main():
 
     for entry in entries:
         notes = ", ".join(f"{key} {value}" for key, value in entry["notes"].items() if key != "registers")
-        message = f" ({entry['message']})" if entry["message"] else ""
+        first_line = entry["message"].splitlines()[0].replace("=", "is") if entry["message"] else ""
+        message = f" ({first_line})" if first_line else ""
         print(f"case {entry['case']:28s} {entry['result']}{message}  {notes}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu {usage.ru_utime + usage.ru_stime:.1f} s in Icarus and cocotb")
