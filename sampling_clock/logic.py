@@ -99,7 +99,7 @@ def main():
 
     for entry in entries:
         notes = ", ".join(f"{key} {value}" for key, value in entry["notes"].items() if key != "registers")
-        first_line = entry["message"].splitlines()[0].replace("=", "is") if entry["message"] else ""
+        first_line = entry["message"].splitlines()[0] if entry["message"] else ""
         message = f" ({first_line})" if first_line else ""
         print(f"case {entry['case']:28s} {entry['result']}{message}  {notes}")
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
