@@ -438,7 +438,7 @@ async def vco_stops_after_lock(dut, notes):
 @case
 async def registers_manual_mode(dut, notes):
     params = corners.corner_params("tt")[0]
-    band = params.lock_band()
+    band = corners.nearest_band(params)
     plant, release = await power_up(dut, params)
     await Timer(1, "us")
     await write_register(dut, CALTOL, 5)

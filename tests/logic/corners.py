@@ -1,6 +1,7 @@
 import copy
-import math
 from pathlib import Path
+
+import numpy
 
 from sampling_clock.model import Params
 
@@ -36,7 +37,12 @@ def corner_params(corner):
 
 # VARIANTS
 def preset_hz(params, band):
-    return float(params.vco_hz(params.vctrl_preset_v, band))
+    vctrl, frequency = params.bands[band]
+    return float(numpy.interp(params.vctrl_preset_v, vctrl, frequency))
+
+
+def nearest_band(params):
+    return min(range(8), key=lambda band: abs(preset_hz(params, band) - TARGET_HZ))
 
 
 def shifted(params, offset_hz=0.0, scale=1.0, gain=1.0):
@@ -52,7 +58,7 @@ def shifted(params, offset_hz=0.0, scale=1.0, gain=1.0):
 
 def band_step_case(params, fraction, gain):
     """1.44 GHz placed at fraction of the step from the nearest band to the next slower one, at the preset."""
-    band = min(range(7), key=lambda code: abs(preset_hz(params, code) - TARGET_HZ))
+    band = min(nearest_band(params), 6)
     step = preset_hz(params, band) - preset_hz(params, band + 1)
     offset = TARGET_HZ + fraction * step - preset_hz(params, band)
     return shifted(params, offset_hz=offset, gain=gain), band
@@ -80,10 +86,3 @@ def expected_trims(params):
     count_hz = TARGET_HZ / 2 / 128
     return {code for code in range(16) if abs(ring[code] - TARGET_HZ / 2) <= step + count_hz}
 
-
-def ring_count(params, code):
-    return params.ring_hz[code] * 128 / (16 * params.ref_hz)
-
-
-def isclose(a, b):
-    return math.isclose(a, b, rel_tol=1e-9)

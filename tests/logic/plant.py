@@ -16,13 +16,14 @@ class Plant:
     """The loop around the DUT: ref from the bench, fb from the model's edges, codes and enables from the DUT.
 
     The model is advanced one reference period at a time, half a period ahead of the DUT, so that every fb edge
-    is known before it is due. Each boundary falls on a falling ref edge, where the DUT's outputs are read."""
+    is known before it is due. Each boundary falls on a falling ref edge, where the DUT's outputs are read. The
+    model's clock starts at zero when the plant is made."""
 
     def __init__(self, dut, params, ref_running=True):
         self.dut = dut
         self.params = params
         self.start_ps = int(get_sim_time("ps"))
-        self.pll = Pll(params, time=self.start_ps * 1e-12)
+        self.pll = Pll(params)
         self.ref_running = ref_running
         self.gaps = []              # (start, end) in ps with no ref edges
         self.vco_dead = False       # holds the model's VCO off whatever vco_en says
@@ -99,13 +100,14 @@ class Plant:
             if self._ref_due(self.next_ref):
                 edges.append(self.next_ref)
             self.next_ref += REF_PERIOD_PS
-        rises = pll.advance(end * 1e-12, [edge * 1e-12 for edge in edges])
+        origin = self.start_ps
+        rises = pll.advance((end - origin) * 1e-12, [(edge - origin) * 1e-12 for edge in edges])
 
         for edge in edges:
             self._push(edge, "ref_clk", 1)
             self._push(edge + HALF_PERIOD_PS, "ref_clk", 0)
         self.ref_edges.extend(edges)
-        rises = [max(now + 1, round(rise * 1e12)) for rise in rises]
+        rises = [max(now + 1, origin + round(rise * 1e12)) for rise in rises]
         self._schedule_fb(rises, now)
         self.fb_edges.extend(rises)
         self.boundary = end
