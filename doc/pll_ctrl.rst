@@ -1,9 +1,10 @@
 pll_ctrl
 ========
 
-``pll_ctrl`` is the synthesisable SystemVerilog controller of the sampling clock, clocked by ``ref``. It sequences
-start-up, runs the two calibrations, and watches lock. It is not built yet, and it is listed in ``signoff/pending``
-(``logic``, ``logic_bench``, ``logic_flow``). This page holds the rules that its RTL and its bench must follow.
+``pll_ctrl`` (``rtl/pll_ctrl.sv``) is the synthesisable SystemVerilog controller of the sampling clock. It runs on
+``ref``, brings the PLL up from reset, calibrates the ILFD trim and the VCO band by counting ``fb`` against ``ref``,
+closes the loop and then watches it. A small watchdog runs on ``fb`` so that a lost reference is seen while the
+``ref`` domain has no clock.
 
 Ports
 -----
@@ -14,12 +15,18 @@ Ports
    * - port
      - dir
      - meaning
-   * - ``ref``, ``rst_n``
+   * - ``ref_clk``
      - in
-     - 45 MHz reference (the logic's clock) and active-low reset
+     - the 45 MHz ``ref`` net, the logic's clock (``ref`` is a SystemVerilog keyword)
+   * - ``rst_n``
+     - in
+     - active-low reset, asserted asynchronously and released through a synchroniser in each clock domain
    * - ``fb``
      - in
-     - divide-by-32 clock, counted in its own domain and read through a Gray-coded synchroniser
+     - divide-by-32 clock
+   * - ``ref_late``, ``fb_late``
+     - in
+     - ``ref`` and ``fb`` each through a 1 ns delay cell, for the phase window
    * - ``band[2:0]``
      - out
      - VCO capacitor bank. Code 0 is the highest frequency.
@@ -31,39 +38,280 @@ Ports
      - VCO tail on, and pump on (low holds ``vctrl`` at its preset)
    * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``, ``reg_rdata[7:0]``
      - in/out
-     - register port
+     - register port. Writes are taken on a rising ``ref`` edge with ``reg_we`` high, and reads are combinational.
    * - ``locked``, ``cal_fail``
      - out
      - status
 
-Sequence
---------
+Start-up sequence
+-----------------
 
-Every count compares ``fb`` edges with 128 ``ref`` cycles, and the target is 128 counts.
+Every calibration step applies a code, waits 12 cycles and then counts ``fb`` edges over 128 ``ref`` cycles. The
+target is 128 counts, so one count is 0.78 % of frequency. The ``fb`` counter is a 10-bit binary counter in the
+``fb`` domain with a registered Gray copy, which the ``ref`` domain samples through two flops and converts back.
+Both ends of a window see the same synchroniser delay, so the delay only eats into the 12-cycle wait.
 
-1. After reset the sequencer waits 180 ``ref`` cycles (4.0 us) for the bias and ``vddc``. The rail's gate filter,
-   which gives it its rejection at 10 MHz, takes 2.6 to 3.5 us to settle within 1 % (``benches/blocks/vddc.sp``, schematic),
-   and the ring's free-running count follows the rail.
-2. With ``vco_en`` low the ring free-runs, and a 4-step binary search on ``trim`` brings ``fb`` to 128 counts.
-3. ``vco_en`` rises, and the sequencer waits 64 ``ref`` cycles (1.42 us) before the first band count. The VCO's
-   start time, from ``vco_en`` to within 0.2 % of its final frequency, is held below that wait at every corner by
-   the row ``vco_start`` of the ``vco`` bench. A 3-step search on ``band`` follows, with one more count at the
-   neighbouring band across the last boundary, and the band nearer 128 counts is kept. The counts must fall as the
-   code rises, or ``cal_fail`` is set.
-4. The chosen band is counted again with ``trim`` moved by 3 codes. Any change of the count, or a count outside
-   ``CALTOL``, sets ``cal_fail``.
-5. ``loop_en`` rises. ``locked`` is asserted after one 128-cycle window without a slip and with every ``ref`` to
-   ``fb`` rising-edge offset inside a 1 ns phase window. Step 5 has a time-out of 8 windows. A time-out, or a loss
-   of lock within 4096 cycles of ``locked`` rising, counts as a failed run, and two failed runs set ``cal_fail``.
-   A VCO that cannot reach 1.44 GHz therefore ends in ``cal_fail``, never in ``locked``.
-6. A watchdog clocked by ``fb`` clears ``locked`` and drops ``loop_en`` when 64 ``fb`` cycles pass without a
-   ``ref`` edge, and the sequence reruns when ``ref`` returns.
+#. After reset the sequencer waits 180 cycles for the bias and ``vddc``. The rail takes 2.6 to 3.5 us to settle
+   within 1 % (``benches/blocks/vddc.sp``, schematic), and the ring's free-running frequency follows the rail.
+#. With ``vco_en`` low the ring free-runs, and a 4-step binary search on ``trim`` keeps each trial bit whose count
+   is at or below 128.
+#. ``vco_en`` rises, and after 64 cycles a 3-step binary search on ``band`` keeps each trial bit whose count is at
+   or above 128. One more count is made at the band on the other side of the last decision, and the band whose
+   count is nearer 128 is kept (a tie keeps the lower code). The lower code of the pair must read the higher count.
+#. The chosen band is counted again with ``trim`` moved 3 codes toward mid-range. A ring locked to the VCO keeps its
+   count, and one count of change is allowed for quantisation. A free-running ring moves by far more. The chosen
+   band's count must also lie within ``CALTOL`` of 128.
+#. ``trim`` returns to its calibrated code and ``loop_en`` rises. ``locked`` is asserted after 128 consecutive
+   cycles in which the edges lie inside the phase window and the running slip stays within one count.
 
-Bench cases
------------
+.. list-table::
+   :header-rows: 1
 
-The cocotb bench closes around the model and must include: a silent VCO, every band 30 % off, the VCO stopped
-after lock, a VCO whose bands all miss 1.44 GHz (the lowest band bottoming out at 1.445 GHz among them), 1.44 GHz at
-10, 50 and 90 % of a band step with the VCO gain at plus and minus 20 %, ``ref`` stopped for 10 us while locked,
-and a VCO that starts slowly after ``vco_en``. Each must end in ``cal_fail`` or with ``locked`` low, or in a clean
-lock where the part is good.
+   * - step
+     - ref cycles
+     - us
+   * - rail wait
+     - 180
+     - 4.0
+   * - trim search, 4 x 140
+     - 560
+     - 12.4
+   * - VCO start wait
+     - 64
+     - 1.4
+   * - band search and neighbour, 4 x 140
+     - 560
+     - 12.4
+   * - trim-offset check
+     - 140
+     - 3.1
+   * - ``loop_en`` to ``locked``, at least
+     - 128
+     - 2.8
+   * - reset to ``locked``, at least
+     - 1632
+     - 36.3
+
+The VCO start time (``vco_en`` to within 0.2 % of its final frequency) must stay below the 64-cycle wait, and the
+``vco`` bench's row ``vco_start`` holds it there. The whole sequence must fit the 40 us lock time with the loop's
+own settling, which leaves about 3.7 us for the loop to bring its edges inside the phase window.
+
+Lock and loss of lock
+---------------------
+
+The phase window is two flops. One samples ``fb`` on ``ref_late`` and reads high when ``fb`` rose no later than
+1 ns after ``ref``. The other samples ``ref`` on ``fb_late`` and reads high when ``fb`` rose no earlier than 1 ns
+before ``ref``. Both pass through two-flop synchronisers, and the edges are inside the window when both are high.
+The two delay cells are analog and are not built yet. They must match each other, because their mismatch moves
+the window off centre. In the bench they are ideal 1 ns delays in the testbench top, and the model gives the edge
+times.
+
+The slip is the running difference of ``fb`` and ``ref`` edges, taken from the Gray synchroniser once a cycle. An
+``fb`` edge close to ``ref`` can land in either cycle, so a locked loop reads within one count of zero, and
+``LOCKTOL`` must be 2 or more.
+
+Once locked, the loop is lost when the slip reaches ``LOCKTOL`` or when 128 consecutive cycles pass outside the
+window. A loss drops ``locked``, ``loop_en`` and ``vco_en`` and reruns the sequence from the trim search. We count a
+failed run for a time-out (no lock within 1024 cycles of ``loop_en``) and for a loss within 4096 cycles of
+``locked`` rising. A loss after that clears the count. Two failed runs set ``cal_fail``, so a VCO that cannot reach
+1.44 GHz ends in ``cal_fail`` and never in ``locked``.
+
+Note that a stopped VCO is seen only through the drift of the free-running ring. A ring that is off 720 MHz by a
+fraction e takes 1 ns / (22.2 ns e) cycles to leave the window, and one window more to drop ``locked``. The
+bench's ring sits 10 ppm off, which takes 103 us.
+
+Reference watchdog
+------------------
+
+A request and acknowledge pair carries ``ref`` edges into the ``fb`` domain, where a counter clears ``locked`` and
+drops ``loop_en`` after 64 ``fb`` cycles (1.42 us) with no request. A plain toggle synchroniser was not used
+because it aliases when ``fb`` runs at an even fraction of ``ref``. The watchdog gates the two outputs directly,
+because the ``ref`` domain cannot act without its clock. It also sets a two-flop flag in the ``ref`` domain
+asynchronously, so the first ``ref`` edge back already sees it and reruns the sequence instead of reading the gap
+as a slip. A reference loss is not a failed run.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - bits
+     - reset
+     - access
+   * - 0
+     - ``CTRL``
+     - [0] enable, [1] manual mode, [2] restart
+     - 0x01
+     - read/write, restart reads 0
+   * - 1
+     - ``BAND``
+     - [2:0] band in use, [6:4] manual band
+     - 0x34
+     - [6:4] read/write
+   * - 2
+     - ``TRIM``
+     - [3:0] trim in use, [7:4] manual trim
+     - 0x88
+     - [7:4] read/write
+   * - 3
+     - ``COUNT``
+     - last calibration count, held at 255 above
+     - 0
+     - read
+   * - 4
+     - ``STATUS``
+     - [3:0] state, [4] locked, [5] cal_fail, [6] reference lost, [7] loss of lock
+     - 0
+     - read, [7:6] cleared by writing 1
+   * - 5
+     - ``CAUSE``
+     - [2:0] cause of ``cal_fail``, [5:4] failed runs
+     - 0
+     - read
+   * - 6
+     - ``CALTOL``
+     - band check window in counts
+     - 3
+     - read/write
+   * - 7
+     - ``LOCKTOL``
+     - slip for loss of lock in cycles
+     - 2
+     - read/write
+   * - 8
+     - ``SLIPS``
+     - losses of lock, held at 255
+     - 0
+     - read
+
+Enable low holds the sequencer idle with both enables low, and a rising enable starts it with the rail wait. In
+manual mode the searches and checks are skipped and the manual codes are applied, and lock detection, reruns and
+the watchdog work as in calibrated mode. Writing restart reruns the sequence from the trim search and clears
+``cal_fail``, the cause and the failed runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cause
+     - meaning
+   * - 1
+     - the band counts do not fall as the code rises
+   * - 2
+     - the trim-offset check moved the count by more than one
+   * - 3
+     - the chosen band's count is outside ``CALTOL``
+   * - 4
+     - second failed run, the last a time-out
+   * - 5
+     - second failed run, the last a loss of lock
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - code
+   * - idle, rail wait, trim search, VCO wait
+     - 0, 1, 2, 3
+   * - band search, neighbour, trim-offset check
+     - 4, 5, 6
+   * - acquiring, locked, failed
+     - 7, 8, 9
+
+Clock domains
+-------------
+
+The design has four clocks: ``ref_clk``, ``fb``, ``ref_late`` and ``fb_late``. Every crossing goes through two
+flops except these, which the flow must treat as asynchronous:
+
+* ``ref_lost`` (``fb`` domain) sets the ``ref`` domain's lost flag asynchronously and gates ``locked`` and ``loop_en``.
+* The phase-window flops take ``fb`` and ``ref_clk`` as data.
+
+Verification
+------------
+
+The cocotb bench (``tests/logic/bench.py``) runs the RTL in Icarus inside a testbench top with the two ideal
+delays. Its plant (``tests/logic/plant.py``) closes the loop through ``sampling_clock.model.Pll``, fed with the
+DUT's codes and enables each reference period. ``python3 -m sampling_clock.logic`` builds and runs it, prints a
+line for each case and then ``failures`` and ``cases``. A missing tool, a crash or a case without its record ends
+it with a nonzero exit and no figures. The corners use ``tests/cases/params_CORNER.json`` where it exists and the
+model's placeholder parameters otherwise (shifted for ss and ff), and the bench prints which it used.
+
+Every case also fails on an unknown output after reset. The results below are from the RTL with the model's
+placeholder parameters, run ``/tmp/runs/logic/sixth`` (49 CPU-s for all cases).
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - condition
+     - expected
+     - result
+   * - ``reset_with_ref_running``
+     - reset with ``ref`` and ``fb`` running
+     - no unknown output, reset values
+     - pass
+   * - ``reset_with_ref_still``
+     - ``ref`` held low through and after reset, ``fb`` running
+     - no unknown output, both enables low
+     - pass
+   * - ``cold_start_tt``, ``_ss``, ``_ff``
+     - corner parameters
+     - lock within 40 us, band and trim nearest target, edges within 1 ns
+     - 37.3, 36.5, 36.3 us, bands 3, 2, 5
+   * - ``bands_all_high``, ``bands_all_low``
+     - every band 30 % off
+     - ``cal_fail``, never locked
+     - cause 3
+   * - ``lowest_band_above_target``
+     - slowest band bottoms out at 1.445 GHz
+     - ``cal_fail``, never locked
+     - cause 3
+   * - ``silent_vco``
+     - VCO never starts
+     - ``cal_fail``, never locked
+     - cause 1
+   * - ``free_running_ring``
+     - VCO outside the ILFD's lock range
+     - ``cal_fail``, never locked
+     - cause 2
+   * - ``dead_pump``
+     - no pump current
+     - two time-outs, ``cal_fail``
+     - cause 4 at 108.6 us
+   * - ``band_step_10/50/90_gain_high/low``
+     - 1.44 GHz at 10, 50 and 90 % of a band step, VCO gain +20 and -20 %
+     - clean lock on the nearer band
+     - all lock, 36.5 to 38.2 us
+   * - ``slow_vco_start``
+     - VCO starts 3 us after ``vco_en``
+     - ``cal_fail`` or a clean lock, never a false lock
+     - clean lock on band 3
+   * - ``ref_lost_10us``
+     - ``ref`` stopped 10 us in lock
+     - ``locked`` and ``loop_en`` low within 2 us, clean relock
+     - 1.46 us, relock 33.4 us after ``ref`` returns
+   * - ``loss_of_lock_rerun``
+     - three ``ref`` edges dropped after 4200 locked cycles
+     - rerun, clean relock, no failed run
+     - loss seen in 114 ns, relock
+   * - ``early_losses``
+     - the same twice, soon after lock
+     - ``cal_fail``
+     - cause 5
+   * - ``vco_stops_after_lock``
+     - VCO stops in lock
+     - ``locked`` low once the ring drifts out, then ``cal_fail``
+     - low after 102.9 us, cause 1
+   * - ``registers_manual_mode``
+     - register writes, manual codes, enable low
+     - read-back, lock on the manual codes, enables low
+     - lock 4.8 us after restart
+
+The planted fault ``tests/faults/band_search.patch`` reverses the band decision. With it 14 of 23 cases fail (run
+``/tmp/runs/logic/fault``).
+
+A Yosys check (``read_slang``, ``synth -flatten``, ``dfflibmap`` and ``abc`` on the sky130hd tt library) gives no
+latches and no errors, 210 flops and 12064 um2 of cells. It is not the flow and says nothing of timing.
