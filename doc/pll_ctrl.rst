@@ -266,9 +266,9 @@ placeholder parameters, run ``/tmp/runs/logic/sixth`` (49 CPU-s for all cases).
      - ``cal_fail``, never locked
      - cause 3
    * - ``lowest_band_above_target``
-     - slowest band bottoms out at 1.445 GHz
-     - ``cal_fail``, never locked
-     - cause 3
+     - slowest band reads 130 or 131 counts at the preset and bottoms out at 1.445 GHz
+     - two time-outs, ``cal_fail``, never locked
+     - cause 4 at 108.6 us
    * - ``silent_vco``
      - VCO never starts
      - ``cal_fail``, never locked

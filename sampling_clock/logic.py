@@ -78,7 +78,7 @@ def run(folder):
     python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build", test_dir=folder,
                 results_xml=str(results), seed=SEED, log_file=folder / "sim.log",
-                extra_env={"LOGIC_RESULTS": str(records), "PYTHONPATH": python_path})
+                extra_env={"LOGIC_RESULTS": str(records), "PYTHONPATH": python_path, "PYTHONDONTWRITEBYTECODE": "1"})
 
     declared = declared_cases(TEST_FILE)
     entries = read_records(records)

@@ -245,8 +245,10 @@ async def bands_all_low(dut, notes):
 
 @case
 async def lowest_band_above_target(dut, notes):
-    params = corners.lowest_band_floor(corners.corner_params("tt")[0], 1.445e9)
+    """The slowest band reads 130 or 131 counts at the preset, inside CALTOL, and bottoms out at 1.445 GHz."""
+    params = corners.lowest_band_floor(corners.corner_params("tt")[0], 130.6, 1.445e9)
     await failing_part(dut, notes, params)
+    assert notes["cause"] == CAUSE_TIME_OUT, f"cause {notes['cause']}"
 
 
 @case

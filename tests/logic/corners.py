@@ -64,10 +64,11 @@ def band_step_case(params, fraction, gain):
     return shifted(params, offset_hz=offset, gain=gain), band
 
 
-def lowest_band_floor(params, floor_hz):
-    """All bands moved up until the slowest band's lowest frequency is floor_hz."""
-    lowest = min(params.bands[7][1])
-    return shifted(params, offset_hz=floor_hz - lowest)
+def lowest_band_floor(params, preset_count, floor_hz):
+    """All bands moved up until the slowest band reads preset_count at the preset, and none goes below floor_hz."""
+    result = shifted(params, offset_hz=preset_count / 128 * TARGET_HZ - preset_hz(params, 7))
+    result.bands = [[vctrl, [max(f, floor_hz) for f in frequency]] for vctrl, frequency in result.bands]
+    return result
 
 
 # EXPECTED CODES
