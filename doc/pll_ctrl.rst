@@ -229,6 +229,10 @@ flops except these, which the flow must treat as asynchronous:
 * ``ref_lost`` (``fb`` domain) sets the ``ref`` domain's lost flag asynchronously and gates ``locked`` and ``loop_en``.
 * The phase-window flops take ``fb`` and ``ref_clk`` as data.
 
+The ``fb`` domain must be timed for the fastest free-running ring that the trim search can meet, not for 45 MHz.
+One mismatch sample of the first transistor loop ran its ring at 1226 MHz at trim 8 (schematic), which is 77 MHz
+at ``fb``, and higher codes run faster.
+
 Verification
 ------------
 
