@@ -6,7 +6,7 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from tests.logic import corners
+from tests.logic import corners, edges
 from tests.logic.plant import OUTPUTS, REF_PERIOD_PS, WINDOW_PS, Plant
 
 US = 1_000_000    # ps
@@ -111,11 +111,10 @@ def check_no_unknown(plant):
 def check_clean_lock(plant, end, label):
     """Over the last 128 reference cycles: as many fb edges as ref edges, every one within the 1 ns window."""
     start = end - 128 * REF_PERIOD_PS
-    offsets = plant.offsets(start, end)
     ref, fb = plant.edge_counts(start, end)
-    worst = max(abs(offset) for offset in offsets if offset is not None) if offsets else None
     assert ref >= 127 and fb == ref, f"{label}: {fb} fb edges against {ref} ref edges in the last window"
-    assert worst is not None and worst <= WINDOW_PS, f"{label}: fb edge {worst} ps from ref in the last window"
+    worst = edges.worst_offset(plant.offsets(start, end))
+    assert abs(worst) <= WINDOW_PS, f"{label}: fb edge {worst} ps from ref in the last window"
     return worst
 
 

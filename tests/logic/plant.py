@@ -1,10 +1,10 @@
-import bisect
 import heapq
 
 from cocotb.triggers import Timer
 from cocotb.utils import get_sim_time
 
 from sampling_clock.model import Pll
+from tests.logic import edges
 
 REF_PERIOD_PS = 22222
 HALF_PERIOD_PS = REF_PERIOD_PS // 2
@@ -142,16 +142,9 @@ class Plant:
         return self.samples[-1][1][name]
 
     def offsets(self, start, end):
-        """Offset in ps of the fb rising edge nearest each ref rising edge in [start, end]."""
-        result = []
-        for edge in self.ref_edges:
-            if start <= edge <= end:
-                index = bisect.bisect_left(self.fb_edges, edge)
-                near = [self.fb_edges[i] - edge for i in (index - 1, index) if 0 <= i < len(self.fb_edges)]
-                result.append(min(near, key=abs) if near else None)
-        return result
+        """Offset in ps of the fb edge nearest each ref edge in [start, end]."""
+        return edges.nearest_offsets(self.ref_edges, self.fb_edges, start, end)
 
     def edge_counts(self, start, end):
-        ref = sum(1 for edge in self.ref_edges if start <= edge < end)
-        fb = sum(1 for edge in self.fb_edges if start <= edge < end)
-        return ref, fb
+        return (edges.count_between(self.ref_edges, start, end),
+                edges.count_between(self.fb_edges, start, end))
