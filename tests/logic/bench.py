@@ -206,7 +206,7 @@ async def reset_with_ref_still(dut, notes):
 async def cold_start_tt(dut, notes):
     params, source = corners.corner_params("tt")
     notes["params"] = source
-    plant, _ = await cold_start(dut, notes, params)
+    await cold_start(dut, notes, params)
     assert notes["band"] in corners.expected_bands(params), f"band {notes['band']}"
     assert notes["trim"] in corners.expected_trims(params), f"trim {notes['trim']}"
 
@@ -215,7 +215,7 @@ async def cold_start_tt(dut, notes):
 async def cold_start_ss(dut, notes):
     params, source = corners.corner_params("ss")
     notes["params"] = source
-    plant, _ = await cold_start(dut, notes, params)
+    await cold_start(dut, notes, params)
     assert notes["band"] in corners.expected_bands(params), f"band {notes['band']}"
     assert notes["trim"] in corners.expected_trims(params), f"trim {notes['trim']}"
 
@@ -224,7 +224,7 @@ async def cold_start_ss(dut, notes):
 async def cold_start_ff(dut, notes):
     params, source = corners.corner_params("ff")
     notes["params"] = source
-    plant, _ = await cold_start(dut, notes, params)
+    await cold_start(dut, notes, params)
     assert notes["band"] in corners.expected_bands(params), f"band {notes['band']}"
     assert notes["trim"] in corners.expected_trims(params), f"trim {notes['trim']}"
 
@@ -338,7 +338,7 @@ def loss_limit_ps(params, trim):
 @case
 async def ref_lost_10us(dut, notes):
     params = corners.corner_params("tt")[0]
-    plant, release = await cold_start(dut, notes, params)
+    plant, _ = await cold_start(dut, notes, params)
     stop = plant.next_ref + 2 * REF_PERIOD_PS
     plant.stop_ref(stop, 10 * US)
     await Timer(stop + 10 * US - now_ps(), "ps")
@@ -368,7 +368,7 @@ async def ref_lost_10us(dut, notes):
 async def loss_of_lock_rerun(dut, notes):
     """Three ref edges dropped after lock has held 4096 cycles: a rerun and a clean relock, no failed run."""
     params = corners.corner_params("tt")[0]
-    plant, release = await cold_start(dut, notes, params)
+    plant, _ = await cold_start(dut, notes, params)
     await Timer(4200 * REF_PERIOD_PS, "ps")
     assert high(dut.locked), "lock not held for 4200 cycles"
     gap = plant.next_ref + 2 * REF_PERIOD_PS
@@ -396,7 +396,7 @@ async def loss_of_lock_rerun(dut, notes):
 async def early_losses(dut, notes):
     """Two losses of lock, each soon after lock rises, make two failed runs and set cal_fail."""
     params = corners.corner_params("tt")[0]
-    plant, release = await cold_start(dut, notes, params)
+    plant, _ = await cold_start(dut, notes, params)
     for run in range(2):
         gap = plant.next_ref + 2 * REF_PERIOD_PS
         plant.stop_ref(gap, 3 * REF_PERIOD_PS)
@@ -416,7 +416,7 @@ async def early_losses(dut, notes):
 async def vco_stops_after_lock(dut, notes):
     """The free-running ring keeps fb near 45 MHz, so the loss shows once fb drifts out of the phase window."""
     params = corners.corner_params("tt")[0]
-    plant, release = await cold_start(dut, notes, params)
+    plant, _ = await cold_start(dut, notes, params)
     stop = now_ps()
     plant.vco_dead = True
     limit = loss_limit_ps(params, plant.last("trim"))
@@ -440,7 +440,7 @@ async def vco_stops_after_lock(dut, notes):
 async def registers_manual_mode(dut, notes):
     params = corners.corner_params("tt")[0]
     band = corners.nearest_band(params)
-    plant, release = await power_up(dut, params)
+    plant, _ = await power_up(dut, params)
     await Timer(1, "us")
     await write_register(dut, CALTOL, 5)
     await write_register(dut, LOCKTOL, 3)
