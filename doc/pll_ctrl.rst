@@ -243,8 +243,9 @@ line for each case and then ``failures`` and ``cases``. A missing tool, a crash 
 it with a nonzero exit and no figures. The corners use ``tests/cases/params_CORNER.json`` where it exists and the
 model's placeholder parameters otherwise (shifted for ss and ff), and the bench prints which it used.
 
-Every case also fails on an unknown output after reset. The results below are from the RTL with the model's
-placeholder parameters, run ``/tmp/runs/logic/sixth`` (49 CPU-s for all cases).
+Every case also fails on an unknown output after reset. The results below are from one run of
+``python3 -m sampling_clock.logic`` on the RTL with the model's placeholder parameters, which took 46 CPU-s for
+all cases.
 
 .. list-table::
    :header-rows: 1
@@ -314,8 +315,8 @@ placeholder parameters, run ``/tmp/runs/logic/sixth`` (49 CPU-s for all cases).
      - read-back, lock on the manual codes, enables low
      - lock 4.8 us after restart
 
-The planted fault ``tests/faults/band_search.patch`` reverses the band decision. With it 14 of 23 cases fail (run
-``/tmp/runs/logic/fault``).
+The planted fault ``tests/faults/band_search.patch`` reverses the band decision. With it applied to a copy, 15 of
+23 cases fail in the same bench.
 
 A Yosys check (``read_slang``, ``synth -flatten``, ``dfflibmap`` and ``abc`` on the sky130hd tt library) gives no
 latches and no errors, 210 flops and 12064 um2 of cells. It is not the flow and says nothing of timing.

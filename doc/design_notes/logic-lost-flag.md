@@ -9,5 +9,5 @@ count a failed run before the flag arrived through a plain synchroniser.
 
 - Fix: the pair has the asynchronous set alone and no reset. It shifts in zeros on every `ref` edge, so after reset
   it is clean in the two edges that the `ref` reset synchroniser takes, and the sequencer reads it only after that.
-- Check: the reset cases of the logic bench, with `ref` running and with `ref` held still, see no unknown output
-  (run `/tmp/runs/logic/sixth`), and the sky130hd synthesis check maps the pair to set flops with no latch.
+- Check: the reset cases of the logic bench, with `ref` running and with `ref` held still, see no unknown output,
+  and the sky130hd synthesis check maps the pair to set flops with no latch.

@@ -1,8 +1,8 @@
 # Logic: a stopped VCO is seen only after the ring drifts out
 
 In the first full bench run the case `vco_stops_after_lock` failed. The plant stopped the VCO 4 us after lock, and
-`locked` was still high 10 us later (`python3 -m sampling_clock.logic`, RTL with the model's placeholder parameters,
-run `/tmp/runs/logic/first`).
+`locked` was still high 10 us later (first full run of `python3 -m sampling_clock.logic`, RTL with the model's
+placeholder parameters).
 
 With the VCO off, the ILFD free-runs at the trimmed ring frequency. The placeholder ring runs at exactly 720 MHz at
 trim 8, and the bench's reference period is 22.222 ns, so `fb` is only 10 ppm slow. Its edges drift 0.22 ps a cycle
@@ -14,5 +14,5 @@ and the edges are inside the window.
   phase alone, and the output frequency is then right within those few ppm.
 - Bench: the case keeps the placeholder ring and now waits for the loss for the drift time plus 160 cycles, taken
   from the ring's offset. It then requires `cal_fail` from the rerun and at most 132 cycles of `locked` with the
-  edges outside the window. In run `/tmp/runs/logic/sixth` `locked` fell after 102.9 us against a bound of 103.6 us,
-  with 126 such cycles.
+  edges outside the window. In the bench `locked` now falls after 102.9 us against a bound of 103.6 us, with 126
+  such cycles.
