@@ -244,8 +244,8 @@ it with a nonzero exit and no figures. The corners use ``tests/cases/params_CORN
 model's placeholder parameters otherwise (shifted for ss and ff), and the bench prints which it used.
 
 Every case also fails on an unknown output after reset. The results below are from one run of
-``python3 -m sampling_clock.logic`` on the RTL with the model's placeholder parameters, which took 46 CPU-s for
-all cases.
+``python3 -m sampling_clock.logic`` on the RTL with the model's placeholder parameters, which took 51 CPU-s for
+all 24 cases.
 
 .. list-table::
    :header-rows: 1
@@ -307,9 +307,13 @@ all cases.
      - ``cal_fail``
      - cause 5
    * - ``vco_stops_after_lock``
-     - VCO stops in lock
+     - VCO stops in lock, ring 10 ppm off
      - ``locked`` low once the ring drifts out, then ``cal_fail``
      - low after 102.9 us, cause 1
+   * - ``vco_stops_ring_1pct_fast``
+     - VCO stops in lock, ring 1.8 % off
+     - as above
+     - low after 2.54 us, cause 1
    * - ``registers_manual_mode``
      - register writes, manual codes, enable low
      - read-back, lock on the manual codes, enables low

@@ -415,7 +415,17 @@ async def early_losses(dut, notes):
 @case
 async def vco_stops_after_lock(dut, notes):
     """The free-running ring keeps fb near 45 MHz, so the loss shows once fb drifts out of the phase window."""
+    await vco_stops(dut, notes, corners.corner_params("tt")[0])
+
+
+@case
+async def vco_stops_ring_1pct_fast(dut, notes):
     params = corners.corner_params("tt")[0]
+    params.ring_hz = [frequency * 1.01 for frequency in params.ring_hz]
+    await vco_stops(dut, notes, params)
+
+
+async def vco_stops(dut, notes, params):
     plant, _ = await cold_start(dut, notes, params)
     stop = now_ps()
     plant.vco_dead = True

@@ -9,10 +9,10 @@ trim 8, and the bench's reference period is 22.222 ns, so `fb` is only 10 ppm sl
 and stay inside the 1 ns window for about 4500 cycles. Neither loss rule can fire before then, because the slip is
 zero and the edges are inside the window.
 
-- Design: no change. A trimmed ring is off 720 MHz by up to a trim step (2.8 % in the placeholder parameters). A
-  ring 1 % off leaves the window in about 5 cycles, so `locked` would fall about 130 cycles after the VCO stops
-  (not run). A ring within a few ppm of the target cannot be told from lock by phase alone, and the output
-  frequency is then right within those few ppm.
+- Design: no change. A trimmed ring is off 720 MHz by up to a trim step (2.8 % in the placeholder parameters), and
+  leaves the window within a few cycles. The case `vco_stops_ring_1pct_fast` runs every ring 1 % fast, so the
+  search settles on a ring 1.8 % slow, and `locked` falls 2.54 us after the VCO stops. A ring within a few ppm of
+  the target cannot be told from lock by phase alone, and the output frequency is then right within those few ppm.
 - Bench: the case keeps the placeholder ring and now waits for the loss for the drift time plus 160 cycles, taken
   from the ring's offset. It then requires `cal_fail` from the rerun and at most 132 cycles of `locked` with the
   edges outside the window. In the bench `locked` now falls after 102.9 us against a bound of 103.6 us, with 126
