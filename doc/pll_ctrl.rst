@@ -319,8 +319,8 @@ all 24 cases.
      - read-back, lock on the manual codes, enables low
      - lock 4.8 us after restart
 
-The planted fault ``tests/faults/band_search.patch`` reverses the band decision. With it applied to a copy, 15 of
-23 cases fail in the same bench.
+The planted fault ``tests/faults/band_search.patch`` reverses the band decision. With it applied to a copy, 16 of
+24 cases fail in the same bench.
 
 A Yosys check (``read_slang``, ``synth -flatten``, ``dfflibmap`` and ``abc`` on the sky130hd tt library) gives no
 latches and no errors, 210 flops and 12064 um2 of cells. It is not the flow and says nothing of timing.
