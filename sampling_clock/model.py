@@ -53,6 +53,7 @@ class Params:
     r_nominal_ohm: float = 10e3
     c2_mim_f: float = 0.0
     vctrl_cap_f: float = 0.0
+    kvco_hz_per_v: float = 0.0           # measured gain at the lock point; 0 takes it from the tuning curve
     generator: str = "placeholder values typed in from the plan, not fitted"
 
     def to_json(self, path):
@@ -100,6 +101,8 @@ class Params:
         curve = numpy.interp(fine, vctrl_points, frequency)
         index = int(numpy.argmin(abs(curve - target)))
         vctrl = float(fine[index])
+        if self.kvco_hz_per_v and band == self.lock_band():
+            return vctrl, self.kvco_hz_per_v
         span = 0.05
         low, high = max(vctrl - span, vctrl_points[0]), min(vctrl + span, vctrl_points[-1])
         gain = float((self.vco_hz(high, band) - self.vco_hz(low, band)) / (high - low))
@@ -166,14 +169,31 @@ class Pll:
 
     # Filter solved exactly for a constant pump current
     def _filter(self, elapsed, current):
+        """vctrl, the C1 voltage and the integral of vctrl from the present time, each at the elapsed times."""
         params = self.params
         total = params.c1_f + params.c2_f
         series = params.c1_f * params.c2_f / total
         tau = params.r_ohm * series
-        mean = (params.c1_f * self.vc1 + params.c2_f * self.vctrl) / total + current * elapsed / total
+        start = (params.c1_f * self.vc1 + params.c2_f * self.vctrl) / total
+        mean = start + current * elapsed / total
         settled = current * params.r_ohm * params.c1_f / total
-        difference = settled + (self.vctrl - self.vc1 - settled) * numpy.exp(-elapsed / tau)
-        return mean + params.c1_f / total * difference, mean - params.c2_f / total * difference
+        decay = numpy.exp(-elapsed / tau)
+        difference = settled + (self.vctrl - self.vc1 - settled) * decay
+        area = (start * elapsed + current * elapsed ** 2 / (2 * total)
+                + params.c1_f / total * (settled * elapsed + (self.vctrl - self.vc1 - settled) * tau * (1 - decay)))
+        return mean + params.c1_f / total * difference, mean - params.c2_f / total * difference, area
+
+    def _vco_cycles(self, vctrl, area, elapsed):
+        """VCO cycles in each step: the tuning curve is linear across a step, and vctrl is integrated exactly."""
+        params = self.params
+        step = numpy.diff(elapsed)
+        start, end = vctrl[:-1], vctrl[1:]
+        low = params.vco_hz(start, self.band)
+        moved = end - start
+        tiny = abs(moved) < 1e-6
+        local = (params.vco_hz(start + 1e-3, self.band) - params.vco_hz(start - 1e-3, self.band)) / 2e-3
+        slope = numpy.where(tiny, local, (params.vco_hz(end, self.band) - low) / numpy.where(tiny, 1.0, moved))
+        return low * step + slope * (numpy.diff(area) - start * step)
 
     def _evolve(self, end):
         """State at end and the ring's fb crossings on the way, with the PFD state held."""
@@ -185,16 +205,23 @@ class Pll:
         moving = current != 0.0 or abs(self.vctrl - self.vc1) > 1e-9
         steps = max(1, math.ceil(span / SUBSTEP)) if moving else 1
         elapsed = numpy.linspace(0.0, span, steps + 1)
-        vctrl, vc1 = self._filter(elapsed, current)
+        vctrl, vc1, area = self._filter(elapsed, current)
 
+        # Inside the lock range the ring is exactly half the VCO, outside it beats and is integrated by trapezoids
         if self.vco_running(self.time):
+            vco_cycles = self._vco_cycles(vctrl, area, elapsed)
             vco = params.vco_hz(vctrl, self.band)
-            ring = self.ring_hz(vco)
+            low, high = self.lock_range_hz()
+            if numpy.all((vco >= low) & (vco <= high)):
+                ring_cycles = vco_cycles / 2
+            else:
+                ring = self.ring_hz(vco)
+                ring_cycles = (ring[1:] + ring[:-1]) / 2 * numpy.diff(elapsed)
         else:
-            vco = numpy.zeros_like(elapsed)
-            ring = numpy.full_like(elapsed, params.ring_hz[self.trim])
-        vco_phase = self.vco_phase + numpy.concatenate(([0.0], numpy.cumsum((vco[1:] + vco[:-1]) / 2 * numpy.diff(elapsed))))
-        ring_phase = self.ring_phase + numpy.concatenate(([0.0], numpy.cumsum((ring[1:] + ring[:-1]) / 2 * numpy.diff(elapsed))))
+            vco_cycles = numpy.zeros(steps)
+            ring_cycles = numpy.full(steps, params.ring_hz[self.trim]) * numpy.diff(elapsed)
+        vco_phase = self.vco_phase + numpy.concatenate(([0.0], numpy.cumsum(vco_cycles)))
+        ring_phase = self.ring_phase + numpy.concatenate(([0.0], numpy.cumsum(ring_cycles)))
 
         # fb rises each time the ring phase passes a multiple of 16 cycles
         crossings = []
@@ -264,6 +291,11 @@ class Pll:
                     target = delayed[0]
                     state, crossings = self._evolve(target)
                     delayed = [max(crossing + self.params.divider_delay_s, target) for crossing in crossings]
+
+                    # With no divider delay the crossing sits on the end of the step, where rounding can lose it
+                    if not delayed:
+                        delayed = [target]
+                        state = state[:4] + (16 * math.ceil(state[4] / 16 - 1e-9) + 1e-12,)
                 self.time, self.vctrl, self.vc1, self.vco_phase, self.ring_phase = state
                 self.fb_pending = sorted(self.fb_pending + delayed)
 
@@ -331,3 +363,33 @@ def loop_figures(params):
     sweep = numpy.geomspace(1e3, unity, 400)
     phase = numpy.unwrap(numpy.angle(open_loop_gain(params, sweep)))
     return unity, 180 + math.degrees(phase[-1])
+
+
+# PHASE STEP
+def step_response(params, cycles, step_s=1e-9, band=None, trim=None, pll_class=Pll):
+    """fb minus ref at every reference edge after a reference phase step, the pump coming on with it.
+
+    The loop starts as the transistor loop bench starts it: VCO running at the preset vctrl, the
+    reference step_s ahead of fb, and the pump turned on 2 ns after the last aligned pair."""
+    pll = pll_class(params)
+    pll.band = params.lock_band() if band is None else band
+    pll.trim = params.lock_trim if trim is None else trim
+    pll.vco_en = True
+    period = 1 / params.ref_hz
+    settled = params.vco_start_s + 4 * period
+    pll.advance(settled)
+
+    aligned = settled + 2 * period
+    pll.place_feedback(aligned)
+    pll.advance(aligned + 2e-9)
+    pll.loop_en = True
+
+    references = aligned - step_s + period * numpy.arange(1, cycles + 1)
+    feedback = []
+    for edge in references:
+        feedback += pll.advance(edge + period / 2, [edge])
+    feedback = numpy.asarray(feedback)
+    if len(feedback) == 0:
+        raise ValueError("no fb edge after the pump came on")
+    nearest = feedback[numpy.clip(numpy.searchsorted(feedback, references - period / 2), 0, len(feedback) - 1)]
+    return nearest - references
