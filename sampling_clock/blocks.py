@@ -673,3 +673,40 @@ def fit(header, cells, vdd, corner, folder):
     details = {"cpu_s": dict(runs.cpu), "lock_band": lock_band, "vlock_v": vlock, "pump_c2_f": pump["c2_pump_f"],
                "ring_measured_codes": list(RING_CODES), "lock_resolution_hz": lock["lock_resolution_hz"]}
     return params, details
+
+
+def fit_step(header, cells, vdd, corner, folder, band, trim):
+    """Params for a phase step from preset codes: pump, filter, divider delay and the preset band around the preset.
+
+    The ring's free-running frequencies and lock range are not measured here, so they keep their typed-in values,
+    and the ring is taken as locked, as the transistor loop run needs it to be."""
+    from sampling_clock.model import BANDS, Params
+
+    runs = Runs(header, cells, vdd, folder)
+    pump = pump_runs(runs)
+    preset = pump["vctrl_preset_v"]
+    locked, times, columns = locked_run(runs, 1.44e9, trim, "lock_1440", cycles=52)
+    if not locked:
+        raise BlockError(f"the ring does not lock to 1.44 GHz at trim {trim}")
+    delay = divider_delay(times, columns)
+    point = vco_lock_run(runs, trim, band, preset)
+
+    # The other bands are the preset band moved by a band step each, so that the preset band stays the nearest
+    voltage = sorted(point["points"])
+    frequency = [float(point["points"][level]) for level in voltage]
+    bands = [[voltage, [value + 40e6 * (band - code) for value in frequency]] for code in range(BANDS)]
+    params = Params(
+        corner=corner,
+        icp_up_a=float(numpy.interp(preset, pump["pump_vctrl_v"], pump["pump_up_a"])),
+        icp_dn_a=float(numpy.interp(preset, pump["pump_vctrl_v"], pump["pump_dn_a"])),
+        reset_overlap_s=float(numpy.mean(pump["overlap_s"])),
+        r_ohm=pump["r_ohm"], c1_f=pump["c1_f"],
+        c2_f=pump["c2_filter_f"] + pump["c2_pump_f"] + point["vctrl_cap_f"],
+        vctrl_preset_v=preset, vctrl_min_v=min(pump["pump_vctrl_v"]), vctrl_max_v=max(pump["pump_vctrl_v"]),
+        bands=bands, divider_delay_s=float(delay), lock_trim=trim,
+        pump_vctrl_v=pump["pump_vctrl_v"], pump_up_a=pump["pump_up_a"], pump_dn_a=pump["pump_dn_a"],
+        c2_mim_f=pump["c2_filter_f"], vctrl_cap_f=point["vctrl_cap_f"],
+        generator=f"step fit at {corner}: preset band {band} only, ring frequencies and lock range typed in",
+    )
+    params.check()
+    return params, dict(runs.cpu)

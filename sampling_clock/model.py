@@ -393,3 +393,236 @@ def step_response(params, cycles, step_s=1e-9, band=None, trim=None, pll_class=P
         raise ValueError("no fb edge after the pump came on")
     nearest = feedback[numpy.clip(numpy.searchsorted(feedback, references - period / 2), 0, len(feedback) - 1)]
     return nearest - references
+
+
+def model_error_pct(params, transistor_errors, band, trim, step_s=1e-9):
+    """Largest difference of the model's phase error from the transistor run's, cycle by cycle, as a share of the step."""
+    transistor_errors = numpy.asarray(transistor_errors, dtype=float)
+    if len(transistor_errors) < 10:
+        raise ValueError(f"{len(transistor_errors)} transistor cycles are too few to compare")
+    model_errors = step_response(params, len(transistor_errors), step_s, band, trim)
+    return float(numpy.max(abs(model_errors - transistor_errors)) / step_s * 100), model_errors
+
+
+# COLD START
+WINDOW = 128
+SETTLE_COUNT = 8
+SYNC_COUNT = 4
+RAIL_WAIT = 180
+VCO_WAIT = 64
+LOCK_WINDOWS = 8
+LOCK_SHARE = 0.01           # lock time: the phase error stays within 1 % of a reference period
+PHASE_WINDOW = 1e-9         # locked: every edge offset of a window inside 1 ns
+
+
+class Sequencer:
+    """The start-up sequence of pll_ctrl, reference cycle by reference cycle, around a Pll."""
+
+    def __init__(self, pll):
+        self.pll = pll
+        self.period = 1 / pll.params.ref_hz
+        self.cycle = 0
+        self.feedback = []
+
+    def run(self, cycles):
+        for _ in range(cycles):
+            self.cycle += 1
+            edge = self.cycle * self.period
+            self.feedback += self.pll.advance(edge, [edge])
+
+    def count(self):
+        self.run(SETTLE_COUNT)
+        first = self.cycle * self.period
+        self.run(WINDOW)
+        last = self.cycle * self.period
+        self.run(SYNC_COUNT)
+        return sum(1 for edge in self.feedback if first < edge <= last)
+
+    def trim_search(self):
+        code = 0
+        for bit in (8, 4, 2, 1):
+            self.pll.trim = code | bit
+            if self.count() <= WINDOW:
+                code |= bit
+        self.pll.trim = code
+        return code
+
+    def band_search(self):
+        """Binary search from the fastest band; then the neighbour across the last boundary, and the nearer count wins."""
+        band, counts = 0, {}
+        for bit in (4, 2, 1):
+            self.pll.band = band | bit
+            counts[band | bit] = self.count()
+            if counts[band | bit] >= WINDOW:
+                band |= bit
+        neighbour = band + 1 if band < 7 else band - 1
+        extra = band if band not in counts else neighbour
+        self.pll.band = extra
+        counts[extra] = self.count()
+        band = min((code for code in (band, neighbour) if code in counts), key=lambda code: abs(counts[code] - WINDOW))
+        self.pll.band = band
+        return band, counts
+
+
+def cold_start(params):
+    """Reset to lock with both calibrations, as pll_ctrl runs them; times in seconds from reset."""
+    pll = Pll(params)
+    pll.vco_en = pll.loop_en = False
+    sequence = Sequencer(pll)
+    sequence.run(RAIL_WAIT)
+    trim = sequence.trim_search()
+
+    pll.vco_en = True
+    sequence.run(VCO_WAIT)
+    band, counts = sequence.band_search()
+
+    # Trim-offset check: a locked ring reads the same count with the trim moved by 3 codes
+    pll.trim = trim + 3 if trim + 3 <= 15 else trim - 3
+    moved = sequence.count()
+    pll.trim = trim
+
+    pll.loop_en = True
+    start = sequence.cycle
+    sequence.feedback = []
+    sequence.run(LOCK_WINDOWS * WINDOW)
+    period = sequence.period
+
+    # Half a cycle more, so that the last reference edge meets its fb edge
+    sequence.feedback += pll.advance(pll.time + period / 2)
+    references = period * numpy.arange(start + 1, sequence.cycle + 1)
+    feedback = numpy.asarray(sequence.feedback)
+    if len(feedback) == 0:
+        raise ValueError("no fb edge after loop_en")
+    nearest = feedback[numpy.clip(numpy.searchsorted(feedback, references - period / 2), 0, len(feedback) - 1)]
+    errors = nearest - references
+    paired = abs(errors) < period / 2
+
+    outside = numpy.nonzero(~paired | (abs(errors) > LOCK_SHARE * period))[0]
+    settled = 0 if len(outside) == 0 else outside[-1] + 1
+    if settled > len(errors) - WINDOW:
+        raise ValueError(f"the phase error is not within {LOCK_SHARE:.0%} of a reference period for a whole "
+                         f"window by the end of {LOCK_WINDOWS} windows after loop_en")
+    locked = None
+    for window in range(LOCK_WINDOWS):
+        part = slice(window * WINDOW, (window + 1) * WINDOW)
+        if numpy.all(paired[part]) and numpy.all(abs(errors[part]) < PHASE_WINDOW):
+            locked = references[part][-1]
+            break
+    return {
+        "lock_time_s": references[settled], "locked_s": locked, "trim": trim, "band": band,
+        "band_counts": counts, "trim_check_count": moved, "loop_en_s": start * period,
+        "vctrl_v": pll.vctrl,
+    }
+
+
+# SUPPLY RIPPLE
+RIPPLE_HZ = 10e6
+RIPPLE_PP_V = 18e-3
+OUTPUT_EDGES = [f"{name}_{edge}" for name in ("clk0", "clk90", "clk180", "clk270") for edge in ("rise", "fall")]
+
+
+def supply_dj_ps(params):
+    """Peak-to-peak edge modulation at the outputs: the VCO's pushing through the loop's response at 10 MHz,
+    added in phase to the worst output edge's own modulation."""
+    supply = params.supply
+    missing = [name for name in ("vco_pushing_mhz_per_v", "edge_pp_ps") if name not in supply]
+    if missing or set(OUTPUT_EDGES) - set(supply.get("edge_pp_ps", {})):
+        raise ValueError(f"supply sensitivities lack {missing or sorted(set(OUTPUT_EDGES) - set(supply['edge_pp_ps']))}")
+    deviation_hz = supply["vco_pushing_mhz_per_v"] * 1e6 * RIPPLE_PP_V / 2
+    response = abs(1 / (1 + open_loop_gain(params, RIPPLE_HZ)))
+    vco_pp = 2 * deviation_hz / (2 * math.pi * RIPPLE_HZ * params.n * params.ref_hz) * response
+    worst = max(supply["edge_pp_ps"][name] for name in OUTPUT_EDGES)
+    return vco_pp * 1e12 + worst, vco_pp * 1e12, worst
+
+
+# BENCH
+def main(argv=None):
+    import argparse
+    import os
+    import resource
+    import sys
+    import time
+
+    from sampling_clock import blocks, loop
+
+    parser = argparse.ArgumentParser(description="Fit the model at a corner and print the loop figures")
+    parser.add_argument("--corner", default="tt", help="outside sign-off")
+    parser.add_argument("--header", help="outside sign-off: an expanded model header in place of the .lib call")
+    parser.add_argument("--out", default="build/model")
+    parser.add_argument("--params-out", help="also write the fitted parameters as JSON")
+    parser.add_argument("--params", help="outside sign-off: parameters from an earlier --params-out, in place of the block runs")
+    arguments = parser.parse_args(argv)
+
+    if "SIGNOFF_NETLIST" in os.environ:
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        cells = loop.cell_text(loop.BLOCKS, os.environ["SIGNOFF_NETLIST"])
+        vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    else:
+        process, vdd, temp = loop.CORNERS[arguments.corner]
+        header = Path(arguments.header).read_text() if arguments.header else loop.standalone_header(process, vdd, temp)
+        cells = loop.cell_text(loop.BLOCKS)
+        corner = arguments.corner
+        folder = Path(arguments.out)
+        loop.standalone_init(folder)
+    began = time.process_time()
+
+    figures = {}
+    try:
+        if arguments.params and "SIGNOFF_NETLIST" not in os.environ:
+            params = Params.from_json(arguments.params)
+        else:
+            params, details = blocks.fit(header, cells, vdd, corner, folder / "blocks")
+            if arguments.params_out:
+                params.to_json(arguments.params_out)
+        vlock, kvco = params.lock_point()
+        if not params.supply:
+            from sampling_clock import supply
+            params.supply = supply.sensitivities(header, cells, folder / "supply", band=params.lock_band(), vctrl=vlock)
+        if arguments.params_out:
+            params.to_json(arguments.params_out)
+
+        unity, margin = loop_figures(params)
+        up, down = params.pump_a(vlock)
+        figures["bandwidth_mhz"] = unity / 1e6
+        figures["phase_margin_deg"] = margin
+        figures["icp_r_relative"] = (up + down) / 2 * params.r_ohm / (params.icp_nominal_a * params.r_nominal_ohm)
+        figures["c2_pf"] = params.c2_f * 1e12
+        figures["vctrl_cap_pf"] = params.vctrl_cap_f * 1e12
+        figures["r_kohm"] = params.r_ohm / 1e3
+        figures["kvco_mhz_per_v"] = kvco / 1e6
+        figures["vctrl_lock_v"] = vlock
+
+        start = cold_start(params)
+        figures["lock_time_us"] = start["lock_time_s"] * 1e6
+        if start["locked_s"] is not None:
+            figures["locked_us"] = start["locked_s"] * 1e6
+        total, vco_part, edge_part = supply_dj_ps(params)
+        figures["supply_dj_pp_ps"] = total
+        figures["supply_dj_vco_pp_ps"] = vco_part
+        figures["supply_dj_edge_pp_ps"] = edge_part
+
+        if corner == "tt":
+            from sampling_clock import noise
+            sources = noise.sources(header, cells, folder / "noise", band=params.lock_band(), vctrl=vlock)
+            result = noise.jitter(sources, params, open_loop_gain)
+            noise.plot(result, folder / "phase_noise.png")
+            figures["jitter_rms_ps"] = result["jitter_rms_ps"]
+    except Exception as error:      # every failure of a run or a fit voids the bench
+        for name, value in figures.items():
+            print(f"{name} = {value:.4g}")
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_minutes"] = (time.process_time() - began + children.ru_utime + children.ru_stime) / 60
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    if "jitter_rms_ps" in figures:
+        print("jitter_rms_ps is an estimate from .noise and the impulse sensitivity function")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
+
