@@ -7,6 +7,7 @@ PHASES = ("clk0", "clk90", "clk180", "clk270")
 PAIRS = tuple(zip(PHASES, PHASES[1:] + PHASES[:1]))
 MIN_CYCLES = 3
 MIN_ROWS = 10
+CYCLE_SPREAD = 0.2    # largest departure of one cycle from the median period in a duty reading
 
 
 class MeasurementError(Exception):
@@ -209,10 +210,17 @@ def duty(t, v, level, name="waveform"):
     if whole < MIN_CYCLES:
         raise MeasurementError(f"{name} holds {max(whole, 0)} whole cycles, at least {MIN_CYCLES} needed")
 
-    # crossings alternate, so exactly one fall lies between two rises
-    index = np.searchsorted(falls, rises[:-1], side="right")
-    high = falls[index] - rises[:-1]
-    return 100.0 * float(np.mean(high / np.diff(rises)))
+    # Crossings of one level always alternate, so a glitch shows as an extra pair that splits a cycle
+    falls = falls[(falls > rises[0]) & (falls < rises[-1])]
+    periods = np.diff(rises)
+    spread = np.abs(periods / np.median(periods) - 1.0)
+    if np.any(spread > CYCLE_SPREAD):
+        cycle = int(np.argmax(spread))
+        raise MeasurementError(f"{name}: the cycle from {rises[cycle]:.4e} s lasts {periods[cycle]:.4e} s against a "
+                               f"median of {np.median(periods):.4e} s, so a pair of crossings is extra or missing")
+
+    high = falls - rises[:-1]
+    return 100.0 * float(np.mean(high / periods))
 
 
 def duty_error_pct(t, waves, level):

@@ -289,6 +289,17 @@ def test_duty_error_worst_output_first_or_last(worst):
     assert duty_error_pct(time, waves, VDD / 2) == pytest.approx(3.0, abs=0.05)
 
 
+def test_duty_rejects_an_extra_pair_of_crossings():
+    time = record()
+    clean = square(time, duty_pct=50.0)
+    glitch = (time > START + 3.2 * PERIOD) & (time < START + 3.3 * PERIOD)
+    with pytest.raises(MeasurementError, match="extra or missing"):
+        duty(time, np.where(glitch, 0.0, clean), VDD / 2)
+    with pytest.raises(MeasurementError, match="extra or missing"):
+        duty(time, square(time, duty_pct=50.0, skip=(4,)), VDD / 2)
+    assert duty(time, clean, VDD / 2) == pytest.approx(50.0, abs=0.05)
+
+
 def test_duty_rejects_short_or_flat_records():
     short = record(cycles=2)
     with pytest.raises(MeasurementError, match="2 whole cycles"):
