@@ -15,6 +15,7 @@ REF_HZ = 45e6
 REF_PERIOD = 1 / REF_HZ
 PHASE_STEP = 1e-9
 STEP = 1 / (50 * 1.44e9)
+OUTPUTS = tuple(f"v({name})" for name in waveform.PHASES)
 
 # Preset band of each corner: the band of the vco bench's tuning table whose frequency at 0.9 V is nearest 1.44 GHz,
 # as the band search picks it with vctrl at the pump's preset. Trim 8 sits inside the ring's lock range at every
@@ -127,7 +128,7 @@ def deck(header, cells, vdd, preset, ref_edges, loop_on, stop, table, power_wind
     lines += [
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table} v(ref) v(fb) v(xdut.vctrl) v(xdut.vddc)",
+        f"wrdata {table} v(ref) v(fb) v(xdut.vctrl) v(xdut.vddc) {' '.join(OUTPUTS)}",
         ".endc",
         ".end",
     ]
@@ -182,7 +183,7 @@ def run(folder, header, cells, vdd, corner):
         raise LoopError("the supply current was not measured")
     power_mw = -float(current[-1]) * vdd * 1e3
 
-    times, columns = waveform.read_table(folder / "loop_lock.txt", ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.vddc)"])
+    times, columns = waveform.read_table(folder / "loop_lock.txt", ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.vddc)", *OUTPUTS])
     fb_level = feedback_threshold(columns)
 
     # Phase record for the plot; cycles may slip while the loop acquires, so pairs are taken loosely here
@@ -214,6 +215,12 @@ def run(folder, header, cells, vdd, corner):
         raise LoopError(f"the phase error still moves {drift * 1e12:.1f} ps from one {WINDOW}-cycle window to the "
                         f"next at the end of the run, over {SETTLED * 1e12:.0f} ps, so it has not settled", figures)
     figures["lock_phase_ps"] = float(numpy.max(numpy.abs(last))) * 1e12
+
+    # Outputs over the judged window
+    judged = times > window[0]
+    clocks = {name: columns[f"v({name})"][judged] for name in waveform.PHASES}
+    figures["clk_quad_error_deg"] = waveform.quadrature(times[judged], clocks, vdd / 2).error_deg
+    figures["clk_duty_error_pct"] = waveform.duty_error_pct(times[judged], clocks, vdd / 2)
     return figures
 
 
