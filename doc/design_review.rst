@@ -180,8 +180,9 @@ findings. Each row names the test or run that covers its fix, or says "open" wit
    * - T8
      - A waveform with an extra pair of crossings in a cycle gives a duty figure instead of an error.
      - minor
-     - open (check that crossings alternate)
-     - open (a measurement test)
+     - Crossings of one level always alternate, so the duty reading now refuses any cycle more than 20 % away from
+       the median period, which is what an extra or a missing pair of crossings makes.
+     - ``tests/test_waveform.py::test_duty_rejects_an_extra_pair_of_crossings``
    * - T9
      - The pump's dummy buffer sinks only 40 uA, so a DN-only pulse drives ``dummy`` toward the rail and the UP
        source dumps its drain charge into ``vctrl`` at the next UP.
