@@ -267,6 +267,8 @@ async def dead_pump(dut, notes):
     """Calibration passes, but the loop cannot pull the VCO onto 1.44 GHz: two time-outs and cal_fail."""
     params = corners.corner_params("tt")[0]
     params.icp_up_a = params.icp_dn_a = 0.0
+    params.pump_up_a = [0.0] * len(params.pump_up_a)
+    params.pump_dn_a = [0.0] * len(params.pump_dn_a)
     await failing_part(dut, notes, params)
     assert notes["cause"] == CAUSE_TIME_OUT, f"cause {notes['cause']}"
 
