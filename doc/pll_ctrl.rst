@@ -117,8 +117,9 @@ failed run for a time-out (no lock within 1024 cycles of ``loop_en``) and for a 
 1.44 GHz ends in ``cal_fail`` and never in ``locked``.
 
 Note that a stopped VCO is seen only through the drift of the free-running ring. A ring that is off 720 MHz by a
-fraction e takes 1 ns / (22.2 ns e) cycles to leave the window, and one window more to drop ``locked``. The
-bench's ring sits 10 ppm off, which takes 103 us.
+fraction e takes 1 ns / (22.2 ns e) cycles to leave the window, and one window more to drop ``locked``. The fitted
+tt ring is 0.5 % fast at trim 8, and ``locked`` falls 3.1 us after the VCO stops. The model's placeholder ring, at
+exactly 720 MHz, sat 10 ppm off the bench's 22.222 ns reference and took 103 us.
 
 Reference watchdog
 ------------------
@@ -244,8 +245,8 @@ it with a nonzero exit and no figures. The corners use ``tests/cases/params_CORN
 model's placeholder parameters otherwise (shifted for ss and ff), and the bench prints which it used.
 
 Every case also fails on an unknown output after reset. The results below are from one run of
-``python3 -m sampling_clock.logic`` on the RTL with the model's placeholder parameters, which took 51 CPU-s for
-all 24 cases.
+``python3 -m sampling_clock.logic``, which took 52 CPU-s for all 24 cases. The tt cases used
+``tests/cases/params_tt.json`` (fitted from schematic block runs), and ss and ff used the placeholders.
 
 .. list-table::
    :header-rows: 1
@@ -265,7 +266,7 @@ all 24 cases.
    * - ``cold_start_tt``, ``_ss``, ``_ff``
      - corner parameters
      - lock within 40 us, band and trim nearest target, edges within 1 ns
-     - 37.3, 36.5, 36.3 us, bands 3, 2, 5
+     - 36.9, 36.5, 36.3 us, bands 3, 2, 5
    * - ``bands_all_high``, ``bands_all_low``
      - every band 30 % off
      - ``cal_fail``, never locked
@@ -274,14 +275,10 @@ all 24 cases.
      - slowest band reads 130 or 131 counts at the preset and bottoms out at 1.445 GHz
      - two time-outs, ``cal_fail``, never locked
      - cause 4 at 108.6 us
-   * - ``silent_vco``
-     - VCO never starts
+   * - ``silent_vco``, ``free_running_ring``
+     - VCO never starts, or runs outside the ILFD's lock range
      - ``cal_fail``, never locked
      - cause 1
-   * - ``free_running_ring``
-     - VCO outside the ILFD's lock range
-     - ``cal_fail``, never locked
-     - cause 2
    * - ``dead_pump``
      - no pump current
      - two time-outs, ``cal_fail``
@@ -289,7 +286,7 @@ all 24 cases.
    * - ``band_step_10/50/90_gain_high/low``
      - 1.44 GHz at 10, 50 and 90 % of a band step, VCO gain +20 and -20 %
      - clean lock on the nearer band
-     - all lock, 36.5 to 38.2 us
+     - all lock, 36.5 to 36.8 us
    * - ``slow_vco_start``
      - VCO starts 3 us after ``vco_en``
      - ``cal_fail`` or a clean lock, never a false lock
@@ -297,7 +294,7 @@ all 24 cases.
    * - ``ref_lost_10us``
      - ``ref`` stopped 10 us in lock
      - ``locked`` and ``loop_en`` low within 2 us, clean relock
-     - 1.46 us, relock 33.4 us after ``ref`` returns
+     - 1.41 us, relock 33.2 us after ``ref`` returns
    * - ``loss_of_lock_rerun``
      - three ``ref`` edges dropped after 4200 locked cycles
      - rerun, clean relock, no failed run
@@ -307,17 +304,17 @@ all 24 cases.
      - ``cal_fail``
      - cause 5
    * - ``vco_stops_after_lock``
-     - VCO stops in lock, ring 10 ppm off
+     - VCO stops in lock
      - ``locked`` low once the ring drifts out, then ``cal_fail``
-     - low after 102.9 us, cause 1
+     - low after 3.1 us, cause 2
    * - ``vco_stops_ring_1pct_fast``
-     - VCO stops in lock, ring 1.8 % off
+     - the same with every ring code 1 % faster
      - as above
-     - low after 2.54 us, cause 1
+     - low after 1.98 us, cause 1
    * - ``registers_manual_mode``
      - register writes, manual codes, enable low
      - read-back, lock on the manual codes, enables low
-     - lock 4.8 us after restart
+     - lock 4.6 us after restart
 
 The planted fault ``tests/faults/band_search.patch`` reverses the band decision. With it applied to a copy, 16 of
 24 cases fail in the same bench.
