@@ -22,6 +22,7 @@ PUMP_LEVELS = (0.2, 0.4, 0.8, 1.2, 1.4, 1.6)
 RING_SETTLE = 8e-9
 RING_RUN = 24e-9
 LOCK_STEPS = 3
+DIVIDER_NODES = ("v(tap0)", "v(xdiv.div2)", "v(xdiv.div4)", "v(xdiv.div8)", "v(fb)")
 INJECTION_V = 0.3                    # VCO-like swing on each side, through half the coil's parallel resistance
 
 
@@ -408,9 +409,6 @@ def lock_runs(runs, trim):
             "lock_resolution_hz": max(low_locked - low_free, high_free - high_locked)}
 
 
-DIVIDER_NODES = ("v(tap0)", "v(xdiv.div2)", "v(xdiv.div4)", "v(xdiv.div8)", "v(fb)")
-
-
 def divider_delay(times, columns):
     """VCO edge to fb edge, summed stage by stage so that no stage is taken a period off.
 
@@ -670,6 +668,7 @@ def fit(header, cells, vdd, corner, folder):
         generator=f"python3 -m sampling_clock.model --params-out, block runs at {corner} (schematic)",
     )
     params.check()
+    (runs.folder / "cpu_seconds.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in runs.cpu.items()))
     details = {"cpu_s": dict(runs.cpu), "lock_band": lock_band, "vlock_v": vlock, "pump_c2_f": pump["c2_pump_f"],
                "ring_measured_codes": list(RING_CODES), "lock_resolution_hz": lock["lock_resolution_hz"]}
     return params, details

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from sampling_clock import waveform
+from sampling_clock import blocks, model, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("bias", "vddc", "pfd", "cp", "lpf", "vco", "ilfd", "ilfd_dac", "tapbuf", "tspc_div2", "outbuf")
@@ -209,6 +209,22 @@ def run(folder, header, cells, vdd, corner):
         "vctrl_final_v": float(numpy.interp(stop, times, columns["v(xdut.vctrl)"])),
         "lock_drift_ps": drift * 1e12,
     }
+
+    # MODEL COMPARISON
+    # The model is fitted at this corner and started in this run's state; its phase error is compared cycle by cycle.
+    try:
+        params, cpu = blocks.fit_step(header, cells, vdd, corner, folder / "model", preset["band"], preset["trim"])
+        recorded = numpy.loadtxt(folder / "loop_phase.txt", skiprows=1, ndmin=2)
+        error_pct, model_errors = model.model_error_pct(params, recorded[:, 1], preset["band"], preset["trim"], PHASE_STEP)
+    except (blocks.BlockError, ValueError, OSError) as error:
+        raise LoopError(f"model comparison: {error}", figures) from None
+    with open(folder / "model_phase.txt", "w") as record:
+        record.write("time_s transistor_s model_s\n")
+        for row, value in zip(recorded, model_errors):
+            record.write(f"{row[0]:.6e} {row[1]:.6e} {value:.6e}\n")
+    figures["model_error_pct"] = error_pct
+    figures["model_cpu_minutes"] = sum(cpu.values()) / 60
+    figures["model_c2_pf"] = params.c2_f * 1e12
 
     # A phase error still moving at the end of the run is no lock figure
     if drift > SETTLED:

@@ -1,0 +1,104 @@
+import numpy
+import pytest
+
+from sampling_clock import blocks
+
+
+def admittance(frequency, r, c1, c2):
+    s = 2j * numpy.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r * c1)
+
+
+# FILTER FIT
+@pytest.mark.parametrize("r, c1, c2", [(10e3, 45e-12, 0.77e-12), (1e3, 45e-12, 0.77e-12), (20e3, 20e-12, 2.5e-12)])
+def test_filter_fit_recovers_the_network(r, c1, c2):
+    frequency = numpy.geomspace(100, 1e9, 141)
+    fitted = blocks.filter_fit(frequency, admittance(frequency, r, c1, c2))
+    assert fitted == pytest.approx((r, c1, c2), rel=1e-4)
+
+
+def test_filter_fit_refuses_another_network():
+    frequency = numpy.geomspace(100, 1e9, 141)
+    s = 2j * numpy.pi * frequency
+    parallel = 1 / 10e3 + s * 45e-12
+    with pytest.raises(blocks.BlockError):
+        blocks.filter_fit(frequency, parallel)
+
+
+def test_sweep_table_read_and_refused(tmp_path):
+    path = tmp_path / "sweep.txt"
+    rows = "\n".join(f"{f:.6e} {f * 1e-9:.6e} {-f * 1e-9:.6e}" for f in numpy.geomspace(100, 1e9, 20))
+    path.write_text(" frequency a b\n" + rows + "\n")
+    frequency, columns = blocks.read_sweep(path, ["a", "b"])
+    assert frequency[0] == pytest.approx(100) and columns["b"][-1] == pytest.approx(-1)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_sweep(path, ["c"])
+    path.write_text(" frequency a b\n1e2 x 3\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_sweep(path, ["a"])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_sweep(tmp_path / "missing.txt", ["a"])
+
+
+# PUMP RANGE
+def test_working_range_stops_at_the_first_weak_level_either_side():
+    levels = [0.2, 0.4, 0.8, 1.2, 1.4, 1.6]
+    up = [300e-6, 500e-6, 500e-6, 500e-6, 450e-6, 350e-6]
+    down = [500e-6, 500e-6, 500e-6, 480e-6, 420e-6, 500e-6]
+    assert blocks.working_range(levels, up, down, 0.9) == (0.4, 1.4)
+    assert blocks.working_range(levels, down, up, 0.9) == (0.4, 1.4)
+
+
+def test_working_range_refuses_a_dead_pump_at_the_preset():
+    levels = [0.4, 0.9, 1.4]
+    with pytest.raises(blocks.BlockError):
+        blocks.working_range(levels, [500e-6, 100e-6, 500e-6], [500e-6] * 3, 0.9)
+
+
+# EDGES
+def square(times, period, delay, high=1.5):
+    return numpy.where(((times - delay) / period) % 1 < 0.5, high, 0.0)
+
+
+def test_divider_delay_adds_every_stage():
+    step = 2e-12
+    times = numpy.arange(0, 60e-9, step)
+    vco_period = 1 / 1.44e9
+    stage = [30e-12, 120e-12, 60e-12, 150e-12, 140e-12, 130e-12, 125e-12]
+    columns = {"v(vco_p)": numpy.sin(2 * numpy.pi * times / vco_period), "v(vco_n)": -numpy.sin(2 * numpy.pi * times / vco_period)}
+    delay = stage[0]
+    ring = square(times, 2 * vco_period, delay)
+    columns["v(q0)"], columns["v(q180)"] = ring, 1.5 - ring
+    periods = [2 * vco_period, 4 * vco_period, 8 * vco_period, 16 * vco_period, 32 * vco_period]
+    for node, period, extra in zip(blocks.DIVIDER_NODES, [2 * vco_period] + periods[1:], stage[1:]):
+        delay += extra
+        columns[node] = square(times, period, delay)
+    assert blocks.divider_delay(times, columns) == pytest.approx(sum(stage[:6]), abs=5e-12)
+
+
+def test_divider_delay_needs_an_fb_edge():
+    times = numpy.arange(0, 5e-9, 2e-12)
+    columns = {name: numpy.zeros_like(times) for name in ("v(vco_p)", "v(vco_n)", "v(q0)", "v(q180)", *blocks.DIVIDER_NODES)}
+    with pytest.raises(blocks.BlockError):
+        blocks.divider_delay(times, columns)
+
+
+def test_window_frequency_counts_edges_and_refuses_too_few():
+    edges = numpy.arange(0, 100e-9, 1 / 1.44e9)
+    assert blocks.window_frequency(edges, 20e-9, 40e-9) == pytest.approx(1.44e9, rel=1e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.window_frequency(edges, 20e-9, 21e-9)
+
+
+# PORTS
+def test_instance_connects_ports_by_name(tmp_path):
+    netlist = tmp_path / "pfd.spice"
+    netlist.write_text("* cell\n.subckt pfd VDD VSS ref fb loop_en\n+ up upb dn dnb\n.ends\n")
+    cells = f".include {netlist}\n"
+    nets = {"VDD": "VDD", "VSS": "0", "ref": "r", "fb": "f", "loop_en": "en", "up": "u", "upb": "ub", "dn": "d", "dnb": "db"}
+    assert blocks.instance(cells, "X1", "pfd", nets) == "X1 VDD 0 r f en u ub d db pfd"
+    del nets["loop_en"]
+    with pytest.raises(blocks.BlockError):
+        blocks.instance(cells, "X1", "pfd", nets)
+    with pytest.raises(blocks.BlockError):
+        blocks.instance(cells, "X1", "cp", nets)
