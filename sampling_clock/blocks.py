@@ -519,17 +519,21 @@ def vco_sweep(runs, trim):
     return table
 
 
-def vco_lock_run(runs, trim, band, vctrl):
-    """From a settled bias: a 20 mV step at the lock point for capacitance and gain, then two wider points.
+def vco_lock_run(runs, trim, band, vctrl, offsets=(-0.2, 0.2)):
+    """From a settled bias: a 20 mV step at the lock point for capacitance and gain, then wider points, 50 ns each.
 
     The tank's common mode settles for about 200 ns after the operating point, so the step waits for it."""
     vdd = runs.vdd
-    step_at, wide_low_at, wide_high_at, stop = 250e-9, 350e-9, 400e-9, 450e-9
-    small, wide = 20e-3, 0.2
+    step_at, wide_low_at = 250e-9, 350e-9
+    slot = 50e-9
+    small = 20e-3
     edge = 1e-9
-    vctrl_wave = pwl([(0, vctrl), (step_at, vctrl), (step_at + edge, vctrl + small), (wide_low_at, vctrl + small),
-                      (wide_low_at + edge, vctrl - wide), (wide_high_at, vctrl - wide),
-                      (wide_high_at + edge, vctrl + wide)])
+    points = [(0, vctrl), (step_at, vctrl), (step_at + edge, vctrl + small), (wide_low_at, vctrl + small)]
+    for index, offset in enumerate(offsets):
+        begin = wide_low_at + index * slot
+        points += [(begin + edge, vctrl + offset), (begin + slot, vctrl + offset)]
+    stop = wide_low_at + len(offsets) * slot
+    vctrl_wave = pwl(points)
     band_waves = [f"{vdd * (band >> bit & 1)}" for bit in range(3)]
     body = vco_body(runs, trim, vctrl_wave, f"{vdd}", band_waves)
     control = [f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
@@ -558,14 +562,12 @@ def vco_lock_run(runs, trim, band, vctrl):
     after = mean_charge(wide_low_at - window, wide_low_at - 1e-9)
     leak = (before - earlier) / (window + 10e-9)
     capacitance = -(after - before - leak * (wide_low_at - step_at)) / small
-    return {
-        "settled_hz": settled,
-        "vctrl_cap_f": capacitance,
-        "kvco_hz_per_v": (stepped - settled) / small,
-        "points": {vctrl: settled, vctrl + small: stepped,
-                   vctrl - wide: window_frequency(edges, wide_high_at - READ, wide_high_at),
-                   vctrl + wide: window_frequency(edges, stop - READ, stop)},
-    }
+    points = {vctrl: settled, vctrl + small: stepped}
+    for index, offset in enumerate(offsets):
+        end = wide_low_at + (index + 1) * slot
+        points[vctrl + offset] = window_frequency(edges, end - READ, end)
+    return {"settled_hz": settled, "vctrl_cap_f": capacitance, "kvco_hz_per_v": (stepped - settled) / small,
+            "points": points}
 
 
 def vco_start_run(runs, trim, band, vctrl, settled):
@@ -595,18 +597,17 @@ def vco_start_run(runs, trim, band, vctrl, settled):
 
 # FIT
 RING_CODES = (0, 3, 6, 9, 12, 15)
-PUMP_RANGE_FRACTION = 0.8            # working range: both currents above this share of their value at the preset
+PUMP_RANGE_FRACTION = 0.8            # working range: both currents above this share of their largest value
 
 
 def working_range(levels, up, down, preset):
-    """Outermost control voltages where both pump currents stay above 80 % of their values at the preset."""
+    """Outermost control voltages around the preset where both pump currents stay above 80 % of their largest value."""
     levels = numpy.asarray(levels)
-    share = numpy.minimum(numpy.asarray(up) / numpy.interp(preset, levels, up),
-                          numpy.asarray(down) / numpy.interp(preset, levels, down))
+    share = numpy.minimum(numpy.asarray(up) / max(up), numpy.asarray(down) / max(down))
     good = share >= PUMP_RANGE_FRACTION
     middle = int(numpy.argmin(abs(levels - preset)))
     if not good[middle]:
-        raise BlockError("the pump does not work at its own preset")
+        raise BlockError("the pump is weak at its own preset")
     low = high = middle
     while low > 0 and good[low - 1]:
         low -= 1
@@ -688,7 +689,8 @@ def fit_step(header, cells, vdd, corner, folder, band, trim):
     if not locked:
         raise BlockError(f"the ring does not lock to 1.44 GHz at trim {trim}")
     delay = divider_delay(times, columns)
-    point = vco_lock_run(runs, trim, band, preset)
+    # The transistor loop settles up to 0.3 V above the preset at ss, so the curve reaches beyond that
+    point = vco_lock_run(runs, trim, band, preset, offsets=(-0.2, 0.2, 0.45))
 
     # The other bands are the preset band moved by a band step each, so that the preset band stays the nearest
     voltage = sorted(point["points"])
