@@ -402,18 +402,27 @@ def vco_phase_psd(tank, coefficients, temperature):
     weight_p = isf(coefficients, place)[:, None]
     weight_n = isf(coefficients, (place + 0.5) % 1.0)[:, None]
     cross = (total - positive - negative) / 2
-    weighted = weight_p ** 2 * positive + weight_n ** 2 * negative + 2 * weight_p * weight_n * cross
-
-    # Noise that folds from around the carrier is white; the tank's own spectrum at the carrier sets it, and the
-    # low-frequency spectrum only adds where its flicker rises above that level. Averaging power over the cycle
-    # ignores the cancellation that a symmetric waveform gives flicker, so that part is an upper bound.
     carrier = np.argmin(np.abs(frequency - VCO_HZ))
-    weighted = np.maximum(weighted, weighted[:, carrier:carrier + 1])
-    average = weighted.mean(axis=0)
 
+    # WHITE
+    # Noise near the carrier and its harmonics folds to the offset, so the tank's spectrum at the carrier sets the
+    # white level, averaged in power over the cycle.
+    weighted = weight_p ** 2 * positive + weight_n ** 2 * negative + 2 * weight_p * weight_n * cross
+    white = weighted[:, carrier].mean()
     coil = 4 * BOLTZMANN * temperature / tank["coil_parallel_ohm"] * np.mean((weight_p - weight_n) ** 2)
+
+    # FLICKER
+    # Low-frequency noise above the white level is one slow process per node whose strength follows the bias point,
+    # so it is averaged in amplitude over the cycle. The part common to both nodes (the tail current) adds coherently.
+    excess_p = np.sqrt(np.maximum(positive - positive[:, carrier:carrier + 1], 0))
+    excess_n = np.sqrt(np.maximum(negative - negative[:, carrier:carrier + 1], 0))
+    correlation = np.clip(cross / np.sqrt(np.maximum(positive * negative, 1e-300)), -1, 1)
+    common = (weight_p * excess_p + weight_n * excess_n * correlation).mean(axis=0)
+    alone = (weight_n * excess_n * np.sqrt(1 - correlation ** 2)).mean(axis=0)
+    flicker = common ** 2 + alone ** 2
+
     keep = frequency < VCO_HZ / 10
-    return frequency[keep], (average[keep] + coil) / (2 * np.pi * frequency[keep]) ** 2
+    return frequency[keep], (white + coil + flicker[keep]) / (2 * np.pi * frequency[keep]) ** 2
 
 
 def reference_psd(frequency, reference):

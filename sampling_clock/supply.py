@@ -188,13 +188,19 @@ def modulation(times, values, frequency, harmonics=2, order=2):
     }
 
 
-def pushing(vco_edges, frequency, amplitude):
-    """Frequency modulation of an oscillator, from its edge times, per volt of a supply ripple amplitude * cos(2 pi f t).
-    Returns the carrier in Hz and the complex sensitivity in Hz/V, relative to the ripple's cosine."""
-    vco_edges = np.asarray(vco_edges, dtype=float)
-    count = np.arange(len(vco_edges), dtype=float)
-    period = np.polyfit(count, vco_edges, 1)[0]
-    fit = modulation(vco_edges, vco_edges - count * period, frequency)
+def pushing(edges, reference, frequency, amplitude):
+    """Frequency modulation of an oscillator per volt of a supply ripple amplitude * cos(2 pi f t), from its edge times
+    against those of a twin on a clean supply, so that the start-up drift they share cancels. Returns the carrier in Hz
+    and the complex sensitivity in Hz/V relative to the ripple's cosine."""
+    edges = np.asarray(edges, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    edges = edges[(edges > reference[0]) & (edges < reference[-1])]
+    if len(edges) < 10:
+        raise SupplyError(f"{len(edges)} edges of the rippled oscillator lie within its twin's record")
+    count = np.arange(len(edges), dtype=float)
+    period = np.polyfit(count, edges, 1)[0]
+    lag = np.interp(edges, reference, np.arange(len(reference), dtype=float)) - count
+    fit = modulation(edges, (lag - np.mean(lag)) * period, frequency)
     carrier = 1 / period
     omega = 2 * np.pi * frequency
     # Edges arrive early while the frequency is high: df = -f0 d(dt)/dt.
@@ -233,14 +239,17 @@ def deck_text(header, cells, vdd, band, stop, table):
 
 def vco_deck_text(header, cells, vdd, band, stop, table):
     lines = [
-        "Supply ripple on the VCO, its bias and its ILFD load",
+        "Supply ripple on the VCO, its bias and its ILFD load, beside a twin on a clean supply",
         header.rstrip(),
         *includes(cells),
         "",
+        f"Vclean vdd_clean 0 {vdd}",
         f"Vripple vdd_ripple 0 SIN({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ} 0 0 90)",
         "",
         *oscillator("b", "vdd_ripple", band),
         *divider("b", "vdd_ripple", "vco_p_b", "vco_n_b", outputs=False),
+        *oscillator("c", "vdd_clean", band),
+        *divider("c", "vdd_clean", "vco_p_c", "vco_n_c", outputs=False),
         ".options klu",
         "",
         ".control",
@@ -248,7 +257,7 @@ def vco_deck_text(header, cells, vdd, band, stop, table):
         f"tran {FREQUENCY_STEP:.4e} {stop:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table} v(vco_p_b) v(vco_n_b)",
+        f"wrdata {table} v(vco_p_b) v(vco_n_b) v(vco_p_c) v(vco_n_c)",
         ".endc",
         ".end",
     ]
@@ -267,8 +276,10 @@ def analyse(edge_table, vco_table, vdd, start=SETTLE):
     figures = {"ripple_hz": RIPPLE_HZ, "ripple_pp_v": RIPPLE_PP}
 
     # VCO pushing at the ripple frequency
-    times, columns = judged(vco_table, ["v(vco_p_b)", "v(vco_n_b)"], start)
-    carrier, sensitivity = pushing(oscillator_edges(times, columns["v(vco_p_b)"], columns["v(vco_n_b)"]), RIPPLE_HZ, RIPPLE_PP / 2)
+    times, columns = judged(vco_table, ["v(vco_p_b)", "v(vco_n_b)", "v(vco_p_c)", "v(vco_n_c)"], start)
+    rippled = oscillator_edges(times, columns["v(vco_p_b)"], columns["v(vco_n_b)"])
+    clean = oscillator_edges(times, columns["v(vco_p_c)"], columns["v(vco_n_c)"])
+    carrier, sensitivity = pushing(rippled, clean, RIPPLE_HZ, RIPPLE_PP / 2)
     figures["vco_hz"] = carrier
     figures["vco_pushing_mhz_per_v"] = abs(sensitivity) / 1e6
     figures["vco_pushing_phase_deg"] = float(np.degrees(np.angle(sensitivity)))

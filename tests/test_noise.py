@@ -86,6 +86,20 @@ def test_vco_phase_noise_from_bias_points():
     assert psd == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("coefficients, expected", [([0.0, 3e11, 0.0], 0.0), ([3e11, 0.0, 0.0], (2 * 3e11) ** 2)])
+def test_tail_flicker_adds_coherently(coefficients, expected):
+    # a tail current noise that splits evenly into both nodes above a white floor at the carrier
+    points, frequency = noise.BIAS_POINTS, np.array([1e3, 1e6, 1.44e9])
+    level = np.tile([1e-18, 1e-20, 1e-24], (points, 1))
+    tank = {"frequency_hz": frequency, "positive_a2_hz": level, "negative_a2_hz": level, "sum_a2_hz": 4 * level,
+            "coil_parallel_ohm": 1e30}
+    grid, psd = vco_phase_psd(tank, coefficients, 300.0)
+    place = (np.arange(points) + 0.5) / points
+    white = np.mean((noise.isf(coefficients, place) + noise.isf(coefficients, place + 0.5)) ** 2) * 1e-24
+    excess = np.array([1e-18, 1e-20]) - 1e-24
+    assert psd * (2 * np.pi * grid) ** 2 == pytest.approx(white + expected * excess, rel=1e-6, abs=1e-3)
+
+
 def test_vco_spectra_on_different_grids_fail():
     tank = {"frequency_hz": [1e3, 1e6], "positive_a2_hz": np.ones((16, 2)), "negative_a2_hz": np.ones((16, 3)),
             "sum_a2_hz": np.ones((16, 2)), "coil_parallel_ohm": 362.0}

@@ -13,10 +13,12 @@ RIPPLE = 10e6
 
 # SYNTHETIC CLOCKS
 
-def vco_edges(stop=400e-9, deviation=0.0):
-    """Rising edges of an oscillator at VCO Hz whose frequency moves by deviation * cos(2 pi RIPPLE t)."""
+def vco_edges(stop=400e-9, deviation=0.0, settling=0.0):
+    """Rising edges of an oscillator at VCO Hz whose frequency moves by deviation * cos(2 pi RIPPLE t), and starts
+    settling higher by the given share with a 50 ns time constant."""
     fine = np.arange(0, stop, 0.5e-12)
     phase = VCO * fine + deviation / (2 * np.pi * RIPPLE) * np.sin(2 * np.pi * RIPPLE * fine)
+    phase += settling * VCO * 50e-9 * (1 - np.exp(-fine / 50e-9))
     return np.interp(np.arange(1, np.floor(phase[-1])), phase, fine)
 
 
@@ -73,8 +75,11 @@ def test_nan_fails():
 
 @pytest.mark.parametrize("deviation", [2e5, -2e5])
 def test_pushing_keeps_its_sign(deviation):
-    carrier, sensitivity = pushing(vco_edges(deviation=deviation), RIPPLE, 9e-3)
-    assert carrier == pytest.approx(VCO, rel=1e-5)
+    # a start-up drift 40 times the modulation, shared by both oscillators
+    rippled = vco_edges(deviation=deviation, settling=5e-3)
+    clean = vco_edges(settling=5e-3)
+    carrier, sensitivity = pushing(rippled[rippled > 60e-9], clean[clean > 60e-9], RIPPLE, 9e-3)
+    assert carrier == pytest.approx(VCO, rel=2e-3)
     assert sensitivity.real == pytest.approx(deviation / 9e-3, rel=0.01)
     assert abs(sensitivity.imag) < 0.01 * abs(sensitivity.real)
 
@@ -87,7 +92,9 @@ def tables(folder, amplitudes, deviation=2e5, stop=320e-9, step=4e-12):
     phase_a = VCO * time
     phase_b = VCO * time + deviation / (2 * np.pi * RIPPLE) * np.sin(2 * np.pi * RIPPLE * time)
     write(folder / "vco.txt", time, {"v(vco_p_b)": 0.6 + 0.8 * np.sin(2 * np.pi * phase_b),
-                                      "v(vco_n_b)": 0.6 - 0.8 * np.sin(2 * np.pi * phase_b)})
+                                      "v(vco_n_b)": 0.6 - 0.8 * np.sin(2 * np.pi * phase_b),
+                                      "v(vco_p_c)": 0.6 + 0.8 * np.sin(2 * np.pi * phase_a),
+                                      "v(vco_n_c)": 0.6 - 0.8 * np.sin(2 * np.pi * phase_a)})
     columns = {
         "v(vco_p_a)": 0.6 + 0.8 * np.sin(2 * np.pi * phase_a),
         "v(vco_n_a)": 0.6 - 0.8 * np.sin(2 * np.pi * phase_a),
