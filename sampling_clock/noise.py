@@ -59,7 +59,7 @@ def kick_source(times):
     return f"Ikick 0 vco_p_a PWL({' '.join(points)})"
 
 
-def kick_deck(header, cells, vdd, band, table):
+def kick_deck(header, cells, vdd, band, table, vctrl=supply.VCTRL):
     period = 1 / VCO_HZ
     kicks = kick_times(period)
     stop = kicks[-1] + SPACING * period
@@ -70,7 +70,7 @@ def kick_deck(header, cells, vdd, band, table):
         "",
         f"Vdd vdd 0 {vdd}",
         "",
-        *supply.oscillator("a", "vdd", band),
+        *supply.oscillator("a", "vdd", band, vctrl),
         *supply.divider("a", "vdd", "vco_p_a", "vco_n_a", outputs=False),
         "* KICKS",
         kick_source(kicks),
@@ -88,7 +88,7 @@ def kick_deck(header, cells, vdd, band, table):
     return "\n".join(lines) + "\n", kicks
 
 
-def rail_deck(header, cells, vdd, band, table):
+def rail_deck(header, cells, vdd, band, table, vctrl=supply.VCTRL):
     """The ILFD, taps and buffers behind the VCO, with a current ripple into vddc once they have started."""
     stop = RAIL_START + RAIL_PERIODS / RAIL_HZ
     lines = [
@@ -98,7 +98,7 @@ def rail_deck(header, cells, vdd, band, table):
         "",
         f"Vdd vdd 0 {vdd}",
         "",
-        *supply.oscillator("a", "vdd", band),
+        *supply.oscillator("a", "vdd", band, vctrl),
         *supply.divider("a", "vdd", "vco_p_a", "vco_n_a"),
         "* RAIL RIPPLE",
         f"Irail 0 vddc_a SIN(0 {RAIL_AMPS} {RAIL_HZ} {RAIL_START:.6e})",
@@ -281,15 +281,16 @@ def read_spectrum(path):
 
 # SOURCES
 
-def sources(header, cells, folder):
+def sources(header, cells, folder, band=None, vctrl=supply.VCTRL):
+    """band and vctrl default to the corner's preset band and the pump's preset; the model can pass its lock point."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner, vdd, temp = supply.settings(header)
-    band = loop.PRESETS[corner]["band"]
+    band = loop.PRESETS[corner]["band"] if band is None else band
     cpu = 0.0
 
     # kicks
-    text, kicks = kick_deck(header, cells, vdd, band, "kick.txt")
+    text, kicks = kick_deck(header, cells, vdd, band, "kick.txt", vctrl)
     deck = folder / "kick.sp"
     deck.write_text(text)
     cpu += supply.simulate(deck, folder)
@@ -313,7 +314,7 @@ def sources(header, cells, folder):
     points = [(float(np.interp(moment, times, columns["v(vco_p_a)"])), float(np.interp(moment, times, columns["v(vco_n_a)"])))
               for moment in at]
     deck = folder / "bias_points.sp"
-    deck.write_text(bias_deck(header, cells, vdd, band, points))
+    deck.write_text(bias_deck(header, cells, vdd, band, points, vctrl))
     cpu += supply.simulate(deck, folder)
     spectra = {}
     for output in ("ip", "in", "isum"):
@@ -323,7 +324,7 @@ def sources(header, cells, folder):
 
     # rail sensitivity of every output edge
     deck = folder / "rail.sp"
-    deck.write_text(rail_deck(header, cells, vdd, band, "rail.txt"))
+    deck.write_text(rail_deck(header, cells, vdd, band, "rail.txt", vctrl))
     cpu += supply.simulate(deck, folder)
     log = (folder / "rail.log").read_text(errors="replace")
     current = [line.split("=")[1] for line in log.splitlines() if line.startswith("rail_current_a =")]
@@ -350,7 +351,7 @@ def sources(header, cells, folder):
 
     # pump and rail noise
     deck = folder / "pump.sp"
-    deck.write_text(pump_deck(header, cells, vdd, rail_ohm))
+    deck.write_text(pump_deck(header, cells, vdd, rail_ohm, vctrl))
     cpu += supply.simulate(deck, folder)
     pump_frequency, pump_density = read_spectrum(folder / "pump.txt")
     rail_frequency, rail_density = read_spectrum(folder / "rail_noise.txt")
@@ -359,6 +360,7 @@ def sources(header, cells, folder):
         "corner": corner,
         "temperature_k": temp + 273.15,
         "band": band,
+        "vctrl_v": vctrl,
         "vco_hz": 1 / period,
         "isf": {
             "kick_coulomb": kick_charge,
@@ -541,6 +543,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Measured noise sources of the sampling clock at one corner")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/noise")
+    parser.add_argument("--band", type=int, default=None, help="VCO band, the corner's preset by default")
+    parser.add_argument("--vctrl", type=float, default=supply.VCTRL, help="held control voltage")
     arguments = parser.parse_args(argv)
 
     if "SIGNOFF_NETLIST" in os.environ:
@@ -555,7 +559,7 @@ def main(argv=None):
         loop.standalone_init(folder)
 
     try:
-        found = sources(header, cells, folder)
+        found = sources(header, cells, folder, arguments.band, arguments.vctrl)
     except (NoiseError, supply.SupplyError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

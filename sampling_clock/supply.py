@@ -17,6 +17,7 @@ FREQUENCY_STEP = 1 / (50 * VCO_HZ)  # pushing
 RIPPLE_HZ = 10e6
 RIPPLE_PP = 18e-3
 SETTLE = 60e-9     # VCO start, ring lock and the rail's load step, before anything is judged
+TWIN_SETTLE = 30e-9 # the twin takes out the start-up drift, so only the tank's own start is waited for
 PERIODS = 2.5      # ripple periods judged
 DRIFT_LIMIT = 2e-12 # slow delay drift allowed in one ripple period
 VCTRL = 0.9        # the pump's preset, near the lock point of the preset band
@@ -210,7 +211,7 @@ def pushing(edges, reference, frequency, amplitude):
 
 # BENCH
 
-def deck_text(header, cells, vdd, band, stop, table):
+def deck_text(header, cells, vdd, band, stop, table, vctrl=VCTRL):
     lines = [
         "Supply ripple on the ILFD, taps and output buffers behind a VCO on a clean supply",
         header.rstrip(),
@@ -221,7 +222,7 @@ def deck_text(header, cells, vdd, band, stop, table):
         f"Vclean vdd_clean 0 {vdd}",
         f"Vripple vdd_ripple 0 SIN({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ} 0 0 90)",
         "",
-        *oscillator("a", "vdd_clean", band),
+        *oscillator("a", "vdd_clean", band, vctrl),
         *divider("a", "vdd_ripple", "vco_p_a", "vco_n_a"),
         ".options klu",
         "",
@@ -237,19 +238,18 @@ def deck_text(header, cells, vdd, band, stop, table):
     return "\n".join(lines) + "\n"
 
 
-def vco_deck_text(header, cells, vdd, band, stop, table):
+def vco_deck_text(header, cells, vdd, band, stop, table, vctrl=VCTRL):
+    """The ILFD load is left out here to keep the run short, because pushing comes through the tail and the bias."""
     lines = [
-        "Supply ripple on the VCO, its bias and its ILFD load, beside a twin on a clean supply",
+        "Supply ripple on the VCO and its bias, beside a twin on a clean supply",
         header.rstrip(),
         *includes(cells),
         "",
         f"Vclean vdd_clean 0 {vdd}",
         f"Vripple vdd_ripple 0 SIN({vdd} {RIPPLE_PP / 2} {RIPPLE_HZ} 0 0 90)",
         "",
-        *oscillator("b", "vdd_ripple", band),
-        *divider("b", "vdd_ripple", "vco_p_b", "vco_n_b", outputs=False),
-        *oscillator("c", "vdd_clean", band),
-        *divider("c", "vdd_clean", "vco_p_c", "vco_n_c", outputs=False),
+        *oscillator("b", "vdd_ripple", band, vctrl),
+        *oscillator("c", "vdd_clean", band, vctrl),
         ".options klu",
         "",
         ".control",
@@ -272,11 +272,11 @@ def judged(table, names, start):
     return times[keep], {name: values[keep] for name, values in columns.items()}
 
 
-def analyse(edge_table, vco_table, vdd, start=SETTLE):
+def analyse(edge_table, vco_table, vdd, start=SETTLE, twin_start=TWIN_SETTLE):
     figures = {"ripple_hz": RIPPLE_HZ, "ripple_pp_v": RIPPLE_PP}
 
     # VCO pushing at the ripple frequency
-    times, columns = judged(vco_table, ["v(vco_p_b)", "v(vco_n_b)", "v(vco_p_c)", "v(vco_n_c)"], start)
+    times, columns = judged(vco_table, ["v(vco_p_b)", "v(vco_n_b)", "v(vco_p_c)", "v(vco_n_c)"], twin_start)
     rippled = oscillator_edges(times, columns["v(vco_p_b)"], columns["v(vco_n_b)"])
     clean = oscillator_edges(times, columns["v(vco_p_c)"], columns["v(vco_n_c)"])
     carrier, sensitivity = pushing(rippled, clean, RIPPLE_HZ, RIPPLE_PP / 2)
@@ -312,22 +312,23 @@ def analyse(edge_table, vco_table, vdd, start=SETTLE):
     return figures
 
 
-def sensitivities(header, cells, folder):
+def sensitivities(header, cells, folder, band=None, vctrl=VCTRL):
+    """band and vctrl default to the corner's preset band and the pump's preset; the model can pass its lock point."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner, vdd, _ = settings(header)
-    band = loop.PRESETS[corner]["band"]
-    stop = SETTLE + PERIODS / RIPPLE_HZ
+    band = loop.PRESETS[corner]["band"] if band is None else band
     seconds = 0.0
-    for name, text in (("supply_edges", deck_text), ("supply_vco", vco_deck_text)):
+    for name, text, settle in (("supply_edges", deck_text, SETTLE), ("supply_vco", vco_deck_text, TWIN_SETTLE)):
         deck = folder / f"{name}.sp"
-        deck.write_text(text(header, cells, vdd, band, stop, f"{name}.txt"))
+        deck.write_text(text(header, cells, vdd, band, settle + PERIODS / RIPPLE_HZ, f"{name}.txt", vctrl))
         seconds += simulate(deck, folder)
     try:
         figures = analyse(folder / "supply_edges.txt", folder / "supply_vco.txt", vdd)
     except waveform.MeasurementError as error:
         raise SupplyError(str(error)) from None
     figures["band"] = band
+    figures["vctrl_v"] = vctrl
     figures["cpu_minutes"] = seconds / 60
     return figures
 
@@ -336,6 +337,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Edge modulation and VCO pushing for 18 mV pp at 10 MHz on VDD")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/supply")
+    parser.add_argument("--band", type=int, default=None, help="VCO band, the corner's preset by default")
+    parser.add_argument("--vctrl", type=float, default=VCTRL, help="held control voltage")
     arguments = parser.parse_args(argv)
 
     if "SIGNOFF_NETLIST" in os.environ:
@@ -350,7 +353,7 @@ def main(argv=None):
         loop.standalone_init(folder)
 
     try:
-        figures = sensitivities(header, cells, folder)
+        figures = sensitivities(header, cells, folder, arguments.band, arguments.vctrl)
     except SupplyError as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1

@@ -116,7 +116,7 @@ def write(path, time, columns):
 @pytest.mark.parametrize("order", [(1e-12, 4e-12), (4e-12, 1e-12)])
 def test_worst_edge_in_either_order(tmp_path, order):
     amplitudes = {"clk0": order[0], "clk90": order[1], "clk180": 0.5e-12, "clk270": 0.5e-12}
-    figures = supply.analyse(*tables(tmp_path, amplitudes), 1.8, start=20e-9)
+    figures = supply.analyse(*tables(tmp_path, amplitudes), 1.8, start=20e-9, twin_start=20e-9)
     assert figures["edge_worst_pp_ps"] == pytest.approx(8.0, rel=0.05)
     assert figures["edge_pp_ps"]["clk0_rise"] == pytest.approx(2e12 * order[0], rel=0.05)
     assert figures["edge_pp_ps"]["clk90_fall"] == pytest.approx(2e12 * order[1], rel=0.05)
