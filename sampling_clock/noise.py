@@ -488,9 +488,10 @@ def jitter(sources, params, open_loop_gain, points=400):
     phase["vco"] = interpolate(frequency, grid, vco_open) * high_pass
 
     # The pump adds noise only while both currents are on: white noise scales with the duty, flicker with its square.
+    # The white level is the lowest point in the band, since the spectrum falls again above it with the node poles.
     pump_grid = np.asarray(sources["pump"]["frequency_hz"], dtype=float)
     pump_on = np.asarray(sources["pump"]["on_a2_hz"], dtype=float)
-    floor = pump_on[-1]
+    floor = pump_on[pump_grid <= BAND[1]].min()
     pump_average = duty * floor + duty ** 2 * np.maximum(pump_on - floor, 0)
     pump = interpolate(frequency, pump_grid, pump_average)
     phase["pump"] = pump * (2 * np.pi / icp) ** 2 * n ** 2 * low_pass

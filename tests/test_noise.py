@@ -154,6 +154,19 @@ def test_rail_noise_at_its_edge_sensitivity():
     assert result["jitter_by_source_ps"]["rail"] == pytest.approx(expected, rel=1e-6)
 
 
+@pytest.mark.parametrize("overlap", [200e-12, 400e-12])
+def test_pump_noise_scales_with_its_duty(overlap):
+    sources = quiet_sources()
+    sources["pump"]["on_a2_hz"] = np.full(26, 1e-20)
+    loop = params()
+    loop.reset_overlap_s = overlap
+    result = jitter(sources, loop, stiff_loop)
+    low, high = noise.BAND
+    phase = overlap * 45e6 * 1e-20 * (2 * np.pi / 500e-6) ** 2 * 32 ** 2 / 4 * (high - low)
+    expected = np.sqrt(phase) / (2 * np.pi * 720e6) * 1e12
+    assert result["jitter_by_source_ps"]["pump"] == pytest.approx(expected, rel=1e-3)
+
+
 def test_missing_source_fails():
     sources = quiet_sources()
     del sources["pump"]
