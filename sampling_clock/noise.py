@@ -40,6 +40,7 @@ COIL_Q = 10
 REFERENCE_DBC_1KHZ = -130.0
 REFERENCE_FLOOR_DBC = -160.0
 
+
 class NoiseError(Exception):
     pass
 
@@ -127,7 +128,7 @@ def bias_deck(header, cells, vdd, band, points, vctrl=supply.VCTRL):
         cells.rstrip(),
         "",
         f"Vdd vdd 0 {vdd}",
-        f"Ren vdd en 1k",
+        "Ren vdd en 1k",
     ]
     for bit in range(3):
         lines += supply.level(f"b{bit}", band >> bit & 1, "vdd")
@@ -144,6 +145,7 @@ def bias_deck(header, cells, vdd, band, points, vctrl=supply.VCTRL):
         "Hn in 0 Vn 1",
         "Hsum1 isum imid Vp 1",
         "Hsum2 imid 0 Vn 1",
+        "* .noise needs an input source; this one drives nothing",
         "Vnoise nin 0 dc 0 ac 1",
         "Rnoise nin 0 1k",
         "",
@@ -172,11 +174,13 @@ def pump_deck(header, cells, vdd, rail_ohm, vctrl=supply.VCTRL):
         cells.rstrip(),
         "",
         f"Vdd vdd 0 {vdd}",
+        "",
+        "* PUMP",
         "Ren vdd en 1k",
         "Xbias vdd 0 en icp vtail vvar1 vvar2 vvar3 vpreset bias",
-        "Vup up 0 {0}".format(vdd),
+        f"Vup up 0 {vdd}",
         "Vupb upb 0 0",
-        "Vdn dn 0 {0}".format(vdd),
+        f"Vdn dn 0 {vdd}",
         "Vdnb dnb 0 0",
         f"Vloop loop_en 0 {vdd}",
         "Xcp vdd 0 up upb dn dnb loop_en icp vpreset vctrl cp",
@@ -185,6 +189,7 @@ def pump_deck(header, cells, vdd, rail_ohm, vctrl=supply.VCTRL):
         "Vnoise nin 0 dc 0 ac 1",
         "Rnoise nin 0 1k",
         "",
+        "* QUIET RAIL",
         "Xrail vdd 0 vddc_cell vddc",
         "Vrail vddc_cell vddc 0",
         f"Rload vddc 0 {rail_ohm:.4g}",
@@ -193,10 +198,10 @@ def pump_deck(header, cells, vdd, rail_ohm, vctrl=supply.VCTRL):
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"noise v(icp_noise) Vnoise dec 5 1e3 1e8",
+        "noise v(icp_noise) Vnoise dec 5 1e3 1e8",
         "setplot noise1",
         "wrdata pump.txt onoise_spectrum",
-        f"noise v(vddc) Vnoise dec 5 1e3 1e8",
+        "noise v(vddc) Vnoise dec 5 1e3 1e8",
         "setplot noise3",
         "wrdata rail_noise.txt onoise_spectrum",
         ".endc",
@@ -270,11 +275,13 @@ def read_spectrum(path):
     if len(rows) < 3 or rows[0][0].lower() != "frequency":
         raise NoiseError(f"{path}: no frequency column, or no data")
     try:
-        data = np.array([[float(field) for field in row[:2]] for row in rows[1:]])
-    except (ValueError, IndexError):
-        raise NoiseError(f"{path}: a row that is not two numbers") from None
-    if not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0):
-        raise NoiseError(f"{path}: a density that is not a finite positive number")
+        data = np.array([[float(row[0]), float(row[1])] for row in rows[1:] if len(row) == len(rows[0])])
+    except ValueError:
+        raise NoiseError(f"{path}: a row that is not numbers") from None
+    if len(data) != len(rows) - 1:
+        raise NoiseError(f"{path}: a row with other than {len(rows[0])} fields")
+    if not np.all(np.isfinite(data)) or np.any(data[:, 1] < 0) or np.any(np.diff(data[:, 0]) <= 0):
+        raise NoiseError(f"{path}: a density that is not a finite positive number, or frequencies that do not rise")
     # ngspice writes the noise density in units per root hertz
     return data[:, 0], data[:, 1] ** 2
 
@@ -340,6 +347,8 @@ def sources(header, cells, folder, band=None, vctrl=supply.VCTRL):
     times = times[judged]
     columns = {name: values[judged] for name, values in columns.items()}
     rail_fit = supply.modulation(times[::20], columns["v(vddc_a)"][::20], RAIL_HZ)
+    if rail_fit["pp"] < 1e-4:
+        raise NoiseError(f"the current ripple moved vddc by {rail_fit['pp'] * 1e3:.3g} mV pp, too little to read")
     reference = supply.oscillator_edges(times, columns["v(vco_p_a)"], columns["v(vco_n_a)"])
     edge_ps_per_v = {}
     for name in waveform.PHASES:

@@ -16,13 +16,12 @@ STEP = 1 / (200 * VCO_HZ)           # edge times
 FREQUENCY_STEP = 1 / (50 * VCO_HZ)  # pushing
 RIPPLE_HZ = 10e6
 RIPPLE_PP = 18e-3
-SETTLE = 60e-9     # VCO start, ring lock and the rail's load step, before anything is judged
-TWIN_SETTLE = 30e-9 # the twin takes out the start-up drift, so only the tank's own start is waited for
-PERIODS = 2.5      # ripple periods judged
-DRIFT_LIMIT = 2e-12 # slow delay drift allowed in one ripple period
-VCTRL = 0.9        # the pump's preset, near the lock point of the preset band
+SETTLE = 60e-9                      # VCO start, ring lock and the rail's load step
+TWIN_SETTLE = 30e-9                 # the twin takes out the start-up drift, so only the tank's start is waited for
+PERIODS = 2.5                       # ripple periods judged
+DRIFT_LIMIT = 2e-12                 # slow delay drift allowed in one ripple period
+VCTRL = 0.9                         # the pump's preset, near the lock point of the preset band
 TRIM = 8
-EDGES = [f"{name}_{edge}" for name in waveform.PHASES for edge in ("rise", "fall")]
 
 
 class SupplyError(Exception):

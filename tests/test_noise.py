@@ -144,10 +144,11 @@ def test_reference_through_a_stiff_loop(n):
     assert result["jitter_rms_ps"] == pytest.approx(expected, rel=1e-3)
 
 
-def test_rail_noise_at_its_edge_sensitivity():
+@pytest.mark.parametrize("sensitivity", [{"clk0_rise": -200.0, "clk90_fall": 500.0}, {"clk0_rise": -500.0, "clk90_fall": 200.0}])
+def test_rail_noise_at_the_worst_edge(sensitivity):
     sources = quiet_sources()
     sources["rail"]["v2_hz"] = np.full(26, 1e-18)
-    sources["rail"]["edge_ps_per_v"] = {"clk0_rise": -200.0, "clk90_fall": 500.0}
+    sources["rail"]["edge_ps_per_v"] = sensitivity
     result = jitter(sources, params(), stiff_loop)
     low, high = noise.BAND
     expected = np.sqrt(1e-18 * (high - low)) * 500e-12 * 1e12
@@ -192,6 +193,16 @@ def test_spectrum_file_squares_the_density(tmp_path):
     path.write_text("frequency onoise_spectrum\n1e3 2e-9\n1e4 1e-9\n1e5 1e-9\n")
     frequency, density = read_spectrum(path)
     assert density == pytest.approx([4e-18, 1e-18, 1e-18])
+
+
+@pytest.mark.parametrize("text", ["frequency onoise_spectrum\n1e3 2e-9\n1e4\n1e5 1e-9\n",
+                                  "frequency onoise_spectrum\n1e3 2e-9\n1e4 nan\n1e5 1e-9\n",
+                                  "frequency onoise_spectrum\n1e4 2e-9\n1e3 1e-9\n1e5 1e-9\n"])
+def test_broken_spectrum_rows_fail(tmp_path, text):
+    path = tmp_path / "spectrum.txt"
+    path.write_text(text)
+    with pytest.raises(NoiseError):
+        read_spectrum(path)
 
 
 def test_garbled_spectrum_fails():
