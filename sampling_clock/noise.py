@@ -160,7 +160,7 @@ def bias_deck(header, cells, vdd, band, points, vctrl=supply.VCTRL):
         for output in ("ip", "in", "isum"):
             plot += 1
             lines += [f"noise v({output}) Vnoise {SWEEP}", f"setplot noise{2 * plot - 1}",
-                      f"wrdata bias_{index}_{output}.txt onoise_spectrum"]
+                      f"wrdata noise_bias_{index}_{output}.txt onoise_spectrum"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -200,10 +200,10 @@ def pump_deck(header, cells, vdd, rail_ohm, vctrl=supply.VCTRL):
         "set wr_vecnames",
         "noise v(icp_noise) Vnoise dec 5 1e3 1e8",
         "setplot noise1",
-        "wrdata pump.txt onoise_spectrum",
+        "wrdata noise_pump.txt onoise_spectrum",
         "noise v(vddc) Vnoise dec 5 1e3 1e8",
         "setplot noise3",
-        "wrdata rail_noise.txt onoise_spectrum",
+        "wrdata noise_vddc.txt onoise_spectrum",
         ".endc",
         ".end",
     ]
@@ -297,12 +297,12 @@ def sources(header, cells, folder, band=None, vctrl=supply.VCTRL):
     cpu = 0.0
 
     # kicks
-    text, kicks = kick_deck(header, cells, vdd, band, "kick.txt", vctrl)
-    deck = folder / "kick.sp"
+    text, kicks = kick_deck(header, cells, vdd, band, "noise_kick.txt", vctrl)
+    deck = folder / "noise_kick.sp"
     deck.write_text(text)
     cpu += supply.simulate(deck, folder)
     try:
-        times, columns = waveform.read_table(folder / "kick.txt", ["v(vco_p_a)", "v(vco_n_a)"])
+        times, columns = waveform.read_table(folder / "noise_kick.txt", ["v(vco_p_a)", "v(vco_n_a)"])
     except waveform.MeasurementError as error:
         raise NoiseError(str(error)) from None
     edges = supply.oscillator_edges(times, columns["v(vco_p_a)"], columns["v(vco_n_a)"])
@@ -320,26 +320,26 @@ def sources(header, cells, folder, band=None, vctrl=supply.VCTRL):
     at = start + (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS * (end - start)
     points = [(float(np.interp(moment, times, columns["v(vco_p_a)"])), float(np.interp(moment, times, columns["v(vco_n_a)"])))
               for moment in at]
-    deck = folder / "bias_points.sp"
+    deck = folder / "noise_bias.sp"
     deck.write_text(bias_deck(header, cells, vdd, band, points, vctrl))
     cpu += supply.simulate(deck, folder)
     spectra = {}
     for output in ("ip", "in", "isum"):
-        rows = [read_spectrum(folder / f"bias_{index}_{output}.txt") for index in range(BIAS_POINTS)]
+        rows = [read_spectrum(folder / f"noise_bias_{index}_{output}.txt") for index in range(BIAS_POINTS)]
         spectra[output] = np.array([density for _, density in rows])
     frequency = rows[0][0]
 
     # rail sensitivity of every output edge
-    deck = folder / "rail.sp"
-    deck.write_text(rail_deck(header, cells, vdd, band, "rail.txt", vctrl))
+    deck = folder / "noise_rail.sp"
+    deck.write_text(rail_deck(header, cells, vdd, band, "noise_rail.txt", vctrl))
     cpu += supply.simulate(deck, folder)
-    log = (folder / "rail.log").read_text(errors="replace")
+    log = (folder / "noise_rail.log").read_text(errors="replace")
     current = [line.split("=")[1] for line in log.splitlines() if line.startswith("rail_current_a =")]
     if not current:
         raise NoiseError("the quiet rail's current was not measured")
     names = ["v(vco_p_a)", "v(vco_n_a)", "v(vddc_a)"] + [f"v({name}_a)" for name in waveform.PHASES]
     try:
-        times, columns = waveform.read_table(folder / "rail.txt", names)
+        times, columns = waveform.read_table(folder / "noise_rail.txt", names)
     except waveform.MeasurementError as error:
         raise NoiseError(str(error)) from None
     rail_ohm = float(np.mean(columns["v(vddc_a)"][times >= RAIL_START / 2])) / float(current[-1])
@@ -359,11 +359,11 @@ def sources(header, cells, folder, band=None, vctrl=supply.VCTRL):
             edge_ps_per_v[f"{name}_{edge}"] = fit["pp"] / rail_fit["pp"] * 1e12
 
     # pump and rail noise
-    deck = folder / "pump.sp"
+    deck = folder / "noise_pump.sp"
     deck.write_text(pump_deck(header, cells, vdd, rail_ohm, vctrl))
     cpu += supply.simulate(deck, folder)
-    pump_frequency, pump_density = read_spectrum(folder / "pump.txt")
-    rail_frequency, rail_density = read_spectrum(folder / "rail_noise.txt")
+    pump_frequency, pump_density = read_spectrum(folder / "noise_pump.txt")
+    rail_frequency, rail_density = read_spectrum(folder / "noise_vddc.txt")
 
     return {
         "corner": corner,
