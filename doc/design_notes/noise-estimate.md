@@ -15,13 +15,13 @@ The VCO runs at the preset band with `vctrl` at 0.9 V, with its bias, coil, quie
 - **Reference.** A 45 MHz crystal oscillator is assumed, with -130 dBc/Hz at 1 kHz falling at 20 dB per decade to a -160 dBc/Hz floor. This is an assumption of the plan, not a measurement.
 - **ILFD, taps and buffers.** A 40 MHz current ripple into `vddc` behind the running VCO gives each output edge's delay sensitivity to `vddc`, and `.noise` of the `vddc` cell, loaded by the current it carries in that run, gives the rail noise.
 
-The VCO, resistor and ILFD terms are shaped by 1/(1+G), the pump and reference by G/(1+G), with G from the model's `open_loop_gain`. The VCO's phase is halved at the outputs and integrated from 10 kHz to 20 MHz.
+The VCO and resistor terms are shaped by 1/(1+G), the pump and reference by G/(1+G), with G from the model's `open_loop_gain`. The VCO's phase is halved at the outputs and integrated from 10 kHz to 20 MHz. The `vddc` term is added at the outputs unshaped, which errs high for the ring because the loop sees it through `tap0`.
 
-Not included: the PFD and the TSPC divider, and the device noise of the ring and the buffers. The ring is injection-locked with a lock range of hundreds of MHz, which suppresses its own noise well inside 20 MHz. A hand estimate of kT/C over the slope of the 200 fF output node gives a few fs.
+Not included: the PFD and the TSPC divider, and the device noise of the ring and the buffers. The ring is injection-locked with a lock range of hundreds of MHz, which suppresses its own noise well inside 20 MHz. A hand estimate of kT/C over the slope of the 200 fF output node gives under 10 fs an edge.
 
 ## Results at tt
 
-From `signoff sim signoff/sampling_clock.toml noise --corner tt --out /tmp/runs/noise/so_noise_tt` with a trial bench entry (schematic, 2.6 CPU-minutes), shaped with the plan's loop values (the model's default parameters, 1.86 MHz and 59.7 degrees), which are not the fitted ones. The model bench will give the figure that counts.
+From `signoff sim signoff/sampling_clock.toml noise --corner tt --out /tmp/runs/noise/so_noise_tt2` with a trial bench entry (schematic, 2.6 CPU-minutes), shaped with the plan's loop values (the model's default parameters, 1.86 MHz and 59.7 degrees), which are not the fitted ones. The model bench will give the figure that counts.
 
 | source | ps rms | at 1 MHz, dBc/Hz |
 |---|---|---|
@@ -40,6 +40,6 @@ The estimate misses the 1.5 ps row. The VCO gives 1.75 ps against 0.6 in the bud
 
 We checked the conversion with a scratch transient at tt: 1 mV at 10 MHz in series with the tail gate of one of two twin VCOs (no ILFD load) moves its frequency by 58 MHz/V. The sensitivity and the bias-point spectra together imply 100 to 125 MHz/V for the same path (from `vtail` at 10 kHz to 1 MHz), so the low-frequency VCO term is likely pessimistic by about 6 dB.
 
-The fix belongs to the bias block: a gate filter for the tail with its corner at about 100 kHz or lower, from a larger capacitor, a larger resistor or both. We expect the VCO term to fall toward its white level, but this has not been run. The same sources with the VCO's low-frequency excess removed give 0.88 ps in all.
+The fix belongs to the bias block: a gate filter for the tail with its corner at about 100 kHz or lower, from a larger capacitor, a larger resistor or both. A scratch run at tt with an ideal 100 pF from `vtail` to VDD added to the same decks (`/tmp/runs/noise/whatif_tt`, 3.0 CPU-minutes) gives 0.26 ps for the VCO and 0.92 ps in all with the same loop values. The bias block itself has not been changed or rerun.
 
 The pump is the second term, 0.87 ps against 0.5 for pump, reference and resistor together. With both currents on it puts 70 pA/√Hz into `vctrl` at 10 MHz and 781 pA/√Hz at 1 kHz, which is several times the channel noise of its output devices, so the mirrored reference current probably carries the bias noise. This has not been traced.
