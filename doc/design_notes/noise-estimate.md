@@ -36,10 +36,10 @@ The ISF's first harmonic is 0.159 rad/pC and its fit leaves 0.010 rad/pC rms. Th
 
 ## Failure: the tail bias noise sets the jitter
 
-The estimate misses the 1.5 ps row. The VCO gives 1.75 ps against 0.6 in the budget. At the bias points the current noise into the tank reaches 2.2 nA/√Hz at 1 MHz, with a correlation of +0.83 to +1.00 between the two nodes, so it is common-mode. It comes from `vtail`: a scratch `.noise` run of the same deck at one bias point reads 1.6 µV/√Hz at 1 kHz and 149 nV/√Hz at 1 MHz there, falling only above a few MHz, so the tail's gate filter (`XRt`, 15 µm of res_high_po_0p69, and `XCt`, a 20/4 µm MOS capacitor) passes the bias noise up to there. The common-mode current turns into phase through the even part of the measured sensitivity (a0 = -0.027, a2 = 0.050 and b2 = 0.029 rad/pC).
+The estimate misses the 1.5 ps row. The VCO gives 1.75 ps against 0.6 in the budget. At the bias points the current noise into the tank reaches 2.2 nA/√Hz at 1 MHz, with a correlation of +0.83 to +1.00 between the two nodes, so it is common-mode. It comes from `vtail`: a scratch `.noise` run of the same deck at one bias point reads 1.6 µV/√Hz at 1 kHz and 149 nV/√Hz at 1 MHz there, falling only above a few MHz. A per-device `.noise` summary at 1 MHz puts most of it on the beta multiplier's core (`xmn1`, `xmn2`, `xmp1`, `xmp2` and `xrs` in `bias`), so the tail's gate filter (`XRt`, 15 µm of res_high_po_0p69, and `XCt`, a 20/4 µm MOS capacitor) passes the bias noise up to there. The common-mode current turns into phase through the even part of the measured sensitivity (a0 = -0.027, a2 = 0.050 and b2 = 0.029 rad/pC).
 
 We checked the conversion with a scratch transient at tt: 1 mV at 10 MHz in series with the tail gate of one of two twin VCOs (no ILFD load) moves its frequency by 58 MHz/V. The sensitivity and the bias-point spectra together imply 100 to 125 MHz/V for the same path (from `vtail` at 10 kHz to 1 MHz), so the low-frequency VCO term is likely pessimistic by about 6 dB.
 
 The fix belongs to the bias block: a gate filter for the tail with its corner at about 100 kHz or lower, from a larger capacitor, a larger resistor or both. A scratch run at tt with an ideal 100 pF from `vtail` to VDD added to the same decks (`/tmp/runs/noise/whatif_tt`, 3.0 CPU-minutes) gives 0.26 ps for the VCO and 0.92 ps in all with the same loop values. The bias block itself has not been changed or rerun.
 
-The pump is the second term, 0.87 ps against 0.5 for pump, reference and resistor together. With both currents on it puts 70 pA/√Hz into `vctrl` at 10 MHz and 781 pA/√Hz at 1 kHz, which is several times the channel noise of its output devices, so the mirrored reference current probably carries the bias noise. This has not been traced.
+The pump is the second term, 0.87 ps against 0.5 for pump, reference and resistor together. With both currents on it puts 70 pA/√Hz into `vctrl` at 10 MHz and 781 pA/√Hz at 1 kHz, A per-device `.noise` summary at 10 MHz puts 52 pA/√Hz on `XMN_rep` and 30 pA/√Hz on `XMP_rep`, so the replica branch that sets the DN gate carries its own channel noise into the DN current, against 12 pA/√Hz from each DN device. Filtering `dn_gate` or running the replica at a larger share of the output current would lower it. That belongs to the pump and has not been tried.
