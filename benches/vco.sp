@@ -1,14 +1,14 @@
 VCO with its bias, quiet rail and ILFD load
 
-.param dvdd=0 tkick=1n
-.csparam vsup={vdd+dvdd}
+.param tkick=1n
+.csparam vsup={vdd}
 
 * SUPPLY AND QUIET RAIL
-Vdd VDD 0 {vdd+dvdd}
+Vdd VDD 0 PWL(0 {vdd} 1n {vdd})
 Xrail VDD 0 vddc vddc
 
 * BIAS
-* The control section rewrites the waveforms of Ven, Vb0..Vb2 and Vctl before each run.
+* The control section rewrites the waveforms of Vdd, Ven, Vb0..Vb2 and Vctl before each run.
 Ven en_src 0 PWL(0 0 1n 0)
 Ren en_src vco_en 1k
 Xbias VDD 0 vco_en icp vtail vvar1 vvar2 vvar3 vpreset bias
@@ -34,7 +34,7 @@ Ikick 0 vco_p PWL(0 0 {tkick} 0 {tkick+0.2n} 100u {tkick+1.2n} 100u {tkick+1.4n}
 Vt0 t0_src 0 0
 Vt1 t1_src 0 0
 Vt2 t2_src 0 0
-Vt3 t3_src 0 {vdd+dvdd}
+Vt3 t3_src 0 {vdd}
 Rt0 t0_src t0 1k
 Rt1 t1_src t1 1k
 Rt2 t2_src t2 1k
@@ -47,9 +47,9 @@ set num_threads=1
 
 * RESULTS KEPT ACROSS RUNS
 * Vectors made before the first run live in the constant plot, where every later run can reach them.
-compose level values 1.4 1.15 0.9 0.65 0.4
+compose level values 1.4 0.9 0.4
 compose gray values 0 1 3 2 6 7 5 4
-let nlevel = 5
+let nlevel = 3
 let nslot = 8 * nlevel
 let slotband = vector(nslot)
 let slotlevel = vector(nslot)
@@ -63,10 +63,14 @@ let wave1 = vector(4 * nslot)
 let wave2 = vector(4 * nslot)
 let wavec = vector(4 * nslot)
 let wavee = vector(6)
-let fpush = vector(2)
+let waved = vector(4)
+let wend = vector(4)
+let fwin = vector(4)
 let s = 0
 let k = 0
 let j = 0
+let m = 0
+let n = 0
 let band = 0
 let bit0 = 0
 let bit1 = 0
@@ -84,24 +88,30 @@ let overlap = 0
 let ftarget = 1.44e9
 let lockband = -1
 let failed = 0
-let vlock = 0
-let best = 1e3
-let flo = 0
-let fhi = 0
-let vcross = 0
-let tstep = 200n
-let tpoint = 400n
-let flock = 0
-let fstep = 0
-let drift = 0
-let kvco = 0
-let side = 0
-let dv = 0
+let unsettled = 0
+let worst = 0
+let fa = 0
+let fb = 0
+let fnear = 1e12
+let vest = 0
+let kest = 0
 let ten = 50n
 let tend = 0
 let tsettle = 0
 let twindow = 0
 let fwindow = 0
+let tstep = 0
+let tmax = 13p
+let curve = 0
+let dv = 0
+let thold = 250n
+let vhalf = 25m
+let qearly = 0
+let qbefore = 0
+let qlate = 0
+let qafter = 0
+let drift = 0
+let kvco = 0
 let f_low_ghz = 0
 let f_high_ghz = 0
 let overlap_mhz = 0
@@ -110,16 +120,25 @@ let lock_vctrl_v = 0
 let kvco_mhz_per_v = 0
 let vctrl_cap_pf = 0
 let offset_pickup_pct = 0
-let pickcharge = vector(3)
 let pushing_mhz_per_v = 0
 let start_us = 0
 
+* SETTLING TESTS
+* A frequency is read from the second of two back-to-back windows of whole cycles, and refused
+* when the two windows differ by more than the tolerance. Each window is one trig-targ measure,
+* because meas keeps only 7 digits of an absolute time, 1 ps late in the run.
+let sweepcycles = 25
+let sweeptol = 0.3e6
+let cycles = 40
+let ftol = 20e3
+let qtol = 0.02
+
 * SWEEP PLAN
-* Eight bands at five control levels in one run. The bands go in Gray order, forward and back,
+* Eight bands at three control levels in one run. The bands go in Gray order, forward and back,
 * so each change flips one bit and the control voltage moves only between levels.
-let tfirst = 100n
-let tlevel = 100n
-let tslot = 35n
+let tfirst = 300n
+let tlevel = 130n
+let tslot = 70n
 let tedge = 100p
 let s = 0
 while s < nslot
@@ -134,7 +153,7 @@ while s < nslot
   if s eq 0
     let tnow = tfirst
   else
-    if j eq 0
+    if j eq 0 or j eq 4
       let tnow = tnow + tlevel
     else
       let tnow = tnow + tslot
@@ -183,27 +202,48 @@ let wavee[4] = 2n
 let wavee[1] = vsup
 let wavee[3] = vsup
 let wavee[5] = vsup
+let waved[1] = vsup
+let waved[2] = 1n
+let waved[3] = vsup
 alter @Vb0[pwl] = wave0
 alter @Vb1[pwl] = wave1
 alter @Vb2[pwl] = wave2
 alter @Vctl[pwl] = wavec
 alter @Ven[pwl] = wavee
+alter @Vdd[pwl] = waved
 
 * BAND SWEEP
-tran 12p $&tsweep 0 12p
+tran $&tmax $&tsweep 0 $&tmax
 let vd = v(vco_p) - v(vco_n)
+let m = sweepcycles + 1
+let n = 2 * sweepcycles + 1
 let s = 0
 while s < nslot
-  let tfrom = slotend[s] - 10n
-  let tsweepa = -1
-  let tsweepb = -1
-  meas tran tsweepa when vd=0 fall=1 from=$&tfrom
-  meas tran tsweepb when vd=0 fall=11 from=$&tfrom
-  if tsweepa < 0 or tsweepb < 0
+  let tfrom = slotend[s] - 45n
+  let wa = -1
+  let wb = -1
+  let tsc = -1
+  meas tran wa trig vd val=0 fall=1 td=$&tfrom targ vd val=0 fall=$&m td=$&tfrom
+  meas tran wb trig vd val=0 fall=$&m td=$&tfrom targ vd val=0 fall=$&n td=$&tfrom
+  meas tran tsc when vd=0 fall=$&n from=$&tfrom
+  if wa <= 0 or wb <= 0 or tsc < 0 or tsc > slotend[s]
     let failed = failed + 1
   end
-  let fslot[s] = 10 / (tsweepb - tsweepa)
+  let fa = sweepcycles / wa
+  let fb = sweepcycles / wb
+  let fslot[s] = fb
+  if abs(fb - fa) > sweeptol
+    let unsettled = unsettled + 1
+    if abs(fb - fa) > worst
+      let worst = abs(fb - fa)
+    end
+  end
   let s = s + 1
+end
+if unsettled > 0
+  let worst = worst / 1e6
+  echo "band sweep: $&unsettled slots still moving, worst $&worst MHz between windows, no figures"
+  let failed = failed + 1
 end
 
 * TUNING TABLE
@@ -255,206 +295,90 @@ let overlap_mhz = overlap / 1e6
 if failed eq 0
   print f_low_ghz f_high_ghz overlap_mhz
 else
-  echo "band sweep: $&failed windows without oscillation, no figures"
+  echo "band sweep: $&failed failures, no figures"
   let lockband = -2
 end
 
-* LOCK POINT
-* The band that reaches 1.44 GHz nearest the middle of the control range, by linear
-* interpolation between levels.
+* LOCK BAND
+* The band search picks the band nearest 1.44 GHz at the 0.9 V preset. The lock point in that
+* band is estimated on the parabola through its three levels.
 let band = 0
 while band < 8 and lockband > -2
-  let k = nlevel - 1
-  while k > 0
-    let flo = ftable[band * nlevel + k]
-    let fhi = ftable[band * nlevel + k - 1]
-    if flo <= ftarget
-      if fhi > ftarget
-        let vcross = level[k] + (level[k - 1] - level[k]) * (ftarget - flo) / (fhi - flo)
-        if abs(vcross - 0.9) < best
-          let best = abs(vcross - 0.9)
-          let lockband = band
-          let vlock = vcross
-        end
-      end
-    end
-    let k = k - 1
+  let f = ftable[band * nlevel + 1]
+  if abs(f - ftarget) < fnear
+    let fnear = abs(f - ftarget)
+    let lockband = band
   end
   let band = band + 1
 end
+if lockband >= 0
+  let fa = ftable[lockband * nlevel + 2]
+  let fb = ftable[lockband * nlevel + 1]
+  let f = ftable[lockband * nlevel]
+  if fb <= fa or f <= fb
+    echo "lock band $&lockband: the tuning is not monotonic, no lock figures"
+    let lockband = -2
+  end
+end
 
 if lockband >= 0
+  let kest = (f - fa) / (level[0] - level[2])
+  let curve = (f - 2 * fb + fa) / 0.5
+  let vest = level[1] + (ftarget - fb) / kest
+  let k = 0
+  while k < 3
+    let dv = vest - level[1]
+    let vest = vest + (ftarget - fb - kest * dv - curve * dv * dv) / (kest + 2 * curve * dv)
+    let k = k + 1
+  end
   let bit0 = lockband - 2 * floor(lockband / 2)
   let bit1 = floor(lockband / 2) - 2 * floor(lockband / 4)
   let bit2 = floor(lockband / 4)
   let wave0 = vector(4)
   let wave1 = vector(4)
   let wave2 = vector(4)
-  let wave0[2] = 1n
-  let wave1[2] = 1n
-  let wave2[2] = 1n
-
-  * VARACTOR CHARGE AT THE LOCK POINT
-  * A 20 mV step at 200 ns. The bias network is still settling from the start of the run, so the
-  * charge is corrected by its rate over the 50 ns before the step.
   let wave0[1] = vsup * bit0
+  let wave0[2] = 1n
   let wave0[3] = vsup * bit0
   let wave1[1] = vsup * bit1
+  let wave1[2] = 1n
   let wave1[3] = vsup * bit1
   let wave2[1] = vsup * bit2
+  let wave2[2] = 1n
   let wave2[3] = vsup * bit2
-  let wavec = vector(8)
-  let wavec[1] = vlock
-  let wavec[2] = tstep
-  let wavec[3] = vlock
-  let wavec[4] = tstep + 1n
-  let wavec[5] = vlock + 20m
-  let wavec[6] = tpoint
-  let wavec[7] = vlock + 20m
-  alter @Vb0[pwl] = wave0
-  alter @Vb1[pwl] = wave1
-  alter @Vb2[pwl] = wave2
-  alter @Vctl[pwl] = wavec
-  tran 12p $&tpoint 0 12p
-  let vd = v(vco_p) - v(vco_n)
-  let charge = integ(i(Vctl))
-  let tfrom = tstep - 20n
-  let tlocka = -1
-  let tlockb = -1
-  meas tran tlocka when vd=0 fall=1 from=$&tfrom
-  meas tran tlockb when vd=0 fall=21 from=$&tfrom
-  if tlocka < 0 or tlockb < 0
-    let failed = failed + 1
-  end
-  let tfrom = tstep - 100n
-  let tto = tstep - 52n
-  meas tran qearly avg charge from=$&tfrom to=$&tto
-  let tfrom = tstep - 50n
-  let tto = tstep - 2n
-  meas tran qbefore avg charge from=$&tfrom to=$&tto
-  let tfrom = tpoint - 60n
-  let tto = tpoint - 2n
-  meas tran qafter avg charge from=$&tfrom to=$&tto
-  let flock = 20 / (tlockb - tlocka)
-  let drift = (qbefore - qearly) / 50n
-  let vctrl_cap_pf = -(qafter - qbefore - drift * (tpoint - tstep - 5n)) / 20m / 1p
 
-  * OFFSET PICKUP, FIRST HALF
-  let k = 1
-  while k <= 3
-    let tfrom = tstep + 20n
-    let tto = tstep + 60n
-    let pickstep = -1
-    meas tran pickstep avg v(vvar$&k) from=$&tfrom to=$&tto
-    if pickstep < 0
-      let failed = failed + 1
-    end
-    let pickcharge[k - 1] = pickstep
-    let k = k + 1
-  end
-
-  * GAIN AT THE LOCK POINT
-  * A second run 20 mV higher, read in the same window, so that slow settling cancels.
-  let wavec = vector(4)
-  let wavec[1] = vlock + 20m
-  let wavec[2] = 1n
-  let wavec[3] = vlock + 20m
-  alter @Vctl[pwl] = wavec
-  let tto = tstep + 60n
-  tran 12p $&tto 0 12p
-  let vd = v(vco_p) - v(vco_n)
-  let tfrom = tstep - 20n
-  let tgaina = -1
-  let tgainb = -1
-  meas tran tgaina when vd=0 fall=1 from=$&tfrom
-  meas tran tgainb when vd=0 fall=21 from=$&tfrom
-  if tgaina < 0 or tgainb < 0
-    let failed = failed + 1
-  end
-  let fstep = 20 / (tgainb - tgaina)
-
-  * OFFSET PICKUP, SECOND HALF
-  * Each offset 20 to 60 ns after the step against this run, which sat at the new control voltage
-  * from the start, as a share of the step. The start-up drift is common to both runs and cancels.
-  let k = 1
-  while k <= 3
-    let tfrom = tstep + 20n
-    let tto = tstep + 60n
-    let pickheld = -1
-    meas tran pickheld avg v(vvar$&k) from=$&tfrom to=$&tto
-    if pickheld < 0
-      let failed = failed + 1
-    end
-    let pick = abs(pickcharge[k - 1] - pickheld) / 20m * 100
-    if pick > offset_pickup_pct
-      let offset_pickup_pct = pick
-    end
-    let k = k + 1
-  end
-  let kvco = (fstep - flock) / 20m
-  let lock_band = lockband
-  let lock_vctrl_v = vlock + (ftarget - flock) / kvco
-  let kvco_mhz_per_v = kvco / 1e6
-  if failed eq 0
-    print lock_band lock_vctrl_v kvco_mhz_per_v vctrl_cap_pf offset_pickup_pct
-  end
-
-  * PUSHING
-  * VDD 50 mV down and up, each run from its own operating point and read in the same window as flock.
-  let wavec = vector(4)
-  let wavec[1] = vlock
-  let wavec[2] = 1n
-  let wavec[3] = vlock
-  let side = 0
-  while side < 2
-    let dv = side * 0.1 - 0.05
-    alterparam dvdd = $&dv
-    reset
-    let wave0[1] = vsup * bit0
-    let wave0[3] = vsup * bit0
-    let wave1[1] = vsup * bit1
-    let wave1[3] = vsup * bit1
-    let wave2[1] = vsup * bit2
-    let wave2[3] = vsup * bit2
-    let wavee[1] = vsup
-    let wavee[3] = vsup
-    let wavee[5] = vsup
-    alter @Vb0[pwl] = wave0
-    alter @Vb1[pwl] = wave1
-    alter @Vb2[pwl] = wave2
-    alter @Vctl[pwl] = wavec
-    alter @Ven[pwl] = wavee
-        tran 12p $&tstep 0 12p
-    let vd = v(vco_p) - v(vco_n)
-    let tfrom = tstep - 20n
-    let tpusha = -1
-    let tpushb = -1
-    meas tran tpusha when vd=0 fall=1 from=$&tfrom
-    meas tran tpushb when vd=0 fall=21 from=$&tfrom
-    if tpusha < 0 or tpushb < 0
-      let failed = failed + 1
-    end
-    let fpush[side] = 20 / (tpushb - tpusha)
-    let side = side + 1
-  end
-  let pushing_mhz_per_v = (fpush[1] - fpush[0]) / 0.1 / 1e6
-  if failed eq 0
-    print pushing_mhz_per_v
-  end
-
-  * START-UP
-  * The tail is off until vco_en rises at 50 ns. The frequency is compared, window by window,
-  * with flock, the settled frequency at the same control voltage.
-  alterparam dvdd = 0
+  * LOCK RUN
+  * The tail is off until vco_en rises at 50 ns, and vctrl sits 25 mV below the estimated lock
+  * point. At 1.6 us after vco_en, so that a start-up beyond the 1.4 us limit still reads as a
+  * number, vctrl steps to 25 mV above it. VDD then goes 50 mV down and 50 mV up. Each hold lasts
+  * 250 ns, and every frequency comes from the last 80 cycles before the end of its hold.
   alterparam tkick = 50n
   reset
-  let tend = ten + 1.45u
-  let wave0[1] = vsup * bit0
-  let wave0[3] = vsup * bit0
-  let wave1[1] = vsup * bit1
-  let wave1[3] = vsup * bit1
-  let wave2[1] = vsup * bit2
-  let wave2[3] = vsup * bit2
+  let tstep = ten + 1.6u
+  let wend[0] = tstep
+  let wend[1] = tstep + thold
+  let wend[2] = tstep + 2 * thold
+  let wend[3] = tstep + 3 * thold
+  let wavec = vector(8)
+  let wavec[1] = vest - vhalf
+  let wavec[2] = tstep
+  let wavec[3] = vest - vhalf
+  let wavec[4] = tstep + 1n
+  let wavec[5] = vest + vhalf
+  let wavec[6] = wend[3]
+  let wavec[7] = vest + vhalf
+  let waved = vector(12)
+  let waved[1] = vsup
+  let waved[2] = wend[1]
+  let waved[3] = vsup
+  let waved[4] = wend[1] + 1n
+  let waved[5] = vsup - 50m
+  let waved[6] = wend[2]
+  let waved[7] = vsup - 50m
+  let waved[8] = wend[2] + 1n
+  let waved[9] = vsup + 50m
+  let waved[10] = wend[3]
+  let waved[11] = vsup + 50m
   let wavee[1] = 0
   let wavee[2] = ten
   let wavee[3] = 0
@@ -465,17 +389,53 @@ if lockband >= 0
   alter @Vb2[pwl] = wave2
   alter @Vctl[pwl] = wavec
   alter @Ven[pwl] = wavee
-    tran 12p $&tend 0 12p
+  alter @Vdd[pwl] = waved
+  let tend = wend[3]
+  tran $&tmax $&tend 0 $&tmax
   let vd = v(vco_p) - v(vco_n)
+
+  * HOLDS
+  let m = cycles + 1
+  let n = 2 * cycles + 1
+  let k = 0
+  while k < 4
+    let tfrom = wend[k] - 64n
+    let wa = -1
+    let wb = -1
+    let tsc = -1
+    meas tran wa trig vd val=0 fall=1 td=$&tfrom targ vd val=0 fall=$&m td=$&tfrom
+    meas tran wb trig vd val=0 fall=$&m td=$&tfrom targ vd val=0 fall=$&n td=$&tfrom
+    meas tran tsc when vd=0 fall=$&n from=$&tfrom
+    if wa <= 0 or wb <= 0 or tsc < 0 or tsc > wend[k]
+      let failed = failed + 1
+    end
+    let fa = cycles / wa
+    let fwin[k] = cycles / wb
+    if abs(fwin[k] - fa) > ftol
+      let worst = abs(fwin[k] - fa) / 1e3
+      echo "hold $&k: still moving by $&worst kHz between the last windows, no figure"
+      let failed = failed + 1
+    end
+    let k = k + 1
+  end
+  let kvco = (fwin[1] - fwin[0]) / (2 * vhalf)
+  let lock_band = lockband
+  let lock_vctrl_v = vest - vhalf + (ftarget - fwin[0]) / kvco
+  let kvco_mhz_per_v = kvco / 1e6
+  let pushing_mhz_per_v = (fwin[3] - fwin[2]) / 0.1 / 1e6
+
+  * START-UP
+  * Each 10-cycle window after the swing first reaches 0.2 V is compared with the settled
+  * frequency of the first hold.
   let tgrow = -1
   meas tran tgrow when vd=0.2 rise=1 from=$&ten
   if tgrow < 0
     let failed = failed + 1
-    let tgrow = tend
+    let tgrow = tstep
   end
   let tsettle = tgrow
   let twindow = tgrow
-  while twindow < tend - 12n
+  while twindow < tstep - 12n
     let tstarta = -1
     let tstartb = -1
     meas tran tstarta when vd=0 fall=1 from=$&twindow
@@ -484,19 +444,69 @@ if lockband >= 0
       let failed = failed + 1
     end
     let fwindow = 10 / (tstartb - tstarta)
-    if abs(fwindow / flock - 1) > 2m
+    if abs(fwindow / fwin[0] - 1) > 2m
       let tsettle = tstartb
     end
     let twindow = twindow + 10n
   end
   let start_us = (tsettle - ten) / 1u
-  * A frequency still off in the last windows is a VCO that did not settle in the run, so no figure.
-  if tsettle > tend - 50n
-    echo "start-up: still more than 0.2 % off at the end of the run, no figure"
+  if tsettle > tstep - 100n
+    echo "start-up: more than 0.2 % off within 100 ns of the vctrl step, no figure"
     let failed = failed + 1
   end
+
+  * CHARGE ON VCTRL
+  * Mean charge over 38 ns windows. The drift before the step, if any, is taken out.
+  let charge = integ(i(Vctl))
+  let qwin = vector(4)
+  compose qfrom values 120e-9 60e-9 100e-9 60e-9
+  let k = 0
+  while k < 4
+    let tfrom = wend[0] - qfrom[k]
+    if k > 1
+      let tfrom = wend[1] - qfrom[k]
+    end
+    let tto = tfrom + 38n
+    let qmean = 1
+    meas tran qmean avg charge from=$&tfrom to=$&tto
+    if qmean eq 1
+      let failed = failed + 1
+    end
+    let qwin[k] = qmean
+    let k = k + 1
+  end
+  let drift = (qwin[1] - qwin[0]) / 60n
+  let qafter = qwin[3] - drift * thold
+  let vctrl_cap_pf = -(qafter - qwin[1]) / (2 * vhalf) / 1p
+  if abs(qwin[3] - qwin[2]) > qtol * abs(qwin[3] - qwin[1])
+    let worst = abs(qwin[3] - qwin[2]) / abs(qwin[3] - qwin[1]) * 100
+    echo "vctrl charge: still moving by $&worst % of the step between the last windows, no figure"
+    let failed = failed + 1
+  end
+
+  * OFFSET PICKUP
+  * Each offset 20 to 60 ns after the vctrl step against its mean over the 40 ns before it,
+  * as a share of the step.
+  let k = 1
+  while k <= 3
+    let tfrom = tstep - 40n
+    let pickbefore = -1
+    meas tran pickbefore avg v(vvar$&k) from=$&tfrom to=$&tstep
+    let tfrom = tstep + 20n
+    let tto = tstep + 60n
+    let pickafter = -1
+    meas tran pickafter avg v(vvar$&k) from=$&tfrom to=$&tto
+    if pickbefore < 0 or pickafter < 0
+      let failed = failed + 1
+    end
+    let pick = abs(pickafter - pickbefore) / (2 * vhalf) * 100
+    if pick > offset_pickup_pct
+      let offset_pickup_pct = pick
+    end
+    let k = k + 1
+  end
   if failed eq 0
-    print start_us
+    print lock_band lock_vctrl_v kvco_mhz_per_v vctrl_cap_pf offset_pickup_pct pushing_mhz_per_v start_us
   end
 end
 .endc

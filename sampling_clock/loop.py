@@ -20,9 +20,9 @@ STEP = 1 / (50 * 1.44e9)
 # as the band search picks it with vctrl at the pump's preset. Trim 8 sits inside the ring's lock range at every
 # corner, and vctrl starts at the pump's preset.
 PRESETS = {
-    "tt": {"band": 3, "trim": 8},
-    "ss": {"band": 2, "trim": 8},
-    "ff": {"band": 5, "trim": 8},
+    "tt": {"band": 2, "trim": 8},
+    "ss": {"band": 1, "trim": 8},
+    "ff": {"band": 4, "trim": 8},
 }
 
 # Outside sign-off: process, supply and temperature of each corner

@@ -47,106 +47,106 @@ C {lab_pin.sym} 380 -160 0 0 {name=l18 lab=vco_p}
 C {lab_pin.sym} 420 -130 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 -160 0 1 {name=l20 lab=VSS}
 T {matches Mn1} 470 -205 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=Cfix model=cap_mim_m3_1 W=30.5 L=30.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -300 0 0 {name=Cfix model=cap_mim_m3_1 W=30.2 L=30.2 MF=1 spiceprefix=X}
 C {lab_pin.sym} 900 -330 0 1 {name=l21 lab=vco_p}
 C {lab_pin.sym} 900 -270 0 1 {name=l22 lab=vco_n}
-T {fixed tank C, puts the top of band 0 near 1.60 GHz} 940 -345 0 0 0.2 0.2 {}
+T {fixed tank C, puts 1.44 GHz within 0.15 V of the 0.9 V preset at tt, ss and ff} 940 -345 0 0 0.2 0.2 {}
 T {VARACTOR SLICES} 0 0 0 0 0.4 0.4 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cc1p model=cap_mim_m3_1 W=20.9 L=20.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=Cc1p model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l23 lab=vco_p}
 C {lab_pin.sym} 0 230 0 1 {name=l24 lab=g1p}
-T {about 5 times the slice maximum C, keeps 70 % of its tuning} 40 155 0 0 0.2 0.2 {}
+T {1.75 pF, only 2.6 times the slice maximum C, so the lowest slice tunes less and the gain stays flat below 0.8 V} 40 155 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 400 0 0 {name=Rv1p L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 0 370 0 1 {name=l25 lab=vvar1}
 C {lab_pin.sym} 0 430 0 1 {name=l26 lab=g1p}
 C {lab_pin.sym} -20 400 0 0 {name=l27 lab=VSS}
-T {7.9 k: 35 ns time constant on the gate bias, costs about 7 % of tank Q} 40 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=Mv1p L=0.5 W=44.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l28 lab=VSS}
+T {7.9 k: about 20 ns on the gate bias} 40 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 600 0 0 {name=Mv1p L=0.5 W=400 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l28 lab=vctrl}
 C {lab_pin.sym} -20 600 0 0 {name=l29 lab=g1p}
-C {lab_pin.sym} 20 630 0 1 {name=l30 lab=VSS}
-C {lab_pin.sym} 20 600 0 1 {name=l31 lab=vctrl}
-T {hvt raises the knee 0.1 V; well on vctrl, source and drain on VSS so no channel forms} 70 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 200 0 0 {name=Cc1n model=cap_mim_m3_1 W=20.9 L=20.9 MF=1 spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l30 lab=vctrl}
+C {lab_pin.sym} 20 600 0 1 {name=l31 lab=VSS}
+T {native nfet in inversion: source and drain on vctrl, body on VSS; its near-zero Vt puts the knee about 0.2 V above vvar1} 70 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 200 0 0 {name=Cc1n model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 550 170 0 1 {name=l32 lab=vco_n}
 C {lab_pin.sym} 550 230 0 1 {name=l33 lab=g1n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 550 400 0 0 {name=Rv1n L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 550 370 0 1 {name=l34 lab=vvar1}
 C {lab_pin.sym} 550 430 0 1 {name=l35 lab=g1n}
 C {lab_pin.sym} 530 400 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 550 600 0 0 {name=Mv1n L=0.5 W=44.8 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 570 570 0 1 {name=l37 lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 550 600 0 0 {name=Mv1n L=0.5 W=400 nf=80 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 570 570 0 1 {name=l37 lab=vctrl}
 C {lab_pin.sym} 530 600 0 0 {name=l38 lab=g1n}
-C {lab_pin.sym} 570 630 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 570 600 0 1 {name=l40 lab=vctrl}
+C {lab_pin.sym} 570 630 0 1 {name=l39 lab=vctrl}
+C {lab_pin.sym} 570 600 0 1 {name=l40 lab=VSS}
 T {matches the other side} 620 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=Cc2pa model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 200 0 0 {name=Cc2pa model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 170 0 1 {name=l41 lab=vco_p}
 C {lab_pin.sym} 1100 230 0 1 {name=l42 lab=g2p}
 T {about 5 times the slice maximum C, keeps 70 % of its tuning} 1140 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 200 0 0 {name=Cc2pb model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 200 0 0 {name=Cc2pb model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 170 0 1 {name=l43 lab=vco_p}
 C {lab_pin.sym} 1250 230 0 1 {name=l44 lab=g2p}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 400 0 0 {name=Rv2p L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1100 370 0 1 {name=l45 lab=vvar2}
 C {lab_pin.sym} 1100 430 0 1 {name=l46 lab=g2p}
 C {lab_pin.sym} 1080 400 0 0 {name=l47 lab=VSS}
-T {7.9 k: 35 ns time constant on the gate bias, costs about 7 % of tank Q} 1140 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1100 600 0 0 {name=Mv2p L=0.5 W=112 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1120 570 0 1 {name=l48 lab=VSS}
+T {7.9 k: about 30 ns on the gate bias} 1140 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1100 600 0 0 {name=Mv2p L=0.5 W=360 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1120 570 0 1 {name=l48 lab=vctrl}
 C {lab_pin.sym} 1080 600 0 0 {name=l49 lab=g2p}
-C {lab_pin.sym} 1120 630 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 1120 600 0 1 {name=l51 lab=vctrl}
-T {middle slice; C falls as vctrl rises past vvar2} 1170 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 200 0 0 {name=Cc2na model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1120 630 0 1 {name=l50 lab=vctrl}
+C {lab_pin.sym} 1120 600 0 1 {name=l51 lab=VSS}
+T {middle slice; C falls as vctrl rises past vvar2 + 0.2 V} 1170 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1650 200 0 0 {name=Cc2na model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1650 170 0 1 {name=l52 lab=vco_n}
 C {lab_pin.sym} 1650 230 0 1 {name=l53 lab=g2n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=Cc2nb model=cap_mim_m3_1 W=23.4 L=23.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 200 0 0 {name=Cc2nb model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1800 170 0 1 {name=l54 lab=vco_n}
 C {lab_pin.sym} 1800 230 0 1 {name=l55 lab=g2n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1650 400 0 0 {name=Rv2n L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1650 370 0 1 {name=l56 lab=vvar2}
 C {lab_pin.sym} 1650 430 0 1 {name=l57 lab=g2n}
 C {lab_pin.sym} 1630 400 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1650 600 0 0 {name=Mv2n L=0.5 W=112 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 1670 570 0 1 {name=l59 lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1650 600 0 0 {name=Mv2n L=0.5 W=360 nf=72 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 1670 570 0 1 {name=l59 lab=vctrl}
 C {lab_pin.sym} 1630 600 0 0 {name=l60 lab=g2n}
-C {lab_pin.sym} 1670 630 0 1 {name=l61 lab=VSS}
-C {lab_pin.sym} 1670 600 0 1 {name=l62 lab=vctrl}
+C {lab_pin.sym} 1670 630 0 1 {name=l61 lab=vctrl}
+C {lab_pin.sym} 1670 600 0 1 {name=l62 lab=VSS}
 T {matches the other side} 1720 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=Cc3pa model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2200 200 0 0 {name=Cc3pa model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2200 170 0 1 {name=l63 lab=vco_p}
 C {lab_pin.sym} 2200 230 0 1 {name=l64 lab=g3p}
 T {about 5 times the slice maximum C, keeps 70 % of its tuning} 2240 155 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 200 0 0 {name=Cc3pb model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2350 200 0 0 {name=Cc3pb model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2350 170 0 1 {name=l65 lab=vco_p}
 C {lab_pin.sym} 2350 230 0 1 {name=l66 lab=g3p}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2200 400 0 0 {name=Rv3p L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2200 370 0 1 {name=l67 lab=vvar3}
 C {lab_pin.sym} 2200 430 0 1 {name=l68 lab=g3p}
 C {lab_pin.sym} 2180 400 0 0 {name=l69 lab=VSS}
-T {7.9 k: 35 ns time constant on the gate bias, costs about 7 % of tank Q} 2240 355 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2200 600 0 0 {name=Mv3p L=0.5 W=179.2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2220 570 0 1 {name=l70 lab=VSS}
+T {7.9 k: about 15 ns on the gate bias} 2240 355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2200 600 0 0 {name=Mv3p L=0.5 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2220 570 0 1 {name=l70 lab=vctrl}
 C {lab_pin.sym} 2180 600 0 0 {name=l71 lab=g3p}
-C {lab_pin.sym} 2220 630 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 2220 600 0 1 {name=l73 lab=vctrl}
-T {0.4 : 1 : 1.6 across the slices keeps KVCO flat from 0.65 to 1.15 V} 2270 555 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 200 0 0 {name=Cc3na model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2220 630 0 1 {name=l72 lab=vctrl}
+C {lab_pin.sym} 2220 600 0 1 {name=l73 lab=VSS}
+T {400 : 360 : 160 um across the slices holds KVCO at 70 to 86 MHz/V from 0.7 to 1.1 V} 2270 555 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 200 0 0 {name=Cc3na model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2750 170 0 1 {name=l74 lab=vco_n}
 C {lab_pin.sym} 2750 230 0 1 {name=l75 lab=g3n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 200 0 0 {name=Cc3nb model=cap_mim_m3_1 W=29.6 L=29.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2900 200 0 0 {name=Cc3nb model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2900 170 0 1 {name=l76 lab=vco_n}
 C {lab_pin.sym} 2900 230 0 1 {name=l77 lab=g3n}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2750 400 0 0 {name=Rv3n L=7 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 2750 370 0 1 {name=l78 lab=vvar3}
 C {lab_pin.sym} 2750 430 0 1 {name=l79 lab=g3n}
 C {lab_pin.sym} 2730 400 0 0 {name=l80 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2750 600 0 0 {name=Mv3n L=0.5 W=179.2 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2770 570 0 1 {name=l81 lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 2750 600 0 0 {name=Mv3n L=0.5 W=160 nf=32 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {lab_pin.sym} 2770 570 0 1 {name=l81 lab=vctrl}
 C {lab_pin.sym} 2730 600 0 0 {name=l82 lab=g3n}
-C {lab_pin.sym} 2770 630 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 2770 600 0 1 {name=l84 lab=vctrl}
+C {lab_pin.sym} 2770 630 0 1 {name=l83 lab=vctrl}
+C {lab_pin.sym} 2770 600 0 1 {name=l84 lab=VSS}
 T {matches the other side} 2820 555 0 0 0.2 0.2 {}
 T {CAPACITOR BANK} 0 800 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1000 0 0 {name=Cb0p model=cap_mim_m3_1 W=12.4 L=12.4 MF=1 spiceprefix=X}
