@@ -106,9 +106,6 @@ let curve = 0
 let dv = 0
 let thold = 250n
 let vhalf = 25m
-let qearly = 0
-let qbefore = 0
-let qlate = 0
 let qafter = 0
 let drift = 0
 let kvco = 0

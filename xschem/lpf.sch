@@ -122,7 +122,7 @@ T {1.8 pF, largest MIM unit} 1945 725 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1000 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 970 0 0 {name=l57 lab=vctrl}
 C {lab_pin.sym} 100 1030 0 0 {name=l58 lab=VSS}
-T {0.3 pF beside the VCO for the 2.88 GHz ripple; the varactor alone brings 2.1 to 2.7 pF} 145 925 0 0 0.18 0.18 {}
+T {0.3 pF beside the VCO for the 2.88 GHz ripple; the varactor alone brings 2.3 to 2.9 pF} 145 925 0 0 0.18 0.18 {}
 C {capa.sym} 400 1000 0 0 {name=Cw_vctrl value=20f m=1}
 C {lab_pin.sym} 400 970 0 0 {name=l59 lab=vctrl}
 C {lab_pin.sym} 400 1030 0 0 {name=l60 lab=VSS}

@@ -131,7 +131,7 @@ C {lab_pin.sym} 2220 570 0 1 {name=l70 lab=vctrl}
 C {lab_pin.sym} 2180 600 0 0 {name=l71 lab=g3p}
 C {lab_pin.sym} 2220 630 0 1 {name=l72 lab=vctrl}
 C {lab_pin.sym} 2220 600 0 1 {name=l73 lab=VSS}
-T {400 : 360 : 160 um across the slices holds KVCO at 70 to 86 MHz/V from 0.7 to 1.1 V} 2270 555 0 0 0.2 0.2 {}
+T {400 : 360 : 160 um across the slices holds KVCO at 66 to 85 MHz/V from 0.6 to 1.2 V} 2270 555 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2750 200 0 0 {name=Cc3na model=cap_mim_m3_1 W=19 L=19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2750 170 0 1 {name=l74 lab=vco_n}
 C {lab_pin.sym} 2750 230 0 1 {name=l75 lab=g3n}

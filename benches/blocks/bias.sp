@@ -1,5 +1,5 @@
 bias block testbench
-* Needs "set ngbehavior=hsa" in .spiceinit, like every deck on the kit models.
+* Needs "set ngbehavior=hsa" in .spiceinit, like every deck on the kit models. Run from the project root.
 
 * CORNER (tt 1.8 V 27 C nom, ss 1.71 V 85 C high, ff 1.89 V -40 C low)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
@@ -7,8 +7,8 @@ bias block testbench
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
 .param vsup=1.8 tcorner=27
 
-.include /work/main/build/netlist/bias.spice
-.include /work/main/build/netlist/lpf.spice
+.include build/netlist/bias.spice
+.include build/netlist/lpf.spice
 
 * Icp*R at the typical corner, from this deck
 .param ir_typical=0.5035
@@ -59,9 +59,10 @@ Xlpf vctrl 0 lpf
 Vrf rf_top 0 1
 Xrf1 rf_top rf_mid 0 sky130_fd_pr__res_high_po_0p69 L=9.5
 Xrf2 rf_mid 0 0 sky130_fd_pr__res_high_po_0p69 L=9.5
-* varactor threshold, one VCO slice at 0.1 uA per square
-Iref vtp_s 0 dc -16u
-Xvtp 0 0 vtp_s vtp_s sky130_fd_pr__pfet_01v8 L=0.5 W=80 nf=16
+* varactor threshold, one native slice at 0.1 uA per square with its gate at the middle offset
+Vknee knee_g 0 0.78
+Iref knee_s 0 dc 16u
+Xvt VDD knee_g knee_s 0 sky130_fd_pr__nfet_03v3_nvt L=0.5 W=80 nf=16
 
 .control
 set num_threads=1
@@ -91,18 +92,18 @@ set cold_ir = "$&value"
 set cold_v1 = "$&v(vvar1)"
 set cold_v2 = "$&v(vvar2)"
 set cold_v3 = "$&v(vvar3)"
-set cold_vtp = "$&v(vtp_s)"
+set cold_knee = "$&v(knee_s)"
 option temp=85
 op
 let hot_ir = @m.xpump.msky130_fd_pr__pfet_01v8_lvt[id]/(-i(Vrf))
-let vtp_drift_mv = 1e3*($cold_vtp - v(vtp_s))
-let e1 = abs(1e3*($cold_v1 - v(vvar1)) - vtp_drift_mv)
-let e2 = abs(1e3*($cold_v2 - v(vvar2)) - vtp_drift_mv)
-let e3 = abs(1e3*($cold_v3 - v(vvar3)) - vtp_drift_mv)
+let vt_drift_mv = 1e3*(v(knee_s) - $cold_knee)
+let e1 = abs(1e3*($cold_v1 - v(vvar1)) - vt_drift_mv)
+let e2 = abs(1e3*($cold_v2 - v(vvar2)) - vt_drift_mv)
+let e3 = abs(1e3*($cold_v3 - v(vvar3)) - vt_drift_mv)
 let knee_error_mv = max(e1, max(e2, e3))
 let icp_r_cold_rel = $cold_ir/ir_typical
 let icp_r_hot_rel = hot_ir/ir_typical
-print vtp_drift_mv knee_error_mv icp_r_cold_rel icp_r_hot_rel
+print vt_drift_mv knee_error_mv icp_r_cold_rel icp_r_hot_rel
 option temp=$&tcorner
 
 * FAST START, ENABLE AND PRESET FROM 0 V

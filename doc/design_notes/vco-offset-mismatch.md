@@ -9,3 +9,5 @@ With the real bias block in benches/vco.sp the lock-point gain is 86 MHz/V at tt
 In sweeps with ideal offset sources, offsets of 0.6, 0.9 and 1.2 V that stay fixed over corners keep the lock-point gain between 80 and 85 MHz/V at tt, ss and ff. Tracking +|Vtp| moves the knee the wrong way for this varactor, because the device knee itself already rises about 0.1 V from 27 to -40 C.
 
 The remaining fix belongs to the bias block: offsets near 0.6, 0.9 and 1.2 V, flat over process and temperature. Until then the ss gain stays below the 64 MHz/V that a 20 % window allows.
+
+The pfet slices were later replaced by native nfet slices in inversion (`vco-depletion-slices.md`). Their knees follow the bias block's offsets within 0.03 V at every corner, and the lock-point gain is now 73.8, 82.9 and 76.1 MHz/V at tt, ss and ff.

@@ -4,4 +4,4 @@ The first slices were pfet_01v8 devices with source, drain and well on vctrl and
 
 The cause is inversion. With the source and drain on vctrl, holes reach the surface once vctrl is about 0.55 V above the gate bias, and the lowest slice (vvar1) gets there near 1.0 V. The large-signal capacitance of one slice then rose again, from 20 fF at vctrl = 1.2 V to 32 fF at 1.6 V (a 10/0.5 device with vvarK = 0.75 V and 0.5 V peak on the tank side).
 
-The fix ties source and drain to VSS and leaves the well on vctrl. No channel can form, because the diffusions sit below the well, and the capacitance now falls monotonically through 1.6 V, where the same device reads 14 fF. benches/blocks/vco_slice.sp shows both hookups for the middle slice at tt.
+The fix ties source and drain to VSS and leaves the well on vctrl. No channel can form, because the diffusions sit below the well, and the capacitance now falls monotonically through 1.6 V, where the same device reads 14 fF. A version of benches/blocks/vco_slice.sp showed both hookups for the middle slice at tt. The pfet slices were later replaced by native nfet slices in inversion (`vco-depletion-slices.md`), and the deck now shows those.
