@@ -19,3 +19,5 @@ The MIM in `lpf` shrank from 0.75 pF (19.2 um) to 0.3 pF (12 um). It stays besid
 | total C2 | 3.35 | 2.75 | 3.26 |
 
 With the plan's other loop values, and the gain measured at each lock point, a hand estimate gives margins of 53.3, 54.7 and 53.4 degrees at tt, ss and ff against 60 degrees at 1.8 pF, with unity gain at 1.66, 1.89 and 1.71 MHz. These are estimates. The model takes C2 from the measurement and judges `phase_margin`.
+
+In the transistor loop runs with the smaller MIM, `vctrl` carries about 67, 63 and 82 mV pp at tt, ss and ff (median over 10 ns windows in the last 100 ns, folders /tmp/runs/vco/loop_tt, loop_ss and loop_ff), against about 50 mV pp at tt before.

@@ -48,6 +48,17 @@ All come from `signoff sim signoff/sampling_clock.toml vco --corner tt|ss|ff` (f
 | ss | 496 | 382 | 228 |
 | ff | 504 | 406 | 230 |
 
+## Loop
+
+The transistor loop ran with the presets of this table (band 2, 1 and 4 at tt, ss and ff, trim 8) and the pump of the time (`signoff sim signoff/sampling_clock.toml loop --corner tt|ss|ff`, folders /tmp/runs/vco/loop_tt, loop_ss and loop_ff, schematic):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| lock_phase_ps | 3.89 | 35.63 | 6.92 |
+| lock_drift_ps | 0.87 | 0.36 | 0.03 |
+| vctrl_final_v | 0.689 | 0.983 | 0.795 |
+| ngspice_minutes | 27.5 | 26.7 | 30.1 |
+
 ## What it costs
 
 The channel charge of an inversion slice flows through `vctrl`, so the varactor still loads the filter with 2.3 to 2.9 pF (`lpf-shunt-capacitor.md`). Pushing at ss grew from -13.3 to -19.1 MHz/V, because the lock point there sits where the large-signal capacitance depends most on the swing.
