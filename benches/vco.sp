@@ -132,7 +132,8 @@ let qtol = 0.02
 
 * SWEEP PLAN
 * Eight bands at three control levels in one run. The bands go in Gray order, forward and back,
-* so each change flips one bit and the control voltage moves only between levels.
+* so each change flips one bit and the control voltage moves only between levels. A flip of
+* bit 2 switches four unit caps and gets the longer slot of a level change.
 let tfirst = 300n
 let tlevel = 130n
 let tslot = 70n
@@ -347,8 +348,8 @@ if lockband >= 0
   * LOCK RUN
   * The tail is off until vco_en rises at 50 ns, and vctrl sits 25 mV below the estimated lock
   * point. At 1.6 us after vco_en, so that a start-up beyond the 1.4 us limit still reads as a
-  * number, vctrl steps to 25 mV above it. VDD then goes 50 mV down and 50 mV up. Each hold lasts
-  * 250 ns, and every frequency comes from the last 80 cycles before the end of its hold.
+  * number, vctrl steps to 25 mV above it. VDD then goes 50 mV down and 50 mV up, each for 250 ns.
+  * Every frequency comes from the last 80 cycles before the end of its hold.
   alterparam tkick = 50n
   reset
   let tstep = ten + 1.6u
