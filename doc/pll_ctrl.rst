@@ -118,8 +118,7 @@ failed run for a time-out (no lock within 1024 cycles of ``loop_en``) and for a 
 
 Note that a stopped VCO is seen only through the drift of the free-running ring. A ring that is off 720 MHz by a
 fraction e takes 1 ns / (22.2 ns e) cycles to leave the window, and one window more to drop ``locked``. The fitted
-tt ring is 0.5 % fast at trim 8, and ``locked`` falls 3.1 us after the VCO stops. The model's placeholder ring, at
-exactly 720 MHz, sat 10 ppm off the bench's 22.222 ns reference and took 103 us.
+tt ring is 0.5 % fast at trim 8, and ``locked`` falls 3.1 us after the VCO stops. A ring 10 ppm off takes 103 us.
 
 Reference watchdog
 ------------------
@@ -241,12 +240,11 @@ The cocotb bench (``tests/logic/bench.py``) runs the RTL in Icarus inside a test
 delays. Its plant (``tests/logic/plant.py``) closes the loop through ``sampling_clock.model.Pll``, fed with the
 DUT's codes and enables each reference period. ``python3 -m sampling_clock.logic`` builds and runs it, prints a
 line for each case and then ``failures`` and ``cases``. A missing tool, a crash or a case without its record ends
-it with a nonzero exit and no figures. The corners use ``tests/cases/params_CORNER.json`` where it exists and the
-model's placeholder parameters otherwise (shifted for ss and ff), and the bench prints which it used.
+it with a nonzero exit and no figures. Each corner's parameters come from ``tests/cases/params_CORNER.json``, which
+the model bench fits from schematic block runs, and the other cases start from the tt file.
 
 Every case also fails on an unknown output after reset. The results below are from one run of
-``python3 -m sampling_clock.logic``, which took 52 CPU-s for all 24 cases. The tt cases used
-``tests/cases/params_tt.json`` (fitted from schematic block runs), and ss and ff used the placeholders.
+``python3 -m sampling_clock.logic``, which took 62 CPU-s for all 24 cases.
 
 .. list-table::
    :header-rows: 1
@@ -266,7 +264,7 @@ Every case also fails on an unknown output after reset. The results below are fr
    * - ``cold_start_tt``, ``_ss``, ``_ff``
      - corner parameters
      - lock within 40 us, band and trim nearest target, edges within 1 ns
-     - 36.9, 36.5, 36.3 us, bands 3, 2, 5
+     - 36.9, 37.1, 36.3 us, bands 3, 2, 5, trims 8, 8, 5
    * - ``bands_all_high``, ``bands_all_low``
      - every band 30 % off
      - ``cal_fail``, never locked

@@ -9,30 +9,11 @@ ROOT = Path(__file__).resolve().parents[2]
 TARGET_HZ = 1.44e9
 
 
-# PLACEHOLDER CORNERS
-# Used only while tests/cases/params_CORNER.json is missing. The model's own placeholder stands for tt, and ss and
-# ff move its bands by the schematic VCO's f_low shift (-60 and +62 MHz, rounded so that the lock band falls where
-# the loop presets put it) and its ring by 5 %.
-PLACEHOLDER_SHIFT = {"tt": (0.0, 1.0, 1.0e-6), "ss": (-50e6, 0.95, 1.3e-6), "ff": (62e6, 1.05, 0.8e-6)}
-
-
-def placeholder_params(corner):
-    shift, ring_scale, start = PLACEHOLDER_SHIFT[corner]
-    params = Params()
-    params.corner = corner
-    params.bands = [[list(vctrl), [f + shift for f in frequency]] for vctrl, frequency in params.bands]
-    params.ring_hz = [f * ring_scale for f in params.ring_hz]
-    params.vco_start_s = start
-    params.generator = "logic bench placeholder corner, not fitted"
-    return params
-
-
+# CORNERS
 def corner_params(corner):
-    """The fitted parameters of a corner, or the placeholder while they are missing, and where they came from."""
+    """The fitted parameters of a corner, and the file they came from."""
     path = ROOT / "tests" / "cases" / f"params_{corner}.json"
-    if path.exists():
-        return Params.from_json(path), str(path.relative_to(ROOT))
-    return placeholder_params(corner), "placeholder"
+    return Params.from_json(path), str(path.relative_to(ROOT))
 
 
 # VARIANTS
