@@ -7,7 +7,7 @@ CONFIG := signoff/sampling_clock.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists deps test loop signoff check plots swaps clean
+.PHONY: all netlists deps test loop logic signoff check plots swaps clean
 
 all: netlists
 
@@ -44,6 +44,9 @@ signoff: deps netlists
 	tail -n 1 build/signoff.log | grep -q '^SIGNOFF FAIL' && exit 1; exit $$status
 
 check: test signoff
+
+logic: deps
+	$(PYTHON) -m sampling_clock.logic
 
 # DESIGN RUNS OUTSIDE SIGN-OFF
 swaps: deps netlists
