@@ -11,20 +11,20 @@ C {ipin.sym} -500 -310 0 0 {name=p4 lab=inp}
 C {ipin.sym} -500 -280 0 0 {name=p5 lab=inn}
 C {opin.sym} -500 -250 0 0 {name=p6 lab=outp}
 C {opin.sym} -500 -220 0 0 {name=p7 lab=outn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1P L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1.2 um: about 2 fF of gate on the ring node, same on both chains} 110 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1P L=0.15 W=4.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {4.8 um nf=2: its threshold mismatch sets the quadrature spread, so it is 4x the first cut (about 8 fF on the ring node)} 110 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=vddc}
 C {lab_pin.sym} -20 -100 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 20 -70 0 1 {name=l10 lab=stage1_p}
 C {lab_pin.sym} 20 -100 0 1 {name=l11 lab=vddc}
-C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1P L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {0.6 um: half of the PMOS for a mid-rail threshold} 110 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1P L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {2.4 um: half of the PMOS for a mid-rail threshold} 110 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 70 0 1 {name=l12 lab=stage1_p}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=inp}
 C {lab_pin.sym} 20 130 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP2P L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {5 um: fan-out 4 from stage 1} 410 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP2P L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {5 um nf=2: about fan-out 1 from stage 1, for fast edges into the pair} 410 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -130 0 1 {name=l16 lab=vddc}
 C {lab_pin.sym} 280 -100 0 0 {name=l17 lab=stage1_p}
 C {lab_pin.sym} 320 -70 0 1 {name=l18 lab=stage2_p}
@@ -47,8 +47,8 @@ C {lab_pin.sym} 620 70 0 1 {name=l28 lab=drive_p}
 C {lab_pin.sym} 580 100 0 0 {name=l29 lab=stage2_p}
 C {lab_pin.sym} 620 130 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 620 100 0 1 {name=l31 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -100 0 0 {name=MP4P L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {100 um hvt: 48 ps rise into 200 fF at ss. The high threshold keeps it off with its gate at vddc, 0.26 V below VDD} 1110 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -100 0 0 {name=MP4P L=0.15 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {50 um hvt: half of the pull-up, off with its gate at vddc, 0.26 V below VDD} 1110 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 -130 0 1 {name=l32 lab=VDD}
 C {lab_pin.sym} 980 -100 0 0 {name=l33 lab=drive_p}
 C {lab_pin.sym} 1020 -70 0 1 {name=l34 lab=outp}
@@ -59,19 +59,19 @@ C {lab_pin.sym} 1020 70 0 1 {name=l36 lab=outp}
 C {lab_pin.sym} 980 100 0 0 {name=l37 lab=drive_p}
 C {lab_pin.sym} 1020 130 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1020 100 0 1 {name=l39 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1N L=0.15 W=1.2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1N L=0.15 W=4.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {1.2 um: as in the outp chain} 110 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l40 lab=vddc}
 C {lab_pin.sym} -20 600 0 0 {name=l41 lab=inn}
 C {lab_pin.sym} 20 630 0 1 {name=l42 lab=stage1_n}
 C {lab_pin.sym} 20 600 0 1 {name=l43 lab=vddc}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN1N L=0.15 W=0.6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN1N L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 T {0.6 um: as in the outp chain} 110 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 770 0 1 {name=l44 lab=stage1_n}
 C {lab_pin.sym} -20 800 0 0 {name=l45 lab=inn}
 C {lab_pin.sym} 20 830 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l47 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP2N L=0.15 W=5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP2N L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 T {5 um: as in the outp chain} 410 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 570 0 1 {name=l48 lab=vddc}
 C {lab_pin.sym} 280 600 0 0 {name=l49 lab=stage1_n}
@@ -95,8 +95,8 @@ C {lab_pin.sym} 620 770 0 1 {name=l60 lab=drive_n}
 C {lab_pin.sym} 580 800 0 0 {name=l61 lab=stage2_n}
 C {lab_pin.sym} 620 830 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 620 800 0 1 {name=l63 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 600 0 0 {name=MP4N L=0.15 W=100 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
-T {100 um hvt: as in the outp chain} 1110 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 600 0 0 {name=MP4N L=0.15 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_hvt spiceprefix=X}
+T {50 um hvt: as in the outp chain} 1110 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1020 570 0 1 {name=l64 lab=VDD}
 C {lab_pin.sym} 980 600 0 0 {name=l65 lab=drive_n}
 C {lab_pin.sym} 1020 630 0 1 {name=l66 lab=outn}
@@ -147,3 +147,15 @@ C {capa.sym} 300 1100 0 0 {name=Cw4 value=10f m=1}
 T {wire estimate, buffer to sampling switch} 320 1090 0 0 0.2 0.2 {}
 C {lab_pin.sym} 300 1070 0 1 {name=l94 lab=outn}
 C {lab_pin.sym} 300 1130 0 1 {name=l95 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MP4PS L=0.15 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {50 um standard threshold: the other half of the pull-up. An all-hvt pull-up rises late at ff and -40 C} 1710 -110 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 -130 0 1 {name=l201 lab=VDD}
+C {lab_pin.sym} 1580 -100 0 0 {name=l202 lab=drive_p}
+C {lab_pin.sym} 1620 -70 0 1 {name=l203 lab=outp}
+C {lab_pin.sym} 1620 -100 0 1 {name=l204 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 600 0 0 {name=MP4NS L=0.15 W=50 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {50 um standard threshold: as in the outp chain} 1710 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 570 0 1 {name=l205 lab=VDD}
+C {lab_pin.sym} 1580 600 0 0 {name=l206 lab=drive_n}
+C {lab_pin.sym} 1620 630 0 1 {name=l207 lab=outn}
+C {lab_pin.sym} 1620 600 0 1 {name=l208 lab=VDD}
