@@ -227,8 +227,8 @@ alter Vt2 dc = $&level2
 alter Vt3 dc = $&level3
 
 * VCO DRIVE
-* The tank starts from its operating point and a kick. Its swing settles within 60 ns, and the
-* outputs are judged over the next 24 output cycles, locked or not.
+* The tank starts from its operating point and a kick. Its swing has grown by 15 ns and drifts by under 1 %
+* over the judged window, 60 to 96 ns, which holds 25 output cycles. The outputs are judged locked or not.
 alter Rinjp = 1e12
 alter Rinjn = 1e12
 alter Rlinkp = 1e-3

@@ -41,8 +41,8 @@ C {lab_pin.sym} 620 -130 0 1 {name=l24 lab=vddc}
 C {lab_pin.sym} 580 -100 0 0 {name=l25 lab=stage2_p}
 C {lab_pin.sym} 620 -70 0 1 {name=l26 lab=drive_p}
 C {lab_pin.sym} 620 -100 0 1 {name=l27 lab=vddc}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN3P L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {10 um: P/N of 2.6 cancels the skew of the last stage, which sits on VDD with a vddc input} 710 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN3P L=0.15 W=11 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {11 um: P/N of 2.4 centres the duty between ss and ff, against the skew of the last stage on VDD with a vddc input} 710 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 70 0 1 {name=l28 lab=drive_p}
 C {lab_pin.sym} 580 100 0 0 {name=l29 lab=stage2_p}
 C {lab_pin.sym} 620 130 0 1 {name=l30 lab=VSS}
@@ -89,8 +89,8 @@ C {lab_pin.sym} 620 570 0 1 {name=l56 lab=vddc}
 C {lab_pin.sym} 580 600 0 0 {name=l57 lab=stage2_n}
 C {lab_pin.sym} 620 630 0 1 {name=l58 lab=drive_n}
 C {lab_pin.sym} 620 600 0 1 {name=l59 lab=vddc}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MN3N L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {10 um: as in the outp chain} 710 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MN3N L=0.15 W=11 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {11 um: as in the outp chain} 710 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 770 0 1 {name=l60 lab=drive_n}
 C {lab_pin.sym} 580 800 0 0 {name=l61 lab=stage2_n}
 C {lab_pin.sym} 620 830 0 1 {name=l62 lab=VSS}

@@ -11,7 +11,7 @@ The output buffer bench (benches/blocks/outbuf.sp) drove the buffer with clean t
 | outp rise, 20 to 80 % | 62 ps |
 | outp fall, 80 to 20 % | 30 ps |
 
-So at ff the ring was no longer the cause. The loss arises in the last stage, whose 100 um pull-up was all hvt. At -40 C the hvt threshold rises more than that of the standard NMOS, so the output rises late and falls early, and the cross-coupled pair sits before that stage and can't correct it.
+So at ff the ring was no longer the cause. The loss arises in the last stage, whose 100 um pull-up was all hvt. At ff and -40 C that pull-up is weak against the standard NMOS, so the output rises late and its high time shrinks. The cross-coupled pair sits before that stage and can't correct it.
 
 We tried three versions of the pull-up in the ring-driven buffer bench:
 
@@ -23,12 +23,12 @@ We tried three versions of the pull-up in the ring-driven buffer bench:
 
 The split pull-up is kept. Its standard half is in weak inversion with its gate at vddc, 0.26 to 0.29 V below VDD, so the plan's rule that the last PMOS is off with its gate at vddc now holds for the hvt half only. The leakage of both buffers costs about 5 uW at ss.
 
-Results from benches/ilfd.sp with the VCO drive and the final buffer (schematic, kit models, ngspice):
+The larger first stage (`ilfd-head-mismatch.md`) then moved ff back to 1.23 % in the buffer bench and 1.25 % in benches/ilfd.sp, with all four outputs at 48.75 % and ss at 50.08 %. Stage 3's NMOS went from 10 to 11 um, which moves the output duty up by 0.3 % at ff and 0.5 % at ss (scratch runs of benches/ilfd.sp), so the error is shared between the two corners.
+
+Results from `signoff sim` of benches/ilfd.sp with the VCO drive and the final buffer (schematic, kit models, ngspice):
 
 | corner | duty_error_pct |
 |---|---|
-| tt | 0.24 |
-| ss | 0.08 |
-| ff | 1.25 |
-
-The ff figure includes the larger first stage of `ilfd-head-mismatch.md`, which moved it from 0.58 in the buffer bench to 1.25 in the full deck with the VCO drive.
+| tt | 0.16 |
+| ss | 0.60 |
+| ff | 0.95 |

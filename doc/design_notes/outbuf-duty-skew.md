@@ -8,4 +8,6 @@ There were two causes:
 
 A first correction of stage 3 alone (30/9 um) overshot to 48.25 % at ss and 49.39 % at ff. This showed that the skew follows the stage-3 ratio closely.
 
-The final version makes the pair 0.8 of stage 2 (4/2 um against 5/2.5 um) and sets stage 3 to 26/10 um. With a 50 % input the deck now gives 50.04 % at tt, 49.85 % at ss and 49.87 % at ff. With a 47 % input it gives 49.51 %, 49.25 % and 49.47 %.
+The version that followed made the pair 0.8 of stage 2 (4/2 um against 5/2.5 um) and set stage 3 to 26/10 um. With a 50 % input the deck then gave 50.04 % at tt, 49.85 % at ss and 49.87 % at ff. With a 47 % input it gave 49.51 %, 49.25 % and 49.47 %.
+
+Those figures came from clean trapezoids. The deck now drives the buffer from the ring itself, and the ring's waveform showed a large error at ff that the trapezoids hid. The last stage's pull-up is now half hvt and half standard threshold, the first stage is 4.8/2.4 um, and stage 3 is 26/11 um (`ilfd-ff-duty.md`, `ilfd-head-mismatch.md`).

@@ -16,3 +16,5 @@ Two terms set the floor:
 - The three vddc stages take about 400 ps at ss because the input stage is held near 2 fF of gate. Their delay changes by 1.1 to 1.6 % for every 10 mV of vddc, which gives the -440 to -620 ps/V.
 
 At ss, -40 C the final version gives -119 / 89 ps/V on VDD and -913 / -1101 ps/V on vddc, which is 3.8 ps pp by the same sum. The supply jitter figure of the model must use these measured sensitivities at each corner, not the 1.6 ps share.
+
+The buffer has since changed for duty and matching: a first stage of 4.8/2.4 um, stage 3 at 26/11 um, and a last-stage pull-up of 50 um hvt beside 50 um standard threshold (`ilfd-ff-duty.md`). The deck now drives the buffer from the ring itself. At ss it gives -85 / 67 ps/V on VDD and -421 / -579 ps/V on vddc, which is 2.3 ps pp by the same sum, still above the 1.6 ps share. The ss, -40 C case has not been rerun.
