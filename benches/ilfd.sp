@@ -1,7 +1,7 @@
 ILFD driven by the transistor VCO, with trim ladder, tap buffers and output buffers
 
-* VCO band at each corner's lock point, as the loop presets it (tt 3, ss 2, ff 5); the supply tells the corners apart
-.param band = {vdd < 1.75 ? 2 : vdd > 1.85 ? 5 : 3}
+* VCO band at each corner's lock point, as the loop presets it (tt 2, ss 1, ff 4); the supply tells the corners apart
+.param band = {vdd < 1.75 ? 1 : vdd > 1.85 ? 4 : 2}
 .param bit0 = {band - 2*floor(band/2)}
 .param bit1 = {floor(band/2) - 2*floor(band/4)}
 .param bit2 = {floor(band/4) - 2*floor(band/8)}
