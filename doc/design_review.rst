@@ -46,19 +46,20 @@ First review
      - fatal
      - Band counts must fall as the code rises, a recount with the trim moved 3 codes must not change, ``locked``
        is judged by phase slip, and two failed reruns set ``cal_fail``.
-     - open (logic and its bench)
+     - ``logic`` bench cases ``silent_vco``, ``free_running_ring``, ``bands_all_high``, ``bands_all_low``,
+       ``vco_stops_after_lock``, ``vco_stops_ring_1pct_fast`` and ``dead_pump`` (RTL around the model)
    * - R5
      - Bands step about 2.8 counts, so a 3-step search can stop one band off, and the varactor knee moved 0.19 V
        from -40 to 85 C, enough to leave the pump's range at 1.71 V.
      - fatal
      - One more count at the neighbouring band, a ``CALTOL`` of 3 counts, and varactor offsets that track |Vtp|.
-     - ``vco`` bench prints ``lock_vctrl_v`` at 85 C (ss) and -40 C (ff). The search cases and the cold-to-hot model
-       run are open (logic bench, model).
+     - ``vco`` bench prints ``lock_vctrl_v`` at 85 C (ss) and -40 C (ff), and the ``logic`` bench runs
+       ``band_step_{10,50,90}_gain_{high,low}``. The cold-to-hot model run is open (crossing runs).
    * - R6
      - If ``ref`` stops, no window ends and ``locked`` stays high while the VCO drifts.
      - serious
      - A watchdog clocked by ``fb`` clears ``locked`` and drops ``loop_en`` after 64 ``fb`` cycles without ``ref``.
-     - open (logic bench)
+     - ``logic`` bench cases ``ref_lost_10us`` and ``reset_with_ref_still``
    * - R7
      - A beta-multiplier pump current goes as 1/(mu R^2), so Icp R moved about 2 times from -40 to 85 C and the
        bandwidth left 1 to 3 MHz.
@@ -95,14 +96,14 @@ Second review
      - fatal
      - ``locked`` also needs ``ref`` and ``fb`` within a 1 ns phase window, step 5 gets a time-out, and a time-out or
        a loss within 4096 cycles of lock counts as a failed run.
-     - open (logic bench, case of a VCO that can't reach 1.44 GHz)
+     - ``logic`` bench cases ``lowest_band_above_target`` and ``early_losses``
    * - S2
      - The first band count starts 8 cycles after ``vco_en``, before the VCO's filtered tail gate has settled, so
        part of the window counts the free-running ring and the search can end on the wrong band.
      - serious
      - The search waits 64 reference cycles (1.42 us) after ``vco_en``, and the VCO's start time is held below that.
-     - ``vco`` bench prints ``start_us`` at every corner against the row ``vco_start``. The wait in the logic and
-       the model's delay are open.
+     - ``vco`` bench prints ``start_us`` at every corner against the row ``vco_start``, and the 64-cycle wait in
+       ``pll_ctrl`` is run by the ``logic`` bench case ``slow_vco_start``.
    * - S3
      - The trim code had no stated direction. A ladder that slows the ring as the code rises sends the search to an
        end code, about 216 MHz off, which the 300 MHz lock range hides.
@@ -116,7 +117,8 @@ Second review
        counts would follow a moving rail.
      - serious
      - Step 1 waits 180 ``ref`` cycles (4.0 us). The lock budget becomes 35.9 us, and ``locked`` rises at 38.7 us.
-     - ``benches/blocks/vddc.sp`` prints the settling time. The wait in the logic is open (logic bench).
+     - ``benches/blocks/vddc.sp`` prints the settling time, and every cold start of the ``logic`` bench runs the
+       180-cycle wait in ``pll_ctrl``.
 
 Review of the first transistor loop
 -----------------------------------
@@ -146,31 +148,44 @@ findings. Each row names the test or run that covers its fix, or says "open" wit
        n-well loads the filter. With held offsets ``vctrl_cap_pf`` reads 2.81 pF at tt, so the shunt capacitance is
        about 3.6 pF against the plan's 1.8.
      - serious
-     - open (inversion-mode slices, a shunt MIM sized against the measured capacitance)
-     - open (slice C-V bench, the model's ``phase_margin``)
+     - Native nfet_03v3_nvt slices in inversion (drain and source on ``vctrl``, body on VSS), 400, 360 and 160 um,
+       the fixed capacitor re-centred, and the filter's shunt MIM cut to 0.3 pF. The channel charge flows through
+       ``vctrl``, so C2 is 3.35, 2.75 and 3.26 pF at tt, ss and ff, not the plan's 1.8.
+     - ``benches/blocks/vco_slice.sp`` (the capacitance falls at every step from 0.4 to 1.4 V at tt, ss and ff),
+       the ``vco`` bench's ``kvco_mhz_per_v``, ``lock_vctrl_v`` and ``vctrl_cap_pf``, and the model's
+       ``phase_margin`` at every corner
    * - T3
      - The trim DAC's small bias devices set every stage's current together, and 6 of 16 mismatch samples can't
        reach 720 MHz at any code.
      - fatal
-     - open (bias devices sized like the devices they bias, or a replica)
-     - open (a row that the code nearest 720 MHz lies within 1 to 14 in every sample)
+     - Each trim reference is a quarter of the device it copies, at the same length and current density (tail
+       1.875/0.15, mirror 5.625/0.15, head 9/0.15 um). The ladder draws about 0.6 mW against the plan's 0.2.
+     - ``trim_reach`` at every corner and ``trim_reach_mismatch`` over the 16 samples (``ilfd`` bench)
    * - T4
      - Minimum-length ring devices in single fingers up to 36 um. Quadrature is 4.54 degrees worst of 16 samples and
        duty 3.00 % at ff.
      - serious
-     - open (ring sized for matching and fingered, duty corrected where it arises)
-     - ``quadrature``, ``duty`` (pending)
+     - Ring and injection devices in fingers of 3 um or less. The quadrature spread came from the output buffers, so
+       their first stage grew to 4.8/2.4 um. The duty loss at ff came from the all-hvt last pull-up, which is now half
+       hvt and half standard threshold. That half is not fully off with its gate at ``vddc`` and leaks 0.3 to
+       1.5 uA a buffer, a departure from the plan's rule that we accept for the duty.
+     - ``quadrature``, ``duty`` and ``duty_mismatch`` (``ilfd`` bench, ``benches/blocks/outbuf.sp`` driven by the
+       ring's waveform)
    * - T5
      - The ``ilfd`` bench drives the ring with sines whose swing and common mode were never taken from the VCO.
      - serious
-     - open (drive from the transistor VCO and coil, and print quadrature and duty in the loop bench)
-     - open
+     - The quadrature and duty run is driven by the transistor VCO and coil at the corner's lock band. Sines drive
+       only the free-running runs and the lock search, at the VCO's common mode and swing.
+     - ``quadrature_corners`` and ``duty`` (``ilfd`` bench), and ``clk_quad_error_deg`` and ``clk_duty_error_pct``
+       printed by the ``loop`` bench over its judged window at every corner
    * - T6
      - ``start_us`` could not exceed the run's 1.45 us, and the tuning figures were read 25 to 400 ns after a step.
      - serious
-     - ``start_us`` gives no figure when the VCO is still off in the last windows. Reading the tuning figures after
-       settling is open.
-     - ``vco_start`` in the ``vco`` bench. The tuning figures are open.
+     - Every ``vco`` bench figure comes from two back-to-back windows of whole cycles at the end of a hold, and is
+       refused when they differ by more than 0.3 MHz (sweep), 20 kHz (lock run) or 2 % of the step's charge.
+       ``start_us`` can read up to 1.5 us.
+     - ``vco_low``, ``vco_high``, ``vco_overlap`` and ``vco_start`` in the ``vco`` bench. The loop presets come from
+       its ``lock_band``.
    * - T7
      - With the pump off nothing clears a PFD that wakes with DN set.
      - minor
