@@ -237,7 +237,7 @@ C {lab_pin.sym} 3520 -450 0 0 {name=l151 lab=VSS}
 T {enable switch} 3545 -475 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 -330 0 0 {name=Mtail L=2 W=24 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3520 -360 0 0 {name=l152 lab=ten}
-C {lab_pin.sym} 3480 -330 0 0 {name=l153 lab=nb}
+C {lab_pin.sym} 3480 -330 0 0 {name=l153 lab=nbf}
 C {lab_pin.sym} 3520 -300 0 0 {name=l154 lab=VSS}
 C {lab_pin.sym} 3520 -330 0 0 {name=l155 lab=VSS}
 T {6 x beta current, 32 uA} 3545 -355 0 0 0.2 0.2 {}
@@ -310,3 +310,42 @@ T {80 uA, 16 x the 5 uA string source} 2745 -1265 0 0 0.2 0.2 {}
 T {gm near 1.2 mS in moderate inversion, so under 1 kohm out at ss} 2745 -1105 0 0 0.2 0.2 {}
 T {its Vgs moves every offset with |Vtp|; 5 um fingers} 2745 -1060 0 0 0.2 0.2 {}
 T {1.8 pF, string noise pole under the loop bandwidth} 2745 -925 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 3700 -330 0 0 {name=Rf L=20 model=res_xhigh_po_0p35 spiceprefix=X mult=1}
+C {lab_pin.sym} 3700 -360 0 0 {name=l200 lab=nb}
+C {lab_pin.sym} 3700 -300 0 0 {name=l201 lab=nbf}
+C {lab_pin.sym} 3680 -330 0 0 {name=l202 lab=VSS}
+T {150 k, core noise corner near 100 kHz with Cf} 3745 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3900 -330 0 0 {name=Cf1 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3900 -360 0 0 {name=l203 lab=nbf}
+C {lab_pin.sym} 3900 -300 0 0 {name=l204 lab=VSS}
+T {5 pF each, 50 x 50 um} 3945 -355 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4100 -330 0 0 {name=Cf2 model=cap_mim_m3_1 W=50 L=50 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4100 -360 0 0 {name=l205 lab=nbf}
+C {lab_pin.sym} 4100 -300 0 0 {name=l206 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 -180 0 0 {name=Mdump L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3520 -210 0 0 {name=l210 lab=vdum}
+C {lab_pin.sym} 3480 -180 0 0 {name=l211 lab=enb}
+C {lab_pin.sym} 3520 -150 0 0 {name=l212 lab=ten}
+C {lab_pin.sym} 3520 -180 0 0 {name=l213 lab=VSS}
+T {takes the tail current while vco_en is low} 3545 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3700 -180 0 0 {name=Mdd L=1 W=8.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3720 -210 0 0 {name=l214 lab=VDD}
+C {lab_pin.sym} 3680 -180 0 0 {name=l215 lab=vdum}
+C {lab_pin.sym} 3720 -150 0 0 {name=l216 lab=vdum}
+C {lab_pin.sym} 3720 -180 0 0 {name=l217 lab=VDD}
+T {copy of Mtd, so ten and the Cf charge stay put at enable} 3745 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3900 -180 0 0 {name=Mip L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3920 -210 0 0 {name=l218 lab=VDD}
+C {lab_pin.sym} 3880 -180 0 0 {name=l219 lab=vco_en}
+C {lab_pin.sym} 3920 -150 0 0 {name=l220 lab=enb}
+C {lab_pin.sym} 3920 -180 0 0 {name=l221 lab=VDD}
+T {vco_en inverter} 3945 -205 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4100 -180 0 0 {name=Min L=0.15 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4120 -210 0 0 {name=l222 lab=enb}
+C {lab_pin.sym} 4080 -180 0 0 {name=l223 lab=vco_en}
+C {lab_pin.sym} 4120 -150 0 0 {name=l224 lab=VSS}
+C {lab_pin.sym} 4120 -180 0 0 {name=l225 lab=VSS}
+C {capa.sym} 4250 -180 0 0 {name=Cwenb value=10f m=1}
+C {lab_pin.sym} 4250 -210 0 0 {name=l226 lab=enb}
+C {lab_pin.sym} 4250 -150 0 0 {name=l227 lab=VSS}
+T {wire estimate} 4295 -205 0 0 0.2 0.2 {}

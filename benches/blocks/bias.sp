@@ -15,7 +15,7 @@ bias block testbench
 .csparam vsup=vsup tcorner=tcorner ir_typical=ir_typical
 
 * The control section repeats these times, because alterparam does not reach it.
-.param tramp=100n ripple=0 ten=2.5u enlow=0 tpre=5u vstart=0 vhold=0
+.param tramp=100n ripple=0 ten=13u enlow=0 tpre=5u vstart=0 vhold=0
 
 * SUPPLY
 Vramp VDD vrip dc {vsup} pwl(0 {vstart*vsup} {tramp} {vsup})
@@ -107,12 +107,14 @@ print vt_drift_mv knee_error_mv icp_r_cold_rel icp_r_hot_rel
 option temp=$&tcorner
 
 * FAST START, ENABLE AND PRESET FROM 0 V
+* vco_en rises 13 us after the supply, as the sequencer enables the VCO only after the bias wait and the
+* ILFD trim. The tail mirror's gate filter needs about 7 us from power-up to come within 1 %.
 set tramp = 1e-7
-set ten = 2.5e-6
+set ten = 13e-6
 set tpre = 5e-6
-tran 1n 15u
+tran 1n 20u
 let icp_end = -1e9
-meas tran icp_end avg i(Vpump) from=14u to=15u
+meas tran icp_end avg i(Vpump) from=19u to=20u
 if icp_end < -1e8
   echo "icp_end failed"
   set failed = 1
@@ -128,16 +130,16 @@ if t_start < 0
 end
 
 let tail_end = -1e9
-meas tran tail_end avg i(Vtail) from=4.5u to=5u
+meas tran tail_end avg i(Vtail) from=19.5u to=20u
 if tail_end < -1e8
   echo "tail_end failed"
   set failed = 1
 end
 let outside = abs(i(Vtail) - tail_end) gt 0.01*abs(tail_end)
-let vtail_settle_ns = 1e9*(vecmax(time*outside*(time lt 5u)) - $ten)
+let vtail_settle_ns = 1e9*(vecmax(time*outside*(time gt $ten)) - $ten)
 
 let preset_end = -1e9
-meas tran preset_end avg v(vctrl) from=14u to=15u
+meas tran preset_end avg v(vctrl) from=19u to=20u
 if preset_end < -1e8
   echo "preset_end failed"
   set failed = 1
