@@ -21,7 +21,7 @@ START_TOLERANCE = 2e-3               # vco_start: within 0.2 % of the settled fr
 PUMP_LEVELS = (0.2, 0.4, 0.8, 1.2, 1.4, 1.6)
 RING_SETTLE = 8e-9
 RING_RUN = 24e-9
-LOCK_STEPS = 3
+LOCK_STEPS = 2
 DIVIDER_NODES = ("v(tap0)", "v(xdiv.div2)", "v(xdiv.div4)", "v(xdiv.div8)", "v(fb)")
 INJECTION_V = 0.3                    # VCO-like swing on each side, through half the coil's parallel resistance
 

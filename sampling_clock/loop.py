@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from sampling_clock import blocks, model, waveform
+from sampling_clock import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("bias", "vddc", "pfd", "cp", "lpf", "vco", "ilfd", "ilfd_dac", "tapbuf", "tspc_div2", "outbuf")
@@ -212,6 +212,8 @@ def run(folder, header, cells, vdd, corner):
 
     # MODEL COMPARISON
     # The model is fitted at this corner and started in this run's state; its phase error is compared cycle by cycle.
+    # The model's block runs build on this module, so they are imported here.
+    from sampling_clock import blocks, model
     try:
         params, cpu = blocks.fit_step(header, cells, vdd, corner, folder / "model", preset["band"], preset["trim"])
         recorded = numpy.loadtxt(folder / "loop_phase.txt", skiprows=1, ndmin=2)
