@@ -592,7 +592,17 @@ def vco_start_run(runs, trim, band, vctrl, settled):
         raise BlockError("the VCO runs at its settled frequency from the first window, so the start was not seen")
     if start > stop - 4 * START_WINDOW:
         raise BlockError(f"the VCO is still more than 0.2 % off {stop - start:.3g} s before the end of the start run")
-    return start - enable_at
+
+    # What is left of the start-up after that, as one decaying exponential; none where it does not decay
+    centres = numpy.arange(start + START_WINDOW, stop, START_WINDOW)
+    offsets = numpy.array([window_frequency(edges, centre - START_WINDOW / 2, centre + START_WINDOW / 2) - settled
+                           for centre in centres])
+    settle_hz, settle_s = 0.0, 1e-6
+    if len(offsets) >= 3 and (numpy.all(offsets > 0) or numpy.all(offsets < 0)):
+        slope, intercept = numpy.polyfit(centres - start, numpy.log(abs(offsets)), 1)
+        if slope < 0:
+            settle_hz, settle_s = float(numpy.sign(offsets[0]) * numpy.exp(intercept)), float(-1 / slope)
+    return start - enable_at, settle_hz, settle_s
 
 
 # FIT
@@ -648,7 +658,7 @@ def fit(header, cells, vdd, corner, folder):
     curve = dict(zip(voltage, frequency))
     curve.update({float(level): float(value) for level, value in point["points"].items()})
     bands[lock_band] = [sorted(curve), [curve[level] for level in sorted(curve)]]
-    start = vco_start_run(runs, lock_trim, lock_band, vlock, point["settled_hz"])
+    start, settle_hz, settle_s = vco_start_run(runs, lock_trim, lock_band, vlock, point["settled_hz"])
 
     low, high = working_range(pump["pump_vctrl_v"], pump["pump_up_a"], pump["pump_dn_a"], preset)
     c2 = pump["c2_filter_f"] + pump["c2_pump_f"] + point["vctrl_cap_f"]
@@ -665,8 +675,8 @@ def fit(header, cells, vdd, corner, folder):
         lock_trim=lock_trim,
         pump_vctrl_v=pump["pump_vctrl_v"], pump_up_a=pump["pump_up_a"], pump_dn_a=pump["pump_dn_a"],
         c2_mim_f=pump["c2_filter_f"], vctrl_cap_f=point["vctrl_cap_f"],
-        kvco_hz_per_v=float(point["kvco_hz_per_v"]),
-        generator=f"python3 -m sampling_clock.model --params-out, block runs at {corner} (schematic)",
+        kvco_hz_per_v=float(point["kvco_hz_per_v"]), vco_settle_hz=settle_hz, vco_settle_s=settle_s,
+        generator=f"python3 -m sampling_clock.model (--params-out, or params.json in its run folder), block runs at {corner}",
     )
     params.check()
     (runs.folder / "cpu_seconds.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in runs.cpu.items()))
@@ -691,6 +701,7 @@ def fit_step(header, cells, vdd, corner, folder, band, trim):
     delay = divider_delay(times, columns)
     # The transistor loop settles up to 0.3 V above the preset at ss, so the curve reaches beyond that
     point = vco_lock_run(runs, trim, band, preset, offsets=(-0.2, 0.2, 0.45))
+    start, settle_hz, settle_s = vco_start_run(runs, trim, band, preset, point["settled_hz"])
 
     # The other bands are the preset band moved by a band step each, so that the preset band stays the nearest
     voltage = sorted(point["points"])
@@ -705,6 +716,7 @@ def fit_step(header, cells, vdd, corner, folder, band, trim):
         c2_f=pump["c2_filter_f"] + pump["c2_pump_f"] + point["vctrl_cap_f"],
         vctrl_preset_v=preset, vctrl_min_v=min(pump["pump_vctrl_v"]), vctrl_max_v=max(pump["pump_vctrl_v"]),
         bands=bands, divider_delay_s=float(delay), lock_trim=trim,
+        vco_start_s=float(start), vco_settle_hz=settle_hz, vco_settle_s=settle_s,
         pump_vctrl_v=pump["pump_vctrl_v"], pump_up_a=pump["pump_up_a"], pump_dn_a=pump["pump_dn_a"],
         c2_mim_f=pump["c2_filter_f"], vctrl_cap_f=point["vctrl_cap_f"],
         generator=f"step fit at {corner}: preset band {band} only, ring frequencies and lock range typed in",

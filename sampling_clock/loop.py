@@ -217,7 +217,9 @@ def run(folder, header, cells, vdd, corner):
     try:
         params, cpu = blocks.fit_step(header, cells, vdd, corner, folder / "model", preset["band"], preset["trim"])
         recorded = numpy.loadtxt(folder / "loop_phase.txt", skiprows=1, ndmin=2)
-        error_pct, model_errors = model.model_error_pct(params, recorded[:, 1], preset["band"], preset["trim"], PHASE_STEP)
+        aligned = recorded[0, 0] - REF_PERIOD + PHASE_STEP
+        error_pct, model_errors = model.model_error_pct(params, recorded[:, 1], preset["band"], preset["trim"],
+                                                        PHASE_STEP, aligned)
     except (blocks.BlockError, ValueError, OSError) as error:
         raise LoopError(f"model comparison: {error}", figures) from None
     with open(folder / "model_phase.txt", "w") as record:

@@ -54,6 +54,8 @@ class Params:
     c2_mim_f: float = 0.0
     vctrl_cap_f: float = 0.0
     kvco_hz_per_v: float = 0.0           # measured gain at the lock point; 0 takes it from the tuning curve
+    vco_settle_hz: float = 0.0           # VCO above its tuning curve at vco_start_s after vco_en, decaying
+    vco_settle_s: float = 1e-6
     generator: str = "placeholder values typed in from the plan, not fitted"
 
     def to_json(self, path):
@@ -193,7 +195,14 @@ class Pll:
         tiny = abs(moved) < 1e-6
         local = (params.vco_hz(start + 1e-3, self.band) - params.vco_hz(start - 1e-3, self.band)) / 2e-3
         slope = numpy.where(tiny, local, (params.vco_hz(end, self.band) - low) / numpy.where(tiny, 1.0, moved))
-        return low * step + slope * (numpy.diff(area) - start * step)
+        cycles = low * step + slope * (numpy.diff(area) - start * step)
+
+        # Start-up drift of the tank and its bias, decaying from vco_start_s on
+        if params.vco_settle_hz:
+            since = self.time + elapsed - (self.vco_on_at + params.vco_start_s)
+            decay = numpy.exp(-numpy.maximum(since, 0.0) / params.vco_settle_s)
+            cycles += params.vco_settle_hz * params.vco_settle_s * (decay[:-1] - decay[1:])
+        return cycles
 
     def _evolve(self, end):
         """State at end and the ring's fb crossings on the way, with the PFD state held."""
@@ -366,20 +375,22 @@ def loop_figures(params):
 
 
 # PHASE STEP
-def step_response(params, cycles, step_s=1e-9, band=None, trim=None, pll_class=Pll):
+def step_response(params, cycles, step_s=1e-9, band=None, trim=None, pll_class=Pll, aligned_s=None):
     """fb minus ref at every reference edge after a reference phase step, the pump coming on with it.
 
     The loop starts as the transistor loop bench starts it: VCO running at the preset vctrl, the
-    reference step_s ahead of fb, and the pump turned on 2 ns after the last aligned pair."""
+    reference step_s ahead of fb, and the pump turned on 2 ns after the last aligned pair, at aligned_s
+    after vco_en where given."""
     pll = pll_class(params)
     pll.band = params.lock_band() if band is None else band
     pll.trim = params.lock_trim if trim is None else trim
     pll.vco_en = True
     period = 1 / params.ref_hz
-    settled = params.vco_start_s + 4 * period
-    pll.advance(settled)
+    aligned = params.vco_start_s + 6 * period if aligned_s is None else aligned_s
+    if aligned < params.vco_start_s + 2 * period:
+        raise ValueError("the aligned edge comes before the VCO has started")
+    pll.advance(aligned - 2 * period)
 
-    aligned = settled + 2 * period
     pll.place_feedback(aligned)
     pll.advance(aligned + 2e-9)
     pll.loop_en = True
@@ -395,12 +406,12 @@ def step_response(params, cycles, step_s=1e-9, band=None, trim=None, pll_class=P
     return nearest - references
 
 
-def model_error_pct(params, transistor_errors, band, trim, step_s=1e-9):
+def model_error_pct(params, transistor_errors, band, trim, step_s=1e-9, aligned_s=None):
     """Largest difference of the model's phase error from the transistor run's, cycle by cycle, as a share of the step."""
     transistor_errors = numpy.asarray(transistor_errors, dtype=float)
     if len(transistor_errors) < 10:
         raise ValueError(f"{len(transistor_errors)} transistor cycles are too few to compare")
-    model_errors = step_response(params, len(transistor_errors), step_s, band, trim)
+    model_errors = step_response(params, len(transistor_errors), step_s, band, trim, aligned_s=aligned_s)
     return float(numpy.max(abs(model_errors - transistor_errors)) / step_s * 100), model_errors
 
 
@@ -579,6 +590,7 @@ def main(argv=None):
         if not params.supply:
             from sampling_clock import supply
             params.supply = supply.sensitivities(header, cells, folder / "supply", band=params.lock_band(), vctrl=vlock)
+        params.to_json(folder / "params.json")
         if arguments.params_out:
             params.to_json(arguments.params_out)
 

@@ -141,6 +141,19 @@ def test_vco_starts_after_its_start_time():
     assert numpy.mean(late) == pytest.approx(32 / float(params.vco_hz(0.9, 7)), rel=1e-9)
 
 
+def test_vco_start_drift_decays_from_its_start_time():
+    params = linear_params()
+    params.vco_settle_hz, params.vco_settle_s = 14.4e6, 1e-6
+    pll = model.Pll(params)
+    pll.band, pll.vco_en = 3, True
+    pll.advance(params.vco_start_s)
+    early = numpy.diff(pll.advance(params.vco_start_s + 0.2e-6))
+    pll.advance(params.vco_start_s + 10e-6)
+    late = numpy.diff(pll.advance(params.vco_start_s + 10.2e-6))
+    assert 32 / numpy.mean(early) == pytest.approx(1.44e9 + 14.4e6 * math.exp(-0.1), rel=2e-4)
+    assert 32 / numpy.mean(late) == pytest.approx(1.44e9, rel=1e-6)
+
+
 def test_advance_rejects_edges_outside_its_interval():
     pll = model.Pll(linear_params())
     pll.advance(1e-6)
@@ -178,3 +191,51 @@ def test_short_or_unknown_params_fail(tmp_path):
     (tmp_path / "unknown.json").write_text(json.dumps(data))
     with pytest.raises(ValueError):
         model.Params.from_json(tmp_path / "unknown.json")
+
+
+# COLD START
+def test_cold_start_calibrates_and_locks_within_the_sequence():
+    start = model.cold_start(linear_params())
+    assert start["trim"] in (7, 8)
+    assert start["band"] == 3
+    sequence = (180 + 4 * 140 + 64 + 4 * 140 + 140) / 45e6
+    assert sequence < start["lock_time_s"] < sequence + 4e-6
+    assert start["locked_s"] is not None and start["locked_s"] >= start["lock_time_s"]
+
+
+def test_cold_start_fails_when_no_band_reaches_the_target():
+    params = linear_params()
+    params.bands = [[vctrl, [value + 0.5e9 for value in frequency]] for vctrl, frequency in params.bands]
+    params.vctrl_min_v, params.vctrl_max_v = 0.4, 1.4
+    with pytest.raises(ValueError):
+        model.cold_start(params)
+
+
+# SUPPLY RIPPLE
+def ripple_params(worst_edge, worst_ps):
+    params = linear_params()
+    edges = {name: 1.0 for name in model.OUTPUT_EDGES}
+    edges[worst_edge] = worst_ps
+    params.supply = {"vco_pushing_mhz_per_v": 10.0, "edge_pp_ps": edges}
+    return params
+
+
+def test_supply_dj_adds_the_vco_term_to_the_worst_edge():
+    params = ripple_params("clk90_fall", 2.0)
+    response = abs(1 / (1 + model.open_loop_gain(params, 10e6)))
+    vco_ps = 2 * 10e6 * 9e-3 / (2 * math.pi * 10e6 * 1.44e9) * response * 1e12
+    total, vco_part, edge_part = model.supply_dj_ps(params)
+    assert vco_part == pytest.approx(vco_ps, rel=1e-6)
+    assert edge_part == 2.0
+    assert total == pytest.approx(vco_ps + 2.0, rel=1e-6)
+    assert model.supply_dj_ps(ripple_params("clk0_rise", 3.0))[2] == 3.0
+
+
+def test_supply_dj_needs_every_edge():
+    params = ripple_params("clk0_rise", 2.0)
+    del params.supply["edge_pp_ps"]["clk270_fall"]
+    with pytest.raises(ValueError):
+        model.supply_dj_ps(params)
+    params.supply = {}
+    with pytest.raises(ValueError):
+        model.supply_dj_ps(params)
