@@ -44,4 +44,4 @@ The margin is within 3 degrees of its row at every corner, because the varactor 
 
 ## Filter resistor fault
 
-With `tests/faults/filter_resistor.patch` applied, the ac sweep reads R = 1.95 kohm at tt (the contacts keep part of it), and the model gives 0.886 MHz and 20.6 degrees, against 53.9 degrees without the patch. This run used the first VCO (fit at tt with the sign-off tt header, the patched `build/netlist/lpf.spice`, no supply or noise runs), and the margin row fails by a wide distance. With the native-slice VCO it has not been run.
+With `tests/faults/filter_resistor.patch` applied, the ac sweep reads R = 1.95 kohm at tt (the contacts keep part of it). With the native-slice VCO the model then gives 0.832 MHz and 19.2 degrees, against 1.724 MHz and 52.43 degrees without the patch, so `phase_margin` fails by a wide distance and `bandwidth` fails too. The patched run was the block fit and the loop figures alone at tt, with the sign-off tt header and the patched `build/netlist/lpf.spice`, without the supply and noise runs. With the first VCO the same run gave 20.6 degrees against 53.9.
