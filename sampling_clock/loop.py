@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from sampling_clock import blocks, model, waveform
+from sampling_clock import waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("bias", "vddc", "pfd", "cp", "lpf", "vco", "ilfd", "ilfd_dac", "tapbuf", "tspc_div2", "outbuf")
@@ -212,10 +212,14 @@ def run(folder, header, cells, vdd, corner):
 
     # MODEL COMPARISON
     # The model is fitted at this corner and started in this run's state; its phase error is compared cycle by cycle.
+    # The model's block runs build on this module, so they are imported here.
+    from sampling_clock import blocks, model
     try:
         params, cpu = blocks.fit_step(header, cells, vdd, corner, folder / "model", preset["band"], preset["trim"])
         recorded = numpy.loadtxt(folder / "loop_phase.txt", skiprows=1, ndmin=2)
-        error_pct, model_errors = model.model_error_pct(params, recorded[:, 1], preset["band"], preset["trim"], PHASE_STEP)
+        aligned = recorded[0, 0] - REF_PERIOD + PHASE_STEP
+        error_pct, model_errors = model.model_error_pct(params, recorded[:, 1], preset["band"], preset["trim"],
+                                                        PHASE_STEP, aligned)
     except (blocks.BlockError, ValueError, OSError) as error:
         raise LoopError(f"model comparison: {error}", figures) from None
     with open(folder / "model_phase.txt", "w") as record:
