@@ -46,8 +46,11 @@ def band_step_case(params, fraction, gain):
 
 
 def lowest_band_floor(params, preset_count, floor_hz):
-    """All bands moved up until the slowest band reads preset_count at the preset, and none goes below floor_hz."""
-    result = shifted(params, offset_hz=preset_count / 128 * TARGET_HZ - preset_hz(params, 7))
+    """All bands moved up until the slowest band reads preset_count at the preset and bottoms out at floor_hz."""
+    preset = preset_count / 128 * TARGET_HZ
+    lowest = min(params.bands[7][1])
+    gain = max(1.0, (preset - floor_hz) / (preset_hz(params, 7) - lowest))
+    result = shifted(params, offset_hz=preset - preset_hz(params, 7), gain=gain)
     result.bands = [[vctrl, [max(f, floor_hz) for f in frequency]] for vctrl, frequency in result.bands]
     return result
 
