@@ -30,7 +30,7 @@ PRESETS = {
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}
 
 START = 400e-9    # pump off while the VCO, ring and divider start
-SETTLE = 3.0e-6   # pump on, time to settle after the phase step
+SETTLE = 2.5e-6   # pump on, time to settle after the phase step
 WINDOW = 10       # reference cycles judged at the end
 SETTLED = 5e-12   # largest move of the mean phase error from the window before to the judged one
 
