@@ -6,7 +6,7 @@ xbias VDD VSS vco_en icp vtail vvar1 vvar2 vvar3 vpreset bias
 xvddc VDD VSS vddc vddc
 
 * PHASE DETECTOR, PUMP AND FILTER
-xpfd VDD VSS ref fb up upb dn dnb pfd
+xpfd VDD VSS ref fb loop_en up upb dn dnb pfd
 xcp VDD VSS up upb dn dnb loop_en icp vpreset vctrl cp
 xlpf vctrl VSS lpf
 

@@ -430,3 +430,92 @@ C {capa.sym} 2480 2730 0 0 {name=Cw_vctrl value=10f m=1}
 C {lab_pin.sym} 2480 2700 0 0 {name=l262 lab=vctrl}
 C {lab_pin.sym} 2480 2760 0 0 {name=l263 lab=VSS}
 T {wire estimate} 2525 2655 0 0 0.18 0.18 {}
+T {DUMMY SINK FOR DN-ONLY PULSES} 2900 790 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2960 890 0 0 {name=MP_pp_leg L=2 W=200 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 2980 860 0 0 {name=l264 lab=VDD}
+C {lab_pin.sym} 2940 890 0 0 {name=l265 lab=icp}
+C {lab_pin.sym} 2980 920 0 0 {name=l266 lab=pp_bias}
+C {lab_pin.sym} 2980 890 0 0 {name=l267 lab=VDD}
+T {50 uA, as the replica leg} 3005 815 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 890 0 0 {name=MN_pp_diode L=0.5 W=10 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 860 0 0 {name=l268 lab=pp_bias}
+C {lab_pin.sym} 3280 890 0 0 {name=l269 lab=pp_bias}
+C {lab_pin.sym} 3320 920 0 0 {name=l270 lab=VSS}
+C {lab_pin.sym} 3320 890 0 0 {name=l271 lab=VSS}
+T {1/14 of the sink copy} 3345 815 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3640 890 0 0 {name=MN_pp_sink L=0.5 W=140 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3660 860 0 0 {name=l272 lab=dummy}
+C {lab_pin.sym} 3620 890 0 0 {name=l273 lab=pp_bias}
+C {lab_pin.sym} 3660 920 0 0 {name=l274 lab=pp_src}
+C {lab_pin.sym} 3660 890 0 0 {name=l275 lab=VSS}
+T {500 uA at tt, L 0.5 keeps its gate charge small} 3685 815 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3980 890 0 0 {name=MN_pp_switch L=0.15 W=30 nf=6 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4000 860 0 0 {name=l276 lab=pp_src}
+C {lab_pin.sym} 3960 890 0 0 {name=l277 lab=pp_on}
+C {lab_pin.sym} 4000 920 0 0 {name=l278 lab=VSS}
+C {lab_pin.sym} 4000 890 0 0 {name=l279 lab=VSS}
+T {source switch, 10 mV at 500 uA} 4025 815 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 890 0 0 {name=C_pp1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4320 860 0 0 {name=l280 lab=pp_bias}
+C {lab_pin.sym} 4320 920 0 0 {name=l281 lab=VSS}
+T {4 x 1.8 pF: holds pp_bias through the switch kick} 4365 815 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4660 890 0 0 {name=C_pp2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4660 860 0 0 {name=l282 lab=pp_bias}
+C {lab_pin.sym} 4660 920 0 0 {name=l283 lab=VSS}
+T {4 x 1.8 pF: holds pp_bias through the switch kick} 4705 815 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5000 890 0 0 {name=C_pp3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5000 860 0 0 {name=l284 lab=pp_bias}
+C {lab_pin.sym} 5000 920 0 0 {name=l285 lab=VSS}
+T {4 x 1.8 pF: holds pp_bias through the switch kick} 5045 815 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 5340 890 0 0 {name=C_pp4 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 5340 860 0 0 {name=l286 lab=pp_bias}
+C {lab_pin.sym} 5340 920 0 0 {name=l287 lab=VSS}
+T {4 x 1.8 pF: holds pp_bias through the switch kick} 5385 815 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 1120 0 0 {name=MP_pp_nand_a L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2980 1090 0 0 {name=l288 lab=VDD}
+C {lab_pin.sym} 2940 1120 0 0 {name=l289 lab=dn}
+C {lab_pin.sym} 2980 1150 0 0 {name=l290 lab=pp_onb}
+C {lab_pin.sym} 2980 1120 0 0 {name=l291 lab=VDD}
+T {NAND3 on the PFD outputs, one stage ahead of the pump drivers} 3005 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 1120 0 0 {name=MP_pp_nand_b L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 1090 0 0 {name=l292 lab=VDD}
+C {lab_pin.sym} 3280 1120 0 0 {name=l293 lab=upb}
+C {lab_pin.sym} 3320 1150 0 0 {name=l294 lab=pp_onb}
+C {lab_pin.sym} 3320 1120 0 0 {name=l295 lab=VDD}
+T {NAND3 on the PFD outputs, one stage ahead of the pump drivers} 3345 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3640 1120 0 0 {name=MP_pp_nand_c L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3660 1090 0 0 {name=l296 lab=VDD}
+C {lab_pin.sym} 3620 1120 0 0 {name=l297 lab=loop_en}
+C {lab_pin.sym} 3660 1150 0 0 {name=l298 lab=pp_onb}
+C {lab_pin.sym} 3660 1120 0 0 {name=l299 lab=VDD}
+T {NAND3 on the PFD outputs, one stage ahead of the pump drivers} 3685 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3980 1120 0 0 {name=MN_pp_nand_a L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4000 1090 0 0 {name=l300 lab=pp_onb}
+C {lab_pin.sym} 3960 1120 0 0 {name=l301 lab=dn}
+C {lab_pin.sym} 4000 1150 0 0 {name=l302 lab=pp_n1}
+C {lab_pin.sym} 4000 1120 0 0 {name=l303 lab=VSS}
+T {NAND3 on the PFD outputs, one stage ahead of the pump drivers} 4025 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4320 1120 0 0 {name=MN_pp_nand_b L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4340 1090 0 0 {name=l304 lab=pp_n1}
+C {lab_pin.sym} 4300 1120 0 0 {name=l305 lab=upb}
+C {lab_pin.sym} 4340 1150 0 0 {name=l306 lab=pp_n2}
+C {lab_pin.sym} 4340 1120 0 0 {name=l307 lab=VSS}
+T {NAND3 on the PFD outputs, one stage ahead of the pump drivers} 4365 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4660 1120 0 0 {name=MN_pp_nand_c L=0.15 W=6 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4680 1090 0 0 {name=l308 lab=pp_n2}
+C {lab_pin.sym} 4640 1120 0 0 {name=l309 lab=loop_en}
+C {lab_pin.sym} 4680 1150 0 0 {name=l310 lab=VSS}
+C {lab_pin.sym} 4680 1120 0 0 {name=l311 lab=VSS}
+T {NAND3 on the PFD outputs, one stage ahead of the pump drivers} 4705 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/pfet_01v8.sym} 5000 1120 0 0 {name=MP_pp_drive L=0.15 W=16 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5020 1090 0 0 {name=l312 lab=VDD}
+C {lab_pin.sym} 4980 1120 0 0 {name=l313 lab=pp_onb}
+C {lab_pin.sym} 5020 1150 0 0 {name=l314 lab=pp_on}
+C {lab_pin.sym} 5020 1120 0 0 {name=l315 lab=VDD}
+T {16/8: switch gate in about 40 ps} 5045 1045 0 0 0.18 0.18 {}
+C {sky130_fd_pr/nfet_01v8.sym} 5340 1120 0 0 {name=MN_pp_drive L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 5360 1090 0 0 {name=l316 lab=pp_on}
+C {lab_pin.sym} 5320 1120 0 0 {name=l317 lab=pp_onb}
+C {lab_pin.sym} 5360 1150 0 0 {name=l318 lab=VSS}
+C {lab_pin.sym} 5360 1120 0 0 {name=l319 lab=VSS}
+T {16/8: switch gate in about 40 ps} 5385 1045 0 0 0.18 0.18 {}

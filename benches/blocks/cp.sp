@@ -7,8 +7,8 @@ cp design bench: UP and DN current over vctrl, preset, power
 .temp 27
 * ss: section ss, res_high and cap_high, vdd=1.71, 85 C. ff: section ff, res_low and cap_low, vdd=1.89, -40 C.
 
-.include /work/main/build/netlist/cp.spice
-.include /work/main/build/netlist/lpf.spice
+.include ../../build/netlist/cp.spice
+.include ../../build/netlist/lpf.spice
 
 * SUPPLY AND BIAS
 Vdd VDD 0 {vdd}
@@ -17,15 +17,15 @@ Vpre vpreset_src 0 0.9
 Rpre vpreset_src vpreset 2k
 
 * SWITCH INPUTS
-* Pulses of 4 ns for the current measurement, then lock-like 200 ps overlaps every 22.2 ns for power.
+* Single-sided pulses of 5 ns for the current and the dummy node, then lock-like 200 ps overlaps every 22.2 ns for power.
 .param tr=50p
-Vup up_src 0 pwl(0 0 300n 0 {300n+tr} {vdd} 304n {vdd} {304n+tr} 0
+Vup up_src 0 pwl(0 0 300n 0 {300n+tr} {vdd} 305n {vdd} {305n+tr} 0
 + 600n 0 {600n+tr} {vdd} 600.2n {vdd} {600.2n+tr} 0 622.2n 0 r=600n)
-Vupb upb_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0 304n 0 {304n+tr} {vdd}
+Vupb upb_src 0 pwl(0 {vdd} 300n {vdd} {300n+tr} 0 305n 0 {305n+tr} {vdd}
 + 600n {vdd} {600n+tr} 0 600.2n 0 {600.2n+tr} {vdd} 622.2n {vdd} r=600n)
-Vdn dn_src 0 pwl(0 0 400n 0 {400n+tr} {vdd} 404n {vdd} {404n+tr} 0
+Vdn dn_src 0 pwl(0 0 400n 0 {400n+tr} {vdd} 405n {vdd} {405n+tr} 0
 + 600n 0 {600n+tr} {vdd} 600.2n {vdd} {600.2n+tr} 0 622.2n 0 r=600n)
-Vdnb dnb_src 0 pwl(0 {vdd} 400n {vdd} {400n+tr} 0 404n 0 {404n+tr} {vdd}
+Vdnb dnb_src 0 pwl(0 {vdd} 400n {vdd} {400n+tr} 0 405n 0 {405n+tr} {vdd}
 + 600n {vdd} {600n+tr} 0 600.2n 0 {600.2n+tr} {vdd} 622.2n {vdd} r=600n)
 Rup up_src up 200
 Rupb upb_src upb 200
@@ -46,13 +46,14 @@ X3 vctrl2 0 lpf
 .control
 set num_threads=1
 set worst = 0
+set worst_dummy = 0
 foreach level 0.4 0.6 0.8 1.0 1.2 1.4
   alter Vc dc=$level
   tran 50p 500n
   let iup = -1
   let idn = 1
-  meas tran iup avg i(Vc) from=301.5n to=303.5n
-  meas tran idn avg i(Vc) from=401.5n to=403.5n
+  meas tran iup avg i(Vc) from=301.5n to=304.5n
+  meas tran idn avg i(Vc) from=401.5n to=404.5n
   let idn = -idn
   if iup < 100u | idn < 100u
     echo "failed: pump current at $level"
@@ -62,20 +63,37 @@ foreach level 0.4 0.6 0.8 1.0 1.2 1.4
   if mm > $worst
     set worst = "$&mm"
   end
+
+  * dummy against vctrl from just before the DN-only pulse to 20 ns after it
+  let follow = v(x1.dummy) - v(vctrl)
+  let dhigh = -1
+  let dlow = 1
+  meas tran dhigh max follow from=399n to=425n
+  meas tran dlow min follow from=399n to=425n
+  if dhigh < -0.5 | dlow > 0.5
+    echo "failed: dummy at $level"
+    quit 1
+  end
+  let dev = 1e3 * max(abs(dhigh), abs(dlow))
+  if dev > $worst_dummy
+    set worst_dummy = "$&dev"
+  end
   if $level = 1.0
     let up_ua = iup * 1e6
     let dn_ua = idn * 1e6
     set up_mid = "$&up_ua"
     set dn_mid = "$&dn_ua"
   end
-  echo "level $level: up $&iup dn $&idn mismatch $&mm %"
+  echo "level $level: up $&iup dn $&idn mismatch $&mm % dummy $&dlow to $&dhigh V"
 end
 let icp_up_ua = $up_mid
 let icp_dn_ua = $dn_mid
 let mismatch_pct = $worst
+let dummy_error_mv = $worst_dummy
 print icp_up_ua
 print icp_dn_ua
 print mismatch_pct
+print dummy_error_mv
 
 alter Vc dc=0.9
 tran 50p 1000n 600n

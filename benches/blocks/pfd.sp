@@ -7,15 +7,18 @@ pfd design bench: reset pulse, output skew, phase to pump current, filter slope
 .temp 27
 * ss: section ss, res_high and cap_high, vdd=1.71, 85 C. ff: section ff, res_low and cap_low, vdd=1.89, -40 C.
 
-.include /work/main/build/netlist/pfd.spice
-.include /work/main/build/netlist/cp.spice
-.include /work/main/build/netlist/lpf.spice
+.include ../../build/netlist/pfd.spice
+.include ../../build/netlist/cp.spice
+.include ../../build/netlist/lpf.spice
 
 * SUPPLIES
 Vdd VDD 0 {vdd}
 Vddp VDDP 0 {vdd}
 Ibias icp 0 50u
 Vpre vpreset 0 0.9
+Ven en_src 0 pwl(0 0 2n 0 2.1n {vdd})
+.csparam vsup={vdd}
+Ren en_src loop_en 1k
 
 * CLOCKS
 * ref is a 1.8 V clock, fb a 1.5 V clock from the vddc domain, both with 100 ps edges.
@@ -28,7 +31,7 @@ Rfb fb_src fb 200
 * PFD INTO THE PUMP AND FILTER
 * Rhold ties vctrl to 0.9 V for the transfer, and is opened to 100 Mohm for the filter slope.
 * Cvaractor stands for the VCO varactor, the rest of the 1.8 pF C2.
-X1 VDDP 0 ref fb up upb dn dnb pfd
+X1 VDDP 0 ref fb loop_en up upb dn dnb pfd
 X2 VDD 0 up upb dn dnb VDD icp vpreset vctrl cp
 X3 vctrl 0 lpf
 Cvaractor vctrl 0 1p
@@ -41,6 +44,23 @@ X4 cap_node 0 lpf
 
 .control
 set num_threads=1
+
+* held in reset while loop_en is low, with fb first so that a free PFD would raise dn
+alter @Vfb[pulse] = [ 0 1.5 3n 100p 100p 11n 22.222n ]
+alter @Ven[pwl] = [ 0 0 100n 0 ]
+tran 10p 30n
+let uphigh = -1
+let dnhigh = -1
+meas tran uphigh max v(up) from=1n to=30n
+meas tran dnhigh max v(dn) from=1n to=30n
+if uphigh < 0 | dnhigh < 0
+  echo "failed: reset hold"
+  quit 1
+end
+let held_output_v = max(uphigh, dnhigh)
+print held_output_v
+alter @Vfb[pulse] = [ 0 1.5 5n 100p 100p 11n 22.222n ]
+alter @Ven[pwl] = [ 0 0 2n 0 2.1n $&vsup ]
 
 * overlap and skew at zero phase error, second cycle
 tran 10p 50n
