@@ -1,4 +1,4 @@
-cp design bench: UP and DN current over vctrl, preset, power
+cp design bench: UP and DN current and the dummy node over vctrl, preset, power
 * CORNER
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice

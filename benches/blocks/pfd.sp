@@ -1,4 +1,4 @@
-pfd design bench: reset pulse, output skew, phase to pump current, filter slope
+pfd design bench: reset hold, reset pulse, output skew, phase to pump current, filter slope
 * CORNER
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
