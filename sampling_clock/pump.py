@@ -269,7 +269,10 @@ def tagged(text, tag, count):
         if len(fields) == 3 and fields[0] == tag:
             if fields[2] == "failed":
                 raise PumpError(f"{tag} {fields[1]}: the measurement failed")
-            values[int(fields[1])] = float(fields[2])
+            try:
+                values[int(fields[1])] = float(fields[2])
+            except ValueError:
+                raise PumpError(f"{tag}: cannot read '{line.strip()}'") from None
     if sorted(values) != list(range(count)):
         raise PumpError(f"{tag}: {len(values)} of {count} values were printed")
     return [values[index] for index in range(count)]

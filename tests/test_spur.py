@@ -148,3 +148,25 @@ def test_zero_phase_without_a_crossing_fails():
         zero_phase([-40e-12, 0.0, 40e-12], [1e-15, 2e-15, 3e-15])
     with pytest.raises(MeasurementError):
         zero_phase([-40e-12, 0.0, 40e-12], [3e-15, 2e-15, -1e-15])
+
+
+# NGSPICE ECHO LINES
+
+def test_tagged_reads_every_index_in_order():
+    from sampling_clock.pump import tagged
+    text = "noise line\nvco_level 1 1.46E+09\nvco_level 0 1.44E+09\nother 0 5\n"
+    assert tagged(text, "vco_level", 2) == [1.44e9, 1.46e9]
+
+
+@pytest.mark.parametrize("text", ["vco_level 0 1.44E+09\n", "vco_level 0 1.44E+09\nvco_level 1 failed\n",
+                                  "vco_level 0 1.44E+09\nvco_level 2 1.46E+09\n"])
+def test_tagged_missing_or_failed_value_fails(text):
+    from sampling_clock.pump import PumpError, tagged
+    with pytest.raises(PumpError):
+        tagged(text, "vco_level", 2)
+
+
+def test_tagged_garbled_value_fails():
+    from sampling_clock.pump import PumpError, tagged
+    with pytest.raises(PumpError):
+        tagged("vco_level 0 1.4x4E+09\n", "vco_level", 1)

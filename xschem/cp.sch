@@ -454,7 +454,7 @@ C {lab_pin.sym} 4000 860 0 0 {name=l276 lab=pp_src}
 C {lab_pin.sym} 3960 890 0 0 {name=l277 lab=pp_on}
 C {lab_pin.sym} 4000 920 0 0 {name=l278 lab=VSS}
 C {lab_pin.sym} 4000 890 0 0 {name=l279 lab=VSS}
-T {source switch, 10 mV at 500 uA} 4025 815 0 0 0.18 0.18 {}
+T {switched at the source, so dummy sees no drain swing} 4025 815 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4320 890 0 0 {name=C_pp1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4320 860 0 0 {name=l280 lab=pp_bias}
 C {lab_pin.sym} 4320 920 0 0 {name=l281 lab=VSS}
@@ -512,10 +512,10 @@ C {lab_pin.sym} 5020 1090 0 0 {name=l312 lab=VDD}
 C {lab_pin.sym} 4980 1120 0 0 {name=l313 lab=pp_onb}
 C {lab_pin.sym} 5020 1150 0 0 {name=l314 lab=pp_on}
 C {lab_pin.sym} 5020 1120 0 0 {name=l315 lab=VDD}
-T {16/8: switch gate in about 40 ps} 5045 1045 0 0 0.18 0.18 {}
+T {16/8: drives the 30 um switch gate} 5045 1045 0 0 0.18 0.18 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5340 1120 0 0 {name=MN_pp_drive L=0.15 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 5360 1090 0 0 {name=l316 lab=pp_on}
 C {lab_pin.sym} 5320 1120 0 0 {name=l317 lab=pp_onb}
 C {lab_pin.sym} 5360 1150 0 0 {name=l318 lab=VSS}
 C {lab_pin.sym} 5360 1120 0 0 {name=l319 lab=VSS}
-T {16/8: switch gate in about 40 ps} 5385 1045 0 0 0.18 0.18 {}
+T {16/8: drives the 30 um switch gate} 5385 1045 0 0 0.18 0.18 {}

@@ -18,7 +18,7 @@ We replayed the loop's own last `fb` edge (from the ss loop record) into the PFD
 
 The `fb` input inverter is now 4/2 um (NMOS/PMOS) and trips at 0.76 V at tt and ss, near the middle of the `fb` swing. The replay at ss then balances with `fb` 6.7 ps late, a move of 32.5 ps. The same replay at tt, with the tt loop's `fb` edge and `vctrl` at 0.872 V, balances with `fb` 27.7 ps late.
 
-The loop bench at ss with the new PFD and pump (`signoff sim signoff/sampling_clock.toml loop --corner ss`, schematic) now ends with `fb` 22.7 ps ahead of `ref`: `lock_phase_ps` 22.68, `lock_drift_ps` 0.92, `vctrl` 1.175 V, 11.95 mW, 24.9 ngspice minutes. The tt and ff loops were not rerun. From the replays we expect them to move by 25 to 35 ps toward `fb` late, which is about +20 ps at tt and ff.
+The loop bench at ss with the new PFD and pump (`signoff sim signoff/sampling_clock.toml loop --corner ss`, schematic) now ends with `fb` 22.7 ps ahead of `ref`: `lock_phase_ps` 22.68, `lock_drift_ps` 0.92, `vctrl` 1.175 V, 11.95 mW, 24.9 ngspice minutes. At tt the same bench ends with `fb` 21.0 ps late: `lock_phase_ps` 20.96, `lock_drift_ps` 0.11, `vctrl` 0.824 V, 13.47 mW, 24.5 ngspice minutes. The ff loop was not rerun. From the replays we expect it near +20 ps as well.
 
 | run | corner | balance, fb after ref |
 |---|---|---|
