@@ -167,9 +167,8 @@ def run(folder, header, cells, vdd, corner):
         raise LoopError(f"the feedback period still moves at the end of the start run: {spacing[-3:]}")
 
     # PASS 2: reference 1 ns ahead of every feedback edge, pump on after the last aligned one
-    # The PFD wakes from the operating point in either state, and one extra reference edge half a cycle
-    # before the last aligned pair leaves it idle whichever it was in, so the pump sees the 1 ns step alone.
-    ref_edges = sorted([edge - PHASE_STEP for edge in fb_edges[:-1]] + [fb_edges[-3] + REF_PERIOD / 2])
+    # The PFD is held in reset until loop_en rises, so the pump sees the 1 ns step alone.
+    ref_edges = [edge - PHASE_STEP for edge in fb_edges[:-1]]
     loop_on = fb_edges[-2] + 2e-9
     stop = loop_on + SETTLE
     ref_edges += list(ref_edges[-1] + REF_PERIOD * numpy.arange(1, int((stop - ref_edges[-1]) / REF_PERIOD) + 1))
