@@ -24,15 +24,17 @@ First review
      - fatal
      - Filter scaled to 500 uA, 10 kohm, 45 pF, with C2 of 1.8 pF in total that includes the measured varactor. The
        model builds C2 from the measurement.
-     - ``vco`` bench prints ``vctrl_cap_pf`` at every corner. The model's use of it is open (model).
+     - ``vco`` bench prints ``vctrl_cap_pf`` at every corner, and the ``model`` bench builds C2 from the filter's
+       MIM, the pump's output and the varactor measured while oscillating, and judges ``phase_margin`` with it.
    * - R2
      - The ring's 400 to 800 MHz/V free-running shift, through the Adler relation, gave 12 to 26 ps pp for 18 mV of
        ripple, and a VDD-fed output chain at ss another 5.7 ps pp.
      - serious
      - ILFD, DAC, taps, TSPC and pre-drivers on ``vddc`` (native follower, at least 20 dB at 10 MHz), only the last
        inverter on VDD, lock range at least 300 MHz a side.
-     - ``ilfd`` bench prints the lock range at every corner, and ``benches/blocks/vddc.sp`` prints the rail's
-       rejection. The edge modulation under ripple is open (supply bench, model).
+     - ``ilfd`` bench prints the lock range at every corner, ``benches/blocks/vddc.sp`` prints the rail's
+       rejection, and the ``model`` bench prints each output's edge modulation for 18 mV pp at 10 MHz on VDD
+       (``sampling_clock/supply.py``) and adds it into ``supply_dj`` at every corner.
    * - R3
      - Varactor offsets from a VDD divider move the C-V curve with the rail, about 40 MHz/V of pushing and 9 ps pp
        after loop peaking.
@@ -65,7 +67,8 @@ First review
        bandwidth left 1 to 3 MHz.
      - serious
      - Icp is a ZTC gate-source voltage over a res_high_po resistor matched to the filter's.
-     - ``benches/blocks/bias.sp`` prints ``icp_r_rel`` at each corner. The model's print is open (model).
+     - ``benches/blocks/bias.sp`` prints ``icp_r_rel`` at each corner, and the ``model`` bench prints Icp R
+       relative to nominal at every corner.
    * - R8
      - The transistor loop is about 144,000 steps, and with the block benches first it could pass 30 minutes.
      - minor
@@ -189,9 +192,9 @@ findings. Each row names the test or run that covers its fix, or says "open" wit
    * - T7
      - With the pump off nothing clears a PFD that wakes with DN set.
      - minor
-     - open (PFD held in reset while ``loop_en`` is low). The loop bench leaves it idle with one extra reference
-       edge meanwhile.
-     - open (``pfd_reset_on_loop_en`` in ``signoff/pending``)
+     - The PFD is held in reset while ``loop_en`` is low (``doc/design_notes/pfd-reset-on-loop-en.md``).
+     - ``benches/blocks/pfd.sp`` prints ``held_output_v``, and the ``loop`` bench runs without an extra reference
+       edge at every corner.
    * - T8
      - A waveform with an extra pair of crossings in a cycle gives a duty figure instead of an error.
      - minor
@@ -202,5 +205,8 @@ findings. Each row names the test or run that covers its fix, or says "open" wit
      - The pump's dummy buffer sinks only 40 uA, so a DN-only pulse drives ``dummy`` toward the rail and the UP
        source dumps its drain charge into ``vctrl`` at the next UP.
      - serious
-     - open (push-pull buffer output)
-     - open (``benches/blocks/cp.sp`` through a 5 ns DN-only pulse at every corner)
+     - A switched sink on ``dummy`` carries the UP current while DN is on alone
+       (``doc/design_notes/cp-dummy-sink.md``). ``dummy`` no longer runs to the rail (326 mV off at tt before), but
+       it stays 24 to 32 mV from ``vctrl`` against 20 mV after five attempts, so the item stays open
+       (``cp_dummy_tracking`` in ``signoff/pending``).
+     - ``benches/blocks/cp.sp`` prints ``dummy_error_mv`` through a 5 ns DN-only pulse (run at tt, ss and ff).
