@@ -88,8 +88,12 @@ class Runs:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
         log = (self.folder / f"{name}.log").read_text(errors="replace")
+        # Gmin stepping may fail on the way to an operating point that source stepping then finds; an operating
+        # point that is never found still ends the run with an error.
         trouble = [line for line in log.splitlines()
-                   if re.search(r"\berror\b|aborted|failed|singular|timestep too small", line, re.IGNORECASE)]
+                   if re.search(r"\berror\b|aborted|failed|singular|timestep too small", line, re.IGNORECASE)
+                   and not re.match(r"Warning: (Dynamic gmin stepping failed|True gmin stepping failed|singular matrix)",
+                                    line.strip())]
         if done.returncode != 0 or trouble:
             reason = trouble[0].strip() if trouble else f"exit {done.returncode}"
             raise BlockError(f"ngspice failed on {path}: {reason}")
@@ -635,7 +639,7 @@ def fit(header, cells, vdd, corner, folder):
     preset = pump["vctrl_preset_v"]
 
     # Ring at a subset of codes, the rest interpolated; the curve must rise with the code
-    measured = ring_runs(runs, RING_CODES, run=16e-9, settle=5e-9, largest=25e-12)
+    measured = ring_runs(runs, RING_CODES, run=30e-9, settle=5e-9, largest=25e-12)
     if numpy.any(numpy.diff(measured) <= 0):
         raise BlockError(f"the ring's free-running frequency does not rise with the trim code: {measured}")
     ring = [float(value) for value in numpy.interp(range(16), RING_CODES, measured)]
