@@ -43,3 +43,7 @@ We checked the conversion with a scratch transient at tt: 1 mV at 10 MHz in seri
 The fix belongs to the bias block: a gate filter for the tail with its corner at about 100 kHz or lower, from a larger capacitor, a larger resistor or both. A scratch run at tt with an ideal 100 pF from `vtail` to VDD added to the same decks (`/tmp/runs/noise/whatif_tt`, 3.0 CPU-minutes) gives 0.26 ps for the VCO and 0.92 ps in all with the same loop values. The bias block itself has not been changed or rerun.
 
 The pump is the second term, 0.87 ps against 0.5 for pump, reference and resistor together. With both currents on it puts 70 pA/√Hz into `vctrl` at 10 MHz and 781 pA/√Hz at 1 kHz, A per-device `.noise` summary at 10 MHz puts 52 pA/√Hz on `XMN_rep` and 30 pA/√Hz on `XMP_rep`, so the replica branch that sets the DN gate carries its own channel noise into the DN current, against 12 pA/√Hz from each DN device. Filtering `dn_gate` or running the replica at a larger share of the output current would lower it. That belongs to the pump and has not been tried.
+
+## Outcome
+
+The tail filter was then moved onto the gate of the tail mirror (`bias-tail-noise.md`). With that bias and the loop fitted at the corner, the `model` bench gives 0.89 ps rms at tt (`signoff sim signoff/sampling_clock.toml model --corner tt,ss,ff`, schematic, an estimate). The pump's replica noise is unchanged and is now the largest term.
