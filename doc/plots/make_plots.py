@@ -1,5 +1,6 @@
 """Makes the datasheet plots from the run folders that signoff leaves in build/signoff."""
 import argparse
+import shutil
 import sys
 from pathlib import Path
 
@@ -60,6 +61,9 @@ def main():
     corner = parser.parse_args().corner
     tuning(newest(f"build/signoff/sampling_clock*/spec/vco/{corner}/vco_tuning.txt"), corner)
     lock(newest(f"build/signoff/sampling_clock*/spec/loop/{corner}/loop_phase.txt"), corner)
+
+    # The model bench draws phase noise by source itself, at tt only
+    shutil.copyfile(newest("build/signoff/sampling_clock*/spec/model/tt/phase_noise.png"), HERE / "phase_noise.png")
     return 0
 
 
