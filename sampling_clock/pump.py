@@ -30,7 +30,7 @@ SWING = 2e-9         # phase errors for the pump currents
 TRANSFER_STEP = 5e-12
 
 # RIPPLE RUN
-RIPPLE_CYCLES = 16
+RIPPLE_CYCLES = 12
 WINDOW = 4           # reference cycles in each of the two windows compared
 RIPPLE_STEP = 13.9e-12  # 50 steps of the tank period
 LEAD = 2e-9          # each cycle read from just before its reference edge
