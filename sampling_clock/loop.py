@@ -53,6 +53,17 @@ def standalone_header(process, vdd, temp):
     return f".lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n"
 
 
+def setting(corner, out):
+    """Header, leaf cells and run folder: sign-off's when it runs the bench, otherwise a stand-alone corner."""
+    if "SIGNOFF_NETLIST" in os.environ:
+        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), cell_text(BLOCKS, os.environ["SIGNOFF_NETLIST"]),
+                Path(os.environ["SIGNOFF_DIR"]))
+    process, vdd, temp = CORNERS[corner]
+    folder = Path(out)
+    standalone_init(folder)
+    return standalone_header(process, vdd, temp), cell_text(BLOCKS), folder
+
+
 def cell_text(transistors, netlist=None):
     """The leaf cells: the sign-off netlist, or a mix of xschem netlists and behavioural stand-ins."""
     if netlist is not None:

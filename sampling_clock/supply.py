@@ -340,16 +340,7 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, default=VCTRL, help="held control voltage")
     arguments = parser.parse_args(argv)
 
-    if "SIGNOFF_NETLIST" in os.environ:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = loop.cell_text(loop.BLOCKS, os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    else:
-        process, vdd, temp = loop.CORNERS[arguments.corner]
-        header = loop.standalone_header(process, vdd, temp)
-        cells = loop.cell_text(loop.BLOCKS)
-        folder = Path(arguments.out)
-        loop.standalone_init(folder)
+    header, cells, folder = loop.setting(arguments.corner, arguments.out)
 
     try:
         figures = sensitivities(header, cells, folder, arguments.band, arguments.vctrl)
