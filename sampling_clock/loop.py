@@ -29,6 +29,11 @@ PRESETS = {
 # Outside sign-off: process, supply and temperature of each corner
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}
 
+# Operating point. At ff the default gmin and source stepping fail with the VCO off and hand over to the
+# transient method, which did not finish in 30 CPU-minutes; more steps reach it there. At tt and ss the
+# default stepping finds it, and the same extra steps sent ss into the transient method instead.
+STEPPING = {"ff": "gminsteps=50 srcsteps=50"}
+
 START = 400e-9    # pump off while the VCO, ring and divider start
 SETTLE = 2.5e-6   # pump on, time to settle after the phase step
 WINDOW = 10       # reference cycles judged at the end
@@ -100,7 +105,7 @@ def bits(name, value, width, vdd):
     return lines
 
 
-def deck(header, cells, vdd, preset, ref_edges, loop_on, stop, table, power_window=None):
+def deck(header, cells, vdd, corner, preset, ref_edges, loop_on, stop, table, power_window=None):
     lines = [
         "sampling clock loop",
         header.rstrip(),
@@ -127,9 +132,7 @@ def deck(header, cells, vdd, preset, ref_edges, loop_on, stop, table, power_wind
         "Cload180 clk180 0 200f",
         "Cload270 clk270 0 200f",
         ".ic v(xdut.vco_p)=1.0 v(xdut.vco_n)=0.8",
-        "* At ff the operating point with the VCO off is found only by the transient method, which the default",
-        "* gmin and source stepping hand over to in a state it did not leave in 30 CPU-minutes; more steps get there.",
-        ".options klu gminsteps=50 srcsteps=50",
+        f".options klu {STEPPING.get(corner, '')}".rstrip(),
         "",
         ".control",
         "set num_threads=1",
@@ -169,7 +172,7 @@ def run(folder, header, cells, vdd, corner):
     # PASS 1: pump off, find the feedback edges at the preset
     free_edges = list(numpy.arange(REF_PERIOD / 4, START, REF_PERIOD))
     first = folder / "loop_start.sp"
-    first.write_text(deck(header, cells, vdd, preset, free_edges, 2 * START, START, "loop_start.txt"))
+    first.write_text(deck(header, cells, vdd, corner, preset, free_edges, 2 * START, START, "loop_start.txt"))
     start_seconds, _ = ngspice(first, folder)
     times, columns = waveform.read_table(folder / "loop_start.txt", ["v(fb)", "v(xdut.vddc)"])
     fb_edges = waveform.crossings(times, columns["v(fb)"], feedback_threshold(columns), "rise")
@@ -187,7 +190,7 @@ def run(folder, header, cells, vdd, corner):
     ref_edges += list(ref_edges[-1] + REF_PERIOD * numpy.arange(1, int((stop - ref_edges[-1]) / REF_PERIOD) + 1))
     window = (stop - WINDOW * REF_PERIOD, stop)
     second = folder / "loop_lock.sp"
-    second.write_text(deck(header, cells, vdd, preset, ref_edges, loop_on, stop, "loop_lock.txt", window))
+    second.write_text(deck(header, cells, vdd, corner, preset, ref_edges, loop_on, stop, "loop_lock.txt", window))
     lock_seconds, log = ngspice(second, folder)
 
     current = [line.split("=")[1] for line in log.splitlines() if line.startswith("supply_current_a =")]

@@ -11,4 +11,6 @@ Scratch copies of the same start deck, all at ff:
 | the pump and PFD before the switched sink | source stepping | 2.5 min |
 | both new, `gminsteps=50 srcsteps=50` | transient method, finished | 2.6 min, feedback period settled as in the other two |
 
-The loop deck now sets `gminsteps=50 srcsteps=50`. The circuit itself was not changed, and why the two changes together defeat source stepping is not traced.
+We first set `gminsteps=50 srcsteps=50` for every corner. In the sign-off run that followed, ss then failed its stepping too and stayed in the transient method for over 6 CPU-minutes of its start run, and that run was stopped. The extra steps are now set at ff alone, where they were shown to work, and tt and ss keep the default stepping that found their operating points in the runs before.
+
+The circuit itself was not changed, and why the two changes together defeat source stepping is not traced. The operating point with the VCO off is fragile at every corner (a singular matrix at `xdut.xvco.vtop` during source stepping), and a later change can tip another corner over. A `.nodeset` on the tail and the latching nodes of the bias and the pump is the next thing to try.
