@@ -24,12 +24,17 @@ def main():
         time, columns = read_table(Path(os.environ["SIGNOFF_DIR"]) / WAVE_FILE, [f"v({name})" for name in PHASES])
         waves = {name: columns[f"v({name})"] for name in PHASES}
         spacing = quadrature(time, waves, vdd / 2)
-        duty_error = duty_error_pct(time, waves, vdd / 2)
     except MeasurementError as error:
         print(f"ilfd_post: {error}", file=sys.stderr)
         return 1
-
     print(f"quad_error_deg = {spacing.error_deg:.4f}")
+
+    # An output whose cycles wander still has a spacing but no duty, and the duty row then fails for want of a figure
+    try:
+        duty_error = duty_error_pct(time, waves, vdd / 2)
+    except MeasurementError as error:
+        print(f"ilfd_post: no duty figure: {error}", file=sys.stderr)
+        return 0
     print(f"duty_error_pct = {duty_error:.4f}")
     return 0
 

@@ -390,6 +390,19 @@ def test_post_prints_figures(tmp_path):
     assert figures(result.stdout) == pytest.approx({"quad_error_deg": 2.0, "duty_error_pct": 2.5}, abs=0.05)
 
 
+def test_post_gives_spacing_but_no_duty_for_an_irregular_output(tmp_path):
+    time = record()
+    columns = wave_columns(time)
+    columns["v(clk180)"] = square(time, 180.0, shift={4: -0.25 * PERIOD})
+    write_wrdata(tmp_path / "ilfd_wave.txt", time, columns)
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert "no duty figure" in result.stderr
+    found = figures(result.stdout)
+    assert set(found) == {"quad_error_deg"}
+    assert found["quad_error_deg"] > 3
+
+
 def test_post_threshold_follows_vdd(tmp_path):
     # a fixed 0.9 V threshold on this 1.2 V swing would take 15 ps off every high time (1.1 %)
     time = record()

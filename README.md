@@ -19,63 +19,77 @@ gate, and only the last inverter of each output chain sits on VDD.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet), in the spec check of one `signoff run
-signoff/sampling_clock.toml` through `.ci/run` on a clean clone on 2026-12-20. That run took 29.2 min and
-112.5 CPU-minutes on 8 cores. Corners: tt (1.8 V, 27 C), ss (1.71 V, 85 C, resistors and capacitors high), ff
-(1.89 V, -40 C, low). Rows that are not met, or whose bench is not built yet, are listed with their reasons in
-`signoff/pending`.
+Every figure below comes from one `signoff run signoff/sampling_clock.toml` through `.ci/run` on a clean clone on
+2026-12-21, with the schematic netlists (no layout is drawn yet). That run took RUN_WALL min and RUN_CPU CPU-minutes
+on 8 cores. Rows marked "model" come from the edge-by-edge model (`sampling_clock/model.py`) fitted to transistor
+block runs at the same corner, and the jitter is an estimate. Corners: tt (1.8 V, 27 C), ss (1.71 V, 85 C,
+resistors and capacitors high), ff (1.89 V, -40 C, low). Rows that are not met, and parts not built yet, are listed
+with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| `vco_low` | at most 1.41 GHz | 1.292 | 1.232 | 1.354 | vco | met |
-| `vco_high` | at least 1.47 GHz | 1.594 | 1.533 | 1.656 | vco | met |
-| `vco_overlap` | at least 0 MHz | 29.8 | 23.7 | 34.4 | vco | met |
-| `quadrature_corners` | at most 3 deg | 0.006 | 0.020 | 0.007 | ilfd | met |
-| `quadrature` | at most 3 deg, 16 samples | 4.54 worst, 3 of 16 outside | | | ilfd | unmet |
-| `duty` | at most 2 % | 0.63 | 0.75 | 3.00 | ilfd | unmet at ff |
-| `duty_mismatch` | at most 2 %, 16 samples | 1.71 worst | | | ilfd | met |
-| `lock_typical` | at most 50 ps | 5.9 | | | loop | met |
-| `lock_corners` | at most 50 ps | 5.9 | 48.6 | 11.3 | loop | met |
-| `power` | at most 36 mW | 13.38 | (11.87) | (14.82) | loop | met (the row is at tt) |
-| `vco_start` (project) | at most 1.4 us | 0.230 | 0.145 | 0.236 | vco | met |
-| `trim_direction` (project) | at least 1 MHz | 24.0 | 20.5 | 22.8 | ilfd | met |
-| `jitter`, `spur`, `supply_dj`, `lock_time`, `bandwidth`, `phase_margin`, `model_agreement` | | | | | model, pump | not built |
-| `logic_*` | | | | | logic, flow | not built |
+| `vco_low` | at most 1.41 GHz | 1.279 | 1.221 | 1.341 | vco | met |
+| `vco_high` | at least 1.47 GHz | 1.568 | 1.509 | 1.630 | vco | met |
+| `vco_overlap` | at least 0 MHz | 28.0 | 22.3 | 34.2 | vco | met |
+| `jitter` | at most 1.5 ps rms | 0.90 (estimate) | | | model | met |
+| `spur` | at most -40 dBc | no figure | -52.4 | -51.2 | pump | open at tt: the spur does not settle within the bench's 2 dB |
+| `supply_dj` | at most 10 ps pp | 4.23 | 7.77 | 3.26 | model | met |
+| `quadrature_corners` | at most 3 deg | 0.036 | 0.066 | 0.025 | ilfd | met |
+| `quadrature` | at most 3 deg, 16 samples | 1.82 worst | | | ilfd | met |
+| `duty` | at most 2 % | 0.17 | 0.60 | 0.96 | ilfd | met |
+| `duty_mismatch` | at most 2 %, 16 samples | 0.57 worst | | | ilfd | met |
+| `lock_time` | at most 40 us | 35.1 | 34.3 | 34.4 | model | met |
+| `bandwidth` | 1 to 3 MHz | 1.72 | 1.85 | 1.80 | model | met |
+| `phase_margin` | at least 50 deg | 51.2 | 51.3 | 52.2 | model | met, with 1.2 to 2.2 degrees to spare |
+| `lock_typical` | at most 50 ps | LOCK_TT | | | loop | LOCK_TYP_STATUS |
+| `lock_corners` | at most 50 ps | LOCK_TT | LOCK_SS | LOCK_FF | loop | LOCK_STATUS |
+| `model_agreement` | at most 20 % | AGREE_TT | AGREE_SS | AGREE_FF | loop | AGREE_STATUS |
+| `power` | at most 36 mW | POWER_TT | (POWER_SS) | (POWER_FF) | loop | met (the row is at tt) |
+| `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 24 | | | logic | met (RTL around the model) |
+| `logic_setup`, `logic_hold`, `logic_route` | | | | | flow | not built |
+| `vco_start` (project) | at most 1.4 us | 0.233 | 0.240 | 0.249 | vco | met |
+| `trim_direction` (project) | at least 1 MHz | 30.6 | 24.5 | 36.5 | ilfd | met |
+| `trim_reach` (project) | codes 1 to 14 | 10 | 12 | 7 | ilfd | met |
+| `trim_reach_mismatch` (project) | codes 1 to 14, 16 samples | 6 to 12 | | | ilfd | met |
 
 Other figures that the same benches print:
 
 | figure | tt | ss | ff | note |
 |---|---|---|---|---|
-| VCO gain at the lock point, MHz/V | 83.0 | 89.3 | 81.5 | plan 80 +-20 % |
-| varactor capacitance on `vctrl`, pF | 2.81 | 3.36 | 2.22 | part of C2, which the plan puts at 1.8 pF in all (R1) |
-| offset pickup 20 to 60 ns after a `vctrl` step, % | 0.86 | 1.12 | 0.74 | T1 |
-| pushing, MHz/V | -12.6 | -13.3 | -14.5 | plan under 15 |
-| band and `vctrl` for 1.44 GHz nearest 0.9 V | 3, 0.86 V | 1, 0.66 V | 5, 0.93 V | |
-| loop preset band and final `vctrl` | 3, 0.82 V | 2, 1.17 V | 5, 0.95 V | the band nearest 1.44 GHz at the 0.9 V preset |
-| ILFD lock range, input GHz | 0.50 to 2.79 | 0.48 to 2.40 | 0.45 to 3.17 | at least 0.84 to 2.04 |
-| ring free-running, codes 0 and 15, MHz | 513, 915 | 527, 879 | 598, 1007 | a higher code is faster |
-| loop `ngspice_minutes` | 19.1 | 18.6 | 21.6 | under 30 at every corner, so the loop runs whole on transistors |
-| loop `lock_drift_ps` | 0.09 | 0.73 | 0.01 | move of the mean phase error into the judged window, at most 5 |
+| VCO gain at the lock point, MHz/V | 74.4 | 82.6 | 76.8 | plan 80 +-20 % |
+| lock band and `vctrl` for 1.44 GHz | 2, 0.754 V | 1, 0.999 V | 4, 0.801 V | inside 0.6 to 1.2 V |
+| varactor capacitance on `vctrl`, pF | 2.92 | 2.30 | 2.83 | inversion-mode slices; the model's C2 adds the 0.3 pF MIM and the pump |
+| offset pickup 20 to 60 ns after a `vctrl` step, % | 0.95 | 0.83 | 0.67 | under 2 |
+| pushing, MHz/V | -6.9 | -16.8 | -7.1 | plan under 15; ss is over |
+| ILFD lock range, input GHz | below 0.4 to 3.20 | below 0.4 to 2.64 | below 0.4 to 3.66 | at least 0.84 to 2.04 |
+| ring free-running, codes 0 and 15, MHz | 348, 967 | 290, 829 | 426, 1135 | a higher code is faster |
+| Icp R relative to nominal (model) | 1.027 | 1.024 | 1.019 | within +-10 % |
+| supply DJ, VCO term and edge term, ps pp (model) | 2.68, 1.54 | 5.76, 2.01 | 1.95, 1.30 | 18 mV pp at 10 MHz on VDD |
+| pump UP and DN current at lock, uA | 501, 510 | 439, 440 | 589, 601 | pump bench |
+| loop `ngspice_minutes` | NG_TT | NG_SS | NG_FF | under 30, so the loop runs whole on transistors |
+| loop `lock_drift_ps` | DRIFT_TT | DRIFT_SS | DRIFT_FF | at most 5 |
+| loop outputs over the judged window: quadrature error, deg, and duty error, % | CLK_TT | CLK_SS | CLK_FF | |
 
 The transistor loop starts from its preset codes with `vctrl` at the pump's 0.89 V preset and a 1 ns reference
-phase step, and is judged over the last 10 reference cycles of a 3 us run after `loop_en`. It is within 50 ps
-about 1 us after `loop_en` at tt and ff. At ss the VCO starts about 18 MHz off at band 2, so the loop takes 1.4 us to cross zero, and
-it settles on a static offset of 48.6 ps, which leaves 1.4 ps of margin. We read that offset as pump mismatch with
-`vctrl` at 1.17 V and the supply at 1.71 V, not yet traced, and expect the pump repairs that follow the review (T9 in
-`doc/design_review.rst`) to recover margin there. The varactor offsets are now driven from under 1 kohm
-(`doc/design_notes/bias-offset-source.md`), which removed the slow tail of the first loop.
+phase step. The PFD is held in reset until `loop_en` rises. The loop is judged over the last 10 reference cycles of a
+2.5 us run after `loop_en`, once the mean phase error moves less than 5 ps from one 10-cycle window to the next.
+The loop bench then fits the model at the same corner, starts it in the same state, and compares the phase error
+cycle by cycle (`model_phase.txt` in the run folder).
 
-The VCO tuning curves (`doc/plots/vco_tuning.png`) and the lock transient (`doc/plots/lock_transient.png`) are
-drawn by `doc/plots/make_plots.py` from the tt folders of `signoff sim signoff/sampling_clock.toml vco loop` runs of
-the same sources, which print the same figures as the sign-off run.
+The jitter estimate at tt is 0.90 ps rms: the pump 0.82, the VCO 0.33, the filter resistor and the assumed
+reference 0.11 each (`doc/plots/phase_noise.png`, `doc/design_notes/noise-estimate.md`). It is an estimate from
+`.noise` at the cycle's bias points and the impulse sensitivity function of 20 charge kicks, because ngspice has no
+periodic noise analysis.
 
-Design notes in `doc/design_notes/` record each failure met on the way, and `doc/design_review.rst` holds the
-review table.
+The plots in `doc/plots/` (tuning curves, lock transient, phase noise by source) are drawn by
+`doc/plots/make_plots.py` from the tt folders of the same sign-off run. Design notes in `doc/design_notes/` record
+each failure met on the way, and `doc/design_review.rst` holds the review table.
 
 ## Running it
 
-The project needs these tools on PATH: `ngspice` (45), `xschem`, the SKY130 PDK under `$PDK_ROOT`, Python 3 with
-pip, and `signoff`, the sign-off command of these machines. Only a run whose last line is `SIGNOFF PASS` is signed
+The project needs these tools on PATH: `ngspice` (45), `xschem`, Icarus Verilog (`iverilog`), the SKY130 PDK under
+`$PDK_ROOT`, Python 3 with pip (cocotb and the rest are installed from `requirements.txt`), and `signoff`, the sign-off
+command of these machines. Only a run whose last line is `SIGNOFF PASS` is signed
 off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine, two commands do all the set-up:
@@ -85,7 +99,7 @@ On a fresh machine, two commands do all the set-up:
 | `make loop` | installs the Python packages, netlists the schematics, and runs the main job: the whole transistor PLL at the typical corner, from preset codes with a 1 ns reference phase step |
 | `make check` | the tests that CI runs (`.ci/run` calls it): measurement tests, then `signoff run signoff/sampling_clock.toml` at every corner, its wall time and CPU time, then the pending list |
 
-Other targets: `make netlists`, `make test`, `make swaps` (the loop with the blocks swapped from behavioural to
+Other targets: `make netlists`, `make test`, `make logic` (the logic bench alone), `make swaps` (the loop with the blocks swapped from behavioural to
 transistors one at a time), `make plots`.
 
 ## Layout of the sources
@@ -95,7 +109,8 @@ transistors one at a time), `make plots`.
 | `xschem/` | one leaf schematic a block, with the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves (`sampling_clock`, `tspc_div16`), the coil's pi model, behavioural stand-ins for loop bring-up |
 | `benches/` | sign-off decks (`vco.sp`, `ilfd.sp` with its post script), block design decks in `benches/blocks/` |
-| `sampling_clock/` | product Python: waveform measurements, the loop bench, the swap runs |
+| `rtl/` | `pll_ctrl.sv`, the calibrating controller (rules and registers in `doc/pll_ctrl.rst`) |
+| `sampling_clock/` | product Python: waveform measurements, the loop, model, pump and logic benches, the model's block fits, the noise and supply runs, the swap runs |
 | `signoff/` | the sign-off configuration, the locked limits (a copy, never edited), the pending list |
-| `tests/` | measurement tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `tests/` | measurement and model tests, the cocotb bench in `tests/logic/`, test inputs in `tests/cases/` (the model's fitted parameters there are generated by `python3 -m sampling_clock.model --params-out`), planted faults in `tests/faults/` |
 | `doc/` | review table, design notes, the logic's rules, plots and their generator |

@@ -24,3 +24,7 @@ Against the transistor loop of the native-slice VCO at tt, the model misses the 
 ## The offset at ss
 
 With the pump currents measured as the PFD drives them (DN 3 % stronger than UP at 1.2 V) and the 0.50 ns reset overlap, the model settles 16 ps late at ss. The transistor loop settles 48.5 ps early. A static UP/DN mismatch of the measured size can't give the transistor's sign, so the offset is not yet explained by the pump's mismatch alone.
+
+## With every repair merged
+
+In the sign-off run of the merged design (the pump's sink, the PFD held in reset, the bias tail filter and the re-sized ILFD, with the model's pump run now raising `loop_en` after the start so its PFD leaves reset idle), the loop bench gives 19.55 % at tt, 13.97 % at ss and 20.44 % at ff. The tt figure now meets the row, and ff misses it by 0.44 %. What changed the tt figure most is not separated, and the ff miss is not traced. These are the figures that `signoff/pending` carries.
