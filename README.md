@@ -20,11 +20,23 @@ gate, and only the last inverter of each output chain sits on VDD.
 ## Results
 
 Every figure below comes from one `signoff run signoff/sampling_clock.toml` through `.ci/run` on a clean clone on
-2026-12-21, with the schematic netlists (no layout is drawn yet). That run took RUN_WALL min and RUN_CPU CPU-minutes
+2026-12-21, with the schematic netlists (no layout is drawn yet). That run took 55.9 min and 210.9 CPU-minutes
 on 8 cores. Rows marked "model" come from the edge-by-edge model (`sampling_clock/model.py`) fitted to transistor
 block runs at the same corner, and the jitter is an estimate. Corners: tt (1.8 V, 27 C), ss (1.71 V, 85 C,
 resistors and capacitors high), ff (1.89 V, -40 C, low). Rows that are not met, and parts not built yet, are listed
 with their reasons in `signoff/pending`.
+
+That run ended `SIGNOFF FAIL`, for two reasons that the figures below do not show:
+- The fault check failed on `ilfd_stage_swap`. The faulted ring's outputs wander so far from cycle to cycle that
+  the duty reading, which now refuses such cycles, stopped the `ilfd` post script, and no quadrature figure was
+  printed. The post script now prints the spacing first and leaves out only the duty figure. That change came after
+  the run. It was checked by the measurement tests and by `signoff sim signoff/sampling_clock.toml ilfd` on clean
+  clones with and without the patch applied: with it, `quad_error_deg` reads 73 to 141 degrees at tt, ss and ff and
+  no duty figure is printed; without it, 0.036 degrees and 0.17 % at tt. Neither a whole run nor the sign-off's own
+  fault check was made after the change.
+- The run took 210.9 CPU-minutes against the 200 that a two-core machine allows in CI. The loop takes about 27
+  ngspice minutes a corner, and the model bench 8.5 to 11.9 CPU-minutes a corner, run again by the filter-resistor
+  fault.
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -41,10 +53,10 @@ with their reasons in `signoff/pending`.
 | `lock_time` | at most 40 us | 35.1 | 34.3 | 34.4 | model | met |
 | `bandwidth` | 1 to 3 MHz | 1.72 | 1.85 | 1.80 | model | met |
 | `phase_margin` | at least 50 deg | 51.2 | 51.3 | 52.2 | model | met, with 1.2 to 2.2 degrees to spare |
-| `lock_typical` | at most 50 ps | LOCK_TT | | | loop | LOCK_TYP_STATUS |
-| `lock_corners` | at most 50 ps | LOCK_TT | LOCK_SS | LOCK_FF | loop | LOCK_STATUS |
-| `model_agreement` | at most 20 % | AGREE_TT | AGREE_SS | AGREE_FF | loop | AGREE_STATUS |
-| `power` | at most 36 mW | POWER_TT | (POWER_SS) | (POWER_FF) | loop | met (the row is at tt) |
+| `lock_typical` | at most 50 ps | 25.5 | | | loop | met |
+| `lock_corners` | at most 50 ps | 25.5 | 2.8 | 24.7 | loop | met |
+| `model_agreement` | at most 20 % | 19.6 | 14.0 | 20.4 | loop | open at ff, 0.4 % over |
+| `power` | at most 36 mW | 14.01 | (12.37) | (15.67) | loop | met (the row is at tt) |
 | `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 24 | | | logic | met (RTL around the model) |
 | `logic_setup`, `logic_hold`, `logic_route` | | | | | flow | not built |
 | `vco_start` (project) | at most 1.4 us | 0.233 | 0.240 | 0.249 | vco | met |
@@ -66,9 +78,9 @@ Other figures that the same benches print:
 | Icp R relative to nominal (model) | 1.027 | 1.024 | 1.019 | within +-10 % |
 | supply DJ, VCO term and edge term, ps pp (model) | 2.68, 1.54 | 5.76, 2.01 | 1.95, 1.30 | 18 mV pp at 10 MHz on VDD |
 | pump UP and DN current at lock, uA | 501, 510 | 439, 440 | 589, 601 | pump bench |
-| loop `ngspice_minutes` | NG_TT | NG_SS | NG_FF | under 30, so the loop runs whole on transistors |
-| loop `lock_drift_ps` | DRIFT_TT | DRIFT_SS | DRIFT_FF | at most 5 |
-| loop outputs over the judged window: quadrature error, deg, and duty error, % | CLK_TT | CLK_SS | CLK_FF | |
+| loop `ngspice_minutes` | 27.1 | 25.6 | 28.5 | under 30, so the loop runs whole on transistors |
+| loop `lock_drift_ps` | 1.33 | 1.25 | 0.05 | at most 5 |
+| loop outputs over the judged window: quadrature error, deg, and duty error, % | 0.09, 0.14 | 0.09, 0.55 | 0.09, 0.97 | |
 
 The transistor loop starts from its preset codes with `vctrl` at the pump's 0.89 V preset and a 1 ns reference
 phase step. The PFD is held in reset until `loop_en` rises. The loop is judged over the last 10 reference cycles of a
