@@ -17,7 +17,10 @@ READ = 10e-9                         # frequency window at the end of a slot
 SETTLED_FRACTION = 1e-3              # largest frequency move from one window to the next
 START_WINDOW = 10e-9
 START_TOLERANCE = 2e-3               # vco_start: within 0.2 % of the settled frequency
+PRESET_RUN = 180e-9
+PRESET_SETTLED = 5e-5                # vco_preset: largest move over the last window, about 0.07 MHz
 PUMP_LEVELS = (0.2, 0.4, 0.8, 1.2, 1.4, 1.6)
+STEP_PUMP_LEVELS = (0.4, 0.8, 1.2)   # the phase step keeps vctrl inside 0.5 to 1.1 V
 RING_SETTLE = 8e-9
 RING_RUN = 24e-9
 LOCK_STEPS = 2
@@ -172,7 +175,7 @@ def filter_fit(frequency, admittance):
     return r, c1, c2
 
 
-def pump_runs(runs):
+def pump_runs(runs, levels=PUMP_LEVELS):
     """Pump currents, preset, PFD reset overlap and the filter, with the PFD driving the pump."""
     vdd = runs.vdd
     cells = runs.cells
@@ -238,7 +241,7 @@ def pump_runs(runs):
         "wrdata filter_ac.txt filter_re filter_im held_re held_im",
     ]
     middle = first + period
-    for index, level in enumerate(PUMP_LEVELS):
+    for index, level in enumerate(levels):
         control += [
             f"alter Vhold dc={level}",
             f"tran 20p {stop:.5e} 0 100p",
@@ -260,10 +263,10 @@ def pump_runs(runs):
         ]
     log = runs.simulate("pump", runs.deck("model pump, PFD and filter runs", body, control))
 
-    names = ["preset_v"] + [f"{kind}_{index}" for index in range(len(PUMP_LEVELS)) for kind in ("up_a", "dn_a", "overlap")]
+    names = ["preset_v"] + [f"{kind}_{index}" for index in range(len(levels)) for kind in ("up_a", "dn_a", "overlap")]
     found = runs.values(log, names)
-    up = [found[f"up_a_{index}"] for index in range(len(PUMP_LEVELS))]
-    down = [-found[f"dn_a_{index}"] for index in range(len(PUMP_LEVELS))]
+    up = [found[f"up_a_{index}"] for index in range(len(levels))]
+    down = [-found[f"dn_a_{index}"] for index in range(len(levels))]
     if min(up + down) <= 0:
         raise BlockError(f"a pump current has the wrong sign: UP {up}, DN {down}")
 
@@ -278,8 +281,8 @@ def pump_runs(runs):
     pump_c = (held_y[index] - filter_y[index]).imag / (2 * numpy.pi * frequency[index])
     return {
         "vctrl_preset_v": found["preset_v"],
-        "overlap_s": [found[f"overlap_{index}"] for index in range(len(PUMP_LEVELS))],
-        "pump_vctrl_v": list(PUMP_LEVELS), "pump_up_a": up, "pump_dn_a": down,
+        "overlap_s": [found[f"overlap_{index}"] for index in range(len(levels))],
+        "pump_vctrl_v": list(levels), "pump_up_a": up, "pump_dn_a": down,
         "r_ohm": float(r), "c1_f": float(c1), "c2_filter_f": float(c2_filter), "c2_pump_f": float(max(pump_c, 0.0)),
     }
 
@@ -441,9 +444,34 @@ def divider_delay(times, columns):
 
 
 # VCO
-def vco_body(runs, trim, vctrl_wave, enable_wave, band_waves):
+def loaded_vctrl(runs):
+    """vctrl on the pump, held at its preset, and the filter, as in the loop before loop_en.
+
+    The PFD is held in reset there, so its outputs are static levels."""
     cells = runs.cells
     vdd = runs.vdd
+    return [
+        "* PUMP AT ITS PRESET AND FILTER ON VCTRL",
+        "Vloop loop_src 0 0",
+        "Rloop loop_src loop_en 1k",
+        *[line for name, level in (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd))
+          for line in (f"V{name} {name}_src 0 {level}", f"R{name} {name}_src {name} 1k")],
+        instance(cells, "Xcp", "cp", {"VDD": "VDD", "VSS": "0", "up": "up", "upb": "upb", "dn": "dn", "dnb": "dnb",
+                                      "loop_en": "loop_en", "icp": "icp", "vpreset": "vpreset", "vctrl": "vctrl"}),
+        instance(cells, "Xlpf", "lpf", {"vctrl": "vctrl", "VSS": "0"}),
+    ]
+
+
+def vco_body(runs, trim, vctrl_wave, enable_wave, band_waves):
+    """The VCO with its bias, coil and ring load; with no vctrl_wave, vctrl is loaded as in the loop."""
+    cells = runs.cells
+    vdd = runs.vdd
+    if vctrl_wave is None:
+        pump, source = loaded_vctrl(runs), []
+    else:
+        pump = ["* pump reference diode, the load on icp in the loop",
+                "Xpump icp icp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=200 nf=10"]
+        source = [f"Vctl vctrl 0 {vctrl_wave}"]
     return [
         "* SUPPLY, RAIL AND BIAS",
         f"Vsupply VDD 0 {vdd}",
@@ -453,11 +481,10 @@ def vco_body(runs, trim, vctrl_wave, enable_wave, band_waves):
         instance(cells, "Xbias", "bias", {"VDD": "VDD", "VSS": "0", "vco_en": "vco_en", "icp": "icp",
                                           "vtail": "vtail", "vvar1": "vvar1", "vvar2": "vvar2", "vvar3": "vvar3",
                                           "vpreset": "vpreset"}),
-        "* pump reference diode, the load on icp in the loop",
-        "Xpump icp icp VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=200 nf=10",
+        *pump,
         "",
         "* OSCILLATOR AND COIL",
-        f"Vctl vctrl 0 {vctrl_wave}",
+        *source,
         *[line for bit in range(3) for line in (f"Vb{bit} b{bit}_src 0 {band_waves[bit]}", f"Rb{bit} b{bit}_src b{bit} 1k")],
         instance(cells, "Xvco", "vco", {"VDD": "VDD", "VSS": "0", "vctrl": "vctrl", "b0": "b0", "b1": "b1",
                                         "b2": "b2", "vtail": "vtail", "vvar1": "vvar1", "vvar2": "vvar2",
@@ -572,6 +599,56 @@ def vco_lock_run(runs, trim, band, vctrl, offsets=(-0.2, 0.2)):
         points[vctrl + offset] = window_frequency(edges, end - READ, end)
     return {"settled_hz": settled, "vctrl_cap_f": capacitance, "kvco_hz_per_v": (stepped - settled) / small,
             "points": points}
+
+
+def window_mean(times, values, start, stop):
+    """Time average of a sampled waveform over a window, for samples at uneven steps."""
+    times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1:
+        raise BlockError("times and values differ in shape")
+    if not numpy.all(numpy.isfinite(values)) or numpy.any(numpy.diff(times) <= 0):
+        raise BlockError("the waveform holds a non-number or a time that does not rise")
+    if stop <= start or times[0] > start or times[-1] < stop:
+        raise BlockError(f"the waveform does not cover {start:.3e} to {stop:.3e} s")
+    inside = (times > start) & (times < stop)
+    grid = numpy.concatenate(([start], times[inside], [stop]))
+    level = numpy.interp(grid, times, values)
+    return float(numpy.sum((level[1:] + level[:-1]) / 2 * numpy.diff(grid)) / (stop - start))
+
+
+def vco_preset_run(runs, trim, band):
+    """Settled frequency and mean vctrl with vctrl on the pump at its preset and on the filter, as in the loop.
+
+    The VCO puts a ripple of about 80 mV at twice its frequency onto vctrl there, which a source holding vctrl
+    removes, and the ripple raises the frequency by 2 to 4 MHz over the held tuning curve."""
+    vdd = runs.vdd
+    band_waves = [f"{vdd * (band >> bit & 1)}" for bit in range(3)]
+    body = vco_body(runs, trim, None, f"{vdd}", band_waves)
+    control = [f"tran {STEP:.4e} {PRESET_RUN:.6e} 0 {STEP:.4e}", "wrdata vco_preset.txt v(vco_p) v(vco_n) v(vctrl)"]
+    runs.simulate("vco_preset", runs.deck("model VCO at the preset with vctrl on the pump and filter", body, control))
+    times, columns = waveform.read_table(runs.folder / "vco_preset.txt", ["v(vco_p)", "v(vco_n)", "v(vctrl)"])
+    return preset_reading(times, columns["v(vco_p)"] - columns["v(vco_n)"], columns["v(vctrl)"], PRESET_RUN)
+
+
+def preset_reading(times, tank, vctrl, stop):
+    """Frequency of the tank and mean vctrl over the last window before stop, which must follow a settled one."""
+    edges = waveform.crossings(times, tank, 0.0, "rise")
+    frequency = window_frequency(edges, stop - READ, stop)
+    earlier = window_frequency(edges, stop - 2 * READ, stop - READ)
+    if abs(frequency / earlier - 1) > PRESET_SETTLED:
+        raise BlockError(f"the VCO on the loaded vctrl still moves {abs(frequency / earlier - 1):.3%} "
+                         f"in the last {READ * 1e9:.0f} ns of its run")
+    return frequency, window_mean(times, vctrl, stop - READ, stop)
+
+
+def loaded_curve(points, loaded_hz, loaded_v):
+    """The held tuning points moved by one offset, so that the curve passes through the loaded VCO's frequency."""
+    voltage = sorted(points)
+    held = [float(points[level]) for level in voltage]
+    if not voltage[0] <= loaded_v <= voltage[-1]:
+        raise BlockError(f"the loaded vctrl {loaded_v:.3f} V lies outside the held points")
+    shift = loaded_hz - float(numpy.interp(loaded_v, voltage, held))
+    return voltage, [value + shift for value in held], shift
 
 
 def vco_start_run(runs, trim, band, vctrl, settled):
@@ -693,23 +770,25 @@ def fit_step(header, cells, vdd, corner, folder, band, trim):
     """Params for a phase step from preset codes: pump, filter, divider delay and the preset band around the preset.
 
     The ring's free-running frequencies and lock range are not measured here, so they keep their typed-in values,
-    and the ring is taken as locked, as the transistor loop run needs it to be."""
+    and the ring is taken as locked, as the transistor loop run needs it to be. The VCO is taken as settled when
+    the pump comes on, 0.37 us after vco_en in the loop run."""
     from sampling_clock.model import BANDS, Params
 
     runs = Runs(header, cells, vdd, folder)
-    pump = pump_runs(runs)
+    pump = pump_runs(runs, STEP_PUMP_LEVELS)
     preset = pump["vctrl_preset_v"]
-    locked, times, columns = locked_run(runs, 1.44e9, trim, "lock_1440", cycles=52)
+    locked, times, columns = locked_run(runs, 1.44e9, trim, "lock_1440")
     if not locked:
         raise BlockError(f"the ring does not lock to 1.44 GHz at trim {trim}")
     delay = divider_delay(times, columns)
-    # The transistor loop settles up to 0.3 V above the preset at ss, so the curve reaches beyond that
-    point = vco_lock_run(runs, trim, band, preset, offsets=(-0.2, 0.2, 0.45))
-    start, settle_hz, settle_s = vco_start_run(runs, trim, band, preset, point["settled_hz"])
+
+    # The transistor loop dips about 0.25 V below the preset at tt and settles 0.11 V above it at ss. The lowest
+    # point comes last, so the other points are reached by the same steps as in fit.
+    point = vco_lock_run(runs, trim, band, preset, offsets=(-0.2, 0.2, 0.45, -0.35))
+    loaded_hz, loaded_v = vco_preset_run(runs, trim, band)
 
     # The other bands are the preset band moved by a band step each, so that the preset band stays the nearest
-    voltage = sorted(point["points"])
-    frequency = [float(point["points"][level]) for level in voltage]
+    voltage, frequency, shift = loaded_curve(point["points"], loaded_hz, loaded_v)
     bands = [[voltage, [value + 40e6 * (band - code) for value in frequency]] for code in range(BANDS)]
     params = Params(
         corner=corner,
@@ -718,12 +797,13 @@ def fit_step(header, cells, vdd, corner, folder, band, trim):
         reset_overlap_s=float(numpy.mean(pump["overlap_s"])),
         r_ohm=pump["r_ohm"], c1_f=pump["c1_f"],
         c2_f=pump["c2_filter_f"] + pump["c2_pump_f"] + point["vctrl_cap_f"],
-        vctrl_preset_v=preset, vctrl_min_v=min(pump["pump_vctrl_v"]), vctrl_max_v=max(pump["pump_vctrl_v"]),
+        vctrl_preset_v=loaded_v, vctrl_min_v=min(pump["pump_vctrl_v"]), vctrl_max_v=max(pump["pump_vctrl_v"]),
         bands=bands, divider_delay_s=float(delay), lock_trim=trim,
-        vco_start_s=float(start), vco_settle_hz=settle_hz, vco_settle_s=settle_s,
+        vco_start_s=0.0, vco_settle_hz=0.0,
         pump_vctrl_v=pump["pump_vctrl_v"], pump_up_a=pump["pump_up_a"], pump_dn_a=pump["pump_dn_a"],
         c2_mim_f=pump["c2_filter_f"], vctrl_cap_f=point["vctrl_cap_f"],
-        generator=f"step fit at {corner}: preset band {band} only, ring frequencies and lock range typed in",
+        generator=f"step fit at {corner}: preset band {band} only, moved {shift / 1e6:.2f} MHz onto the VCO with "
+                  f"vctrl on the pump and filter; ring frequencies and lock range typed in; VCO taken as settled",
     )
     params.check()
     return params, dict(runs.cpu)

@@ -102,3 +102,58 @@ def test_instance_connects_ports_by_name(tmp_path):
         blocks.instance(cells, "X1", "pfd", nets)
     with pytest.raises(blocks.BlockError):
         blocks.instance(cells, "X1", "cp", nets)
+
+
+# LOADED VCTRL
+def test_window_mean_weights_samples_by_time():
+    times = numpy.concatenate((numpy.linspace(0, 5e-9, 500, endpoint=False), numpy.linspace(5e-9, 10e-9, 6)))
+    values = numpy.where(times < 5e-9, 0.0, 1.0)
+    assert blocks.window_mean(times, values, 0.0, 10e-9) == pytest.approx(0.5, abs=0.02)
+    assert blocks.window_mean(times, values, 6e-9, 9e-9) == pytest.approx(1.0)
+
+
+def test_window_mean_refuses_a_short_or_garbled_waveform():
+    times = numpy.linspace(0, 10e-9, 101)
+    values = numpy.ones_like(times)
+    with pytest.raises(blocks.BlockError):
+        blocks.window_mean(times, values, 5e-9, 12e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.window_mean(times, values[:-1], 0.0, 5e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.window_mean(times, numpy.where(times > 4e-9, numpy.nan, 1.0), 0.0, 5e-9)
+    with pytest.raises(blocks.BlockError):
+        blocks.window_mean(times[::-1], values, 0.0, 5e-9)
+
+
+def tank(times, frequency, chirp=0.0):
+    return numpy.sin(2 * numpy.pi * (frequency * times + chirp * times ** 2 / 2))
+
+
+def test_preset_reading_gives_frequency_and_mean_vctrl():
+    times = numpy.arange(0, 60.5e-9, 1 / (50 * 1.44e9))
+    ripple = 0.8897 + 0.04 * numpy.sin(2 * numpy.pi * 2 * 1.4539e9 * times)
+    frequency, vctrl = blocks.preset_reading(times, tank(times, 1.4539e9), ripple, 60e-9)
+    assert frequency == pytest.approx(1.4539e9, rel=2e-5)
+    assert vctrl == pytest.approx(0.8897, abs=2e-3)
+
+
+def test_preset_reading_refuses_a_moving_or_dead_tank():
+    times = numpy.arange(0, 60.5e-9, 1 / (50 * 1.44e9))
+    vctrl = numpy.full_like(times, 0.89)
+    # 0.15 MHz over the last 10 ns window is refused, 0.03 MHz is read
+    with pytest.raises(blocks.BlockError):
+        blocks.preset_reading(times, tank(times, 1.4539e9, chirp=1.5e13), vctrl, 60e-9)
+    assert blocks.preset_reading(times, tank(times, 1.4539e9, chirp=3e12), vctrl, 60e-9)[0] > 1.4539e9
+    with pytest.raises(blocks.BlockError):
+        blocks.preset_reading(times, numpy.zeros_like(times), vctrl, 60e-9)
+
+
+def test_loaded_curve_moves_every_point_by_the_loaded_offset():
+    points = {0.887: 1450.8e6, 0.687: 1435.2e6, 0.907: 1452.6e6}
+    voltage, frequency, shift = blocks.loaded_curve(points, 1453.9e6, 0.8897)
+    assert voltage == [0.687, 0.887, 0.907]
+    assert shift == pytest.approx(1453.9e6 - 1451.043e6, abs=1e3)
+    assert frequency == pytest.approx([1435.2e6 + shift, 1450.8e6 + shift, 1452.6e6 + shift])
+    assert blocks.loaded_curve(points, 1449.0e6, 0.887)[2] == pytest.approx(-1.8e6)
+    with pytest.raises(blocks.BlockError):
+        blocks.loaded_curve(points, 1453.9e6, 0.95)
