@@ -783,7 +783,7 @@ def fit_step(header, cells, vdd, corner, folder, band, trim):
     delay = divider_delay(times, columns)
 
     # The transistor loop dips about 0.25 V below the preset at tt and settles 0.11 V above it at ss. The lowest
-    # point comes last, so the other points are reached by the same steps as in fit.
+    # point comes last, so it does not change how the others are approached.
     point = vco_lock_run(runs, trim, band, preset, offsets=(-0.2, 0.2, 0.45, -0.35))
     loaded_hz, loaded_v = vco_preset_run(runs, trim, band)
 

@@ -33,7 +33,7 @@ class Params:
     r_ohm: float = 10e3
     c1_f: float = 45e-12
     c2_f: float = 1.8e-12                # shunt MIM plus the measured capacitance on vctrl
-    vctrl_preset_v: float = 0.9
+    vctrl_preset_v: float = 0.9          # vctrl while loop_en is low
     vctrl_min_v: float = 0.4
     vctrl_max_v: float = 1.4
     bands: list = field(default_factory=_placeholder_bands)    # per code: [vctrl in V, VCO frequency in Hz]
