@@ -494,7 +494,11 @@ def vco_sweep(runs, trim):
     vdd = runs.vdd
     slots = [(band, level) for round_, level in enumerate(SWEEP_LEVELS)
              for band in (GRAY if round_ % 2 == 0 else GRAY[::-1])]
-    ends = FIRST_SLOT + SLOT * numpy.arange(len(slots))
+
+    # A band step settles faster than a level step, so its slot is 6 ns shorter
+    lengths = [FIRST_SLOT] + [SLOT if level != slots[index - 1][1] else SLOT - 6e-9
+                              for index, (_, level) in enumerate(slots) if index]
+    ends = numpy.cumsum(lengths)
     edge = 0.1e-9
 
     def steps(values):
@@ -507,7 +511,7 @@ def vco_sweep(runs, trim):
     band_waves = [steps([vdd * (band >> bit & 1) for band, _ in slots]) for bit in range(3)]
     vctrl_wave = steps([level for _, level in slots])
     body = vco_body(runs, trim, vctrl_wave, f"{vdd}", band_waves)
-    control = [f"tran {STEP:.4e} {ends[-1]:.6e} 0 {STEP:.4e}",
+    control = ["save v(vco_p) v(vco_n)", f"tran {STEP:.4e} {ends[-1]:.6e} 0 {STEP:.4e}",
                "wrdata vco_sweep.txt v(vco_p) v(vco_n)"]
     runs.simulate("vco_sweep", runs.deck("model VCO band sweep", body, control))
     times, columns = waveform.read_table(runs.folder / "vco_sweep.txt", ["v(vco_p)", "v(vco_n)"])

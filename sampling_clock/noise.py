@@ -14,19 +14,20 @@ BAND = (10e3, 20e6)
 STEP = 1 / (200 * VCO_HZ)
 
 # Impulse sensitivity from charge kicks into vco_p
-FIRST_KICK = 130e-9     # the VCO's frequency settles to a few ppm a cycle by then
+FIRST_KICK = 80e-9      # tank amplitude within 3 % of its final value; the drift left in frequency is fitted out
 KICKS = 20
-SPACING = 12            # VCO cycles from one kick to the next
+SPACING = 10            # VCO cycles from one kick to the next
 SETTLE = 5              # cycles skipped after a kick while the amplitude recovers
 KICK_AMPS = 6e-3        # triangle of 14 ps, 42 fC, about 1 % of the tank charge
 KICK_HALF = 7e-12
 HARMONICS = 3
 
 # Quiet rail sensitivity from a current injected into vddc
-RAIL_START = 40e-9      # ring locked and vddc past its load step
+RAIL_START = 30e-9      # ring locked and vddc past its load step
 RAIL_HZ = 40e6
 RAIL_AMPS = 1e-3
-RAIL_PERIODS = 3
+RAIL_PERIODS = 2.2
+RAIL_STEP = 1 / (100 * VCO_HZ)    # at 200 steps a cycle the worst edge moved by under 0.1 %
 
 BIAS_POINTS = 16
 SWEEP = "dec 5 1e3 1.44e9"
@@ -78,6 +79,7 @@ def kick_deck(header, cells, vdd, band, table, vctrl=supply.VCTRL):
         "",
         ".control",
         "set num_threads=1",
+        "save v(vco_p_a) v(vco_n_a)",
         f"tran {STEP:.4e} {stop:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -91,6 +93,7 @@ def kick_deck(header, cells, vdd, band, table, vctrl=supply.VCTRL):
 def rail_deck(header, cells, vdd, band, table, vctrl=supply.VCTRL):
     """The ILFD, taps and buffers behind the VCO, with a current ripple into vddc once they have started."""
     stop = RAIL_START + RAIL_PERIODS / RAIL_HZ
+    vectors = "v(vco_p_a) v(vco_n_a) v(vddc_a) " + " ".join(f"v({name}_a)" for name in waveform.PHASES)
     lines = [
         "Current ripple on the quiet rail",
         header.rstrip(),
@@ -106,12 +109,18 @@ def rail_deck(header, cells, vdd, band, table, vctrl=supply.VCTRL):
         "",
         ".control",
         "set num_threads=1",
-        f"tran {STEP:.4e} {stop:.6e}",
+        f"save {vectors} i(Vrail_a)",
+        f"tran {RAIL_STEP:.4e} {stop:.6e}",
+        "let rail_current_a = 0",
         f"meas tran rail_current_a avg i(Vrail_a) from={RAIL_START / 2:.6e} to={RAIL_START:.6e}",
-        "echo rail_current_a = $&rail_current_a",
+        "if rail_current_a = 0",
+        "  echo rail_current_a = failed",
+        "else",
+        "  echo rail_current_a = $&rail_current_a",
+        "end",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table} v(vco_p_a) v(vco_n_a) v(vddc_a) " + " ".join(f"v({name}_a)" for name in waveform.PHASES),
+        f"wrdata {table} {vectors}",
         ".endc",
         ".end",
     ]
@@ -213,7 +222,8 @@ def pump_deck(header, cells, vdd, rail_ohm, vctrl=supply.VCTRL):
 
 def kick_steps(edges, kicks, period, settle=SETTLE):
     """Phase step of each kick in radians (an advance is positive) and the kick's place in the cycle (0 at the rising
-    zero crossing of vco_p - vco_n), from straight lines through the edges before and after it."""
+    zero crossing of vco_p - vco_n). One quadratic with a step at the kick is fitted through the edges before and after
+    it, so that a frequency still drifting linearly is not read as a step."""
     edges = np.asarray(edges, dtype=float)
     kicks = np.asarray(kicks, dtype=float)
     if len(kicks) < 2 * HARMONICS + 2:
@@ -228,11 +238,12 @@ def kick_steps(edges, kicks, period, settle=SETTLE):
         if np.count_nonzero(before) < 4 or np.count_nonzero(after) < 4:
             raise NoiseError(f"the kick at {kick:.6g} s has {np.count_nonzero(before)} edges before and "
                              f"{np.count_nonzero(after)} after it, at least 4 each are needed")
-        centre = kick + KICK_HALF
-        line_before = np.polyfit(edges[before] - centre, count[before], 1)
-        line_after = np.polyfit(edges[after] - centre, count[after], 1)
-        step = line_after[1] - line_before[1]
-        phases.append(line_before[1] % 1.0)
+        used = before | after
+        cycles = (edges[used] - kick - KICK_HALF) / period
+        design = np.column_stack([np.ones_like(cycles), cycles, cycles ** 2, after[used]])
+        solution, *_ = np.linalg.lstsq(design, count[used], rcond=None)
+        step = solution[3]
+        phases.append(solution[0] % 1.0)
         steps.append(2 * np.pi * (step - np.round(step)))
     return np.array(phases), np.array(steps)
 
@@ -333,15 +344,17 @@ def sources(header, cells, folder, band=None, vctrl=supply.VCTRL):
     deck.write_text(rail_deck(header, cells, vdd, band, "noise_rail.txt", vctrl))
     cpu += supply.simulate(deck, folder)
     log = (folder / "noise_rail.log").read_text(errors="replace")
-    current = [line.split("=")[1] for line in log.splitlines() if line.startswith("rail_current_a =")]
-    if not current:
-        raise NoiseError("the quiet rail's current was not measured")
+    current = [line.split("=")[1].strip() for line in log.splitlines() if line.startswith("rail_current_a =")]
+    try:
+        rail_current = float(current[-1])
+    except (IndexError, ValueError):
+        raise NoiseError("the quiet rail's current was not measured") from None
     names = ["v(vco_p_a)", "v(vco_n_a)", "v(vddc_a)"] + [f"v({name}_a)" for name in waveform.PHASES]
     try:
         times, columns = waveform.read_table(folder / "noise_rail.txt", names)
     except waveform.MeasurementError as error:
         raise NoiseError(str(error)) from None
-    rail_ohm = float(np.mean(columns["v(vddc_a)"][times >= RAIL_START / 2])) / float(current[-1])
+    rail_ohm = float(np.mean(columns["v(vddc_a)"][times >= RAIL_START / 2])) / rail_current
     judged = times >= RAIL_START
     times = times[judged]
     columns = {name: values[judged] for name, values in columns.items()}

@@ -12,13 +12,16 @@ from sampling_clock import loop, waveform
 
 ROOT = loop.ROOT
 VCO_HZ = 1.44e9
-STEP = 1 / (200 * VCO_HZ)           # edge times
+# Edge times are taken at 100 steps a cycle. At 200 the worst edge moved by 0.5 % at tt and 0.2 % at ss.
+STEP = 1 / (100 * VCO_HZ)
 FREQUENCY_STEP = 1 / (50 * VCO_HZ)  # pushing
 RIPPLE_HZ = 10e6
 RIPPLE_PP = 18e-3
-SETTLE = 60e-9                      # VCO start, ring lock and the rail's load step
+SETTLE = 40e-9                      # VCO start, ring lock and the rail's load step
 TWIN_SETTLE = 30e-9                 # the twin takes out the start-up drift, so only the tank's start is waited for
-PERIODS = 2.5                       # ripple periods judged
+PERIODS = 2.1                       # ripple periods judged on the edges
+# The pushing fit moves by up to 6 % with the window at tt, so the twins keep the longer one.
+TWIN_PERIODS = 2.5
 DRIFT_LIMIT = 2e-12                 # slow delay drift allowed in one ripple period
 VCTRL = 0.9                         # the pump's preset, near the lock point of the preset band
 TRIM = 8
@@ -211,6 +214,7 @@ def pushing(edges, reference, frequency, amplitude):
 # BENCH
 
 def deck_text(header, cells, vdd, band, stop, table, vctrl=VCTRL):
+    vectors = "v(vco_p_a) v(vco_n_a) v(vddc_a) " + " ".join(f"v({name}_a)" for name in waveform.PHASES)
     lines = [
         "Supply ripple on the ILFD, taps and output buffers behind a VCO on a clean supply",
         header.rstrip(),
@@ -227,10 +231,11 @@ def deck_text(header, cells, vdd, band, stop, table, vctrl=VCTRL):
         "",
         ".control",
         "set num_threads=1",
+        f"save {vectors}",
         f"tran {STEP:.4e} {stop:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table} v(vco_p_a) v(vco_n_a) v(vddc_a) " + " ".join(f"v({name}_a)" for name in waveform.PHASES),
+        f"wrdata {table} {vectors}",
         ".endc",
         ".end",
     ]
@@ -239,6 +244,7 @@ def deck_text(header, cells, vdd, band, stop, table, vctrl=VCTRL):
 
 def vco_deck_text(header, cells, vdd, band, stop, table, vctrl=VCTRL):
     """The ILFD load is left out here to keep the run short, because pushing comes through the tail and the bias."""
+    vectors = "v(vco_p_b) v(vco_n_b) v(vco_p_c) v(vco_n_c)"
     lines = [
         "Supply ripple on the VCO and its bias, beside a twin on a clean supply",
         header.rstrip(),
@@ -253,10 +259,11 @@ def vco_deck_text(header, cells, vdd, band, stop, table, vctrl=VCTRL):
         "",
         ".control",
         "set num_threads=1",
+        f"save {vectors}",
         f"tran {FREQUENCY_STEP:.4e} {stop:.6e}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table} v(vco_p_b) v(vco_n_b) v(vco_p_c) v(vco_n_c)",
+        f"wrdata {table} {vectors}",
         ".endc",
         ".end",
     ]
@@ -318,9 +325,11 @@ def sensitivities(header, cells, folder, band=None, vctrl=VCTRL):
     corner, vdd, _ = settings(header)
     band = loop.PRESETS[corner]["band"] if band is None else band
     seconds = 0.0
-    for name, text, settle in (("supply_edges", deck_text, SETTLE), ("supply_vco", vco_deck_text, TWIN_SETTLE)):
+    runs = (("supply_edges", deck_text, SETTLE + PERIODS / RIPPLE_HZ),
+            ("supply_vco", vco_deck_text, TWIN_SETTLE + TWIN_PERIODS / RIPPLE_HZ))
+    for name, text, stop in runs:
         deck = folder / f"{name}.sp"
-        deck.write_text(text(header, cells, vdd, band, settle + PERIODS / RIPPLE_HZ, f"{name}.txt", vctrl))
+        deck.write_text(text(header, cells, vdd, band, stop, f"{name}.txt", vctrl))
         seconds += simulate(deck, folder)
     try:
         figures = analyse(folder / "supply_edges.txt", folder / "supply_vco.txt", vdd)

@@ -54,6 +54,25 @@ def test_kick_steps_keep_sign(sign):
     assert phases == pytest.approx(((kicks + noise.KICK_HALF - 100e-9 - earlier) / PERIOD) % 1, abs=1e-6)
 
 
+def drifting_edges(shifts, kicks, slope, count=600):
+    """Edges of an oscillator whose frequency falls by slope Hz/s, shifted after each kick."""
+    cycles = np.arange(count, dtype=float)
+    frequency = 1 / PERIOD
+    edges = 100e-9 + (np.sqrt(frequency ** 2 + 2 * slope * cycles) - frequency) / slope
+    for kick, shift in zip(kicks, shifts):
+        edges[edges > kick + PERIOD] += shift
+    return edges
+
+
+@pytest.mark.parametrize("slope", [-1.5e13, 1.5e13])
+def test_kick_steps_ignore_a_drifting_frequency(slope):
+    # At this drift two straight lines would be off by more than 1 mrad at every kick.
+    kicks = 130e-9 + np.arange(10) * noise.SPACING * PERIOD + np.arange(10) / 10 * PERIOD
+    shifts = np.linspace(-0.5e-12, 1e-12, 10)
+    _, steps = kick_steps(drifting_edges(shifts, kicks, slope), kicks, PERIOD)
+    assert steps == pytest.approx(-2 * np.pi * shifts / PERIOD, abs=2e-5)
+
+
 def test_kicks_too_close_fail():
     kicks = 130e-9 + np.arange(10) * 3 * PERIOD
     with pytest.raises(NoiseError):
