@@ -6,14 +6,14 @@ ngspice has no periodic noise analysis and its devices are silent in transient, 
 
 The VCO runs at the preset band with `vctrl` at 0.9 V, with its bias, coil, quiet rail and the ILFD at trim code 8 as load.
 
-- **Impulse sensitivity.** One transient (trap, 200 steps a cycle) puts 20 charge kicks of 42 fC into `vco_p`, 12 cycles apart, each a further 1/20 of a cycle later, starting at 130 ns when the frequency has settled. A straight line through the zero crossings of `vco_p - vco_n` before each kick and another from 5 cycles after it give the phase step. A Fourier series to the third harmonic is fitted to the steps against the place in the cycle. `vco_n` is taken to see the same function half a cycle later.
+- **Impulse sensitivity.** One transient (trap, 200 steps a cycle) puts 20 charge kicks of 42 fC into `vco_p`, 10 cycles apart, each a further 1/20 of a cycle later, starting at 80 ns. One quadratic with a step at the kick is fitted through the zero crossings of `vco_p - vco_n` before each kick and from 5 cycles after it, and the step is the phase step. The quadratic takes out the frequency drift that is left at 80 ns. The results below were made with the earlier run (first kick at 130 ns, 12 cycles apart, two straight lines). A Fourier series to the third harmonic is fitted to the steps against the place in the cycle. `vco_n` is taken to see the same function half a cycle later.
 - **Bias points.** 16 points of the last clean cycle before the first kick are taken from the same run. At each, `.noise` is run with `vco_p` and `vco_n` held by sources at those voltages and the coil removed, reading the current noise into each source alone and into both, which gives both spectra and their correlation. The default solver is used because KLU breaks `.noise`.
 - **White noise.** The spectra at 1.44 GHz, weighted by the sensitivity at each point and averaged in power over the cycle, set the 1/f² region. The coil adds 4kT/(Q ω L) across the tank, with Q = 10 and L = 4 nH.
 - **Low-frequency noise.** Noise above the white level is treated as one slow process per node whose strength follows the bias point, so it is averaged in amplitude over the cycle. The part common to both nodes adds coherently, and the rest adds in power.
 - **Pump.** `.noise` of the current into `vctrl` held at 0.9 V with UP and DN both on. It flows only during the reset overlap, so the white part (the lowest point of the spectrum up to 20 MHz) is scaled by the duty `reset_overlap_s * ref_hz` and the rest by its square.
 - **Filter resistor.** 4kTR of `r_ohm`, divided onto `vctrl` by the filter and turned into phase with the VCO gain that the loop gain implies.
 - **Reference.** A 45 MHz crystal oscillator is assumed, with -130 dBc/Hz at 1 kHz falling at 20 dB per decade to a -160 dBc/Hz floor. This is an assumption of the plan, not a measurement.
-- **ILFD, taps and buffers.** A 40 MHz current ripple into `vddc` behind the running VCO gives each output edge's delay sensitivity to `vddc`, and `.noise` of the `vddc` cell, loaded by the current it carries in that run, gives the rail noise.
+- **ILFD, taps and buffers.** A 40 MHz current ripple into `vddc` behind the running VCO, from 30 ns for 2.2 periods at 100 steps a cycle, gives each output edge's delay sensitivity to `vddc`, and `.noise` of the `vddc` cell, loaded by the current it carries in that run, gives the rail noise.
 
 The VCO and resistor terms are shaped by 1/(1+G), the pump and reference by G/(1+G), with G from the model's `open_loop_gain`. The VCO's phase is halved at the outputs and integrated from 10 kHz to 20 MHz. The `vddc` term is added at the outputs unshaped, which errs high for the ring because the loop sees it through `tap0`.
 

@@ -5,7 +5,7 @@
 - **Edges.** A VCO with its bias and coil on a clean supply drives the ILFD at trim code 8, its DAC, the four taps, a TSPC stage on `tap0` and both output buffers into 200 fF. All of these, and the `vddc` cell that feeds them, sit on the rippled VDD. Each output's rising and falling edges at VDD/2 are timed against the VCO's zero crossings, so the VCO's own start-up drift drops out.
 - **Pushing.** Two identical VCOs with bias and coil, one on the rippled supply and one on a clean one. The difference of their edge times cancels the start-up drift that both share, and gives the frequency modulation at 10 MHz per volt of ripple, with its phase against the ripple's cosine.
 
-The ripple starts at its peak so that the rail filters begin close to their periodic state. The edge run uses trap with 200 steps a cycle and the pushing run 50. Each waits 60 ns (30 ns for the twins) and then judges 2.5 ripple periods. The fit takes a quadratic drift and the first two harmonics of 10 MHz, and the figure is the peak to peak of the periodic part. The bench fails if any output delay still drifts by more than 2 ps in one ripple period.
+The ripple starts at its peak so that the rail filters begin close to their periodic state. The edge run uses trap with 100 steps a cycle, waits 40 ns and judges 2.1 ripple periods. The pushing run uses 50 steps a cycle, waits 30 ns and judges 2.5 periods. The results below were made with the earlier edge run (200 steps a cycle, 60 ns, 2.5 periods), and `model-bench-time.md` compares the two. The fit takes a quadratic drift and the first two harmonics of 10 MHz, and the figure is the peak to peak of the periodic part. The bench fails if any output delay still drifts by more than 2 ps in one ripple period.
 
 The band is the corner's preset and `vctrl` is held at 0.9 V through the loop filter, unless the caller passes its own lock point. The twins carry no ILFD load to keep the run short. At tt with the load they read 11.1 MHz/V at 162 degrees (`supply_tt3`), and without it 14.9 MHz/V at 166 degrees, so the figure errs high.
 
