@@ -11,7 +11,7 @@ The runs were longer than their figures need:
 - The edge run waited 60 ns and judged 2.5 ripple periods at 200 steps a cycle.
 - The kicks started at 130 ns, 12 cycles apart, because two straight lines through the edges read the frequency drift of the start as part of each step.
 - The rail run started its ripple at 40 ns and judged 3 periods at 200 steps a cycle, for a term of 0.002 ps in the jitter.
-- ngspice kept every node and device vector of each transient in memory, where only the written ones are used.
+- ngspice kept every node voltage and branch current of each transient, where only the written ones are used. Saving only those cut the edge run by 11 % at tt and the sweep by 3 %.
 
 ## Changes
 
