@@ -28,13 +28,17 @@ VCO_STEP = 12e-12
 # TRANSFER RUNS
 SWING = 2e-9         # phase errors for the pump currents
 TRANSFER_STEP = 5e-12
+TRANSFER_FROM = 2.5e-9   # loop_en is up at 0.6 ns and the earliest fb edge comes at 3 ns
+TRANSFER_TO = 12.5e-9    # the latest pulse ends near 7.5 ns
 
 # RIPPLE RUN
-RIPPLE_CYCLES = 12
+RIPPLE_CYCLES = 14
 WINDOW = 4           # reference cycles in each of the two windows compared
 RIPPLE_STEP = 13.9e-12  # 50 steps of the tank period
 LEAD = 2e-9          # each cycle read from just before its reference edge
 SETTLED_DB = 2.0     # largest change of the spur between the last two windows
+DIVIDE = 32
+TANK_DELAY = 1.2604e-9  # ref edge after the tank edge that clocks it, the worst of four tank phases at tt
 
 
 # Outside sign-off: process, resistor and capacitor corner, supply and temperature, as the sign-off sets them
@@ -118,6 +122,27 @@ def clocks(vdd, fb_delay):
     ]
 
 
+def locked_clocks(vdd, fb_delay):
+    """ref and fb divided from the tank itself, so that the tank meets every pump pulse at one phase, as in lock."""
+    return [
+        "* CLOCKS DIVIDED FROM THE TANK",
+        "Atank [%vd(vco_p vco_n)] [tank_d] tank_adc",
+        ".model tank_adc adc_bridge(in_low=-0.05 in_high=0.05)",
+        "Adivide tank_d divided divide",
+        f".model divide d_fdiv(div_factor={DIVIDE} high_cycles={DIVIDE // 2} i_count=0)",
+        "Aref_delay divided ref_d ref_delay",
+        f".model ref_delay d_buffer(rise_delay={TANK_DELAY:.4e} fall_delay={TANK_DELAY:.4e})",
+        "Afb_delay divided fb_d fb_delay",
+        f".model fb_delay d_buffer(rise_delay={TANK_DELAY + fb_delay:.4e} fall_delay={TANK_DELAY + fb_delay:.4e})",
+        "Aref_dac [ref_d] [ref_drive] ref_dac",
+        f".model ref_dac dac_bridge(out_low=0 out_high={vdd} t_rise={CLOCK_EDGE} t_fall={CLOCK_EDGE})",
+        "Afb_dac [fb_d] [fb_drive] fb_dac",
+        f".model fb_dac dac_bridge(out_low=0 out_high={FB_HIGH} t_rise={CLOCK_EDGE} t_fall={CLOCK_EDGE})",
+        "Rref ref_drive ref 200",
+        "Rfb fb_drive fb 200",
+    ]
+
+
 def head(title, header, cells, vdd):
     return [
         title,
@@ -180,11 +205,11 @@ def vco_deck(header, cells, vdd, band):
 
 
 def transfer_deck(header, cells, vdd, vctrl, phases):
-    """PFD, pump and filter with vctrl held, the net charge of the first cycle after loop_en at each phase error."""
+    """PFD, pump and filter with vctrl held, the net charge of the first pulse after loop_en at each phase error."""
     lines = head("pump bench: charge a cycle against phase error", header, cells, vdd)
     lines += clocks(vdd, 0)
     lines += [
-        "Vloop_en loop_en_drive 0 PWL(0 0 2n 0 2.1n {0})".format(vdd),
+        "Vloop_en loop_en_drive 0 PWL(0 0 0.5n 0 0.6n {0})".format(vdd),
         "Rloop_en loop_en_drive loop_en 1k",
         "",
         "* PFD, PUMP AND FILTER WITH VCTRL HELD",
@@ -202,10 +227,10 @@ def transfer_deck(header, cells, vdd, vctrl, phases):
         lines += [
             f"alter @Vfb[pulse] = [ 0 {FB_HIGH} {delay:.6e} {CLOCK_EDGE} {CLOCK_EDGE} {REF_PERIOD / 2:.6e} "
             f"{REF_PERIOD:.6e} ]",
-            f"tran {TRANSFER_STEP:.4e} {4.5e-9 + REF_PERIOD:.6e}",
+            f"tran {TRANSFER_STEP:.4e} {TRANSFER_TO + 0.5e-9:.6e}",
             "let charge = 1",
             "let valid = -1",
-            f"meas tran charge integ i(Vhold) from=4e-9 to={4e-9 + REF_PERIOD:.6e}",
+            f"meas tran charge integ i(Vhold) from={TRANSFER_FROM:.6e} to={TRANSFER_TO:.6e}",
             f"meas tran valid when v(dn)={vdd / 2} rise=1",
             "if valid < 0 | charge > 0.5",
             f"  echo transfer {index} failed",
@@ -219,10 +244,11 @@ def transfer_deck(header, cells, vdd, vctrl, phases):
 
 def ripple_deck(header, cells, vdd, band, vctrl, offset, table, cycles):
     """The loop's analog path in lock: fb at the pump's static offset, vctrl loaded by the running VCO."""
-    stop = 5e-9 + (cycles + 1) * REF_PERIOD
+    # the first ref edge comes near 8 ns, once the tank swings
+    stop = 10e-9 + (cycles + 1) * REF_PERIOD
     keep = max(0.0, stop - (2 * WINDOW + 1.6) * REF_PERIOD)
     lines = head("pump bench: control ripple in lock", header, cells, vdd)
-    lines += clocks(vdd, offset)
+    lines += locked_clocks(vdd, offset)
     lines += [
         "Vloop_en loop_en_drive 0 PWL(0 0 0.5n 0 0.6n {0})".format(vdd),
         "Rloop_en loop_en_drive loop_en 1k",
@@ -289,30 +315,43 @@ def ripple(folder, header, cells, vdd, band, vctrl, offset, kvco, name, cycles):
     if len(edges) < 2 or len(swings) < 32:
         raise PumpError(f"{len(edges)} reference edges and {len(swings)} oscillator cycles in the kept part of "
                         f"{name}, too few")
+    period = float(numpy.mean(numpy.diff(swings)))
+    reference = locked_period(edges, period)
 
     # The tank swing reaches vctrl through the varactors; a moving average over one tank period removes it
-    period = float(numpy.mean(numpy.diff(swings)))
     smooth_t, smooth_v = spur.boxcar(times, columns["v(vctrl)"], period)
     starts = [edge - LEAD for edge in edges
-              if edge - LEAD >= smooth_t[0] and edge - LEAD + WINDOW * REF_PERIOD <= smooth_t[-1]]
+              if edge - LEAD >= smooth_t[0] and edge - LEAD + WINDOW * reference <= smooth_t[-1]]
     if len(starts) < WINDOW + 1:
         raise PumpError(f"{len(starts)} usable reference edges in the kept part of {name}, {WINDOW + 1} are needed")
     before, last = starts[-WINDOW - 1], starts[-1]
-    levels = [float(numpy.mean(smooth_v[(smooth_t >= start) & (smooth_t < start + WINDOW * REF_PERIOD)]))
+    levels = [float(numpy.mean(smooth_v[(smooth_t >= start) & (smooth_t < start + WINDOW * reference)]))
               for start in (before, last)]
 
-    # Any drift left is taken out as a straight line, because a ramp has a fundamental of its own.
-    # The cycles differ a little because the tank meets each pump pulse at another phase,
-    # so each window spans several cycles.
-    slope = (levels[1] - levels[0]) / (WINDOW * REF_PERIOD)
+    # Any drift left is taken out as a straight line, because a ramp has a fundamental of its own
+    slope = (levels[1] - levels[0]) / (WINDOW * reference)
     smooth_v = smooth_v - slope * (smooth_t - before)
-    amplitudes = [spur.harmonic_amplitude(smooth_t, smooth_v, REF_HZ, start, WINDOW) for start in (before, last)]
+    amplitudes = [spur.harmonic_amplitude(smooth_t, smooth_v, 1 / reference, start, WINDOW) for start in (before, last)]
     return {
         "vco_ghz": 1e-9 / period,
         "amplitude": amplitudes[1],
-        "drift": slope * REF_PERIOD,
-        "spurs": [spur.spur_dbc(amplitude, kvco, REF_HZ) for amplitude in amplitudes],
+        "drift": slope * reference,
+        "spurs": [spur.spur_dbc(amplitude, kvco, 1 / reference) for amplitude in amplitudes],
     }
+
+
+def locked_period(edges, tank_period, tolerance=0.002):
+    """Mean reference period, checked against DIVIDE tank periods, since both clocks are counted off the tank."""
+    edges = numpy.asarray(edges, dtype=float)
+    if len(edges) < 2 or not tank_period > 0:
+        raise PumpError(f"{len(edges)} reference edges and a tank period of {tank_period} give no reference period")
+    spacings = numpy.diff(edges)
+    reference = float(numpy.mean(spacings))
+    expected = DIVIDE * tank_period
+    if numpy.max(numpy.abs(spacings - expected)) > tolerance * expected:
+        raise PumpError(f"reference edges {numpy.min(spacings) * 1e9:.4f} to {numpy.max(spacings) * 1e9:.4f} ns apart, "
+                        f"not {DIVIDE} tank periods ({expected * 1e9:.4f} ns)")
+    return reference
 
 
 def run(folder, header, cells, vdd, corner):
@@ -352,8 +391,7 @@ def run(folder, header, cells, vdd, corner):
     figures["static_offset_ps"] = offset * 1e12
 
     # RIPPLE IN LOCK
-    # The two windows differ by a dB or two, because the varactor bias is still settling from the start
-    # and the tank meets the pump pulses at another phase in each cycle, so the worse one is printed.
+    # The start of the VCO pushes charge onto vctrl for about ten cycles, so the worse window is printed
     final = ripple(folder, header, cells, vdd, band, vctrl, offset, kvco, "pump_ripple", RIPPLE_CYCLES)
     figures["vco_ghz"] = final["vco_ghz"]
     figures["ripple_uv"] = final["amplitude"] * 1e6

@@ -170,3 +170,62 @@ def test_tagged_garbled_value_fails():
     from sampling_clock.pump import PumpError, tagged
     with pytest.raises(PumpError):
         tagged("vco_level 0 1.4x4E+09\n", "vco_level", 1)
+
+
+# CLOCKS DIVIDED FROM THE TANK
+
+def model_delay(deck, model):
+    line = next(line for line in deck.splitlines() if line.startswith(f".model {model} "))
+    return float(line.split("rise_delay=")[1].split()[0])
+
+
+@pytest.mark.parametrize("offset", [37e-12, -12e-12])
+def test_ripple_deck_puts_fb_behind_ref_by_the_offset(offset):
+    from sampling_clock.pump import TANK_DELAY, ripple_deck
+    deck = ripple_deck("* header", "* cells", 1.8, 2, 0.71, offset, "ripple.txt", 16)
+    assert model_delay(deck, "ref_delay") == pytest.approx(TANK_DELAY, abs=1e-15)
+    assert model_delay(deck, "fb_delay") - model_delay(deck, "ref_delay") == pytest.approx(offset, abs=1e-15)
+    assert "div_factor=32" in deck
+    assert "PULSE" not in deck
+
+
+def test_locked_period_is_the_mean_spacing():
+    from sampling_clock.pump import locked_period
+    tank = 1 / 1.4392e9
+    spacings = 32 * tank + np.array([3e-12, -5e-12, 8e-12, -2e-12])
+    edges = 10e-9 + np.concatenate([[0.0], np.cumsum(spacings)])
+    assert locked_period(edges, tank) == pytest.approx(32 * tank + 1e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("count", [16, 64])
+def test_locked_period_at_another_ratio_fails(count):
+    from sampling_clock.pump import PumpError, locked_period
+    tank = 1 / 1.44e9
+    with pytest.raises(PumpError):
+        locked_period(10e-9 + count * tank * np.arange(6), tank)
+
+
+def test_locked_period_with_a_missing_edge_fails():
+    from sampling_clock.pump import PumpError, locked_period
+    tank = 1 / 1.44e9
+    edges = list(10e-9 + 32 * tank * np.arange(6))
+    del edges[3]
+    with pytest.raises(PumpError):
+        locked_period(edges, tank)
+    with pytest.raises(PumpError):
+        locked_period(edges[:1], tank)
+    with pytest.raises(PumpError):
+        locked_period(edges, float("nan"))
+
+
+def test_transfer_window_holds_each_pulse_and_no_other():
+    import re
+    from sampling_clock.pump import REF_PERIOD, SWING, transfer_deck
+    deck = transfer_deck("* header", "* cells", 1.8, 0.71, [-SWING, 0.0, SWING])
+    enabled = float(re.search(r"Vloop_en .*PWL\(0 0 \S+ 0 (\S+)n", deck).group(1)) * 1e-9
+    windows = {(float(a), float(b)) for a, b in re.findall(r"integ i\(Vhold\) from=(\S+) to=(\S+)", deck)}
+    assert len(windows) == 1
+    start, stop = windows.pop()
+    ref_edge = 5e-9
+    assert enabled < start < ref_edge - SWING
+    assert ref_edge + SWING + 1e-9 < stop < ref_edge - SWING + REF_PERIOD
