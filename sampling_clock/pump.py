@@ -38,7 +38,9 @@ RIPPLE_STEP = 13.9e-12  # 50 steps of the tank period
 LEAD = 2e-9          # each cycle read from just before its reference edge
 SETTLED_DB = 2.0     # largest change of the spur between the last two windows
 DIVIDE = 32
-TANK_DELAY = 1.2604e-9  # ref edge after the tank edge that clocks it, the worst of four tank phases at tt
+
+# ref edge after the tank edge that clocks it, the worst of four phases 86.8 ps apart at each corner
+TANK_DELAY = {"tt": 1.2604e-9, "ss": 1.0868e-9, "ff": 1.0868e-9}
 
 
 # Outside sign-off: process, resistor and capacitor corner, supply and temperature, as the sign-off sets them
@@ -122,7 +124,7 @@ def clocks(vdd, fb_delay):
     ]
 
 
-def locked_clocks(vdd, fb_delay):
+def locked_clocks(vdd, tank_delay, fb_delay):
     """ref and fb divided from the tank itself, so that the tank meets every pump pulse at one phase, as in lock."""
     return [
         "* CLOCKS DIVIDED FROM THE TANK",
@@ -131,9 +133,9 @@ def locked_clocks(vdd, fb_delay):
         "Adivide tank_d divided divide",
         f".model divide d_fdiv(div_factor={DIVIDE} high_cycles={DIVIDE // 2} i_count=0)",
         "Aref_delay divided ref_d ref_delay",
-        f".model ref_delay d_buffer(rise_delay={TANK_DELAY:.4e} fall_delay={TANK_DELAY:.4e})",
+        f".model ref_delay d_buffer(rise_delay={tank_delay:.4e} fall_delay={tank_delay:.4e})",
         "Afb_delay divided fb_d fb_delay",
-        f".model fb_delay d_buffer(rise_delay={TANK_DELAY + fb_delay:.4e} fall_delay={TANK_DELAY + fb_delay:.4e})",
+        f".model fb_delay d_buffer(rise_delay={tank_delay + fb_delay:.4e} fall_delay={tank_delay + fb_delay:.4e})",
         "Aref_dac [ref_d] [ref_drive] ref_dac",
         f".model ref_dac dac_bridge(out_low=0 out_high={vdd} t_rise={CLOCK_EDGE} t_fall={CLOCK_EDGE})",
         "Afb_dac [fb_d] [fb_drive] fb_dac",
@@ -242,13 +244,13 @@ def transfer_deck(header, cells, vdd, vctrl, phases):
     return "\n".join(lines) + "\n"
 
 
-def ripple_deck(header, cells, vdd, band, vctrl, offset, table, cycles):
+def ripple_deck(header, cells, vdd, band, vctrl, tank_delay, offset, table, cycles):
     """The loop's analog path in lock: fb at the pump's static offset, vctrl loaded by the running VCO."""
     # the first ref edge comes near 8 ns, once the tank swings
     stop = 10e-9 + (cycles + 1) * REF_PERIOD
     keep = max(0.0, stop - (2 * WINDOW + 1.6) * REF_PERIOD)
     lines = head("pump bench: control ripple in lock", header, cells, vdd)
-    lines += locked_clocks(vdd, offset)
+    lines += locked_clocks(vdd, tank_delay, offset)
     lines += [
         "Vloop_en loop_en_drive 0 PWL(0 0 0.5n 0 0.6n {0})".format(vdd),
         "Rloop_en loop_en_drive loop_en 1k",
@@ -304,10 +306,10 @@ def tagged(text, tag, count):
     return [values[index] for index in range(count)]
 
 
-def ripple(folder, header, cells, vdd, band, vctrl, offset, kvco, name, cycles):
+def ripple(folder, header, cells, vdd, band, vctrl, tank_delay, offset, kvco, name, cycles):
     deck = folder / f"{name}.sp"
     table = folder / f"{name}.txt"
-    deck.write_text(ripple_deck(header, cells, vdd, band, vctrl, offset, table.name, cycles))
+    deck.write_text(ripple_deck(header, cells, vdd, band, vctrl, tank_delay, offset, table.name, cycles))
     ngspice(deck, folder)
     times, columns = waveform.read_table(table, ["v(vctrl)", "v(ref)", "v(vco_p)", "v(vco_n)"])
     edges = waveform.crossings(times, columns["v(ref)"], vdd / 2, "rise")
@@ -392,7 +394,9 @@ def run(folder, header, cells, vdd, corner):
 
     # RIPPLE IN LOCK
     # The start of the VCO pushes charge onto vctrl for about ten cycles, so the worse window is printed
-    final = ripple(folder, header, cells, vdd, band, vctrl, offset, kvco, "pump_ripple", RIPPLE_CYCLES)
+    figures["tank_delay_ns"] = TANK_DELAY[corner] * 1e9
+    final = ripple(folder, header, cells, vdd, band, vctrl, TANK_DELAY[corner], offset, kvco, "pump_ripple",
+                   RIPPLE_CYCLES)
     figures["vco_ghz"] = final["vco_ghz"]
     figures["ripple_uv"] = final["amplitude"] * 1e6
     figures["vctrl_drift_uv_per_cycle"] = final["drift"] * 1e6

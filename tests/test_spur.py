@@ -181,9 +181,9 @@ def model_delay(deck, model):
 
 @pytest.mark.parametrize("offset", [37e-12, -12e-12])
 def test_ripple_deck_puts_fb_behind_ref_by_the_offset(offset):
-    from sampling_clock.pump import TANK_DELAY, ripple_deck
-    deck = ripple_deck("* header", "* cells", 1.8, 2, 0.71, offset, "ripple.txt", 16)
-    assert model_delay(deck, "ref_delay") == pytest.approx(TANK_DELAY, abs=1e-15)
+    from sampling_clock.pump import ripple_deck
+    deck = ripple_deck("* header", "* cells", 1.8, 2, 0.71, 1.2e-9, offset, "ripple.txt", 16)
+    assert model_delay(deck, "ref_delay") == pytest.approx(1.2e-9, abs=1e-15)
     assert model_delay(deck, "fb_delay") - model_delay(deck, "ref_delay") == pytest.approx(offset, abs=1e-15)
     assert "div_factor=32" in deck
     assert "PULSE" not in deck
@@ -229,3 +229,10 @@ def test_transfer_window_holds_each_pulse_and_no_other():
     ref_edge = 5e-9
     assert enabled < start < ref_edge - SWING
     assert ref_edge + SWING + 1e-9 < stop < ref_edge - SWING + REF_PERIOD
+
+
+def test_every_corner_has_a_tank_phase():
+    from sampling_clock.loop import PRESETS
+    from sampling_clock.pump import CORNERS, REF_PERIOD, TANK_DELAY
+    assert set(TANK_DELAY) == set(CORNERS) == set(PRESETS)
+    assert all(0 < delay < REF_PERIOD / 4 for delay in TANK_DELAY.values())

@@ -20,7 +20,7 @@ We reran the tt ripple deck for 17 cycles with more nodes saved (scratch copies 
 
 The bench changes only, and no schematic was touched.
 
-- The ripple run divides `ref` and `fb` from the tank. A behavioural divide-by-32 (`adc_bridge` on `vco_p - vco_n`, `d_fdiv`, two `d_buffer` delays and two `dac_bridge` outputs) counts rising zero crossings of the tank. `ref` follows the counted crossing by 1.2604 ns, and `fb` by the same plus the static offset. Both still reach the PFD through 200 ohm with 100 ps edges, at 1.8 V and 1.5 V. The divider plays the part of the crystal and the loop's divider, which hold the tank and the reference together in lock.
+- The ripple run divides `ref` and `fb` from the tank. A behavioural divide-by-32 (`adc_bridge` on `vco_p - vco_n`, `d_fdiv`, two `d_buffer` delays and two `dac_bridge` outputs) counts rising zero crossings of the tank. `ref` follows the counted crossing by a fixed delay (below), and `fb` by the same plus the static offset. Both still reach the PFD through 200 ohm with 100 ps edges, at 1.8 V and 1.5 V. The divider plays the part of the crystal and the loop's divider, which hold the tank and the reference together in lock.
 - The reference period is read from the `ref` edges, checked to be 32 tank periods within 0.2 %, and the harmonic is taken at that frequency. The `adc_bridge` places each edge up to one time step (13.9 ps) late.
 - The run is 14 cycles instead of 12, so that the start-up push is small before the first window.
 - The static offset is still set open loop, from the transfer runs and the current that the VCO run reads into the VCO. The bench does not trim `fb` from the drift, so the drift that remains shows how far the offset is from balance at the chosen tank phase.
@@ -29,25 +29,25 @@ The bench changes only, and no schematic was touched.
 
 ## Tank phase
 
-In the loop the phase at which the pump pulse meets the tank is set by the delay of the ILFD and the divider, which this bench does not contain, so we chose the worst of four phases. The table gives the tt ripple run at the bench's static offset of 48.9 ps for four `ref` delays, a quarter of the second harmonic apart (16 cycles, `sampling_clock.pump.ripple` called directly, schematic).
+In the loop the phase at which the pump pulse meets the tank is set by the delay of the ILFD and the divider, which this bench does not contain, so the bench takes the worst of four phases at each corner. The table gives the ripple run at the bench's own static offset for four `ref` delays a quarter of the second harmonic apart (schematic). The tt column comes from 16-cycle runs and the others from 14-cycle runs, with `sampling_clock.pump.ripple` called directly, except the ss and ff figures at 1.2604 ns, which are from `signoff sim`.
 
-| ref delay after the tank edge | spur_dbc | windows differ | drift |
+| ref delay after the tank edge | tt | ss | ff |
 |---|---|---|---|
-| 1.0000 ns | -63.4 dBc | 0.37 dB | +81 uV a cycle |
-| 1.0868 ns | -65.0 dBc | 0.44 dB | +54 uV a cycle |
-| 1.1736 ns | -71.4 dBc | 0.86 dB | -15 uV a cycle |
-| 1.2604 ns | -60.0 dBc | 0.22 dB | +162 uV a cycle |
+| 1.0000 ns | -63.4 dBc | -52.5 dBc | -51.4 dBc |
+| 1.0868 ns | -65.0 dBc | -50.6 dBc | -50.6 dBc |
+| 1.1736 ns | -71.4 dBc | -51.7 dBc | -50.9 dBc |
+| 1.2604 ns | -60.0 dBc | -54.0 dBc | -53.5 dBc |
 
-The spur is lowest where the drift is nearly zero, that is where the offset balances the pump against the VCO's current. A loop finds that balance at whatever phase it locks, so we expect the chosen phase to overstate the spur. Run for 14 cycles at 1.2604 ns, the windows differ by 0.64 dB and the spur reads -59.7 dBc.
+The two windows differ by 0.86 dB at most in these twelve runs. The drift runs from -15 to +162 uV a cycle at tt, from +91 to +234 at ss and from +416 to +622 at ff. At tt the spur is lowest where the drift is nearly zero, that is where the offset balances the pump against the VCO's current. A loop finds that balance at whatever phase it locks, so we expect the worst phase to overstate the spur. At ff the offset is far from balance at every phase, about 20 to 30 fC a cycle on C1. We have not traced whether the VCO run overstates the current into the VCO there.
 
 ## Results
 
-`signoff sim signoff/sampling_clock.toml pump --corner C`, schematic, one run at a time on this machine. The old bench was run from a copy of the project with the previous `pump.py`. The machine was shared, and the VCO run, which is the same in both versions, took from 13.8 to 18.0 CPU seconds across these six runs, so the CPU columns compare within about 20 %. The clean-clone sign-off run took 2.83, 2.85 and 2.97 CPU-minutes for the old bench, 2.1 to 2.6 times the figures here.
+`signoff sim signoff/sampling_clock.toml pump --corner C`, schematic, one run at a time on this machine. The old bench was run from a copy of the project with the previous `pump.py`.
 
-| corner | spur before | spur after | windows differ after | drift after | static offset after | CPU before | CPU after |
-|---|---|---|---|---|---|---|---|
-| tt | no figure (2.23 dB apart) | -59.7 dBc | 0.64 dB | +62 uV a cycle | 48.9 ps | 1.08 min | 1.20 min |
-| ss | -52.4 dBc | -54.0 dBc | 0.37 dB | +91 uV a cycle | 77.9 ps | 1.30 min | 1.28 min |
-| ff | -51.2 dBc | -53.5 dBc | 0.20 dB | +416 uV a cycle | 75.1 ps | 1.40 min | 1.43 min |
+| corner | spur before | spur after | windows differ after | drift after | ref delay | static offset | CPU before | CPU after |
+|---|---|---|---|---|---|---|---|---|
+| tt | no figure (2.23 dB apart) | -59.7 dBc | 0.64 dB | +62 uV a cycle | 1.2604 ns | 48.9 ps | 1.08 min | 1.04 min |
+| ss | -52.4 dBc | -50.6 dBc | 0.31 dB | +234 uV a cycle | 1.0868 ns | 77.9 ps | 1.30 min | 0.98 min |
+| ff | -51.2 dBc | -50.6 dBc | 0.14 dB | +618 uV a cycle | 1.0868 ns | 75.1 ps | 1.40 min | 1.15 min |
 
-Every corner now settles with more than 1.3 dB to spare. The ff drift is the largest, about 20 fC a cycle on C1, so at this tank phase the open-loop offset is furthest from balance there.
+Every corner now settles with more than 1.3 dB to spare, and the spur meets -40 dBc and the -45 dBc stretch goal at all three. The machine was shared, and the VCO run, which is the same in both versions, took 12.2 to 18.0 CPU seconds across these six runs. Scaled by it, the new bench takes 8 to 12 % more CPU time than the old, which would be about 3.2 CPU-minutes a corner against the 2.83 to 2.97 of the clean-clone sign-off run (an estimate).
