@@ -38,8 +38,9 @@ RIPPLE_STEP = 13.9e-12  # 50 steps of the tank period
 LEAD = 2e-9          # each cycle read from just before its reference edge
 SETTLED_DB = 2.0     # largest change of the spur between the last two windows
 DIVIDE = 32
+COUNT_DELAY = 1e-9   # in the tank's bridge and again in the counter
 
-# ref edge after the tank edge that clocks it, the worst of four phases 86.8 ps apart at each corner
+# ref edge after the counted tank edge, on top of twice COUNT_DELAY, the worst of four phases 86.8 ps apart
 TANK_DELAY = {"tt": 1.2604e-9, "ss": 1.0868e-9, "ff": 1.0868e-9}
 
 
@@ -129,13 +130,14 @@ def locked_clocks(vdd, tank_delay, fb_delay):
     return [
         "* CLOCKS DIVIDED FROM THE TANK",
         "Atank [%vd(vco_p vco_n)] [tank_d] tank_adc",
-        ".model tank_adc adc_bridge(in_low=-0.05 in_high=0.05)",
+        f".model tank_adc adc_bridge(in_low=-0.05 in_high=0.05 rise_delay={COUNT_DELAY} fall_delay={COUNT_DELAY})",
         "Adivide tank_d divided divide",
-        f".model divide d_fdiv(div_factor={DIVIDE} high_cycles={DIVIDE // 2} i_count=0)",
+        f".model divide d_fdiv(div_factor={DIVIDE} high_cycles={DIVIDE // 2} i_count=0 rise_delay={COUNT_DELAY} "
+        f"fall_delay={COUNT_DELAY})",
         "Aref_delay divided ref_d ref_delay",
-        f".model ref_delay d_buffer(rise_delay={tank_delay:.4e} fall_delay={tank_delay:.4e})",
+        f".model ref_delay d_buffer(rise_delay={tank_delay:.6e} fall_delay={tank_delay:.6e})",
         "Afb_delay divided fb_d fb_delay",
-        f".model fb_delay d_buffer(rise_delay={tank_delay + fb_delay:.4e} fall_delay={tank_delay + fb_delay:.4e})",
+        f".model fb_delay d_buffer(rise_delay={tank_delay + fb_delay:.6e} fall_delay={tank_delay + fb_delay:.6e})",
         "Aref_dac [ref_d] [ref_drive] ref_dac",
         f".model ref_dac dac_bridge(out_low=0 out_high={vdd} t_rise={CLOCK_EDGE} t_fall={CLOCK_EDGE})",
         "Afb_dac [fb_d] [fb_drive] fb_dac",

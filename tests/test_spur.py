@@ -179,7 +179,7 @@ def model_delay(deck, model):
     return float(line.split("rise_delay=")[1].split()[0])
 
 
-@pytest.mark.parametrize("offset", [37e-12, -12e-12])
+@pytest.mark.parametrize("offset", [48.94e-12, -12.37e-12])
 def test_ripple_deck_puts_fb_behind_ref_by_the_offset(offset):
     from sampling_clock.pump import ripple_deck
     deck = ripple_deck("* header", "* cells", 1.8, 2, 0.71, 1.2e-9, offset, "ripple.txt", 16)

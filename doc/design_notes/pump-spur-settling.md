@@ -14,13 +14,13 @@ We reran the tt ripple deck for 17 cycles with more nodes saved (scratch copies 
 - The VCO runs free in this bench. It settled at 1.4392 GHz, 0.6 MHz below 32 times the reference, so the tank's phase at the reference edge slipped by about 6 degrees a reference cycle (from 230 to 169 degrees over the run).
 - The pump's charge a cycle depends on that phase. The same run with the tank kicked the other way (half a period later) read the same spurs within 0.4 dB, but with the kick a quarter period later the spur was 5 dB higher (-61 against -66 dBc). So the charge repeats every half tank period, which fits the tank's second harmonic, since both varactor halves put it on `vctrl` in phase.
 - The slip made the 45 MHz ripple grow from 565 to 850 uV over the last eight cycles, and a longer run cannot settle it. In lock the tank is tied to the reference and meets every pump pulse at one phase, so the slip belongs to the bench and not to the circuit.
-- The start of the VCO also pushes charge onto `vctrl`. It rises 16 mV above the top of C1 in the first cycle while the varactor gate bias settles, and the difference dies away by about 0.65 a cycle. In four 12-cycle runs with the clocks locked to the tank (below) and `fb` 36.8 ps late, the two windows still differed by 3.8 to 29 dB for this reason alone.
+- The start of the VCO also pushes charge onto `vctrl`. It rises 16 mV above the top of C1 in the first cycle while the varactor gate bias settles, and the difference dies away by about 0.65 a cycle. In four runs with the clocks locked to the tank (below) and `fb` 36.8 ps late, the windows ending at the 12th cycle still differed by 3.8 to 29 dB for this reason alone.
 
 ## Fix
 
-The bench changes only, and no schematic was touched.
+Only the bench changed, and no schematic was touched.
 
-- The ripple run divides `ref` and `fb` from the tank. A behavioural divide-by-32 (`adc_bridge` on `vco_p - vco_n`, `d_fdiv`, two `d_buffer` delays and two `dac_bridge` outputs) counts rising zero crossings of the tank. `ref` follows the counted crossing by a fixed delay (below), and `fb` by the same plus the static offset. Both still reach the PFD through 200 ohm with 100 ps edges, at 1.8 V and 1.5 V. The divider plays the part of the crystal and the loop's divider, which hold the tank and the reference together in lock.
+- The ripple run divides `ref` and `fb` from the tank. A behavioural divide-by-32 (`adc_bridge` on `vco_p - vco_n`, `d_fdiv`, two `d_buffer` delays and two `dac_bridge` outputs) counts rising zero crossings of the tank. The bridge and the counter take 1 ns each, then `ref` follows by a delay set for each corner (below), and `fb` by the same delay plus the static offset. Both still reach the PFD through 200 ohm with 100 ps edges, at 1.8 V and 1.5 V. The divider plays the part of the crystal and the loop's divider, which hold the tank and the reference together in lock.
 - The reference period is read from the `ref` edges, checked to be 32 tank periods within 0.2 %, and the harmonic is taken at that frequency. The `adc_bridge` places each edge up to one time step (13.9 ps) late.
 - The run is 14 cycles instead of 12, so that the start-up push is small before the first window.
 - The static offset is still set open loop, from the transfer runs and the current that the VCO run reads into the VCO. The bench does not trim `fb` from the drift, so the drift that remains shows how far the offset is from balance at the chosen tank phase.
@@ -29,9 +29,9 @@ The bench changes only, and no schematic was touched.
 
 ## Tank phase
 
-In the loop the phase at which the pump pulse meets the tank is set by the delay of the ILFD and the divider, which this bench does not contain, so the bench takes the worst of four phases at each corner. The table gives the ripple run at the bench's own static offset for four `ref` delays a quarter of the second harmonic apart (schematic). The tt column comes from 16-cycle runs and the others from 14-cycle runs, with `sampling_clock.pump.ripple` called directly, except the ss and ff figures at 1.2604 ns, which are from `signoff sim`.
+In the loop the phase at which the pump pulse meets the tank is set by the delay of the ILFD and the divider, which this bench does not contain, so the bench takes the worst of four phases at each corner. The table gives the ripple run at the bench's own static offset for four `ref` delays (after the 2 ns of the bridge and the counter) a quarter of the second harmonic apart (schematic). The tt column comes from 16-cycle runs and the others from 14-cycle runs, with `sampling_clock.pump.ripple` called directly, except the ss and ff figures at 1.2604 ns, which are from `signoff sim`.
 
-| ref delay after the tank edge | tt | ss | ff |
+| ref delay | tt | ss | ff |
 |---|---|---|---|
 | 1.0000 ns | -63.4 dBc | -52.5 dBc | -51.4 dBc |
 | 1.0868 ns | -65.0 dBc | -50.6 dBc | -50.6 dBc |
@@ -46,8 +46,8 @@ The two windows differ by 0.86 dB at most in these twelve runs. The drift runs f
 
 | corner | spur before | spur after | windows differ after | drift after | ref delay | static offset | CPU before | CPU after |
 |---|---|---|---|---|---|---|---|---|
-| tt | no figure (2.23 dB apart) | -59.7 dBc | 0.64 dB | +62 uV a cycle | 1.2604 ns | 48.9 ps | 1.08 min | 1.04 min |
-| ss | -52.4 dBc | -50.6 dBc | 0.31 dB | +234 uV a cycle | 1.0868 ns | 77.9 ps | 1.30 min | 0.98 min |
-| ff | -51.2 dBc | -50.6 dBc | 0.14 dB | +618 uV a cycle | 1.0868 ns | 75.1 ps | 1.40 min | 1.15 min |
+| tt | no figure (2.23 dB apart) | -59.7 dBc | 0.64 dB | +62 uV a cycle | 1.2604 ns | 48.9 ps | 1.08 min | 1.15 min |
+| ss | -52.4 dBc | -50.6 dBc | 0.30 dB | +235 uV a cycle | 1.0868 ns | 77.9 ps | 1.30 min | 1.11 min |
+| ff | -51.2 dBc | -50.6 dBc | 0.10 dB | +640 uV a cycle | 1.0868 ns | 75.1 ps | 1.40 min | 1.24 min |
 
-Every corner now settles with more than 1.3 dB to spare, and the spur meets -40 dBc and the -45 dBc stretch goal at all three. The machine was shared, and the VCO run, which is the same in both versions, took 12.2 to 18.0 CPU seconds across these six runs. Scaled by it, the new bench takes 8 to 12 % more CPU time than the old, which would be about 3.2 CPU-minutes a corner against the 2.83 to 2.97 of the clean-clone sign-off run (an estimate).
+Every corner now settles with more than 1.3 dB to spare, and the spur meets -40 dBc and the -45 dBc stretch goal at all three. The machine was shared, and the VCO run, which is the same in both versions, took 12.7 to 18.0 CPU seconds across these six runs. Scaled by it, the new bench takes 4 to 21 % more CPU time than the old. On the clean-clone sign-off run's 2.83 to 2.97 CPU-minutes that would be 3.1 to 3.5 CPU-minutes a corner (an estimate).
