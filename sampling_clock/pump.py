@@ -40,7 +40,7 @@ SETTLED_DB = 2.0     # largest change of the spur between the last two windows
 DIVIDE = 32
 COUNT_DELAY = 1e-9   # in the tank's bridge and again in the counter
 
-# ref edge after the counted tank edge, on top of twice COUNT_DELAY, the worst of four phases 86.8 ps apart
+# ref delay on top of the bridge and the counter, the worst of four phases 86.8 ps apart at each corner
 TANK_DELAY = {"tt": 1.2604e-9, "ss": 1.0868e-9, "ff": 1.0868e-9}
 
 
