@@ -17,3 +17,7 @@ The pump bench reads the reference spur from the ripple on `vctrl` in lock, with
 | ff | -50.4 dBc | 0.44 dB | 0.901 V | 87.4 MHz/V | 589.1 / 600.4 uA (-1.9 %) | +53 ps | 2.41 min |
 
 The spur is 6 dB lower at the 720 MHz outputs. The offset and the ripple are both largest at ff, where the VCO run reads 0.94 uA into the VCO and the pump feeds it with UP pulses 53 ps longer than DN.
+
+## Later change
+
+The ripple run now divides `ref` and `fb` from the tank, so the tank meets every pump pulse at one phase, and the bench takes the worst of four such phases at each corner. The moving average over one tank period and the ramp fit stay. The table above is from the free-running bench. The cause and the figures of the change are in `pump-spur-settling.md`.
