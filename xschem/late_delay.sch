@@ -9,7 +9,7 @@ C {iopin.sym} -300 -90 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -300 -60 0 0 {name=p3 lab=in}
 C {opin.sym} -300 -30 0 0 {name=p4 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=M1 L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {0.84 um: resets the RC within a tenth of a period} 110 -110 0 0 0.2 0.2 {}
+T {0.84 um: recharges b within a quarter of the reference period} 110 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l4 lab=VDD}
 C {lab_pin.sym} -20 -100 0 0 {name=l5 lab=in}
 C {lab_pin.sym} 20 -70 0 1 {name=l6 lab=a}
@@ -26,7 +26,7 @@ C {lab_pin.sym} 400 -330 0 1 {name=l12 lab=a}
 C {lab_pin.sym} 400 -270 0 1 {name=l13 lab=b}
 C {lab_pin.sym} 380 -300 0 0 {name=l14 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -300 0 0 {name=C1 model=cap_mim_m3_1 W=5.2 L=5.2 MF=1 spiceprefix=X}
-T {about 55 fF, with the gates of M3 and M4 about 45 fF more} 645 -325 0 0 0.2 0.2 {}
+T {about 55 fF, with the gates of M3 and M4 about 40 fF more} 645 -325 0 0 0.2 0.2 {}
 C {lab_pin.sym} 600 -330 0 1 {name=l15 lab=b}
 C {lab_pin.sym} 600 -270 0 1 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=M3 L=0.5 W=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
