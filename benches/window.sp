@@ -81,10 +81,11 @@ let icell = -1
 let tfrom = tedge0 + 4 * tperiod
 let tto = tedge0 + 5 * tperiod
 meas tran icell avg i(Vsense) from=$&tfrom to=$&tto
+let iquiet = -1
 let tquiet = tfrom + 5n
 let tquietend = tfrom + 10n
 meas tran iquiet avg i(Vsense) from=$&tquiet to=$&tquietend
-if icell <= 0
+if icell <= 0 or iquiet < -1u
   let failed = failed + 1
 end
 
