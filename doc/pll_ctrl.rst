@@ -102,9 +102,11 @@ Lock and loss of lock
 The phase window is two flops. One samples ``fb`` on ``ref_late`` and reads high when ``fb`` rose no later than
 1 ns after ``ref``. The other samples ``ref`` on ``fb_late`` and reads high when ``fb`` rose no earlier than 1 ns
 before ``ref``. Both pass through two-flop synchronisers, and the edges are inside the window when both are high.
-The two delay cells are analog and are not built yet. They must match each other, because their mismatch moves
-the window off centre. In the bench they are ideal 1 ns delays in the testbench top, and the model gives the edge
-times.
+The two delay cells are the identical analog cells ``late_delay`` in ``spice/phase_window.spice``. They must match
+each other, because their mismatch moves the window off centre. The ``window`` bench holds the delay within 0.7 to
+1.4 ns at every corner and the skew within 50 ps over 16 mismatch samples (rows ``phase_window_delay`` and
+``phase_window_skew``). The cocotb bench does not simulate them: it uses ideal 1 ns delays in the testbench top,
+and the model gives the edge times.
 
 The slip is the running difference of ``fb`` and ``ref`` edges, taken from the Gray synchroniser once a cycle. An
 ``fb`` edge close to ``ref`` can land in either cycle, so a locked loop reads within one count of zero, and
