@@ -16,6 +16,7 @@ REF_PERIOD = 1 / REF_HZ
 PHASE_STEP = 1e-9
 STEP = 1 / (50 * 1.44e9)
 OUTPUTS = tuple(f"v({name})" for name in waveform.PHASES)
+RECORDED = ("v(ref)", "v(fb)", "v(loop_en)", "v(xdut.vctrl)", "v(xdut.vddc)", *OUTPUTS)
 
 # Preset band of each corner: the band of the vco bench's tuning table whose frequency at 0.9 V is nearest 1.44 GHz,
 # as the band search picks it with vctrl at the pump's preset. Trim 8 sits inside the ring's lock range at every
@@ -34,10 +35,18 @@ CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40
 # default stepping finds it, and the same extra steps sent ss into the transient method instead.
 STEPPING = {"ff": "gminsteps=50 srcsteps=50"}
 
-START = 400e-9    # pump off while the VCO, ring and divider start
-SETTLE = 2.5e-6   # pump on, time to settle after the phase step
+# The first feedback edge after START is the aligned one, near 370 ns at every corner. The model comparison needs
+# it two reference cycles after the model's VCO start (0.23 to 0.25 us), and the model's agreement was fitted
+# against records that begin at this edge.
+START = 360e-9    # pump off while the VCO, ring and divider start
+SETTLE = 2.2e-6   # pump on, time to settle after the phase step
 WINDOW = 10       # reference cycles judged at the end
 SETTLED = 5e-12   # largest move of the mean phase error from the window before to the judged one
+STEADY = 0.01     # largest spread of the last three feedback periods before the pump comes on, in reference periods
+PUMP_DELAY = 2e-9     # loop_en after the aligned feedback edge
+RISE = 100e-12
+GRID = 1e-9           # idle corners after START
+EDGE_TOLERANCE = 20e-12
 
 
 class LoopError(Exception):
@@ -87,15 +96,6 @@ def cell_text(transistors, netlist=None):
     return "\n".join(lines) + "\n"
 
 
-def pwl(edges, vdd, rise=100e-12):
-    """A clock that rises at each edge time and falls half a reference period later, or sooner where edges crowd."""
-    points = ["0 0"]
-    for edge, following in zip(edges, list(edges[1:]) + [edges[-1] + REF_PERIOD]):
-        fall = edge + min(REF_PERIOD, following - edge) / 2
-        points += [f"{edge:.9e} 0", f"{edge + rise:.9e} {vdd}", f"{fall:.9e} {vdd}", f"{fall + rise:.9e} 0"]
-    return "PWL(" + " ".join(points) + ")"
-
-
 def bits(name, value, width, vdd):
     lines = []
     for bit in range(width):
@@ -105,7 +105,47 @@ def bits(name, value, width, vdd):
     return lines
 
 
-def deck(header, cells, vdd, corner, preset, ref_edges, loop_on, stop, table, power_window=None):
+def idle_corners():
+    return START + GRID * numpy.arange(1, int(2 * REF_PERIOD / GRID) + 1)
+
+
+def idle_pwl():
+    return "PWL(0 0 " + " ".join(f"{corner:.9e} 0" for corner in idle_corners()) + ")"
+
+
+def reference_points(vdd):
+    """The reference after the aligned feedback edge, as (time from that edge, level, moves with the edge)."""
+    points = [(0.0, 0.0, False), (0.0, 0.0, False)]
+    for cycle in range(1, int((PUMP_DELAY + SETTLE) / REF_PERIOD) + 3):
+        edge = cycle * REF_PERIOD - PHASE_STEP
+        fall = edge + REF_PERIOD / 2
+        points += [(edge, 0.0, True), (edge + RISE, vdd, True), (fall, vdd, True), (fall + RISE, 0.0, True)]
+    return points
+
+
+def enable_points(vdd):
+    return [(0.0, 0.0, False), (0.0, 0.0, False), (PUMP_DELAY, 0.0, True), (PUMP_DELAY + RISE, vdd, True)]
+
+
+def redraw(source, name, points):
+    """Control lines that move a PWL shape to the aligned edge and load it into a source."""
+    shape = " ".join(f"{time:.9e} {level:.6g}" for time, level, _ in points)
+    mask = " ".join(f"{int(moves)} 0" for _, _, moves in points)
+    return [
+        f"compose {name}_shape values {shape}",
+        f"compose {name}_mask values {mask}",
+        f"let {name}_pwl = {name}_shape + fb_aligned * {name}_mask",
+        f"let {name}_pwl[2] = corner",
+        f"alter @{source}[pwl] = {name}_pwl",
+    ]
+
+
+def failed(condition, message):
+    return [f"if {condition}", f"  echo loop_failed: {message}", "  quit", "end"]
+
+
+def deck(header, cells, vdd, corner, preset, table):
+    last_corner = idle_corners()[-1]
     lines = [
         "sampling clock loop",
         header.rstrip(),
@@ -116,11 +156,11 @@ def deck(header, cells, vdd, corner, preset, ref_edges, loop_on, stop, table, po
         "",
         "* SUPPLY AND CONTROLS",
         f"Vsupply vdd 0 {vdd}",
-        f"Vref ref_drive 0 {pwl(ref_edges, vdd)}",
+        f"Vref ref_drive 0 {idle_pwl()}",
         "Rref ref_drive ref 50",
         f"Vvco_en vco_en_drive 0 PWL(0 0 1n 0 1.1n {vdd})",
         "Rvco_en vco_en_drive vco_en 1k",
-        f"Vloop_en loop_en_drive 0 PWL(0 0 {loop_on:.9e} 0 {loop_on + 100e-12:.9e} {vdd})",
+        f"Vloop_en loop_en_drive 0 {idle_pwl()}",
         "Rloop_en loop_en_drive loop_en 1k",
         *bits("b", preset["band"], 3, vdd),
         *bits("t", preset["trim"], 4, vdd),
@@ -136,15 +176,51 @@ def deck(header, cells, vdd, corner, preset, ref_edges, loop_on, stop, table, po
         "",
         ".control",
         "set num_threads=1",
-        f"tran {STEP:.4e} {stop:.6e}",
-    ]
-    if power_window:
-        lines.append(f"meas tran supply_current avg i(Vsupply) from={power_window[0]:.6e} to={power_window[1]:.6e}")
-        lines.append("echo supply_current_a = $&supply_current")
-    lines += [
+        f"save {' '.join(RECORDED)} i(Vsupply)",
+        f"stop when time={START:.6e}",
+        f"tran {STEP:.4e} {last_corner + PUMP_DELAY + SETTLE + REF_PERIOD:.6e}",
+        "",
+        "* FREE-RUNNING FEEDBACK",
+        "let vddc_level = -1",
+        f"meas tran vddc_level avg v(xdut.vddc) from={START / 2:.6e} to={START:.6e}",
+        *failed("vddc_level <= 0", "vddc was not measured over the start"),
+        "let fb_threshold = vddc_level / 2",
+        "print fb_threshold",
+        "",
+        "* NEXT FEEDBACK EDGE",
+        "delete all",
+        "stop when v(fb) < $&fb_threshold",
+        "resume",
+        "delete all",
+        "stop when v(fb) > $&fb_threshold",
+        "resume",
+        "let fb_aligned = -1",
+        "meas tran fb_aligned when v(fb)=$&fb_threshold rise=LAST",
+        "let now = time[length(time) - 1]",
+        *failed(f"fb_aligned < {START:.6e}", "no feedback edge after the start"),
+        *failed(f"now > {last_corner - GRID:.6e}", "the feedback edge came after the idle corners"),
+        "",
+        "* REFERENCE AND PUMP FROM THE ALIGNED EDGE",
+        # A PWL source sets its next breakpoint only while the run stands on one of its own corners. Both sources
+        # start with idle 1 ns corners after the start, and the redrawn shapes keep the next one of them.
+        f"let corner = {START:.6e} + ceil((now - {START:.6e}) / {GRID:.6e} + 0.001) * {GRID:.6e}",
+        f"let loop_on = fb_aligned + {PUMP_DELAY:.6e}",
+        f"let run_end = loop_on + {SETTLE:.6e}",
+        *redraw("Vref", "ref", reference_points(vdd)),
+        *redraw("Vloop_en", "enable", enable_points(vdd)),
+        "print loop_on",
+        "delete all",
+        "stop when time=$&run_end",
+        "resume",
+        "",
+        "* LOCKED WINDOW",
+        "let supply_current = 1",
+        f"let power_from = run_end - {WINDOW * REF_PERIOD:.6e}",
+        "meas tran supply_current avg i(Vsupply) from=$&power_from to=$&run_end",
+        *failed("supply_current >= 0", "the supply current was not measured"),
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata {table} v(ref) v(fb) v(xdut.vctrl) v(xdut.vddc) {' '.join(OUTPUTS)}",
+        f"wrdata {table} {' '.join(RECORDED)}",
         ".endc",
         ".end",
     ]
@@ -152,58 +228,89 @@ def deck(header, cells, vdd, corner, preset, ref_edges, loop_on, stop, table, po
 
 
 def ngspice(path, folder):
-    began = time.monotonic()
+    began, used = time.monotonic(), os.times()
     with open(folder / (path.stem + ".log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    ended = os.times()
     text = (folder / (path.stem + ".log")).read_text(errors="replace")
-    if done.returncode != 0 or "simulation(s) aborted" in text or "Error" in text and "tran" not in text:
-        raise LoopError(f"ngspice failed on {path.name} (exit {done.returncode}); see {folder / (path.stem + '.log')}")
-    return time.monotonic() - began, text
+    faults = [line for line in text.splitlines() if line.startswith(("Error", "loop_failed"))]
+    if done.returncode != 0 or "simulation(s) aborted" in text or faults:
+        reason = faults[0] if faults else f"exit {done.returncode}"
+        raise LoopError(f"ngspice failed on {path.name} ({reason}); see {folder / (path.stem + '.log')}")
+    cpu = ended.children_user + ended.children_system - used.children_user - used.children_system
+    return time.monotonic() - began, cpu, text
+
+
+def logged(text, name):
+    """The last value ngspice printed as `name = value`."""
+    values = [line.split("=", 1)[1].split() for line in text.splitlines()
+              if "=" in line and line.split("=", 1)[0].strip() == name]
+    if not values or not values[-1]:
+        raise LoopError(f"ngspice printed no {name}")
+    try:
+        return float(values[-1][0])
+    except ValueError:
+        raise LoopError(f"ngspice printed {name} as '{values[-1][0]}'") from None
 
 
 def feedback_threshold(columns):
     return float(numpy.median(columns["v(xdut.vddc)"])) / 2
 
 
+def aligned_edge(fb_edges, loop_on):
+    """The last feedback edge before the pump comes on, after a settled free-running stretch."""
+    fb_edges = numpy.asarray(fb_edges, dtype=float)
+    before = fb_edges[fb_edges < loop_on]
+    if numpy.count_nonzero(before > START / 2) < 4:
+        raise LoopError(f"the divider gave {numpy.count_nonzero(before > START / 2)} feedback edges between "
+                        f"{START / 2 * 1e9:.0f} ns and loop_en, at least 4 needed")
+    spacing = numpy.diff(before[-4:])
+    if numpy.ptp(spacing) > STEADY * REF_PERIOD:
+        raise LoopError(f"the feedback period still moves when the pump comes on: {spacing * 1e12} ps")
+    if abs(loop_on - PUMP_DELAY - before[-1]) > EDGE_TOLERANCE:
+        raise LoopError(f"loop_en rises {(loop_on - before[-1]) * 1e9:.3f} ns after the last feedback edge, "
+                        f"not {PUMP_DELAY * 1e9:.0f} ns")
+    return float(before[-1])
+
+
+def check_redrawn(ref_edges, enable_edges, aligned, loop_on):
+    """The reference and loop_en as redrawn in mid-run: idle before the pump, then locked to the aligned edge."""
+    ref_edges = numpy.asarray(ref_edges, dtype=float)
+    enable_edges = numpy.asarray(enable_edges, dtype=float)
+    if numpy.any(ref_edges < loop_on):
+        raise LoopError(f"the reference rises at {ref_edges[0]:.6e} s, before loop_en")
+    if len(ref_edges) == 0:
+        raise LoopError("the reference never rises after loop_en")
+    expected = aligned - PHASE_STEP + REF_PERIOD + RISE / 2
+    if abs(ref_edges[0] - expected) > EDGE_TOLERANCE:
+        raise LoopError(f"the first reference edge is at {ref_edges[0]:.6e} s, not {expected:.6e} s")
+    if len(enable_edges) != 1 or not loop_on < enable_edges[0] < loop_on + 5 * RISE:
+        raise LoopError(f"loop_en rises at {enable_edges} s, not once just after {loop_on:.6e} s")
+
+
 def run(folder, header, cells, vdd, corner):
     preset = PRESETS[corner]
     folder.mkdir(parents=True, exist_ok=True)
 
-    # PASS 1: pump off, find the feedback edges at the preset
-    free_edges = list(numpy.arange(REF_PERIOD / 4, START, REF_PERIOD))
-    first = folder / "loop_start.sp"
-    first.write_text(deck(header, cells, vdd, corner, preset, free_edges, 2 * START, START, "loop_start.txt"))
-    start_seconds, _ = ngspice(first, folder)
-    times, columns = waveform.read_table(folder / "loop_start.txt", ["v(fb)", "v(xdut.vddc)"])
-    fb_edges = waveform.crossings(times, columns["v(fb)"], feedback_threshold(columns), "rise")
-    if numpy.count_nonzero(fb_edges > START / 2) < 4:
-        raise LoopError(f"the divider gave {len(fb_edges)} feedback edges in the start run, too few in its second half")
-    spacing = numpy.diff(fb_edges)
-    if numpy.ptp(spacing[-3:]) > 0.01 * REF_PERIOD:
-        raise LoopError(f"the feedback period still moves at the end of the start run: {spacing[-3:]}")
+    # START, ALIGNED EDGE AND LOCK IN ONE RUN
+    path = folder / "loop.sp"
+    path.write_text(deck(header, cells, vdd, corner, preset, "loop.txt"))
+    seconds, cpu, log = ngspice(path, folder)
+    loop_on = logged(log, "loop_on")
+    power_mw = -logged(log, "supply_current") * vdd * 1e3
 
-    # PASS 2: reference 1 ns ahead of every feedback edge, pump on after the last aligned one
-    # The PFD is held in reset until loop_en rises, so the pump sees the 1 ns step alone.
-    ref_edges = [edge - PHASE_STEP for edge in fb_edges[:-1]]
-    loop_on = fb_edges[-2] + 2e-9
-    stop = loop_on + SETTLE
-    ref_edges += list(ref_edges[-1] + REF_PERIOD * numpy.arange(1, int((stop - ref_edges[-1]) / REF_PERIOD) + 1))
-    window = (stop - WINDOW * REF_PERIOD, stop)
-    second = folder / "loop_lock.sp"
-    second.write_text(deck(header, cells, vdd, corner, preset, ref_edges, loop_on, stop, "loop_lock.txt", window))
-    lock_seconds, log = ngspice(second, folder)
-
-    current = [line.split("=")[1] for line in log.splitlines() if line.startswith("supply_current_a =")]
-    if not current:
-        raise LoopError("the supply current was not measured")
-    power_mw = -float(current[-1]) * vdd * 1e3
-
-    times, columns = waveform.read_table(folder / "loop_lock.txt", ["v(ref)", "v(fb)", "v(xdut.vctrl)", "v(xdut.vddc)", *OUTPUTS])
+    times, columns = waveform.read_table(folder / "loop.txt", RECORDED)
     fb_level = feedback_threshold(columns)
-
-    # Phase record for the plot; cycles may slip while the loop acquires, so pairs are taken loosely here
     ref_rise = waveform.crossings(times, columns["v(ref)"], vdd / 2, "rise")
     fb_rise = waveform.crossings(times, columns["v(fb)"], fb_level, "rise")
+    aligned = aligned_edge(fb_rise, loop_on)
+    check_redrawn(ref_rise, waveform.crossings(times, columns["v(loop_en)"], vdd / 2, "rise"), aligned, loop_on)
+    stop = float(times[-1])
+    if abs(stop - loop_on - SETTLE) > 0.1e-9:
+        raise LoopError(f"the run ends {(stop - loop_on) * 1e6:.4f} us after loop_en, not {SETTLE * 1e6:.2f} us")
+    window = (stop - WINDOW * REF_PERIOD, stop)
+
+    # Phase record for the plot; cycles may slip while the loop acquires, so pairs are taken loosely here
     ref_rise = ref_rise[(ref_rise > loop_on) & (ref_rise + REF_PERIOD / 2 < times[-1])]
     if len(ref_rise) < WINDOW or len(fb_rise) == 0:
         raise LoopError(f"{len(ref_rise)} reference and {len(fb_rise)} feedback edges after the pump came on")
@@ -220,7 +327,8 @@ def run(folder, header, cells, vdd, corner):
     last = numpy.asarray(offsets[-WINDOW:])
     figures = {
         "power_mw": power_mw,
-        "ngspice_minutes": (start_seconds + lock_seconds) / 60,
+        "ngspice_minutes": seconds / 60,
+        "ngspice_cpu_minutes": cpu / 60,
         "vctrl_final_v": float(numpy.interp(stop, times, columns["v(xdut.vctrl)"])),
         "lock_drift_ps": drift * 1e12,
     }

@@ -1,0 +1,161 @@
+import numpy as np
+import pytest
+
+from sampling_clock import loop
+from sampling_clock.loop import (
+    PHASE_STEP, PUMP_DELAY, REF_PERIOD, RISE, SETTLE, START, LoopError, aligned_edge, check_redrawn, logged)
+
+VDD = 1.8
+FB_PERIOD = 22.0e-9
+ALIGNED = START + 10e-9
+
+
+def free_running(last=ALIGNED, count=10, period=FB_PERIOD):
+    return last - period * np.arange(count)[::-1]
+
+
+# LOG VALUES
+
+def test_logged_reads_the_last_value():
+    text = "loop_on = 2.414444e-07\nfb_aligned          =  2.394444e-07\nloop_on = 2.500000e-07\n"
+    assert logged(text, "loop_on") == pytest.approx(2.5e-7)
+    assert logged(text, "fb_aligned") == pytest.approx(2.394444e-7)
+
+
+def test_logged_reads_a_meas_line_with_its_window():
+    text = "supply_current      =  -7.782657e-03 from=  2.649097e-06 to=  2.871319e-06\n"
+    assert logged(text, "supply_current") == pytest.approx(-7.782657e-3)
+
+
+def test_logged_keeps_names_apart():
+    with pytest.raises(LoopError, match="no loop_on"):
+        logged("loop_on_x = 1.0\nx_loop_on = 2.0\n", "loop_on")
+
+
+def test_logged_fails_on_a_garbled_value():
+    with pytest.raises(LoopError, match="as 'nan-ish'"):
+        logged("loop_on = nan-ish\n", "loop_on")
+    with pytest.raises(LoopError):
+        logged("loop_on =\n", "loop_on")
+
+
+# START EDGES
+
+def test_aligned_edge_is_the_last_one_before_the_pump():
+    edges = np.append(free_running(), ALIGNED + FB_PERIOD)
+    assert aligned_edge(edges, ALIGNED + PUMP_DELAY) == pytest.approx(ALIGNED)
+
+
+def test_aligned_edge_needs_the_pump_two_ns_after_it():
+    with pytest.raises(LoopError, match="not 2 ns"):
+        aligned_edge(free_running(), ALIGNED + 3e-9)
+    with pytest.raises(LoopError, match="not 2 ns"):
+        aligned_edge(free_running(), ALIGNED + 1e-9)
+
+
+def test_aligned_edge_needs_a_settled_period_in_both_orders():
+    for jump in (0.5e-9, -0.5e-9):
+        for where in (-1, -3):
+            edges = free_running()
+            edges[where:] += jump
+            with pytest.raises(LoopError, match="still moves"):
+                aligned_edge(edges, edges[-1] + PUMP_DELAY)
+
+
+def test_aligned_edge_accepts_a_slow_period_drift():
+    edges = free_running()
+    edges -= 5e-12 * np.arange(len(edges))[::-1] ** 2
+    assert aligned_edge(edges, edges[-1] + PUMP_DELAY) == pytest.approx(edges[-1])
+
+
+def test_aligned_edge_needs_four_edges_in_the_second_half_of_the_start():
+    edges = free_running(count=3)
+    with pytest.raises(LoopError, match="3 feedback edges"):
+        aligned_edge(edges, edges[-1] + PUMP_DELAY)
+    with pytest.raises(LoopError, match="0 feedback edges"):
+        aligned_edge([], START + PUMP_DELAY)
+
+
+# REDRAWN SOURCES
+
+def redrawn(aligned=ALIGNED):
+    ref = aligned - PHASE_STEP + RISE / 2 + REF_PERIOD * np.arange(1, 20)
+    return ref, np.array([aligned + PUMP_DELAY + RISE / 2]), aligned, aligned + PUMP_DELAY
+
+
+def test_redrawn_sources_pass():
+    check_redrawn(*redrawn())
+
+
+def test_reference_must_lead_the_feedback():
+    ref, enable, aligned, loop_on = redrawn()
+    with pytest.raises(LoopError, match="first reference edge"):
+        check_redrawn(ref + 2 * PHASE_STEP, enable, aligned, loop_on)
+    with pytest.raises(LoopError, match="first reference edge"):
+        check_redrawn(ref[1:], enable, aligned, loop_on)
+
+
+def test_reference_must_be_idle_before_the_pump():
+    ref, enable, aligned, loop_on = redrawn()
+    with pytest.raises(LoopError, match="before loop_en"):
+        check_redrawn(np.insert(ref, 0, aligned - PHASE_STEP), enable, aligned, loop_on)
+    with pytest.raises(LoopError, match="never rises"):
+        check_redrawn([], enable, aligned, loop_on)
+
+
+def test_loop_en_must_rise_once_after_the_aligned_edge():
+    ref, enable, aligned, loop_on = redrawn()
+    with pytest.raises(LoopError, match="loop_en"):
+        check_redrawn(ref, [], aligned, loop_on)
+    with pytest.raises(LoopError, match="loop_en"):
+        check_redrawn(ref, np.append(enable, enable + 1e-9), aligned, loop_on)
+    with pytest.raises(LoopError, match="loop_en"):
+        check_redrawn(ref, enable - 1e-9, aligned, loop_on)
+
+
+# DECK
+
+def test_reference_shape_covers_the_run():
+    points = loop.reference_points(VDD)
+    times = np.array([time for time, _, _ in points[2:]])
+    assert np.all(np.diff(times) > 0)
+    assert times[0] == pytest.approx(REF_PERIOD - PHASE_STEP)
+    assert times[-1] > PUMP_DELAY + SETTLE
+    levels = [level for _, level, _ in points[2:6]]
+    assert levels == [0.0, VDD, VDD, 0.0]
+    assert not points[0][2] and not points[1][2]
+
+
+def test_every_meas_is_checked():
+    text = loop.deck("* header", "* cells", VDD, "tt", loop.PRESETS["tt"], "loop.txt")
+    lines = text.splitlines()
+    control = lines[lines.index(".control"):]
+    assert "set num_threads=1" in control
+    measured = [line.split()[2] for line in control if line.startswith("meas ")]
+    assert measured == ["vddc_level", "fb_aligned", "supply_current"]
+    for name in measured:
+        preset = control.index(next(line for line in control if line.startswith(f"let {name} =")))
+        meas = control.index(next(line for line in control if line.startswith(f"meas tran {name} ")))
+        check = next(line for line in control[meas:] if line.startswith("if "))
+        assert preset < meas
+        assert name in check
+
+
+def test_failed_check_stops_ngspice(tmp_path):
+    deck = "\n".join([
+        "failed check",
+        "V1 a 0 1",
+        "R1 a 0 1k",
+        ".control",
+        "set num_threads=1",
+        "op",
+        *loop.failed("1 > 0", "planted failure"),
+        "echo after the check",
+        ".endc",
+        ".end",
+    ])
+    path = tmp_path / "failed.sp"
+    path.write_text(deck + "\n")
+    with pytest.raises(LoopError, match="planted failure"):
+        loop.ngspice(path, tmp_path)
+    assert "after the check" not in (tmp_path / "failed.log").read_text()
