@@ -210,3 +210,56 @@ findings. Each row names the test or run that covers its fix, or says "open" wit
        it stays 24 to 32 mV from ``vctrl`` against 20 mV after five attempts, so the item stays open
        (``cp_dummy_tracking`` in ``signoff/pending``).
      - ``benches/blocks/cp.sp`` prints ``dummy_error_mv`` through a 5 ns DN-only pulse (run at tt, ss and ff).
+
+Findings while the model, pump and loop benches were closed
+-----------------------------------------------------------
+
+Found by the sign-off runs of the merged design and traced with short runs. Each row names the test or run that
+covers its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - The model's VCO was read with ``vctrl`` held by a source. In the loop ``vctrl`` sits on the pump and filter,
+       and the varactors' channel current leaves 57 to 91 mV pp at twice the VCO frequency on it, which raises the
+       VCO 2 to 4 MHz. ``model_error_pct`` read 19.6, 14.0 and 20.4 % at tt, ss and ff.
+     - serious
+     - The step fit reads the VCO with ``vctrl`` on the pump at its preset and on the filter, and moves the held
+       tuning curve onto that point (``doc/design_notes/model-loop-agreement.md``, third attempt).
+     - ``model_agreement`` (``loop`` bench) at every corner
+   * - U2
+     - The ``pump`` bench ran its VCO free, 0.6 MHz below 32 times the reference at tt, so the tank met each pump
+       pulse at another phase, the spur grew through the run and tt gave no settled figure.
+     - minor
+     - ``ref`` and ``fb`` are divided from the tank, at the worst of four tank phases at each corner
+       (``doc/design_notes/pump-spur-settling.md``).
+     - ``spur`` (``pump`` bench) at every corner, with the unchanged 2 dB settle test
+   * - U3
+     - The ``loop`` bench simulated the 400 ns start twice, once to find the feedback edges and once more under the
+       step, which cost about 3 of its 27 ngspice minutes a corner, and at ss the second start put the feedback
+       edges 90 ps later than the first had.
+     - minor
+     - One run: the reference and ``loop_en`` are drawn at the first feedback edge after 360 ns, and the lock
+       window is 2.2 us (``doc/design_notes/loop-single-run.md``).
+     - ``lock_typical``, ``lock_corners`` and ``model_agreement`` (``loop`` bench), and ``tests/test_loop.py``
+   * - U4
+     - The ILFD post script stopped on the duty reading's refusal of an irregular output, so the stage-swap fault
+       gave no quadrature figure and was not caught.
+     - serious
+     - The spacing is printed first, and only the duty figure is left out when the duty reading refuses the record
+       (``doc/design_notes/ilfd-post-stage-swap.md``).
+     - fault ``ilfd_stage_swap`` and
+       ``tests/test_waveform.py::test_post_gives_spacing_but_no_duty_for_an_irregular_output``
+   * - U5
+     - The phase window's two 1 ns delay cells were ideal delays in the logic's testbench top and were not built.
+     - minor
+     - Two identical ``late_delay`` cells (an RC of the kit's poly resistor and MIM after a low-threshold input
+       stage) in ``spice/phase_window.spice`` (``doc/design_notes/window-delay-cell.md``).
+     - ``phase_window_delay`` at every corner and ``phase_window_skew`` over 16 mismatch samples (``window`` bench)
