@@ -35,9 +35,9 @@ CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40
 # default stepping finds it, and the same extra steps sent ss into the transient method instead.
 STEPPING = {"ff": "gminsteps=50 srcsteps=50"}
 
-# The first feedback edge after START is the aligned one, near 370 ns at every corner. The model comparison needs
-# it two reference cycles after the model's VCO start (0.23 to 0.25 us), and the model's agreement was fitted
-# against records that begin at this edge.
+# The first feedback edge after START is the aligned one, near 370 ns at every corner. The step fit takes the VCO
+# as settled there, though it still runs 0.4 to 0.5 MHz high, so an earlier start would put the model comparison
+# further into the VCO's start-up drift.
 START = 360e-9    # pump off while the VCO, ring and divider start
 SETTLE = 2.2e-6   # pump on, time to settle after the phase step
 WINDOW = 10       # reference cycles judged at the end

@@ -22,6 +22,8 @@ A PWL source sets its next breakpoint only when an accepted time point falls on 
 
 With a 225 ns start the first runs (`/tmp/runs/loop/a_{tt,ss,ff}`, schematic) gave every transistor figure, but the model comparison stopped with "the aligned edge comes before the VCO has started". The model counts its VCO as started 0.23 to 0.25 us after `vco_en` and wants the aligned edge two reference cycles later. A 300 ns start (`/tmp/runs/loop/b_*`) passed that test, but moved `model_error_pct` from 19.55 to 20.12 % at tt and from 20.44 to 20.93 % at ff, with the record beginning 65 ns earlier in the VCO's start-up drift. The start is now 360 ns, which keeps the aligned edge of the earlier records.
 
+These runs used the earlier step fit, which modelled the VCO's start. The step fit now takes the VCO as settled when the pump comes on (`model-loop-agreement.md`), so the 225 ns refusal no longer applies. A shorter start was not tried with it, and 360 ns stays.
+
 ## Run length
 
 The drift test was read again on the 360 ns runs, cut at earlier ends (schematic, `/tmp/runs/loop/c_*`).
