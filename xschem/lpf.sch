@@ -7,18 +7,18 @@ E {}
 C {iopin.sym} -200 200 0 0 {name=pvctrl lab=vctrl}
 C {iopin.sym} -200 230 0 0 {name=pVSS lab=VSS}
 T {SERIES RESISTOR} 60 100 0 0 0.3 0.3 {}
-T {C1, 30 UNITS OF 1.8 PF} 60 300 0 0 0.3 0.3 {}
+T {C1, 34 UNITS OF 1.8 PF} 60 300 0 0 0.3 0.3 {}
 T {C2 AND WIRE} 60 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 100 200 0 0 {name=R1 L=7.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p69.sym} 100 200 0 0 {name=R1 L=6.85 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 100 170 0 0 {name=l1 lab=vctrl}
 C {lab_pin.sym} 100 230 0 0 {name=l2 lab=r_mid}
 C {lab_pin.sym} 80 200 0 0 {name=l3 lab=VSS}
-T {L 7.9: 4.25 k, half of R} 145 125 0 0 0.18 0.18 {}
-C {sky130_fd_pr/res_high_po_0p69.sym} 400 200 0 0 {name=R2 L=7.9 model=res_high_po_0p69 spiceprefix=X mult=1}
+T {L 6.85: 3.75 k, half of R} 145 125 0 0 0.18 0.18 {}
+C {sky130_fd_pr/res_high_po_0p69.sym} 400 200 0 0 {name=R2 L=6.85 model=res_high_po_0p69 spiceprefix=X mult=1}
 C {lab_pin.sym} 400 170 0 0 {name=l4 lab=r_mid}
 C {lab_pin.sym} 400 230 0 0 {name=l5 lab=c1_top}
 C {lab_pin.sym} 380 200 0 0 {name=l6 lab=VSS}
-T {4.25 k, same 0.69 um body as the bias resistor} 445 125 0 0 0.18 0.18 {}
+T {3.75 k, same 0.69 um body as the bias resistor} 445 125 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 400 0 0 {name=C1_1 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 370 0 0 {name=l7 lab=c1_top}
 C {lab_pin.sym} 100 430 0 0 {name=l8 lab=VSS}
@@ -139,6 +139,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 800 0 0 {name=C1_30 model=cap_mim_m3_1 W=
 C {lab_pin.sym} 2800 770 0 0 {name=l69 lab=c1_top}
 C {lab_pin.sym} 2800 830 0 0 {name=l70 lab=VSS}
 T {1.8 pF, largest MIM unit} 2845 725 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 400 0 0 {name=C1_31 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3100 370 0 0 {name=l71 lab=c1_top}
+C {lab_pin.sym} 3100 430 0 0 {name=l72 lab=VSS}
+T {1.8 pF, largest MIM unit} 3145 325 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 600 0 0 {name=C1_32 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3100 570 0 0 {name=l73 lab=c1_top}
+C {lab_pin.sym} 3100 630 0 0 {name=l74 lab=VSS}
+T {1.8 pF, largest MIM unit} 3145 525 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3100 800 0 0 {name=C1_33 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3100 770 0 0 {name=l75 lab=c1_top}
+C {lab_pin.sym} 3100 830 0 0 {name=l76 lab=VSS}
+T {1.8 pF, largest MIM unit} 3145 725 0 0 0.18 0.18 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3400 400 0 0 {name=C1_34 model=cap_mim_m3_1 W=29.85 L=29.85 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3400 370 0 0 {name=l77 lab=c1_top}
+C {lab_pin.sym} 3400 430 0 0 {name=l78 lab=VSS}
+T {1.8 pF, largest MIM unit} 3445 325 0 0 0.18 0.18 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 100 1000 0 0 {name=C2 model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 100 970 0 0 {name=l57 lab=vctrl}
 C {lab_pin.sym} 100 1030 0 0 {name=l58 lab=VSS}
