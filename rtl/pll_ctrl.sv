@@ -56,10 +56,11 @@ module pll_ctrl (
     S_VCO       = 4'd3,
     S_BAND      = 4'd4,
     S_NEIGHBOUR = 4'd5,
-    S_CHECK     = 4'd6,
-    S_LOOP      = 4'd7,
-    S_LOCKED    = 4'd8,
-    S_FAIL      = 4'd9
+    S_SELECT    = 4'd6,
+    S_CHECK     = 4'd7,
+    S_LOOP      = 4'd8,
+    S_LOCKED    = 4'd9,
+    S_FAIL      = 4'd10
   } state_t;
 
   // RESET SYNCHRONISERS
@@ -257,17 +258,22 @@ module pll_ctrl (
   // SEQUENCER
   logic [12:0] timer;
   logic [7:0]  streak;
+  logic [6:0]  clean;                          // consecutive cycles inside the phase window, modulo 128
   logic [1:0]  search_bit;
   logic [3:0]  search_code, trim_cal;
-  logic [2:0]  trial_band;
-  logic [9:0]  trial_count, chosen_count;
-  logic        measure_done;
+  logic [2:0]  found_band;
+  logic [9:0]  chosen_count;
+  logic        measure_done, order_ok;
   logic        band_keep, trim_keep;
-  logic [3:0]  trim_next;
-  logic [2:0]  band_next, neighbour;
-  logic [9:0]  trial_distance, neighbour_distance, check_change, chosen_distance;
-  logic        falling, take_neighbour;
+  logic [3:0]  trim_next, trim_offset;
+  logic [2:0]  band_next;
+  logic [9:0]  check_change, chosen_distance;
   logic [7:0]  slip_size;
+  logic signed [7:0] slip_leaked;
+
+  function automatic logic [9:0] distance(input logic [9:0] value);
+    return (value > TARGET) ? value - TARGET : TARGET - value;
+  endfunction
 
   assign measure_done = timer == 13'(MEASURE - 1);
 
@@ -275,18 +281,48 @@ module pll_ctrl (
   assign trim_next = trim_keep ? trim_q : search_code;
   assign band_keep = count >= TARGET;
   assign band_next = band_keep ? band_q : search_code[2:0];
-  assign neighbour = band_keep ? ((band_q == 3'd7) ? 3'd6 : band_q + 3'd1) : band_q - 3'd1;
+
+  assign trim_offset     = (trim_cal < 4'd8) ? trim_cal + 4'(TRIM_OFFSET) : trim_cal - 4'(TRIM_OFFSET);
+  assign check_change    = (count > chosen_count) ? count - chosen_count : chosen_count - count;
+  assign chosen_distance = distance(chosen_count);
+
+  assign slip_size   = slip_next[7] ? 8'(-slip_next) : 8'(slip_next);
+  assign slip_leaked = (slip_next == '0) ? slip_next : slip_next[7] ? slip_next + 8'sd1 : slip_next - 8'sd1;
+
+  // BAND COUNTS
+  // Every band count is kept, so the pair around the target and the chosen band's neighbours are counted only
+  // where the search did not already visit them.
+  logic [9:0] band_count [8];
+  logic [7:0] band_seen;
+  logic [2:0] pair_low, pair_high, chosen, other, wanted;
+  logic [9:0] low_distance, high_distance, chosen_now;
+  logic       other_exists, need_count, lower_ok, upper_ok;
+
+  assign pair_low      = (found_band == 3'd7) ? 3'd6 : found_band;
+  assign pair_high     = pair_low + 3'd1;
+  assign low_distance  = distance(band_count[pair_low]);
+  assign high_distance = distance(band_count[pair_high]);
+  assign chosen        = (high_distance < low_distance) ? pair_high : pair_low;
+  assign chosen_now    = band_count[chosen];
+  assign other         = (chosen == pair_low) ? pair_low - 3'd1 : pair_high + 3'd1;
+  assign other_exists  = (chosen == pair_low) ? pair_low != 3'd0 : pair_high != 3'd7;
+  assign wanted        = !band_seen[pair_low] ? pair_low : !band_seen[pair_high] ? pair_high : other;
+  assign need_count    = !band_seen[pair_low] || !band_seen[pair_high] || (other_exists && !band_seen[other]);
 
   // Counts fall as the band code rises
-  assign falling = (band_q > trial_band) ? (trial_count > count) : (count > trial_count);
+  assign lower_ok = chosen == 3'd0 || band_count[chosen - 3'd1] > chosen_now;
+  assign upper_ok = chosen == 3'd7 || band_count[chosen + 3'd1] < chosen_now;
 
-  assign trial_distance     = (trial_count > TARGET) ? trial_count - TARGET : TARGET - trial_count;
-  assign neighbour_distance = (count > TARGET) ? count - TARGET : TARGET - count;
-  assign take_neighbour     = (neighbour_distance < trial_distance)
-                           || (neighbour_distance == trial_distance && band_q < trial_band);
-  assign check_change       = (count > chosen_count) ? count - chosen_count : chosen_count - count;
-  assign chosen_distance    = (chosen_count > TARGET) ? chosen_count - TARGET : TARGET - chosen_count;
-  assign slip_size          = slip_next[7] ? 8'(-slip_next) : 8'(slip_next);
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      band_seen <= '0;
+      for (int i = 0; i < 8; i++) band_count[i] <= '0;
+    end else if (state == S_TRIM) begin
+      band_seen <= '0;
+    end else if (measure_done && (state == S_BAND || state == S_NEIGHBOUR)) begin
+      band_seen[band_q]  <= 1'b1;
+      band_count[band_q] <= count;
+    end
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
@@ -297,9 +333,10 @@ module pll_ctrl (
       search_bit    <= '0;
       search_code   <= '0;
       trim_cal      <= 4'd8;
-      trial_band    <= '0;
-      trial_count   <= '0;
+      clean         <= '0;
+      found_band    <= '0;
       chosen_count  <= '0;
+      order_ok      <= 1'b0;
       count_start   <= '0;
       band_q        <= 3'd4;
       trim_q        <= 4'd8;
@@ -406,10 +443,8 @@ module pll_ctrl (
             if (measure_done) begin
               timer <= '0;
               if (search_bit == 2'd0) begin
-                trial_band  <= band_q;
-                trial_count <= count;
-                band_q      <= neighbour;
-                state       <= S_NEIGHBOUR;
+                found_band <= band_next;
+                state      <= S_SELECT;
               end else begin
                 search_code <= {1'b0, band_next};
                 band_q      <= band_next | (3'd1 << (search_bit - 2'd1));
@@ -417,29 +452,37 @@ module pll_ctrl (
               end
             end
 
-          // Neighbour across the last boundary
+          // Pair around the target and the far neighbour of the chosen band, where not yet counted
           S_NEIGHBOUR:
-            if (measure_done) begin
-              timer <= '0;
-              if (!falling) begin
-                cause      <= C_ORDER;
-                cal_fail_q <= 1'b1;
-                vco_en_q   <= 1'b0;
-                state      <= S_FAIL;
-              end else begin
-                band_q       <= take_neighbour ? band_q : trial_band;
-                chosen_count <= take_neighbour ? count : trial_count;
-                trim_q       <= (trim_cal < 4'd8) ? trim_cal + 4'(TRIM_OFFSET) : trim_cal - 4'(TRIM_OFFSET);
-                state        <= S_CHECK;
-              end
-            end
+            if (measure_done) state <= S_SELECT;
 
-          // Trim-offset check. A locked ring keeps the count, and quantisation allows one count of change.
+          // Band choice, or the next count it needs
+          S_SELECT: begin
+            timer <= '0;
+            if (need_count) begin
+              band_q <= wanted;
+              state  <= S_NEIGHBOUR;
+            end else begin
+              chosen_count <= chosen_now;
+              order_ok     <= lower_ok && upper_ok;
+              band_q       <= chosen;
+              trim_q       <= trim_offset;
+              state        <= S_CHECK;
+            end
+          end
+
+          // Trim-offset check. A locked ring keeps the count, and quantisation allows one count of change. A ring
+          // that does not follow the VCO also breaks the band order, so it is judged first.
           S_CHECK:
             if (measure_done) begin
               timer <= '0;
-              if (check_change > 10'd1) begin
+              if (check_change > 10'd1 || count == '0) begin
                 cause      <= C_TRIM;
+                cal_fail_q <= 1'b1;
+                vco_en_q   <= 1'b0;
+                state      <= S_FAIL;
+              end else if (!order_ok) begin
+                cause      <= C_ORDER;
                 cal_fail_q <= 1'b1;
                 vco_en_q   <= 1'b0;
                 state      <= S_FAIL;
@@ -471,6 +514,7 @@ module pll_ctrl (
               locked_q <= 1'b1;
               slip     <= '0;
               streak   <= '0;
+              clean    <= '0;
               timer    <= '0;
               state    <= S_LOCKED;
             end else if (timer == 13'(LOCK_LIMIT - 1)) begin
@@ -489,9 +533,12 @@ module pll_ctrl (
             end
           end
 
-          // Lock. Loss is a slip of LOCKTOL cycles or a whole window outside the phase window.
+          // Lock. Loss is a slip of LOCKTOL cycles or a whole window outside the phase window. The slip steps back
+          // toward zero after each window spent wholly inside the phase window, so that isolated extra or missing
+          // fb edges do not add up over a long run. A loop that really slips cannot stay inside for a window.
           S_LOCKED: begin
-            slip   <= slip_next;
+            slip   <= (in_window && clean == 7'(WINDOW - 1)) ? slip_leaked : slip_next;
+            clean  <= in_window ? clean + 7'd1 : 7'd0;
             streak <= in_window ? 8'd0 : streak + 8'd1;
             if (timer == 13'(LOCK_HOLD - 1)) failed_runs <= '0;
             if (timer == 13'(LOCK_HOLD)) timer <= timer;
