@@ -15,32 +15,36 @@ RELOCK_LIMIT_US = 45
 
 # Register map
 CTRL, BAND, TRIM, COUNT, STATUS, CAUSE, CALTOL, LOCKTOL, SLIPS = range(9)
-CAUSE_TIME_OUT, CAUSE_LOSS = 4, 5
+CAUSE_ORDER, CAUSE_TRIM, CAUSE_CALTOL, CAUSE_TIME_OUT, CAUSE_LOSS = range(1, 6)
 
 
 # CASE RECORDS
-def record(name, result, message, notes):
+def record(name, result, message, notes, condition, expected):
     path = os.environ.get("LOGIC_RESULTS")
     if path:
+        entry = {"case": name, "result": result, "message": message, "notes": notes,
+                 "condition": condition, "expected": expected}
         with open(path, "a") as file:
-            file.write(json.dumps({"case": name, "result": result, "message": message, "notes": notes}) + "\n")
+            file.write(json.dumps(entry) + "\n")
 
 
-def case(body):
+def case(condition, expected):
     """A failed check records a failure. Anything else that goes wrong records a crash, which voids the run."""
-    @functools.wraps(body)
-    async def wrapper(dut):
-        notes = {}
-        try:
-            await body(dut, notes)
-        except AssertionError as error:
-            record(body.__name__, "fail", str(error), notes)
-            raise
-        except BaseException as error:
-            record(body.__name__, "crash", f"{type(error).__name__}: {error}", notes)
-            raise
-        record(body.__name__, "pass", "", notes)
-    return cocotb.test()(wrapper)
+    def decorate(body):
+        @functools.wraps(body)
+        async def wrapper(dut):
+            notes = {}
+            try:
+                await body(dut, notes)
+            except AssertionError as error:
+                record(body.__name__, "fail", str(error), notes, condition, expected)
+                raise
+            except BaseException as error:
+                record(body.__name__, "crash", f"{type(error).__name__}: {error}", notes, condition, expected)
+                raise
+            record(body.__name__, "pass", "", notes, condition, expected)
+        return cocotb.test()(wrapper)
+    return decorate
 
 
 # HELPERS
@@ -152,15 +156,17 @@ async def cold_start(dut, notes, params, limit_us=LOCK_LIMIT_US):
     return plant, release
 
 
-async def failing_part(dut, notes, params, limit_us=160, vco_dead=False):
-    """A part that cannot lock at 1.44 GHz: cal_fail, and locked never high."""
+async def failing_part(dut, notes, params, cause, limit_us=160, vco_dead=False, fb_dead_with_vco=False):
+    """A part that cannot lock at 1.44 GHz: cal_fail with its cause, and locked never high."""
     plant, release = await power_up(dut, params)
     plant.vco_dead = vco_dead
+    plant.fb_dead_with_vco = fb_dead_with_vco
     failed_at = await run_until(dut, lambda: high(dut.cal_fail), release + limit_us * US)
     await Timer(1, "us")
     notes.update(cause=await read_register(dut, CAUSE) & 7)
     assert failed_at is not None, f"no cal_fail within {limit_us} us"
     notes.update(cal_fail_us=round((failed_at - release) / US, 2))
+    assert notes["cause"] == cause, f"cause {notes['cause']}, expected {cause}"
     check_never_locked(plant)
     check_no_unknown(plant)
     assert plant.last("vco_en") == 0 and plant.last("loop_en") == 0, "enables still high after cal_fail"
@@ -168,7 +174,8 @@ async def failing_part(dut, notes, params, limit_us=160, vco_dead=False):
 
 
 # RESET
-@case
+@case("reset with ``ref`` and ``fb`` running",
+      "no unknown output, reset values")
 async def reset_with_ref_running(dut, notes):
     dut.rst_n.value = 0
     dut.reg_addr.value = 0
@@ -184,7 +191,8 @@ async def reset_with_ref_running(dut, notes):
     assert not wrong, f"reset values wrong: {wrong}"
 
 
-@case
+@case("``ref`` held low through and after reset, ``fb`` running",
+      "no unknown output, both enables low")
 async def reset_with_ref_still(dut, notes):
     dut.rst_n.value = 0
     dut.reg_addr.value = STATUS
@@ -202,7 +210,8 @@ async def reset_with_ref_still(dut, notes):
 
 
 # COLD START
-@case
+@case("fitted tt parameters",
+      "lock within 40 us on the band and trim nearest the target, edges within 1 ns")
 async def cold_start_tt(dut, notes):
     params, source = corners.corner_params("tt")
     notes["params"] = source
@@ -211,7 +220,8 @@ async def cold_start_tt(dut, notes):
     assert notes["trim"] in corners.expected_trims(params), f"trim {notes['trim']}"
 
 
-@case
+@case("fitted ss parameters",
+      "as tt")
 async def cold_start_ss(dut, notes):
     params, source = corners.corner_params("ss")
     notes["params"] = source
@@ -220,7 +230,8 @@ async def cold_start_ss(dut, notes):
     assert notes["trim"] in corners.expected_trims(params), f"trim {notes['trim']}"
 
 
-@case
+@case("fitted ff parameters",
+      "as tt")
 async def cold_start_ff(dut, notes):
     params, source = corners.corner_params("ff")
     notes["params"] = source
@@ -230,47 +241,65 @@ async def cold_start_ff(dut, notes):
 
 
 # PARTS THAT MUST FAIL
-@case
+@case("every band 30 % fast",
+      "``cal_fail`` with cause 3, never locked")
 async def bands_all_high(dut, notes):
     params = corners.shifted(corners.corner_params("tt")[0], scale=1.3)
-    await failing_part(dut, notes, params)
+    await failing_part(dut, notes, params, CAUSE_CALTOL)
 
 
-@case
+@case("every band 30 % slow",
+      "``cal_fail`` with cause 3, never locked")
 async def bands_all_low(dut, notes):
     params = corners.shifted(corners.corner_params("tt")[0], scale=0.7)
-    await failing_part(dut, notes, params)
+    await failing_part(dut, notes, params, CAUSE_CALTOL)
 
 
-@case
+@case("slowest band reads 130 or 131 counts at the preset and bottoms out at 1.445 GHz",
+      "two time-outs, ``cal_fail`` with cause 4, never locked")
 async def lowest_band_above_target(dut, notes):
     """The slowest band reads 130 or 131 counts at the preset, inside CALTOL, and bottoms out at 1.445 GHz."""
     params = corners.lowest_band_floor(corners.corner_params("tt")[0], 130.6, 1.445e9)
-    await failing_part(dut, notes, params)
-    assert notes["cause"] == CAUSE_TIME_OUT, f"cause {notes['cause']}"
+    await failing_part(dut, notes, params, CAUSE_TIME_OUT)
 
 
-@case
+@case("VCO never starts",
+      "``cal_fail`` with cause 2, never locked")
 async def silent_vco(dut, notes):
-    await failing_part(dut, notes, corners.corner_params("tt")[0], vco_dead=True)
+    await failing_part(dut, notes, corners.corner_params("tt")[0], CAUSE_TRIM, vco_dead=True)
 
 
-@case
+@case("no ``fb`` edges while ``vco_en`` is high",
+      "``cal_fail`` with cause 2, never locked")
+async def dead_fb_after_vco_en(dut, notes):
+    await failing_part(dut, notes, corners.corner_params("tt")[0], CAUSE_TRIM, fb_dead_with_vco=True)
+
+
+@case("ILFD lock range 0.5 to 0.9 GHz, so the ring free-runs",
+      "``cal_fail`` with cause 2, never locked")
 async def free_running_ring(dut, notes):
     params = corners.corner_params("tt")[0]
     params.lock_low_hz, params.lock_high_hz = 0.5e9, 0.9e9
-    await failing_part(dut, notes, params)
+    await failing_part(dut, notes, params, CAUSE_TRIM)
 
 
-@case
+@case("band 3 faster than band 2, which reaches 1.44 GHz only at 1.19 V",
+      "``cal_fail`` with cause 1, never locked")
+async def band_order_reversed(dut, notes):
+    """The search ends on the pair of bands 1 and 2 and never counts band 3 on its own."""
+    params = corners.band_order_reversed(corners.corner_params("tt")[0])
+    await failing_part(dut, notes, params, CAUSE_ORDER)
+
+
+@case("no pump current",
+      "two time-outs, ``cal_fail`` with cause 4")
 async def dead_pump(dut, notes):
     """Calibration passes, but the loop cannot pull the VCO onto 1.44 GHz: two time-outs and cal_fail."""
     params = corners.corner_params("tt")[0]
     params.icp_up_a = params.icp_dn_a = 0.0
     params.pump_up_a = [0.0] * len(params.pump_up_a)
     params.pump_dn_a = [0.0] * len(params.pump_dn_a)
-    await failing_part(dut, notes, params)
-    assert notes["cause"] == CAUSE_TIME_OUT, f"cause {notes['cause']}"
+    await failing_part(dut, notes, params, CAUSE_TIME_OUT)
 
 
 # BAND STEP AND GAIN
@@ -281,38 +310,45 @@ async def band_step(dut, notes, fraction, gain):
     assert notes["band"] in allowed, f"band {notes['band']}, expected {sorted(allowed)}"
 
 
-@case
+@case("1.44 GHz at 10 % of a band step, VCO gain +20 %",
+      "clean lock on the nearer band")
 async def band_step_10_gain_high(dut, notes):
     await band_step(dut, notes, 0.1, 1.2)
 
 
-@case
+@case("1.44 GHz at 50 % of a band step, VCO gain +20 %",
+      "clean lock on either band")
 async def band_step_50_gain_high(dut, notes):
     await band_step(dut, notes, 0.5, 1.2)
 
 
-@case
+@case("1.44 GHz at 90 % of a band step, VCO gain +20 %",
+      "clean lock on the nearer band")
 async def band_step_90_gain_high(dut, notes):
     await band_step(dut, notes, 0.9, 1.2)
 
 
-@case
+@case("1.44 GHz at 10 % of a band step, VCO gain -20 %",
+      "clean lock on the nearer band")
 async def band_step_10_gain_low(dut, notes):
     await band_step(dut, notes, 0.1, 0.8)
 
 
-@case
+@case("1.44 GHz at 50 % of a band step, VCO gain -20 %",
+      "clean lock on either band")
 async def band_step_50_gain_low(dut, notes):
     await band_step(dut, notes, 0.5, 0.8)
 
 
-@case
+@case("1.44 GHz at 90 % of a band step, VCO gain -20 %",
+      "clean lock on the nearer band")
 async def band_step_90_gain_low(dut, notes):
     await band_step(dut, notes, 0.9, 0.8)
 
 
 # SLOW VCO START
-@case
+@case("VCO starts 3 us after ``vco_en``",
+      "``cal_fail`` with cause 1 or 3, or a clean lock, never a false lock")
 async def slow_vco_start(dut, notes):
     """A VCO that takes 3 us to start may calibrate or fail, but must never lock wrongly."""
     params = corners.corner_params("tt")[0]
@@ -327,6 +363,9 @@ async def slow_vco_start(dut, notes):
     check_no_unknown(plant)
     if plant.last("locked"):
         check_clean_lock(plant, end, "slow start")
+    else:
+        notes["cause"] = await read_register(dut, CAUSE) & 7
+        assert notes["cause"] in (CAUSE_ORDER, CAUSE_CALTOL), f"cause {notes['cause']}"
 
 
 # LOSS OF LOCK
@@ -337,7 +376,8 @@ def loss_limit_ps(params, trim):
     return int(min(drift, 1e6) * REF_PERIOD_PS) + 160 * REF_PERIOD_PS
 
 
-@case
+@case("``ref`` stopped for 10 us in lock",
+      "``locked`` and ``loop_en`` low within 2 us, clean relock within 45 us")
 async def ref_lost_10us(dut, notes):
     params = corners.corner_params("tt")[0]
     plant, _ = await cold_start(dut, notes, params)
@@ -366,7 +406,8 @@ async def ref_lost_10us(dut, notes):
     assert status & 0x40, f"STATUS {status:#04x} does not show the lost reference"
 
 
-@case
+@case("three ``ref`` edges dropped after 4200 locked cycles",
+      "rerun, clean relock, no failed run")
 async def loss_of_lock_rerun(dut, notes):
     """Three ref edges dropped after lock has held 4096 cycles: a rerun and a clean relock, no failed run."""
     params = corners.corner_params("tt")[0]
@@ -394,7 +435,8 @@ async def loss_of_lock_rerun(dut, notes):
     assert plant.first("cal_fail", 1) is None, "cal_fail set"
 
 
-@case
+@case("the same twice, soon after lock",
+      "``cal_fail`` with cause 5")
 async def early_losses(dut, notes):
     """Two losses of lock, each soon after lock rises, make two failed runs and set cal_fail."""
     params = corners.corner_params("tt")[0]
@@ -414,13 +456,72 @@ async def early_losses(dut, notes):
     assert not high(dut.locked), "locked high with cal_fail"
 
 
-@case
+def glitch_time(plant):
+    """Three quarters into the reference cycle two ahead of the plant, where fb is low."""
+    return plant.next_ref + 2 * REF_PERIOD_PS + 3 * REF_PERIOD_PS // 4
+
+
+@case("one extra ``fb`` pulse in lock, and another 30 us later",
+      "``locked`` held throughout, no loss counted")
+async def two_glitches_30us(dut, notes):
+    params = corners.corner_params("tt")[0]
+    plant, _ = await cold_start(dut, notes, params)
+    locked_at = plant.first("locked", 1)
+    first = glitch_time(plant)
+    plant.glitch_fb(first)
+    await Timer(first + 30 * US - now_ps() - 3 * REF_PERIOD_PS, "ps")
+    second = glitch_time(plant)
+    plant.glitch_fb(second)
+    notes["glitch_spacing_us"] = round((second - first) / US, 2)
+    await Timer(second + 10 * US - now_ps(), "ps")
+
+    dropped = plant.first("locked", 0, locked_at)
+    assert dropped is None, (f"locked fell at {dropped / US:.2f} us with pulses at {first / US:.2f} and "
+                             f"{second / US:.2f} us")
+    check_clean_lock(plant, now_ps(), "after the pulses")
+    check_no_unknown(plant)
+    slips, status = await read_register(dut, SLIPS), await read_register(dut, STATUS)
+    notes.update(slips=slips)
+    assert slips == 0 and not status & 0x80, f"SLIPS {slips}, STATUS {status:#04x} after two isolated pulses"
+    assert plant.first("cal_fail", 1) is None, "cal_fail set"
+
+
+@case("two extra ``fb`` pulses 1 us apart in lock",
+      "loss of lock within 2 us of the second, one failed run, clean relock")
+async def two_glitches_1us(dut, notes):
+    params = corners.corner_params("tt")[0]
+    plant, _ = await cold_start(dut, notes, params)
+    first = glitch_time(plant)
+    plant.glitch_fb(first)
+    second = first + 45 * REF_PERIOD_PS
+    plant.glitch_fb(second)
+    lost = await run_until(dut, lambda: not high(dut.locked), second + 2 * US, poll_ns=20)
+    assert lost is not None, "locked still high 2 us after the second pulse"
+    notes["loss_detected_ns"] = round((lost - second) / 1000)
+
+    relocked = await run_until(dut, lambda: high(dut.locked), second + RELOCK_LIMIT_US * US)
+    assert relocked is not None, f"no relock within {RELOCK_LIMIT_US} us"
+    await Timer(4, "us")
+    end = now_ps()
+    check_clean_lock(plant, end, "relock")
+    check_locked_only_in_lock(plant, second + 3 * US, end)
+    check_no_unknown(plant)
+    slips, cause = await read_register(dut, SLIPS), await read_register(dut, CAUSE)
+    notes.update(slips=slips, failed_runs=(cause >> 4) & 3)
+    assert slips == 1, f"SLIPS reads {slips}"
+    assert (cause >> 4) & 3 == 1, f"{(cause >> 4) & 3} failed runs, expected 1"
+    assert plant.first("cal_fail", 1) is None, "cal_fail set"
+
+
+@case("VCO stops in lock",
+      "``locked`` low once the ring drifts out, then ``cal_fail`` with cause 2")
 async def vco_stops_after_lock(dut, notes):
     """The free-running ring keeps fb near 45 MHz, so the loss shows once fb drifts out of the phase window."""
     await vco_stops(dut, notes, corners.corner_params("tt")[0])
 
 
-@case
+@case("the same with every ring code 1 % faster",
+      "as above")
 async def vco_stops_ring_1pct_fast(dut, notes):
     params = corners.corner_params("tt")[0]
     params.ring_hz = [frequency * 1.01 for frequency in params.ring_hz]
@@ -440,6 +541,7 @@ async def vco_stops(dut, notes, params):
     end = now_ps()
     assert failed is not None, "no cal_fail after the VCO stopped"
     notes["cause"] = await read_register(dut, CAUSE) & 7
+    assert notes["cause"] == CAUSE_TRIM, f"cause {notes['cause']}, expected {CAUSE_TRIM}"
     assert plant.first("locked", 1, dropped) is None, "locked rose again with the VCO stopped"
     outside = [time for time, values in plant.samples if stop <= time <= end and values["locked"] == 1
                and any(offset is None or abs(offset) > WINDOW_PS for offset in plant.offsets(time - REF_PERIOD_PS, time))]
@@ -448,7 +550,8 @@ async def vco_stops(dut, notes, params):
 
 
 # REGISTERS AND MANUAL MODE
-@case
+@case("register writes, manual codes, enable low",
+      "read-back, lock on the manual codes, enables low")
 async def registers_manual_mode(dut, notes):
     params = corners.corner_params("tt")[0]
     band = corners.nearest_band(params)

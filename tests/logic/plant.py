@@ -27,6 +27,7 @@ class Plant:
         self.ref_running = ref_running
         self.gaps = []              # (start, end) in ps with no ref edges
         self.vco_dead = False       # holds the model's VCO off whatever vco_en says
+        self.fb_dead_with_vco = False   # no fb edges while vco_en is high
         self.next_ref = self.start_ps + REF_PERIOD_PS
         self.boundary = self.start_ps + HALF_PERIOD_PS
         self.pending = []
@@ -44,6 +45,14 @@ class Plant:
 
     def _ref_due(self, time):
         return self.ref_running and not any(start <= time < end for start, end in self.gaps)
+
+    # FEEDBACK GLITCHES
+    def glitch_fb(self, rise_ps, width_ps=1000):
+        """One extra fb pulse at the DUT's pin. The model's loop does not see it."""
+        if rise_ps < self.boundary + REF_PERIOD_PS:
+            raise ValueError("a glitch must be placed at least a reference period ahead of the plant")
+        self._push(rise_ps, "fb", 1)
+        self._push(rise_ps + width_ps, "fb", 0)
 
     # EVENTS
     def _push(self, time, signal, value):
@@ -108,6 +117,8 @@ class Plant:
             self._push(edge + HALF_PERIOD_PS, "ref_clk", 0)
         self.ref_edges.extend(edges)
         rises = [max(now + 1, origin + round(rise * 1e12)) for rise in rises]
+        if self.fb_dead_with_vco and values["vco_en"]:
+            rises = []
         self._schedule_fb(rises, now)
         self.fb_edges.extend(rises)
         self.boundary = end

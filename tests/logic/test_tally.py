@@ -8,8 +8,10 @@ from sampling_clock import logic
 def test_declared_cases_reads_only_decorated_functions(tmp_path):
     module = tmp_path / "bench.py"
     module.write_text("@case\nasync def first(dut, notes):\n    pass\n\n"
-                      "async def helper(dut):\n    pass\n\n@case\nasync def second(dut, notes):\n    pass\n")
-    assert logic.declared_cases(module) == ["first", "second"]
+                      "async def helper(dut):\n    pass\n\n@case\nasync def second(dut, notes):\n    pass\n\n"
+                      "@case(\"condition\", \"expected\")\nasync def third(dut, notes):\n    pass\n\n"
+                      "@other(\"condition\")\nasync def fourth(dut, notes):\n    pass\n")
+    assert logic.declared_cases(module) == ["first", "second", "third"]
 
 
 def test_the_real_bench_declares_enough_cases():
