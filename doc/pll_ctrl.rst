@@ -56,13 +56,21 @@ Both ends of a window see the same synchroniser delay, so the delay only eats in
 #. With ``vco_en`` low the ring free-runs, and a 4-step binary search on ``trim`` keeps each trial bit whose count
    is at or below 128.
 #. ``vco_en`` rises, and after 64 cycles a 3-step binary search on ``band`` keeps each trial bit whose count is at
-   or above 128. One more count is made at the band on the other side of the last decision, and the band whose
-   count is nearer 128 is kept (a tie keeps the lower code). The lower code of the pair must read the higher count.
+   or above 128. Every band count is kept. The search ends on a pair of adjacent bands, the kept code and the next
+   slower one (bands 6 and 7 when every bit was kept), and the band of the pair whose count is nearer 128 is chosen
+   (a tie keeps the lower code).
+#. Counts fall as the code rises, so the chosen band must read less than its lower neighbour and more than its
+   upper neighbour. A band of the pair or a neighbour that the search did not visit is counted now. This is one
+   count at most, and none when the search already visited both neighbours.
 #. The chosen band is counted again with ``trim`` moved 3 codes toward mid-range. A ring locked to the VCO keeps its
-   count, and one count of change is allowed for quantisation. A free-running ring moves by far more. The chosen
-   band's count must also lie within ``CALTOL`` of 128.
+   count, and one count of change is allowed for quantisation. A free-running ring moves by far more, and a count
+   with no ``fb`` edge fails too. The chosen band's count must also lie within ``CALTOL`` of 128.
 #. ``trim`` returns to its calibrated code and ``loop_en`` rises. ``locked`` is asserted after 128 consecutive
    cycles in which the edges lie inside the phase window and the running slip stays within one count.
+
+The checks of steps 4 and 5 are judged together at the end of the trim-offset check. A ring that does not follow the
+VCO also reads band counts that do not fall, so that check comes first and is reported as cause 2, ahead of the band
+order (cause 1) and ``CALTOL`` (cause 3). A recount with no ``fb`` edge at all is also cause 2.
 
 .. list-table::
    :header-rows: 1
@@ -79,9 +87,12 @@ Both ends of a window see the same synchroniser delay, so the delay only eats in
    * - VCO start wait
      - 64
      - 1.4
-   * - band search and neighbour, 4 x 140
-     - 560
-     - 12.4
+   * - band search, 3 x 140
+     - 420
+     - 9.3
+   * - neighbour count where needed, 0 or 1 x 140, and a cycle to choose after each count
+     - 1 to 142
+     - 0 to 3.2
    * - trim-offset check
      - 140
      - 3.1
@@ -89,12 +100,12 @@ Both ends of a window see the same synchroniser delay, so the delay only eats in
      - 128
      - 2.8
    * - reset to ``locked``, at least
-     - 1632
-     - 36.3
+     - 1493 to 1634
+     - 33.2 to 36.3
 
 The VCO start time (``vco_en`` to within 0.2 % of its final frequency) must stay below the 64-cycle wait, and the
 ``vco`` bench's row ``vco_start`` holds it there. The whole sequence must fit the 40 us lock time with the loop's
-own settling, which leaves about 3.7 us for the loop to bring its edges inside the phase window.
+own settling, which leaves at least 3.7 us for the loop to bring its edges inside the phase window.
 
 Lock and loss of lock
 ---------------------
@@ -113,7 +124,12 @@ The slip is the running difference of ``fb`` and ``ref`` edges, taken from the G
 ``LOCKTOL`` must be 2 or more.
 
 Once locked, the loop is lost when the slip reaches ``LOCKTOL`` or when 128 consecutive cycles pass outside the
-window. A loss drops ``locked``, ``loop_en`` and ``vco_en`` and reruns the sequence from the trim search. We count a
+window. After every 128 consecutive cycles inside the window the slip steps one count back toward zero, so a single
+extra or missing ``fb`` edge is forgiven after 2.8 us of clean lock, while two of them within one window still
+drop lock. A loop that really slips cannot keep its edges inside the 1 ns window for 128 cycles, so the step back
+does not hide a frequency error.
+
+A loss drops ``locked``, ``loop_en`` and ``vco_en`` and reruns the sequence from the trim search. We count a
 failed run for a time-out (no lock within 1024 cycles of ``loop_en``) and for a loss within 4096 cycles of
 ``locked`` rising. A loss after that clears the count. Two failed runs set ``cal_fail``, so a VCO that cannot reach
 1.44 GHz ends in ``cal_fail`` and never in ``locked``.
@@ -194,15 +210,19 @@ manual mode the searches and checks are skipped and the manual codes are applied
 the watchdog work as in calibrated mode. Writing restart reruns the sequence from the trim search and clears
 ``cal_fail``, the cause and the failed runs.
 
+Causes 2, 1 and 3 are listed in the order in which they are judged at the end of the trim-offset check, and
+``CAUSE`` holds the first that fails.
+
 .. list-table::
    :header-rows: 1
 
    * - cause
      - meaning
-   * - 1
-     - the band counts do not fall as the code rises
    * - 2
-     - the trim-offset check moved the count by more than one
+     - the ring does not follow the VCO. The recount with ``trim`` moved differs by more than one, or it has no
+       ``fb`` edge.
+   * - 1
+     - the chosen band's count does not lie between its neighbours' counts
    * - 3
      - the chosen band's count is outside ``CALTOL``
    * - 4
@@ -217,10 +237,10 @@ the watchdog work as in calibrated mode. Writing restart reruns the sequence fro
      - code
    * - idle, rail wait, trim search, VCO wait
      - 0, 1, 2, 3
-   * - band search, neighbour, trim-offset check
-     - 4, 5, 6
+   * - band search, neighbour count, choice, trim-offset check
+     - 4, 5, 6, 7
    * - acquiring, locked, failed
-     - 7, 8, 9
+     - 8, 9, 10
 
 Clock domains
 -------------
@@ -245,79 +265,15 @@ line for each case and then ``failures`` and ``cases``. A missing tool, a crash 
 it with a nonzero exit and no figures. Each corner's parameters come from ``tests/cases/params_CORNER.json``, which
 the model bench fits from schematic block runs, and the other cases start from the tt file.
 
-Every case also fails on an unknown output after reset. The results below are from one run of
-``python3 -m sampling_clock.logic``, which took 62 CPU-s for all 24 cases.
+Every case also fails on an unknown output after reset. The glitch cases add a 1 ns pulse at the DUT's ``fb``
+pin three quarters into a reference cycle, and the model's loop does not see it.
 
-.. list-table::
-   :header-rows: 1
+.. include:: pll_ctrl_results.rst
 
-   * - case
-     - condition
-     - expected
-     - result
-   * - ``reset_with_ref_running``
-     - reset with ``ref`` and ``fb`` running
-     - no unknown output, reset values
-     - pass
-   * - ``reset_with_ref_still``
-     - ``ref`` held low through and after reset, ``fb`` running
-     - no unknown output, both enables low
-     - pass
-   * - ``cold_start_tt``, ``_ss``, ``_ff``
-     - corner parameters
-     - lock within 40 us, band and trim nearest target, edges within 1 ns
-     - 36.9, 37.1, 36.3 us, bands 3, 2, 5, trims 8, 8, 5
-   * - ``bands_all_high``, ``bands_all_low``
-     - every band 30 % off
-     - ``cal_fail``, never locked
-     - cause 3
-   * - ``lowest_band_above_target``
-     - slowest band reads 130 or 131 counts at the preset and bottoms out at 1.445 GHz
-     - two time-outs, ``cal_fail``, never locked
-     - cause 4 at 108.6 us
-   * - ``silent_vco``, ``free_running_ring``
-     - VCO never starts, or runs outside the ILFD's lock range
-     - ``cal_fail``, never locked
-     - cause 1
-   * - ``dead_pump``
-     - no pump current
-     - two time-outs, ``cal_fail``
-     - cause 4 at 108.6 us
-   * - ``band_step_10/50/90_gain_high/low``
-     - 1.44 GHz at 10, 50 and 90 % of a band step, VCO gain +20 and -20 %
-     - clean lock on the nearer band
-     - all lock, 36.5 to 36.8 us
-   * - ``slow_vco_start``
-     - VCO starts 3 us after ``vco_en``
-     - ``cal_fail`` or a clean lock, never a false lock
-     - clean lock on band 3
-   * - ``ref_lost_10us``
-     - ``ref`` stopped 10 us in lock
-     - ``locked`` and ``loop_en`` low within 2 us, clean relock
-     - 1.41 us, relock 33.2 us after ``ref`` returns
-   * - ``loss_of_lock_rerun``
-     - three ``ref`` edges dropped after 4200 locked cycles
-     - rerun, clean relock, no failed run
-     - loss seen in 114 ns, relock
-   * - ``early_losses``
-     - the same twice, soon after lock
-     - ``cal_fail``
-     - cause 5
-   * - ``vco_stops_after_lock``
-     - VCO stops in lock
-     - ``locked`` low once the ring drifts out, then ``cal_fail``
-     - low after 3.1 us, cause 2
-   * - ``vco_stops_ring_1pct_fast``
-     - the same with every ring code 1 % faster
-     - as above
-     - low after 1.98 us, cause 1
-   * - ``registers_manual_mode``
-     - register writes, manual codes, enable low
-     - read-back, lock on the manual codes, enables low
-     - lock 4.6 us after restart
+The planted fault ``tests/faults/band_search.patch`` reverses the band decision. With it applied to a copy of
+commit ``29163c5d``, 19 of the 28 cases fail in the same bench.
 
-The planted fault ``tests/faults/band_search.patch`` reverses the band decision. With it applied to a copy, 16 of
-24 cases fail in the same bench.
-
-A Yosys check (``read_slang``, ``synth -flatten``, ``dfflibmap`` and ``abc`` on the sky130hd tt library) gives no
-latches and no errors, 210 flops and 12064 um2 of cells. It is not the flow and says nothing of timing.
+``yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"`` reports no latches and no problems, and 2282 cells
+of which 296 are flops. With ``synth -flatten``, ``dfflibmap`` and ``abc`` on the sky130hd tt library the design
+has 296 flops and 17730 um2 of cells, of which the band count table takes 86 flops. It is not the flow and says
+nothing of timing.
