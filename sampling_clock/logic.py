@@ -81,6 +81,7 @@ NOTE_FORMATS = {
     "slips": "``SLIPS`` {}",
     "failed_runs": "failed runs {}",
     "glitch_spacing_us": "pulses {} us apart",
+    "drop_spacing_us": "missing edges {} us apart",
     "loss_limit_us": "loss bound {} us",
     "locked_outside_window_cycles": "{} cycles locked with the edges outside",
     "manual_lock_us": "lock {} us after restart",

@@ -291,6 +291,16 @@ async def band_order_reversed(dut, notes):
     await failing_part(dut, notes, params, CAUSE_ORDER)
 
 
+@case("band 1 slower than band 2, which is nearest the target",
+      "``cal_fail`` with cause 1, never locked")
+async def band_order_reversed_below(dut, notes):
+    """The search ends on the pair of bands 2 and 3, so band 1 is counted only for the order check."""
+    params = corners.corner_params("tt")[0]
+    assert corners.nearest_band(params) == 2, "the tt parameters no longer lock on band 2"
+    params = corners.band_at_count(params, 1, 127.0)
+    await failing_part(dut, notes, params, CAUSE_ORDER)
+
+
 @case("no pump current",
       "two time-outs, ``cal_fail`` with cause 4")
 async def dead_pump(dut, notes):
@@ -483,6 +493,32 @@ async def two_glitches_30us(dut, notes):
     slips, status = await read_register(dut, SLIPS), await read_register(dut, STATUS)
     notes.update(slips=slips)
     assert slips == 0 and not status & 0x80, f"SLIPS {slips}, STATUS {status:#04x} after two isolated pulses"
+    assert plant.first("cal_fail", 1) is None, "cal_fail set"
+
+
+@case("one ``fb`` edge missing in lock, and another 30 us later",
+      "``locked`` held throughout, no loss counted")
+async def two_missing_edges_30us(dut, notes):
+    params = corners.corner_params("tt")[0]
+    plant, _ = await cold_start(dut, notes, params)
+    locked_at = plant.first("locked", 1)
+    first = plant.next_ref + 2 * REF_PERIOD_PS - REF_PERIOD_PS // 4
+    plant.drop_fb(first, REF_PERIOD_PS // 2)
+    await Timer(first + 30 * US - now_ps() - 3 * REF_PERIOD_PS, "ps")
+    second = plant.next_ref + 2 * REF_PERIOD_PS - REF_PERIOD_PS // 4
+    plant.drop_fb(second, REF_PERIOD_PS // 2)
+    notes["drop_spacing_us"] = round((second - first) / US, 2)
+    await Timer(second + 10 * US - now_ps(), "ps")
+
+    dropped = plant.first("locked", 0, locked_at)
+    assert dropped is None, (f"locked fell at {dropped / US:.2f} us with edges missing at {first / US:.2f} and "
+                             f"{second / US:.2f} us")
+    assert len(plant.dropped_fb) == 2, f"{len(plant.dropped_fb)} fb edges dropped, expected 2"
+    check_clean_lock(plant, now_ps(), "after the missing edges")
+    check_no_unknown(plant)
+    slips, status = await read_register(dut, SLIPS), await read_register(dut, STATUS)
+    notes.update(slips=slips)
+    assert slips == 0 and not status & 0x80, f"SLIPS {slips}, STATUS {status:#04x} after two missing edges"
     assert plant.first("cal_fail", 1) is None, "cal_fail set"
 
 

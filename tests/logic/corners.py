@@ -55,6 +55,15 @@ def lowest_band_floor(params, preset_count, floor_hz):
     return result
 
 
+def band_at_count(params, band, preset_count):
+    """band moved to read preset_count at the preset."""
+    result = copy.deepcopy(params)
+    vctrl, frequency = params.bands[band]
+    lift = preset_count / 128 * TARGET_HZ - preset_hz(params, band)
+    result.bands[band] = [list(vctrl), [f + lift for f in frequency]]
+    return result
+
+
 def band_order_reversed(params, band=2, lock_vctrl_v=1.19, faster_count=127.3):
     """band moved down until it reaches 1.44 GHz only at lock_vctrl_v, and the next slower code moved up to read
     faster_count at the preset, more than band."""
@@ -62,10 +71,7 @@ def band_order_reversed(params, band=2, lock_vctrl_v=1.19, faster_count=127.3):
     vctrl, frequency = params.bands[band]
     lift = TARGET_HZ - float(numpy.interp(lock_vctrl_v, vctrl, frequency))
     result.bands[band] = [list(vctrl), [f + lift for f in frequency]]
-    vctrl, frequency = params.bands[band + 1]
-    lift = faster_count / 128 * TARGET_HZ - preset_hz(params, band + 1)
-    result.bands[band + 1] = [list(vctrl), [f + lift for f in frequency]]
-    return result
+    return band_at_count(result, band + 1, faster_count)
 
 
 # EXPECTED CODES

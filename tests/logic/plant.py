@@ -28,6 +28,8 @@ class Plant:
         self.gaps = []              # (start, end) in ps with no ref edges
         self.vco_dead = False       # holds the model's VCO off whatever vco_en says
         self.fb_dead_with_vco = False   # no fb edges while vco_en is high
+        self.fb_drops = []          # (start, end) in ps with the model's fb rises removed
+        self.dropped_fb = []        # rises removed
         self.next_ref = self.start_ps + REF_PERIOD_PS
         self.boundary = self.start_ps + HALF_PERIOD_PS
         self.pending = []
@@ -53,6 +55,12 @@ class Plant:
             raise ValueError("a glitch must be placed at least a reference period ahead of the plant")
         self._push(rise_ps, "fb", 1)
         self._push(rise_ps + width_ps, "fb", 0)
+
+    def drop_fb(self, start_ps, length_ps):
+        """The model's fb rises between start_ps and start_ps + length_ps do not reach the DUT."""
+        if start_ps < self.boundary + REF_PERIOD_PS:
+            raise ValueError("a drop must start at least a reference period ahead of the plant")
+        self.fb_drops.append((start_ps, start_ps + length_ps))
 
     # EVENTS
     def _push(self, time, signal, value):
@@ -119,6 +127,9 @@ class Plant:
         rises = [max(now + 1, origin + round(rise * 1e12)) for rise in rises]
         if self.fb_dead_with_vco and values["vco_en"]:
             rises = []
+        kept = [rise for rise in rises if not any(start <= rise < end for start, end in self.fb_drops)]
+        self.dropped_fb += [rise for rise in rises if rise not in kept]
+        rises = kept
         self._schedule_fb(rises, now)
         self.fb_edges.extend(rises)
         self.boundary = end
