@@ -266,12 +266,13 @@ it with a nonzero exit and no figures. Each corner's parameters come from ``test
 the model bench fits from schematic block runs, and the other cases start from the tt file.
 
 Every case also fails on an unknown output after reset. The glitch cases add a 1 ns pulse at the DUT's ``fb``
-pin three quarters into a reference cycle, and the model's loop does not see it.
+pin three quarters into a reference cycle, and the missing-edge case keeps one of the model's ``fb`` rises from the
+pin. The model's loop sees neither.
 
 .. include:: pll_ctrl_results.rst
 
 The planted fault ``tests/faults/band_search.patch`` reverses the band decision. With it applied to a copy of
-commit ``29163c5d``, 19 of the 28 cases fail in the same bench.
+commit ``59befaa1``, 21 of the 30 cases fail in the same bench.
 
 ``yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"`` reports no latches and no problems, and 2282 cells
 of which 296 are flops. With ``synth -flatten``, ``dfflibmap`` and ``abc`` on the sky130hd tt library the design

@@ -13,20 +13,21 @@ We made two attempts. Lock times below are from the logic bench's cold-start, ba
    because it left 0.7 us to the 40 us limit and halved the resolution of the trim-offset check.
 2. Every band count is kept in a table of eight. The pair around 128 and the chosen band's two neighbours are
    counted only where the search has not visited them, which is one count at most because the search always
-   visits band 4 and either 2 or 6. The trim-offset check keeps its full window and is judged first. All 28 cases
-   pass, and `locked` rises 33.92 to 37.50 us after reset. The sequence is never longer than before by more
-   than the one cycle of band choice after each count.
+   visits band 4 and either 2 or 6. The trim-offset check keeps its full window and is judged first. All 30 cases
+   of the final bench pass, and `locked` rises 33.92 to 37.50 us after reset. The sequence is never longer than
+   before by more than the one cycle of band choice after each count.
 
 - Cost: the table takes 86 flops. The sky130hd tt mapping grows from 210 flops and 12064 um2 to 296 flops and
   17730 um2.
 - The model's sequencer (`sampling_clock/model.py`) makes one count after the search in every case, which is the
   RTL's longest sequence, so its `lock_time` stays the worst case to within the two one-cycle band choices.
 
-Causes from `python3 -m sampling_clock.logic` with the bench of commit `29163c5d` (model):
+Causes from `python3 -m sampling_clock.logic` with the bench of commit `59befaa1` (model):
 
 | case | RTL of `d139714` | RTL of `1069720` |
 |---|---|---|
 | `band_order_reversed` | no `cal_fail` within 160 us | cause 1 |
+| `band_order_reversed_below` (band 1 slower than band 2) | no `cal_fail` within 160 us | cause 1 |
 | `silent_vco` | cause 1 | cause 2 |
 | `dead_fb_after_vco_en` | cause 1 | cause 2 |
 | `vco_stops_after_lock` | cause 1 | cause 2 |
