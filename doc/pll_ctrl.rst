@@ -261,9 +261,11 @@ Verification
 The cocotb bench (``tests/logic/bench.py``) runs the RTL in Icarus inside a testbench top with the two ideal
 delays. Its plant (``tests/logic/plant.py``) closes the loop through ``sampling_clock.model.Pll``, fed with the
 DUT's codes and enables each reference period. ``python3 -m sampling_clock.logic`` builds and runs it, prints a
-line for each case and then ``failures`` and ``cases``. A missing tool, a crash or a case without its record ends
-it with a nonzero exit and no figures. Each corner's parameters come from ``tests/cases/params_CORNER.json``, which
-the model bench fits from schematic block runs, and the other cases start from the tt file.
+line for each case and then ``failures`` and ``cases``. With ``--table FILE`` it also writes the results table
+below from the same run, taking each case's condition and expected end from the bench. A missing tool, a crash or
+a case without its record ends it with a nonzero exit and no figures. Each corner's parameters come from
+``tests/cases/params_CORNER.json``, which the model bench fits from schematic block runs, and the other cases start
+from the tt file.
 
 Every case also fails on an unknown output after reset. The glitch cases add a 1 ns pulse at the DUT's ``fb``
 pin three quarters into a reference cycle, and the missing-edge case keeps one of the model's ``fb`` rises from the
