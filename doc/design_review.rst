@@ -54,7 +54,7 @@ First review
      - Bands step about 2.8 counts, so a 3-step search can stop one band off, and the varactor knee moved 0.19 V
        from -40 to 85 C, enough to leave the pump's range at 1.71 V.
      - fatal
-     - One more count at the neighbouring band, a ``CALTOL`` of 3 counts, and varactor offsets that track |Vtp|.
+     - One more count at the neighbouring band, a ``CALTOL`` of 3 counts, and varactor offsets that track ``|Vtp|``.
      - ``vco`` bench prints ``lock_vctrl_v`` at 85 C (ss) and -40 C (ff), and the ``logic`` bench runs
        ``band_step_{10,50,90}_gain_{high,low}``. The cold-to-hot model run is open (crossing runs).
    * - R6
