@@ -18,12 +18,19 @@ TARGET_HZ = 1.44e9
 FB_HIGH = 1.5        # fb comes from the divider on vddc
 CLOCK_EDGE = 100e-12
 
-# VCO GAIN RUN
+# HELD TUNING RUN, FOR THE LOCK POINT
 LEVELS = (0.6, 0.85, 1.1, 1.35)
-VCO_START = 120e-9   # first level, long enough for the tank and tail to settle
-VCO_LEVEL = 45e-9    # every later level
+VCO_START = 80e-9    # first level, long enough for the tank and tail to start
+VCO_LEVEL = 35e-9    # every later level
 VCO_COUNT = 20       # cycles counted at the end of each level
 VCO_STEP = 12e-12
+
+# LOADED GAIN RUN
+GAIN_STEP = 0.04     # a second VCO starts this far below the held lock point
+GAIN_HOLD = (180e-9, 200e-9)   # vctrl tied while the VCO settles, then the ties fade
+GAIN_READ = 205e-9   # two windows of 32 tank periods from here
+GAIN_SETTLED = 0.01  # largest change of the gain from one window to the next
+GAIN_REACH = 0.025   # how far outside the two copies the lock point may lie
 
 # TRANSFER RUNS
 SWING = 2e-9         # phase errors for the pump currents
@@ -31,17 +38,24 @@ TRANSFER_STEP = 5e-12
 TRANSFER_FROM = 2.5e-9   # loop_en is up at 0.6 ns and the earliest fb edge comes at 3 ns
 TRANSFER_TO = 12.5e-9    # the latest pulse ends near 7.5 ns
 
-# RIPPLE RUN
-RIPPLE_CYCLES = 14
-WINDOW = 4           # reference cycles in each of the two windows compared
+# BALANCED RIPPLE RUN
 RIPPLE_STEP = 13.9e-12  # 50 steps of the tank period
-LEAD = 2e-9          # each cycle read from just before its reference edge
-SETTLED_DB = 2.0     # largest change of the spur between the last two windows
 DIVIDE = 32
 COUNT_DELAY = 1e-9   # in the tank's bridge and again in the counter
-
-# ref delay on top of the bridge and the counter, the worst of four phases 86.8 ps apart at each corner
-TANK_DELAY = {"tt": 1.2604e-9, "ss": 1.0868e-9, "ff": 1.0868e-9}
+REF_DELAY = 1.0e-9   # ref after the bridge and the counter, at every corner
+HOLD_CONDUCTANCE = 5e-3
+TIE_FILTER = (200, 20e-12)   # each tie's current is read behind this RC, clear of the tank's ripple current
+# Balance search: first cycle and number of cycles of each reading of the charge that the ties take up a cycle.
+# The ties stay on through the search, so that a move of fb settles within a cycle instead of through the filter.
+SEARCH = ((5, 2), (9, 2))
+ALTER_AT = 0.25      # offsets change this far into the next cycle, clear of every edge
+LARGEST_MOVE = 200e-12
+RIPPLE_HOLD = (262e-9, 282e-9)
+RIPPLE_READ = 300e-9   # the judged windows start at the first cycle after this
+WINDOW = 3           # reference cycles in each of the two windows compared
+LEAD = 2e-9          # each cycle read from just before its reference edge
+SETTLED_DB = 2.0     # largest change of the spur between the two windows
+BALANCED = 10e-6     # largest vctrl drift a reference cycle, V
 
 
 # Outside sign-off: process, resistor and capacitor corner, supply and temperature, as the sign-off sets them
@@ -114,6 +128,26 @@ def oscillator(vdd, band, ilfd=True):
     return lines
 
 
+def hold(level, span, nodes=("vctrl", "xlpf.c1_top")):
+    """vctrl and the top of C1 tied to the level, each through an RC and a conductance that fades over span.
+
+    pwl() in a B source runs on along its last segment, so a point at 1 s keeps the tie at zero after span."""
+    begin, end = span
+    resistance, capacitance = TIE_FILTER
+    lines = []
+    for node, name in zip(nodes, ("", "_c1")):
+        lines += [f"Rtie{name} {node} tie{name} {resistance:g}",
+                  f"Ctie{name} tie{name} 0 {capacitance:g}",
+                  f"Vtie{name} tie{name} held{name} 0",
+                  f"Bhold{name} held{name} 0 I=(v(held{name})-{level:.6f})*{HOLD_CONDUCTANCE:g}"
+                  f"*pwl(time, 0, 1, {begin:.6e}, 1, {end:.6e}, 0, 1, 0)"]
+    return lines
+
+
+def filter_start(node, level, instance="xlpf"):
+    return f".ic v({node})={level:.6f} v({instance}.r_mid)={level:.6f} v({instance}.c1_top)={level:.6f}"
+
+
 def clocks(vdd, fb_delay):
     return [
         "* CLOCKS",
@@ -125,7 +159,7 @@ def clocks(vdd, fb_delay):
     ]
 
 
-def locked_clocks(vdd, tank_delay, fb_delay):
+def locked_clocks(vdd, ref_delay, fb_delay):
     """ref and fb divided from the tank itself, so that the tank meets every pump pulse at one phase, as in lock."""
     return [
         "* CLOCKS DIVIDED FROM THE TANK",
@@ -135,9 +169,9 @@ def locked_clocks(vdd, tank_delay, fb_delay):
         f".model divide d_fdiv(div_factor={DIVIDE} high_cycles={DIVIDE // 2} i_count=0 rise_delay={COUNT_DELAY} "
         f"fall_delay={COUNT_DELAY})",
         "Aref_delay divided ref_d ref_delay",
-        f".model ref_delay d_buffer(rise_delay={tank_delay:.6e} fall_delay={tank_delay:.6e})",
+        f".model ref_delay d_buffer(rise_delay={ref_delay:.6e} fall_delay={ref_delay:.6e})",
         "Afb_delay divided fb_d fb_delay",
-        f".model fb_delay d_buffer(rise_delay={tank_delay + fb_delay:.6e} fall_delay={tank_delay + fb_delay:.6e})",
+        f".model fb_delay d_buffer(rise_delay={ref_delay + fb_delay:.6e} fall_delay={ref_delay + fb_delay:.6e})",
         "Aref_dac [ref_d] [ref_drive] ref_dac",
         f".model ref_dac dac_bridge(out_low=0 out_high={vdd} t_rise={CLOCK_EDGE} t_fall={CLOCK_EDGE})",
         "Afb_dac [fb_d] [fb_drive] fb_dac",
@@ -147,8 +181,8 @@ def locked_clocks(vdd, tank_delay, fb_delay):
     ]
 
 
-def head(title, header, cells, vdd):
-    return [
+def head(title, header, cells, vdd, bias=True):
+    lines = [
         title,
         header.rstrip(),
         cells.rstrip(),
@@ -157,9 +191,10 @@ def head(title, header, cells, vdd):
         "* SUPPLY AND BIAS",
         f"Vsupply VDD 0 {vdd}",
         f"Ven vco_en 0 {vdd}",
-        "Xbias VDD 0 vco_en icp vtail vvar1 vvar2 vvar3 vpreset bias",
-        "",
     ]
+    if bias:
+        lines.append("Xbias VDD 0 vco_en icp vtail vvar1 vvar2 vvar3 vpreset bias")
+    return lines + [""]
 
 
 def vco_deck(header, cells, vdd, band):
@@ -168,7 +203,7 @@ def vco_deck(header, cells, vdd, band):
     for index, (level, end) in enumerate(zip(LEVELS, ends)):
         begin = 0 if index == 0 else ends[index - 1] + 1e-9
         points += [f"{begin:.6e} {level}", f"{end:.6e} {level}"]
-    lines = head("pump bench: VCO gain at the lock band", header, cells, vdd)
+    lines = head("pump bench: held tuning curve at the lock band", header, cells, vdd)
     lines += oscillator(vdd, band)
     lines += [
         "* pump reference diode, the load on icp in the loop",
@@ -192,19 +227,43 @@ def vco_deck(header, cells, vdd, band):
             "let last = -1",
             f"meas tran first when vd=0 fall=1 from={window:.6e}",
             f"meas tran last when vd=0 fall={VCO_COUNT + 1} from={window:.6e}",
-            "let load = 1",
-            f"meas tran load avg i(Vvctrl) from={window:.6e} to={end:.6e}",
-            "if first < 0 | last < first | load > 0.5",
+            "if first < 0 | last < first",
             f"  echo vco_level {index} failed",
-            f"  echo vco_load {index} failed",
             "else",
             f"  let frequency = {VCO_COUNT} / (last - first)",
             f"  echo vco_level {index} $&frequency",
-            "  let drawn = -load",
-            f"  echo vco_load {index} $&drawn",
             "end",
         ]
     lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gain_deck(header, cells, vdd, band, level, table):
+    """A second VCO, with vctrl on an idle pump and the filter as in the loop, tied while it starts."""
+    stop = GAIN_READ + 2.2 * DIVIDE / TARGET_HZ
+    lines = head("pump bench: loaded VCO below the lock point", header, cells, vdd)
+    lines += [
+        "* IDLE PUMP AND FILTER",
+        *[line for name, value in (("up", 0), ("upb", vdd), ("dn", 0), ("dnb", vdd), ("loop_en", vdd))
+          for line in (f"V{name} {name}_drive 0 {value}", f"R{name} {name}_drive {name} 1k")],
+        "Xcp VDD 0 up upb dn dnb loop_en icp vpreset vctrl cp",
+        "Xlpf vctrl 0 lpf",
+        filter_start("vctrl", level),
+        *hold(level, GAIN_HOLD),
+        "",
+        *oscillator(vdd, band),
+        ".options klu",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save v(vctrl) v(vco_p) v(vco_n)",
+        f"tran {RIPPLE_STEP:.4e} {stop:.6e} {GAIN_READ - 10e-9:.6e}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {table} v(vctrl) v(vco_p) v(vco_n)",
+        ".endc",
+        ".end",
+    ]
     return "\n".join(lines) + "\n"
 
 
@@ -246,13 +305,80 @@ def transfer_deck(header, cells, vdd, vctrl, phases):
     return "\n".join(lines) + "\n"
 
 
-def ripple_deck(header, cells, vdd, band, vctrl, tank_delay, offset, table, cycles):
-    """The loop's analog path in lock: fb at the pump's static offset, vctrl loaded by the running VCO."""
-    # the first ref edge comes near 8 ns, once the tank swings
-    stop = 10e-9 + (cycles + 1) * REF_PERIOD
-    keep = max(0.0, stop - (2 * WINDOW + 1.6) * REF_PERIOD)
+def search_control(vdd, ref_delay, offset, slope, stop, table, vectors):
+    """The run stops after each reading of SEARCH, takes the charge the ties took up a cycle over whole multiples of
+    32 tank periods from just before the reference edge, and moves the fb delay by next_offset."""
+    period = DIVIDE / TARGET_HZ
+    lines = [
+        "set num_threads=1",
+        f"save {' '.join(vectors)}",
+        "let broken = 0",
+        f"let offset = {offset:.6e}",
+        f"stop when time > {LEAD + 2 * period:.6e}",
+        f"tran {RIPPLE_STEP:.4e} {stop:.6e}",
+        "delete all",
+        "let origin = -1",
+        f"meas tran origin when v(ref)={vdd / 2} rise=1",
+        "if origin < 0",
+        "  let broken = 1",
+        "  echo first_edge failed",
+        "end",
+    ]
+    for index, (cycle, cycles) in enumerate(SEARCH):
+        lines += [
+            f"let when = origin + {cycle + cycles + ALTER_AT} * {period:.6e}",
+            "stop when time > $&when",
+            "resume",
+            "delete all",
+            "let vd = v(vco_p) - v(vco_n)",
+            "let tied = i(Vtie) + i(Vtie_c1)",
+            "let edge = -1",
+            "let first = -1",
+            "let last = -1",
+            "let charge = 1",
+            f"meas tran edge when v(ref)={vdd / 2} rise={cycle + 1}",
+            f"let start = edge - {LEAD:.6e}",
+            "meas tran first when vd=0 rise=1 from=$&start",
+            f"meas tran last when vd=0 rise={DIVIDE * cycles + 1} from=$&start",
+            "meas tran charge integ tied from=$&first to=$&last",
+            f"let charge = charge / {cycles}",
+            "if broken > 0 | edge < 0 | first < start | last < first | abs(charge) > 1e-12",
+            "  let broken = 1",
+            f"  echo charge {index} failed",
+            "else",
+            f"  echo charge {index} $&charge",
+            f"  echo offset {index} $&offset",
+            f"  echo altered {index} $&when",
+            f"  let move = -charge / {slope:.6e}",
+            f"  if abs(move) > {LARGEST_MOVE:.6e}",
+            "    let broken = 1",
+            f"    echo offset {index + 1} failed",
+            "  else",
+            "    let offset = offset + move",
+            f"    let delay = {ref_delay:.6e} + offset",
+            "    altermod fb_delay rise_delay = $&delay",
+            "    altermod fb_delay fall_delay = $&delay",
+            "  end",
+            "end",
+        ]
+    lines += [
+        f"echo offset {len(SEARCH)} $&offset",
+        "delete all",
+        "resume",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {table} {' '.join(vectors)}",
+    ]
+    return lines
+
+
+def ripple_deck(header, cells, vdd, band, vctrl, ref_delay, offset, slope, table):
+    """The loop's analog path in lock: vctrl tied while the VCO starts and fb moves into balance, then free."""
+    period = DIVIDE / TARGET_HZ
+    stop = RIPPLE_READ + (2 * WINDOW + 1.3) * period
+    vectors = ["v(vctrl)", "v(xlpf.c1_top)", "v(ref)", "v(vco_p)", "v(vco_n)", "i(Vtie)", "i(Vtie_c1)"]
     lines = head("pump bench: control ripple in lock", header, cells, vdd)
-    lines += locked_clocks(vdd, tank_delay, offset)
+    lines += locked_clocks(vdd, ref_delay, offset)
     lines += [
         "Vloop_en loop_en_drive 0 PWL(0 0 0.5n 0 0.6n {0})".format(vdd),
         "Rloop_en loop_en_drive loop_en 1k",
@@ -261,17 +387,14 @@ def ripple_deck(header, cells, vdd, band, vctrl, tank_delay, offset, table, cycl
         "Xpfd VDD 0 ref fb loop_en up upb dn dnb pfd",
         "Xcp VDD 0 up upb dn dnb loop_en icp vpreset vctrl cp",
         "Xlpf vctrl 0 lpf",
-        f".ic v(vctrl)={vctrl:.5f} v(xlpf.r_mid)={vctrl:.5f} v(xlpf.c1_top)={vctrl:.5f}",
+        filter_start("vctrl", vctrl),
+        *hold(vctrl, RIPPLE_HOLD),
         "",
         *oscillator(vdd, band),
         ".options klu",
         "",
         ".control",
-        "set num_threads=1",
-        f"tran {RIPPLE_STEP:.4e} {stop:.6e} {keep:.6e}",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {table} v(vctrl) v(ref) v(vco_p) v(vco_n)",
+        *search_control(vdd, ref_delay, offset, slope, stop, table, vectors),
         ".endc",
         ".end",
     ]
@@ -308,39 +431,88 @@ def tagged(text, tag, count):
     return [values[index] for index in range(count)]
 
 
-def ripple(folder, header, cells, vdd, band, vctrl, tank_delay, offset, kvco, name, cycles):
-    deck = folder / f"{name}.sp"
-    table = folder / f"{name}.txt"
-    deck.write_text(ripple_deck(header, cells, vdd, band, vctrl, tank_delay, offset, table.name, cycles))
+def search_record(text, slope):
+    """Offsets, charges and alteration times the run echoed, each move checked against next_offset."""
+    if any(line.split()[:1] == ["first_edge"] for line in text.splitlines()):
+        raise PumpError("the ripple run found no reference edge")
+    charges = tagged(text, "charge", len(SEARCH))
+    offsets = tagged(text, "offset", len(SEARCH) + 1)
+    altered = tagged(text, "altered", len(SEARCH))
+    for index in range(len(SEARCH)):
+        expected = spur.next_offset(offsets[index], charges[index], slope, LARGEST_MOVE)
+        if abs(offsets[index + 1] - expected) > 0.01e-12:
+            raise PumpError(f"search step {index}: the run moved fb to {offsets[index + 1] * 1e12:.3f} ps where "
+                            f"the rule gives {expected * 1e12:.3f} ps")
+    return offsets, charges, altered
+
+
+def check_alterations(edges, altered, reference):
+    """Every move of the fb delay must fall between a pulse and the next falling clock edge."""
+    edges = numpy.asarray(edges, dtype=float)
+    for when in altered:
+        before = edges[edges <= when]
+        if not len(before) or not LEAD <= when - before[-1] <= reference / 2 - LEAD:
+            raise PumpError(f"the fb delay moved at {when * 1e9:.3f} ns, too near a clock edge")
+
+
+def tuning_points(times, tank, vctrl, starts, periods):
+    """Frequency and mean vctrl over the given number of tank periods from each start."""
+    swings = waveform.crossings(times, tank, 0, "rise")
+    if len(swings) < periods + 2:
+        raise PumpError(f"the VCO gave {len(swings)} cycles, {periods + 2} are needed")
+    smooth_t, smooth_v = spur.boxcar(times, vctrl, float(numpy.mean(numpy.diff(swings))))
+    points = []
+    for start in starts:
+        first, last = spur.tank_span(swings, start, periods)
+        points.append((periods / (last - first), spur.window_mean(smooth_t, smooth_v, first, last)))
+    return points
+
+
+def gain(folder, header, cells, vdd, band, level):
+    deck = folder / "pump_gain.sp"
+    table = folder / "pump_gain.txt"
+    deck.write_text(gain_deck(header, cells, vdd, band, level, table.name))
     ngspice(deck, folder)
-    times, columns = waveform.read_table(table, ["v(vctrl)", "v(ref)", "v(vco_p)", "v(vco_n)"])
+    times, columns = waveform.read_table(table, ["v(vctrl)", "v(vco_p)", "v(vco_n)"])
+    tank = columns["v(vco_p)"] - columns["v(vco_n)"]
+    first = tuning_points(times, tank, columns["v(vctrl)"], [GAIN_READ], DIVIDE)[0]
+    second_start = spur.tank_span(waveform.crossings(times, tank, 0, "rise"), GAIN_READ, DIVIDE)[1]
+    second = tuning_points(times, tank, columns["v(vctrl)"], [second_start], DIVIDE)[0]
+    return [first, second]
+
+
+def ripple(folder, header, cells, vdd, band, vctrl, ref_delay, offset, slope):
+    deck = folder / "pump_ripple.sp"
+    table = folder / "pump_ripple.txt"
+    deck.write_text(ripple_deck(header, cells, vdd, band, vctrl, ref_delay, offset, slope, table.name))
+    offsets, charges, altered = search_record(ngspice(deck, folder), slope)
+    times, columns = waveform.read_table(table, ["v(vctrl)", "v(xlpf.c1_top)", "v(ref)", "v(vco_p)", "v(vco_n)"])
+    tank = columns["v(vco_p)"] - columns["v(vco_n)"]
     edges = waveform.crossings(times, columns["v(ref)"], vdd / 2, "rise")
-    swings = waveform.crossings(times, columns["v(vco_p)"] - columns["v(vco_n)"], 0, "rise")
+    swings = waveform.crossings(times, tank, 0, "rise")
     if len(edges) < 2 or len(swings) < 32:
-        raise PumpError(f"{len(edges)} reference edges and {len(swings)} oscillator cycles in the kept part of "
-                        f"{name}, too few")
-    period = float(numpy.mean(numpy.diff(swings)))
-    reference = locked_period(edges, period)
+        raise PumpError(f"{len(edges)} reference edges and {len(swings)} oscillator cycles in the ripple run, too few")
+    period = float(numpy.mean(numpy.diff(swings[-2 * WINDOW * DIVIDE:])))
+    reference = locked_period(edges[edges >= RIPPLE_READ], period)
+    check_alterations(edges, altered, reference)
 
     # The tank swing reaches vctrl through the varactors; a moving average over one tank period removes it
     smooth_t, smooth_v = spur.boxcar(times, columns["v(vctrl)"], period)
-    starts = [edge - LEAD for edge in edges
-              if edge - LEAD >= smooth_t[0] and edge - LEAD + WINDOW * reference <= smooth_t[-1]]
-    if len(starts) < WINDOW + 1:
-        raise PumpError(f"{len(starts)} usable reference edges in the kept part of {name}, {WINDOW + 1} are needed")
-    before, last = starts[-WINDOW - 1], starts[-1]
-    levels = [float(numpy.mean(smooth_v[(smooth_t >= start) & (smooth_t < start + WINDOW * reference)]))
-              for start in (before, last)]
-
-    # Any drift left is taken out as a straight line, because a ramp has a fundamental of its own
-    slope = (levels[1] - levels[0]) / (WINDOW * reference)
-    smooth_v = smooth_v - slope * (smooth_t - before)
-    amplitudes = [spur.harmonic_amplitude(smooth_t, smooth_v, 1 / reference, start, WINDOW) for start in (before, last)]
+    starts = [edge - LEAD for edge in edges if edge - LEAD >= RIPPLE_READ]
+    if len(starts) < 2 * WINDOW + 1 or starts[2 * WINDOW] > smooth_t[-1]:
+        raise PumpError(f"the ripple run holds {len(starts)} cycles after {RIPPLE_READ * 1e9:.0f} ns, "
+                        f"{2 * WINDOW + 1} are needed")
+    windows = [starts[0], starts[WINDOW]]
+    amplitudes = [spur.harmonic_amplitude(smooth_t, smooth_v, 1 / reference, start, WINDOW) for start in windows]
     return {
+        "offsets": offsets,
+        "charges": charges,
         "vco_ghz": 1e-9 / period,
-        "amplitude": amplitudes[1],
-        "drift": slope * reference,
-        "spurs": [spur.spur_dbc(amplitude, kvco, 1 / reference) for amplitude in amplitudes],
+        "amplitudes": amplitudes,
+        "reference": reference,
+        "points": tuning_points(times, tank, columns["v(vctrl)"], windows, WINDOW * DIVIDE),
+        "drift": spur.window_drift(smooth_t, smooth_v, windows[0], reference, WINDOW),
+        "filter_drift": spur.window_drift(times, columns["v(xlpf.c1_top)"], windows[0], reference, WINDOW),
     }
 
 
@@ -358,23 +530,27 @@ def locked_period(edges, tank_period, tolerance=0.002):
     return reference
 
 
-def run(folder, header, cells, vdd, corner):
+def balance_slope(phases, charges):
+    """Charge a second of fb delay between the two transfer points around the balance."""
+    order = numpy.argsort(phases)
+    phases, charges = numpy.asarray(phases)[order], numpy.asarray(charges)[order]
+    upper = int(numpy.clip(numpy.searchsorted(charges, 0), 1, len(charges) - 1))
+    return float((charges[upper] - charges[upper - 1]) / (phases[upper] - phases[upper - 1]))
+
+
+def run(folder, header, cells, vdd, corner, ref_delay=REF_DELAY):
     band = PRESETS[corner]["band"]
     folder.mkdir(parents=True, exist_ok=True)
     figures = {}
 
-    # VCO GAIN AT THE LOCK BAND
+    # HELD TUNING CURVE, FOR THE LOCK POINT
     deck = folder / "pump_vco.sp"
     deck.write_text(vco_deck(header, cells, vdd, band))
-    log = ngspice(deck, folder)
-    frequencies = tagged(log, "vco_level", len(LEVELS))
-    vctrl, kvco = spur.lock_point(LEVELS, frequencies, TARGET_HZ)
-    drawn = float(numpy.interp(vctrl, LEVELS, tagged(log, "vco_load", len(LEVELS))))
+    frequencies = tagged(ngspice(deck, folder), "vco_level", len(LEVELS))
+    vctrl, _ = spur.lock_point(LEVELS, frequencies, TARGET_HZ)
     figures["lock_vctrl_v"] = vctrl
-    figures["kvco_mhz_per_v"] = kvco / 1e6
-    figures["vco_load_na"] = drawn * 1e9
 
-    # PUMP CURRENTS AND STATIC OFFSET AT THE LOCK POINT
+    # PUMP CURRENTS AND FIRST OFFSET AT THE LOCK POINT
     # The PFD starts cleared because loop_en rises just before the first edges, so the first cycle counts.
     phases = [-SWING, 0.0, SWING]
     deck = folder / "pump_transfer.sp"
@@ -386,27 +562,40 @@ def run(folder, header, cells, vdd, corner):
     figures["icp_dn_ua"] = down * 1e6
     figures["mismatch_pct"] = 200 * (up - down) / (up + down)
     figures["overlap_charge_fc"] = charges[1] * 1e15
+    if not charges[0] < 0 < charges[2]:
+        raise PumpError(f"the net charge does not change sign over +-{SWING * 1e9:.0f} ns: {charges}")
+    offset = spur.zero_phase(phases, charges)
+    slope = balance_slope(phases, charges)
+    figures["transfer_offset_ps"] = offset * 1e12
 
-    # In lock the pump also feeds what the oscillator draws from vctrl
-    balance = [charge - drawn * REF_PERIOD for charge in charges]
-    if not balance[0] < 0 < balance[2]:
-        raise PumpError(f"the net charge does not change sign over +-{SWING * 1e9:.0f} ns: {balance}")
-    offset = spur.zero_phase([-SWING, 0.0, SWING], balance)
-    figures["static_offset_ps"] = offset * 1e12
-
-    # RIPPLE IN LOCK
-    # The start of the VCO pushes charge onto vctrl for about ten cycles, so the worse window is printed
-    figures["tank_delay_ns"] = TANK_DELAY[corner] * 1e9
-    final = ripple(folder, header, cells, vdd, band, vctrl, TANK_DELAY[corner], offset, kvco, "pump_ripple",
-                   RIPPLE_CYCLES)
+    # BALANCED RIPPLE IN LOCK
+    figures["ref_delay_ns"] = ref_delay * 1e9
+    final = ripple(folder, header, cells, vdd, band, vctrl, ref_delay, offset, slope)
+    for index, charge in enumerate(final["charges"]):
+        figures[f"search_{index}_charge_fc"] = charge * 1e15
+    figures["static_offset_ps"] = final["offsets"][-1] * 1e12
     figures["vco_ghz"] = final["vco_ghz"]
-    figures["ripple_uv"] = final["amplitude"] * 1e6
     figures["vctrl_drift_uv_per_cycle"] = final["drift"] * 1e6
-    figures["spur_settle_db"] = final["spurs"][1] - final["spurs"][0]
+    figures["c1_drift_uv_per_cycle"] = final["filter_drift"] * 1e6
+    if not abs(final["drift"]) < BALANCED:
+        raise PumpError(f"vctrl drifts {final['drift'] * 1e6:.1f} uV a cycle in the judged windows, over "
+                        f"{BALANCED * 1e6:.0f} uV, so the run is not in balance", figures)
+
+    # LOADED GAIN BETWEEN THE BALANCED RUN AND A SECOND VCO BELOW IT
+    low = gain(folder, header, cells, vdd, band, vctrl - GAIN_STEP)
+    kvco, loaded_vctrl, change = spur.loaded_gain(final["points"], low, TARGET_HZ, GAIN_REACH, GAIN_SETTLED)
+    figures["kvco_mhz_per_v"] = kvco / 1e6
+    figures["kvco_settle_pct"] = 100 * change
+    figures["loaded_lock_vctrl_v"] = loaded_vctrl
+
+    # SPUR
+    spurs = [spur.spur_dbc(amplitude, kvco, 1 / final["reference"]) for amplitude in final["amplitudes"]]
+    figures["ripple_uv"] = final["amplitudes"][1] * 1e6
+    figures["spur_settle_db"] = spurs[1] - spurs[0]
     if abs(figures["spur_settle_db"]) > SETTLED_DB:
         raise PumpError(f"the spur moved {figures['spur_settle_db']:.2f} dB from one {WINDOW}-cycle window to the "
                         f"next, over {SETTLED_DB} dB, so the ripple has not settled", figures)
-    figures["spur_dbc"] = max(final["spurs"])
+    figures["spur_dbc"] = max(spurs)
     return figures
 
 
@@ -414,6 +603,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Reference spur of the PFD, pump and filter in lock")
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
     parser.add_argument("--out", default="build/pump")
+    parser.add_argument("--ref-delay", type=float, default=REF_DELAY, help="ref delay after the counter, s")
     arguments = parser.parse_args(argv)
 
     if "SIGNOFF_NETLIST" in os.environ:
@@ -425,12 +615,12 @@ def main(argv=None):
         vdd = CORNERS[arguments.corner][4]
         header = standalone_header(arguments.corner)
         corner = arguments.corner
-        folder = Path(arguments.out)
+        folder = Path(arguments.out).resolve()
         standalone_init(folder)
         cells = cell_text()
 
     try:
-        figures = run(folder, header, cells, vdd, corner)
+        figures = run(folder, header, cells, vdd, corner, arguments.ref_delay)
     except (PumpError, waveform.MeasurementError) as error:
         print(f"pump: {error.args[0]}", file=sys.stderr)
         if len(error.args) > 1:

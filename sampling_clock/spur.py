@@ -103,3 +103,102 @@ def zero_phase(phases, charges):
     upper = int(np.clip(np.searchsorted(charges, 0), 1, len(charges) - 1))
     low, high = upper - 1, upper
     return float(phases[low] - charges[low] * (phases[high] - phases[low]) / (charges[high] - charges[low]))
+
+
+# LOCKED WINDOWS
+
+def tank_span(crossings, start, periods):
+    """First and last of periods + 1 tank crossings from the first one at or after start."""
+    crossings = np.asarray(crossings, dtype=float)
+    if crossings.ndim != 1 or not np.all(np.isfinite(crossings)) or np.any(np.diff(crossings) <= 0):
+        raise MeasurementError("tank span: the crossings are not a rising list of times")
+    if periods < 1 or int(periods) != periods:
+        raise MeasurementError(f"tank span: {periods} periods is not a whole positive count")
+    first = int(np.searchsorted(crossings, start))
+    last = first + int(periods)
+    if last >= len(crossings):
+        raise MeasurementError(f"tank span: {periods} tank periods from {start:.4e} s run past the record")
+    return crossings[first], crossings[last]
+
+
+def tank_frequency(crossings, start, periods):
+    first, last = tank_span(crossings, start, periods)
+    return periods / (last - first)
+
+
+def window_mean(t, v, start, stop):
+    """Time average of a waveform sampled at uneven steps."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise MeasurementError("window mean: times and values differ in shape or are too few")
+    if not np.all(np.isfinite(v)) or np.any(np.diff(t) <= 0):
+        raise MeasurementError("window mean: the record holds a non-number or a time that does not rise")
+    if not stop > start or start < t[0] or stop > t[-1]:
+        raise MeasurementError(f"window mean: {start:.4e} to {stop:.4e} s lies outside the record")
+    inside = (t > start) & (t < stop)
+    grid = np.concatenate(([start], t[inside], [stop]))
+    level = np.interp(grid, t, v)
+    return float(np.sum((level[1:] + level[:-1]) / 2 * np.diff(grid)) / (stop - start))
+
+
+def window_drift(t, v, start, period, cycles):
+    """Change of the mean level a period, between two adjacent windows of cycles periods from start."""
+    if not period > 0 or cycles < 1 or int(cycles) != cycles:
+        raise MeasurementError(f"drift: period {period} or cycle count {cycles} is not usable")
+    width = cycles * period
+    first = window_mean(t, v, start, start + width)
+    second = window_mean(t, v, start + width, start + 2 * width)
+    return (second - first) / cycles
+
+
+def tank_charge(t, current, crossings, start, periods):
+    """Charge of a current over a whole number of tank periods from start, so that the tank ripple cancels."""
+    first, last = tank_span(crossings, start, periods)
+    return window_mean(t, current, first, last) * (last - first)
+
+
+# LOADED GAIN
+
+def loaded_gain(high, low, target, reach, settled):
+    """Gain and lock point from two copies of the VCO, each read in two windows as (frequency, vctrl) pairs.
+
+    The gain is the slope between the copies in the later window, and the earlier window must give the same
+    slope within the fraction settled. The lock point may lie up to reach outside the two control levels."""
+    if len(high) != 2 or len(low) != 2:
+        raise MeasurementError("loaded gain: each copy needs exactly two windows")
+    values = np.array([*high, *low], dtype=float)
+    if values.shape != (4, 2) or not np.all(np.isfinite(values)) or np.any(values[:, 0] <= 0):
+        raise MeasurementError(f"loaded gain: unusable readings {values.tolist()}")
+    gains = []
+    for (f_high, v_high), (f_low, v_low) in zip(high, low):
+        if not v_high > v_low:
+            raise MeasurementError(f"loaded gain: the upper copy sits at {v_high:.4f} V, not above {v_low:.4f} V")
+        gains.append((f_high - f_low) / (v_high - v_low))
+    if not gains[1] > 0:
+        raise MeasurementError(f"loaded gain: {gains[1]:.4e} Hz/V is not positive")
+    change = gains[1] / gains[0] - 1
+    if not abs(change) <= settled:
+        raise MeasurementError(f"loaded gain: moved {change:.2%} from one window to the next, so the VCO has not "
+                               f"settled")
+    (f_high, v_high), (f_low, v_low) = high[1], low[1]
+    level = v_low + (target - f_low) / gains[1]
+    if not v_low - reach <= level <= v_high + reach:
+        raise MeasurementError(f"loaded gain: the lock point {level:.4f} V lies outside {v_low:.4f} to "
+                               f"{v_high:.4f} V by more than {reach:.3f} V")
+    return gains[1], level, change
+
+
+# BALANCE SEARCH
+
+def next_offset(offset, charge, slope, largest):
+    """One Newton step of the fb offset on the transfer slope: the charge a cycle that vctrl's tie takes up must
+    reach zero, as it does in lock."""
+    values = np.array([offset, charge, slope, largest], dtype=float)
+    if not np.all(np.isfinite(values)) or not slope > 0 or not largest > 0:
+        raise MeasurementError(f"next offset: offset {offset}, charge {charge}, slope {slope} or largest move "
+                               f"{largest} is not usable")
+    move = -charge / slope
+    if abs(move) > largest:
+        raise MeasurementError(f"next offset: a move of {move * 1e12:.1f} ps is over {largest * 1e12:.0f} ps")
+    return offset + move

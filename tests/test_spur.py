@@ -3,7 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from sampling_clock.spur import boxcar, harmonic_amplitude, lock_point, spur_dbc, zero_phase
+from sampling_clock.spur import (boxcar, harmonic_amplitude, loaded_gain, lock_point, next_offset, spur_dbc, tank_charge,
+                                  tank_frequency, tank_span, window_drift, window_mean, zero_phase)
 from sampling_clock.waveform import MeasurementError
 
 REF = 45e6
@@ -182,11 +183,23 @@ def model_delay(deck, model):
 @pytest.mark.parametrize("offset", [48.94e-12, -12.37e-12])
 def test_ripple_deck_puts_fb_behind_ref_by_the_offset(offset):
     from sampling_clock.pump import ripple_deck
-    deck = ripple_deck("* header", "* cells", 1.8, 2, 0.71, 1.2e-9, offset, "ripple.txt", 16)
+    deck = ripple_deck("* header", "* cells", 1.8, 2, 0.71, 1.2e-9, offset, 500e-6, "ripple.txt")
     assert model_delay(deck, "ref_delay") == pytest.approx(1.2e-9, abs=1e-15)
     assert model_delay(deck, "fb_delay") - model_delay(deck, "ref_delay") == pytest.approx(offset, abs=1e-15)
     assert "div_factor=32" in deck
     assert "PULSE" not in deck
+
+
+def test_ripple_deck_releases_vctrl_before_the_judged_windows():
+    import re
+    from sampling_clock.pump import RIPPLE_READ, ripple_deck
+    deck = ripple_deck("* header", "* cells", 1.8, 2, 0.71, 1e-9, 30e-12, 500e-6, "ripple.txt")
+    tie = re.search(r"^Bhold held 0 I=\(v\(held\)-0\.710000\)\*0\.005\*pwl\(time, 0, 1, (\S+), 1, (\S+), 0, 1, 0\)$",
+                    deck, re.MULTILINE)
+    assert tie, "vctrl is not tied to the lock point"
+    assert float(tie.group(1)) < float(tie.group(2)) < RIPPLE_READ
+    assert "Rtie vctrl tie 200" in deck
+    assert "Rtie_c1 xlpf.c1_top tie_c1 200" in deck
 
 
 def test_locked_period_is_the_mean_spacing():
@@ -231,8 +244,204 @@ def test_transfer_window_holds_each_pulse_and_no_other():
     assert ref_edge + SWING + 1e-9 < stop < ref_edge - SWING + REF_PERIOD
 
 
-def test_every_corner_has_a_tank_phase():
-    from sampling_clock.loop import PRESETS
-    from sampling_clock.pump import CORNERS, REF_PERIOD, TANK_DELAY
-    assert set(TANK_DELAY) == set(CORNERS) == set(PRESETS)
-    assert all(0 < delay < REF_PERIOD / 4 for delay in TANK_DELAY.values())
+def test_one_ref_delay_serves_every_corner():
+    import sampling_clock.pump as pump
+    assert not hasattr(pump, "TANK_DELAY")
+    assert 0 < pump.REF_DELAY < pump.REF_PERIOD / 4
+
+
+# LOCKED WINDOWS
+
+TANK = 1 / 1.44e9
+
+
+def tank_record(cycles=3, drift=0.0, current=0.0):
+    """A 45 MHz ripple and a tank ripple on a level that drifts, and a pump current with a tank ripple."""
+    t = np.arange(0.0, cycles * PERIOD, 1.1e-12)
+    level = 0.8 + drift * t / PERIOD + 1e-3 * np.cos(2 * np.pi * REF * t + 0.3)
+    tank = 20e-3 * np.sin(2 * np.pi * 2 * t / TANK + 0.7)
+    pump = current + 3e-4 * np.sin(2 * np.pi * 2 * t / TANK)
+    crossings = 0.13 * TANK + TANK * np.arange(int(cycles * PERIOD / TANK) - 1)
+    return t, level, level + tank, pump, crossings
+
+
+def test_tank_frequency_counts_whole_periods():
+    crossings = 0.4e-9 + TANK * np.arange(100)
+    assert tank_frequency(crossings, 1e-9, 32) == pytest.approx(1.44e9, rel=1e-12)
+    assert tank_span(crossings, 1e-9, 32) == pytest.approx((0.4e-9 + TANK, 0.4e-9 + 33 * TANK), rel=1e-12)
+
+
+def test_tank_span_past_the_record_or_garbled_fails():
+    crossings = TANK * np.arange(40)
+    with pytest.raises(MeasurementError):
+        tank_span(crossings, 10 * TANK, 32)
+    with pytest.raises(MeasurementError):
+        tank_span(crossings[::-1], 0.0, 32)
+    garbled = crossings.copy()
+    garbled[5] = np.nan
+    with pytest.raises(MeasurementError):
+        tank_span(garbled, 0.0, 32)
+
+
+def test_tank_charge_of_a_known_current():
+    t, _, _, pump, crossings = tank_record(current=2e-6)
+    assert tank_charge(t, pump, crossings, 0.5 * PERIOD, 32) == pytest.approx(2e-6 * PERIOD, rel=1e-4)
+
+
+def test_window_mean_of_a_ramp_and_garbled_record():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    assert window_mean(t, 2 * t, 0.5, 3.5) == pytest.approx(4.0)
+    with pytest.raises(MeasurementError):
+        window_mean(t, np.array([0.0, np.nan, 1.0, 2.0]), 0.5, 3.5)
+    with pytest.raises(MeasurementError):
+        window_mean(t, 2 * t, 0.5, 4.5)
+
+
+@pytest.mark.parametrize("drift", [7e-6, -7e-6, 0.0])
+def test_drift_reads_a_known_ramp_under_both_ripples(drift):
+    t, _, vctrl, _, _ = tank_record(cycles=5, drift=drift)
+    smooth_t, smooth_v = boxcar(t, vctrl, TANK)
+    assert window_drift(smooth_t, smooth_v, 0.4 * PERIOD, PERIOD, 2) == pytest.approx(drift, abs=0.05e-6)
+
+
+def test_drift_window_outside_the_record_fails():
+    t, level, _, _, _ = tank_record(cycles=3)
+    with pytest.raises(MeasurementError):
+        window_drift(t, level, 0.5 * PERIOD, PERIOD, 2)
+    with pytest.raises(MeasurementError):
+        window_drift(t, level, 0.0, PERIOD, 0)
+
+
+# LOADED GAIN
+
+def copy_readings(level, gain=75e6, lock=0.75, moved=0.0):
+    """Two windows of one VCO copy on a straight tuning curve through 1.44 GHz at lock."""
+    return [(1.44e9 + gain * (level - lock), level), (1.44e9 + gain * (1 + moved) * (level - 1e-4 - lock), level - 1e-4)]
+
+
+def test_loaded_gain_and_lock_point_between_the_copies():
+    gain, level, change = loaded_gain(copy_readings(0.78), copy_readings(0.73), 1.44e9, 0.025, 0.01)
+    assert gain == pytest.approx(75e6, rel=1e-9)
+    assert level == pytest.approx(0.75, abs=1e-9)
+    assert change == pytest.approx(0.0, abs=1e-9)
+
+
+def test_loaded_gain_swapped_copies_fail():
+    with pytest.raises(MeasurementError):
+        loaded_gain(copy_readings(0.73), copy_readings(0.78), 1.44e9, 0.025, 0.01)
+
+
+def test_loaded_gain_still_settling_fails():
+    high = copy_readings(0.78, moved=0.03)
+    low = copy_readings(0.73)
+    with pytest.raises(MeasurementError, match="settled"):
+        loaded_gain(high, low, 1.44e9, 0.025, 0.01)
+
+
+@pytest.mark.parametrize("lock", [0.68, 0.83])
+def test_loaded_gain_lock_point_far_outside_fails(lock):
+    with pytest.raises(MeasurementError, match="outside"):
+        loaded_gain(copy_readings(0.78, lock=lock), copy_readings(0.73, lock=lock), 1.44e9, 0.025, 0.01)
+
+
+def test_loaded_gain_garbled_reading_fails():
+    high = copy_readings(0.78)
+    high[1] = (float("nan"), 0.78)
+    with pytest.raises(MeasurementError):
+        loaded_gain(high, copy_readings(0.73), 1.44e9, 0.025, 0.01)
+    with pytest.raises(MeasurementError):
+        loaded_gain(copy_readings(0.78)[:1], copy_readings(0.73), 1.44e9, 0.025, 0.01)
+
+
+# BALANCE SEARCH
+
+def test_next_offset_newton_step_on_the_slope():
+    # the tie takes up 5 fC a cycle at 40 ps with 500 uA: fb must come 10 ps earlier
+    assert next_offset(40e-12, 5e-15, 500e-6, 200e-12) == pytest.approx(30e-12, abs=1e-18)
+    assert next_offset(40e-12, -5e-15, 500e-6, 200e-12) == pytest.approx(50e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("offset, charge, slope", [(40e-12, float("nan"), 500e-6), (float("nan"), 5e-15, 500e-6),
+                                                   (40e-12, 5e-15, 0.0), (40e-12, 5e-15, -500e-6),
+                                                   (40e-12, 150e-15, 500e-6)])
+def test_next_offset_unusable_readings_or_a_long_move_fail(offset, charge, slope):
+    with pytest.raises(MeasurementError):
+        next_offset(offset, charge, slope, 200e-12)
+
+
+def test_balance_slope_uses_the_pair_around_zero():
+    from sampling_clock.pump import balance_slope
+    phases = [-2e-9, 0.0, 2e-9]
+    assert balance_slope(phases, [-1.04e-12, -20e-15, 0.98e-12]) == pytest.approx(0.5e-3, rel=1e-9)
+    assert balance_slope(phases, [-1.02e-12, 20e-15, 1.04e-12]) == pytest.approx(0.52e-3, rel=1e-9)
+
+
+def search_echo(offsets, charges, altered=(1.6e-7, 2.5e-7)):
+    lines = [f"charge {index} {charge:.6e}" for index, charge in enumerate(charges)]
+    lines += [f"offset {index} {offset:.6e}" for index, offset in enumerate(offsets)]
+    lines += [f"altered {index} {when:.6e}" for index, when in enumerate(altered)]
+    return "\n".join(lines) + "\n"
+
+
+def test_search_record_accepts_the_rule_and_refuses_another_move():
+    from sampling_clock.pump import LARGEST_MOVE, PumpError, search_record
+    charge = lambda offset: 450e-6 * (offset - 26e-12)
+    offsets = [40e-12]
+    for _ in range(2):
+        offsets.append(next_offset(offsets[-1], charge(offsets[-1]), 500e-6, LARGEST_MOVE))
+    charges = [charge(offset) for offset in offsets[:2]]
+    found, read, altered = search_record(search_echo(offsets, charges), 500e-6)
+    assert found[-1] == pytest.approx(26e-12, abs=0.2e-12)
+    assert read == pytest.approx(charges, rel=1e-5)
+    assert altered == pytest.approx([1.6e-7, 2.5e-7])
+    with pytest.raises(PumpError, match="rule"):
+        search_record(search_echo(offsets[:2] + [offsets[2] + 1e-12], charges), 500e-6)
+
+
+@pytest.mark.parametrize("text", ["charge 0 5e-15\noffset 0 4e-11\n",
+                                  "charge 0 failed\ncharge 1 1e-15\noffset 0 4e-11\noffset 1 3e-11\n"
+                                  "offset 2 3e-11\naltered 0 1.6e-7\naltered 1 2.5e-7\n",
+                                  "first_edge failed\n", "offset 1 failed\n",
+                                  "charge 0 5x-15\ncharge 1 1e-15\noffset 0 4e-11\noffset 1 3e-11\n"
+                                  "offset 2 3e-11\naltered 0 1.6e-7\naltered 1 2.5e-7\n"])
+def test_search_record_missing_failed_or_garbled_step_fails(text):
+    from sampling_clock.pump import PumpError, search_record
+    with pytest.raises(PumpError):
+        search_record(text, 500e-6)
+
+
+def test_alteration_between_edges_only():
+    from sampling_clock.pump import PumpError, check_alterations
+    edges = 8e-9 + PERIOD * np.arange(8)
+    check_alterations(edges, [edges[3] + PERIOD / 4, edges[6] + PERIOD / 4], PERIOD)
+    for when in (edges[3] + 0.5e-9, edges[3] + PERIOD / 2 - 1e-9, edges[0] - 1e-9):
+        with pytest.raises(PumpError):
+            check_alterations(edges, [when], PERIOD)
+
+
+def test_search_in_ngspice_balances_a_known_pump(tmp_path):
+    """The pump gives 500 uA for as long as ref leads fb, less 1 uA throughout, and the load draws 2 uA, so the
+    ties take up nothing at 3 uA x 32 tank periods / 500 uA, 133.3 ps, though the slope given is 5 % low."""
+    import subprocess
+    from sampling_clock import pump
+    iup, bias, load = 500e-6, 1e-6, 2e-6
+    period = 32 / 1.44e9
+    end = sum(pump.SEARCH[-1]) + 2
+    lines = ["balance search on a behavioural pump",
+             "Vp vco_p 0 SIN(0 0.3 1.44e9)", "Vn vco_n 0 SIN(0 -0.3 1.44e9)",
+             *pump.locked_clocks(1.8, 1e-9, 150e-12),
+             f"Bpump 0 vctrl I={iup}*max(0, v(ref)/1.8-v(fb)/{pump.FB_HIGH})-{bias}",
+             f"Iload vctrl 0 {load}", "Cvctrl vctrl 0 1p", "Rfilter vctrl top 10k", "Cfilter top 0 10p",
+             *pump.hold(0.9, (end * period, (end + 1) * period), ("vctrl", "top")),
+             ".control",
+             *pump.search_control(1.8, 1e-9, 150e-12, 0.95 * iup, end * period, "search.txt",
+                                  ["v(ref)", "v(vco_p)", "v(vco_n)", "i(Vtie)", "i(Vtie_c1)"]),
+             ".endc", ".end"]
+    (tmp_path / "search.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0
+    offsets, charges, altered = pump.search_record(done.stdout, 0.95 * iup)
+    assert charges[0] == pytest.approx(iup * 150e-12 - (bias + load) * period, rel=0.01)
+    assert offsets[0] == pytest.approx(150e-12, abs=1e-16)
+    assert offsets[-1] == pytest.approx((bias + load) * period / iup, abs=0.2e-12)
+    assert len(altered) == len(pump.SEARCH)
