@@ -181,8 +181,8 @@ def locked_clocks(vdd, ref_delay, fb_delay):
     ]
 
 
-def head(title, header, cells, vdd, bias=True):
-    lines = [
+def head(title, header, cells, vdd):
+    return [
         title,
         header.rstrip(),
         cells.rstrip(),
@@ -191,10 +191,9 @@ def head(title, header, cells, vdd, bias=True):
         "* SUPPLY AND BIAS",
         f"Vsupply VDD 0 {vdd}",
         f"Ven vco_en 0 {vdd}",
+        "Xbias VDD 0 vco_en icp vtail vvar1 vvar2 vvar3 vpreset bias",
+        "",
     ]
-    if bias:
-        lines.append("Xbias VDD 0 vco_en icp vtail vvar1 vvar2 vvar3 vpreset bias")
-    return lines + [""]
 
 
 def vco_deck(header, cells, vdd, band):

@@ -59,3 +59,7 @@ The machine was shared, so the CPU time was compared with the two benches run on
 | tt | 1.04 CPU-min | 1.06 CPU-min | back to back |
 | ss | 1.01 CPU-min | 0.97 CPU-min | back to back |
 | ff | 1.40 CPU-min | 1.24 CPU-min | 20 minutes apart |
+
+## Later change
+
+The ripple run is now brought into balance by the bench itself, the VCO gain is read from a loaded and settled VCO, and one `ref` delay serves every corner in place of the worst of four phases. The tables above are from the earlier bench. The cause and the figures of the change are in `pump-balanced-run.md`.
