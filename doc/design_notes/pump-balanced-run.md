@@ -44,7 +44,7 @@ The held tuning run now gives only the lock point, with shorter levels (80 ns, t
 | `lock_vctrl_v` (held) | 0.711 | 0.709 | 0.976 | 0.752 |
 | `loaded_lock_vctrl_v` | | 0.723 | 0.976 | 0.759 |
 
-The static offsets differ from the loop's (23.8, 0.9 and 24.8 ps) because this bench drives the PFD with clean 100 ps edges, while the loop's `fb` comes slowly from the divider (`pump-static-offset.md`). The spur is now set by the shape of the pump pulses alone and lies 48 dB or more below the specification's -40 dBc at every corner. The VCO gain here is the settled gain, and at 45 MHz the varactor gate networks leave the VCO less gain than that, so the spur errs high.
+The static offsets differ from the loop's (23.8, 0.9 and 24.8 ps) because this bench drives the PFD with clean 100 ps edges, while the loop's `fb` comes slowly from the divider (`pump-static-offset.md`). In balance the spur comes from the shape of the pump pulses, and it lies 48 dB or more below the specification's -40 dBc at every corner. The VCO gain here is the settled gain, and at 45 MHz the varactor gate networks leave the VCO less gain than that, so the spur errs high.
 
 ## Attempts at the balance
 
@@ -69,7 +69,16 @@ The phase at which the pump pulse meets the tank is set in the loop by the ILFD 
 | 1.1736 ns | -91.4 dBc | +2.52 uV | +0.51 uV | 44.8 |
 | 1.2604 ns | refused | +16.9 uV | +3.39 uV | 32.3 |
 
-The two phases that balanced differ by 2.4 dB, against 8.0 dB between the same two phases in the old bench (`pump-spur-settling.md`). At 1.2604 ns the ties took up -3.9 fC a cycle before the last move and 0.14 fC after it, yet the free run then drifted, so the tied and the free VCO do not draw the same charge there, by about 0.5 fC a cycle. We have not traced this. The bench therefore does not show that the spur is free of the tank phase, and it does not search the phase. A change that moves the phase can make it refuse the run, but it cannot make it pass unbalanced. The phase at 1.0868 ns and the other corners were not run.
+The same move by half a period at ss and ff (same command with `--corner ss` and `--corner ff`, and the 1.0000 ns rows from the results above):
+
+| corner | ref delay | `spur_dbc` | vctrl drift | C1 drift | `static_offset_ps` |
+|---|---|---|---|---|---|
+| ss | 1.0000 ns | -88.2 dBc | -3.95 uV | +0.15 uV | 41.2 |
+| ss | 1.2604 ns | refused | -51.5 uV | -7.80 uV | 36.2 |
+| ff | 1.0000 ns | -92.3 dBc | -0.13 uV | -0.13 uV | 35.4 |
+| ff | 1.2604 ns | -92.5 dBc | -7.77 uV | -1.94 uV | 30.0 |
+
+At tt the two phases that balanced differ by 2.4 dB, against 8.0 dB between the same two phases in the old bench (`pump-spur-settling.md`), and at ff the two differ by 0.2 dB. At 1.2604 ns at tt the ties took up -3.9 fC a cycle before the last move and 0.14 fC after it, yet the free run then drifted, so the tied and the free VCO do not draw the same charge there, by about 0.5 fC a cycle. At ss the same phase left the run 51.5 uV a cycle out of balance. We have not traced this. The bench therefore does not show that the spur is free of the tank phase, and it does not search the phase. A change that moves the phase can make it refuse the run, but it cannot make it pass unbalanced. The phase at 1.0868 ns was not run, and 1.1736 ns was run at tt only.
 
 ## Cost
 
@@ -83,4 +92,4 @@ The new and old benches were run side by side at tt on the same loaded machine (
 | second VCO | | 82.4 s |
 | total | 5.52 CPU-min | 7.74 CPU-min |
 
-The new bench costs 1.40 times the old one. CPU time on this machine grows with its load, and the old bench took 3.94 CPU-minutes at tt when the machine was quieter.
+The new bench costs 1.40 times the old one. In the same session it took 6.71 and 7.36 CPU-minutes at ss and ff. CPU time on this machine grows with its load, and the old bench took 3.94 CPU-minutes at tt when the machine was quieter.
