@@ -1,3 +1,4 @@
+import copy
 import json
 import math
 from dataclasses import asdict, dataclass, field, fields
@@ -9,6 +10,7 @@ BANDS = 8
 TRIMS = 16
 SUBSTEP = 0.5e-9    # longest step of the phase integration while the filter moves
 TIME_TOLERANCE = 1e-15
+BANDWIDTH_HZ = (1e6, 3e6)           # limits of the unity-gain frequency, to pick the nearer one
 
 
 def _placeholder_bands():
@@ -50,12 +52,15 @@ class Params:
     pump_up_a: list = field(default_factory=list)
     pump_dn_a: list = field(default_factory=list)
     icp_nominal_a: float = 500e-6
-    r_nominal_ohm: float = 10e3
+    r_nominal_ohm: float = 7.5e3
     c2_mim_f: float = 0.0
     vctrl_cap_f: float = 0.0
     kvco_hz_per_v: float = 0.0           # measured gain at the lock point; 0 takes it from the tuning curve
     vco_settle_hz: float = 0.0           # VCO above its tuning curve at vco_start_s after vco_en, decaying
     vco_settle_s: float = 1e-6
+    vco_fast_ratio: float = 1.0          # share of a vctrl step that the VCO follows at once
+    vco_lag_s: float = 0.0               # the rest follows with this time constant (varactor gate networks)
+    vctrl_cap_fast_ratio: float = 1.0    # the same share for the varactor capacitance on vctrl
     generator: str = "placeholder values typed in from the plan, not fitted"
 
     def to_json(self, path):
@@ -83,6 +88,10 @@ class Params:
             raise ValueError("filter values, reference and division ratio must be positive")
         if not self.lock_low_hz < self.lock_high_hz:
             raise ValueError("the ILFD lock range is empty")
+        if self.vco_lag_s < 0 or not (0 < self.vco_fast_ratio <= 2 and 0 < self.vctrl_cap_fast_ratio <= 2):
+            raise ValueError("the varactor lag needs a time constant of at least 0 and positive fast shares")
+        if not 0 <= self.vctrl_cap_f <= self.c2_f:
+            raise ValueError("the varactor capacitance on vctrl is more than the whole of C2")
 
     # Derived quantities
     def vco_hz(self, vctrl, band):
@@ -136,6 +145,7 @@ class Pll:
         self.time = float(time)
         self.vctrl = params.vctrl_preset_v
         self.vc1 = params.vctrl_preset_v
+        self.vlag = params.vctrl_preset_v      # vctrl as the slow part of the varactors follows it
         self.vco_phase = 0.0           # VCO cycles
         self.ring_phase = 0.0          # ring cycles at 720 MHz; fb rises at every 16th
         self.up = False
@@ -170,26 +180,70 @@ class Pll:
         return vco_hz / 2 - numpy.sign(excess) * beat
 
     # Filter solved exactly for a constant pump current
-    def _filter(self, elapsed, current):
-        """vctrl, the C1 voltage and the integral of vctrl from the present time, each at the elapsed times."""
-        params = self.params
-        total = params.c1_f + params.c2_f
-        series = params.c1_f * params.c2_f / total
-        tau = params.r_ohm * series
-        start = (params.c1_f * self.vc1 + params.c2_f * self.vctrl) / total
-        mean = start + current * elapsed / total
-        settled = current * params.r_ohm * params.c1_f / total
-        decay = numpy.exp(-elapsed / tau)
-        difference = settled + (self.vctrl - self.vc1 - settled) * decay
-        area = (start * elapsed + current * elapsed ** 2 / (2 * total)
-                + params.c1_f / total * (settled * elapsed + (self.vctrl - self.vc1 - settled) * tau * (1 - decay)))
-        return mean + params.c1_f / total * difference, mean - params.c2_f / total * difference, area
+    def _modes(self):
+        """Decay modes of the filter's differences vctrl - C1 voltage and vctrl - vlag.
 
-    def _vco_cycles(self, vctrl, area, elapsed):
-        """VCO cycles in each step: the tuning curve is linear across a step, and vctrl is integrated exactly."""
+        The varactors draw rc Cv at once and the rest of Cv through vlag, and the VCO sees r vctrl + (1 - r) vlag.
+        The charge on the filter only integrates the pump current, so the differences carry every decay."""
+        params = self.params
+        key = (params.r_ohm, params.c1_f, params.c2_f, params.vctrl_cap_f, params.vco_fast_ratio,
+               params.vctrl_cap_fast_ratio, params.vco_lag_s)
+        if getattr(self, "_modes_key", None) == key:
+            return self._modes_value
+        lag = params.vco_lag_s
+        ratio, cap_ratio = (params.vco_fast_ratio, params.vctrl_cap_fast_ratio) if lag > 0 else (1.0, 1.0)
+        slow = (1 - cap_ratio) * params.vctrl_cap_f
+        prompt = params.c2_f - slow
+        total = params.c2_f + params.c1_f
+        r = params.r_ohm
+        if lag > 0:
+            decay = numpy.array([[-(1 / (r * prompt) + 1 / (r * params.c1_f)), -slow / (lag * prompt)],
+                                 [-1 / (r * prompt), -(slow / (lag * prompt) + 1 / lag)]])
+            drive = numpy.array([1 / prompt, 1 / prompt])
+            weights = numpy.array([params.c1_f / total, slow / total])       # vctrl = mean + weights . differences
+            tuning = weights - numpy.array([0.0, 1 - ratio])
+        else:
+            decay = numpy.array([[-(1 / (r * prompt) + 1 / (r * params.c1_f))]])
+            drive = numpy.array([1 / prompt])
+            weights = tuning = numpy.array([params.c1_f / total])
+        rates, vectors = numpy.linalg.eig(decay)
+        if numpy.any(abs(rates.imag) > 1e-9 * abs(rates.real)) or numpy.any(rates.real >= 0):
+            raise ValueError("the filter with the varactor lag has a mode that does not decay")
+        self._modes_key = key
+        self._modes_value = (rates.real, vectors.real, numpy.linalg.inv(vectors.real),
+                             -numpy.linalg.solve(decay, drive), weights, tuning, total)
+        return self._modes_value
+
+    def tuning_v(self):
+        """The voltage that sets the VCO frequency on the tuning curve."""
+        ratio = self.params.vco_fast_ratio if self.params.vco_lag_s > 0 else 1.0
+        return ratio * self.vctrl + (1 - ratio) * self.vlag
+
+    def _filter(self, elapsed, current):
+        """vctrl, the C1 voltage, vlag, the tuning voltage and its integral from the present time, at the elapsed times."""
+        rates, vectors, inverse, settled, weights, tuning, total = self._modes()
+        lagged = len(rates) == 2
+        differences = numpy.array([self.vctrl - self.vc1, self.vctrl - self.vlag][:len(rates)])
+        mean = self.vctrl - weights @ differences
+        settled = settled * current
+        elapsed = numpy.asarray(elapsed, dtype=float)
+        decay = numpy.exp(numpy.outer(elapsed, rates))
+        start = inverse @ (differences - settled)
+        moved = settled + (decay * start) @ vectors.T
+        integral = settled * elapsed[:, None] + ((decay - 1) / rates * start) @ vectors.T
+        level = mean + current * elapsed / total
+        vctrl = level + moved @ weights
+        vc1 = vctrl - moved[:, 0]
+        vlag = vctrl - moved[:, 1] if lagged else vctrl
+        tune = level + moved @ tuning
+        area = mean * elapsed + current * elapsed ** 2 / (2 * total) + integral @ tuning
+        return vctrl, vc1, vlag, tune, area
+
+    def _vco_cycles(self, tune, area, elapsed):
+        """VCO cycles in each step: the tuning curve is linear across a step, and the tuning voltage is integrated exactly."""
         params = self.params
         step = numpy.diff(elapsed)
-        start, end = vctrl[:-1], vctrl[1:]
+        start, end = tune[:-1], tune[1:]
         low = params.vco_hz(start, self.band)
         moved = end - start
         tiny = abs(moved) < 1e-6
@@ -209,17 +263,17 @@ class Pll:
         params = self.params
         span = end - self.time
         if not self.loop_en:
-            self.vctrl = self.vc1 = params.vctrl_preset_v
+            self.vctrl = self.vc1 = self.vlag = params.vctrl_preset_v
         current = self.pump_current(self.vctrl) if self.loop_en else 0.0
-        moving = current != 0.0 or abs(self.vctrl - self.vc1) > 1e-9
+        moving = current != 0.0 or abs(self.vctrl - self.vc1) > 1e-9 or abs(self.vctrl - self.vlag) > 1e-9
         steps = max(1, math.ceil(span / SUBSTEP)) if moving else 1
         elapsed = numpy.linspace(0.0, span, steps + 1)
-        vctrl, vc1, area = self._filter(elapsed, current)
+        vctrl, vc1, vlag, tune, area = self._filter(elapsed, current)
 
         # Inside the lock range the ring is exactly half the VCO, outside it beats and is integrated by trapezoids
         if self.vco_running(self.time):
-            vco_cycles = self._vco_cycles(vctrl, area, elapsed)
-            vco = params.vco_hz(vctrl, self.band)
+            vco_cycles = self._vco_cycles(tune, area, elapsed)
+            vco = params.vco_hz(tune, self.band)
             low, high = self.lock_range_hz()
             if numpy.all((vco >= low) & (vco <= high)):
                 ring_cycles = vco_cycles / 2
@@ -240,9 +294,9 @@ class Pll:
                 fraction = (16 * multiple - ring_phase[index]) / (ring_phase[index + 1] - ring_phase[index])
                 crossings.append(self.time + elapsed[index] + fraction * (elapsed[index + 1] - elapsed[index]))
 
-        state = (end, float(numpy.clip(vctrl[-1], params.vctrl_min_v - 0.2, params.vctrl_max_v + 0.2)),
-                 float(numpy.clip(vc1[-1], params.vctrl_min_v - 0.2, params.vctrl_max_v + 0.2)),
-                 float(vco_phase[-1]), float(ring_phase[-1]))
+        low, high = params.vctrl_min_v - 0.2, params.vctrl_max_v + 0.2
+        state = (end, float(numpy.clip(vctrl[-1], low, high)), float(numpy.clip(vc1[-1], low, high)),
+                 float(vco_phase[-1]), float(ring_phase[-1]), float(numpy.clip(vlag[-1], low, high)))
         return state, crossings
 
     # PFD events
@@ -304,8 +358,8 @@ class Pll:
                     # With no divider delay the crossing sits on the end of the step, where rounding can lose it
                     if not delayed:
                         delayed = [target]
-                        state = state[:4] + (16 * math.ceil(state[4] / 16 - 1e-9) + 1e-12,)
-                self.time, self.vctrl, self.vc1, self.vco_phase, self.ring_phase = state
+                        state = state[:4] + (16 * math.ceil(state[4] / 16 - 1e-9) + 1e-12,) + state[5:]
+                self.time, self.vctrl, self.vc1, self.vco_phase, self.ring_phase, self.vlag = state
                 self.fb_pending = sorted(self.fb_pending + delayed)
 
             # Events due now
@@ -330,7 +384,7 @@ class Pll:
 
         Earlier fb edges fall one divider period apart before it."""
         if self.vco_running(self.time):
-            ring = float(self.ring_hz(self.params.vco_hz(self.vctrl, self.band)))
+            ring = float(self.ring_hz(self.params.vco_hz(self.tuning_v(), self.band)))
         else:
             ring = self.params.ring_hz[self.trim]
         lead = edge_time - self.params.divider_delay_s - self.time
@@ -341,28 +395,50 @@ class Pll:
 
 
 # SMALL-SIGNAL LOOP
-def open_loop_gain(params, frequency_hz):
-    """Loop gain at the locked operating point, with the half-period sampling delay and the divider delay."""
+def varactor_lag(params, s):
+    """VCO gain and varactor capacitance against their settled values, as their gate networks let them follow vctrl."""
+    if params.vco_lag_s <= 0:
+        return numpy.ones_like(s), numpy.ones_like(s)
+    pole = 1 + s * params.vco_lag_s
+    return (1 + s * params.vco_fast_ratio * params.vco_lag_s) / pole, (1 + s * params.vctrl_cap_fast_ratio * params.vco_lag_s) / pole
+
+
+def lag_pole_zero_hz(params):
+    """Pole and zero of the VCO's tuning response; none without a lag."""
+    if params.vco_lag_s <= 0:
+        return None, None
+    pole = 1 / (2 * math.pi * params.vco_lag_s)
+    return pole, pole / params.vco_fast_ratio
+
+
+def open_loop_gain(params, frequency_hz, gain_hz_per_v=None):
+    """Loop gain at the locked operating point, with the half-period sampling delay, the divider delay and the
+    varactor lag; gain_hz_per_v replaces the lock point's VCO gain."""
     frequency_hz = numpy.asarray(frequency_hz, dtype=float)
     s = 2j * numpy.pi * frequency_hz
-    vctrl, gain_hz_per_v = params.lock_point()
+    vctrl, gain = params.lock_point()
+    if gain_hz_per_v is not None:
+        gain = gain_hz_per_v
     up, down = params.pump_a(vctrl)
     icp = (up + down) / 2
-    total = params.c1_f + params.c2_f
-    series = params.c1_f * params.c2_f / total
-    impedance = (1 + s * params.r_ohm * params.c1_f) / (s * total * (1 + s * params.r_ohm * series))
+    tuning, capacitance = varactor_lag(params, s)
+    admittance = (s * (params.c2_f - params.vctrl_cap_f * (1 - capacitance))
+                  + s * params.c1_f / (1 + s * params.r_ohm * params.c1_f))
     delay = 1 / (2 * params.ref_hz) + params.divider_delay_s
-    return icp * impedance * gain_hz_per_v / (params.n * s) * numpy.exp(-s * delay)
+    return icp / admittance * gain * tuning / (params.n * s) * numpy.exp(-s * delay)
 
 
-def loop_figures(params):
+def loop_figures(params, gain_hz_per_v=None):
     """Unity-gain frequency in Hz and phase margin in degrees."""
+    def gain(frequency):
+        return open_loop_gain(params, frequency, gain_hz_per_v)
+
     low, high = 1e3, 1e9
-    if abs(open_loop_gain(params, low)) < 1 or abs(open_loop_gain(params, high)) > 1:
+    if abs(gain(low)) < 1 or abs(gain(high)) > 1:
         raise ValueError("the loop gain does not cross unity between 1 kHz and 1 GHz")
     for _ in range(100):
         middle = math.sqrt(low * high)
-        if abs(open_loop_gain(params, middle)) > 1:
+        if abs(gain(middle)) > 1:
             low = middle
         else:
             high = middle
@@ -370,8 +446,57 @@ def loop_figures(params):
 
     # Unwrap the phase from 1 kHz, because the delay can take it past -180 degrees
     sweep = numpy.geomspace(1e3, unity, 400)
-    phase = numpy.unwrap(numpy.angle(open_loop_gain(params, sweep)))
+    phase = numpy.unwrap(numpy.angle(gain(sweep)))
     return unity, 180 + math.degrees(phase[-1])
+
+
+def lock_range_v(params, band=None):
+    """The lowest and highest vctrl at which a part can lock in this band.
+
+    Calibration keeps the band whose frequency at the preset is nearest n times the reference, so a part locks
+    where this band's curve lies within half a band step of its frequency at the preset, the curve moved as a whole."""
+    band = params.lock_band() if band is None else band
+    preset = params.vctrl_preset_v
+    here = float(params.vco_hz(preset, band))
+
+    def half_step(code):
+        return abs(here - float(params.vco_hz(preset, code))) / 2
+
+    # A lower code is faster; the outermost bands take the step to their one neighbour on both sides
+    above = half_step(band - 1) if band > 0 else half_step(band + 1)
+    below = half_step(band + 1) if band < BANDS - 1 else half_step(band - 1)
+    vctrl_points, frequency = (numpy.asarray(values, dtype=float) for values in params.bands[band])
+    fine = numpy.linspace(vctrl_points[0], vctrl_points[-1], 4001)
+    curve = numpy.interp(fine, vctrl_points, frequency)
+    inside = fine[(curve >= here - below) & (curve <= here + above)]
+    if len(inside) == 0 or inside[0] <= vctrl_points[0] or inside[-1] >= vctrl_points[-1]:
+        raise ValueError(f"band {band}'s tuning curve does not span half a band step either side of the preset")
+    return float(inside[0]), float(inside[-1])
+
+
+def range_gains(params, band=None):
+    """VCO gains in Hz/V over the lock range: the lock point's own and the slope of every curve segment in the range."""
+    band = params.lock_band() if band is None else band
+    low, high = lock_range_v(params, band)
+    vctrl_points, frequency = (numpy.asarray(values, dtype=float) for values in params.bands[band])
+    slopes = numpy.diff(frequency) / numpy.diff(vctrl_points)
+    touching = (vctrl_points[1:] > low) & (vctrl_points[:-1] < high)
+    gains = [float(value) for value in slopes[touching]]
+    gains.append(params.lock_point(band)[1])
+    if min(gains) <= 0:
+        raise ValueError(f"band {band}'s tuning curve falls somewhere in its lock range")
+    return gains
+
+
+def judged_loop(params):
+    """Margin and bandwidth over the lock range: the smallest margin, and the bandwidth nearer its limits."""
+    gains = range_gains(params)
+    figures = [(gain, *loop_figures(params, gain)) for gain in sorted(set(gains))]
+    margin = min(figures, key=lambda item: item[2])
+    lowest, highest = figures[0], figures[-1]
+    bandwidth = lowest if lowest[1] - BANDWIDTH_HZ[0] < BANDWIDTH_HZ[1] - highest[1] else highest
+    return {"phase_margin_deg": margin[2], "margin_gain_hz_per_v": margin[0], "bandwidth_hz": bandwidth[1],
+            "bandwidth_gain_hz_per_v": bandwidth[0], "bandwidth_low_hz": lowest[1], "bandwidth_high_hz": highest[1]}
 
 
 # PHASE STEP
@@ -423,6 +548,7 @@ RAIL_WAIT = 180
 VCO_WAIT = 64
 LOCK_WINDOWS = 8
 LOCK_SHARE = 0.01           # lock time: the phase error stays within 1 % of a reference period
+LOCK_PHASES = 8             # starting phases of fb at loop_en, over one feedback period
 PHASE_WINDOW = 1e-9         # locked: every edge offset of a window inside 1 ns
 
 
@@ -475,8 +601,11 @@ class Sequencer:
         return band, counts
 
 
-def cold_start(params):
-    """Reset to lock with both calibrations, as pll_ctrl runs them; times in seconds from reset."""
+def cold_start(params, phases=1):
+    """Reset to lock with both calibrations, as pll_ctrl runs them; times in seconds from reset.
+
+    With several phases the divider is moved by an equal share of a feedback period at loop_en for each, from
+    the same calibration, and the slowest lock is returned with every phase's lock time."""
     pll = Pll(params)
     pll.vco_en = pll.loop_en = False
     sequence = Sequencer(pll)
@@ -492,6 +621,19 @@ def cold_start(params):
     moved = sequence.count()
     pll.trim = trim
 
+    results = []
+    for phase in range(phases):
+        trial = copy.deepcopy(sequence)
+        trial.pll.ring_phase -= 16 * phase / phases
+        results.append(lock_after_enable(trial))
+    worst = max(results, key=lambda result: result["lock_time_s"])
+    return {**worst, "trim": trim, "band": band, "band_counts": counts, "trim_check_count": moved,
+            "lock_times_s": [result["lock_time_s"] for result in results]}
+
+
+def lock_after_enable(sequence):
+    """Lock time and the first locked window after loop_en is raised on a calibrated loop."""
+    pll = sequence.pll
     pll.loop_en = True
     start = sequence.cycle
     sequence.feedback = []
@@ -519,11 +661,7 @@ def cold_start(params):
         if numpy.all(paired[part]) and numpy.all(abs(errors[part]) < PHASE_WINDOW):
             locked = references[part][-1]
             break
-    return {
-        "lock_time_s": references[settled], "locked_s": locked, "trim": trim, "band": band,
-        "band_counts": counts, "trim_check_count": moved, "loop_en_s": start * period,
-        "vctrl_v": pll.vctrl,
-    }
+    return {"lock_time_s": references[settled], "locked_s": locked, "loop_en_s": start * period, "vctrl_v": pll.vctrl}
 
 
 # SUPPLY RIPPLE
@@ -595,9 +733,25 @@ def main(argv=None):
             params.to_json(arguments.params_out)
 
         unity, margin = loop_figures(params)
+        judged = judged_loop(params)
         up, down = params.pump_a(vlock)
-        figures["bandwidth_mhz"] = unity / 1e6
-        figures["phase_margin_deg"] = margin
+        figures["bandwidth_mhz"] = judged["bandwidth_hz"] / 1e6
+        figures["phase_margin_deg"] = judged["phase_margin_deg"]
+        figures["bandwidth_lock_mhz"] = unity / 1e6
+        figures["phase_margin_lock_deg"] = margin
+        figures["bandwidth_low_gain_mhz"] = judged["bandwidth_low_hz"] / 1e6
+        figures["bandwidth_high_gain_mhz"] = judged["bandwidth_high_hz"] / 1e6
+        figures["kvco_margin_mhz_per_v"] = judged["margin_gain_hz_per_v"] / 1e6
+        range_low, range_high = lock_range_v(params)
+        figures["lock_range_low_v"] = range_low
+        figures["lock_range_high_v"] = range_high
+        pole, zero = lag_pole_zero_hz(params)
+        if pole is not None:
+            figures["varactor_pole_mhz"] = pole / 1e6
+            figures["varactor_zero_mhz"] = zero / 1e6
+        figures["vco_fast_ratio"] = params.vco_fast_ratio
+        figures["vco_lag_ns"] = params.vco_lag_s * 1e9
+        figures["vctrl_cap_fast_ratio"] = params.vctrl_cap_fast_ratio
         figures["icp_r_relative"] = (up + down) / 2 * params.r_ohm / (params.icp_nominal_a * params.r_nominal_ohm)
         figures["c2_pf"] = params.c2_f * 1e12
         figures["vctrl_cap_pf"] = params.vctrl_cap_f * 1e12
@@ -605,8 +759,9 @@ def main(argv=None):
         figures["kvco_mhz_per_v"] = kvco / 1e6
         figures["vctrl_lock_v"] = vlock
 
-        start = cold_start(params)
+        start = cold_start(params, LOCK_PHASES)
         figures["lock_time_us"] = start["lock_time_s"] * 1e6
+        figures["lock_time_best_us"] = min(start["lock_times_s"]) * 1e6
         if start["locked_s"] is not None:
             figures["locked_us"] = start["locked_s"] * 1e6
         total, vco_part, edge_part = supply_dj_ps(params)

@@ -61,6 +61,145 @@ def test_divider_delay_costs_margin():
     assert without - with_delay == pytest.approx(360 * 1.86e6 * 2e-9, abs=0.3)
 
 
+def lagged(params, ratio=0.853, lag=22.5e-9, cap=0.0, cap_ratio=1.0):
+    params.vco_fast_ratio, params.vco_lag_s = ratio, lag
+    params.vctrl_cap_f, params.vctrl_cap_fast_ratio = cap, cap_ratio
+    return params
+
+
+def test_loop_gain_carries_the_varactor_pole_and_zero():
+    params = lagged(linear_params(c2=1e-18))
+    frequency = numpy.array([0.3e6, 1.9e6, 7e6, 30e6])
+    s = 2j * numpy.pi * frequency
+    plain = ICP * (1 + s * R * C1) / (s * C1) * KVCO / (32 * s) * numpy.exp(-s / (2 * 45e6))
+    lag = (1 + s * 0.853 * 22.5e-9) / (1 + s * 22.5e-9)
+    assert model.open_loop_gain(params, frequency) == pytest.approx(plain * lag, rel=1e-5)
+    assert model.lag_pole_zero_hz(params) == pytest.approx((7.074e6, 8.293e6), rel=1e-3)
+
+
+def test_varactor_lag_costs_the_phase_of_its_pole_zero_pair():
+    _, without = model.loop_figures(linear_params(c2=1e-18))
+    unity, with_lag = model.loop_figures(lagged(linear_params(c2=1e-18)))
+    omega = 2 * math.pi * unity
+    cost = math.degrees(math.atan(omega * 22.5e-9) - math.atan(omega * 0.853 * 22.5e-9))
+    expected_unity, expected_margin = type_two(ICP, R, C1, KVCO, 32, 1 / (2 * 45e6))
+    assert 1.0 < cost < 2.5
+    # The lag lowers the gain a little, so the crossover falls and gives back a little of the type-two phase
+    assert unity < expected_unity
+    assert with_lag == pytest.approx(without - cost, abs=0.3)
+    assert with_lag < without - 0.8 * cost
+
+
+def test_varactor_charge_lag_lowers_c2_above_its_pole():
+    params = lagged(linear_params(c2=3.3e-12), cap=2.9e-12, cap_ratio=0.85)
+    settled = lagged(linear_params(c2=3.3e-12), cap=2.9e-12, cap_ratio=1.0)
+    high = 300e6
+    ratio = abs(model.open_loop_gain(params, high) / model.open_loop_gain(settled, high))
+    admittance_ratio = (3.3e-12 - 0.15 * 2.9e-12 * (1 - 1 / (1 + 2j * math.pi * high * 22.5e-9))) / 3.3e-12
+    assert ratio == pytest.approx(1 / abs(admittance_ratio), rel=1e-3)
+    assert ratio > 1.1
+
+
+def rk4(pll, current, span, steps=20000):
+    """vctrl, C1 voltage and vlag by brute force, as a check on the filter's closed form."""
+    params = pll.params
+    fixed = params.c2_f - params.vctrl_cap_f
+    cap, rc, lag = params.vctrl_cap_f, params.vctrl_cap_fast_ratio, params.vco_lag_s
+
+    def rate(state):
+        v, c, w, _ = state
+        slow = (v - w) / lag
+        dv = (current - (v - c) / params.r_ohm - cap * (1 - rc) * slow) / (fixed + cap * rc)
+        return numpy.array([dv, (v - c) / (params.r_ohm * params.c1_f), slow,
+                            params.vco_fast_ratio * v + (1 - params.vco_fast_ratio) * w])
+
+    state = numpy.array([pll.vctrl, pll.vc1, pll.vlag, 0.0])
+    h = span / steps
+    for _ in range(steps):
+        k1 = rate(state)
+        k2 = rate(state + h / 2 * k1)
+        k3 = rate(state + h / 2 * k2)
+        k4 = rate(state + h * k3)
+        state = state + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+    return state
+
+
+@pytest.mark.parametrize("current", [0.0, 500e-6, -480e-6])
+def test_filter_with_the_varactor_lag_matches_a_brute_force_solution(current):
+    params = lagged(linear_params(r=8.5e3, c1=54e-12, c2=3.3e-12), ratio=0.85, lag=26e-9, cap=2.9e-12, cap_ratio=0.86)
+    pll = model.Pll(params)
+    pll.vctrl, pll.vc1, pll.vlag = 0.93, 0.90, 0.88
+    vctrl, vc1, vlag, tune, area = pll._filter(numpy.array([0.0, 40e-9]), current)
+    expected = rk4(pll, current, 40e-9)
+    assert [vctrl[-1], vc1[-1], vlag[-1]] == pytest.approx(expected[:3], abs=1e-7)
+    assert area[-1] == pytest.approx(expected[3], rel=1e-6)
+    assert tune[-1] == pytest.approx(0.85 * vctrl[-1] + 0.15 * vlag[-1], abs=1e-9)
+
+
+def test_vco_follows_a_vctrl_step_with_the_lag():
+    params = lagged(linear_params(icp=1e-15, r=1e12, c2=3.3e-12), ratio=0.85, lag=25e-9)
+    pll = model.Pll(params)
+    pll.band, pll.vco_en, pll.loop_en = 3, True, True
+    pll.advance(params.vco_start_s + 0.2e-6)
+    pll.vctrl, pll.vc1, pll.vlag = 0.92, 0.92, 0.90
+    phase = pll.vco_phase
+    pll.advance(pll.time + 50e-9)
+    expected = (1.44e9 + KVCO * 0.02) * 50e-9 - KVCO * 0.15 * 0.02 * 25e-9 * (1 - math.exp(-2))
+    assert pll.vco_phase - phase == pytest.approx(expected, abs=1e-4)
+    assert pll.vlag == pytest.approx(0.92 - 0.02 * math.exp(-2), abs=1e-6)
+
+
+# LOCK RANGE
+def stepped_params(above_hz, below_hz, gains=(80e6, 80e6)):
+    """Band 3 at 1.44 GHz at the preset with its neighbours above_hz and below_hz away; band 3's gain below and
+    above the preset as given."""
+    params = linear_params()
+    vctrl = [-10.0, 0.9, 10.0]
+    params.bands[3] = [vctrl, [1.44e9 - gains[0] * 10.9, 1.44e9, 1.44e9 + gains[1] * 9.1]]
+    params.bands[2] = [[-10.0, 10.0], [1.44e9 + above_hz - 80e6 * 10.9, 1.44e9 + above_hz + 80e6 * 9.1]]
+    params.bands[4] = [[-10.0, 10.0], [1.44e9 - below_hz - 80e6 * 10.9, 1.44e9 - below_hz + 80e6 * 9.1]]
+    return params
+
+
+def test_lock_range_spans_half_a_band_step_each_side():
+    assert model.lock_range_v(stepped_params(60e6, 60e6)) == pytest.approx((0.9 - 0.375, 0.9 + 0.375), abs=0.01)
+    assert model.lock_range_v(stepped_params(70e6, 50e6)) == pytest.approx((0.9 - 25 / 80, 0.9 + 35 / 80), abs=0.01)
+    assert model.lock_range_v(stepped_params(50e6, 70e6)) == pytest.approx((0.9 - 35 / 80, 0.9 + 25 / 80), abs=0.01)
+
+
+def test_lock_range_needs_a_curve_that_spans_it():
+    params = stepped_params(60e6, 60e6)
+    params.bands[3] = [[0.8, 1.0], [1.44e9 - 8e6, 1.44e9 + 8e6]]
+    with pytest.raises(ValueError):
+        model.lock_range_v(params)
+
+
+@pytest.mark.parametrize("gains", [(60e6, 100e6), (100e6, 60e6)])
+def test_margin_is_judged_at_the_steepest_gain_in_the_range(gains):
+    params = stepped_params(60e6, 60e6, gains)
+    params.kvco_hz_per_v = 80e6
+    judged = model.judged_loop(params)
+    _, steep = model.loop_figures(params, 100e6)
+    _, lock = model.loop_figures(params)
+    assert judged["margin_gain_hz_per_v"] == pytest.approx(100e6)
+    assert judged["phase_margin_deg"] == pytest.approx(steep)
+    assert steep < lock
+    assert judged["bandwidth_low_hz"] < judged["bandwidth_high_hz"]
+
+
+def test_bandwidth_is_judged_at_the_end_nearer_its_limit():
+    params = stepped_params(60e6, 60e6, (40e6, 90e6))
+    params.icp_up_a = params.icp_dn_a = 300e-6
+    judged = model.judged_loop(params)
+    low, _ = model.loop_figures(params, 40e6)
+    assert low < 1.5e6 and judged["bandwidth_hz"] == pytest.approx(low)
+    params = stepped_params(60e6, 60e6, (70e6, 160e6))
+    params.icp_up_a = params.icp_dn_a = 900e-6
+    judged = model.judged_loop(params)
+    high, _ = model.loop_figures(params, 160e6)
+    assert high > 2.5e6 and judged["bandwidth_hz"] == pytest.approx(high)
+
+
 # PHASE STEP
 def test_phase_step_settles_as_the_second_order_loop():
     r = 4e3
@@ -201,6 +340,17 @@ def test_cold_start_calibrates_and_locks_within_the_sequence():
     sequence = (180 + 4 * 140 + 64 + 4 * 140 + 140) / 45e6
     assert sequence < start["lock_time_s"] < sequence + 4e-6
     assert start["locked_s"] is not None and start["locked_s"] >= start["lock_time_s"]
+
+
+def test_cold_start_returns_the_slowest_of_its_starting_phases():
+    params = linear_params()
+    one = model.cold_start(params)
+    several = model.cold_start(params, 8)
+    times = several["lock_times_s"]
+    assert len(times) == 8 and len(set(times)) > 2
+    assert several["lock_time_s"] == max(times)
+    assert times[0] == one["lock_time_s"]
+    assert several["band"] == one["band"] and several["trim"] == one["trim"]
 
 
 def test_cold_start_fails_when_no_band_reaches_the_target():
