@@ -19,6 +19,14 @@ START_WINDOW = 10e-9
 START_TOLERANCE = 2e-3               # vco_start: within 0.2 % of the settled frequency
 PRESET_RUN = 180e-9
 PRESET_SETTLED = 5e-5                # vco_preset: largest move over the last window, about 0.07 MHz
+LOCK_SETTLE = 250e-9                 # vco_lock: bias and tank common mode settle before the step
+LOCK_STEP = 20e-3
+LOCK_STEP_RUN = 100e-9
+LOCK_SLOT = 30e-9                    # vco_lock: one tuning point, its lag left over taken out
+LAG_FROM = 2e-9                      # the lag fit skips the tank's own response to the step
+LAG_TIMES = numpy.geomspace(2e-9, 200e-9, 400)
+RANGE_POINTS = 5                     # tuning points across the lock range
+RANGE_MARGIN = 0.05
 PUMP_LEVELS = (0.2, 0.4, 0.8, 1.2, 1.4, 1.6)
 STEP_PUMP_LEVELS = (0.4, 0.8, 1.2)   # the phase step keeps vctrl inside 0.5 to 1.1 V
 RING_SETTLE = 8e-9
@@ -227,6 +235,7 @@ def pump_runs(runs, levels=PUMP_LEVELS):
 
     # The preset is read with the pump off and vctrl free, then vctrl is held for the currents
     control = [
+        "save v(vctrl) v(up) v(dn) i(Vhold) i(Vac)",
         "alter Vloop dc=0",
         "op",
         "let preset_v = v(vctrl)",
@@ -357,9 +366,10 @@ def trim_lines(code, vdd):
 
 def ring_runs(runs, codes=range(16), vco=True, run=RING_RUN, settle=RING_SETTLE, largest=15e-12):
     """Free-running ring at every trim code, with the VCO present and off as in the trim search."""
-    control = []
+    control = ["save v(q0) v(q180)"]
     for code in codes:
-        control += [*trim_lines(code, runs.vdd), f"tran 1p {run:.4e} {settle:.4e} {largest:.4e}",
+        length = run(code) if callable(run) else run
+        control += [*trim_lines(code, runs.vdd), f"tran 1p {length:.4e} {settle:.4e} {largest:.4e}",
                     "let diff = v(q0) - v(q180)", "let ta = -1", "let tb = -1",
                     "meas tran ta when diff=0 rise=1", "meas tran tb when diff=0 rise=6",
                     f"let ring_{code} = 5 / (tb - ta)", f"echo ring_{code} = $&ring_{code}",
@@ -375,6 +385,7 @@ def locked_run(runs, frequency, trim, name, cycles=36):
     control = [*trim_lines(trim, runs.vdd),
                f"alter @Vinjp[sin] = [ 0.8 {INJECTION_V} {frequency:.6e} 0 0 0 ]",
                f"alter @Vinjn[sin] = [ 0.8 {INJECTION_V} {frequency:.6e} 0 0 180 ]",
+               "save v(vco_p) v(vco_n) v(q0) v(q180) " + " ".join(DIVIDER_NODES),
                f"tran 1p {cycles * 2 / frequency:.6e} 0 {1 / (50 * frequency):.4e}",
                "wrdata ring_lock.txt v(vco_p) v(vco_n) v(q0) v(q180) " + " ".join(DIVIDER_NODES)]
     runs.simulate(name, runs.deck("model ILFD lock", ring_body(runs, True), control))
@@ -394,7 +405,7 @@ def locked_run(runs, frequency, trim, name, cycles=36):
 
 def lock_runs(runs, trim):
     """Lock range at the ILFD input by bisection, and the delay from a VCO edge to fb at 1.44 GHz."""
-    locked, times, columns = locked_run(runs, 1.44e9, trim, "lock_1440", cycles=52)
+    locked, times, columns = locked_run(runs, 1.44e9, trim, "lock_1440", cycles=36)
     if not locked:
         raise BlockError(f"the ring does not lock to 1.44 GHz at trim {trim}")
     delay = divider_delay(times, columns)
@@ -554,35 +565,106 @@ def vco_sweep(runs, trim):
     return table
 
 
-def vco_lock_run(runs, trim, band, vctrl, offsets=(-0.2, 0.2)):
-    """From a settled bias: a 20 mV step at the lock point for capacitance and gain, then wider points, 50 ns each.
+def lag_fit(edges, step_time, stop, before_hz):
+    """Share of a vctrl step that the VCO follows at once, the time constant of the rest, and the settled frequency.
 
-    The tank's common mode settles for about 200 ns after the operating point, so the step waits for it."""
+    The tank's cycles after the step are fitted as f1 t - A tau (1 - exp(-t / tau)) from the step's midpoint, with
+    a linear fit for each tau on a grid; the fast share is 1 - A / (f1 - before_hz)."""
+    inside = edges[(edges > step_time + LAG_FROM) & (edges < stop)]
+    if len(inside) < 40:
+        raise BlockError(f"{len(inside)} VCO edges after the vctrl step are too few for the lag fit")
+    elapsed = inside - step_time
+    count = numpy.arange(len(inside), dtype=float)
+    best = None
+    for lag in LAG_TIMES:
+        design = numpy.column_stack([numpy.ones_like(elapsed), elapsed, -lag * (1 - numpy.exp(-elapsed / lag))])
+        solution = numpy.linalg.lstsq(design, count, rcond=None)[0]
+        residual = float(numpy.sum((design @ solution - count) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, lag, solution)
+    _, lag, (_, settled, slow) = best
+    if lag in (LAG_TIMES[0], LAG_TIMES[-1]):
+        raise BlockError(f"the VCO's lag after the vctrl step fits at the end of the searched range ({lag:.3g} s)")
+    moved = settled - before_hz
+    if abs(moved) < 1e3:
+        raise BlockError("the VCO did not move with the vctrl step")
+    return float(1 - slow / moved), float(lag), float(settled)
+
+
+def cycle_means(times, values, edges):
+    """Mean of a waveform over each VCO cycle, at the cycle's midpoint, to take out the tank's ripple."""
+    times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
+    cumulative = numpy.concatenate(([0.0], numpy.cumsum((values[1:] + values[:-1]) / 2 * numpy.diff(times))))
+    area = numpy.interp(edges, times, cumulative)
+    return (edges[1:] + edges[:-1]) / 2, numpy.diff(area) / numpy.diff(edges)
+
+
+def charge_lag(times, charge, edges, step_time, stop, lag, before):
+    """Share of the settled charge that the varactors take at once after a vctrl step, for a known lag.
+
+    The charge before the step (from before[0] to before[1]) sets a leak line, which is taken out."""
+    middle, mean = cycle_means(times, charge, edges[(edges > before[0]) & (edges < stop)])
+    earlier = (middle > before[0]) & (middle < before[1])
+    if numpy.count_nonzero(earlier) < 10:
+        raise BlockError("too few VCO cycles before the vctrl step to read the leak of the charge")
+    leak = numpy.polyfit(middle[earlier], mean[earlier], 1)
+    later = middle > step_time + LAG_FROM
+    if numpy.count_nonzero(later) < 40:
+        raise BlockError("too few VCO cycles after the vctrl step to read the charge's lag")
+    moved = mean[later] - numpy.polyval(leak, middle[later])
+    design = numpy.column_stack([numpy.ones(numpy.count_nonzero(later)), numpy.exp(-(middle[later] - step_time) / lag)])
+    settled, slow = numpy.linalg.lstsq(design, moved, rcond=None)[0]
+    if settled == 0:
+        raise BlockError("the varactors took no charge with the vctrl step")
+    return float((settled + slow) / settled)
+
+
+def settle_points(readings, step_times, read_windows, fast_ratio, lag):
+    """Settled frequencies from readings taken before the lag of each step has died out.
+
+    readings[0] is taken as settled. Each later reading still lacks (1 - fast_ratio) times every earlier step,
+    weighted by the mean of exp(-t / lag) over its window."""
+    settled = [float(readings[0])]
+    slow = 1 - fast_ratio
+    for index in range(1, len(readings)):
+        start, stop = read_windows[index]
+
+        def weight(step):
+            since = numpy.array([start, stop]) - step_times[step]
+            return lag * (numpy.exp(-since[0] / lag) - numpy.exp(-since[1] / lag)) / (stop - start) if lag > 0 else 0.0
+
+        tail = sum((settled[step] - settled[step - 1]) * weight(step) for step in range(1, index))
+        own = weight(index)
+        settled.append((readings[index] + slow * (tail - settled[index - 1] * own)) / (1 - slow * own))
+    return settled
+
+
+def vco_lock_run(runs, trim, band, vctrl, levels, slot=LOCK_SLOT):
+    """From a settled bias: a 20 mV step at the lock point for capacitance, gain and the varactor lag, then the
+    tuning curve at each of levels, one slot each, in the order given."""
     vdd = runs.vdd
-    step_at, wide_low_at = 250e-9, 350e-9
-    slot = 50e-9
-    small = 20e-3
+    step_at = LOCK_SETTLE
+    levels_at = step_at + LOCK_STEP_RUN
     edge = 1e-9
-    points = [(0, vctrl), (step_at, vctrl), (step_at + edge, vctrl + small), (wide_low_at, vctrl + small)]
-    for index, offset in enumerate(offsets):
-        begin = wide_low_at + index * slot
-        points += [(begin + edge, vctrl + offset), (begin + slot, vctrl + offset)]
-    stop = wide_low_at + len(offsets) * slot
-    vctrl_wave = pwl(points)
+    points = [(0, vctrl), (step_at, vctrl), (step_at + edge, vctrl + LOCK_STEP), (levels_at, vctrl + LOCK_STEP)]
+    for index, level in enumerate(levels):
+        begin = levels_at + index * slot
+        points += [(begin + edge, level), (begin + slot, level)]
+    stop = levels_at + len(levels) * slot
     band_waves = [f"{vdd * (band >> bit & 1)}" for bit in range(3)]
-    body = vco_body(runs, trim, vctrl_wave, f"{vdd}", band_waves)
-    control = [f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
+    body = vco_body(runs, trim, pwl(points), f"{vdd}", band_waves)
+    control = ["save v(vco_p) v(vco_n) i(Vctl)", f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
                "let charge = integ(i(Vctl))",
                "wrdata vco_lock.txt v(vco_p) v(vco_n) charge"]
-    runs.simulate("vco_lock", runs.deck("model VCO capacitance and gain at the lock point", body, control))
+    runs.simulate("vco_lock", runs.deck("model VCO capacitance, gain and lag at the lock point", body, control))
     times, columns = waveform.read_table(runs.folder / "vco_lock.txt", ["v(vco_p)", "v(vco_n)", "charge"])
     edges = waveform.crossings(times, columns["v(vco_p)"] - columns["v(vco_n)"], 0.0, "rise")
 
     settled = window_frequency(edges, step_at - READ, step_at)
-    if abs(window_frequency(edges, step_at - 2 * READ, step_at - READ) / settled - 1) > SETTLED_FRACTION:
+    if abs(window_frequency(edges, step_at - 2 * READ, step_at - READ) / settled - 1) > PRESET_SETTLED:
         raise BlockError("the VCO has not settled before the capacitance step")
-    stepped = window_frequency(edges, wide_low_at - READ, wide_low_at)
-    if abs(window_frequency(edges, wide_low_at - 2 * READ, wide_low_at - READ) / stepped - 1) > SETTLED_FRACTION:
+    stepped = window_frequency(edges, levels_at - READ, levels_at)
+    if abs(window_frequency(edges, levels_at - 2 * READ, levels_at - READ) / stepped - 1) > SETTLED_FRACTION:
         raise BlockError("the VCO has not settled after the capacitance step")
 
     # The charge carries the tank's ripple, so it is averaged over whole windows
@@ -594,15 +676,30 @@ def vco_lock_run(runs, trim, band, vctrl, offsets=(-0.2, 0.2)):
     window = 40e-9
     earlier = mean_charge(step_at - 2 * window - 10e-9, step_at - window - 10e-9)
     before = mean_charge(step_at - window, step_at - 1e-9)
-    after = mean_charge(wide_low_at - window, wide_low_at - 1e-9)
+    after = mean_charge(levels_at - window, levels_at - 1e-9)
     leak = (before - earlier) / (window + 10e-9)
-    capacitance = -(after - before - leak * (wide_low_at - step_at)) / small
-    points = {vctrl: settled, vctrl + small: stepped}
-    for index, offset in enumerate(offsets):
-        end = wide_low_at + (index + 1) * slot
-        points[vctrl + offset] = window_frequency(edges, end - READ, end)
-    return {"settled_hz": settled, "vctrl_cap_f": capacitance, "kvco_hz_per_v": (stepped - settled) / small,
-            "points": points}
+    capacitance = -(after - before - leak * (levels_at - step_at)) / LOCK_STEP
+
+    # Lag of the gain and of the capacitance, timed from the middle of the step's edge
+    middle = step_at + edge / 2
+    fast_ratio, lag, _ = lag_fit(edges, middle, levels_at - 5e-9, settled)
+    cap_fast_ratio = charge_lag(times, columns["charge"], edges, middle, levels_at - 5e-9, lag,
+                                (step_at - 2 * window - 10e-9, step_at - 1e-9))
+
+    # Each tuning point is read at the end of its slot and freed of the lag that is left
+    ends = [levels_at + (index + 1) * slot for index in range(len(levels))]
+    readings = [stepped] + [window_frequency(edges, end - READ, end) for end in ends]
+    for end, reading in zip(ends, readings[1:]):
+        if abs(window_frequency(edges, end - 2 * READ, end - READ) / reading - 1) > SETTLED_FRACTION:
+            raise BlockError(f"the VCO still moves {abs(window_frequency(edges, end - 2 * READ, end - READ) / reading - 1):.2%} "
+                             f"at the end of a {slot * 1e9:.0f} ns tuning slot")
+    step_times = [middle] + [end - slot + edge / 2 for end in ends]
+    windows = [(levels_at - READ, levels_at)] + [(end - READ, end) for end in ends]
+    corrected = settle_points(readings, step_times, windows, fast_ratio, lag)
+    curve = {vctrl: settled, vctrl + LOCK_STEP: stepped}
+    curve.update({float(level): value for level, value in zip(levels, corrected[1:])})
+    return {"settled_hz": settled, "vctrl_cap_f": capacitance, "kvco_hz_per_v": (stepped - settled) / LOCK_STEP,
+            "points": curve, "vco_fast_ratio": fast_ratio, "vco_lag_s": lag, "vctrl_cap_fast_ratio": cap_fast_ratio}
 
 
 def window_mean(times, values, start, stop):
@@ -628,7 +725,8 @@ def vco_preset_run(runs, trim, band):
     vdd = runs.vdd
     band_waves = [f"{vdd * (band >> bit & 1)}" for bit in range(3)]
     body = vco_body(runs, trim, None, f"{vdd}", band_waves)
-    control = [f"tran {STEP:.4e} {PRESET_RUN:.6e} 0 {STEP:.4e}", "wrdata vco_preset.txt v(vco_p) v(vco_n) v(vctrl)"]
+    control = ["save v(vco_p) v(vco_n) v(vctrl)", f"tran {STEP:.4e} {PRESET_RUN:.6e} 0 {STEP:.4e}",
+               "wrdata vco_preset.txt v(vco_p) v(vco_n) v(vctrl)"]
     runs.simulate("vco_preset", runs.deck("model VCO at the preset with vctrl on the pump and filter", body, control))
     times, columns = waveform.read_table(runs.folder / "vco_preset.txt", ["v(vco_p)", "v(vco_n)", "v(vctrl)"])
     return preset_reading(times, columns["v(vco_p)"] - columns["v(vco_n)"], columns["v(vctrl)"], PRESET_RUN)
@@ -662,7 +760,7 @@ def vco_start_run(runs, trim, band, vctrl, settled):
     enable_wave = pwl([(0, 0), (enable_at, 0), (enable_at + 0.1e-9, vdd)])
     band_waves = [f"{vdd * (band >> bit & 1)}" for bit in range(3)]
     body = vco_body(runs, trim, f"{vctrl}", enable_wave, band_waves)
-    control = [f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}", "wrdata vco_start.txt v(vco_p) v(vco_n)"]
+    control = ["save v(vco_p) v(vco_n)", f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}", "wrdata vco_start.txt v(vco_p) v(vco_n)"]
     runs.simulate("vco_start", runs.deck("model VCO start", body, control))
     times, columns = waveform.read_table(runs.folder / "vco_start.txt", ["v(vco_p)", "v(vco_n)"])
     edges = waveform.crossings(times, columns["v(vco_p)"] - columns["v(vco_n)"], 0.0, "rise")
@@ -692,6 +790,13 @@ def vco_start_run(runs, trim, band, vctrl, settled):
 
 # FIT
 RING_CODES = (0, 3, 6, 9, 12, 15)
+
+
+def ring_floor_hz(code):
+    """A floor under the free-running ring at a trim code, 80 % of the slowest corner (ss: near 300 MHz at
+    code 0 and 830 MHz at code 15). Each ring run lasts 7 periods at this floor after its settling time, one
+    more than its reading needs, and a run cut short fails its measure."""
+    return 0.8 * (300e6 + 35e6 * code)
 PUMP_RANGE_FRACTION = 0.8            # working range: both currents above this share of their largest value
 
 
@@ -713,14 +818,14 @@ def working_range(levels, up, down, preset):
 
 def fit(header, cells, vdd, corner, folder):
     """Params of the model from block runs at this corner, and the details behind them."""
-    from sampling_clock.model import BANDS, Params
+    from sampling_clock.model import BANDS, Params, lock_range_v
 
     runs = Runs(header, cells, vdd, folder)
     pump = pump_runs(runs)
     preset = pump["vctrl_preset_v"]
 
     # Ring at a subset of codes, the rest interpolated; the curve must rise with the code
-    measured = ring_runs(runs, RING_CODES, run=30e-9, settle=5e-9, largest=25e-12)
+    measured = ring_runs(runs, RING_CODES, run=lambda code: 5e-9 + 7 / ring_floor_hz(code), settle=5e-9, largest=25e-12)
     if numpy.any(numpy.diff(measured) <= 0):
         raise BlockError(f"the ring's free-running frequency does not rise with the trim code: {measured}")
     ring = [float(value) for value in numpy.interp(range(16), RING_CODES, measured)]
@@ -736,24 +841,37 @@ def fit(header, cells, vdd, corner, folder):
     voltage, frequency = bands[lock_band]
     if not frequency[0] < target < frequency[-1]:
         raise BlockError(f"band {lock_band} does not reach {target / 1e9:.3f} GHz within {levels[0]} to {levels[-1]} V")
-    fine = numpy.linspace(levels[0], levels[-1], 1001)
-    vlock = float(fine[numpy.argmin(abs(numpy.interp(fine, voltage, frequency) - target))])
+    # The VCO with vctrl on the pump and filter moves every band by one offset, which leaves the lock range in vctrl
+    # as it is. The lock point and the range are taken on the moved curves.
+    loaded_hz, loaded_v = vco_preset_run(runs, lock_trim, lock_band)
+    shift = loaded_hz - float(numpy.interp(loaded_v, voltage, frequency))
+    moved = Params(bands=[[curve[0], [value + shift for value in curve[1]]] for curve in bands], vctrl_preset_v=loaded_v)
+    if moved.lock_band() != lock_band:
+        raise BlockError(f"the loaded VCO moves the lock band from {lock_band} to {moved.lock_band()}")
+    vlock = moved.lock_point(lock_band)[0]
+    low, high = lock_range_v(moved, lock_band)
 
-    point = vco_lock_run(runs, lock_trim, lock_band, vlock)
-    curve = dict(zip(voltage, frequency))
+    # The lock run reads the range from below, in equal steps, after the step at the lock point
+    levels_read = [float(value) for value in numpy.linspace(low - RANGE_MARGIN, high + RANGE_MARGIN, RANGE_POINTS)]
+    point = vco_lock_run(runs, lock_trim, lock_band, vlock, levels_read)
+    span = (min(point["points"]), max(point["points"]))
+    curve = {level: value for level, value in zip(voltage, frequency) if not span[0] <= level <= span[1]}
     curve.update({float(level): float(value) for level, value in point["points"].items()})
     bands[lock_band] = [sorted(curve), [curve[level] for level in sorted(curve)]]
     start, settle_hz, settle_s = vco_start_run(runs, lock_trim, lock_band, vlock, point["settled_hz"])
+    bands = [[curve[0], [value + shift for value in curve[1]]] for curve in bands]
 
     low, high = working_range(pump["pump_vctrl_v"], pump["pump_up_a"], pump["pump_dn_a"], preset)
     c2 = pump["c2_filter_f"] + pump["c2_pump_f"] + point["vctrl_cap_f"]
+    if loaded_v < low or loaded_v > high:
+        raise BlockError(f"the loaded vctrl {loaded_v:.3f} V lies outside the pump's working range")
     params = Params(
         corner=corner,
         icp_up_a=float(numpy.interp(vlock, pump["pump_vctrl_v"], pump["pump_up_a"])),
         icp_dn_a=float(numpy.interp(vlock, pump["pump_vctrl_v"], pump["pump_dn_a"])),
         reset_overlap_s=float(numpy.mean(pump["overlap_s"])),
         r_ohm=pump["r_ohm"], c1_f=pump["c1_f"], c2_f=c2,
-        vctrl_preset_v=preset, vctrl_min_v=low, vctrl_max_v=high,
+        vctrl_preset_v=loaded_v, vctrl_min_v=low, vctrl_max_v=high,
         bands=bands, vco_start_s=float(start), ring_hz=ring,
         lock_low_hz=lock["lock_low_hz"], lock_high_hz=lock["lock_high_hz"],
         divider_delay_s=float(lock["divider_delay_s"]),
@@ -761,12 +879,15 @@ def fit(header, cells, vdd, corner, folder):
         pump_vctrl_v=pump["pump_vctrl_v"], pump_up_a=pump["pump_up_a"], pump_dn_a=pump["pump_dn_a"],
         c2_mim_f=pump["c2_filter_f"], vctrl_cap_f=point["vctrl_cap_f"],
         kvco_hz_per_v=float(point["kvco_hz_per_v"]), vco_settle_hz=settle_hz, vco_settle_s=settle_s,
+        vco_fast_ratio=point["vco_fast_ratio"], vco_lag_s=point["vco_lag_s"],
+        vctrl_cap_fast_ratio=point["vctrl_cap_fast_ratio"],
         generator=f"python3 -m sampling_clock.model (--params-out, or params.json in its run folder), block runs at {corner}",
     )
     params.check()
     (runs.folder / "cpu_seconds.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in runs.cpu.items()))
     details = {"cpu_s": dict(runs.cpu), "lock_band": lock_band, "vlock_v": vlock, "pump_c2_f": pump["c2_pump_f"],
-               "ring_measured_codes": list(RING_CODES), "lock_resolution_hz": lock["lock_resolution_hz"]}
+               "ring_measured_codes": list(RING_CODES), "lock_resolution_hz": lock["lock_resolution_hz"],
+               "loaded_shift_hz": shift, "pump_preset_v": preset}
     return params, details
 
 
@@ -788,7 +909,7 @@ def fit_step(header, cells, vdd, corner, folder, band, trim):
 
     # The transistor loop dips about 0.25 V below the preset at tt and settles 0.11 V above it at ss. The lowest
     # point comes last, so it does not change how the others are approached.
-    point = vco_lock_run(runs, trim, band, preset, offsets=(-0.2, 0.2, 0.45, -0.35))
+    point = vco_lock_run(runs, trim, band, preset, [preset + offset for offset in (-0.2, 0.2, 0.45, -0.35)], slot=50e-9)
     loaded_hz, loaded_v = vco_preset_run(runs, trim, band)
 
     # The other bands are the preset band moved by a band step each, so that the preset band stays the nearest
@@ -806,6 +927,8 @@ def fit_step(header, cells, vdd, corner, folder, band, trim):
         vco_start_s=0.0, vco_settle_hz=0.0,
         pump_vctrl_v=pump["pump_vctrl_v"], pump_up_a=pump["pump_up_a"], pump_dn_a=pump["pump_dn_a"],
         c2_mim_f=pump["c2_filter_f"], vctrl_cap_f=point["vctrl_cap_f"],
+        vco_fast_ratio=point["vco_fast_ratio"], vco_lag_s=point["vco_lag_s"],
+        vctrl_cap_fast_ratio=point["vctrl_cap_fast_ratio"],
         generator=f"step fit at {corner}: preset band {band} only, moved {shift / 1e6:.2f} MHz onto the VCO with "
                   f"vctrl on the pump and filter; ring frequencies and lock range typed in; VCO taken as settled",
     )

@@ -352,6 +352,8 @@ def run(folder, header, cells, vdd, corner):
     figures["model_error_pct"] = error_pct
     figures["model_cpu_minutes"] = sum(cpu.values()) / 60
     figures["model_c2_pf"] = params.c2_f * 1e12
+    figures["model_vco_fast_ratio"] = params.vco_fast_ratio
+    figures["model_vco_lag_ns"] = params.vco_lag_s * 1e9
 
     # A phase error still moving at the end of the run is no lock figure
     if drift > SETTLED:

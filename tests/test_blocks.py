@@ -157,3 +157,72 @@ def test_loaded_curve_moves_every_point_by_the_loaded_offset():
     assert blocks.loaded_curve(points, 1449.0e6, 0.887)[2] == pytest.approx(-1.8e6)
     with pytest.raises(blocks.BlockError):
         blocks.loaded_curve(points, 1453.9e6, 0.95)
+
+
+# VARACTOR LAG
+def lagged_edges(before_hz, after_hz, fast_ratio, lag, step_time, stop):
+    """Rising edges of a tank whose frequency steps at step_time, a share at once and the rest with the lag."""
+    times = numpy.linspace(0, stop, 400001)
+    since = numpy.maximum(times - step_time, 0.0)
+    slow = (1 - fast_ratio) * (after_hz - before_hz)
+    cycles = before_hz * times + (after_hz - before_hz) * since - slow * lag * (1 - numpy.exp(-since / lag))
+    return numpy.interp(numpy.arange(numpy.ceil(cycles[0]), cycles[-1]), cycles, times)
+
+
+@pytest.mark.parametrize("fast_ratio, lag", [(0.853, 22.5e-9), (0.912, 40e-9), (1.1, 15e-9)])
+def test_lag_fit_recovers_the_share_and_time_constant(fast_ratio, lag):
+    edges = lagged_edges(1436.75e6, 1438.25e6, fast_ratio, lag, 200e-9, 300e-9)
+    ratio, fitted, settled = blocks.lag_fit(edges, 200e-9, 295e-9, 1436.75e6)
+    assert ratio == pytest.approx(fast_ratio, abs=0.003)
+    assert fitted == pytest.approx(lag, rel=0.03)
+    assert settled == pytest.approx(1438.25e6, abs=2e3)
+
+
+def test_lag_fit_sees_a_falling_step_the_same_way():
+    edges = lagged_edges(1438.25e6, 1436.75e6, 0.85, 25e-9, 200e-9, 300e-9)
+    ratio, lag, _ = blocks.lag_fit(edges, 200e-9, 295e-9, 1438.25e6)
+    assert ratio == pytest.approx(0.85, abs=0.003) and lag == pytest.approx(25e-9, rel=0.03)
+
+
+def test_lag_fit_refuses_a_flat_or_short_record():
+    flat = numpy.arange(0, 300e-9, 1 / 1.44e9)
+    with pytest.raises(blocks.BlockError):
+        blocks.lag_fit(flat, 200e-9, 295e-9, 1.44e9)
+    with pytest.raises(blocks.BlockError):
+        blocks.lag_fit(flat[:300], 200e-9, 295e-9, 1.44e9)
+
+
+def test_charge_lag_reads_the_fast_share_through_ripple_and_leak():
+    times = numpy.arange(0, 300e-9, 1 / (50 * 1.44e9))
+    edges = numpy.arange(0, 300e-9, 1 / 1.44e9) + 0.1e-12
+    since = numpy.maximum(times - 200e-9, 0.0)
+    step = -20e-3 * 2.9e-12 * (1 - 0.15 * numpy.exp(-since / 25e-9)) * (times > 200e-9)
+    charge = step - 2e-8 * times + 5e-15 * numpy.sin(2 * numpy.pi * 2.88e9 * times)
+    assert blocks.charge_lag(times, charge, edges, 200e-9, 295e-9, 25e-9, (110e-9, 199e-9)) == pytest.approx(0.85, abs=0.005)
+    with pytest.raises(blocks.BlockError):
+        blocks.charge_lag(times, charge, edges, 200e-9, 295e-9, 25e-9, (195e-9, 199e-9))
+
+
+def test_settle_points_take_out_the_lag_left_in_each_slot():
+    settled = [1438.0e6, 1425.0e6, 1433.0e6, 1441.0e6, 1449.0e6]
+    ratio, lag, slot = 0.85, 25e-9, 40e-9
+    step_times = [0.0] + [100e-9 + index * slot for index in range(4)]
+    windows = [(90e-9, 100e-9)] + [(100e-9 + (index + 1) * slot - 10e-9, 100e-9 + (index + 1) * slot) for index in range(4)]
+    readings = [settled[0]]
+    for index in range(1, 5):
+        start, stop = windows[index]
+        grid = numpy.linspace(start, stop, 2001)
+        value = settled[index] - sum((1 - ratio) * (settled[step] - settled[step - 1]) * numpy.exp(-(grid - step_times[step]) / lag)
+                                     for step in range(1, index + 1))
+        readings.append(float(numpy.mean(value)))
+    assert abs(readings[1] - settled[1]) > 0.4e6
+    assert blocks.settle_points(readings, step_times, windows, ratio, lag) == pytest.approx(settled, abs=2e3)
+    assert blocks.settle_points(readings, step_times, windows, 1.0, lag) == pytest.approx(readings)
+
+
+def test_cycle_means_remove_the_ripple():
+    times = numpy.linspace(0, 20e-9, 20001)
+    edges = numpy.arange(0.3e-9, 20e-9, 1 / 1.44e9)
+    middle, mean = blocks.cycle_means(times, 0.9 + 0.04 * numpy.sin(2 * numpy.pi * 1.44e9 * (times - 0.3e-9)), edges)
+    assert mean == pytest.approx(numpy.full(len(edges) - 1, 0.9), abs=1e-5)
+    assert middle[0] == pytest.approx(0.3e-9 + 0.5 / 1.44e9)
