@@ -8,7 +8,8 @@ The edge-by-edge model (`sampling_clock/model.py`) takes every parameter from sh
 | `ring` | vco (off), bias, vddc, ilfd_dac, ilfd, tapbuf, tspc_div16, outbuf | free-running ring at trim codes 0, 3, 6, 9, 12 and 15, the rest interpolated |
 | `lock_*` | vddc, ilfd_dac, ilfd, tapbuf, tspc_div16, outbuf, injected through 180 ohm | lock range at the ILFD input (two bisection steps a side), VCO edge to `fb` edge at 1.44 GHz |
 | `vco_sweep` | vco, coil, bias, vddc, ilfd_dac, ilfd | every band at 0.4, 0.9 and 1.4 V in one run, 24 ns a point after a band step and 30 ns after a level step |
-| `vco_lock` | the same | gain and capacitance on `vctrl` from a 20 mV step at the lock point, 250 ns after the operating point, and points 0.2 V either side |
+| `vco_preset` | the same, with `vctrl` on the pump at its preset and on the filter | the offset of every band from the held curves, and the preset as the mean of the loaded `vctrl` |
+| `vco_lock` | the same | gain, capacitance on `vctrl` and the varactor lag from a 20 mV step at the lock point, 250 ns after the operating point, then five points across the lock range (`model-lock-range.md`) |
 | `vco_start` | the same | `vco_en` to within 0.2 % of the settled frequency |
 
 C2 in the model is the filter's MIM and wire, the pump's output and the varactor's capacitance measured while oscillating. The supply sensitivities come from `supply.sensitivities` at the lock band and `vctrl`.
