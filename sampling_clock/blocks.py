@@ -842,12 +842,14 @@ def fit(header, cells, vdd, corner, folder):
     if not frequency[0] < target < frequency[-1]:
         raise BlockError(f"band {lock_band} does not reach {target / 1e9:.3f} GHz within {levels[0]} to {levels[-1]} V")
     # The VCO with vctrl on the pump and filter moves every band by one offset, which leaves the lock range in vctrl
-    # as it is. The lock point and the range are taken on the moved curves.
+    # as it is. The lock band, the lock point and the range are taken on the moved curves.
     loaded_hz, loaded_v = vco_preset_run(runs, lock_trim, lock_band)
     shift = loaded_hz - float(numpy.interp(loaded_v, voltage, frequency))
     moved = Params(bands=[[curve[0], [value + shift for value in curve[1]]] for curve in bands], vctrl_preset_v=loaded_v)
+    # The band search runs with vctrl loaded, so a band that the offset brings nearer the target is the lock band
     if moved.lock_band() != lock_band:
-        raise BlockError(f"the loaded VCO moves the lock band from {lock_band} to {moved.lock_band()}")
+        lock_band = moved.lock_band()
+        voltage, frequency = bands[lock_band]
     vlock = moved.lock_point(lock_band)[0]
     low, high = lock_range_v(moved, lock_band)
 

@@ -4,7 +4,7 @@ The model bench used to read `bandwidth`, `phase_margin` and `lock_time` at one 
 
 ## Loaded VCO
 
-The VCO puts a ripple of 60 to 90 mV at twice its frequency onto `vctrl` when only the pump and filter hold it, and this raises the frequency by 2 to 4 MHz over the held curve (`model-loop-agreement.md`). The model bench now makes the `vco_preset` run of the loop bench's step fit at the lock band. Every band is moved by the one offset between the loaded frequency and the held curve at the loaded mean `vctrl`, and the preset becomes that mean. A uniform offset leaves the lock range in `vctrl` where it was, and the lock point moves down by 33 mV at tt. The fit fails if the offset changes the lock band.
+The VCO puts a ripple of 60 to 90 mV at twice its frequency onto `vctrl` when only the pump and filter hold it, and this raises the frequency by 2 to 4 MHz over the held curve (`model-loop-agreement.md`). The model bench now makes the `vco_preset` run of the loop bench's step fit at the lock band. Every band is moved by the one offset between the loaded frequency and the held curve at the loaded mean `vctrl`, and the preset becomes that mean. A uniform offset leaves the lock range in `vctrl` where it was, and the lock point moves down by 33 mV at tt. If the offset brings another band nearer 1.44 GHz at the preset, that band becomes the lock band, as the band search runs with `vctrl` loaded. A stand-alone ss run of the bench with the kit's plain ss library (no resistor and capacitor corner) met this case, band 2 moving to band 3, and this was not rerun. At the sign-off corners the band stays.
 
 ## Lock range and gains
 
@@ -59,7 +59,7 @@ The judged bandwidth is the one at the lowest gain at every corner, since it lie
 The new runs add CPU time. `vco_preset` is 180 ns with the pump's transistors in the deck, and `vco_lock` grows from 450 to 500 ns for the five range points. Two runs were cut where the reading does not change:
 
 - Each `ring` run stopped at 30 ns, while its reading ends after six periods. A run now lasts 7 periods of a floor 20 % under the slowest corner's ring at that code (0.8 x (300 + 35 x code) MHz) after its 5 ns settling time, 135 ns in all instead of 180. At ss the six codes read exactly the same frequencies as before. A run at 24 ns for every code had failed its measure at code 0 at ss (291 MHz), which is why the length follows the code.
-- The 1.44 GHz divider run is 36 input cycles instead of 52, as in the step fit, which moves the divider delay by less than 0.3 ps.
+- The 1.44 GHz divider run is 36 ring cycles instead of 52, as in the step fit. The divider delay read at tt moved from 833.67 to 833.50 ps, and the lock check of that run still passes.
 
 Every run now saves only the vectors it reads. For `vco_lock` this made no difference (73.9 CPU seconds with the `save` line against 73.1 without, the two decks run side by side at tt).
 
