@@ -38,4 +38,4 @@ These come from the model bench runs `signoff sim signoff/sampling_clock.toml mo
 
 The jitter estimate at tt falls from 0.908 to 0.832 ps rms with the narrower loop. The supply figures move by less than 0.25 ps.
 
-The planted fault `tests/faults/filter_resistor.patch` now draws both segments at L = 0.685 um, so R falls to about 1.7 kohm (0.848 kohm a segment in a single-resistor op run at tt). With the tt parameters of the first attempt scaled to that R and to 61.2 pF, the model loop gain gives about 19 degrees, far below the row. The full bench was not rerun with the fault.
+The planted fault `tests/faults/filter_resistor.patch` now draws both segments at L = 0.685 um. With it applied, the bench's `pump` run at tt (sign-off tt header, patched `build/netlist/lpf.spice`) reads R = 1.70 kohm from its ac sweep, and with the other parameters of the final tt run the model gives 19.0 degrees at the lock point and over the range, and 0.70 MHz, so `phase_margin` and `bandwidth` both fail by a wide distance. The whole bench was not rerun with the fault.
