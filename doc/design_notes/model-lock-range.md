@@ -77,4 +77,4 @@ CPU seconds of each run in the bench, from `cpu_seconds.txt` of each run folder.
 | `vco_start` | 42.9 | 57.9 | 58.0 | 57.1 |
 | bench `cpu_minutes` | 10.71 | 14.48 | 12.06 | 12.40 |
 
-The bench's CPU time is not lower than before. The cuts above take about as much as the loaded run and the range points add, and the supply and noise runs are unchanged here.
+The old and the new bench code were also run stand-alone at ss on the same netlists (`python3 -m sampling_clock.model --corner ss`, the kit's plain ss library), the new one started 16 minutes after the old one, so the two overlapped only in part. The block runs took 547.5 and 539.0 CPU seconds and the whole bench 12.64 and 13.36 CPU-minutes. The bench's CPU time is therefore not lower than before. The cuts above take about as much as the loaded run and the range points add, the eight lock phases add about 10 s of Python, and the supply and noise runs are unchanged here.
