@@ -1,4 +1,5 @@
-cp design bench: UP and DN current and the dummy node over vctrl, preset, power
+cp design bench: UP and DN current and the dummy node over vctrl, preset, power, overlap charge
+* Needs "set ngbehavior=hsa" in .spiceinit, like every deck on the kit models.
 * CORNER
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
@@ -46,7 +47,8 @@ X3 vctrl2 0 lpf
 .control
 set num_threads=1
 set worst = 0
-set worst_dummy = 0
+set worst_up = 0
+set worst_dn = 0
 foreach level 0.4 0.6 0.8 1.0 1.2 1.4
   alter Vc dc=$level
   tran 50p 500n
@@ -64,19 +66,27 @@ foreach level 0.4 0.6 0.8 1.0 1.2 1.4
     set worst = "$&mm"
   end
 
-  * dummy against vctrl from just before the DN-only pulse to 20 ns after it
+  * dummy against vctrl from just before each single-sided pulse to 20 ns after it
   let follow = v(x1.dummy) - v(vctrl)
+  let uhigh = -1
+  let ulow = 1
   let dhigh = -1
   let dlow = 1
+  meas tran uhigh max follow from=299n to=325n
+  meas tran ulow min follow from=299n to=325n
   meas tran dhigh max follow from=399n to=425n
   meas tran dlow min follow from=399n to=425n
-  if dhigh < -0.5 | dlow > 0.5
+  if uhigh < -0.5 | ulow > 0.5 | dhigh < -0.5 | dlow > 0.5
     echo "failed: dummy at $level"
     quit 1
   end
-  let dev = 1e3 * max(abs(dhigh), abs(dlow))
-  if dev > $worst_dummy
-    set worst_dummy = "$&dev"
+  let updev = 1e3 * max(abs(uhigh), abs(ulow))
+  let dndev = 1e3 * max(abs(dhigh), abs(dlow))
+  if updev > $worst_up
+    set worst_up = "$&updev"
+  end
+  if dndev > $worst_dn
+    set worst_dn = "$&dndev"
   end
   if $level = 1.0
     let up_ua = iup * 1e6
@@ -84,15 +94,19 @@ foreach level 0.4 0.6 0.8 1.0 1.2 1.4
     set up_mid = "$&up_ua"
     set dn_mid = "$&dn_ua"
   end
-  echo "level $level: up $&iup dn $&idn mismatch $&mm % dummy $&dlow to $&dhigh V"
+  echo "level $level: up $&iup dn $&idn mismatch $&mm % dummy $&ulow to $&uhigh V (UP only), $&dlow to $&dhigh V (DN only)"
 end
 let icp_up_ua = $up_mid
 let icp_dn_ua = $dn_mid
 let mismatch_pct = $worst
-let dummy_error_mv = $worst_dummy
+let dummy_up_mv = $worst_up
+let dummy_dn_mv = $worst_dn
+let dummy_error_mv = max(dummy_up_mv, dummy_dn_mv)
 print icp_up_ua
 print icp_dn_ua
 print mismatch_pct
+print dummy_up_mv
+print dummy_dn_mv
 print dummy_error_mv
 
 alter Vc dc=0.9
@@ -103,6 +117,8 @@ let vhold = -1
 meas tran pdd avg i(Vdd) from=622.2n to=999.6n
 meas tran vsup avg v(VDD) from=622.2n to=999.6n
 meas tran vhold avg v(vctrl2) from=900n to=1000n
+let qcycle = 1
+meas tran qcycle integ i(Vc) from=955.2n to=999.6n
 if pdd > 0
   echo "failed: supply current"
   quit 1
@@ -111,9 +127,15 @@ if vhold < 0
   echo "failed: preset level"
   quit 1
 end
+if qcycle > 0.5
+  echo "failed: overlap charge"
+  quit 1
+end
 let power_mw = -pdd * vsup * 1e3
 let preset_error_mv = (vhold - 0.9) * 1e3
+let overlap_charge_fc = qcycle / 2 * 1e15
 print power_mw
 print preset_error_mv
+print overlap_charge_fc
 .endc
 .end
