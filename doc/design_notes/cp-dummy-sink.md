@@ -16,6 +16,8 @@ We added a switched sink on `dummy`, which is on exactly while the pump steers U
 
 The sink carries no current while UP and DN switch together, so in lock it conducts only for the static offset. The pump's supply power rises by the 50 uA leg (cp.sp `power_mw` from 1.31 to 1.41 mW at tt).
 
+When the matching source for UP-only pulses was added, the sink became 135/0.5 on a 25 uA leg with a 5/0.5 diode, and its NAND3 8/16 (`cp-dummy-source.md`). The figures below are from the first version.
+
 ## Results
 
 benches/blocks/cp.sp, schematic, 5 ns DN-only pulse with `vctrl` held at each level from 0.4 to 1.4 V. The error is the largest distance of `dummy` from `vctrl` from 1 ns before the pulse to 20 ns after it.
