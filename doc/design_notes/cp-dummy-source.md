@@ -15,7 +15,9 @@ To keep the pump's supply current, the sink leg was halved to 25 uA (`MP_pp_leg`
 
 ## Switching charge
 
-The new NAND3 loads `up` and `dnb`. In cp.sp the four PFD inputs come through 200 ohm, and 15 fF on `dnb` alone moved the net charge of a 200 ps overlap at ff from -8.6 to -11.0 fC, because `dn_on` (the DN switch to `vctrl`) follows `dnb`. A load on `up` and `upb` works the other way. The wider `up` input and the larger sink NAND3 bring the overlap charge to the figures in the table. It is smaller than before at tt and ss, and 0.37 fC (4 %) larger at ff.
+The new NAND3 loads `up` and `dnb`. In cp.sp the four PFD inputs come through 200 ohm, and 15 fF on `dnb` alone moved the net charge of a 200 ps overlap at ff from -8.6 to -11.0 fC, because `dn_on` (the DN switch to `vctrl`) follows `dnb`. A load on `up` works the other way. The wider `up` input and the larger sink NAND3 bring the overlap charge to the figures in the table. It is smaller than before at tt and ss, and 0.37 fC (4 %) larger at ff.
+
+With the PFD driving the pump the balance is different. In the transfer run of the pump bench at tt (`vctrl` held at 0.711 V), the first overlap after `loop_en` carried -18.6 fC before and -22.5 fC after, and the bench's static offset read 55.3 ps (48.9 ps in `pump-spur-settling.md`). The same run gave -18.5 fC with the sink NAND3 back at 4/6 and the `up` input at 16/28. Those sizes have not been through the corner runs and the loop, so the schematic keeps the ones in the table.
 
 The buffer's offset (`dummy` 5 mV above `vctrl`) also sets part of this charge, about 0.36 fC per mV, because `up_src` and `dn_src` sit at `dummy` between pulses. Trimming it away cost 1.8 fC at tt, so the offset stays.
 
