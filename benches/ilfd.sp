@@ -76,6 +76,7 @@ Cclk270 clk270 0 200f
 .ic v(q0)=0 v(q90)=0 v(q180)=1.2 v(q270)=1.2
 
 .option noinit
+.options klu
 
 .control
 set num_threads=1
@@ -102,6 +103,11 @@ let found = 0
 let bit = 8
 let best = 0
 let stepmin = 1e9
+let bound = 0
+let other = 0
+let guess = 0
+let ringstep = 15p
+let again = 0
 let fring = 0
 let level0 = 0
 let level1 = 0
@@ -168,22 +174,54 @@ while code < 20
   alter Vt1 dc = $&level1
   alter Vt2 dc = $&level2
   alter Vt3 dc = $&level3
-  tran 1p 24n 8n 15p
-  linearize v(q0) v(q180)
-  let diff = v(q0) - v(q180)
-  let n = length(diff)
-  let before = diff[0,n-2]
-  let after = diff[1,n-1]
-  let tafter = time[1,n-1]
-  let edge = (before le 0) and (after gt 0)
-  let count = mean(edge)*length(edge)
-  if count > 2
-    let first = vecmin(tafter + (1 - edge))
-    let last = vecmax(tafter*edge)
-    let ring[trial] = 1e-6*(count - 1)/(last - first)
-  else
-    let ring[trial] = 0
-    let dead = dead + 1
+
+  * The step is 50 a cycle of a bound on the code's frequency: the slowest measured code above it, or a
+  * measured code below it raised by 12 % a code. A code without a bound, or one found faster than its
+  * bound, runs at 15 ps, which is 50 a cycle at 1.33 GHz.
+  let bound = 0
+  let other = 0
+  while other < 16
+    if ring[other] > 0
+      let guess = ring[other]
+      if other < trial
+        let guess = ring[other]*1.12^(trial - other)
+      end
+      if bound = 0 | guess < bound
+        let bound = guess
+      end
+    end
+    let other = other + 1
+  end
+  let ringstep = 15p
+  if bound > 0
+    if 1e-6/(50*bound) > 15p
+      let ringstep = 1e-6/(50*bound)
+    end
+  end
+  let again = 1
+  while again > 0
+    tran 1p 24n 8n $&ringstep
+    linearize v(q0) v(q180)
+    let diff = v(q0) - v(q180)
+    let n = length(diff)
+    let before = diff[0,n-2]
+    let after = diff[1,n-1]
+    let tafter = time[1,n-1]
+    let edge = (before le 0) and (after gt 0)
+    let count = mean(edge)*length(edge)
+    let again = 0
+    if count > 2
+      let first = vecmin(tafter + (1 - edge))
+      let last = vecmax(tafter*edge)
+      let ring[trial] = 1e-6*(count - 1)/(last - first)
+      if 50e6*ring[trial]*ringstep > 1 & ringstep > 15p
+        let ringstep = 15p
+        let again = 1
+      end
+    else
+      let ring[trial] = 0
+      let dead = dead + 1
+    end
   end
   let fring = ring[trial]
   echo "ring_mhz_c$&trial = $&fring"
@@ -228,14 +266,14 @@ alter Vt3 dc = $&level3
 
 * VCO DRIVE
 * The tank starts from its operating point and a kick. Its swing has grown by 15 ns and drifts by under 1 %
-* over the judged window, 60 to 96 ns, which holds 25 output cycles. The outputs are judged locked or not.
+* over the judged window, 40 to 76 ns, which holds 25 output cycles. The outputs are judged locked or not.
 alter Rinjp = 1e12
 alter Rinjn = 1e12
 alter Rlinkp = 1e-3
 alter Rlinkn = 1e-3
 alter Vddv dc = $&vhi
 alter Ven dc = $&vhi
-tran 1p 96n 60n 7p
+tran 1p 76n 40n 7p
 linearize
 let vd = v(vco_p) - v(vco_n)
 let n = length(vd)
