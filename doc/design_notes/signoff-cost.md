@@ -1,0 +1,150 @@
+# Sign-off cost: vco, ilfd and loop benches
+
+The sign-off spends most of its CPU time in four benches: the transistor loop at three corners, the vco deck at three corners, the ilfd deck at three corners and 16 mismatch samples (and again at three corners for the stage-swap fault), and the model bench twice over. This note covers the first three, of which only the ilfd deck was changed. Every run named here is a schematic run of `signoff sim signoff/sampling_clock.toml BENCH --corner C` on a machine shared with other runs (load 7 to 15 on 8 cores), with its folder under `build/cost/`.
+
+CPU time on this machine grows with its load. A whole loop bench at tt printed 29.9 ngspice minutes here at load 7 to 8 and 7.8 on the machine whose sign-off printed 83.4 CPU-minutes, a ratio of 3.83. Our own runs met loads of up to 15, so each cut below is also given as simulated time or time points, which do not depend on the load, and the solvers were compared side by side.
+
+## Where the time went
+
+ngspice's `rusage` on the old decks at tt (`exp/ilfd_full_rus`, `exp/vco_save`) gives the split below. Almost all of a step is device evaluation, about 3.3 to 3.9 Newton iterations a time point.
+
+| run | simulated | time points | share of the bench |
+|---|---|---|---|
+| vco band sweep, 24 slots | 2.21 us | 170 k | 48 % |
+| vco lock run, start-up and four holds | 2.40 us | 185 k | 52 % |
+| ilfd free-running ring, 16 codes at 15 ps | 16 x 24 ns | 29 k | 38 % |
+| ilfd VCO drive at 7 ps | 96 ns | 14 k | 18 % |
+| ilfd lock search on sines | 8 runs | 32 k | 44 % |
+
+A mismatch sample of the ilfd deck runs 4 or 5 ring codes and the VCO drive, so the drive is more than half of it.
+
+## Changes
+
+**Sparse solver.** The ilfd deck set no solver, so it ran on Sparse 1.3, and it now uses `.options klu`. Run side by side, its ring and drive transients took 31.9 CPU-seconds with KLU against 36.9 (`exp/i_klu3`, `exp/i_base3`), with the same time points and iteration counts. On the vco circuit the first 300 ns of the sweep took 62.0 against 63.9 (`exp/v_klu`, `exp/v_base`). The deck has no `.noise` analysis.
+
+**vco deck.** Unchanged, after the attempts below were refused at ss.
+
+- The first hold of the lock run ended at the first of a series of pauses where its two last 40-cycle windows agreed within 20 kHz and the start-up had come within 0.2 % at least 100 ns earlier, and at the latest 1.6 us after `vco_en`, with the `vctrl` and supply steps drawn at the pause. The offset pickup took out the drift of the 40 ns before its first window, carried on.
+- The first sweep slot was 150 ns instead of 300 ns, and the slots after a level change or a flip of bit 2 were 100 ns instead of 130 ns. Band slots stayed at 70 ns, so the sweep was 1.91 us long.
+- The deck saved only the tank, the three offsets and the `vctrl` source current, and used KLU.
+
+Cut from the old tt run, the shorter slots moved no slot reading by more than 0.126 MHz, and the largest difference between the last two windows of a slot stayed at 0.167 MHz against the 0.3 MHz tolerance. At 90 ns it rose to 0.240 MHz, and shorter band slots reached 0.274 MHz. Holds of 175 ns after the step moved the hold readings by up to 8.6 kHz and the pushing by 2.3 %, so the holds kept 250 ns.
+
+With the first pause 0.6 us after `vco_en` (`new2_vco_tt`, `new_vco_ss`, `new_vco_ff`) the pause was taken at every corner and the lock run was 1.40 us long. At tt and ff every figure was printed (table below). At ss the charge on `vctrl` still moved by 2.017 % of the step between its last two windows, over the 2 % tolerance, so the lock figures were refused. A first pause at 1.0 us (`new3_vco_ss`) read 2.032 %, so the step time is not the cause. The other changes of the same deck (slots, saved vectors, KLU, and the redrawn sources) were not separated. Without the pickup correction the 0.6 us step read 1.02 % at tt against 0.95 %, because the offsets still drifted by 0.12 % of the step over the 60 ns between the offset windows.
+
+**ilfd deck.**
+
+- Each free-running code runs at 50 steps a cycle of a bound on its frequency: the slowest measured code above it, or a measured code below it raised by 12 % a code. The ladder's steps are 5 to 10 %. A code without a bound, or one measured faster than its bound, runs at 15 ps. At 50 steps a cycle, codes 0, 8 and 15 read 348.189, 651.560 and 966.931 MHz against 348.068, 651.702 and 966.993 MHz at 15 ps, with 819, 1145 and 1485 time points against 1717, 1825 and 1892 (`exp/ringstep`).
+- The VCO drive is judged from 40 to 76 ns instead of 60 to 96 ns, still 25 output cycles. The ring is locked and the quiet rail settled by then (table below, `exp/drive_{tt,ss,ff}`, one 96 ns run each cut into windows).
+
+| window | tt quad, deg | tt duty, % | ss quad | ss duty | ff quad | ff duty |
+|---|---|---|---|---|---|---|
+| 30 to 66 ns | 0.0362 | 0.1677 | 0.0680 | 0.5985 | 0.0255 | 0.9583 |
+| 40 to 76 ns | 0.0360 | 0.1672 | 0.0654 | 0.5961 | 0.0251 | 0.9580 |
+| 60 to 96 ns | 0.0359 | 0.1670 | 0.0656 | 0.5958 | 0.0251 | 0.9574 |
+
+The VCO itself is still drifting at 40 ns, by 0.07 % in frequency and 0.5 % in swing against the later window. These readings (`vco_ghz`, `vco_swing_v`, `vco_common_v`) are printed but judge no row, and the swing drifts by under 1 % within the window, as before.
+
+The lock search on sines is unchanged. Its settle of 20 output cycles and its two 8-cycle windows decide each bisection step, and a shorter settle could turn a step near the edge of the lock range.
+
+**Loop bench.** Unchanged. A start of 225 ns before `loop_en` instead of 360 ns (`new_loop_tt`, tt) removed 135 ns of the 2.58 us run and kept every transistor figure, but `model_error_pct` rose from 5.87 to 12.57 %, so the start stays at 360 ns (see the end of this note).
+
+## Results
+
+Schematic runs, before (`before_*`, the decks of the previous commit) and after (`new*_*`). Figures of the vco deck:
+
+| figure | tt before | tt, 0.6 us pause | ss before | ss, 0.6 us pause | ff before | ff, 0.6 us pause |
+|---|---|---|---|---|---|---|
+| `f_low_ghz` | 1.279242 | 1.279241 | 1.221 | 1.221283 | 1.341 | 1.34068 |
+| `f_high_ghz` | 1.567915 | 1.567859 | 1.509 | 1.508798 | 1.630 | 1.62996 |
+| `overlap_mhz` | 28.011 | 28.006 | 22.3 | 22.272 | 34.2 | 34.212 |
+| `lock_band` | 2 | 2 | 1 | refused | 4 | 4 |
+| `lock_vctrl_v` | 0.75418 | 0.75409 | 0.999 | refused | 0.801 | 0.80088 |
+| `kvco_mhz_per_v` | 74.43 | 74.06 | 82.6 | refused | 76.8 | 76.37 |
+| `vctrl_cap_pf` | 2.921 | 2.905 | 2.30 | refused | 2.83 | 2.854 |
+| `offset_pickup_pct` | 0.951 | 0.957 | 0.83 | refused | 0.67 | 0.661 |
+| `pushing_mhz_per_v` | -6.898 | -6.909 | -16.8 | refused | -7.1 | -7.115 |
+| `start_us` | 0.2327 | 0.2323 | 0.240 | refused | 0.249 | 0.2394 |
+
+The ss and ff columns before are those of the clean-clone sign-off run of the previous main, to the digits it printed. `kvco_mhz_per_v` and `vctrl_cap_pf` moved by 0.5 % at tt because the VCO still drifts by about 20 kHz in the 250 ns after a step 0.6 us after `vco_en`. `start_us` at ff moved by 9.6 ns, about one 10-cycle window.
+
+Figures of the ilfd deck at tt (`before_ilfd_tt`, `new_ilfd_tt`):
+
+| figure | before | after |
+|---|---|---|
+| `ring_mhz_c0` to `ring_mhz_c15` | 348.068 to 966.993 | 348.068 to 966.993, each within 0.054 % |
+| `trim_step_min_mhz` | 30.627 | 30.618 |
+| `trim_code` | 10 | 10 |
+| `vco_ghz` | 1.45654 | 1.45732 |
+| `vco_swing_v` | 0.5777 | 0.5802 |
+| `vco_common_v` | 0.6271 | 0.6251 |
+| `vco_locked` | 1 | 1 |
+| `lock_low_below_ghz` | 0.4 | 0.4 |
+| `lock_high_ghz` | 3.1975 | 3.1975 |
+| `quad_error_deg` | 0.0359 | 0.0360 |
+| `duty_error_pct` | 0.167 | 0.1672 |
+
+At ss (`new_ilfd_ss`) the new deck reads the ring from 289.631 to 829.417 MHz, `trim_step_min_mhz` 24.503, `trim_code` 12, `vco_locked` 1, `lock_high_ghz` 2.6425, `quad_error_deg` 0.0654 and `duty_error_pct` 0.5961, against 290 to 829 MHz, 24.5, 12, 2.64, 0.066 and 0.60 in the clean-clone sign-off run of the previous main. At ff (`new_ilfd_ff`) it reads 426.32 to 1135.0 MHz, 36.547, 7, 1, 3.66, 0.0255 and 0.958, against 426 to 1135 MHz, 36.5, 7, 3.66, 0.025 and 0.96.
+
+The 16 mismatch samples (`before_ilfd_samples`, `new_ilfd_samples`) keep their trim codes and their codes tried. Every ring frequency moves by under 0.035 %, `vco_ghz` rises by 0.05 to 0.07 %, `vco_swing_v` by 0.24 to 0.47 % and `vco_common_v` moves by -0.39 to +0.08 %, and `vco_locked` stays 1.
+
+| sample | trim code | `quad_error_deg` before | after | `duty_error_pct` before | after |
+|---|---|---|---|---|---|
+| 1 | 8 | 1.0778 | 1.0784 | 0.3787 | 0.3785 |
+| 2 | 9 | 0.7762 | 0.7769 | 0.2531 | 0.2537 |
+| 3 | 9 | 1.6628 | 1.6628 | 0.5478 | 0.5470 |
+| 4 | 8 | 1.2145 | 1.2139 | 0.3924 | 0.3926 |
+| 5 | 9 | 0.9017 | 0.9002 | 0.2412 | 0.2411 |
+| 6 | 11 | 0.7432 | 0.7454 | 0.2805 | 0.2811 |
+| 7 | 11 | 1.0665 | 1.0677 | 0.5704 | 0.5709 |
+| 8 | 12 | 0.7669 | 0.7669 | 0.4939 | 0.4943 |
+| 9 | 9 | 0.7409 | 0.7414 | 0.4217 | 0.4218 |
+| 10 | 6 | 1.2713 | 1.2713 | 0.3329 | 0.3333 |
+| 11 | 9 | 0.4701 | 0.4705 | 0.2368 | 0.2366 |
+| 12 | 9 | 1.3440 | 1.3465 | 0.3983 | 0.3982 |
+| 13 | 10 | 0.3734 | 0.3778 | 0.2100 | 0.2103 |
+| 14 | 7 | 0.2193 | 0.2172 | 0.2495 | 0.2496 |
+| 15 | 9 | 0.6864 | 0.6864 | 0.1887 | 0.1885 |
+| 16 | 9 | 1.8157 | 1.8174 | 0.2001 | 0.2011 |
+
+The deck of the `new_ilfd_samples` run printed one ngspice error in each run, a division by zero in the condition that picks the first code's step while no code had a bound yet. The step stayed at 15 ps as intended, so the run's figures are those of the corrected deck, but the error voided the runs and the post script did not run. The spacing and duty figures above were read from each sample's `ilfd_wave.txt` with `benches/ilfd_post.py`. The corrected deck gave the tt figures above without an error.
+
+With the stage-swap fault applied (`fault_ilfd_tt`, tt), the new deck reads `quad_error_deg` = 110.98 and `vco_locked` = 0, so `quadrature_corners` still fails.
+
+CPU time, in CPU-minutes of the whole bench as `/usr/bin/time` or the bench reports it, with the load on this machine when it ran:
+
+| run | before | after | load |
+|---|---|---|---|
+| vco, tt | 12.0 (`before_vco_tt`) | 9.3 with the 0.6 us pause (`new2_vco_tt`) | 8, then 10 to 12 |
+| vco, ss | | 10.2 with the 0.6 us pause (`new_vco_ss`), 10.8 with 1.0 us (`new3_vco_ss`) | 12 to 15 |
+| vco, ff | | 10.6 with the 0.6 us pause (`new_vco_ff`) | 12 to 15 |
+| ilfd, tt | 4.9 (`before_ilfd_tt`) | 5.8 (`new_ilfd_tt`) | 8, then 12 to 15 |
+| ilfd, ss | | 4.8 (`new_ilfd_ss`) | 12 |
+| ilfd, ff | | 6.1 (`new_ilfd_ff`) | 12 to 15 |
+| ilfd, tt and 16 samples | 33.8 (`before_ilfd_samples`) | 26.5 (`new_ilfd_samples`) | 8 to 10, then 10 to 15 |
+| ilfd, tt, stage-swap fault | | 3.0 (`fault_ilfd_tt`) | 12 |
+| loop, tt | 33.4 ngspice and 3.6 model fit (`before_loop_tt`) | 225 ns start: 58 minutes of wall time, model fit 4.0 (`new_loop_tt`) | 9, then 12 to 15 |
+
+Most after runs met a heavier load than the before runs, and the ilfd corner at tt read more CPU time after the change than before. The estimate below therefore scales each bench by its time points and the solver's side-by-side gain, and converts to the machine that printed 83.4 with the loop ratio of 3.83.
+
+| bench | time points before | after | per corner or sample at 83.4, before | after | budget |
+|---|---|---|---|---|---|
+| vco | 355 k | 355 k | 3.1 | 3.1 | 1.5 |
+| ilfd corner | 74 k | 59 k | 1.3 | 0.9 | 1.2 |
+| ilfd sample | 21 k | 16 k | 0.47 | 0.32 | 0.3 |
+| loop | | | 8.5 | 8.5 | 7 |
+
+The before figures at 83.4 are our own before runs divided by 3.83, and the after time points are counted from the new run lengths and steps. Over the whole sign-off, with the ilfd corners counted again for the stage-swap fault, this removes about 2.4 CPU-minutes from the ilfd corners and 2.4 from the samples, so the 83.4 CPU-minutes become about 78.6. That is above the 60 CPU-minutes the sign-off must stay under. The loop (25.5 over three corners), the vco deck (9.3) and the model bench with its fault rerun (about 21) are the larger parts left. The vco deck with the 0.6 us pause would have read about 2.2 a corner at 83.4.
+
+## Still open
+
+The loop bench is the largest item left, at 7.8 ngspice minutes a corner on the machine that printed 83.4, and it was not shortened. The attempt:
+
+| start before `loop_en` | run | `lock_phase_ps` | `lock_drift_ps` | `model_error_pct` | `clk_quad_error_deg` | `clk_duty_error_pct` | `power_mw` |
+|---|---|---|---|---|---|---|---|
+| 360 ns | `before_loop_tt` | 23.83 | 1.554 | 5.87 | 0.0876 | 0.138 | 14.01 |
+| 225 ns | `new_loop_tt` | 23.84 | 1.559 | 12.57 | 0.0873 | 0.139 | 14.01 |
+
+The transistor figures hold, and the aligned feedback edge moves from 369.3 to 237.4 ns. The step fit takes the VCO as settled when the pump comes on, and at 237 ns after `vco_en` the VCO is still in its start-up drift, which the fitted model does not carry. The model comparison of the 225 ns run was finished outside sign-off (`offline_loop_tt`), because the bench hit its 60-minute time-out on this loaded machine after ngspice had ended. The start needs a fit that models the VCO's start, or a loop whose VCO has settled by then, before it can be cut.
+
+The model bench was not changed. Its supply and noise runs are shortened as far as `model-bench-time.md` records, and the block runs of its fit are a separate change.
