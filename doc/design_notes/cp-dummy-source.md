@@ -36,6 +36,19 @@ benches/blocks/cp.sp, schematic. The dummy error is the largest distance of `dum
 
 The mismatch fell because `dummy` now stays near `vctrl` through the pulses in which the currents are read.
 
+## Loop and pump benches
+
+`signoff sim signoff/sampling_clock.toml loop --corner tt` and `... pump --corner tt`, schematic, with the pump above. The earlier figures are from the clean-clone sign-off run in the README.
+
+| figure | before | after |
+|---|---|---|
+| `lock_phase_ps` | 23.8 | 27.34 |
+| `model_error_pct` | 5.9 | 5.86 |
+| `power_mw` | 14.01 | 14.02 |
+| `spur_dbc` | -59.7 | -59.92 |
+
+The lock phase grew with the larger overlap charge under the PFD. The loop run took 42.8 ngspice CPU-minutes on a heavily shared machine, so its cost is not compared.
+
 ## What remains
 
 The 20 mV target is still missed. The waveforms of the first attempt at tt show the same four parts in both directions:
