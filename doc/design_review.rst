@@ -263,3 +263,83 @@ covers its fix.
      - Two identical ``late_delay`` cells (an RC of the kit's poly resistor and MIM after a low-threshold input
        stage) in ``spice/phase_window.spice`` (``doc/design_notes/window-delay-cell.md``).
      - ``phase_window_delay`` at every corner and ``phase_window_skew`` over 16 mismatch samples (``window`` bench)
+
+Review of the model, logic and corners
+--------------------------------------
+
+Held after the loop locked at every corner and the model, pump, logic and window benches landed, by reading the
+netlists, the model and the benches, with single-thread VCO step runs at tt, ss and ff and held-out logic cases run
+against the RTL around the model. Figures in the fix column come from ``signoff sim`` runs of the named bench on the
+schematic netlists, model figures from the model fitted at the same corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - Each varactor slice gate sits on its coupling MIM and about 7.9 kohm to its offset, so the tuning transfer
+       from ``vctrl`` has a pole and a zero near 7 to 11 MHz, and the capacitance on ``vctrl`` falls above them.
+       The model used one gain and a fixed C2, read 100 ns after a step. With both put in, the margin was about
+       49.4, 50.1 and 50.5 degrees at tt, ss and ff against 50.
+     - fatal
+     - The model bench fits the fast share, the time constant and the capacitance's fast share from its ``vco_lock``
+       step at every corner, and the loop gain, the edge-by-edge VCO and the loop bench's step fit carry them
+       (``doc/design_notes/model-varactor-lag.md``). The filter is now R 7.5 kohm and C1 61.2 pF (34 MIM units),
+       which holds R C1 at 0.46 us and lowers the crossover away from the lag (``lpf-margin-with-lag.md``).
+       Pole and zero 6.0 / 7.1, 4.6 / 5.0 and 7.9 / 9.6 MHz, judged margin 54.5, 57.6 and 54.3 degrees.
+     - ``model`` bench prints ``varactor_pole_mhz`` and ``varactor_zero_mhz`` and judges ``phase_margin`` at every
+       corner; ``tests/test_model.py`` has a known-answer loop gain with a pole-zero pair; ``model_agreement``
+       (``loop`` bench) carries the lag
+   * - V2
+     - The model bench read its gain from a held ``vctrl``, 4 % below the loaded curve at tt, and judged margin and
+       bandwidth only at the lock point, though calibration can leave a part anywhere within half a band step of
+       the preset (up to 25 % more gain at tt). Lock time came from one starting phase, up to 1.5 us short.
+     - serious
+     - The tuning curves are moved onto the VCO with ``vctrl`` on the pump and filter, the lock band is read at five
+       points across its lock range, margin is judged at the gain with the least margin and bandwidth at the end of
+       the range nearer its limit, with the lock-point figures printed beside them, and lock time is the worst of 8
+       starting phases over a feedback period (``doc/design_notes/model-lock-range.md``).
+     - ``phase_margin``, ``bandwidth`` and ``lock_time`` (``model`` bench) at every corner, with
+       ``phase_margin_lock_deg`` and ``bandwidth_lock_mhz`` printed beside them; ``tests/test_model.py``
+   * - V3
+     - With UP on alone, the pump's dummy node lost the DN current and only the class-A buffer output restored it:
+       ``dummy`` fell 243 to 256 mV below ``vctrl`` over a 5 ns UP-only pulse, and the next DN took about 70 fC
+       more from ``vctrl``.
+     - serious
+     - A switched source on ``dummy``, the mirror of the switched sink, on its own 21 uA bias leg and driven by a
+       NAND3 of ``up``, ``dnb`` and ``loop_en``; the sink leg was halved so that the pump draws no more than before
+       (``doc/design_notes/cp-dummy-source.md``). ``dummy`` now stays within 22 to 28 mV through the UP-only pulse
+       and 23 to 35 mV through the DN-only pulse, against a 20 mV target that stays open.
+     - ``benches/blocks/cp.sp`` prints the dummy error through a 5 ns UP-only and a 5 ns DN-only pulse (run at tt,
+       ss and ff); ``cp_dummy_tracking`` in ``signoff/pending``
+   * - V4
+     - The pump bench's ``vctrl`` ramped 235 and 640 uV a cycle at ss and ff and the ramp was fitted out, the gain
+       came from held steps read before the gate networks settled, and the worst tank phase was a per-corner
+       constant found in separate runs.
+     - minor
+     - ``vctrl`` and the top of C1 are tied while the VCO starts, the ``fb`` delay is moved twice by Newton steps
+       on the ties' charge, and the free run must then drift less than 10 uV a cycle or the bench fails. The gain
+       comes from the balanced run and a second loaded VCO 40 mV lower, checked settled within 1 %. One reference
+       delay serves every corner (``doc/design_notes/pump-balanced-run.md``). The bench does not search the tank
+       phase, and at one other phase it refuses the run at tt and ss.
+     - ``spur`` (``pump`` bench) at every corner, with ``vctrl_drift_uv_per_cycle``; ``tests/test_spur.py``;
+       ``pump_tank_phase`` in ``signoff/pending``
+   * - V5
+     - One extra or missing ``fb`` edge in lock left the slip count off zero for good, so a second one 30 us later
+       dropped lock. The band-order check compared only the last pair, so a band curve out of order locked at the
+       edge of the ``vctrl`` range unflagged. A dead ``fb`` and a silent VCO reported cause 1, not the documented
+       2, and the document's results table did not match the bench.
+     - serious
+     - The slip count steps back toward zero after every 128 clean cycles, every band count is kept and the chosen
+       band is checked against both neighbours, the trim-offset check is judged before the band order, and the
+       results table is written by the bench (``doc/design_notes/logic-slip-leak.md``,
+       ``logic-band-order.md``).
+     - ``logic`` bench cases ``two_glitches_30us``, ``two_missing_edges_30us``, ``two_glitches_1us``,
+       ``band_order_reversed``, ``band_order_reversed_below`` and ``dead_fb_after_vco_en``, with the cause
+       asserted in every case that ends in ``cal_fail``; ``doc/pll_ctrl_results.rst`` from
+       ``python3 -m sampling_clock.logic --table`` (RTL around the model)
