@@ -30,7 +30,7 @@ A mismatch sample of the ilfd deck runs 4 or 5 ring codes and the VCO drive, so 
 
 Cut from the old tt run, the shorter slots moved no slot reading by more than 0.126 MHz, and the largest difference between the last two windows of a slot stayed at 0.167 MHz against the 0.3 MHz tolerance. At 90 ns it rose to 0.240 MHz, and shorter band slots reached 0.274 MHz. Holds of 175 ns after the step moved the hold readings by up to 8.6 kHz and the pushing by 2.3 %, so the holds kept 250 ns.
 
-With the first pause 0.6 us after `vco_en` (`new2_vco_tt`, `new_vco_ss`, `new_vco_ff`) the pause was taken at every corner and the lock run was 1.40 us long. At tt and ff every figure was printed (table below). At ss the charge on `vctrl` still moved by 2.017 % of the step between its last two windows, over the 2 % tolerance, so the lock figures were refused. A first pause at 1.0 us (`new3_vco_ss`) read 2.032 %, so the step time is not the cause. The other changes of the same deck (slots, saved vectors, KLU, and the redrawn sources) were not separated. Without the pickup correction the 0.6 us step read 1.02 % at tt against 0.95 %, because the offsets still drifted by 0.12 % of the step over the 60 ns between the offset windows.
+With the first pause 0.6 us after `vco_en` (`new2_vco_tt`, `new_vco_ss`, `new_vco_ff`) the pause was taken at every corner and the lock run was 1.40 us long. At tt and ff every figure was printed (table below). At ss the charge on `vctrl` still moved by 2.017 % of the step between its last two windows, over the 2 % tolerance, so the lock figures were refused. A first pause at 1.0 us (`new3_vco_ss`) read 2.032 %, so the step time is not the cause. The old lock run with the new slots, saved vectors and KLU (`cand_vco_ss`) read 2.032 % as well, so the refusal comes from one of those three, which were not separated. The old deck passed this check at ss in the clean-clone sign-off run, so its margin there is small. Without the pickup correction the 0.6 us step read 1.02 % at tt against 0.95 %, because the offsets still drifted by 0.12 % of the step over the 60 ns between the offset windows.
 
 **ilfd deck.**
 
