@@ -471,6 +471,19 @@ def glitch_time(plant):
     return plant.next_ref + 2 * REF_PERIOD_PS + 3 * REF_PERIOD_PS // 4
 
 
+async def check_lock_held(dut, plant, notes, locked_at, first, second, events):
+    """locked held from locked_at through two isolated events, a clean lock after them and no slip or loss left."""
+    dropped = plant.first("locked", 0, locked_at)
+    assert dropped is None, (f"locked fell at {dropped / US:.2f} us with {events} at {first / US:.2f} and "
+                             f"{second / US:.2f} us")
+    check_clean_lock(plant, now_ps(), f"after the {events}")
+    check_no_unknown(plant)
+    slips, status = await read_register(dut, SLIPS), await read_register(dut, STATUS)
+    notes.update(slips=slips)
+    assert slips == 0 and not status & 0x80, f"SLIPS {slips}, STATUS {status:#04x} after two isolated {events}"
+    assert plant.first("cal_fail", 1) is None, "cal_fail set"
+
+
 @case("one extra ``fb`` pulse in lock, and another 30 us later",
       "``locked`` held throughout, no loss counted")
 async def two_glitches_30us(dut, notes):
@@ -485,15 +498,7 @@ async def two_glitches_30us(dut, notes):
     notes["glitch_spacing_us"] = round((second - first) / US, 2)
     await Timer(second + 10 * US - now_ps(), "ps")
 
-    dropped = plant.first("locked", 0, locked_at)
-    assert dropped is None, (f"locked fell at {dropped / US:.2f} us with pulses at {first / US:.2f} and "
-                             f"{second / US:.2f} us")
-    check_clean_lock(plant, now_ps(), "after the pulses")
-    check_no_unknown(plant)
-    slips, status = await read_register(dut, SLIPS), await read_register(dut, STATUS)
-    notes.update(slips=slips)
-    assert slips == 0 and not status & 0x80, f"SLIPS {slips}, STATUS {status:#04x} after two isolated pulses"
-    assert plant.first("cal_fail", 1) is None, "cal_fail set"
+    await check_lock_held(dut, plant, notes, locked_at, first, second, "pulses")
 
 
 @case("one ``fb`` edge missing in lock, and another 30 us later",
@@ -510,16 +515,8 @@ async def two_missing_edges_30us(dut, notes):
     notes["drop_spacing_us"] = round((second - first) / US, 2)
     await Timer(second + 10 * US - now_ps(), "ps")
 
-    dropped = plant.first("locked", 0, locked_at)
-    assert dropped is None, (f"locked fell at {dropped / US:.2f} us with edges missing at {first / US:.2f} and "
-                             f"{second / US:.2f} us")
     assert len(plant.dropped_fb) == 2, f"{len(plant.dropped_fb)} fb edges dropped, expected 2"
-    check_clean_lock(plant, now_ps(), "after the missing edges")
-    check_no_unknown(plant)
-    slips, status = await read_register(dut, SLIPS), await read_register(dut, STATUS)
-    notes.update(slips=slips)
-    assert slips == 0 and not status & 0x80, f"SLIPS {slips}, STATUS {status:#04x} after two missing edges"
-    assert plant.first("cal_fail", 1) is None, "cal_fail set"
+    await check_lock_held(dut, plant, notes, locked_at, first, second, "missing edges")
 
 
 @case("two extra ``fb`` pulses 1 us apart in lock",
