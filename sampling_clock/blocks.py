@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from sampling_clock import loop, waveform
+from sampling_clock import loop, spur, waveform
 
 ROOT = loop.ROOT
 STEP = loop.STEP                     # the transistor loop's own step, so both see the same tank
@@ -704,17 +704,10 @@ def vco_lock_run(runs, trim, band, vctrl, levels, slot=LOCK_SLOT):
 
 def window_mean(times, values, start, stop):
     """Time average of a sampled waveform over a window, for samples at uneven steps."""
-    times, values = numpy.asarray(times, dtype=float), numpy.asarray(values, dtype=float)
-    if times.shape != values.shape or times.ndim != 1:
-        raise BlockError("times and values differ in shape")
-    if not numpy.all(numpy.isfinite(values)) or numpy.any(numpy.diff(times) <= 0):
-        raise BlockError("the waveform holds a non-number or a time that does not rise")
-    if stop <= start or times[0] > start or times[-1] < stop:
-        raise BlockError(f"the waveform does not cover {start:.3e} to {stop:.3e} s")
-    inside = (times > start) & (times < stop)
-    grid = numpy.concatenate(([start], times[inside], [stop]))
-    level = numpy.interp(grid, times, values)
-    return float(numpy.sum((level[1:] + level[:-1]) / 2 * numpy.diff(grid)) / (stop - start))
+    try:
+        return spur.window_mean(times, values, start, stop)
+    except waveform.MeasurementError as error:
+        raise BlockError(str(error)) from None
 
 
 def vco_preset_run(runs, trim, band):
