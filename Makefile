@@ -7,7 +7,7 @@ CONFIG := signoff/sampling_clock.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists deps test loop logic signoff check plots swaps clean
+.PHONY: all netlists layout deps test loop logic signoff check plots swaps clean
 
 all: netlists
 
@@ -26,6 +26,17 @@ build/netlist/%.spice: xschem/%.sch
 	  || { cat $(@D)/$*.log; echo "xschem failed on $< (an unconnected pin exits 10)"; rm -f $@; exit 1; }
 	@test -s $@ || { echo "no netlist for $*"; exit 1; }
 	@! grep -nE '^[^*].* net[0-9]+( |$$)' $@ || { echo "$@: unlabelled net"; exit 1; }
+
+# LAYOUT
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/ilfd.mag
+
+build/layout/ilfd.mag: layout/ilfd.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(@D)/magic.log 2>&1 < /dev/null \
+	  || { cat $(@D)/magic.log; echo "magic failed on $<"; exit 1; }
+	@test -s $@ || { cat $(@D)/magic.log; echo "no layout for ilfd"; exit 1; }
 
 # TESTS AND SIGN-OFF
 test: deps

@@ -58,9 +58,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 200 800 0 0 {name=RaA L=30 model=res_high_
 C {lab_pin.sym} 200 770 0 0 {name=l42 lab=gate_aA}
 C {lab_pin.sym} 200 830 0 0 {name=l43 lab=vbn}
 C {lab_pin.sym} 180 800 0 0 {name=l44 lab=VSS}
-C {capa.sym} 100 950 0 0 {name=Cw_q0 value=5f m=1}
-C {lab_pin.sym} 100 920 0 0 {name=l45 lab=q0}
-C {lab_pin.sym} 100 980 0 0 {name=l46 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=Mc L=0.15 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 0 {name=l47 lab=vddc}
 C {lab_pin.sym} 420 30 0 0 {name=l48 lab=head_c}
@@ -105,9 +102,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 600 800 0 0 {name=Ra L=30 model=res_high_p
 C {lab_pin.sym} 600 770 0 0 {name=l78 lab=gate_a}
 C {lab_pin.sym} 600 830 0 0 {name=l79 lab=vbn}
 C {lab_pin.sym} 580 800 0 0 {name=l80 lab=VSS}
-C {capa.sym} 500 950 0 0 {name=Cw_q180 value=5f m=1}
-C {lab_pin.sym} 500 920 0 0 {name=l81 lab=q180}
-C {lab_pin.sym} 500 980 0 0 {name=l82 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=Md L=0.15 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 0 {name=l83 lab=vddc}
 C {lab_pin.sym} 820 30 0 0 {name=l84 lab=head_d}
@@ -152,9 +146,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1000 800 0 0 {name=Rb L=30 model=res_high_
 C {lab_pin.sym} 1000 770 0 0 {name=l114 lab=gate_b}
 C {lab_pin.sym} 1000 830 0 0 {name=l115 lab=vbn}
 C {lab_pin.sym} 980 800 0 0 {name=l116 lab=VSS}
-C {capa.sym} 900 950 0 0 {name=Cw_q90 value=5f m=1}
-C {lab_pin.sym} 900 920 0 0 {name=l117 lab=q90}
-C {lab_pin.sym} 900 980 0 0 {name=l118 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MdA L=0.15 W=36 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 0 {name=l119 lab=vddc}
 C {lab_pin.sym} 1220 30 0 0 {name=l120 lab=head_dA}
@@ -199,21 +190,6 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1400 800 0 0 {name=RbA L=30 model=res_high
 C {lab_pin.sym} 1400 770 0 0 {name=l150 lab=gate_bA}
 C {lab_pin.sym} 1400 830 0 0 {name=l151 lab=vbn}
 C {lab_pin.sym} 1380 800 0 0 {name=l152 lab=VSS}
-C {capa.sym} 1300 950 0 0 {name=Cw_q270 value=5f m=1}
-C {lab_pin.sym} 1300 920 0 0 {name=l153 lab=q270}
-C {lab_pin.sym} 1300 980 0 0 {name=l154 lab=VSS}
-C {capa.sym} 1800 0 0 0 {name=Cw_vco_p value=5f m=1}
-C {lab_pin.sym} 1800 -30 0 0 {name=l155 lab=vco_p}
-C {lab_pin.sym} 1800 30 0 0 {name=l156 lab=VSS}
-C {capa.sym} 1800 200 0 0 {name=Cw_vco_n value=5f m=1}
-C {lab_pin.sym} 1800 170 0 0 {name=l157 lab=vco_n}
-C {lab_pin.sym} 1800 230 0 0 {name=l158 lab=VSS}
-C {capa.sym} 1800 400 0 0 {name=Cw_vbp value=5f m=1}
-C {lab_pin.sym} 1800 370 0 0 {name=l159 lab=vbp}
-C {lab_pin.sym} 1800 430 0 0 {name=l160 lab=VSS}
-C {capa.sym} 1800 600 0 0 {name=Cw_vbn value=5f m=1}
-C {lab_pin.sym} 1800 570 0 0 {name=l161 lab=vbn}
-C {lab_pin.sym} 1800 630 0 0 {name=l162 lab=VSS}
 T {Ring and injection as in A Wideband Frequency Divider With Programmable Odd/Even Division Factors and} -400 -590 0 0 0.2 0.2 {}
 T {Quadrature/Symmetrical Outputs, Section II.B, with the divide-by-two phases of Section III.B, eq. (16).} -400 -565 0 0 0.2 0.2 {}
 T {q0 and q180 are stage 1, q90 and q270 are stage 2. Stage 2 inverts the opposite stage 1 node, so q90} -400 -530 0 0 0.2 0.2 {}
@@ -229,7 +205,6 @@ T {10 x 10: 206 fF, passes 0.85 of the swing} 30 590 0 0 0.2 0.2 {}
 T {L=30: 31 k gate bias} 30 740 0 0 0.2 0.2 {}
 T {7 x 7: 102 fF, passes 0.9 of the swing} 230 590 0 0 0.2 0.2 {}
 T {L=30: 31 k gate bias} 230 740 0 0 0.2 0.2 {}
-T {wire estimate 5f} 130 940 0 0 0.2 0.2 {}
 T {36/0.15 nf=12: head, sets quadrature spread, 3 um fingers} 445 -55 0 0 0.2 0.2 {}
 T {27/0.15 nf=9: ring PMOS, 6x NMOS} 445 95 0 0 0.2 0.2 {}
 T {13.5/0.15 nf=5: latch, half ring} 645 95 0 0 0.2 0.2 {}
@@ -240,7 +215,6 @@ T {10 x 10: 206 fF, passes 0.85 of the swing} 430 590 0 0 0.2 0.2 {}
 T {L=30: 31 k gate bias} 430 740 0 0 0.2 0.2 {}
 T {7 x 7: 102 fF, passes 0.9 of the swing} 630 590 0 0 0.2 0.2 {}
 T {L=30: 31 k gate bias} 630 740 0 0 0.2 0.2 {}
-T {wire estimate 5f} 530 940 0 0 0.2 0.2 {}
 T {36/0.15 nf=12: head, sets quadrature spread, 3 um fingers} 845 -55 0 0 0.2 0.2 {}
 T {27/0.15 nf=9: ring PMOS, 6x NMOS} 845 95 0 0 0.2 0.2 {}
 T {13.5/0.15 nf=5: latch, half ring} 1045 95 0 0 0.2 0.2 {}
@@ -251,7 +225,6 @@ T {10 x 10: 206 fF, passes 0.85 of the swing} 830 590 0 0 0.2 0.2 {}
 T {L=30: 31 k gate bias} 830 740 0 0 0.2 0.2 {}
 T {7 x 7: 102 fF, passes 0.9 of the swing} 1030 590 0 0 0.2 0.2 {}
 T {L=30: 31 k gate bias} 1030 740 0 0 0.2 0.2 {}
-T {wire estimate 5f} 930 940 0 0 0.2 0.2 {}
 T {36/0.15 nf=12: head, sets quadrature spread, 3 um fingers} 1245 -55 0 0 0.2 0.2 {}
 T {27/0.15 nf=9: ring PMOS, 6x NMOS} 1245 95 0 0 0.2 0.2 {}
 T {13.5/0.15 nf=5: latch, half ring} 1445 95 0 0 0.2 0.2 {}
@@ -262,8 +235,3 @@ T {10 x 10: 206 fF, passes 0.85 of the swing} 1230 590 0 0 0.2 0.2 {}
 T {L=30: 31 k gate bias} 1230 740 0 0 0.2 0.2 {}
 T {7 x 7: 102 fF, passes 0.9 of the swing} 1430 590 0 0 0.2 0.2 {}
 T {L=30: 31 k gate bias} 1430 740 0 0 0.2 0.2 {}
-T {wire estimate 5f} 1330 940 0 0 0.2 0.2 {}
-T {wire estimate 5f} 1830 -10 0 0 0.2 0.2 {}
-T {wire estimate 5f} 1830 190 0 0 0.2 0.2 {}
-T {wire estimate 5f} 1830 390 0 0 0.2 0.2 {}
-T {wire estimate 5f} 1830 590 0 0 0.2 0.2 {}
