@@ -46,19 +46,19 @@ test: deps
 loop: deps netlists
 	signoff sim $(CONFIG) loop --corner tt
 
-signoff: deps netlists
+signoff: deps netlists layout
 	@mkdir -p build
 	@TIMEFORMAT='%R %U %S'; failed=0; wall_sum=0; cpu_sum=0; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); log=build/signoff.$$name.log; \
-	  { time { signoff run $$config 2>&1 | tee $$log; status=$${PIPESTATUS[0]}; } ; } 2> build/signoff.$$name.time; \
+	  { time { signoff run $(SIGNOFF_FLAGS) $$config 2>&1 | tee $$log; status=$${PIPESTATUS[0]}; } ; } 2> build/signoff.$$name.time; \
 	  read wall user system < build/signoff.$$name.time; \
 	  cpu=$$(awk -v u=$$user -v s=$$system 'BEGIN { print u + s }'); \
 	  wall_sum=$$(awk -v a=$$wall_sum -v b=$$wall 'BEGIN { print a + b }'); \
 	  cpu_sum=$$(awk -v a=$$cpu_sum -v b=$$cpu 'BEGIN { print a + b }'); \
 	  awk -v c=$$config -v w=$$wall -v u=$$cpu 'BEGIN { printf "signoff run %s took %.1f min, %.1f CPU-minutes\n", c, w / 60, u / 60 }'; \
 	  [ $$status -eq 0 ] || { echo "signoff run $$config exited $$status"; failed=1; }; \
-	  tail -n 1 $$log | grep -qE '^SIGNOFF (PASS|OPEN)$$' || { echo "signoff run $$config did not end SIGNOFF PASS or OPEN"; failed=1; }; \
+	  tail -n 1 $$log | grep -qE '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "signoff run $$config did not end SIGNOFF PASS or OPEN"; failed=1; }; \
 	done; \
 	awk -v w=$$wall_sum -v u=$$cpu_sum 'BEGIN { printf "sign-off runs together took %.1f min, %.1f CPU-minutes\n", w / 60, u / 60 }'; \
 	echo "--- signoff/pending"; grep -v '^#' signoff/pending | grep -v '^\s*$$'; \

@@ -1,0 +1,123 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+DECK = ROOT / "benches" / "ilfd_core.sp"
+PERIOD = 1 / 720e6
+EDGE = 50e-12
+START = 0.2e-9
+RAIL = 1.6
+
+
+def deck_lines(first, last):
+    """Lines of the bench's control section from the one starting with `first` up to the one starting with `last`."""
+    lines = DECK.read_text().splitlines()
+    begin = next(index for index, line in enumerate(lines) if line.startswith(first))
+    end = next(index for index, line in enumerate(lines) if index > begin and line.startswith(last))
+    return lines[begin:end]
+
+
+def ring_source(name, skew_deg=0.0, duty_pct=50.0, period=PERIOD, order=0):
+    delay = START + order * period / 4 + skew_deg / 360 * period
+    width = duty_pct / 100 * period - EDGE
+    return f"V{name} {name} 0 PULSE(0 {RAIL} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})"
+
+
+def run_measurement(tmp_path, sources):
+    """The bench's lock, spacing and duty code on ideal ring waves; returns (exit code, printed figures)."""
+    deck = [
+        "ilfd_core measurement on ideal ring waves",
+        "Vdd vdd 0 1.8",
+        f"Vrail vddc 0 {RAIL}",
+        "Vinjp injp 0 sin(0.6 0 1.44g 0 0 0)",
+        "Vinjn injn 0 sin(0.6 0 1.44g 0 0 180)",
+        "Rinjp injp in_p 180",
+        "Rinjn injn in_n 180",
+        "Cinp in_p 0 100f",
+        "Cinn in_n 0 100f",
+        *sources,
+        *[f"R{name} {name} 0 1meg" for name in ("q0", "q90", "q180", "q270")],
+        ".control",
+        "set num_threads=1",
+        "save v(vddc) v(in_p) v(q0) v(q90) v(q180) v(q270)",
+        *deck_lines("setplot const", "op"),
+        "let common = 0.6",
+        "let amp = 0.5",
+        *deck_lines("* INJECTED RUN", ".endc"),
+        ".endc",
+        ".end",
+    ]
+    path = tmp_path / "measure.sp"
+    path.write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition("=")
+        if equals:
+            try:
+                figures[name.strip()] = float(value.split()[0])
+            except (ValueError, IndexError):
+                pass
+    return done.returncode, figures, done.stdout
+
+
+def ring(skews=None, duties=None, period=PERIOD, orders=(0, 1, 2, 3)):
+    skews = skews or {}
+    duties = duties or {}
+    return [ring_source(name, skews.get(name, 0.0), duties.get(name, 50.0), period, order)
+            for name, order in zip(("q0", "q90", "q180", "q270"), orders)]
+
+
+def test_even_ring_reads_no_error(tmp_path):
+    code, figures, _ = run_measurement(tmp_path, ring())
+    assert code == 0
+    assert figures["locked"] == 1
+    assert figures["settle_cycles"] == 30
+    assert figures["quad_error_deg"] < 0.01
+    assert figures["duty_error_pct"] < 0.01
+
+
+def test_skewed_phase_reads_its_skew(tmp_path):
+    code, figures, _ = run_measurement(tmp_path, ring(skews={"q90": 1.5}))
+    assert code == 0
+    assert figures["quad_error_deg"] == pytest.approx(1.5, abs=0.02)
+
+
+@pytest.mark.parametrize("skews", [{"q90": 2.5, "q270": -1.0}, {"q90": 1.0, "q270": -2.5}])
+def test_worst_spacing_in_either_place(tmp_path, skews):
+    code, figures, _ = run_measurement(tmp_path, ring(skews=skews))
+    assert code == 0
+    assert figures["quad_error_deg"] == pytest.approx(2.5, abs=0.02)
+
+
+@pytest.mark.parametrize("duties", [{"q0": 51.0, "q270": 47.0}, {"q0": 47.0, "q270": 51.0}])
+def test_worst_duty_in_either_output(tmp_path, duties):
+    code, figures, _ = run_measurement(tmp_path, ring(duties=duties))
+    assert code == 0
+    assert figures["duty_error_pct"] == pytest.approx(3.0, abs=0.02)
+    assert figures["quad_error_deg"] < 0.01
+
+
+def test_reversed_ring_reads_half_a_cycle(tmp_path):
+    code, figures, _ = run_measurement(tmp_path, ring(orders=(0, 3, 2, 1)))
+    assert code == 0
+    assert figures["quad_error_deg"] == pytest.approx(180.0, abs=0.1)
+
+
+def test_ring_off_the_input_fails(tmp_path):
+    code, figures, text = run_measurement(tmp_path, ring(period=1 / 700e6))
+    assert code != 0
+    assert figures["locked"] == 0
+    assert "quad_error_deg" not in figures
+    assert "did not lock" in text
+
+
+def test_missing_edges_fail(tmp_path):
+    sources = ring()
+    sources[1] = "Vq90 q90 0 0.2"
+    code, figures, text = run_measurement(tmp_path, sources)
+    assert code != 0
+    assert "quad_error_deg" not in figures
+    assert "too few ring edges" in text

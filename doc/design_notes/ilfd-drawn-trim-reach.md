@@ -1,0 +1,15 @@
+# ilfd: the drawn ring's trim does not reach 720 MHz at tt and ss
+
+The first extraction of the drawn ILFD (layout commit 372d2b4, capacitance only) runs slower than its schematic, as an extracted ring is expected to. The bench `benches/ilfd_core.sp` makes the logic's 4-step trim search on it, with the tank at rest, and at tt and ss the search ends on the top code with the ring still below 720 MHz.
+
+Free-running frequencies that the search measured (`signoff sim signoff/ilfd.toml ilfd_core`, kit models, ngspice, no mismatch):
+
+| corner | code 8, schematic | code 8, extracted | ratio | code 15, extracted | trim code, extracted |
+|---|---|---|---|---|---|
+| tt | 651.7 MHz | 419.8 MHz | 0.64 | 627.1 MHz | 15 |
+| ss | 556.2 MHz | 346.2 MHz | 0.62 | 523.2 MHz | 15 |
+| ff | 771.6 MHz | 514.1 MHz | 0.67 | 755.9 MHz (code 14 719.1 MHz) | 14 |
+
+The drawn ring still locks at every corner. Injected at 1.44 GHz through 180 ohm at the VCO's swing, its four outputs are within 0.12 degrees of quadrature, so the row `ilfd_drawn_quadrature` is met. The shortfall bears on `trim_reach` (codes 1 to 14) instead: once the extraction replaces the schematic in the loop, the search at tt and ss would end on code 15, and the ring would free-run 93 MHz (tt) and 197 MHz (ss) below its injected frequency, which uses up part of the lock range.
+
+The ring and its ladder are not changed here. A fix has to speed the drawn ring up by about 1.4 times at ss, or move the ladder's range up, and then be checked on the extraction with the same bench.
