@@ -76,6 +76,11 @@ let trial = 0
 let best = 0
 let code = 0
 let fring = 0
+let bound = 0
+let other = 0
+let guess = 0
+let ringstep = 15p
+let again = 0
 let level0 = 0
 let level1 = 0
 let level2 = 0
@@ -105,7 +110,7 @@ let swing = v(swing_ref)
 
 * FREE-RUNNING RING, TANK AT REST
 * The logic's 4-step search, then whichever of its result and the code above is still unknown. Each run
-* holds 50 steps a cycle at 1.33 GHz and counts the ring over 8 to 24 ns.
+* counts the ring over 8 to 24 ns.
 let code = 0
 while code < 6
   let trial = -1
@@ -133,20 +138,52 @@ while code < 6
   alter Vt1 dc = $&level1
   alter Vt2 dc = $&level2
   alter Vt3 dc = $&level3
-  tran 1p 24n 8n 15p
-  linearize v(q0) v(q180)
-  let diff = v(q0) - v(q180)
-  let n = length(diff)
-  let before = diff[0,n-2]
-  let after = diff[1,n-1]
-  let tafter = time[1,n-1]
-  let edge = (before le 0) and (after gt 0)
-  let count = mean(edge)*length(edge)
-  let ring[trial] = 0
-  if count > 2
-    let first = vecmin(tafter + (1 - edge))
-    let last = vecmax(tafter*edge)
-    let ring[trial] = 1e-6*(count - 1)/(last - first)
+
+  * The step is 50 a cycle of a bound on the code's frequency: the slowest measured code above it, or a
+  * measured code below it raised by 12 % a code. A code without a bound, or one found faster than its
+  * bound, runs at 15 ps, which is 50 a cycle at 1.33 GHz.
+  let bound = 0
+  let other = 0
+  while other < 16
+    if ring[other] > 0
+      let guess = ring[other]
+      if other < trial
+        let guess = ring[other]*1.12^(trial - other)
+      end
+      if bound = 0 | guess < bound
+        let bound = guess
+      end
+    end
+    let other = other + 1
+  end
+  let ringstep = 15p
+  if bound > 0
+    if 1e-6/(50*bound) > 15p
+      let ringstep = 1e-6/(50*bound)
+    end
+  end
+  let again = 1
+  while again > 0
+    tran 1p 24n 8n $&ringstep
+    linearize v(q0) v(q180)
+    let diff = v(q0) - v(q180)
+    let n = length(diff)
+    let before = diff[0,n-2]
+    let after = diff[1,n-1]
+    let tafter = time[1,n-1]
+    let edge = (before le 0) and (after gt 0)
+    let count = mean(edge)*length(edge)
+    let ring[trial] = 0
+    let again = 0
+    if count > 2
+      let first = vecmin(tafter + (1 - edge))
+      let last = vecmax(tafter*edge)
+      let ring[trial] = 1e-6*(count - 1)/(last - first)
+      if 50e6*ring[trial]*ringstep > 1 & ringstep > 15p
+        let ringstep = 15p
+        let again = 1
+      end
+    end
   end
   let fring = ring[trial]
   echo "ring_mhz_c$&trial = $&fring"
