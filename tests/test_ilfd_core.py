@@ -121,3 +121,61 @@ def test_missing_edges_fail(tmp_path):
     assert code != 0
     assert "quad_error_deg" not in figures
     assert "too few ring edges" in text
+
+
+def run_trim_search(tmp_path, frequency_mhz):
+    """The bench's trim search on a ring whose frequency in MHz is a formula of `code`; returns the printed figures."""
+    code = "(v(tsrc0) + 2*v(tsrc1) + 4*v(tsrc2) + 8*v(tsrc3))/1.8"
+    frequency = frequency_mhz.replace("code", code)
+    deck = [
+        "ilfd_core trim search on a formula ring",
+        "Vdd vdd 0 1.8",
+        *[f"Vt{bit} tsrc{bit} 0 0" for bit in range(4)],
+        *[f"Rt{bit} tsrc{bit} 0 1k" for bit in range(4)],
+        f"Bq0 q0 0 V = 0.8 + 0.8*sin(2*pi*1e6*({frequency})*time)",
+        f"Bq180 q180 0 V = 0.8 - 0.8*sin(2*pi*1e6*({frequency})*time)",
+        "Rq0 q0 0 1meg",
+        "Rq180 q180 0 1meg",
+        ".control",
+        "set num_threads=1",
+        "save v(vdd) v(q0) v(q180)",
+        *deck_lines("setplot const", "op"),
+        "op",
+        "let vhi = v(vdd)",
+        *deck_lines("* FREE-RUNNING RING", "* SOURCE SCALE"),
+        ".endc",
+        ".end",
+    ]
+    path = tmp_path / "trim.sp"
+    path.write_text("\n".join(deck) + "\n")
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout
+    lines = [line.partition("=") for line in done.stdout.splitlines()]
+    return {name.strip(): float(value) for name, equals, value in lines
+            if equals and name.strip().startswith(("ring_mhz_c", "trim_code"))}
+
+
+def test_trim_search_finds_the_nearest_code(tmp_path):
+    figures = run_trim_search(tmp_path, "400 + 30*code")
+    assert figures["trim_code"] == 11
+    assert sorted(name for name in figures if name.startswith("ring_mhz_c")) == [
+        "ring_mhz_c10", "ring_mhz_c11", "ring_mhz_c12", "ring_mhz_c8"]
+    assert figures["ring_mhz_c8"] == pytest.approx(640, rel=2e-3)
+    assert figures["ring_mhz_c11"] == pytest.approx(730, rel=2e-3)
+
+
+def test_trim_search_takes_the_lower_code_when_nearer(tmp_path):
+    figures = run_trim_search(tmp_path, "410 + 30*code")
+    assert figures["trim_code"] == 10
+
+
+def test_slow_ring_ends_on_the_top_code(tmp_path):
+    figures = run_trim_search(tmp_path, "300 + 20*code")
+    assert figures["trim_code"] == 15
+    assert len([name for name in figures if name.startswith("ring_mhz_c")]) == 4
+
+
+def test_trim_search_takes_the_code_above_when_nearer(tmp_path):
+    figures = run_trim_search(tmp_path, "430 + 30*code")
+    assert figures["trim_code"] == 10
+    assert figures["ring_mhz_c9"] == pytest.approx(700, rel=2e-3)
