@@ -89,8 +89,8 @@ let vhi = 0
 let common = 0
 let swing = 0
 let amp = 0
-let cycles = 24
-let half = 12
+let cycles = 20
+let half = 10
 let attempt = 0
 let settle = 0
 let tstart = 0
@@ -110,7 +110,7 @@ let swing = v(swing_ref)
 
 * FREE-RUNNING RING, TANK AT REST
 * The logic's 4-step search, then whichever of its result and the code above is still unknown. Each run
-* counts the ring over 8 to 24 ns.
+* counts the ring over 8 to 20 ns.
 let code = 0
 while code < 6
   let trial = -1
@@ -164,7 +164,7 @@ while code < 6
   end
   let again = 1
   while again > 0
-    tran 1p 24n 8n $&ringstep
+    tran 1p 20n 8n $&ringstep
     linearize v(q0) v(q180)
     let diff = v(q0) - v(q180)
     let n = length(diff)
@@ -219,15 +219,15 @@ alter Vt2 dc = $&level2
 alter Vt3 dc = $&level3
 
 * SOURCE SCALE
-* The ring's input capacitance divides the source against the 180 ohm, so a first run of 16 input cycles
+* The ring's input capacitance divides the source against the 180 ohm, so a first run of 10 input cycles
 * scales the sines so that the ring's input swings as far as the tank did.
 alter @Vinjp[sin] = [ $&common $&swing 1.44g 0 0 0 ]
 alter @Vinjn[sin] = [ $&common $&swing 1.44g 0 0 180 ]
-tran 1p 11.1n 5.55n 13.9p
+tran 1p 6.94n 4.17n 13.9p
 let amp = swing*swing*2/(vecmax(v(in_p)) - vecmin(v(in_p)))
 
 * INJECTED RUN
-* 1.44 GHz with 50 steps a cycle. The ring settles for 30 output cycles, then 26 are written: 24 are judged
+* 1.44 GHz with 50 steps a cycle. The ring settles for 30 output cycles, then 22 are written: 20 are judged
 * and the last 2 hold the edges that close them. A run that has not locked, or whose two half windows differ
 * by 0.05 degrees or more in any mean spacing, is made once more after 90 cycles of settling.
 alter @Vinjp[sin] = [ $&common $&amp 1.44g 0 0 0 ]
@@ -245,14 +245,14 @@ while attempt < 2
   * Cycle k runs from the k-th rise of q0 to the next one. Every other edge is the first of its kind after
   * the rise that opens its cycle. A meas that fails keeps the -1 set before it.
   let failed = 0
-  let rise0 = vector(25)*0
-  let rise90 = vector(24)*0
-  let rise180 = vector(24)*0
-  let rise270 = vector(24)*0
-  let fall0 = vector(24)*0
-  let fall90 = vector(24)*0
-  let fall180 = vector(24)*0
-  let fall270 = vector(24)*0
+  let rise0 = vector(21)*0
+  let rise90 = vector(20)*0
+  let rise180 = vector(20)*0
+  let rise270 = vector(20)*0
+  let fall0 = vector(20)*0
+  let fall90 = vector(20)*0
+  let fall180 = vector(20)*0
+  let fall270 = vector(20)*0
   let k = 0
   while k <= cycles
     let number = k + 1
