@@ -148,36 +148,36 @@ set rows {
     head       p 3.0  12 vddc head  ginj_head -2.595
     ring_p     p 3.0  9  head q_out in_main   -9.185
     latch_p    p 2.7  5  head q_out in_latch  -15.625
-    ring_n     n 2.25 2  tail q_out in_main   -27.14
-    latch_n    n 2.2  1  tail q_out in_latch  -31.955
-    tail       n 2.5  3  VSS  tail  ginj_tail -36.895
+    ring_n     n 2.25 2  tail q_out in_main   -29.54
+    latch_n    n 2.2  1  tail q_out in_latch  -34.255
+    tail       n 2.5  3  VSS  tail  ginj_tail -39.095
 }
 
+# The output and the two ring inputs are 1.2 um apart, so their spines couple little.
 set spine_x {
-    ginj_head -3.6  vddc -2.8  head -2.0  in_main -1.2  q_out -0.4
-    in_latch 0.4  tail 1.2  VSS 2.0  ginj_tail 3.6
+    ginj_head -3.6  vddc -2.8  head -2.0  in_main -1.2  q_out 0.0
+    in_latch 1.2  tail 2.0  VSS 2.8  ginj_tail 6.5
 }
 
-set slice_left  -11.6
-set slice_right 11.6
+set slice_left  -7.6
+set slice_right 7.6
 set vddc_y      0.8
-set vss_y       -41.5
+set vss_y       -45.6
 set track_top   -18.67
-set track_pitch 0.7
+set track_pitch 1.0
 set vbp_y       -44.13
 set vbn_y       -44.83
 set res_x       6.0
 set res_top_y   -12.48
-set cap_head_x  -5.0
-set cap_tail_x  6.6
-set cap_head_y  -52.035
-set cap_tail_y  -53.535
-set plate_bottom -56.84
-set bus_p_y     -59.035
-set bus_n_y     -62.235
+set cap_head_x  -0.93
+set cap_tail_x  2.3
+set cap_head_y  -52.435
+set cap_tail_y  -68.135
+set plate_bottom -57.24
+set bus_p_y     -59.435
+set bus_n_y     -62.635
 set stub_x_head [expr {$cap_head_x - 0.73}]
 set stub_x_tail [expr {$cap_tail_x - 0.73}]
-set array_bottom [expr {$bus_n_y - 0.8}]
 
 # SLICE
 # One output: its head, ring and latch inverters, tail, both coupling MIMs and both bias resistors.
@@ -206,14 +206,16 @@ foreach name {res_head res_tail} side {-1 1} gate {ginj_head ginj_tail} bias_y [
     via1 [expr {$x + 0.74}] $vss_y
 }
 
-# coupling MIMs, bottom plates met by the gate spines, top plates on equal metal4 stubs
+# coupling MIMs, bottom plates met by the gate spines, top plates on metal4 stubs to the buses
 device sky130_fd_pr__cap_mim_m3_1 cap_head $cap_head_x $cap_head_y w 10 l 10
 device sky130_fd_pr__cap_mim_m3_1 cap_tail $cap_tail_x $cap_tail_y w 7 l 7
 spine_point ginj_head [expr {$cap_head_y + 5.2 - 0.6}]
 spine_point ginj_tail [expr {$cap_tail_y + 3.7 - 0.6}]
-foreach sx [list $stub_x_head $stub_x_tail] {
-    rect metal4 [expr {$sx - 0.6}] [expr {$bus_n_y - 0.6}] [expr {$sx + 0.6}] [expr {$plate_bottom + 0.6}]
-}
+# The head MIM sits above the bus pair and the tail MIM below it, one bus pitch and plate margin
+# each side, so both stubs have one length and cross both buses.
+set stub_length [expr {$plate_bottom + 0.6 - ($bus_n_y - 0.8)}]
+rect metal4 [expr {$stub_x_head - 0.6}] [expr {$bus_n_y - 0.8}] [expr {$stub_x_head + 0.6}] [expr {$plate_bottom + 0.6}]
+rect metal4 [expr {$stub_x_tail - 0.6}] [expr {$bus_p_y + 0.8 - $stub_length}] [expr {$stub_x_tail + 0.6}] [expr {$bus_p_y + 0.8}]
 spines_paint $spine_x
 save ilfd_slice
 
@@ -284,9 +286,13 @@ foreach phase $order {
 
 # rails, shielded phase tracks, bias tracks and the VCO buses
 hline metal2 0 $width $vddc_y 1.0
-hline metal2 0 $width $vss_y 1.0
+hline metal2 0 $width $vss_y 0.8
 for {set k 0} {$k <= 8} {incr k} {
-    hline metal2 0 $width [expr {$track_top - $k * $track_pitch}] 0.3
+    if {$k % 2 == 0} {
+        hline metal2 0 $width [expr {$track_top - $k * $track_pitch}] 0.3
+    } else {
+        hline metal2 $dummy_gap [expr {$width - $dummy_gap}] [expr {$track_top - $k * $track_pitch}] 0.3
+    }
 }
 hline metal2 0 $width $vbp_y 0.3
 hline metal2 0 $width $vbn_y 0.3
@@ -296,7 +302,7 @@ hline metal5 0 $width $bus_n_y 1.6
 # ports, in the schematic's order
 set ports [list \
     vddc  metal2 $vddc_y 1.0 \
-    VSS   metal2 $vss_y 1.0 \
+    VSS   metal2 $vss_y 0.8 \
     vco_p metal5 $bus_p_y 1.6 \
     vco_n metal5 $bus_n_y 1.6 \
     vbp   metal2 $vbp_y 0.3 \
@@ -308,7 +314,7 @@ set ports [list \
 set index 1
 foreach {name layer y height} $ports {
     set h [expr {$height / 2.0}]
-    box 0um [grid [expr {$y - $h}]]um 1um [grid [expr {$y + $h}]]um
+    box ${dummy_gap}um [grid [expr {$y - $h}]]um [expr {$dummy_gap + 1}]um [grid [expr {$y + $h}]]um
     label $name center $layer
     port make $index
     incr index
