@@ -1,7 +1,4 @@
-# Run from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/ilfd.tcl
-# Writes build/layout/ilfd.mag, its slice and dummy cells, and the generated kit devices.
-
+# run from the project root (make layout)
 file mkdir build/layout
 cd build/layout
 snap internal
@@ -38,6 +35,7 @@ proc device {kind name x y args} {
     box 0um 0um 0um 0um
     magic::gencell sky130::$kind $name {*}$params
     select cell $name
+    # box values come in internal units of 5 nm
     lassign [box values] x1 y1 x2 y2
     set dx [grid [expr {$x - ($x1 + $x2) * 0.0025}]]
     set dy [grid [expr {$y - ($y1 + $y2) * 0.0025}]]
