@@ -32,7 +32,7 @@ Inside a slice each net runs on one metal3 spine. The output spine and the two r
 
 ## Injection routes
 
-The vco_p and vco_n buses run on metal5 along the whole row between the two MIM rows. The head MIM of every slice sits above the buses and the tail MIM below them, each one bus pitch plus 1 um from them. Each MIM's top plate leaves on a metal4 stub of the same length (6.8 um), which crosses both buses and takes a via4 to the one it belongs to. All eight routes from the buses to the injection gates are therefore alike in length and layers. Only the via4's place on the stub differs. The stage swap of `tests/faults/ilfd_stage_swap.patch` moves these vias.
+The vco_p and vco_n buses run on metal5 along the whole row between the two MIM rows. The head MIM of every slice sits above the buses and the tail MIM below them, each one bus pitch plus 1 um from them. Each MIM's top plate leaves on a metal4 stub of the same length (6.8 um), which crosses both buses and takes a via4 to the one it belongs to. All eight routes from the buses to the injection gates are therefore alike in length and layers. Only the via4's place on the stub differs. The stage swap of `tests/faults/ilfd_stage_swap.patch` moves these vias, so the swapped schematic and layout still match in LVS. Built with `make netlists layout` and run on the extraction at tt, that fault reads `quad_error_deg` = 49.4.
 
 The bottom plates reach the gates on the slice's two gate spines, which also take the bias resistors. The extraction shows how well the four slices match (`build/extracted/ilfd.spice` from `signoff extract signoff/ilfd.toml ilfd`, capacitance of each net to all others):
 
@@ -65,22 +65,23 @@ The head gates of the two stages differ by 0.08 fF, beside their 206 fF MIMs.
 
 `signoff sim signoff/sampling_clock.toml ilfd --corner tt` with the ilfd cell taken from its layout (`parasitics = "c"`) and every other cell from its schematic:
 
-| figure | schematic | first floorplan | final floorplan |
-|---|---|---|---|
-| ring free-running at code 0, MHz | 348 | 223.7 | 241.1 |
-| ring free-running at code 15, MHz | 967 | 626.9 | 675.4 |
-| `trim_step_min_mhz` (`trim_direction`, at least 1) | 30.6 | 20.1 | 21.7 |
-| `trim_code` (`trim_reach`, 1 to 14) | 10 | 15 | 15 |
-| `trim_code` over 16 samples (`trim_reach_mismatch`) | 8 to 11 | 15 in every sample | 15 in every sample |
-| `quad_error_deg` (`quadrature_corners`, at most 3) | 0.036 | 0.104 | 0.076 |
-| `quad_error_deg`, worst of 16 samples (`quadrature`, at most 3) | 2.37 | 2.15 | 2.77 |
-| `duty_error_pct` (`duty`, at most 2) | 0.17 | 0.35 | 0.33 |
-| `duty_error_pct`, worst of 16 samples (`duty_mismatch`, at most 2) | 0.72 | 0.99 | 0.96 |
-| lock range, input GHz | below 0.4 to 3.20 | below 0.4 to 2.18 | below 0.4 to 2.37 |
-| phase nodes' wiring, fF each | 5 (estimate) | 51.3 | 41.9 |
+| figure | schematic (README) | schematic, no wire loads | first floorplan | final floorplan |
+|---|---|---|---|---|
+| ring free-running at code 0, MHz | 348 | 369.7 | 223.7 | 241.1 |
+| ring free-running at code 15, MHz | 967 | 1025.6 | 626.9 | 675.4 |
+| `trim_step_min_mhz` (`trim_direction`, at least 1) | 30.6 | 32.8 | 20.1 | 21.7 |
+| `trim_code` (`trim_reach`, 1 to 14) | 10 | 9 | 15 | 15 |
+| `trim_code` over 16 samples (`trim_reach_mismatch`) | 8 to 11 | | 15 in every sample | 15 in every sample |
+| `quad_error_deg` (`quadrature_corners`, at most 3) | 0.036 | 0.034 | 0.104 | 0.076 |
+| `quad_error_deg`, worst of 16 samples (`quadrature`, at most 3) | 2.37 | | 2.15 | 2.77 |
+| `duty_error_pct` (`duty`, at most 2) | 0.17 | 0.15 | 0.35 | 0.33 |
+| `duty_error_pct`, worst of 16 samples (`duty_mismatch`, at most 2) | 0.72 | | 0.99 | 0.96 |
+| lock range, input GHz | below 0.4 to 3.20 | below 0.4 to 3.29 | below 0.4 to 2.18 | below 0.4 to 2.37 |
+| `vco_ghz`, the VCO driving the ring | | 1.4578 | 1.4487 | 1.4487 |
+| phase nodes' wiring, fF each | 5 (estimate) | 0 | 51.3 | 41.9 |
 
-The schematic column is the sign-off run of 8a5e627 in README.md. The two extracted columns are runs of this layout at commit 372d2b4 (first floorplan) and 1e0e7ff (final floorplan), and the wiring figures come from `signoff extract` of the same layouts. Every sample run ends its trim search at code 15, so the sample figures are taken at a trim that the search would not choose.
+The first column is the sign-off run of 8a5e627 in README.md, with the 5 fF wire estimates. The second is the same bench at tt alone (`--schematic --samples 0`) on the schematic from which those estimates were removed. The two extracted columns are runs of this layout at commit 372d2b4 (first floorplan) and 1e0e7ff (final floorplan), and the wiring figures come from `signoff extract` of the same layouts. Every sample run on the extraction ends its trim search at code 15, so its sample figures are taken at a trim that the search would not choose. The drawn cell also loads the tank more than the schematic did (48 fF of wiring on each bus against the 5 fF estimate), which lowers the VCO by 9 MHz in this bench against the schematic without wire loads.
 
-The ring runs at 0.64 to 0.65 of the schematic's speed with the first floorplan and at 0.70 with the final one, inside the 0.45 to 0.8 that extracted rings show. The phase nodes carry the extra load. Their wiring went from the schematic's 5 fF estimate to 51.3 fF on the first floorplan, 21.0 fF of it to VSS along 98 um tracks between shields 0.4 um away. The final floorplan puts the two MIMs either side of the buses, which narrows the slice from 23.2 to 15.2 um. It also spreads the tracks to a 1.0 um pitch and the ring spines to 1.2 um, and it ends the phase tracks at the outer slices. The phase nodes then carry 41.9 fF: 12.8 fF to VSS, 9.1 fF to the head nodes, 11.3 fF to the other three phases, 4.0 fF to vddc and 2.5 fF to the tail nodes. The coupling to the head nodes comes mostly from the fingered devices, whose drain and source stripes alternate 0.25 um apart. Spreading the spines did not change it (7.18 fF to the own head node before, 7.19 fF after), while the coupling to the other phases fell from 13.7 to 11.3 fF.
+Against the schematic without wire loads, the ring runs at 0.60 to 0.61 of its speed with the first floorplan and at 0.65 to 0.66 with the final one, inside the 0.45 to 0.8 that extracted rings show. The phase nodes carry the extra load. Their wiring went from the schematic's 5 fF estimate to 51.3 fF on the first floorplan, 21.0 fF of it to VSS along 98 um tracks between shields 0.4 um away. The final floorplan puts the two MIMs either side of the buses, which narrows the slice from 23.2 to 15.2 um. It also spreads the tracks to a 1.0 um pitch and the ring spines to 1.2 um, and it ends the phase tracks at the outer slices. The phase nodes then carry 41.9 fF: 12.8 fF to VSS, 9.1 fF to the head nodes, 11.3 fF to the other three phases, 4.0 fF to vddc and 2.5 fF to the tail nodes. The coupling to the head nodes comes mostly from the fingered devices, whose drain and source stripes alternate 0.25 um apart. Spreading the spines did not change it (7.18 fF to the own head node before, 7.19 fF after), while the coupling to the other phases fell from 13.7 to 11.3 fF.
 
 With either floorplan the ring does not reach 720 MHz at code 14, so the trim search ends at code 15 and `trim_reach` and `trim_reach_mismatch` fail on the extraction. The sizes are final, so the layout is not adjusted further here. Recentring the trim (the ring's sizes or the DAC's range) against the extracted ring is open.
