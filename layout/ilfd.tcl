@@ -1,6 +1,9 @@
 # run from the project root (make layout)
 file mkdir build/layout
 cd build/layout
+# Magic loads a cell that is already on disk and draws over it, so the cells of an earlier build
+# are removed first.
+file delete {*}[glob -nocomplain *.mag]
 snap internal
 
 # HELPERS
@@ -179,43 +182,50 @@ set stub_x_tail [expr {$cap_tail_x - 0.73}]
 
 # SLICE
 # One output: its head, ring and latch inverters, tail, both coupling MIMs and both bias resistors.
-load ilfd_slice
-spine_reset
-foreach {name kind w nf even odd gate y} $rows {
-    set guard [expr {$kind eq "p" ? "vddc" : "VSS"}]
-    mos $kind $name 0 $y $w $nf $even $odd $gate $guard $spine_x
+proc slice {cell rows} {
+    global spine_x vddc_y vss_y vbp_y vbn_y res_x res_top_y plate_bottom bus_p_y bus_n_y
+    global cap_head_x cap_head_y cap_tail_x cap_tail_y stub_x_head stub_x_tail
+
+    load $cell
+    spine_reset
+    foreach {name kind w nf even odd gate y} $rows {
+        set guard [expr {$kind eq "p" ? "vddc" : "VSS"}]
+        mos $kind $name 0 $y $w $nf $even $odd $gate $guard $spine_x
+    }
+
+    # supply rails are drawn in the top cell; the slice drops onto them
+    spine_drop vddc [dict get $spine_x vddc] $vddc_y
+    spine_drop VSS [dict get $spine_x VSS] $vss_y
+
+    # gate bias resistors, vbp to the head gate and vbn to the tail gate
+    set res_y [expr {$res_top_y - 16.0}]
+    foreach name {res_head res_tail} side {-1 1} gate {ginj_head ginj_tail} bias_y [list $vbp_y $vbn_y] {
+        set x [expr {$side * $res_x}]
+        device sky130_fd_pr__res_high_po_0p35 $name $x $res_y l 30 viagl 100 viagr 100
+        via1 $x $res_top_y
+        set gx [dict get $spine_x $gate]
+        hline metal2 $x $gx $res_top_y 0.4
+        spine_drop $gate $gx $res_top_y
+        via1 $x $bias_y
+        via1 [expr {$x - 0.74}] $vss_y
+        via1 [expr {$x + 0.74}] $vss_y
+    }
+
+    # coupling MIMs, bottom plates met by the gate spines, top plates on metal4 stubs to the buses
+    device sky130_fd_pr__cap_mim_m3_1 cap_head $cap_head_x $cap_head_y w 10 l 10
+    device sky130_fd_pr__cap_mim_m3_1 cap_tail $cap_tail_x $cap_tail_y w 7 l 7
+    spine_point ginj_head [expr {$cap_head_y + 5.2 - 0.6}]
+    spine_point ginj_tail [expr {$cap_tail_y + 3.7 - 0.6}]
+    # The head MIM sits above the bus pair and the tail MIM below it, one bus pitch and plate margin
+    # each side, so both stubs have one length and cross both buses.
+    set stub_length [expr {$plate_bottom + 0.6 - ($bus_n_y - 0.8)}]
+    rect metal4 [expr {$stub_x_head - 0.6}] [expr {$bus_n_y - 0.8}] [expr {$stub_x_head + 0.6}] [expr {$plate_bottom + 0.6}]
+    rect metal4 [expr {$stub_x_tail - 0.6}] [expr {$bus_p_y + 0.8 - $stub_length}] [expr {$stub_x_tail + 0.6}] [expr {$bus_p_y + 0.8}]
+    spines_paint $spine_x
+    save $cell
 }
 
-# supply rails are drawn in the top cell; the slice drops onto them
-spine_drop vddc [dict get $spine_x vddc] $vddc_y
-spine_drop VSS [dict get $spine_x VSS] $vss_y
-
-# gate bias resistors, vbp to the head gate and vbn to the tail gate
-set res_y [expr {$res_top_y - 16.0}]
-foreach name {res_head res_tail} side {-1 1} gate {ginj_head ginj_tail} bias_y [list $vbp_y $vbn_y] {
-    set x [expr {$side * $res_x}]
-    device sky130_fd_pr__res_high_po_0p35 $name $x $res_y l 30 viagl 100 viagr 100
-    via1 $x $res_top_y
-    set gx [dict get $spine_x $gate]
-    hline metal2 $x $gx $res_top_y 0.4
-    spine_drop $gate $gx $res_top_y
-    via1 $x $bias_y
-    via1 [expr {$x - 0.74}] $vss_y
-    via1 [expr {$x + 0.74}] $vss_y
-}
-
-# coupling MIMs, bottom plates met by the gate spines, top plates on metal4 stubs to the buses
-device sky130_fd_pr__cap_mim_m3_1 cap_head $cap_head_x $cap_head_y w 10 l 10
-device sky130_fd_pr__cap_mim_m3_1 cap_tail $cap_tail_x $cap_tail_y w 7 l 7
-spine_point ginj_head [expr {$cap_head_y + 5.2 - 0.6}]
-spine_point ginj_tail [expr {$cap_tail_y + 3.7 - 0.6}]
-# The head MIM sits above the bus pair and the tail MIM below it, one bus pitch and plate margin
-# each side, so both stubs have one length and cross both buses.
-set stub_length [expr {$plate_bottom + 0.6 - ($bus_n_y - 0.8)}]
-rect metal4 [expr {$stub_x_head - 0.6}] [expr {$bus_n_y - 0.8}] [expr {$stub_x_head + 0.6}] [expr {$plate_bottom + 0.6}]
-rect metal4 [expr {$stub_x_tail - 0.6}] [expr {$bus_p_y + 0.8 - $stub_length}] [expr {$stub_x_tail + 0.6}] [expr {$bus_p_y + 0.8}]
-spines_paint $spine_x
-save ilfd_slice
+slice ilfd_slice $rows
 
 # DUMMY COLUMN
 # The same rows at two fingers, every terminal on its supply, at both ends of the array.
