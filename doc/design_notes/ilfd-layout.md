@@ -59,7 +59,8 @@ The head gates of the two stages differ by 0.08 fF, beside their 206 fF MIMs.
 - met2.2, metal2 notches between neighbouring via pads on 0.3 um straps. The straps are now 0.4 um, as wide as the via2 pads.
 - capm.11, MIM to unrelated metal3 at 1.34 um, first between the tail MIM and the head MIM's bottom plate, later between the head MIM and the end of the VSS spine. The MIMs were moved apart, and the MIM rows lowered by 0.4 um.
 - capm.2b_a in the kit's KLayout deck, 1.2 um from a bottom plate to other metal3, on the same VSS spine end. Fixed by the same move.
-- LVS matched on every build. The planted fault `tests/faults/injection_width.patch` (the heads at 6 fingers) fails LVS with `XMcA is pfet_01v8 W=36 L=0.15 in the schematic and W=18 L=0.15 in the layout`, and the same for the other three heads.
+- LVS matched on every build. The planted fault `tests/faults/injection_width.patch` draws the head PMOS of the q0 slice alone at 6 fingers, in a second slice cell, and fails LVS on that device only with `XMcA is pfet_01v8 W=36 L=0.15 in the schematic and W=18 L=0.15 in the layout` (`signoff run signoff/ilfd.toml --only faults`).
+- The first run of that fault, built over the unpatched `build/layout`, failed LVS on a varactor and the q0 head gate shorted to vddc instead. Magic loads a cell that is already on disk and draws over it, so the old q0 slice stayed under the new one. The script now deletes the old cells before it draws.
 
 ## The extraction in the ilfd bench
 
