@@ -14,8 +14,8 @@ all: netlists
 
 # SET-UP
 deps:
-	@command -v ngspice >/dev/null && command -v xschem >/dev/null && command -v signoff >/dev/null \
-	  || { echo "ngspice, xschem and signoff must be on PATH"; exit 1; }
+	@command -v ngspice >/dev/null && command -v xschem >/dev/null && command -v magic >/dev/null \
+	  && command -v signoff >/dev/null || { echo "ngspice, xschem, magic and signoff must be on PATH"; exit 1; }
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # NETLISTS
