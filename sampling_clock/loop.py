@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy
 
-from sampling_clock import waveform
+from sampling_clock import fingers, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("bias", "vddc", "pfd", "cp", "lpf", "vco", "ilfd", "ilfd_dac", "tapbuf", "tspc_div2", "outbuf")
@@ -30,10 +30,13 @@ PRESETS = {
 # Outside sign-off: process, supply and temperature of each corner
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}
 
-# Operating point. At ff the default gmin and source stepping fail with the VCO off and hand over to the
-# transient method, which did not finish in 30 CPU-minutes; more steps reach it there. At tt and ss the
-# default stepping finds it, and the same extra steps sent ss into the transient method instead.
-STEPPING = {"ff": "gminsteps=50 srcsteps=50"}
+# Operating point. With the VCO off the ring has no stable DC state, and with the drawn ILFD the default gmin and
+# source stepping failed at ss and handed over to ngspice's transient method (100 ns steps to 10 us), which ran
+# for over 8 minutes. Holding the ring's outputs apart while the operating point is found lets the default
+# stepping succeed at every corner. A short transient method stays behind it, so a failed operating point costs
+# seconds and leaves the start checks below to refuse an unsettled start.
+RING_START = {"q0": 1.2, "q90": 1.2, "q180": 0.3, "q270": 0.3}
+OP_FALLBACK = "optran 1 1 1 1n 200n 0"
 
 # The first feedback edge after START is the aligned one, near 370 ns at every corner. The step fit takes the VCO
 # as settled there, though it still runs 0.4 to 0.5 MHz high, so an earlier start would put the model comparison
@@ -79,9 +82,9 @@ def setting(corner, out):
 
 
 def cell_text(transistors, netlist=None):
-    """The leaf cells: the sign-off netlist, or a mix of xschem netlists and behavioural stand-ins."""
+    """The leaf cells: the sign-off netlist with its drawn fingers merged, or xschem netlists and behavioural stand-ins."""
     if netlist is not None:
-        return f".include {netlist}\n"
+        return fingers.merge(Path(netlist).read_text())
     lines = []
     if set(BLOCKS) - set(transistors):
         lines.append(f".include {ROOT}/spice/behavioural/digital.spice")
@@ -171,11 +174,12 @@ def deck(header, cells, vdd, corner, preset, table):
         "Cload90 clk90 0 200f",
         "Cload180 clk180 0 200f",
         "Cload270 clk270 0 200f",
-        ".ic v(xdut.vco_p)=1.0 v(xdut.vco_n)=0.8",
-        f".options klu {STEPPING.get(corner, '')}".rstrip(),
+        ".ic v(xdut.vco_p)=1.0 v(xdut.vco_n)=0.8 " + " ".join(f"v(xdut.{node})={level}" for node, level in RING_START.items()),
+        ".options klu",
         "",
         ".control",
         "set num_threads=1",
+        OP_FALLBACK,
         f"save {' '.join(RECORDED)} i(Vsupply)",
         f"stop when time={START:.6e}",
         f"tran {STEP:.4e} {last_corner + PUMP_DELAY + SETTLE + REF_PERIOD:.6e}",
