@@ -231,6 +231,7 @@ def pump_runs(runs, levels=PUMP_LEVELS):
         "* FILTER ALONE",
         "Vac filter 0 dc 0.9 ac 1",
         instance(cells, "Xfilter", "lpf", {"vctrl": "filter", "VSS": "0"}),
+        ".options klu",
     ]
 
     # The preset is read with the pump off and vctrl free, then vctrl is held for the currents
