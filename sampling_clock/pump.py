@@ -216,6 +216,7 @@ def vco_deck(header, cells, vdd, band):
         "",
         ".control",
         "set num_threads=1",
+        "save v(vco_p) v(vco_n)",
         f"tran {VCO_STEP:.4e} {ends[-1]:.6e} {VCO_START / 2:.6e}",
         "let vd = v(vco_p) - v(vco_n)",
     ]
@@ -280,9 +281,11 @@ def transfer_deck(header, cells, vdd, vctrl, phases):
         "Xlpf vctrl 0 lpf",
         f"Vhold hold 0 {vctrl:.5f}",
         "Rhold hold vctrl 1m",
+        ".options klu",
         "",
         ".control",
         "set num_threads=1",
+        "save i(Vhold) v(dn)",
     ]
     for index, phase in enumerate(phases):
         delay = 5e-9 + phase
