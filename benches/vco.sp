@@ -90,6 +90,7 @@ let lockband = -1
 let failed = 0
 let unsettled = 0
 let worst = 0
+let sweepworst = 0
 let fa = 0
 let fb = 0
 let fnear = 1e12
@@ -134,8 +135,8 @@ let qtol = 0.02
 * Eight bands at three control levels in one run. The bands go in Gray order, forward and back,
 * so each change flips one bit and the control voltage moves only between levels. A flip of
 * bit 2 switches four unit caps and gets the longer slot of a level change.
-let tfirst = 300n
-let tlevel = 130n
+let tfirst = 150n
+let tlevel = 100n
 let tslot = 70n
 let tedge = 100p
 let s = 0
@@ -211,6 +212,8 @@ alter @Ven[pwl] = wavee
 alter @Vdd[pwl] = waved
 
 * BAND SWEEP
+* Each run keeps only the vectors that its measurements read.
+save v(vco_p) v(vco_n)
 tran $&tmax $&tsweep 0 $&tmax
 let vd = v(vco_p) - v(vco_n)
 let m = sweepcycles + 1
@@ -230,6 +233,9 @@ while s < nslot
   let fa = sweepcycles / wa
   let fb = sweepcycles / wb
   let fslot[s] = fb
+  if abs(fb - fa) > sweepworst
+    let sweepworst = abs(fb - fa)
+  end
   if abs(fb - fa) > sweeptol
     let unsettled = unsettled + 1
     if abs(fb - fa) > worst
@@ -238,6 +244,8 @@ while s < nslot
   end
   let s = s + 1
 end
+let sweepworst = sweepworst / 1e6
+echo "band sweep: the last windows of a slot differ by $&sweepworst MHz at most"
 if unsettled > 0
   let worst = worst / 1e6
   echo "band sweep: $&unsettled slots still moving, worst $&worst MHz between windows, no figures"
@@ -389,6 +397,7 @@ if lockband >= 0
   alter @Ven[pwl] = wavee
   alter @Vdd[pwl] = waved
   let tend = wend[3]
+  save v(vco_p) v(vco_n) v(vvar1) v(vvar2) v(vvar3) i(Vctl)
   tran $&tmax $&tend 0 $&tmax
   let vd = v(vco_p) - v(vco_n)
 
@@ -476,9 +485,10 @@ if lockband >= 0
   let drift = (qwin[1] - qwin[0]) / 60n
   let qafter = qwin[3] - drift * thold
   let vctrl_cap_pf = -(qafter - qwin[1]) / (2 * vhalf) / 1p
+  let worst = abs(qwin[3] - qwin[2]) / abs(qwin[3] - qwin[1]) * 100
+  echo "vctrl charge: moved by $&worst % of the step between the last windows"
   if abs(qwin[3] - qwin[2]) > qtol * abs(qwin[3] - qwin[1])
-    let worst = abs(qwin[3] - qwin[2]) / abs(qwin[3] - qwin[1]) * 100
-    echo "vctrl charge: still moving by $&worst % of the step between the last windows, no figure"
+    echo "vctrl charge: still moving, no figure"
     let failed = failed + 1
   end
 
