@@ -1,6 +1,6 @@
-# Sign-off cost: vco, ilfd and loop benches
+# Sign-off cost: vco, ilfd, loop, model and pump benches
 
-The sign-off spends most of its CPU time in four benches: the transistor loop at three corners, the vco deck at three corners, the ilfd deck at three corners and 16 mismatch samples (and again at three corners for the stage-swap fault), and the model bench twice over. This note covers the first three, of which only the ilfd deck was changed. Every run named here is a schematic run of `signoff sim signoff/sampling_clock.toml BENCH --corner C` on a machine shared with other runs (load 7 to 15 on 8 cores), with its folder under `build/cost/`.
+The sign-off spends most of its CPU time in four benches: the transistor loop at three corners, the vco deck at three corners, the ilfd deck at three corners and 16 mismatch samples (and again at three corners for the stage-swap fault), and the model bench twice over. The first round covered the first three, of which only the ilfd deck was changed, and the second round (at the end) the model, vco and pump benches. Every run of the first round is a schematic run of `signoff sim signoff/sampling_clock.toml BENCH --corner C` on a machine shared with other runs (load 7 to 15 on 8 cores), with its folder under `build/cost/`.
 
 CPU time on this machine grows with its load. A whole loop bench at tt printed 29.9 ngspice minutes here at load 7 to 8 and 7.8 on the machine whose sign-off printed 83.4 CPU-minutes, a ratio of 3.83. Our own runs met loads of up to 15, so each cut below is also given as simulated time or time points, which do not depend on the load, and the solvers were compared side by side.
 
@@ -147,4 +147,136 @@ The loop bench is the largest item left, at 7.8 ngspice minutes a corner on the 
 
 The transistor figures hold, and the aligned feedback edge moves from 369.3 to 237.4 ns. The step fit takes the VCO as settled when the pump comes on, and at 237 ns after `vco_en` the VCO is still in its start-up drift, which the fitted model does not carry. The model comparison of the 225 ns run was finished outside sign-off (`offline_loop_tt`), because the bench hit its 60-minute time-out on this loaded machine after ngspice had ended. The start needs a fit that models the VCO's start, or a loop whose VCO has settled by then, before it can be cut.
 
-The model bench was not changed. Its supply and noise runs are shortened as far as `model-bench-time.md` records, and the block runs of its fit are a separate change.
+The model bench was not changed in this first round. Its supply and noise runs are shortened as far as `model-bench-time.md` records, and its block runs are covered by the second round below.
+
+## Second round: model, vco and pump benches
+
+The clean-clone sign-off run of 8a5e627 printed 332.3 CPU-minutes. In it the vco bench took 46.3 CPU-minutes over three corners, the model bench 39.4, the filter-resistor fault (the model bench again at three corners) 34.1 and the pump bench 24.4. The loop bench's step fit (`blocks.fit_step`) reruns four of the model's block runs. Every run named below is a schematic run of `signoff sim signoff/sampling_clock.toml BENCH --corner C --out build/cost2/NAME`. The `before_*` runs used the decks of 9aeffa0. The machine was shared with two or three other sign-off runs (load 4 to 10), so each cut is given in time points and, where the time points do not change, as CPU seconds of the old and new deck run side by side (`build/cost2/exp/sbs`).
+
+### Where the time goes
+
+The `exp/rus` runs are the decks of `before_model_tt` rerun outside sign-off with `rusage`. Every deck that holds the VCO, its bias and the ILFD spends about 1 ms of CPU on a Newton iteration and takes 3.4 to 4 iterations a time point. Device evaluation is 70 % of it (`exp/rus/vco_preset`: 44338 iterations, 12979 time points, 44.8 s, of which 31.4 s load the matrix). The preset run rejected no time point and the ring run 16 % of them (`exp/rus/ring`). The cost of each run therefore follows its time points and its device count.
+
+Model bench block runs at tt (`before_model_tt`, 11.6 CPU-minutes for the whole bench):
+
+| run | simulated | time points | CPU s |
+|---|---|---|---|
+| `pump` (op, ac, six transients) | 6 x 53 ns | 4.8 k | 31.1 |
+| `ring` (six codes) | 6 x 16 to 34 ns | 4.8 k kept, 7.5 k with rejected | 42.9 |
+| `lock_1440` and four lock-range steps | 5 x 31 to 78 ns | 19.0 k | 58.8 |
+| `vco_sweep` | 624 ns | 45.1 k | 97.5 |
+| `vco_preset` | 180 ns | 13.0 k | 49.3 |
+| `vco_lock` | 500 ns | 36.1 k | 55.2 |
+| `vco_start` | 320 ns | 23.1 k | 38.0 |
+
+The supply runs (56 k time points at every corner) and the noise runs at tt (77 k) take the rest. The vco bench runs 170 k time points in its sweep and 185 k in its lock run (685 CPU s at tt, `before_vco_tt`). The pump bench at tt (`before_pump_tt`, 5.4 CPU-minutes) spends 199 s in its balanced ripple run, 80 s in its loaded gain run, 23 s in its held tuning run and 23 s in its transfer runs.
+
+### Model bench: attempts not taken
+
+Each was judged from the waveforms of the `before_model_*` runs, and none was simulated as a new deck.
+
+- **One start-up for `vco_lock` and `vco_start`.** The start run raises `vco_en` at 5 ns with `vctrl` held at the lock point and ends at 320 ns. There its frequency still moves by -1.04e-4, -1.03e-4 and -1.22e-4 between the last two 10 ns windows at tt, ss and ff, and it lies 6.3e-4 to 7.0e-4 above the frequency that the lock run settles to. The move falls by about 0.84 a window, so it would pass the lock run's own 5e-5 test near 370 ns. The VCO would then still drift by about 0.7 MHz over the 100 ns in which the gain and the lag are fitted, half of the 1.4 MHz that the 20 mV step moves it. The lock run now moves by less than 1e-6 a window before its step, which the start run would reach near 0.6 us, and a joined run stepped there would be as long as the two runs now (820 ns). The lock run starts from an operating point with the bias already on and settles within 1e-6 a window by 180 ns, which is why it is the shorter of the two.
+- **A shorter settle before the lock run's step (250 ns).** The frequency has settled by 180 ns, but the charge on `vctrl` has not. Averaged over each VCO cycle at tt it peaks at 96.91 fC at 170 ns and then falls by about 0.025 fC/ns. The capacitance takes out a straight leak fitted over the 90 ns before the step and carries it 100 ns on. With the step at 190 ns the fit would see a rise of about 0.044 fC/ns where the charge falls, an error near 6 fC against the 58 fC of the step, or 10 % of `vctrl_cap_pf`.
+- **A shorter preset run (180 to 150 ns).** At 150 ns the frequency moves 3.6e-5, 5.55e-5 and 1.5e-5 between the last two windows at tt, ss and ff. The run's own limit is 5e-5, so ss would fail.
+- **Shorter sweep slots.** They were cut in `model-bench-time.md`. Cutting the first slot by 4 ns moves its reading by 117 ppm at tt, and the band slots hold their two 10 ns windows in 24 ns.
+
+### Model bench: change
+
+The pump, PFD and filter run now uses KLU. It runs an operating point, an ac sweep and six transients, and no noise analysis. Side by side at tt (`exp/sbs/bpump_old`, `bpump_new`) it took 22.3 CPU s against 23.3, with 5030 time points in both, 17670 iterations against 17671, and every echoed value the same to the six digits printed. This is the only change to the model bench. The figures of the whole bench are the same to every printed digit at all three corners:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `bandwidth_mhz` | 1.276 | 1.176 | 1.209 |
+| `phase_margin_deg` | 54.48 | 57.68 | 54.14 |
+| `bandwidth_lock_mhz` | 1.276 | 1.466 | 1.297 |
+| `phase_margin_lock_deg` | 55.84 | 57.94 | 54.38 |
+| `bandwidth_low_gain_mhz` | 1.276 | 1.176 | 1.209 |
+| `bandwidth_high_gain_mhz` | 1.561 | 1.501 | 1.616 |
+| `kvco_margin_mhz_per_v` | 88.85 | 85.63 | 64.01 |
+| `lock_range_low_v` | 0.6875 | 0.657 | 0.7047 |
+| `lock_range_high_v` | 1.097 | 1.146 | 1.062 |
+| `varactor_pole_mhz` | 5.998 | 4.547 | 7.912 |
+| `varactor_zero_mhz` | 7.108 | 5.043 | 9.561 |
+| `vco_fast_ratio` | 0.8438 | 0.9015 | 0.8275 |
+| `vco_lag_ns` | 26.54 | 35.01 | 20.12 |
+| `vctrl_cap_fast_ratio` | 0.8484 | 0.8755 | 0.8422 |
+| `icp_r_relative` | 1.022 | 1.014 | 1.02 |
+| `c2_pf` | 3.696 | 3.252 | 3.247 |
+| `vctrl_cap_pf` | 3.032 | 2.427 | 2.92 |
+| `r_kohm` | 7.504 | 8.652 | 6.351 |
+| `kvco_mhz_per_v` | 70.69 | 83.42 | 69.41 |
+| `vctrl_lock_v` | 0.724 | 0.993 | 0.7545 |
+| `lock_time_us` | 36.44 | 35.89 | 35.98 |
+| `lock_time_best_us` | 34.07 | 34.16 | 34.02 |
+| `locked_us` | 39.11 | 39.11 | 39.11 |
+| `supply_dj_pp_ps` | 4.231 | 7.964 | 3.216 |
+| `supply_dj_vco_pp_ps` | 2.664 | 5.943 | 1.871 |
+| `supply_dj_edge_pp_ps` | 1.567 | 2.021 | 1.345 |
+| `jitter_rms_ps` (estimate) | 0.8305 | | |
+
+The runs kept the same time points at tt and ss (279250 at tt with the noise runs, 201403 at ss). At ff the third pump transient took 836 time points instead of 840, which moved the DN current at 1.2 V by 0.027 %, that level's reset overlap by 0.8 ps (0.26 %) and the mean overlap by 0.04 %, and no printed figure. The bench printed 11.55, 8.70 and 9.75 CPU-minutes before and 12.97, 9.61 and 10.85 after at tt, ss and ff, so the load moved its CPU time by more than the change.
+
+With the filter-resistor fault applied to a copy of this branch (`fault_copy`, `make netlists` there), the model bench at ss (`fault_model_ss`) read R = 1.926 kohm and printed `phase_margin_deg` = 21.66 and `bandwidth_mhz` = 0.5928, so `phase_margin` still fails.
+
+### vco bench: changes
+
+- **Saved vectors.** Each of the two transients keeps only the vectors that its measurements read (the tank, the three offsets and the `vctrl` source's current), where before it kept every node and branch. The first 500 ns of the sweep, run side by side at tt (`exp/sbs/vco_old`, `vco_new`), took 82.7 CPU s against 95.3 (-13 %), with 38512 time points and 130596 iterations in both, and peak memory fell from 258 to 102 MB. The whole bench with this change alone (`save_vco_tt`, `save_vco_ss`, `save_vco_ff`) printed every figure the same to every digit as `before_vco_*`. Its CPU times (763, 750 and 787 s against 685, 704 and 716 s) came from a heavier load.
+- **Sweep slots.** The first slot is 150 ns instead of 300 ns, and the slots after a level change or a flip of bit 2 are 100 ns instead of 130 ns. The band slots keep 70 ns. The sweep is 1.91 us instead of 2.21 us, 147 k time points instead of 170 k, and the bench 332 k instead of 355 k (-6.5 %).
+- The deck now prints the largest difference between the last two windows of any sweep slot, and the charge check's move between its last windows, on every run, so that the margin to the 0.3 MHz and 2 % tolerances can be read.
+
+The previous round refused these slots together with KLU and saved vectors, because the lock run at ss read 2.032 % against the 2 % tolerance on the charge. Saved vectors do not change the solution (above). With the slots and saved vectors and without KLU the lock run at ss reads 1.737 %, against 1.754 % with the old slots, so KLU was what moved it over the tolerance. The vco deck still runs on Sparse 1.3.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `f_low_ghz` | 1.279242 | 1.279241 | 1.221285 | 1.221283 | 1.34068 | 1.340677 |
+| `f_high_ghz` | 1.567915 | 1.567859 | 1.508838 | 1.508797 | 1.630004 | 1.629961 |
+| `overlap_mhz` | 28.0113 | 28.00639 | 22.26603 | 22.27087 | 34.2106 | 34.2119 |
+| `lock_band` | 2 | 2 | 1 | 1 | 4 | 4 |
+| `lock_vctrl_v` | 0.75418 | 0.75417 | 0.99898 | 0.99898 | 0.80092 | 0.80096 |
+| `kvco_mhz_per_v` | 74.43 | 74.476 | 82.567 | 82.579 | 76.766 | 76.632 |
+| `vctrl_cap_pf` | 2.9206 | 2.9301 | 2.2997 | 2.3059 | 2.8342 | 2.8412 |
+| `offset_pickup_pct` | 0.9512 | 0.9504 | 0.8346 | 0.8352 | 0.6702 | 0.6702 |
+| `pushing_mhz_per_v` | -6.8983 | -6.8831 | -16.78 | -16.781 | -7.1161 | -7.1151 |
+| `start_us` | 0.2326963 | 0.2324979 | 0.2399033 | 0.2399345 | 0.2493647 | 0.2496996 |
+| sweep windows, largest difference, MHz (0.3 at most) | | 0.166 | | 0.175 | | 0.137 |
+| charge on `vctrl`, move between the last windows, % of the step (2 at most; before from `save_vco_*`) | 1.170 | 1.313 | 1.754 | 1.737 | 1.557 | 1.536 |
+| time points, sweep and lock run | 170 k, 185 k | 147 k, 185 k | 170 k, 185 k | 147 k, 185 k | 170 k, 185 k | 147 k, 185 k |
+| CPU s of the bench, under the load of the day | 685 | 665 | 704 | 674 | 716 | 649 |
+
+### pump bench: changes
+
+The held tuning run keeps only the tank's two nodes, and the transfer runs keep only the held source's current and `dn` and use KLU. Side by side at tt the held tuning run took 42.5 CPU s against 43.0 (`exp/sbs/pvco_*`, the same four frequencies to six digits), and the transfer runs 31.0 against 38.9 (`exp/sbs/ptr_*`, the same three charges to six digits). Saved vectors alone gave 33.6. The ripple and gain runs already kept only what they read and used KLU, and their lengths are set by the settling that `pump-balanced-run.md` records, so they were not changed.
+
+`after_pump_tt`, `after_pump_ss` and `after_pump_ff` printed every figure the same, to every printed digit, as the `before_pump_*` runs:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `lock_vctrl_v` | 0.7092 | 0.9755 | 0.7524 |
+| `icp_up_ua` | 512.5 | 443.1 | 602.4 |
+| `icp_dn_ua` | 511 | 441.2 | 601.8 |
+| `mismatch_pct` | 0.2965 | 0.424 | 0.1095 |
+| `overlap_charge_fc` | -22.51 | -16.3 | -21.06 |
+| `transfer_offset_ps` | 43.92 | 36.78 | 34.96 |
+| `search_0_charge_fc` | 3.32 | 0.6351 | -0.6975 |
+| `search_1_charge_fc` | -2.935 | -2.91 | -1.948 |
+| `static_offset_ps` | 43.17 | 41.91 | 39.35 |
+| `vco_ghz` | 1.439 | 1.44 | 1.44 |
+| `vctrl_drift_uv_per_cycle` | -1.741 | -0.5 | 6.954 |
+| `c1_drift_uv_per_cycle` | -0.3997 | 0.6942 | 1.938 |
+| `kvco_mhz_per_v` | 76 | 85.67 | 80.71 |
+| `kvco_settle_pct` | 0.03996 | 0.2581 | -0.05039 |
+| `loaded_lock_vctrl_v` | 0.7234 | 0.9758 | 0.7586 |
+| `ripple_uv` | 18.86 | 40.93 | 27.48 |
+| `spur_settle_db` | -0.07302 | -0.03338 | -0.002954 |
+| `spur_dbc` | -95.88 | -88.16 | -92.16 |
+
+The whole bench printed 5.42, 5.51 and 6.79 CPU-minutes before and 6.16, 6.43 and 6.29 after at tt, ss and ff, under loads that differed by more than the change.
+
+### Result of this round
+
+The whole vco deck, old and new run side by side at tt (`exp/pair/old`, `exp/pair/new`), took 691 CPU s against 775 (-10.8 %), and its peak memory fell from 1.53 GB to 110 MB. From the per-bench times of the clean-clone run, this round removes about 5.0 CPU-minutes from the vco bench (46.3 to about 41.3), about 0.4 from the pump bench and about 0.1 each from the model bench and its fault rerun, so about 5.6 of the 332.3 (an estimate). The bar of about 230 is still far off.
+
+The VCO runs of the model bench examined above are as long as their own settling tests allow, and every deck pays about 1 ms an iteration for its devices. A larger cut needs one of these:
+
+- The vco lock run waits 1.6 us after `vco_en` before its first hold, so that a start-up beyond the 1.4 us limit still reads as a number. The first round's adaptive first hold (about 0.6 us at every corner) was refused only at ss, and this round shows that KLU and not the slots moved that corner's charge check over the tolerance. The same hold without KLU would take about 1.0 us (77 k time points, 23 %) out of the bench.
+- The model's fit runs the sweep, the preset reading, the lock run and the start run one after another, because each needs the last one's result. Sharing a start-up between them needs the lock point worked out inside the ngspice run.
