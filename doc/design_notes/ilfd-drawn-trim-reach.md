@@ -21,3 +21,5 @@ A later floorplan (layout commit a9e77a8, with the MIMs either side of the bus p
 | ff | 554.6 MHz | 775.6 MHz (code 13 734.6 MHz) | 13 | 0.109 |
 
 The ring and its ladder are not changed here. A fix has to speed the drawn ring up by about 1.3 to 1.4 times at ss, or move the ladder's range up, and then be checked on the extraction with the same bench.
+
+The ladder's range has since been moved up for the drawn ring (`ilfd-dac-range.md`), with the ring and its layout as drawn. On the extraction the ilfd bench (`signoff sim signoff/sampling_clock.toml ilfd`) now trims at code 7 at tt (745.4 MHz at code 8, 1014.3 MHz at code 15), code 11 at ss and code 4 at ff, and at codes 6 to 9 over the 16 samples at tt, so `trim_reach` and `trim_reach_mismatch` are met. The ilfd_core bench on the same extraction trims at codes 7, 11 and 4.
