@@ -58,7 +58,7 @@ Over the 16 samples at tt the ring at code 8 spreads from 692.4 to 775.2 MHz and
 
 The loop starts from trim code 8 at every corner (`sampling_clock/loop.py`), where the ring free-runs at 746 MHz (tt), 605 MHz (ss) and 918 MHz (ff). The ilfd_core deck with its search replaced by code 8, injected at 1.44 GHz, locks at all three corners (`quad_error_deg` 0.075, 0.070 and 0.093).
 
-The bench's high lock edge at ss is 1.995 GHz, below the 2.04 GHz that the architecture asks for. Its bisection steps are 92.5 MHz wide at that point: 1.995 GHz locked and 2.0875 GHz did not, each after 20 output cycles of settling. A copy of the ilfd bench's ss deck whose lock search tries 2.04 GHz alone, with the same settling and windows, locks there. The ilfd_core deck at ss with code 11 and 2.04 GHz injected, settling for 30 output cycles, also locks (`quad_error_deg` 0.128). The edge therefore lies between 2.04 and 2.0875 GHz, and the printed figure stays below 2.04 GHz only because of the search's grid. With the old ladder the same bench at ss (a copy of its deck with the two old resistor lengths) ends the trim on code 15 and prints 1.9025 GHz, so the new range moves the edge up but does not close the gap in the bench's figure.
+The bench's high lock edge at ss is 1.995 GHz, below the 2.04 GHz that the architecture asks for, and 1.9025 GHz with the old ladder (a copy of the same ss deck with the two old resistor lengths, trim code 15). Its bisection steps are 92.5 MHz wide at that point: 1.995 GHz locked and 2.0875 GHz did not, each after 20 output cycles of settling. A copy of the ilfd bench's ss deck whose lock search tries 2.04 GHz alone, with the same settling and windows, locks there. The ilfd_core deck at ss with code 11 and 2.04 GHz injected, settling for 30 output cycles, also locks (`quad_error_deg` 0.128). The edge therefore lies between 2.04 and 2.0875 GHz, and the printed figure stays below 2.04 GHz only because of the search's grid.
 
 ## Power
 
