@@ -30,13 +30,14 @@ PRESETS = {
 # Outside sign-off: process, supply and temperature of each corner
 CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}
 
-# Operating point. With the VCO off the ring has no stable DC state, and with the drawn ILFD the default gmin and
-# source stepping failed at ss and handed over to ngspice's transient method (100 ns steps to 10 us), which ran
-# for over 8 minutes. Holding the ring's outputs apart while the operating point is found lets the default
-# stepping succeed at every corner. A short transient method stays behind it, so a failed operating point costs
-# seconds and leaves the start checks below to refuse an unsettled start.
+# Operating point. With the VCO off the ring has no stable DC state, and with the drawn ILFD ngspice's gmin and
+# source stepping found it at some corners and not others, each small change of the circuit moving which, and
+# its transient method (100 ns steps to 10 us) then ran for over 8 minutes. The ring's outputs are held apart
+# while it is found, and a first op-only pass tries the settings below in turn. The first that finds it gives
+# every node voltage as a nodeset to the run itself, which keeps the plain settings.
 RING_START = {"q0": 1.2, "q90": 1.2, "q180": 0.3, "q270": 0.3}
-OP_FALLBACK = "optran 1 1 1 1n 200n 0"
+OP_SETTINGS = ("", "rshunt=1e9", "gmin=1e-9", "rshunt=1e9 gmin=1e-9")
+OP_FALLBACK = "optran 1 1 1 1n 1n 0"   # a failed setting hands over to a 1 ns transient method and is refused
 
 # The first feedback edge after START is the aligned one, near 370 ns at every corner. The step fit takes the VCO
 # as settled there, though it still runs 0.4 to 0.5 MHz high, so an earlier start would put the model comparison
@@ -147,7 +148,12 @@ def failed(condition, message):
     return [f"if {condition}", f"  echo loop_failed: {message}", "  quit", "end"]
 
 
-def deck(header, cells, vdd, corner, preset, table):
+def nodeset_lines(voltages, per_line=8):
+    items = [f"v({node})={value:.6g}" for node, value in voltages.items()]
+    return [".nodeset " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
+
+
+def deck(header, cells, vdd, corner, preset, table, nodeset=None):
     last_corner = idle_corners()[-1]
     lines = [
         "sampling clock loop",
@@ -176,6 +182,7 @@ def deck(header, cells, vdd, corner, preset, table):
         "Cload270 clk270 0 200f",
         ".ic v(xdut.vco_p)=1.0 v(xdut.vco_n)=0.8 " + " ".join(f"v(xdut.{node})={level}" for node, level in RING_START.items()),
         ".options klu",
+        *nodeset_lines(nodeset or {}),
         "",
         ".control",
         "set num_threads=1",
@@ -292,13 +299,53 @@ def check_redrawn(ref_edges, enable_edges, aligned, loop_on):
         raise LoopError(f"loop_en rises at {enable_edges} s, not once just after {loop_on:.6e} s")
 
 
+def raw_first_point(path):
+    """Node voltages at the first point of an ascii raw file, internal device nodes left out."""
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        names_at, values_at = lines.index("Variables:"), lines.index("Values:")
+    except ValueError:
+        raise LoopError(f"{path} has no variable or value section") from None
+    names = [line.split()[1] for line in lines[names_at + 1:values_at]]
+    values = []
+    for line in lines[values_at + 1:values_at + 1 + len(names)]:
+        fields = line.split()
+        values.append(float(fields[-1]))
+    if len(values) != len(names):
+        raise LoopError(f"{path} holds {len(values)} values for {len(names)} variables")
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and name.endswith(")") and "#" not in name}
+
+
+def operating_point(folder, text):
+    """Node voltages of the start, from the first setting whose stepping finds the operating point."""
+    head = text.split("\n.control\n")[0]
+    tried = []
+    for index, setting in enumerate(OP_SETTINGS):
+        path = folder / f"op_{index}.sp"
+        options = f".options klu {setting}".rstrip()
+        control = ["", ".control", "set num_threads=1", OP_FALLBACK, "tran 10p 20p", "set filetype=ascii",
+                   f"write op_{index}.raw", ".endc", ".end"]
+        path.write_text(head.replace("\n.options klu\n", f"\n{options}\n") + "\n".join(control) + "\n")
+        _, cpu, log = ngspice(path, folder)
+        if "Transient op started" in log:
+            tried.append(setting or "default")
+            continue
+        voltages = raw_first_point(folder / f"op_{index}.raw")
+        held = {"xdut.vco_p", "xdut.vco_n", *(f"xdut.{node}" for node in RING_START)}
+        return setting or "default", cpu, {node: value for node, value in voltages.items() if node not in held}
+    raise LoopError(f"no setting found the operating point ({', '.join(tried)} tried)")
+
+
 def run(folder, header, cells, vdd, corner):
     preset = PRESETS[corner]
     folder.mkdir(parents=True, exist_ok=True)
 
-    # START, ALIGNED EDGE AND LOCK IN ONE RUN
+    # OPERATING POINT, THEN START, ALIGNED EDGE AND LOCK IN ONE RUN
+    setting, op_cpu, nodeset = operating_point(folder, deck(header, cells, vdd, corner, preset, "loop.txt"))
+    print(f"loop: operating point found with {setting} stepping", file=sys.stderr)
     path = folder / "loop.sp"
-    path.write_text(deck(header, cells, vdd, corner, preset, "loop.txt"))
+    path.write_text(deck(header, cells, vdd, corner, preset, "loop.txt", nodeset))
     seconds, cpu, log = ngspice(path, folder)
     loop_on = logged(log, "loop_on")
     power_mw = -logged(log, "supply_current") * vdd * 1e3
@@ -333,6 +380,7 @@ def run(folder, header, cells, vdd, corner):
         "power_mw": power_mw,
         "ngspice_minutes": seconds / 60,
         "ngspice_cpu_minutes": cpu / 60,
+        "op_cpu_minutes": op_cpu / 60,
         "vctrl_final_v": float(numpy.interp(stop, times, columns["v(xdut.vctrl)"])),
         "lock_drift_ps": drift * 1e12,
     }
