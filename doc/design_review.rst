@@ -343,3 +343,66 @@ schematic netlists, model figures from the model fitted at the same corner.
        ``band_order_reversed``, ``band_order_reversed_below`` and ``dead_fb_after_vco_en``, with the cause
        asserted in every case that ends in ``cal_fail``; ``doc/pll_ctrl_results.rst`` from
        ``python3 -m sampling_clock.logic --table`` (RTL around the model)
+
+The drawn ILFD
+--------------
+
+Found while the ILFD was drawn (``layout/ilfd.tcl``) and its extraction replaced the schematic in the product
+benches. Each row names the check or run that covers its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The schematic carried 5 fF of estimated wire load a node. The drawn cell has 41.9 fF on each phase node and
+       48 fF on each VCO bus, and the extracted ring runs at 0.65 of the bare schematic (675.8 MHz at code 15, tt),
+       so the trim search ended on code 15 at tt and ss and in every sample.
+     - fatal
+     - The trim ladder's range is moved up (``Rbase`` L 6.48 to 2.55, ``Rlad_out`` L 7.63 to 1.5), the ring and
+       its layout unchanged. On the extraction the search lands on codes 7, 11 and 4 at tt, ss and ff and on 6 to 9
+       over the samples, and the ILFD with its ladder draws 2.51 mW at tt (``doc/design_notes/ilfd-dac-range.md``).
+       The estimated wire loads are gone from the schematic, and the models configuration simulates the layout.
+     - ``trim_reach``, ``trim_reach_mismatch`` and ``trim_direction`` (``ilfd`` bench, extracted)
+   * - D2
+     - The layout fault drew every head PMOS at half width, because the slice is drawn once and placed four times,
+       where the specification's fault is one injection device.
+     - minor
+     - The slice is drawn by a procedure, and the fault draws the q0 slice's head PMOS alone at 6 fingers in a
+       second slice cell. The script deletes old cells before drawing, so a patched build never draws over an
+       earlier one.
+     - fault ``injection_width`` (``lvs:ilfd`` in ``signoff/ilfd.toml``), which fails on ``XMcA`` alone
+   * - D3
+     - Once the benches simulate the extraction, the stage-swap fault, a patch of the schematic, no longer reaches
+       them.
+     - serious
+     - The patch draws the same swap in the layout script, so schematic and layout still match in LVS, and the
+       fault is built with ``make netlists layout``.
+     - fault ``ilfd_stage_swap`` (``quadrature_corners``)
+   * - D4
+     - With the extraction the loop deck's operating point was found at some corners and not others, each small
+       change of the circuit moving which, and ngspice's transient method then ran for over 8 minutes.
+     - serious
+     - The ring's outputs are held apart while the operating point is found, and a first op-only pass tries plain
+       and relaxed stepping in turn and hands every node voltage to the run as a nodeset
+       (``doc/design_notes/loop-extracted-ilfd.md``).
+     - ``loop`` bench at tt, ss and ff; op-only runs of the loop deck at the three corners
+   * - D5
+     - Magic writes each finger as a device, 152 transistor instances for the schematic's 20, and the loop's start
+       cost 78 % more CPU time than with the fingers merged.
+     - minor
+     - The loop and model benches merge parallel fingers into multi-finger devices with the diffusion of each net
+       summed (``sampling_clock/fingers.py``). The deck benches still simulate every finger.
+     - ``tests/test_fingers.py``; ``ilfd_core`` deck at tt with and without the merge
+       (``doc/design_notes/loop-extracted-ilfd.md``)
+   * - D6
+     - At ss the ilfd bench prints an upper lock edge of 1.995 GHz on the extraction, below the plan's 2.04 GHz.
+       Its bisection locked at 1.995 and not at 2.0875 GHz, and a run at 2.04 GHz alone locks.
+     - minor
+     - Open. The edge lies between 2.04 and 2.0875 GHz, and the bench does not print it.
+     - ``ilfd_lock_high_ss`` in ``signoff/pending``
