@@ -280,3 +280,44 @@ The VCO runs of the model bench examined above are as long as their own settling
 
 - The vco lock run waits 1.6 us after `vco_en` before its first hold, so that a start-up beyond the 1.4 us limit still reads as a number. The first round's adaptive first hold (about 0.6 us at every corner) was refused only at ss, and this round shows that KLU and not the slots moved that corner's charge check over the tolerance. The same hold without KLU would take about 1.0 us (77 k time points, 23 %) out of the bench.
 - The model's fit runs the sweep, the preset reading, the lock run and the start run one after another, because each needs the last one's result. Sharing a start-up between them needs the lock point worked out inside the ngspice run.
+
+## Third round: a shorter first hold in the vco lock run
+
+The vco lock run holds `vctrl` 25 mV below the lock estimate for 1.6 us after `vco_en` before its first step, and then runs three holds of 250 ns. The lock run is 2.40 us and about 185 k time points, more than half of the bench. We tried the first round's adaptive first hold again on the current deck, on Sparse 1.3. The deck was not changed, because `offset_pickup_pct` moved by 1 to 2 % at every corner (below).
+
+### Candidate
+
+- The run pauses 0.8 us after `vco_en` and then every 0.2 us. It takes the first pause at which the last two 40-cycle windows agree within 20 kHz and the start-up came within 0.2 % at least 100 ns earlier, and at the latest 1.6 us, so that a start-up beyond the 1.4 us limit still reads as a number. The `vctrl` and supply steps are drawn at that pause and the run is resumed.
+- The offset pickup subtracts the drift between the 40 ns before its first window and that window, carried on over the 60 ns to the window after the step.
+- Every tolerance is the same as before (20 kHz on a hold, 0.3 MHz on a sweep slot, 2 % on the charge, the start-up within 100 ns of the step).
+
+The first pause is 0.8 us and not 0.6 us because the VCO still drifts at 0.6 us. In the first round's tt waveform of the old deck (`exp/lock_save`), the frequency moves by -20.7, -5.2 and -2.5 kHz in the 250 ns after 0.6, 0.8 and 1.0 us, against the 3.7 MHz that the 50 mV step moves it. That is -0.56, -0.14 and -0.07 % of `kvco_mhz_per_v`. The charge on `vctrl` falls at a steady 3.5 fC per 100 ns from 0.7 us on, which the capacitance already takes out.
+
+### Results
+
+Schematic runs of `signoff sim signoff/sampling_clock.toml vco --corner C --out build/vco3/NAME -j 1`, with the deck of main (`before_tt`, `before_ss`, `before_ff`) and the candidate (`after_tt`, `after_ss`, `after_ff`). Every after run took its first pause at 0.8 us. A second ss run of the candidate (`after2_ss`) printed every figure the same to every digit.
+
+| figure | tt before | tt after | ss before | ss after | ff before | ff after |
+|---|---|---|---|---|---|---|
+| `f_low_ghz` | 1.279627 | 1.279627 | 1.221609 | 1.221609 | 1.341124 | 1.341124 |
+| `f_high_ghz` | 1.568563 | 1.568563 | 1.509423 | 1.509423 | 1.630737 | 1.630737 |
+| `overlap_mhz` | 28.0263 | 28.0263 | 22.2815 | 22.2815 | 34.2383 | 34.2383 |
+| `lock_band` | 2 | 2 | 1 | 1 | 4 | 4 |
+| `lock_vctrl_v` | 0.74716 | 0.74711 | 0.99251 | 0.99229 | 0.79420 | 0.79415 |
+| `kvco_mhz_per_v` | 73.621 | 73.518 (-0.14 %) | 82.983 | 82.818 (-0.20 %) | 75.680 | 75.618 (-0.08 %) |
+| `vctrl_cap_pf` | 2.9326 | 2.9433 (+0.37 %) | 2.3413 | 2.3367 (-0.20 %) | 2.8805 | 2.8697 (-0.37 %) |
+| `offset_pickup_pct` | 0.9558 | 0.9413 (-1.52 %) | 0.8428 | 0.8250 (-2.11 %) | 0.6754 | 0.6688 (-0.98 %) |
+| `pushing_mhz_per_v` | -6.913 | -6.913 | -16.607 | -16.633 (+0.16 %) | -7.067 | -7.083 (+0.22 %) |
+| `start_us` | 0.23283 | 0.23283 | 0.23161 | 0.23161 | 0.24393 | 0.24393 |
+| sweep windows, largest difference, MHz (0.3 at most) | 0.172 | 0.172 | 0.177 | 0.177 | 0.140 | 0.140 |
+| charge on `vctrl`, move between the last windows, % of the step (2 at most) | 1.047 | 1.129 | 1.851 | 1.689 | 1.505 | 1.437 |
+| holds, largest difference between the last windows, kHz (20 at most) | 5.2 | 4.7 | 3.1 | 2.1 | 10.4 | 10.4 |
+| start-up settled before the 100 ns mark, ns | 1267 | 467 | 1268 | 468 | 1256 | 456 |
+| lock run, simulated | 2.40 us | 1.60 us | 2.40 us | 1.60 us | 2.40 us | 1.60 us |
+| CPU s of the bench | 740 | 578 | 786 | 628 | 754 | 587 |
+
+The hold differences are read from the `meas` lines of each `run.log`. The after lock run is about 123 k time points against 185 k, counted from its length at the 13 ps step that the old run shows, and the bench about 270 k against 332 k (-19 %). The CPU times are `/usr/bin/time` of the whole `signoff sim` at a load of 4 to 5, and fell by 20 to 22 %.
+
+Every figure except `offset_pickup_pct` stayed within 0.4 %. The pickup moved by 1 to 2 %, which is more than its printed resolution. Its worst offset is `vvar2` at every corner. At the 0.8 us pause `vvar2` still drifts by 0.043 to 0.070 % of the step over the 60 ns between the windows, so without the correction the pickup reads 1.0064, 0.8946 and 0.7120 % at tt, ss and ff (5 to 6 % high). With the correction it reads below main, because the reading of main at 1.6 us also carries a drift of its own. The same candidate with the first pause held at 1.6 us (`corr16_tt`, `corr16_ff`) reads 0.9492 and 0.6735 %, 0.69 and 0.28 % below main, with `kvco_mhz_per_v` and `lock_vctrl_v` the same to every digit and every other figure within 0.15 %. The 0.8 us pause then still reads 0.83 and 0.70 % below the corrected 1.6 us readings, so a straight-line correction does not take out all of the drift at 0.8 us.
+
+A shorter first hold therefore needs an offset pickup that does not depend on when the step is drawn, for example one that fits the decay of the offsets (about 0.37 us at tt in `exp/lock_save`) or reads them in a run of their own. The other figures and every check hold with a first pause at 0.8 us, and the lock run's time points fall by a third.
