@@ -318,6 +318,6 @@ Schematic runs of `signoff sim signoff/sampling_clock.toml vco --corner C --out 
 
 The hold differences are read from the `meas` lines of each `run.log`. The after lock run is about 123 k time points against 185 k, counted from its length at the 13 ps step that the old run shows, and the bench about 270 k against 332 k (-19 %). The CPU times are `/usr/bin/time` of the whole `signoff sim` at a load of 4 to 5, and fell by 20 to 22 %.
 
-Every figure except `offset_pickup_pct` stayed within 0.4 %. The pickup moved by 1 to 2 %, which is more than its printed resolution. Its worst offset is `vvar2` at every corner. At the 0.8 us pause `vvar2` still drifts by 0.043 to 0.070 % of the step over the 60 ns between the windows, so without the correction the pickup reads 1.0064, 0.8946 and 0.7120 % at tt, ss and ff (5 to 6 % high). With the correction it reads below main, because the reading of main at 1.6 us also carries a drift of its own. The same candidate with the first pause held at 1.6 us (`corr16_tt`, `corr16_ff`) reads 0.9492 and 0.6735 %, 0.69 and 0.28 % below main, with `kvco_mhz_per_v` and `lock_vctrl_v` the same to every digit and every other figure within 0.15 %. The 0.8 us pause then still reads 0.83 and 0.70 % below the corrected 1.6 us readings, so a straight-line correction does not take out all of the drift at 0.8 us.
+Every figure except `offset_pickup_pct` stayed within 0.4 %. The pickup moved by 1 to 2 %, which is more than its printed resolution. Its worst offset is `vvar2` at every corner. At the 0.8 us pause `vvar2` still drifts by 0.043 to 0.070 % of the step over the 60 ns between the windows, so without the correction the pickup reads 1.0064, 0.8946 and 0.7120 % at tt, ss and ff (5 to 6 % high). With the correction it reads below main, because the reading of main at 1.6 us also carries a drift of its own. The same candidate with the first pause held at 1.6 us (`corr16_tt`, `corr16_ss`, `corr16_ff`) reads 0.9492, 0.8281 and 0.6735 %, 0.69, 1.74 and 0.28 % below main, with `kvco_mhz_per_v` and `lock_vctrl_v` the same to every digit and every other figure within 0.15 %. Its charge check read 1.044, 1.863 and 1.501 %, so drawing the step at a pause moved the ss margin by 0.012 points. The 0.8 us pause reads 0.83, 0.37 and 0.70 % below the corrected 1.6 us readings, so a straight-line correction does not take out all of the drift at 0.8 us.
 
 A shorter first hold therefore needs an offset pickup that does not depend on when the step is drawn, for example one that fits the decay of the offsets (about 0.37 us at tt in `exp/lock_save`) or reads them in a run of their own. The other figures and every check hold with a first pause at 0.8 us, and the lock run's time points fall by a third.
