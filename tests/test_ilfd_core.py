@@ -19,6 +19,12 @@ def deck_lines(first, last):
     return lines[begin:end]
 
 
+def run_deck(folder, name, lines):
+    path = folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
+
+
 def ring_source(name, skew_deg=0.0, duty_pct=50.0, period=PERIOD, order=0):
     delay = START + order * period / 4 + skew_deg / 360 * period
     width = duty_pct / 100 * period - EDGE
@@ -49,9 +55,7 @@ def run_measurement(tmp_path, sources):
         ".endc",
         ".end",
     ]
-    path = tmp_path / "measure.sp"
-    path.write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done = run_deck(tmp_path, "measure", deck)
     figures = {}
     for line in done.stdout.splitlines():
         name, equals, value = line.partition("=")
@@ -146,9 +150,7 @@ def run_trim_search(tmp_path, frequency_mhz):
         ".endc",
         ".end",
     ]
-    path = tmp_path / "trim.sp"
-    path.write_text("\n".join(deck) + "\n")
-    done = subprocess.run(["ngspice", "-b", str(path)], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    done = run_deck(tmp_path, "trim", deck)
     assert done.returncode == 0, done.stdout
     lines = [line.partition("=") for line in done.stdout.splitlines()]
     return {name.strip(): float(value) for name, equals, value in lines
