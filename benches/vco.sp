@@ -485,9 +485,11 @@ if lockband >= 0
   let drift = (qwin[1] - qwin[0]) / 60n
   let qafter = qwin[3] - drift * thold
   let vctrl_cap_pf = -(qafter - qwin[1]) / (2 * vhalf) / 1p
-  let worst = abs(qwin[3] - qwin[2]) / abs(qwin[3] - qwin[1]) * 100
-  echo "vctrl charge: moved by $&worst % of the step between the last windows"
-  if abs(qwin[3] - qwin[2]) > qtol * abs(qwin[3] - qwin[1])
+  * The settling check takes out the same drift as the figure, so a steady leak is not read as a step still moving.
+  let moved = abs(qwin[3] - qwin[2] - drift * 40n)
+  let worst = moved / abs(qafter - qwin[1]) * 100
+  echo "vctrl charge: moved by $&worst % of the step between the last windows, drift taken out"
+  if moved > qtol * abs(qafter - qwin[1])
     echo "vctrl charge: still moving, no figure"
     let failed = failed + 1
   end

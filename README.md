@@ -19,41 +19,45 @@ gate, and only the last inverter of each output chain sits on VDD.
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/sampling_clock.toml` through `.ci/run` on a clean clone of
-8a5e627 on 2026-12-21, with `../shared` read-only beside it, an empty `HOME` and `CI=true`, on the schematic
-netlists (no layout is drawn yet). That run ended `SIGNOFF OPEN`: every row that failed is on the pending list, and
-all three planted faults were caught. With `ilfd_stage_swap` the quadrature error read 75.8 to 141.1 degrees, with
-`filter_resistor` the margin read 15.3 to 21.7 degrees, and with `band_search` 21 of the 30 logic cases failed.
-Rows marked "model" come from the edge-by-edge model (`sampling_clock/model.py`) fitted to transistor block runs
-at the same corner, and the jitter is an estimate. Corners: tt (1.8 V, 27 C), ss (1.71 V, 85 C,
-resistors and capacitors high), ff (1.89 V, -40 C, low). Rows that are not met, and parts not built yet, are listed
-with their reasons in `signoff/pending`.
+Every figure below comes from one run of `.ci/run` on a clean clone of eabfa78 on 2026-12-21, with `../shared`
+read-only beside it, an empty `HOME` and `CI=true`: `signoff run signoff/sampling_clock.toml` and `signoff run
+signoff/ilfd.toml`. The ILFD is simulated from the extraction of its layout (Magic, capacitance only) and every other
+block from its schematic. That run was not green. `signoff/ilfd.toml` ended `SIGNOFF PASS`, but
+`signoff/sampling_clock.toml` ended `SIGNOFF FAIL` on three rows that are not on the pending list: `lock_corners` and
+`model_agreement` at ss, where the loop had not settled within its 2.2 us, and `vco_start` at tt and ff, where the
+vco bench's charge check refused its lock figures. The repairs to the loop bench (2.8 us) and to that check came
+after the run and were checked by single-bench runs only, named in `doc/design_notes/loop-ss-settling.md` and
+`vco-charge-drift.md`. In the run, all four planted faults were caught: with `ilfd_stage_swap` the quadrature error read 57.5, 42.9 and 105.3 degrees at tt, ss and ff, with `filter_resistor` the margin read 15.2 to 21.6 degrees, with `band_search` 21 of the 30 logic cases failed, and `injection_width` failed LVS of the drawn ILFD. Rows marked "model" come from the edge-by-edge model
+(`sampling_clock/model.py`) fitted to transistor block runs at the same corner, and the jitter is an estimate.
+Corners: tt (1.8 V, 27 C), ss (1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Rows that are
+not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| `vco_low` | at most 1.41 GHz | 1.279 | 1.221 | 1.341 | vco | met |
-| `vco_high` | at least 1.47 GHz | 1.568 | 1.509 | 1.630 | vco | met |
-| `vco_overlap` | at least 0 MHz | 28.0 | 22.3 | 34.2 | vco | met |
-| `jitter` | at most 1.5 ps rms | 0.83 (estimate) | | | model | met |
-| `spur` | at most -40 dBc | -95.9 | -88.2 | -92.2 | pump | met (balanced run, one tank phase) |
-| `supply_dj` | at most 10 ps pp | 4.23 | 7.96 | 3.22 | model | met (at the lock point) |
-| `quadrature_corners` | at most 3 deg | 0.036 | 0.063 | 0.025 | ilfd | met |
-| `quadrature` | at most 3 deg, 16 samples | 2.37 worst | | | ilfd | met |
-| `duty` | at most 2 % | 0.17 | 0.60 | 0.96 | ilfd | met |
-| `duty_mismatch` | at most 2 %, 16 samples | 0.72 worst | | | ilfd | met |
-| `lock_time` | at most 40 us | 36.4 | 35.9 | 36.0 | model | met (worst of 8 starting phases) |
-| `bandwidth` | 1 to 3 MHz | 1.28 | 1.18 | 1.21 | model | met (end of the lock range nearer a limit) |
-| `phase_margin` | at least 50 deg | 54.5 | 57.7 | 54.1 | model | met (worst gain of the lock range, varactor lag included) |
-| `lock_typical` | at most 50 ps | 28.9 | | | loop | met |
-| `lock_corners` | at most 50 ps | 28.9 | 2.4 | 25.6 | loop | met |
-| `model_agreement` | at most 20 % | 5.9 | 5.8 | 5.8 | loop | met |
-| `power` | at most 36 mW | 14.02 | (12.38) | (15.68) | loop | met (the row is at tt) |
+| `vco_low` | at most 1.41 GHz | 1.273 | 1.216 | 1.334 | vco | met |
+| `vco_high` | at least 1.47 GHz | 1.557 | 1.499 | 1.618 | vco | met |
+| `vco_overlap` | at least 0 MHz | 27.6 | 22.0 | 33.7 | vco | met |
+| `jitter` | at most 1.5 ps rms | 0.87 (estimate) | | | model | met |
+| `spur` | at most -40 dBc | -85.4 | -86.6 | -86.0 | pump | met (balanced run, one tank phase) |
+| `supply_dj` | at most 10 ps pp | 4.71 | 8.58 | 3.54 | model | met (at the lock point) |
+| `quadrature_corners` | at most 3 deg | 0.079 | 0.121 | 0.030 | ilfd | met |
+| `quadrature` | at most 3 deg, 16 samples | 2.78 worst | | | ilfd | met |
+| `duty` | at most 2 % | 0.35 | 0.89 | 0.86 | ilfd | met |
+| `duty_mismatch` | at most 2 %, 16 samples | 0.97 worst | | | ilfd | met |
+| `ilfd_drawn_quadrature` (`signoff/ilfd.toml`) | at most 3 deg | 0.085 | 0.062 | 0.117 | ilfd_core | met (extracted ILFD alone) |
+| `lock_time` | at most 40 us | 35.9 | 35.7 | 35.5 | model | met (worst of 8 starting phases) |
+| `bandwidth` | 1 to 3 MHz | 1.21 | 1.16 | 1.08 | model | met (end of the lock range nearer a limit) |
+| `phase_margin` | at least 50 deg | 55.8 | 58.8 | 54.2 | model | met (worst gain of the lock range, varactor lag included) |
+| `lock_typical` | at most 50 ps | 20.6 | | | loop | met |
+| `lock_corners` | at most 50 ps | 20.6 | not settled | 18.6 | loop | failed at ss in this run: still moving 9.0 ps a window at the end of 2.2 us (`doc/design_notes/loop-ss-settling.md`) |
+| `model_agreement` | at most 20 % | 5.9 | 12.6 | 5.8 | loop | failed at ss in this run: the loop bench refused its run there, so the figure printed at ss was not taken |
+| `power` | at most 36 mW | 14.79 | (13.02) | (16.58) | loop | met (the row is at tt) |
 | `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 30 | | | logic | met (RTL around the model) |
 | `logic_setup`, `logic_hold`, `logic_route` | | | | | flow | not built |
-| `vco_start` (project) | at most 1.4 us | 0.233 | 0.240 | 0.249 | vco | met |
-| `trim_direction` (project) | at least 1 MHz | 30.6 | 24.5 | 36.5 | ilfd | met |
-| `trim_reach` (project) | codes 1 to 14 | 10 | 12 | 7 | ilfd | met |
-| `trim_reach_mismatch` (project) | codes 1 to 14, 16 samples | 8 to 11 | | | ilfd | met |
+| `vco_start` (project) | at most 1.4 us | no value | 0.240 | no value | vco | failed at tt and ff in this run: the bench printed no lock figures there (`doc/design_notes/vco-charge-drift.md`) |
+| `trim_direction` (project) | at least 1 MHz | 33.3 | 24.2 | 42.7 | ilfd | met |
+| `trim_reach` (project) | codes 1 to 14 | 7 | 11 | 4 | ilfd | met |
+| `trim_reach_mismatch` (project) | codes 1 to 14, 16 samples | 6 to 9 | | | ilfd | met |
 | `phase_window_delay` (project) | 0.7 to 1.4 ns | 1.009 | 1.261 | 0.796 | window | met |
 | `phase_window_skew` (project) | -50 to 50 ps, 16 samples | -21.6 worst | | | window | met |
 
@@ -61,24 +65,24 @@ Other figures that the same benches print:
 
 | figure | tt | ss | ff | note |
 |---|---|---|---|---|
-| VCO gain at the lock point, MHz/V (vco bench, held `vctrl`) | 74.4 | 82.6 | 76.8 | plan 80 +-20 % |
-| lock band and `vctrl` for 1.44 GHz | 2, 0.754 V | 1, 0.999 V | 4, 0.801 V | inside 0.6 to 1.2 V |
-| varactor capacitance on `vctrl`, pF | 2.92 | 2.30 | 2.83 | inversion-mode slices; the model's C2 adds the 0.3 pF MIM and the pump |
-| varactor lag pole and zero, MHz (model fit) | 6.00, 7.11 | 4.55, 5.04 | 7.91, 9.56 | gate networks of the slices |
-| margin and bandwidth at the lock point's own gain (model) | 55.8 deg, 1.28 MHz | 57.9 deg, 1.47 MHz | 54.4 deg, 1.30 MHz | printed beside the judged figures |
-| bandwidth at the lowest and highest gain of the lock range, MHz (model) | 1.28, 1.56 | 1.18, 1.50 | 1.21, 1.62 | |
-| lock range in `vctrl`, V (model) | 0.69 to 1.10 | 0.66 to 1.15 | 0.70 to 1.06 | half a band step either side at the preset |
-| offset pickup 20 to 60 ns after a `vctrl` step, % | 0.95 | 0.83 | 0.67 | under 2 |
-| pushing, MHz/V | -6.9 | -16.8 | -7.1 | plan under 15; ss is over |
-| ILFD lock range, input GHz | below 0.4 to 3.20 | below 0.4 to 2.64 | below 0.4 to 3.66 | at least 0.84 to 2.04 |
-| ring free-running, codes 0 and 15, MHz | 348, 967 | 290, 829 | 426, 1135 | a higher code is faster |
-| Icp R relative to nominal (model) | 1.022 | 1.014 | 1.020 | within +-10 % of 500 uA and 7.5 kohm |
-| supply DJ, VCO term and edge term, ps pp (model) | 2.66, 1.57 | 5.94, 2.02 | 1.87, 1.34 | 18 mV pp at 10 MHz on VDD |
-| pump UP and DN current at lock, uA (pump bench) | 512, 511 | 443, 441 | 602, 602 | |
-| pump bench static offset, ps, and `vctrl` drift, uV a cycle | 43.2, -1.74 | 41.9, -0.50 | 39.4, 6.95 | the bench fails at 10 uV a cycle or more |
-| loop `ngspice_minutes` | 40.7 | 38.2 | 43.9 | under 30 is the single-run form; see below |
-| loop `lock_drift_ps` | 2.96 | 3.20 | 0.07 | at most 5 |
-| loop outputs over the judged window: quadrature error, deg, and duty error, % | 0.09, 0.14 | 0.13, 0.55 | 0.09, 0.97 | |
+| VCO gain at the lock point, MHz/V (vco bench, held `vctrl`) | refused | 72.8 | refused | plan 80 +-20 % |
+| lock band and `vctrl` for 1.44 GHz | refused | 1, 1.105 V | refused | inside 0.6 to 1.2 V |
+| varactor capacitance on `vctrl`, pF | refused | 2.07 | refused | inversion-mode slices; the model's C2 adds the 0.3 pF MIM and the pump |
+| varactor lag pole and zero, MHz (model fit) | 6.00, 6.92 | 4.24, 4.67 | 7.82, 9.18 | gate networks of the slices |
+| margin and bandwidth at the lock point's own gain (model) | 56.2 deg, 1.46 MHz | 59.7 deg, 1.32 MHz | 55.4 deg, 1.53 MHz | printed beside the judged figures |
+| bandwidth at the lowest and highest gain of the lock range, MHz (model) | 1.21, 1.54 | 1.16, 1.47 | 1.08, 1.60 | |
+| lock range in `vctrl`, V (model) | 0.68 to 1.10 | 0.66 to 1.14 | 0.70 to 1.06 | half a band step either side at the preset |
+| offset pickup 20 to 60 ns after a `vctrl` step, % | refused | 0.73 | refused | under 2 |
+| pushing, MHz/V | refused | -18.0 | refused | plan under 15 |
+| ILFD lock range, input GHz | below 0.4 to 2.37 | below 0.4 to 2.00 | below 0.4 to 2.73 | at least 0.84 to 2.04 |
+| ring free-running, codes 0 and 15, MHz | 409, 1014 | 325, 819 | 518, 1258 | a higher code is faster |
+| Icp R relative to nominal (model) | 1.020 | 1.008 | 1.017 | within +-10 % of 500 uA and 7.5 kohm |
+| supply DJ, VCO term and edge term, ps pp (model) | 3.03, 1.67 | 6.43, 2.15 | 2.11, 1.43 | 18 mV pp at 10 MHz on VDD |
+| pump UP and DN current at lock, uA (pump bench) | 512, 510 | 440, 438 | 602, 601 | |
+| pump bench static offset, ps, and `vctrl` drift, uV a cycle | 35.6, -3.07 | 36.0, -2.12 | 37.4, 7.15 | the bench fails at 10 uV a cycle or more |
+| loop `ngspice_minutes` | 34.5 | 30.7 | 36.8 | under 30 is the single-run form; see below |
+| loop `lock_drift_ps` | 2.04 | 8.98 | 0.10 | at most 5 |
+| loop outputs over the judged window: quadrature error, deg, and duty error, % | 0.13, 0.33 | refused | 0.11, 0.85 | |
 
 The transistor loop starts from its preset codes with `vctrl` at the pump's preset and a 1 ns reference phase
 step, in one ngspice run: the reference and `loop_en` are drawn at the first feedback edge after a 360 ns start.
@@ -93,45 +97,58 @@ lock point, and `lock_time` at the worst of 8 starting phases of `loop_en` over 
 into the tuning response (`doc/design_notes/model-varactor-lag.md`). To hold the margin with both, the filter is
 R 7.5 kohm and C1 61.2 pF, R C1 being kept at 0.46 us (`doc/design_notes/lpf-margin-with-lag.md`).
 
-The jitter estimate at tt is 0.83 ps rms: the pump 0.69, the VCO 0.44, the filter resistor 0.10 and
-the assumed reference 0.09 (`doc/plots/phase_noise.png`, `doc/design_notes/noise-estimate.md`). It is an estimate from `.noise` at the cycle's bias points and the impulse
+The jitter estimate at tt is 0.87 ps rms, split by source in `doc/plots/phase_noise.png` (plotted from the same
+run; `doc/design_notes/noise-estimate.md`). It is an estimate from `.noise` at the cycle's bias points and the impulse
 sensitivity function of 20 charge kicks, because ngspice has no periodic noise analysis.
+
+## The drawn ILFD
+
+The ILFD is the one block that is drawn, because its matching sets the quadrature (`layout/ilfd.tcl`,
+`doc/design_notes/ilfd-layout.md`, `doc/plots/ilfd_layout.png`). One slice, holding one output's head, ring and
+latch inverters, tail, coupling MIMs and bias resistors, is drawn once and placed four times, mirrored, in the order
+q0, q90, q270, q180, with a dummy column at each end. The VCO buses run between the two rows of MIMs, and every MIM
+reaches its bus on an equal stub. In the run above, `signoff/ilfd.toml` read an area of 5178 um2 and
+483.5 fF of extracted wiring, with DRC and LVS clean. On the extraction, the worst quadrature error is
+2.78 degrees over the 16 samples against 3 (margin 0.22 degrees) and the worst duty error
+0.97 % against 2 (margin 1.03 %), both at tt from the `ilfd` bench (extracted). The drawn
+ring runs at about 0.65 of its bare schematic, so the trim ladder's range was moved up to recentre the trim
+(`doc/design_notes/ilfd-dac-range.md`).
 
 ## Sign-off cost
 
-The sign-off took 84.0 min and 332.3 CPU-minutes on 8 cores, as `.ci/run` printed it, and the whole of `.ci/run`
-with its tests took 84.9 min. The bar for the
-sign-off is 60 CPU-minutes on the machine of this kind whose sign-off printed 83.4 CPU-minutes and whose loop bench
-took 7.8 ngspice minutes at tt. The design before these changes (commit d139714), with its loop bench run alone at tt
-on this machine beside other runs (load 7 to 8 on 8 cores), printed 29.86 ngspice minutes, 3.83 times as long, so the
-bar here is 230 CPU-minutes. The sign-off is over it: 332.3 CPU-minutes is about 87 at the speed of
-the 83.4 machine. Only the ilfd deck was made cheaper, by about 5 CPU-minutes at that speed as estimated from its time points. The attempts on the vco
-and loop benches were refused by their own settling and agreement checks and are recorded in
-`doc/design_notes/signoff-cost.md`. The repairs added cost: the pump bench balances itself (`pump-balanced-run.md`)
-at 1.4 times its old cost, the model bench's loaded-VCO run and lock-range points took what its shorter ring and
-divider runs saved, and the loop bench printed 40.7 ngspice minutes at tt against the 29.86 of
-the old design, with the new filter and pump. That rise was not traced.
+The two sign-off runs took 88.9 min and 366.4 CPU-minutes together on 8 cores, as `.ci/run`
+printed them (87.4 min and 362.7 CPU-minutes for `sampling_clock.toml`, 1.5 min and
+3.7 for `ilfd.toml`). With the drawn ILFD the bar for both together, faults included, is 83 CPU-minutes on
+the machine of this kind whose sign-off printed 83.4 CPU-minutes and whose loop bench took 7.8 ngspice minutes at tt.
+The design before the margin repairs (commit d139714), with its loop bench run alone at tt on this machine beside
+other runs (load 7 to 8 on 8 cores), printed 29.86 ngspice minutes, 3.83 times as long, so the bar here is 318
+CPU-minutes. The run is over it: 366.4 CPU-minutes is about 96 at the speed of the 83.4 machine. The vco and pump decks were made cheaper by keeping only the vectors they read and, in
+the vco deck, shorter sweep slots, and the loop and model benches merge the extracted ILFD's parallel fingers
+(`doc/design_notes/signoff-cost.md`, `loop-extracted-ilfd.md`). The deck benches (`vco`, `ilfd`, `ilfd_core`) still
+simulate every drawn finger.
 
-Each bench's share of that run in minutes, as the wall time of each run folder from its first file to its last
-(every ngspice run is single-threaded, so this is close to its CPU time), with the CPU time that the bench prints
-itself in parentheses where it does:
+Each bench's share of that run, as wall time of its run folders (each ngspice run is single-threaded, so this is
+close to its CPU time), with the CPU time the bench prints itself where it does:
 
 | bench | tt | ss | ff | 16 samples at tt | total, min |
 |---|---|---|---|---|---|
-| loop | 44.0 (43.7) | 41.4 (41.1) | 47.3 (47.0) |  | 131.9 |
-| model | 15.1 (15.0) | 11.9 (11.7) | 12.8 (12.7) |  | 39.4 |
-| vco | 15.6 | 15.1 | 15.6 |  | 46.3 |
-| pump | 8.1 (8.0) | 8.0 (7.8) | 8.8 (8.6) |  | 24.4 |
-| ilfd | 5.2 | 4.8 | 5.7 | 21.4 | 37.1 |
-| window | 0.2 | 0.2 | 0.3 | 3.3 | 4.0 |
-| logic | 3.3 |  |  |  | 3.3 |
-| fault `band_search` | 2.3 |  |  | | 2.3 |
-| fault `filter_resistor` | 14.2 (14.1) | 11.1 (11.0) | 9.0 (9.0) | | 34.1 |
-| fault `ilfd_stage_swap` | 3.1 | 2.8 | 3.5 | | 9.3 |
-| all runs | | | | | 332.1 |
+| loop | 38.1 (37.5) | 34.4 (33.6) | 40.5 (39.7) |  | 110.7 |
+| model | 13.9 (13.5) | 9.7 (9.3) | 10.4 (10.3) |  | 33.2 |
+| vco | 26.2 | 25.1 | 25.1 |  | 76.4 |
+| pump | 9.4 (9.0) | 9.2 (8.9) | 10.6 (10.3) |  | 28.2 |
+| ilfd | 8.0 | 7.0 | 9.5 | 31.6 | 56.0 |
+| window | 0.2 | 0.2 | 0.2 | 3.0 | 3.5 |
+| logic | 2.9 |  |  |  | 2.9 |
+| fault `band_search` | 1.8 |  |  | | 1.8 |
+| fault `filter_resistor` | 14.8 (14.3) | 10.4 (9.9) | 11.3 (11.2) | | 35.4 |
+| fault `ilfd_stage_swap` | 4.8 | 4.1 | 6.9 | | 15.7 |
+| ilfd_core | 1.0 | 0.9 | 1.2 |  | 3.2 |
+| fault `injection_width` |  |  |  | | 0.0 |
+| all bench runs | | | | | 366.8 |
 
 The loop bench's `ngspice_minutes` on this machine is over the 30 minutes a corner under which the specification
-lets the loop run whole on transistors. On the 83.4 machine the same bench took 7.8 minutes.
+lets the loop run whole on transistors. On the 83.4 machine the same bench took 7.8 minutes. The loop run after
+`loop_en` is now 2.8 us where this run had 2.2 us, about a quarter more loop time.
 
 ## Running it
 
