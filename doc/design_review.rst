@@ -406,3 +406,26 @@ benches. Each row names the check or run that covers its fix.
      - minor
      - Open. The edge lies between 2.04 and 2.0875 GHz, and the bench does not print it.
      - ``ilfd_lock_high_ss`` in ``signoff/pending``
+   * - D7
+     - In the clean-clone run of eabfa78 the loop at ss had not settled within 2.2 us after ``loop_en`` (9.0 ps a
+       window against 5 ps). The drawn cell lowers the VCO, so at ss the loop slews ``vctrl`` from its preset to
+       1.105 V, about twice as far as before.
+     - serious
+     - The loop runs 2.8 us after ``loop_en`` at every corner (``doc/design_notes/loop-ss-settling.md``).
+     - ``lock_corners`` and ``model_agreement`` (``loop`` bench); the ss run named in the note. Not yet covered by a
+       clean-clone run.
+   * - D8
+     - In the same run the vco bench refused its lock figures at tt and ff, because its charge check counted the
+       steady leak on ``vctrl``, which the figure already takes out, as a step still moving.
+     - serious
+     - The check takes out the same drift as ``vctrl_cap_pf`` and keeps its 2 % tolerance
+       (``doc/design_notes/vco-charge-drift.md``).
+     - ``vco_start`` and the vco bench's lock figures; the tt and ff runs named in the note. Not yet covered by a
+       clean-clone run.
+   * - D9
+     - The two sign-off runs printed 366.4 CPU-minutes together against a bar of 318 here. The deck benches
+       simulate every drawn finger, and the vco, ilfd and stage-swap runs rose from 46, 37 and 9 to 76, 56 and 16
+       CPU-minutes.
+     - minor
+     - Open. The loop and model benches merge the fingers (the loop fell from 132 to 111 CPU-minutes).
+     - ``signoff_cost`` in ``signoff/pending``
