@@ -321,6 +321,7 @@ def operating_point(folder, text):
     """Node voltages of the start, from the first setting whose stepping finds the operating point."""
     head = text.split("\n.control\n")[0]
     tried = []
+    spent = 0.0
     for index, setting in enumerate(OP_SETTINGS):
         path = folder / f"op_{index}.sp"
         options = f".options klu {setting}".rstrip()
@@ -328,12 +329,13 @@ def operating_point(folder, text):
                    f"write op_{index}.raw", ".endc", ".end"]
         path.write_text(head.replace("\n.options klu\n", f"\n{options}\n") + "\n".join(control) + "\n")
         _, cpu, log = ngspice(path, folder)
+        spent += cpu
         if "Transient op started" in log:
             tried.append(setting or "default")
             continue
         voltages = raw_first_point(folder / f"op_{index}.raw")
         held = {"xdut.vco_p", "xdut.vco_n", *(f"xdut.{node}" for node in RING_START)}
-        return setting or "default", cpu, {node: value for node, value in voltages.items() if node not in held}
+        return setting or "default", spent, {node: value for node, value in voltages.items() if node not in held}
     raise LoopError(f"no setting found the operating point ({', '.join(tried)} tried)")
 
 

@@ -159,3 +159,21 @@ def test_failed_check_stops_ngspice(tmp_path):
     with pytest.raises(LoopError, match="planted failure"):
         loop.ngspice(path, tmp_path)
     assert "after the check" not in (tmp_path / "failed.log").read_text()
+
+
+def test_operating_point_reads_node_voltages_of_the_first_point():
+    from pathlib import Path
+    from sampling_clock.loop import raw_first_point
+    voltages = raw_first_point(Path(__file__).parent / "cases" / "op_point.raw")
+    assert voltages == {"xdut.vctrl": pytest.approx(0.84)}
+
+
+def test_operating_point_without_values_fails(tmp_path):
+    from sampling_clock.loop import raw_first_point
+    path = tmp_path / "cut.raw"
+    path.write_text("Variables:\n\t0\ttime\ttime\n\t1\tv(a)\tvoltage\nValues:\n 0\t0.0\n")
+    with pytest.raises(LoopError):
+        raw_first_point(path)
+    path.write_text("Title: nothing\n")
+    with pytest.raises(LoopError):
+        raw_first_point(path)
