@@ -164,7 +164,7 @@ def test_failed_check_stops_ngspice(tmp_path):
 def test_operating_point_reads_node_voltages_of_the_first_point():
     from pathlib import Path
     from sampling_clock.loop import raw_first_point
-    voltages = raw_first_point(Path(__file__).parent / "cases" / "op_point.raw")
+    voltages = raw_first_point(Path(__file__).parent / "cases" / "op_point_raw.txt")
     assert voltages == {"xdut.vctrl": pytest.approx(0.84)}
 
 
