@@ -411,17 +411,17 @@ benches. Each row names the check or run that covers its fix.
        window against 5 ps). The drawn cell lowers the VCO, so at ss the loop slews ``vctrl`` from its preset to
        1.105 V, about twice as far as before.
      - serious
-     - The loop runs 2.8 us after ``loop_en`` at every corner (``doc/design_notes/loop-ss-settling.md``).
-     - ``lock_corners`` and ``model_agreement`` (``loop`` bench); the ss run named in the note. Not yet covered by a
-       clean-clone run.
+     - Open. A 2.8 us run at ss was void, because ngspice refused the 10,044-character line that composes the
+       longer reference (``doc/design_notes/loop-ss-settling.md``).
+     - ``lock_corners`` and ``model_agreement`` in ``signoff/pending``
    * - D8
      - In the same run the vco bench refused its lock figures at tt and ff, because its charge check counted the
        steady leak on ``vctrl``, which the figure already takes out, as a step still moving.
      - serious
      - The check takes out the same drift as ``vctrl_cap_pf`` and keeps its 2 % tolerance
        (``doc/design_notes/vco-charge-drift.md``).
-     - ``vco_start`` and the vco bench's lock figures; the tt and ff runs named in the note. Not yet covered by a
-       clean-clone run.
+     - ``vco_start`` and the vco bench's lock figures; single runs at tt and ff named in the note. Not yet covered
+       by a clean-clone run.
    * - D9
      - The two sign-off runs printed 366.4 CPU-minutes together against a bar of 318 here. The deck benches
        simulate every drawn finger, and the vco, ilfd and stage-swap runs rose from 46, 37 and 9 to 76, 56 and 16

@@ -43,7 +43,7 @@ OP_FALLBACK = "optran 1 1 1 1n 1n 0"   # a failed setting hands over to a 1 ns t
 # as settled there, though it still runs 0.4 to 0.5 MHz high, so an earlier start would put the model comparison
 # further into the VCO's start-up drift.
 START = 360e-9    # pump off while the VCO, ring and divider start
-SETTLE = 2.8e-6   # pump on, time to settle after the phase step
+SETTLE = 2.2e-6   # pump on, time to settle after the phase step
 WINDOW = 10       # reference cycles judged at the end
 SETTLED = 5e-12   # largest move of the mean phase error from the window before to the judged one
 STEADY = 0.01     # largest spread of the last three feedback periods before the pump comes on, in reference periods

@@ -25,9 +25,9 @@ signoff/ilfd.toml`. The ILFD is simulated from the extraction of its layout (Mag
 block from its schematic. That run was not green. `signoff/ilfd.toml` ended `SIGNOFF PASS`, but
 `signoff/sampling_clock.toml` ended `SIGNOFF FAIL` on three rows that are not on the pending list: `lock_corners` and
 `model_agreement` at ss, where the loop had not settled within its 2.2 us, and `vco_start` at tt and ff, where the
-vco bench's charge check refused its lock figures. The repairs to the loop bench (2.8 us) and to that check came
-after the run and were checked by single-bench runs only, named in `doc/design_notes/loop-ss-settling.md` and
-`vco-charge-drift.md`. In the run, all four planted faults were caught: with `ilfd_stage_swap` the quadrature error read 57.5, 42.9 and 105.3 degrees at tt, ss and ff, with `filter_resistor` the margin read 15.2 to 21.6 degrees, with `band_search` 21 of the 30 logic cases failed, and `injection_width` failed LVS of the drawn ILFD. Rows marked "model" come from the edge-by-edge model
+vco bench's charge check refused its lock figures. The repair of that check came after the run and was checked by
+single-bench runs at tt and ff only (`doc/design_notes/vco-charge-drift.md`). A longer loop run at ss was void, so
+`lock_corners` and `model_agreement` at ss are now pending (`doc/design_notes/loop-ss-settling.md`). In the run, all four planted faults were caught: with `ilfd_stage_swap` the quadrature error read 57.5, 42.9 and 105.3 degrees at tt, ss and ff, with `filter_resistor` the margin read 15.2 to 21.6 degrees, with `band_search` 21 of the 30 logic cases failed, and `injection_width` failed LVS of the drawn ILFD. Rows marked "model" come from the edge-by-edge model
 (`sampling_clock/model.py`) fitted to transistor block runs at the same corner, and the jitter is an estimate.
 Corners: tt (1.8 V, 27 C), ss (1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Rows that are
 not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
@@ -49,12 +49,12 @@ not met, and parts not built yet, are listed with their reasons in `signoff/pend
 | `bandwidth` | 1 to 3 MHz | 1.21 | 1.16 | 1.08 | model | met (end of the lock range nearer a limit) |
 | `phase_margin` | at least 50 deg | 55.8 | 58.8 | 54.2 | model | met (worst gain of the lock range, varactor lag included) |
 | `lock_typical` | at most 50 ps | 20.6 | | | loop | met |
-| `lock_corners` | at most 50 ps | 20.6 | not settled | 18.6 | loop | failed at ss in this run: still moving 9.0 ps a window at the end of 2.2 us (`doc/design_notes/loop-ss-settling.md`) |
-| `model_agreement` | at most 20 % | 5.9 | 12.6 | 5.8 | loop | failed at ss in this run: the loop bench refused its run there, so the figure printed at ss was not taken |
+| `lock_corners` | at most 50 ps | 20.6 | not settled | 18.6 | loop | not met at ss: still moving 9.0 ps a window at the end of 2.2 us (pending, `doc/design_notes/loop-ss-settling.md`) |
+| `model_agreement` | at most 20 % | 5.9 | 12.6 | 5.8 | loop | not met at ss: the loop bench refused its unsettled run there, so the figure printed at ss was not taken (pending) |
 | `power` | at most 36 mW | 14.79 | (13.02) | (16.58) | loop | met (the row is at tt) |
 | `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 30 | | | logic | met (RTL around the model) |
 | `logic_setup`, `logic_hold`, `logic_route` | | | | | flow | not built |
-| `vco_start` (project) | at most 1.4 us | no value | 0.240 | no value | vco | failed at tt and ff in this run: the bench printed no lock figures there (`doc/design_notes/vco-charge-drift.md`) |
+| `vco_start` (project) | at most 1.4 us | no value | 0.240 | no value | vco | failed at tt and ff in this run, which printed no lock figures there; met at 0.244 and 0.249 us in single runs with the repaired check (`doc/design_notes/vco-charge-drift.md`) |
 | `trim_direction` (project) | at least 1 MHz | 33.3 | 24.2 | 42.7 | ilfd | met |
 | `trim_reach` (project) | codes 1 to 14 | 7 | 11 | 4 | ilfd | met |
 | `trim_reach_mismatch` (project) | codes 1 to 14, 16 samples | 6 to 9 | | | ilfd | met |
@@ -147,8 +147,7 @@ close to its CPU time), with the CPU time the bench prints itself where it does:
 | all bench runs | | | | | 366.8 |
 
 The loop bench's `ngspice_minutes` on this machine is over the 30 minutes a corner under which the specification
-lets the loop run whole on transistors. On the 83.4 machine the same bench took 7.8 minutes. The loop run after
-`loop_en` is now 2.8 us where this run had 2.2 us, about a quarter more loop time.
+lets the loop run whole on transistors. On the 83.4 machine the same bench took 7.8 minutes.
 
 ## Running it
 

@@ -11,6 +11,6 @@ The cause is the start, not the loop's damping. The drawn cell loads each VCO bu
 | 1.90 us | 8.4 ps | -17.1 ps |
 | 2.12 us | -2.0 ps | -10.4 ps |
 
-The error decays by about 0.78 each 110 ns, the time constant of R C1 (0.46 us), so it needs about 0.35 us more to move less than 5 ps a window. The run after `loop_en` is now 2.8 us at every corner. The run of the loop bench at ss with it is named below, with its figures; it was made outside the clean-clone run, which tested the 2.2 us deck.
+The error decays by about 0.78 each 110 ns, the time constant of R C1 (0.46 us), so it needs about 0.35 us more to move less than 5 ps a window.
 
-The run of the repaired bench is recorded below once it has ended.
+A run of 2.8 us after `loop_en` was tried at ss (`signoff sim signoff/sampling_clock.toml loop --corner ss --out build/post/loop_ss`, run outside the clean-clone run). ngspice refused the redrawn reference: the `compose` line that carries its shape grew to 10,044 characters for the 129 reference cycles, and ngspice read it as an invalid expression (`RHS "ref_shape + fb_aligned * ref_mask" invalid`), so the reference stayed idle and the run was void. The deck keeps 2.2 us, and `lock_corners` and `model_agreement` stay unmet at ss, in `signoff/pending`. The next attempt is a longer run with the shape composed in pieces, or a start nearer the lock point at ss.
