@@ -486,7 +486,7 @@ if lockband >= 0
   let qafter = qwin[3] - drift * thold
   let vctrl_cap_pf = -(qafter - qwin[1]) / (2 * vhalf) / 1p
   * The settling check takes out the same drift as the figure, so a steady leak is not read as a step still moving.
-  let moved = abs(qwin[3] - qwin[2] - drift * 40n)
+  let moved = abs(qwin[3] - qwin[2] - drift * (qfrom[2] - qfrom[3]))
   let worst = moved / abs(qafter - qwin[1]) * 100
   echo "vctrl charge: moved by $&worst % of the step between the last windows, drift taken out"
   if moved > qtol * abs(qafter - qwin[1])

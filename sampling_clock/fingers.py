@@ -22,7 +22,6 @@ def number(text):
 def merge_subckt(lines):
     """One subcircuit's lines, with parallel fingers of kit transistors merged; other lines kept in place."""
     groups = defaultdict(list)
-    order = []
     kept = []
     for line in lines:
         match = DEVICE.match(line)
@@ -32,7 +31,6 @@ def merge_subckt(lines):
         name, drain, gate, source, body, model, ad, pd, source_area, ps, width, length = match.groups()
         key = (model, gate, body, frozenset((drain, source)), number(width), number(length))
         if key not in groups:
-            order.append(key)
             kept.append(key)
         groups[key].append((name, drain, source, number(ad), number(pd), number(source_area), number(ps)))
 
