@@ -43,7 +43,7 @@ OP_FALLBACK = "optran 1 1 1 1n 1n 0"   # a failed setting hands over to a 1 ns t
 # as settled there, though it still runs 0.4 to 0.5 MHz high, so an earlier start would put the model comparison
 # further into the VCO's start-up drift.
 START = 360e-9    # pump off while the VCO, ring and divider start
-SETTLE = 2.2e-6   # pump on, time to settle after the phase step
+SETTLE = 2.8e-6   # pump on, time to settle after the phase step
 WINDOW = 10       # reference cycles judged at the end
 SETTLED = 5e-12   # largest move of the mean phase error from the window before to the judged one
 STEADY = 0.01     # largest spread of the last three feedback periods before the pump comes on, in reference periods
@@ -131,13 +131,26 @@ def enable_points(vdd):
     return [(0.0, 0.0, False), (0.0, 0.0, False), (PUMP_DELAY, 0.0, True), (PUMP_DELAY + RISE, vdd, True)]
 
 
-def redraw(source, name, points):
+def redraw(source, name, points, piece=48):
     """Control lines that move a PWL shape to the aligned edge and load it into a source."""
-    shape = " ".join(f"{time:.9e} {level:.6g}" for time, level, _ in points)
-    mask = " ".join(f"{int(moves)} 0" for _, _, moves in points)
-    return [
-        f"compose {name}_shape values {shape}",
-        f"compose {name}_mask values {mask}",
+    # ngspice refuses a control line of about 10,000 characters, so a long shape is composed in pieces and
+    # copied into place one value at a time.
+    values = [number for time, level, _ in points for number in (f"{time:.9e}", f"{level:.6g}")]
+    mask = [number for _, _, moves in points for number in (str(int(moves)), "0")]
+    lines = [f"let {name}_shape = vector({len(values)}) * 0", f"let {name}_mask = vector({len(values)}) * 0"]
+    for start in range(0, len(values), 2 * piece):
+        count = len(values[start:start + 2 * piece])
+        lines += [
+            f"compose {name}_piece values {' '.join(values[start:start + 2 * piece])}",
+            f"compose {name}_piece_mask values {' '.join(mask[start:start + 2 * piece])}",
+            "let index = 0",
+            f"repeat {count}",
+            f"  let {name}_shape[index + {start}] = {name}_piece[index]",
+            f"  let {name}_mask[index + {start}] = {name}_piece_mask[index]",
+            "  let index = index + 1",
+            "end",
+        ]
+    return lines + [
         f"let {name}_pwl = {name}_shape + fb_aligned * {name}_mask",
         f"let {name}_pwl[2] = corner",
         f"alter @{source}[pwl] = {name}_pwl",

@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -177,3 +179,18 @@ def test_operating_point_without_values_fails(tmp_path):
     path.write_text("Title: nothing\n")
     with pytest.raises(LoopError):
         raw_first_point(path)
+
+
+def test_long_shape_is_loaded_whole(tmp_path):
+    points = loop.reference_points(VDD)
+    lines = loop.redraw("V1", "ref", points)
+    assert max(len(line) for line in lines) < 4000
+    deck = ["redraw", "V1 a 0 PWL(0 0 1 0)", "R1 a 0 1k", ".control", "op", "setplot const",
+            "let fb_aligned = 1e-6", "let corner = 5e-9", *lines, "echo $&ref_pwl > shape.txt", ".endc", ".end"]
+    (tmp_path / "redraw.sp").write_text("\n".join(deck) + "\n")
+    subprocess.run(["ngspice", "-b", "redraw.sp"], cwd=tmp_path, capture_output=True, check=True, timeout=120)
+    loaded = [float(number) for number in (tmp_path / "shape.txt").read_text().split()]
+    expected = [number for time, level, moves in points for number in (time + 1e-6 * moves, level)]
+    expected[2] = 5e-9
+    assert len(loaded) == len(expected) > 1000
+    assert loaded == pytest.approx(expected, rel=2e-5, abs=1e-15)
