@@ -93,6 +93,7 @@ let lowlocked = 1.44e9
 let lowfree = 0.4e9
 let highlocked = 1.44e9
 let highfree = 4.4e9
+let highplan = 2.04e9
 let lowopen = 0
 let highopen = 0
 let skip = 0
@@ -315,8 +316,9 @@ end
 * LOCK SEARCH ON SINES
 * Corner runs only. A first run at 1.44 GHz scales the source so that the ring's input swings as far as the
 * VCO did. Step 0 then runs at 1.44 GHz and gives the anchor, step 1 tries 0.4 GHz and steps 2 to 6 bisect the
-* low edge, step 7 tries 4.4 GHz and steps 8 to 12 bisect the high edge. An edge beyond its end point is
-* printed as a bound under its own name. A run settles, then two equal windows must each hold one phase to
+* low edge, step 7 tries 4.4 GHz, step 8 tries the planned high edge of 2.04 GHz and steps 9 to 13 bisect what
+* is left. A plain bisection from 1.44 GHz never tries 2.04 GHz, so a part that locks there could print up to
+* one step below it. An edge beyond its end point is printed as a bound under its own name. A run settles, then two equal windows must each hold one phase to
 * the input, and the same phase.
 if sample < 0.5 & swing > 0.1
   alter Ven dc = 0
@@ -335,7 +337,7 @@ if sample < 0.5 & swing > 0.1
   linearize
   let amp = swing*swing*2/(vecmax(v(in_p)) - vecmin(v(in_p)))
 
-  while step < 13
+  while step < 14
     let skip = 0
     if step = 0
       let fin = 1.44e9
@@ -350,7 +352,11 @@ if sample < 0.5 & swing > 0.1
     if step = 7
       let fin = highfree
     end
-    if step > 7
+    if step = 8
+      let fin = highplan
+      let skip = highopen
+    end
+    if step > 8
       let fin = (highlocked + highfree)/2
       let skip = highopen
     end

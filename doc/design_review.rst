@@ -404,8 +404,9 @@ benches. Each row names the check or run that covers its fix.
      - At ss the ilfd bench prints an upper lock edge of 1.995 GHz on the extraction, below the plan's 2.04 GHz.
        Its bisection locked at 1.995 and not at 2.0875 GHz, and a run at 2.04 GHz alone locks.
      - minor
-     - Open. The edge lies between 2.04 and 2.0875 GHz, and the bench does not print it.
-     - ``ilfd_lock_high_ss`` in ``signoff/pending``
+     - The high-edge search tries the planned 2.04 GHz right after 4.4 GHz and bisects the rest, so a part that
+       locks at the plan's edge prints at least that (``doc/design_notes/ilfd-dac-range.md``).
+     - ``ilfd`` bench at ss on the extraction (``lock_high_ghz`` 2.04)
    * - D7
      - In the clean-clone run of eabfa78 the loop at ss had not settled within 2.2 us after ``loop_en`` (9.0 ps a
        window against 5 ps). The drawn cell lowers the VCO, so at ss the loop slews ``vctrl`` from its preset to

@@ -60,6 +60,8 @@ The loop starts from trim code 8 at every corner (`sampling_clock/loop.py`), whe
 
 The bench's high lock edge at ss is 1.995 GHz, below the 2.04 GHz that the architecture asks for, and 1.9025 GHz with the old ladder (a copy of the same ss deck with the two old resistor lengths, trim code 15). Its bisection steps are 92.5 MHz wide at that point: 1.995 GHz locked and 2.0875 GHz did not, each after 20 output cycles of settling. A copy of the ilfd bench's ss deck whose lock search tries 2.04 GHz alone, with the same settling and windows, locks there. The ilfd_core deck at ss with code 11 and 2.04 GHz injected, settling for 30 output cycles, also locks (`quad_error_deg` 0.128). The edge therefore lies between 2.04 and 2.0875 GHz, and the printed figure stays below 2.04 GHz only because of the search's grid.
 
+The high-edge search now tries 2.04 GHz, the planned edge, right after 4.4 GHz, and bisects what is left in five more steps (74 MHz at most between the printed figure and the edge). At ss on the extraction (`signoff sim signoff/sampling_clock.toml ilfd --corner ss --samples 0`, run `ilfd_ss`) it locks at 2.04 GHz and at none of 3.22, 2.63, 2.335, 2.1875 and 2.114 GHz, so it prints `lock_high_ghz = 2.04`. The other figures of that run are those of the table above (trim code 11, `quad_error_deg` 0.121, `duty_error_pct` 0.89). The search costs one short run more at each corner.
+
 ## Power
 
 Supply current at tt, locked at 1.44 GHz at the trim code, from the ilfd_core deck with the ring and the ladder on separate current probes (extracted ILFD):
