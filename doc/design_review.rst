@@ -412,9 +412,11 @@ benches. Each row names the check or run that covers its fix.
        window against 5 ps). The drawn cell lowers the VCO, so at ss the loop slews ``vctrl`` from its preset to
        1.105 V, about twice as far as before.
      - serious
-     - Open. A 2.8 us run at ss was void, because ngspice refused the 10,044-character line that composes the
-       longer reference (``doc/design_notes/loop-ss-settling.md``).
-     - ``lock_corners`` and ``model_agreement`` in ``signoff/pending``
+     - The loop runs 2.8 us after ``loop_en``. The first 2.8 us run was void, because ngspice refused the
+       10,044-character line that composed the longer reference, so the reference is now composed in pieces
+       (``doc/design_notes/loop-ss-settling.md``).
+     - ``loop`` bench at ss (``lock_drift_ps`` 2.05, ``lock_phase_ps`` 15.0); ``tests/test_loop.py``
+       (the whole reference loaded through ngspice)
    * - D8
      - In the same run the vco bench refused its lock figures at tt and ff, because its charge check counted the
        steady leak on ``vctrl``, which the figure already takes out, as a step still moving.
