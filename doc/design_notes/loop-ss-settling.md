@@ -28,4 +28,4 @@ At ss on the extraction (`signoff sim signoff/sampling_clock.toml loop --corner 
 | 2.53 us | -12.3 ps | -3.8 ps |
 | 2.76 us | -14.3 ps | -2.1 ps |
 
-The bench prints `lock_drift_ps` 2.05, `lock_phase_ps` 15.0 (`lock_corners`, at most 50), `model_error_pct` 12.6 (`model_agreement`, at most 20), `vctrl_final_v` 1.102, `clk_quad_error_deg` 0.26 and `clk_duty_error_pct` 0.86. The corner took 34.3 ngspice minutes against about 27 for 2.2 us, with the machine fully loaded.
+The bench prints `lock_drift_ps` 2.05, `lock_phase_ps` 15.0 (`lock_corners`, at most 50), `model_error_pct` 12.6 (`model_agreement`, at most 20), `vctrl_final_v` 1.102, `clk_quad_error_deg` 0.26 and `clk_duty_error_pct` 0.86. The corner took 34.3 ngspice minutes, against 30.7 for the 2.2 us run at ss in the clean-clone run of eabfa78; the machine was fully loaded during both.
