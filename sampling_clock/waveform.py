@@ -86,13 +86,18 @@ def read_table(path, columns, min_rows=MIN_ROWS):
         raise MeasurementError(f"{path}: {len(rows)} data rows, at least {min_rows} needed")
 
     time = data[:, 0]
-    stalled = np.flatnonzero(np.diff(time) <= 0)
+    stalled = np.flatnonzero(np.diff(time) < 0)
     if len(stalled):
         row = stalled[0] + 1
         raise MeasurementError(
             f"{path}:{rows[row][0]}: time {time[row]:.6g} does not increase (previous row {time[row - 1]:.6g})")
 
-    return time.copy(), {column: data[:, index[column.lower()]].copy() for column in columns}
+    # At a sharp edge ngspice can take a step shorter than the printed time resolves, so a row whose time
+    # repeats the one before is dropped
+    kept = np.concatenate([[True], np.diff(time) > 0])
+    if kept.sum() < min_rows:
+        raise MeasurementError(f"{path}: {kept.sum()} data rows with distinct times, at least {min_rows} needed")
+    return time[kept].copy(), {column: data[kept, index[column.lower()]].copy() for column in columns}
 
 
 # EDGES

@@ -102,7 +102,6 @@ BROKEN = {
     "not single scale": (lambda lines: [" time v(a) time v(b)\n"] + lines[1:], "set wr_singlescale"),
     "ragged row": (set_field(30, 2, ""), "2 fields where the header has 3"),
     "nan": (set_field(30, 1, "nan"), "v(a) is nan"),
-    "time repeats": (lambda lines: lines[:40] + lines[39:], "does not increase"),
     "time goes back": (swap_rows, "does not increase"),
     "empty": (lambda lines: [], "empty"),
 }
@@ -113,6 +112,14 @@ def test_read_table_rejects_broken_table(tmp_path, case):
     edit, message = BROKEN[case]
     with pytest.raises(MeasurementError, match=re.escape(message)):
         read_table(corrupt(tmp_path, edit), ["v(a)", "v(b)"])
+
+
+def test_read_table_drops_a_repeated_time(tmp_path):
+    clean_time, clean = read_table(corrupt(tmp_path, lambda lines: lines), ["v(a)", "v(b)"])
+    repeated = corrupt(tmp_path, lambda lines: lines[:40] + [set_field(0, 2, "0.5")(lines[39:40])[0]] + lines[40:])
+    time, columns = read_table(repeated, ["v(a)", "v(b)"])
+    assert np.array_equal(time, clean_time)
+    assert np.array_equal(columns["v(b)"], clean["v(b)"])
 
 
 def test_read_table_rejects_cut_and_garbled_files(tmp_path):
