@@ -8,7 +8,7 @@ CONFIGS := signoff/sampling_clock.toml signoff/ilfd.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout deps test loop logic signoff check plots swaps clean
+.PHONY: all netlists layout deps test loop logic signoff check plots swaps power clean
 
 all: netlists
 
@@ -72,6 +72,11 @@ logic: deps
 # DESIGN RUNS OUTSIDE SIGN-OFF
 swaps: deps netlists
 	$(PYTHON) -m sampling_clock.swaps
+
+# Supply power of each block in the locked loop at tt, with the extracted ILFD
+power: deps netlists layout
+	signoff extract signoff/ilfd.toml ilfd
+	$(PYTHON) -m sampling_clock.power --corner tt --out build/power/tt
 
 plots: deps
 	$(PYTHON) doc/plots/make_plots.py
