@@ -14,8 +14,8 @@ ROOT = Path(__file__).resolve().parents[2]
 HERE = Path(__file__).resolve().parent
 
 
-def newest(pattern):
-    found = sorted(ROOT.glob(pattern), key=lambda path: path.stat().st_mtime)
+def newest(runs, pattern):
+    found = sorted(runs.glob(pattern), key=lambda path: path.stat().st_mtime)
     if not found:
         raise SystemExit(f"make_plots: nothing matches {pattern}; run the bench first")
     return found[-1]
@@ -44,7 +44,7 @@ def lock(path, corner):
     phase.plot((data[:, 0] - start) * 1e6, data[:, 1] * 1e12, marker=".")
     phase.axhspan(-50, 50, color="grey", alpha=0.2, label="lock_typical limit")
     phase.set_ylabel("fb - ref (ps)")
-    phase.set_title(f"Lock after a 1 ns reference step, extracted ILFD, loop bench at {corner}")
+    phase.set_title(f"Lock after a 1 ns reference step, loop bench at {corner}, ILFD extracted", fontsize=10)
     phase.grid(True, alpha=0.3)
     phase.legend(fontsize=8)
     control.plot((data[:, 0] - start) * 1e6, data[:, 2], marker=".")
@@ -58,12 +58,14 @@ def lock(path, corner):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
-    corner = parser.parse_args().corner
-    tuning(newest(f"build/signoff/sampling_clock*/spec/vco/{corner}/vco_tuning.txt"), corner)
-    lock(newest(f"build/signoff/sampling_clock*/spec/loop/{corner}/loop_phase.txt"), corner)
+    parser.add_argument("--runs", type=Path, default=ROOT / "build/signoff", help="folder of the sign-off run folders")
+    arguments = parser.parse_args()
+    corner, runs = arguments.corner, arguments.runs
+    tuning(newest(runs, f"sampling_clock*/spec/vco/{corner}/vco_tuning.txt"), corner)
+    lock(newest(runs, f"sampling_clock*/spec/loop/{corner}/loop_phase.txt"), corner)
 
     # The model bench draws phase noise by source itself, at tt only
-    shutil.copyfile(newest("build/signoff/sampling_clock*/spec/model/tt/phase_noise.png"), HERE / "phase_noise.png")
+    shutil.copyfile(newest(runs, "sampling_clock*/spec/model/tt/phase_noise.png"), HERE / "phase_noise.png")
     return 0
 
 
