@@ -95,13 +95,50 @@ def block_power(currents, meters, supply_current, vdd):
     return {name: current * vdd * 1e3 for name, current in blocks.items()}, supply_current * vdd * 1e3
 
 
+def read_run(path, columns):
+    """The loop's table, with rows whose printed time repeats the one before dropped.
+
+    wrdata prints time to 9 digits, and at a sharp edge ngspice can take steps far shorter than that."""
+    path = Path(path)
+    try:
+        header = path.read_text().split("\n", 1)[0].split()
+        data = numpy.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise PowerError(f"{path}: cannot be read ({error})") from None
+    missing = [column for column in ("time", *columns) if column not in header]
+    if missing or data.shape[1] != len(header):
+        raise PowerError(f"{path}: no column {', '.join(missing)}" if missing else f"{path}: rows and header differ")
+    times = data[:, header.index("time")]
+    if numpy.any(numpy.diff(times) < 0):
+        raise PowerError(f"{path}: time runs backwards")
+    keep = numpy.concatenate(([True], numpy.diff(times) > 0))
+    return times[keep], {column: data[keep, header.index(column)] for column in columns}, int(numpy.count_nonzero(~keep))
+
+
 def settled(folder, vdd, run_end):
-    """Mean phase error movement between the last two 10-cycle windows, in ps, as the loop bench judges it."""
-    times, columns = waveform.read_table(folder / "loop.txt", ("v(ref)", "v(fb)", "v(xdut.vddc)"))
+    """Largest edge offset over the judged window and the move of its mean from the window before, in ps."""
+    times, columns, dropped = read_run(folder / "loop.txt", ("v(ref)", "v(fb)", "v(xdut.vddc)"))
+    if abs(times[-1] - run_end) > 0.1e-9:
+        raise PowerError(f"the table ends at {times[-1]:.6e} s, not at the run's end {run_end:.6e} s")
     tail = times > run_end - (2 * loop.WINDOW + 1.5) * loop.REF_PERIOD
     fb_level = loop.feedback_threshold(columns)
     offsets = waveform.edge_offsets(times[tail], columns["v(ref)"][tail], columns["v(fb)"][tail], vdd / 2, fb_level)
-    return abs(waveform.window_drift(offsets, loop.WINDOW)) * 1e12, float(numpy.max(numpy.abs(offsets[-loop.WINDOW:]))) * 1e12
+    drift = abs(waveform.window_drift(offsets, loop.WINDOW)) * 1e12
+    return drift, float(numpy.max(numpy.abs(offsets[-loop.WINDOW:]))) * 1e12, dropped
+
+
+def measure(folder, vdd, meters):
+    log = (folder / "loop.log").read_text(errors="replace")
+    currents = {meter: loop.logged(log, meter) for meter, _, _ in meters}
+    supply_current = -loop.logged(log, "supply_current")
+    blocks, total = block_power(currents, meters, supply_current, vdd)
+    drift_ps, lock_ps, dropped = settled(folder, vdd, loop.logged(log, "loop_on") + loop.SETTLE)
+    if drift_ps > loop.SETTLED * 1e12:
+        raise PowerError(f"the phase error still moves {drift_ps:.1f} ps a window at the end of the run")
+    figures = {f"power_{name}_mw": value for name, value in blocks.items()}
+    figures.update({"power_mw": total, "lock_drift_ps": drift_ps, "lock_phase_ps": lock_ps,
+                    "repeated_time_rows": dropped})
+    return figures
 
 
 def run(corner, folder, ilfd):
@@ -129,15 +166,9 @@ def run(corner, folder, ilfd):
     path = folder / "loop.sp"
     path.write_text(metered_deck(loop.deck(header, cells, vdd, corner, preset, "loop.txt", nodeset),
                                  meters, folder / METERED))
-    seconds, cpu, log = loop.ngspice(path, folder)
-
-    currents = {meter: loop.logged(log, meter) for meter, _, _ in meters}
-    supply_current = -loop.logged(log, "supply_current")
-    blocks, total = block_power(currents, meters, supply_current, vdd)
-    drift_ps, lock_ps = settled(folder, vdd, loop.logged(log, "loop_on") + loop.SETTLE)
-    figures = {f"power_{name}_mw": value for name, value in blocks.items()}
-    figures.update({"power_mw": total, "lock_drift_ps": drift_ps, "lock_phase_ps": lock_ps,
-                    "ngspice_minutes": seconds / 60, "ngspice_cpu_minutes": (cpu + op_cpu) / 60})
+    seconds, cpu, _ = loop.ngspice(path, folder)
+    figures = measure(folder, vdd, meters)
+    figures.update({"ngspice_minutes": seconds / 60, "ngspice_cpu_minutes": (cpu + op_cpu) / 60})
     return figures
 
 
@@ -147,11 +178,15 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=None)
     parser.add_argument("--ilfd", type=Path, default=ROOT / "build/extracted/ilfd.spice",
                         help="extracted ILFD netlist (signoff extract signoff/ilfd.toml ilfd)")
+    parser.add_argument("--measure-only", action="store_true", help="read a finished run in --out again")
     arguments = parser.parse_args(argv)
     folder = (arguments.out or ROOT / "build/power" / arguments.corner).resolve()
     try:
-        figures = run(arguments.corner, folder, arguments.ilfd)
-    except (PowerError, loop.LoopError, waveform.MeasurementError, fingers.FingerError) as error:
+        if arguments.measure_only:
+            figures = measure(folder, loop.CORNERS[arguments.corner][1], metered_top(TOP.read_text())[1])
+        else:
+            figures = run(arguments.corner, folder, arguments.ilfd)
+    except (PowerError, loop.LoopError, waveform.MeasurementError, fingers.FingerError, OSError) as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import pytest
 
 from sampling_clock import power
@@ -78,3 +80,25 @@ def test_deck_must_have_the_top_level_and_supply_lines():
     _, meters = power.metered_top(TOP)
     with pytest.raises(power.PowerError):
         power.metered_deck("title\n.end\n", meters, "metered.spice")
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_repeated_time_rows_are_dropped():
+    times, columns, dropped = power.read_run(CASES / "datasheet_power_repeat.txt", ("v(ref)", "v(fb)"))
+    assert list(times) == [1e-9, 2e-9, 3e-9]
+    assert list(columns["v(fb)"]) == [1.0, 1.1, 1.3]
+    assert dropped == 1
+
+
+@pytest.mark.parametrize("name, columns", [
+    ("datasheet_power_backwards.txt", ("v(ref)",)),
+    ("datasheet_power_repeat.txt", ("v(ref)", "v(xdut.vddc)")),
+    ("nothing.txt", ("v(ref)",)),
+    ("wrdata_garbled.txt", ("v(a)",)),
+    ("wrdata_cut.txt", ("v(a)",)),
+])
+def test_unreadable_tables_fail(name, columns):
+    with pytest.raises(power.PowerError):
+        power.read_run(CASES / name, columns)
