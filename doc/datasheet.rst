@@ -1,0 +1,402 @@
+Sampling clock datasheet
+========================
+
+The sampling clock is a 1.44 GHz integer-N LC PLL on SKY130 for a four-way time-interleaved ADC. It locks to a
+45 MHz reference and gives four 720 MHz phases, 90 degrees apart, each driving a 200 fF sampling switch. A
+divide-by-two injection-locked ring (ILFD) is the loop's first divider and the quadrature generator, and a TSPC
+divide-by-16 closes the loop (N = 32). The calibrating controller ``pll_ctrl`` trims the ring, picks the VCO band,
+closes the loop and watches the lock. Every block that sets an edge time outside the loop bandwidth runs from
+``vddc``, a quiet rail made by a native NMOS follower, and only the last inverter of each output chain sits on VDD.
+
+Every figure below names the run that made it and whether it comes from the model, the schematic or the extracted
+layout. In the sign-off configuration ``signoff/sampling_clock.toml`` the ILFD is simulated from the extraction of
+its layout (Magic, capacitance only) and every other analog block from its schematic. Rows marked "model" come from
+the edge-by-edge model (``sampling_clock/model.py``) fitted to transistor block runs at the same corner. Noise and
+jitter figures are estimates.
+
+Block diagram
+-------------
+
+::
+
+     ref 45 MHz
+        |     +-----+ up/dn +----+  vctrl  +-----+ vco_p/n +------+ q0..q270 +--------+  clk0..clk270
+        +---->| PFD |------>| CP |----+--->| VCO |-------->| ILFD |----+---->| outbuf |--> 4 x 200 fF
+        | +-->|     |       +----+    |    +-----+         +------+    |     +--------+
+        | |   +-----+                LPF      ^ band[2:0]     ^ trim[3:0], ladder DAC
+        | |                                   |               |        | tap buffers, q0 to the divider
+        | | fb    +-------------+             |               |        |
+        | +---+---| TSPC div 16 |<------------|---------------|--------+
+        |     |   +-------------+             |               |
+        |     |                         +-----+---------------+-----+
+        +-----|------------------------>|         pll_ctrl          |--> locked, cal_fail
+              +------------------------>|  also vco_en and loop_en  |<-> register port
+                                        +---------------------------+
+
+The ILFD, its DAC, the tap buffers, the divider and the output pre-drivers are on ``vddc``. The bias block
+(beta multiplier with a ZTC pump reference), the PFD, the pump and the VCO are on VDD.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - condition
+     - range
+     - note
+   * - supply VDD
+     - 1.71 to 1.89 V (1.8 V nominal)
+     - one domain
+   * - temperature
+     - -40 to 85 C
+     -
+   * - reference
+     - 45 MHz CMOS
+     - the noise figures assume a crystal oscillator with -130 dBc/Hz at 1 kHz, falling 20 dB a decade to a
+       -160 dBc/Hz floor. This is an assumption, not a measurement.
+   * - output load
+     - 200 fF on each of ``clk0`` to ``clk270``
+     -
+
+The sign-off corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, resistors and capacitors high) and ff (1.89 V, -40 C,
+resistors and capacitors low). The crossings (slow and cold, fast and hot at 1.71 V) have not been run in full.
+
+Pins
+----
+
+The analog macro (``spice/sampling_clock.spice``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - dir
+     - function
+   * - ``VDD``, ``VSS``
+     - supply
+     - 1.8 V
+   * - ``ref``
+     - in
+     - 45 MHz reference
+   * - ``clk0``, ``clk90``, ``clk180``, ``clk270``
+     - out
+     - 720 MHz phases, 200 fF each
+   * - ``fb``
+     - out
+     - divide-by-32 clock, to the controller's counter
+   * - ``b0`` to ``b2`` (``band[2:0]``)
+     - in
+     - VCO capacitor bank, code 0 the highest frequency
+   * - ``t0`` to ``t3`` (``trim[3:0]``)
+     - in
+     - ILFD ladder code, a higher code gives a faster free-running ring
+   * - ``vco_en``
+     - in
+     - VCO tail on
+   * - ``loop_en``
+     - in
+     - pump on. Low stops the pump and holds ``vctrl`` at its preset of about 0.9 V.
+
+The controller (``rtl/pll_ctrl.sv``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - dir
+     - function
+   * - ``ref_clk``
+     - in
+     - the ``ref`` net, the logic's clock
+   * - ``rst_n``
+     - in
+     - active-low reset, released through a synchroniser in each clock domain
+   * - ``fb``
+     - in
+     - divide-by-32 clock
+   * - ``ref_late``, ``fb_late``
+     - in
+     - ``ref`` and ``fb`` through the 1 ns ``late_delay`` cells, for the phase window
+   * - ``band[2:0]``, ``trim[3:0]``
+     - out
+     - codes to the macro
+   * - ``vco_en``, ``loop_en``
+     - out
+     - enables to the macro
+   * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``, ``reg_rdata[7:0]``
+     - in/out
+     - register port. Writes are taken on a rising ``ref`` edge with ``reg_we`` high, and reads are combinational.
+   * - ``locked``, ``cal_fail``
+     - out
+     - status
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - name
+     - bits
+     - reset
+     - access
+   * - 0
+     - ``CTRL``
+     - [0] enable, [1] manual mode, [2] restart
+     - 0x01
+     - read/write, restart reads 0
+   * - 1
+     - ``BAND``
+     - [2:0] band in use, [6:4] manual band
+     - 0x34
+     - [6:4] read/write
+   * - 2
+     - ``TRIM``
+     - [3:0] trim in use, [7:4] manual trim
+     - 0x88
+     - [7:4] read/write
+   * - 3
+     - ``COUNT``
+     - last calibration count, held at 255
+     - 0
+     - read
+   * - 4
+     - ``STATUS``
+     - [3:0] state, [4] locked, [5] cal_fail, [6] reference lost, [7] loss of lock
+     - 0
+     - read, [7:6] cleared by writing 1
+   * - 5
+     - ``CAUSE``
+     - [2:0] cause of ``cal_fail``, [5:4] failed runs
+     - 0
+     - read
+   * - 6
+     - ``CALTOL``
+     - band check window in counts
+     - 3
+     - read/write
+   * - 7
+     - ``LOCKTOL``
+     - slip for loss of lock in cycles
+     - 2
+     - read/write
+   * - 8
+     - ``SLIPS``
+     - losses of lock, held at 255
+     - 0
+     - read
+
+The state codes, the causes of ``cal_fail`` and manual mode are described in ``doc/pll_ctrl.rst``.
+
+Calibration sequence
+--------------------
+
+Each calibration step applies a code, waits 12 reference cycles and counts ``fb`` edges over 128 cycles, against a
+target of 128 (one count is 0.78 % of frequency).
+
+#. After reset the sequencer waits 180 cycles for the bias and ``vddc``.
+#. With ``vco_en`` low the ring free-runs, and a 4-step binary search sets ``trim``.
+#. ``vco_en`` rises, and after 64 cycles a 3-step binary search sets ``band``. The neighbouring band is counted
+   where the search did not visit it, and the band whose count is nearer 128 is kept.
+#. The chosen band is counted again with ``trim`` moved 3 codes. A ring locked to the VCO keeps its count. A ring
+   that moves, counts that do not fall as the band code rises, or a count outside ``CALTOL`` sets ``cal_fail``
+   after a second failed run.
+#. ``loop_en`` rises, and ``locked`` is asserted after 128 consecutive cycles with every edge inside the 1 ns
+   phase window and the slip within one count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - ref cycles
+     - us
+   * - rail wait
+     - 180
+     - 4.0
+   * - trim search, 4 x 140
+     - 560
+     - 12.4
+   * - VCO start wait
+     - 64
+     - 1.4
+   * - band search, 3 x 140
+     - 420
+     - 9.3
+   * - neighbour count where needed, and a cycle to choose after each count
+     - 1 to 142
+     - 0 to 3.2
+   * - trim-offset check
+     - 140
+     - 3.1
+   * - ``loop_en`` to ``locked``, at least
+     - 128
+     - 2.8
+   * - reset to ``locked``, at least
+     - 1493 to 1634
+     - 33.2 to 36.3
+
+These counts are the sequencer's own (RTL). The run figures that bear on them are these:
+
+- Lock time from reset, both calibrations included, until the phase error stays within 1 % of a reference period:
+  35.89, 35.69 and 35.51 us at tt, ss and ff (model, worst of 8 starting phases of ``fb`` at ``loop_en``), against
+  40 us. In the same runs the model's first window with every edge inside the phase window ends 39.11 us after
+  reset at every corner. Both are from the ``model`` bench of the clean-clone sign-off of eabfa78.
+- VCO start, ``vco_en`` to within 0.2 % of the final frequency, must stay under the 64-cycle wait (1.42 us). In the
+  clean-clone sign-off of eabfa78 the ``vco`` bench printed 0.240 us at ss (schematic, ILFD extracted) and no
+  figure at tt and ff, because its charge check refused the run there. With the repaired check, single ``vco``
+  bench runs gave 0.244 us at tt and 0.249 us at ff (``doc/design_notes/vco-charge-drift.md``).
+- The transistor loop, started from its preset codes with a 1 ns reference phase step, settles inside 20.6 ps at
+  tt (``loop`` bench, schematic, ILFD extracted, same sign-off run).
+
+.. image:: plots/lock_transient.png
+
+Results
+-------
+
+The tables below are generated by ``doc/datasheet_tables.py`` from the sign-off reports and the locked limits. The
+"source" column gives the netlist and the bench of each row.
+
+.. include:: datasheet_results.rst
+
+.. image:: plots/vco_tuning.png
+
+The tuning curves are the ``vco`` bench's table at tt from the clean-clone sign-off of eabfa78 (schematic, ILFD
+extracted as the load).
+
+Phase noise and jitter
+----------------------
+
+The jitter is an estimate, because ngspice has no periodic noise analysis and its devices are silent in transient.
+The ``model`` bench measures the sources at the corner: the VCO's impulse sensitivity function from 20 charge kicks
+in one transient, ``.noise`` at 16 bias points of its cycle, ``.noise`` of the pump with both currents on, 4kTR of
+the filter resistor, the edge sensitivity of the ring, taps and buffers to ``vddc`` with the rail's own noise, and
+the assumed reference. It shapes them with the fitted loop gain and integrates from 10 kHz to 20 MHz at the 720 MHz
+outputs (``sampling_clock/noise.py``, ``doc/design_notes/noise-estimate.md``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - jitter, ps rms (estimate)
+   * - VCO
+     - 0.43
+   * - pump
+     - 0.74
+   * - filter resistor
+     - 0.11
+   * - reference (assumed)
+     - 0.09
+   * - ILFD, taps and buffers through ``vddc``
+     - under 0.01
+   * - total
+     - 0.87
+
+These are from the ``model`` bench at tt in the clean-clone sign-off of eabfa78 (model fitted to schematic block
+runs with the ILFD extracted), as drawn in the plot below. The specification's limit is 1.5 ps rms and its stretch
+goal 1.2. The pump is the largest term, from the channel noise of its replica branch. The estimate leaves out the
+PFD, the divider and the device noise of the ring and the buffers. The ring is injection-locked over hundreds of
+MHz, which suppresses its own noise well inside 20 MHz.
+
+.. image:: plots/phase_noise.png
+
+The drawn ILFD
+--------------
+
+The ILFD is the one drawn block (``layout/ilfd.tcl``, ``doc/design_notes/ilfd-layout.md``). One slice, holding one
+output's head, ring and latch inverters, tail, coupling MIMs and bias resistors, is placed four times, mirrored,
+in the order q0, q90, q270, q180, with a dummy column at each end. In the clean-clone sign-off of eabfa78,
+``signoff/ilfd.toml`` read an area of 5178 um2 and 483.5 fF of extracted wiring, with DRC and LVS clean. The
+drawn margins are in the second generated table above. Over 16 mismatch samples at tt the worst quadrature error
+is 2.78 degrees against 3 (margin 0.22 degrees) and the worst duty error 0.97 % against 2 (margin 1.03 %), both
+from the ``ilfd`` bench (ILFD extracted, buffers schematic). The extracted ILFD alone, injected through the tank's
+impedance, reads at most 0.117 degrees at its ring outputs (``ilfd_core`` bench, ff).
+
+.. image:: plots/ilfd_layout.png
+
+Power
+-----
+
+The specification's power row is the mean supply power of the locked transistor loop at tt with all four outputs
+loaded: 14.79 mW against 36 (``loop`` bench, schematic, ILFD extracted, clean-clone sign-off of eabfa78).
+
+The split by block comes from a separate run (``make power``, ``sampling_clock/power.py``). It runs the loop
+bench's own deck at tt, 2.8 us after ``loop_en`` where the sign-off above ran 2.2 us, with the ILFD extracted and
+its fingers merged, and puts a 0 V meter in every supply pin of the top level. Each meter is averaged over the
+last 10 reference cycles, the window that the loop bench judges. Current drawn from ``vddc`` is counted at VDD,
+because the follower draws it from VDD, and the ``vddc`` row is the follower's input current less all that its
+loads take.
+
+The figures below come from one run of ``python3 -m sampling_clock.power --corner tt`` (the command of
+``make power``) on commit 80493cf, whose circuit is that of eabfa78 (schematic, ILFD extracted, 37.5 CPU-minutes).
+The run's own reading stopped on a repeated time row of its table after the simulation had finished, and the
+figures were read again from the same run folder with ``--measure-only`` once that reading was mended (ef2bfb9).
+At the end of the run the mean phase error moved 0.06 ps from one 10-cycle window to the next and every edge was
+within 21.4 ps, so the loop was locked. The plan column is the architecture's budget.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - supply
+     - power, mW
+     - plan, mW
+   * - ``bias``
+     - VDD
+     - 0.69
+     - 0.5
+   * - ``vddc`` follower, less its loads
+     - VDD
+     - 0.01
+     - drop only
+   * - ``pfd``
+     - VDD
+     - 0.11
+     - 0.2
+   * - ``cp``
+     - VDD
+     - 1.42
+     - 1.9
+   * - ``vco``
+     - VDD
+     - 4.92
+     - 5.4
+   * - ``ilfd_dac``
+     - ``vddc``
+     - 1.01
+     - 0.2
+   * - ``ilfd`` (extracted)
+     - ``vddc``
+     - 1.37
+     - 3.0
+   * - ``tapbuf``, four (0.030 on ``q0``, which drives the divider, and 0.020 on each other)
+     - ``vddc``
+     - 0.09
+     - 0.6
+   * - ``tspc_div16``
+     - ``vddc``
+     - 0.05
+     - 0.8
+   * - ``outbuf``, two chains for the four outputs (last inverters 2.73 on VDD, pre-drivers 2.39 on ``vddc``)
+     - both
+     - 5.12
+     - 7.0
+   * - total
+     -
+     - 14.78
+     - 19.6
+
+The total agrees with the ``loop`` bench's 14.79 mW in the sign-off. The ladder DAC draws five times its plan,
+and the ring, taps and divider well under theirs.
+
+Open items
+----------
+
+- ``lock_corners`` and ``model_agreement`` at ss: the loop had not settled within its run there
+  (``doc/design_notes/loop-ss-settling.md``).
+- ``logic_setup``, ``logic_hold`` and ``logic_route``: the flow of ``pll_ctrl`` had not been run in the sign-off
+  above.
+- ``vco_start`` failed at tt and ff in the sign-off above, and is met in the single runs named under the
+  calibration sequence.
+- Other open parts, with their figures, are listed in ``signoff/pending``.
