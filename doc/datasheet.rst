@@ -60,7 +60,8 @@ Operating conditions
      -
 
 The sign-off corners are tt (1.8 V, 27 C), ss (1.71 V, 85 C, resistors and capacitors high) and ff (1.89 V, -40 C,
-resistors and capacitors low). The crossings (slow and cold, fast and hot at 1.71 V) have not been run in full.
+resistors and capacitors low). Every figure here is at those three corners. The crossings (slow and cold, fast
+and hot at 1.71 V) are not among them.
 
 Pins
 ----
