@@ -97,7 +97,7 @@ The analog macro (``spice/sampling_clock.spice``):
      - VCO tail on
    * - ``loop_en``
      - in
-     - pump on. Low stops the pump and holds ``vctrl`` at its preset of about 0.9 V.
+     - pump on. Low stops the pump and holds ``vctrl`` at its preset.
 
 The controller (``rtl/pll_ctrl.sv``):
 
