@@ -43,8 +43,9 @@ build/layout/ilfd.mag: layout/ilfd.tcl
 test: deps
 	$(PYTHON) -m pytest -q tests
 
+# The loop bench at tt, run directly so that its progress shows: signoff sim prints a bench's output only at the end
 loop: deps netlists
-	signoff sim $(CONFIG) loop --corner tt
+	$(PYTHON) -m sampling_clock.loop --transistors all --corner tt --out build/loop
 
 signoff: deps netlists layout
 	@mkdir -p build

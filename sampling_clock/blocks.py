@@ -1,14 +1,14 @@
 import re
-import resource
-import subprocess
+import sys
 from pathlib import Path
 
 import numpy
 
-from sampling_clock import loop, spur, waveform
+from sampling_clock import bench, ngspice, spur, waveform
+from sampling_clock.model import BANDS, Params, lock_range_v
 
-ROOT = loop.ROOT
-STEP = loop.STEP                     # the transistor loop's own step, so both see the same tank
+ROOT = bench.ROOT
+STEP = bench.STEP
 GRAY = (0, 1, 3, 2, 6, 7, 5, 4)
 SWEEP_LEVELS = (0.9, 1.4, 0.4)
 FIRST_SLOT = 60e-9
@@ -92,37 +92,10 @@ class Runs:
     def simulate(self, name, text):
         path = self.folder / f"{name}.sp"
         path.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        with open(self.folder / f"{name}.log", "w") as log:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=log, stderr=subprocess.STDOUT)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-        log = (self.folder / f"{name}.log").read_text(errors="replace")
-        # Gmin stepping may fail on the way to an operating point that source stepping then finds; an operating
-        # point that is never found still ends the run with an error.
-        trouble = [line for line in log.splitlines()
-                   if re.search(r"\berror\b|aborted|failed|singular|timestep too small", line, re.IGNORECASE)
-                   and not re.match(r"Warning: (Dynamic gmin stepping failed|True gmin stepping failed|singular matrix)",
-                                    line.strip())]
-        if done.returncode != 0 or trouble:
-            reason = trouble[0].strip() if trouble else f"exit {done.returncode}"
-            raise BlockError(f"ngspice failed on {path}: {reason}")
-        return log
-
-    @staticmethod
-    def values(log, names):
-        """Figures echoed as 'name = value'; a missing or unparsed one fails the run."""
-        found = {}
-        for line in log.splitlines():
-            match = re.match(r"\s*(\w+)\s*=\s*(\S+)\s*$", line)
-            if match and match.group(1) in names:
-                try:
-                    found[match.group(1)] = float(match.group(2))
-                except ValueError:
-                    raise BlockError(f"'{line.strip()}' holds no number") from None
-        if missing := [name for name in names if name not in found]:
-            raise BlockError(f"no value for {missing}")
-        return found
+        done = ngspice.run(path, self.folder)
+        self.cpu[name] = done.cpu_seconds
+        print(f"blocks: {name} took {done.cpu_seconds:.1f} CPU seconds", file=sys.stderr, flush=True)
+        return done.log
 
 
 # FILTER, PUMP AND PFD
@@ -274,7 +247,7 @@ def pump_runs(runs, levels=PUMP_LEVELS):
     log = runs.simulate("pump", runs.deck("model pump, PFD and filter runs", body, control))
 
     names = ["preset_v"] + [f"{kind}_{index}" for index in range(len(levels)) for kind in ("up_a", "dn_a", "overlap")]
-    found = runs.values(log, names)
+    found = ngspice.values(log, names)
     up = [found[f"up_a_{index}"] for index in range(len(levels))]
     down = [-found[f"dn_a_{index}"] for index in range(len(levels))]
     if min(up + down) <= 0:
@@ -376,7 +349,7 @@ def ring_runs(runs, codes=range(16), vco=True, run=RING_RUN, settle=RING_SETTLE,
                     f"let ring_{code} = 5 / (tb - ta)", f"echo ring_{code} = $&ring_{code}",
                     "if ta < 0 or tb < 0", f"  echo ring_{code} = failed", "end"]
     log = runs.simulate("ring", runs.deck("model free-running ring", ring_body(runs, not vco), control))
-    found = runs.values(log, [f"ring_{code}" for code in codes])
+    found = ngspice.values(log, [f"ring_{code}" for code in codes])
     return [found[f"ring_{code}"] for code in codes]
 
 
@@ -812,8 +785,6 @@ def working_range(levels, up, down, preset):
 
 def fit(header, cells, vdd, corner, folder):
     """Params of the model from block runs at this corner, and the details behind them."""
-    from sampling_clock.model import BANDS, Params, lock_range_v
-
     runs = Runs(header, cells, vdd, folder)
     pump = pump_runs(runs)
     preset = pump["vctrl_preset_v"]
@@ -877,7 +848,7 @@ def fit(header, cells, vdd, corner, folder):
         kvco_hz_per_v=float(point["kvco_hz_per_v"]), vco_settle_hz=settle_hz, vco_settle_s=settle_s,
         vco_fast_ratio=point["vco_fast_ratio"], vco_lag_s=point["vco_lag_s"],
         vctrl_cap_fast_ratio=point["vctrl_cap_fast_ratio"],
-        generator=f"python3 -m sampling_clock.model (--params-out, or params.json in its run folder), block runs at {corner}",
+        generator=f"python3 -m sampling_clock.model_bench (--params-out, or params.json in its run folder), block runs at {corner}",
     )
     params.check()
     (runs.folder / "cpu_seconds.txt").write_text("".join(f"{name} {seconds:.1f}\n" for name, seconds in runs.cpu.items()))
@@ -893,8 +864,6 @@ def fit_step(header, cells, vdd, corner, folder, band, trim):
     The ring's free-running frequencies and lock range are not measured here, so they keep their typed-in values,
     and the ring is taken as locked, as the transistor loop run needs it to be. The VCO is taken as settled when
     the pump comes on, 0.37 us after vco_en in the loop run."""
-    from sampling_clock.model import BANDS, Params
-
     runs = Runs(header, cells, vdd, folder)
     pump = pump_runs(runs, STEP_PUMP_LEVELS)
     preset = pump["vctrl_preset_v"]

@@ -1,34 +1,18 @@
 import argparse
-import os
-import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy
 
-from sampling_clock import fingers, waveform
+from sampling_clock import bench, blocks, model, ngspice, waveform
+from sampling_clock.bench import BLOCKS, PRESETS, ROOT, STEP, cell_text, setting
+from sampling_clock.ngspice import CORNERS, NgspiceError, standalone_header, standalone_init
 
-ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = ("bias", "vddc", "pfd", "cp", "lpf", "vco", "ilfd", "ilfd_dac", "tapbuf", "tspc_div2", "outbuf")
 REF_HZ = 45e6
 REF_PERIOD = 1 / REF_HZ
 PHASE_STEP = 1e-9
-STEP = 1 / (50 * 1.44e9)
 OUTPUTS = tuple(f"v({name})" for name in waveform.PHASES)
 RECORDED = ("v(ref)", "v(fb)", "v(loop_en)", "v(xdut.vctrl)", "v(xdut.vddc)", *OUTPUTS)
-
-# Preset band of each corner: the band of the vco bench's tuning table whose frequency at 0.9 V is nearest 1.44 GHz,
-# as the band search picks it with vctrl at the pump's preset. Trim 8 sits inside the ring's lock range at every
-# corner, and vctrl starts at the pump's preset.
-PRESETS = {
-    "tt": {"band": 2, "trim": 8},
-    "ss": {"band": 1, "trim": 8},
-    "ff": {"band": 4, "trim": 8},
-}
-
-# Outside sign-off: process, supply and temperature of each corner
-CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40)}
 
 # Operating point. With the VCO off the ring has no stable DC state, and with the drawn ILFD ngspice's gmin and
 # source stepping found it at some corners and not others, each small change of the circuit moving which, and
@@ -38,6 +22,7 @@ CORNERS = {"tt": ("tt", 1.8, 27), "ss": ("ss", 1.71, 85), "ff": ("ff", 1.89, -40
 RING_START = {"q0": 1.2, "q90": 1.2, "q180": 0.3, "q270": 0.3}
 OP_SETTINGS = ("", "rshunt=1e9", "gmin=1e-9", "rshunt=1e9 gmin=1e-9")
 OP_FALLBACK = "optran 1 1 1 1n 1n 0"   # a failed setting hands over to a 1 ns transient method and is refused
+STEPPING_WARNING = ("Warning: source stepping failed",)   # the transient method then takes over
 
 # The first feedback edge after START is the aligned one, near 370 ns at every corner. The step fit takes the VCO
 # as settled there, though it still runs 0.4 to 0.5 MHz high, so an earlier start would put the model comparison
@@ -57,47 +42,6 @@ class LoopError(Exception):
     def __init__(self, message, figures=None):
         super().__init__(message)
         self.figures = figures or {}
-
-
-def standalone_init(folder):
-    """The kit's models bin by finger width only under HSPICE compatibility, which sign-off sets for its own runs."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
-
-
-def standalone_header(process, vdd, temp):
-    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined/sky130.lib.spice"
-    return f".lib {library} {process}\n.temp {temp}\n.param vdd={vdd}\n"
-
-
-def setting(corner, out):
-    """Header, leaf cells and run folder: sign-off's when it runs the bench, otherwise a stand-alone corner."""
-    if "SIGNOFF_NETLIST" in os.environ:
-        return (Path(os.environ["SIGNOFF_HEADER"]).read_text(), cell_text(BLOCKS, os.environ["SIGNOFF_NETLIST"]),
-                Path(os.environ["SIGNOFF_DIR"]))
-    process, vdd, temp = CORNERS[corner]
-    folder = Path(out)
-    standalone_init(folder)
-    return standalone_header(process, vdd, temp), cell_text(BLOCKS), folder
-
-
-def cell_text(transistors, netlist=None):
-    """The leaf cells: the sign-off netlist with its drawn fingers merged, or xschem netlists and behavioural stand-ins."""
-    if netlist is not None:
-        return fingers.merge(Path(netlist).read_text())
-    lines = []
-    if set(BLOCKS) - set(transistors):
-        lines.append(f".include {ROOT}/spice/behavioural/digital.spice")
-    for block in BLOCKS:
-        if block in transistors:
-            path = ROOT / "build/netlist" / f"{block}.spice"
-            if not path.exists():
-                raise LoopError(f"{path} is missing: run make netlists")
-        else:
-            path = ROOT / "spice/behavioural" / f"{block}.spice"
-        lines.append(f".include {path}")
-    return "\n".join(lines) + "\n"
 
 
 def bits(name, value, width, vdd):
@@ -166,6 +110,11 @@ def nodeset_lines(voltages, per_line=8):
     return [".nodeset " + " ".join(items[start:start + per_line]) for start in range(0, len(items), per_line)]
 
 
+def run_length():
+    """The transient's final time; the run itself stops SETTLE after loop_en, a little before it."""
+    return idle_corners()[-1] + PUMP_DELAY + SETTLE + REF_PERIOD
+
+
 def deck(header, cells, vdd, corner, preset, table, nodeset=None):
     last_corner = idle_corners()[-1]
     lines = [
@@ -202,7 +151,7 @@ def deck(header, cells, vdd, corner, preset, table, nodeset=None):
         OP_FALLBACK,
         f"save {' '.join(RECORDED)} i(Vsupply)",
         f"stop when time={START:.6e}",
-        f"tran {STEP:.4e} {last_corner + PUMP_DELAY + SETTLE + REF_PERIOD:.6e}",
+        f"tran {STEP:.4e} {run_length():.6e}",
         "",
         "* FREE-RUNNING FEEDBACK",
         "let vddc_level = -1",
@@ -249,32 +198,6 @@ def deck(header, cells, vdd, corner, preset, table, nodeset=None):
         ".end",
     ]
     return "\n".join(lines) + "\n"
-
-
-def ngspice(path, folder):
-    began, used = time.monotonic(), os.times()
-    with open(folder / (path.stem + ".log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    ended = os.times()
-    text = (folder / (path.stem + ".log")).read_text(errors="replace")
-    faults = [line for line in text.splitlines() if line.startswith(("Error", "loop_failed"))]
-    if done.returncode != 0 or "simulation(s) aborted" in text or faults:
-        reason = faults[0] if faults else f"exit {done.returncode}"
-        raise LoopError(f"ngspice failed on {path.name} ({reason}); see {folder / (path.stem + '.log')}")
-    cpu = ended.children_user + ended.children_system - used.children_user - used.children_system
-    return time.monotonic() - began, cpu, text
-
-
-def logged(text, name):
-    """The last value ngspice printed as `name = value`."""
-    values = [line.split("=", 1)[1].split() for line in text.splitlines()
-              if "=" in line and line.split("=", 1)[0].strip() == name]
-    if not values or not values[-1]:
-        raise LoopError(f"ngspice printed no {name}")
-    try:
-        return float(values[-1][0])
-    except ValueError:
-        raise LoopError(f"ngspice printed {name} as '{values[-1][0]}'") from None
 
 
 def feedback_threshold(columns):
@@ -341,9 +264,9 @@ def operating_point(folder, text):
         control = ["", ".control", "set num_threads=1", OP_FALLBACK, "tran 10p 20p", "set filetype=ascii",
                    f"write op_{index}.raw", ".endc", ".end"]
         path.write_text(head.replace("\n.options klu\n", f"\n{options}\n") + "\n".join(control) + "\n")
-        _, cpu, log = ngspice(path, folder)
-        spent += cpu
-        if "Transient op started" in log:
+        done = ngspice.run(path, folder, tolerated=STEPPING_WARNING)
+        spent += done.cpu_seconds
+        if "Transient op started" in done.log:
             tried.append(setting or "default")
             continue
         voltages = raw_first_point(folder / f"op_{index}.raw")
@@ -352,18 +275,28 @@ def operating_point(folder, text):
     raise LoopError(f"no setting found the operating point ({', '.join(tried)} tried)")
 
 
+def say(message):
+    print(f"loop: {message}", file=sys.stderr, flush=True)
+
+
 def run(folder, header, cells, vdd, corner):
     preset = PRESETS[corner]
     folder.mkdir(parents=True, exist_ok=True)
 
     # OPERATING POINT, THEN START, ALIGNED EDGE AND LOCK IN ONE RUN
-    setting, op_cpu, nodeset = operating_point(folder, deck(header, cells, vdd, corner, preset, "loop.txt"))
-    print(f"loop: operating point found with {setting} stepping", file=sys.stderr)
+    say(f"finding the operating point at {corner}, band {preset['band']}, trim {preset['trim']}")
+    stepping, op_cpu, nodeset = operating_point(folder, deck(header, cells, vdd, corner, preset, "loop.txt"))
+    say(f"operating point found with {stepping} stepping")
     path = folder / "loop.sp"
     path.write_text(deck(header, cells, vdd, corner, preset, "loop.txt", nodeset))
-    seconds, cpu, log = ngspice(path, folder)
-    loop_on = logged(log, "loop_on")
-    power_mw = -logged(log, "supply_current") * vdd * 1e3
+    say(f"closed-loop transient to {run_length() * 1e6:.3f} us, 1 ns reference step, pump on "
+        f"{PUMP_DELAY * 1e9:.0f} ns after the feedback edge near {START * 1e9:.0f} ns; progress every minute")
+    done = ngspice.run(path, folder, tolerated=STEPPING_WARNING, end_s=run_length(), label="loop")
+    seconds, cpu = done.wall_seconds, done.cpu_seconds
+    found = ngspice.values(done.log, ["loop_on", "supply_current"])
+    loop_on = found["loop_on"]
+    power_mw = -found["supply_current"] * vdd * 1e3
+    say(f"transient done in {seconds / 60:.1f} min; reading the waveforms")
 
     times, columns = waveform.read_table(folder / "loop.txt", RECORDED)
     fb_level = feedback_threshold(columns)
@@ -402,15 +335,14 @@ def run(folder, header, cells, vdd, corner):
 
     # MODEL COMPARISON
     # The model is fitted at this corner and started in this run's state; its phase error is compared cycle by cycle.
-    # The model's block runs build on this module, so they are imported here.
-    from sampling_clock import blocks, model
+    say(f"fitting the model to block runs at {corner} for the comparison")
     try:
         params, cpu = blocks.fit_step(header, cells, vdd, corner, folder / "model", preset["band"], preset["trim"])
         recorded = numpy.loadtxt(folder / "loop_phase.txt", skiprows=1, ndmin=2)
         aligned = recorded[0, 0] - REF_PERIOD + PHASE_STEP
         error_pct, model_errors = model.model_error_pct(params, recorded[:, 1], preset["band"], preset["trim"],
                                                         PHASE_STEP, aligned)
-    except (blocks.BlockError, ValueError, OSError) as error:
+    except (blocks.BlockError, NgspiceError, ValueError, OSError) as error:
         raise LoopError(f"model comparison: {error}", figures) from None
     with open(folder / "model_phase.txt", "w") as record:
         record.write("time_s transistor_s model_s\n")
@@ -443,11 +375,9 @@ def main(argv=None):
     parser.add_argument("--out", default="build/loop")
     arguments = parser.parse_args(argv)
 
-    if "SIGNOFF_NETLIST" in os.environ and arguments.transistors is None:
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        cells = cell_text(BLOCKS, os.environ["SIGNOFF_NETLIST"])
-        vdd, corner = float(os.environ["SIGNOFF_VDD"]), os.environ["SIGNOFF_CORNER"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
+    given = bench.signoff() if arguments.transistors is None else None
+    if given is not None:
+        header, cells, vdd, corner, folder = given
     else:
         process, vdd, temp = CORNERS[arguments.corner]
         transistors = [] if not arguments.transistors else arguments.transistors.split(",")
@@ -461,7 +391,7 @@ def main(argv=None):
 
     try:
         figures = run(folder, header, cells, vdd, corner)
-    except (LoopError, waveform.MeasurementError) as error:
+    except (LoopError, NgspiceError, waveform.MeasurementError) as error:
         for name, value in getattr(error, "figures", {}).items():
             print(f"{name} = {value:.4g}")
         print(f"loop: {error}", file=sys.stderr)

@@ -5,7 +5,8 @@ from pathlib import Path
 
 import numpy as np
 
-from sampling_clock import loop, supply, waveform
+from sampling_clock import bench, ngspice, supply, waveform
+from sampling_clock.ngspice import NgspiceError
 
 BOLTZMANN = 1.380649e-23
 VCO_HZ = 1.44e9
@@ -303,14 +304,14 @@ def sources(header, cells, folder, band=None, vctrl=supply.VCTRL):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner, vdd, temp = supply.settings(header)
-    band = loop.PRESETS[corner]["band"] if band is None else band
+    band = bench.PRESETS[corner]["band"] if band is None else band
     cpu = 0.0
 
     # kicks
     text, kicks = kick_deck(header, cells, vdd, band, "noise_kick.txt", vctrl)
     deck = folder / "noise_kick.sp"
     deck.write_text(text)
-    cpu += supply.simulate(deck, folder)
+    cpu += ngspice.run(deck, folder).cpu_seconds
     try:
         times, columns = waveform.read_table(folder / "noise_kick.txt", ["v(vco_p_a)", "v(vco_n_a)"])
     except waveform.MeasurementError as error:
@@ -332,7 +333,7 @@ def sources(header, cells, folder, band=None, vctrl=supply.VCTRL):
               for moment in at]
     deck = folder / "noise_bias.sp"
     deck.write_text(bias_deck(header, cells, vdd, band, points, vctrl))
-    cpu += supply.simulate(deck, folder)
+    cpu += ngspice.run(deck, folder).cpu_seconds
     spectra = {}
     for output in ("ip", "in", "isum"):
         rows = [read_spectrum(folder / f"noise_bias_{index}_{output}.txt") for index in range(BIAS_POINTS)]
@@ -342,13 +343,9 @@ def sources(header, cells, folder, band=None, vctrl=supply.VCTRL):
     # rail sensitivity of every output edge
     deck = folder / "noise_rail.sp"
     deck.write_text(rail_deck(header, cells, vdd, band, "noise_rail.txt", vctrl))
-    cpu += supply.simulate(deck, folder)
-    log = (folder / "noise_rail.log").read_text(errors="replace")
-    current = [line.split("=")[1].strip() for line in log.splitlines() if line.startswith("rail_current_a =")]
-    try:
-        rail_current = float(current[-1])
-    except (IndexError, ValueError):
-        raise NoiseError("the quiet rail's current was not measured") from None
+    done = ngspice.run(deck, folder)
+    cpu += done.cpu_seconds
+    rail_current = ngspice.value(done.log, "rail_current_a")
     names = ["v(vco_p_a)", "v(vco_n_a)", "v(vddc_a)"] + [f"v({name}_a)" for name in waveform.PHASES]
     try:
         times, columns = waveform.read_table(folder / "noise_rail.txt", names)
@@ -373,7 +370,7 @@ def sources(header, cells, folder, band=None, vctrl=supply.VCTRL):
     # pump and rail noise
     deck = folder / "noise_pump.sp"
     deck.write_text(pump_deck(header, cells, vdd, rail_ohm, vctrl))
-    cpu += supply.simulate(deck, folder)
+    cpu += ngspice.run(deck, folder).cpu_seconds
     pump_frequency, pump_density = read_spectrum(folder / "noise_pump.txt")
     rail_frequency, rail_density = read_spectrum(folder / "noise_vddc.txt")
 
@@ -569,11 +566,11 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, default=supply.VCTRL, help="held control voltage")
     arguments = parser.parse_args(argv)
 
-    header, cells, folder = loop.setting(arguments.corner, arguments.out)
+    header, cells, folder = bench.setting(arguments.corner, arguments.out)
 
     try:
         found = sources(header, cells, folder, arguments.band, arguments.vctrl)
-    except (NoiseError, supply.SupplyError) as error:
+    except (NoiseError, supply.SupplyError, NgspiceError) as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
     (folder / "noise_sources.json").write_text(json.dumps(found, indent=1))

@@ -1,16 +1,15 @@
 import argparse
 import os
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 
-from sampling_clock import spur, waveform
-from sampling_clock.loop import PRESETS, standalone_init
+from sampling_clock import ngspice, spur, waveform
+from sampling_clock.bench import PRESETS, ROOT
+from sampling_clock.ngspice import NgspiceError, standalone_init
 
-ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ("bias", "vddc", "pfd", "cp", "lpf", "vco", "ilfd", "ilfd_dac")
 REF_HZ = 45e6
 REF_PERIOD = 1 / REF_HZ
@@ -72,21 +71,8 @@ class PumpError(Exception):
 
 def standalone_header(corner):
     """The kit's model files for a corner, listed as the sign-off header lists them."""
-    process, res, cap, parameters, vdd, temp = CORNERS[corner]
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-    lines = [".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-             ".param process_mc_factor=1", ".param mismatch_factor=1",
-             f".include {kit}/continuous/parameters_fet_{process}.spice",
-             f".include {kit}/continuous/parameters_res_{parameters}.spice",
-             f".include {kit}/continuous/parameters_cap_{parameters}.spice"]
-    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
-        lines.append(f".include {kit}/continuous/models_{part}.spice")
-    lines += [f".include {kit}/corners/{process}.spice",
-              f".include {kit}/corners/{process}/specialized_cells.spice",
-              f".include {kit}/rescap/res_{res}__cap_{cap}.spice",
-              f".include {kit}/rescap/res_{res}__cap_{cap}__lin.spice",
-              f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n"
+    process, resistor, capacitor, parameters, vdd, temp = CORNERS[corner]
+    return ngspice.expanded_header(process, resistor, capacitor, parameters, vdd, temp)
 
 
 def cell_text(netlist=None):
@@ -403,17 +389,10 @@ def ripple_deck(header, cells, vdd, band, vctrl, ref_delay, offset, slope, table
     return "\n".join(lines) + "\n"
 
 
-def ngspice(path, folder):
-    began = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(folder / (path.stem + ".log"), "w") as log:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    text = (folder / (path.stem + ".log")).read_text(errors="replace")
-    if done.returncode != 0 or "simulation(s) aborted" in text or "doAnalyses: TRAN" in text:
-        raise PumpError(f"ngspice failed on {path.name} (exit {done.returncode}); see {folder / (path.stem + '.log')}")
-    ended = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = ended.ru_utime + ended.ru_stime - began.ru_utime - began.ru_stime
-    print(f"{path.stem}: {seconds:.1f} CPU seconds", file=sys.stderr)
-    return text
+def simulate(path, folder):
+    done = ngspice.run(path, folder)
+    print(f"{path.stem}: {done.cpu_seconds:.1f} CPU seconds", file=sys.stderr)
+    return done.log
 
 
 def tagged(text, tag, count):
@@ -474,7 +453,7 @@ def gain(folder, header, cells, vdd, band, level):
     deck = folder / "pump_gain.sp"
     table = folder / "pump_gain.txt"
     deck.write_text(gain_deck(header, cells, vdd, band, level, table.name))
-    ngspice(deck, folder)
+    simulate(deck, folder)
     times, columns = waveform.read_table(table, ["v(vctrl)", "v(vco_p)", "v(vco_n)"])
     tank = columns["v(vco_p)"] - columns["v(vco_n)"]
     first = tuning_points(times, tank, columns["v(vctrl)"], [GAIN_READ], DIVIDE)[0]
@@ -487,7 +466,7 @@ def ripple(folder, header, cells, vdd, band, vctrl, ref_delay, offset, slope):
     deck = folder / "pump_ripple.sp"
     table = folder / "pump_ripple.txt"
     deck.write_text(ripple_deck(header, cells, vdd, band, vctrl, ref_delay, offset, slope, table.name))
-    offsets, charges, altered = search_record(ngspice(deck, folder), slope)
+    offsets, charges, altered = search_record(simulate(deck, folder), slope)
     times, columns = waveform.read_table(table, ["v(vctrl)", "v(xlpf.c1_top)", "v(ref)", "v(vco_p)", "v(vco_n)"])
     tank = columns["v(vco_p)"] - columns["v(vco_n)"]
     edges = waveform.crossings(times, columns["v(ref)"], vdd / 2, "rise")
@@ -548,7 +527,7 @@ def run(folder, header, cells, vdd, corner, ref_delay=REF_DELAY):
     # HELD TUNING CURVE, FOR THE LOCK POINT
     deck = folder / "pump_vco.sp"
     deck.write_text(vco_deck(header, cells, vdd, band))
-    frequencies = tagged(ngspice(deck, folder), "vco_level", len(LEVELS))
+    frequencies = tagged(simulate(deck, folder), "vco_level", len(LEVELS))
     vctrl, _ = spur.lock_point(LEVELS, frequencies, TARGET_HZ)
     figures["lock_vctrl_v"] = vctrl
 
@@ -557,7 +536,7 @@ def run(folder, header, cells, vdd, corner, ref_delay=REF_DELAY):
     phases = [-SWING, 0.0, SWING]
     deck = folder / "pump_transfer.sp"
     deck.write_text(transfer_deck(header, cells, vdd, vctrl, phases))
-    charges = tagged(ngspice(deck, folder), "transfer", len(phases))
+    charges = tagged(simulate(deck, folder), "transfer", len(phases))
     up = (charges[2] - charges[1]) / SWING
     down = (charges[1] - charges[0]) / SWING
     figures["icp_up_ua"] = up * 1e6
@@ -623,7 +602,7 @@ def main(argv=None):
 
     try:
         figures = run(folder, header, cells, vdd, corner, arguments.ref_delay)
-    except (PumpError, waveform.MeasurementError) as error:
+    except (PumpError, NgspiceError, waveform.MeasurementError) as error:
         print(f"pump: {error.args[0]}", file=sys.stderr)
         if len(error.args) > 1:
             for name, value in error.args[1].items():

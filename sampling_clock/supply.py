@@ -1,16 +1,15 @@
 import argparse
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from sampling_clock import loop, waveform
+from sampling_clock import bench, ngspice, waveform
+from sampling_clock.ngspice import NgspiceError
 
-ROOT = loop.ROOT
+ROOT = bench.ROOT
 VCO_HZ = 1.44e9
 # Edge times are taken at 100 steps a cycle. At 200 the worst edge moved by 0.5 % at tt and 0.2 % at ss.
 STEP = 1 / (100 * VCO_HZ)
@@ -43,7 +42,7 @@ def settings(header):
         corner = named.group(1) if named else None
     if vdd is None or temp is None or corner is None:
         raise SupplyError("the header gives no corner, .param vdd or .temp")
-    if corner not in loop.PRESETS:
+    if corner not in bench.PRESETS:
         raise SupplyError(f"no preset band for corner '{corner}'")
     return corner, float(vdd.group(1)), float(temp.group(1))
 
@@ -104,24 +103,6 @@ def divider(tag, supply, p, n, outputs=True):
 
 def includes(cells):
     return [cells.rstrip(), f".include {ROOT}/spice/coil.spice"]
-
-
-# RUNS
-
-def simulate(deck, folder):
-    """Run one deck in batch mode and return its CPU seconds. Any error voids the run."""
-    folder = Path(folder)
-    log = folder / (deck.stem + ".log")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    text = log.read_text(errors="replace")
-    failed = [line for line in text.splitlines() if re.search(r"\berror\b|aborted|singular|timestep too small", line, re.IGNORECASE)]
-    if done.returncode != 0 or failed:
-        reason = failed[0].strip() if failed else f"exit {done.returncode}"
-        raise SupplyError(f"ngspice failed on {deck.name}: {reason}; see {log}")
-    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 # MEASUREMENTS
@@ -323,14 +304,14 @@ def sensitivities(header, cells, folder, band=None, vctrl=VCTRL):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     corner, vdd, _ = settings(header)
-    band = loop.PRESETS[corner]["band"] if band is None else band
+    band = bench.PRESETS[corner]["band"] if band is None else band
     seconds = 0.0
     runs = (("supply_edges", deck_text, SETTLE + PERIODS / RIPPLE_HZ),
             ("supply_vco", vco_deck_text, TWIN_SETTLE + TWIN_PERIODS / RIPPLE_HZ))
     for name, text, stop in runs:
         deck = folder / f"{name}.sp"
         deck.write_text(text(header, cells, vdd, band, stop, f"{name}.txt", vctrl))
-        seconds += simulate(deck, folder)
+        seconds += ngspice.run(deck, folder).cpu_seconds
     try:
         figures = analyse(folder / "supply_edges.txt", folder / "supply_vco.txt", vdd)
     except waveform.MeasurementError as error:
@@ -349,11 +330,11 @@ def main(argv=None):
     parser.add_argument("--vctrl", type=float, default=VCTRL, help="held control voltage")
     arguments = parser.parse_args(argv)
 
-    header, cells, folder = loop.setting(arguments.corner, arguments.out)
+    header, cells, folder = bench.setting(arguments.corner, arguments.out)
 
     try:
         figures = sensitivities(header, cells, folder, arguments.band, arguments.vctrl)
-    except SupplyError as error:
+    except (SupplyError, NgspiceError) as error:
         print(f"supply: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

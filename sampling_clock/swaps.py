@@ -30,7 +30,7 @@ def main(argv=None):
                 figures = loop.run(folder, header, loop.cell_text(swapped), vdd, arguments.corner)
                 result = "locked" if figures["lock_phase_ps"] <= 50 else "not settled"
                 line = f"{step} {','.join(swapped)} {figures['lock_phase_ps']:.1f} {figures['power_mw']:.2f} {figures['ngspice_minutes']:.2f} {result}"
-            except (loop.LoopError, waveform.MeasurementError) as error:
+            except (loop.LoopError, loop.NgspiceError, waveform.MeasurementError) as error:
                 result = "failed"
                 line = f"{step} {','.join(swapped)} - - - failed: {error}"
             failures += result != "locked"

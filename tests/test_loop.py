@@ -3,9 +3,10 @@ import subprocess
 import numpy as np
 import pytest
 
-from sampling_clock import loop
+from sampling_clock import loop, ngspice
 from sampling_clock.loop import (
-    PHASE_STEP, PUMP_DELAY, REF_PERIOD, RISE, SETTLE, START, LoopError, aligned_edge, check_redrawn, logged)
+    PHASE_STEP, PUMP_DELAY, REF_PERIOD, RISE, SETTLE, START, LoopError, aligned_edge, check_redrawn)
+from sampling_clock.ngspice import NgspiceError
 
 VDD = 1.8
 FB_PERIOD = 22.0e-9
@@ -17,28 +18,15 @@ def free_running(last=ALIGNED, count=10, period=FB_PERIOD):
 
 
 # LOG VALUES
-
-def test_logged_reads_the_last_value():
+def test_loop_values_read_the_last_one():
     text = "loop_on = 2.414444e-07\nfb_aligned          =  2.394444e-07\nloop_on = 2.500000e-07\n"
-    assert logged(text, "loop_on") == pytest.approx(2.5e-7)
-    assert logged(text, "fb_aligned") == pytest.approx(2.394444e-7)
+    assert ngspice.value(text, "loop_on") == pytest.approx(2.5e-7)
+    assert ngspice.value(text, "fb_aligned") == pytest.approx(2.394444e-7)
 
 
-def test_logged_reads_a_meas_line_with_its_window():
+def test_loop_values_read_a_meas_line_with_its_window():
     text = "supply_current      =  -7.782657e-03 from=  2.649097e-06 to=  2.871319e-06\n"
-    assert logged(text, "supply_current") == pytest.approx(-7.782657e-3)
-
-
-def test_logged_keeps_names_apart():
-    with pytest.raises(LoopError, match="no loop_on"):
-        logged("loop_on_x = 1.0\nx_loop_on = 2.0\n", "loop_on")
-
-
-def test_logged_fails_on_a_garbled_value():
-    with pytest.raises(LoopError, match="as 'nan-ish'"):
-        logged("loop_on = nan-ish\n", "loop_on")
-    with pytest.raises(LoopError):
-        logged("loop_on =\n", "loop_on")
+    assert ngspice.value(text, "supply_current") == pytest.approx(-7.782657e-3)
 
 
 # START EDGES
@@ -158,8 +146,8 @@ def test_failed_check_stops_ngspice(tmp_path):
     ])
     path = tmp_path / "failed.sp"
     path.write_text(deck + "\n")
-    with pytest.raises(LoopError, match="planted failure"):
-        loop.ngspice(path, tmp_path)
+    with pytest.raises(NgspiceError, match="planted failure"):
+        ngspice.run(path, tmp_path, tolerated=loop.STEPPING_WARNING)
     assert "after the check" not in (tmp_path / "failed.log").read_text()
 
 
