@@ -5,8 +5,11 @@ from pathlib import Path
 import numpy
 
 from sampling_clock import bench, blocks, model, ngspice, waveform
-from sampling_clock.bench import BLOCKS, PRESETS, ROOT, STEP, cell_text, setting
+from sampling_clock.bench import BLOCKS, PRESETS, ROOT, STEP, cell_text
 from sampling_clock.ngspice import CORNERS, NgspiceError, standalone_header, standalone_init
+
+# Other benches and design runs still reach these through this module
+from sampling_clock.bench import setting  # noqa: F401
 
 REF_HZ = 45e6
 REF_PERIOD = 1 / REF_HZ
@@ -258,20 +261,20 @@ def operating_point(folder, text):
     head = text.split("\n.control\n")[0]
     tried = []
     spent = 0.0
-    for index, setting in enumerate(OP_SETTINGS):
+    for index, choice in enumerate(OP_SETTINGS):
         path = folder / f"op_{index}.sp"
-        options = f".options klu {setting}".rstrip()
+        options = f".options klu {choice}".rstrip()
         control = ["", ".control", "set num_threads=1", OP_FALLBACK, "tran 10p 20p", "set filetype=ascii",
                    f"write op_{index}.raw", ".endc", ".end"]
         path.write_text(head.replace("\n.options klu\n", f"\n{options}\n") + "\n".join(control) + "\n")
         done = ngspice.run(path, folder, tolerated=STEPPING_WARNING)
         spent += done.cpu_seconds
         if "Transient op started" in done.log:
-            tried.append(setting or "default")
+            tried.append(choice or "default")
             continue
         voltages = raw_first_point(folder / f"op_{index}.raw")
         held = {"xdut.vco_p", "xdut.vco_n", *(f"xdut.{node}" for node in RING_START)}
-        return setting or "default", spent, {node: value for node, value in voltages.items() if node not in held}
+        return choice or "default", spent, {node: value for node, value in voltages.items() if node not in held}
     raise LoopError(f"no setting found the operating point ({', '.join(tried)} tried)")
 
 

@@ -112,15 +112,16 @@ def run(path, folder=None, tolerated=(), end_s=None, label=None, report_seconds=
         raise NgspiceError(f"{path.name} does not set num_threads=1")
     log_path = folder / (path.stem + ".log")
     label = label or path.stem
+    command = ["ngspice", "-b", str(path.resolve())]
 
     began = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log_path, "w") as log:
         if end_s is None:
-            done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            done = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
             returncode = done.returncode
         else:
-            process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+            process = subprocess.Popen(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
             while True:
                 try:
                     returncode = process.wait(timeout=report_seconds)

@@ -151,3 +151,11 @@ def test_standalone_folder_runs_one_thread_under_hspice_binning(tmp_path, monkey
     header = ngspice.standalone_header("ss", 1.71, 85)
     assert header.splitlines()[1:] == [".temp 85", ".param vdd=1.71"]
     assert header.startswith(".lib ") and header.splitlines()[0].endswith("sky130.lib.spice ss")
+
+
+def test_a_deck_runs_in_the_given_folder(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    path = deck(tmp_path, ["op", "let middle = v(b)", "wrdata table.txt middle"])
+    ngspice.run(path, folder)
+    assert (folder / "deck.log").exists() and (folder / "table.txt").exists()
