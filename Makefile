@@ -8,7 +8,7 @@ CONFIGS := signoff/sampling_clock.toml signoff/ilfd.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout deps test loop logic signoff check plots swaps clean
+.PHONY: all netlists layout deps test loop logic flow signoff check plots swaps clean
 
 all: netlists
 
@@ -68,6 +68,9 @@ check: test signoff
 
 logic: deps
 	$(PYTHON) -m sampling_clock.logic
+
+flow: deps
+	$(PYTHON) flow/run.py
 
 # DESIGN RUNS OUTSIDE SIGN-OFF
 swaps: deps netlists

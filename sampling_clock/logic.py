@@ -17,6 +17,13 @@ TEST_FILE = ROOT / "tests" / "logic" / "bench.py"
 TOP = "pll_ctrl_tb"
 SEED = 1
 
+# GATE-LEVEL RUN
+# The kit's cell models run without timing, and every flop gets 100 ps from clock to output, so that a clock tree
+# of zero-delay buffers cannot race the data.
+CELL_MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+CELL_DEFINES = {"FUNCTIONAL": 1, "UNIT_DELAY": "#0.1"}
+GATE_CASES = ["reset_with_ref_running", "reset_with_ref_still", "cold_start_tt"]
+
 
 class BenchError(Exception):
     pass
@@ -138,7 +145,8 @@ def results_table(entries, failures, cases, cpu_s, revision, command):
     return "\n".join(lines) + "\n"
 
 
-def run(folder):
+def run(folder, sources=SOURCES, defines=None, cases=None):
+    """Builds and runs the bench on the given sources: every declared case, or the named ones."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -154,17 +162,33 @@ def run(folder):
         stale.unlink(missing_ok=True)
 
     runner = get_runner("icarus")
-    runner.build(sources=SOURCES, hdl_toplevel=TOP, build_dir=folder / "sim_build", timescale=("1ps", "1ps"),
-                 build_args=["-Wall"], always=True, log_file=folder / "build.log")
+    runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build", timescale=("1ps", "1ps"),
+                 defines=defines or {}, build_args=["-Wall"] if defines is None else [], always=True,
+                 log_file=folder / "build.log")
     python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build", test_dir=folder,
-                results_xml=str(results), seed=SEED, log_file=folder / "sim.log",
+                results_xml=str(results), seed=SEED, log_file=folder / "sim.log", testcase=cases,
                 extra_env={"LOGIC_RESULTS": str(records), "PYTHONPATH": python_path, "PYTHONDONTWRITEBYTECODE": "1"})
 
     declared = declared_cases(TEST_FILE)
+    if cases is not None:
+        unknown = [name for name in cases if name not in declared]
+        if unknown:
+            raise BenchError(f"the bench declares no case {unknown}")
+        declared = list(cases)
     entries = read_records(records)
     failures, cases = tally(declared, reported_cases(results), entries)
     return failures, cases, [entries[name] for name in declared]
+
+
+def run_netlist(folder, netlist, cases=GATE_CASES):
+    """The named cases on a gate-level netlist of pll_ctrl with the kit's cell models."""
+    netlist = Path(netlist)
+    models = [CELL_MODELS / "primitives.v", CELL_MODELS / "sky130_fd_sc_hd.v"]
+    missing = [str(path) for path in [netlist, *models] if not path.is_file()]
+    if missing:
+        raise BenchError(f"no {', '.join(missing)}")
+    return run(folder, [SOURCES[0], *models, netlist], CELL_DEFINES, cases)
 
 
 def main(arguments=None):
