@@ -16,8 +16,9 @@ DESIGN = "pll_ctrl"
 PLATFORM = "sky130hd"
 VARIANT = "base"
 CONFIG = ROOT / "flow" / DESIGN / "config.mk"
-WORK = ROOT / "build" / "flow"
+WORK = ROOT / "build" / "flow" / DESIGN
 CORNERS = ("slow", "fast")
+NETLISTS = ("1_2_yosys.v", "6_final.v")
 
 # A fixed thread count, so that the routed result does not depend on the machine. Two suit a CI machine with two
 # cores and halve the router's wall time.
@@ -146,22 +147,29 @@ def figures(work):
     return slacks, violations + antennas
 
 
+def gate_level(work):
+    """The reset and cold-start cases of the logic bench on the synthesised and the routed netlist."""
+    results = work / "results" / PLATFORM / DESIGN / VARIANT
+    failed = []
+    for name in NETLISTS:
+        failures, cases, entries = logic.run_netlist(work / "gate" / Path(name).stem, results / name)
+        for entry in entries:
+            first_line = entry["message"].splitlines()[0] if entry["message"] else ""
+            print(f"{name} case {entry['case']:24s} {entry['result']} {first_line}".rstrip())
+        if failures:
+            failed.append(f"{failures} of {cases} cases on {name}")
+    if failed:
+        raise FlowError("gate-level cases failed: " + ", ".join(failed))
+
+
 def main():
     start = time.monotonic()
-    netlist = WORK / "results" / PLATFORM / DESIGN / VARIANT / "6_final.v"
     try:
         run_flow(WORK)
         slacks, violations = figures(WORK)
-        failures, cases, entries = logic.run_netlist(WORK / "gate", netlist)
+        gate_level(WORK)
     except (FlowError, logic.BenchError) as error:
         print(f"flow: {error}", file=sys.stderr)
-        return 1
-
-    for entry in entries:
-        first_line = entry["message"].splitlines()[0] if entry["message"] else ""
-        print(f"gate-level case {entry['case']:24s} {entry['result']} {first_line}".rstrip())
-    if failures:
-        print(f"flow: {failures} of {cases} gate-level cases failed on {netlist.name}", file=sys.stderr)
         return 1
 
     for corner in CORNERS:
