@@ -280,3 +280,102 @@ commit ``59befaa1``, 21 of the 30 cases fail in the same bench.
 of which 296 are flops. With ``synth -flatten``, ``dfflibmap`` and ``abc`` on the sky130hd tt library the design
 has 296 flops and 17730 um2 of cells, of which the band count table takes 86 flops. It is not the flow and says
 nothing of timing.
+
+Place and route
+---------------
+
+``flow/run.py`` (``make flow``, and the ``flow`` bench of ``signoff/sampling_clock.toml``) runs ``pll_ctrl`` through
+the stock OpenROAD flow in ``$FLOW_HOME`` on its sky130hd platform, from synthesis (Yosys with ``read_slang``)
+through routing, extraction and the final report. The design's configuration is ``flow/pll_ctrl/config.mk`` and
+its constraints are ``flow/pll_ctrl/constraint.sdc``. The flow runs in ``build/flow/pll_ctrl``, which the script
+empties first, with ``WORK_HOME`` pointing there, so nothing of the flow is copied into the project and nothing is
+written into ``$FLOW_HOME``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - setting
+     - value
+   * - corners
+     - ``CORNERS = slow fast``, ``sky130_fd_sc_hd__ss_100C_1v60`` and ``sky130_fd_sc_hd__ff_n40C_1v95``, which
+       bracket 1.71 to 1.89 V and -40 to 85 C. Synthesis maps to the platform's tt library.
+   * - derate
+     - 0.95 early and 1.05 late on every cell and wire, in the SDC, so the flow repairs against it
+   * - hold margin
+     - ``HOLD_SLACK_MARGIN = 0.1`` ns
+   * - floorplan
+     - ``CORE_UTILIZATION = 45``, square, 4 um margin, ``PLACE_DENSITY = 0.60``
+   * - threads
+     - ``NUM_CORES = 2`` for every step, fixed so that the routed result does not depend on the machine
+   * - corner report
+     - ``flow/pll_ctrl/corner_slack.tcl``, sourced by the final step (``POST_FINAL_REPORT_TCL``), writes the worst
+       setup and hold slack of each corner after extraction
+
+The four clocks are asynchronous to each other, because every crossing between them is a two-flop synchroniser,
+a phase-window flop that takes the other clock as data, or the asynchronous set of the lost flag.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ports
+     - constraint
+     - reason
+   * - ``ref_clk``, ``ref_late``
+     - clocks of 22.222 ns
+     - the 45 MHz reference, and the reference through its 1 ns delay cell
+   * - ``fb``, ``fb_late``
+     - clocks of 10 ns
+     - the fastest free-running ring that the trim search can meet (1258 MHz at ff and code 15 in the ``ilfd``
+       bench) gives 78.6 MHz at ``fb``, and mismatch can raise it
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - input delay 11.1 ns (half a period) against ``ref_clk``
+     - a register host in the ``ref`` domain launches them from its own flops
+   * - ``reg_rdata``
+     - output delay 5.6 ns (a quarter) against ``ref_clk``
+     - the read is combinational and goes back to the host's flops
+   * - ``band``, ``trim``, ``vco_en``, ``loop_en``, ``locked``, ``cal_fail``
+     - output delay 0 against ``ref_clk``, 50 fF; ``loop_en`` and ``locked`` also against ``fb``
+     - static analog inputs and status levels. Nothing samples them on an edge, and the sequencer waits 12 cycles
+       after a code before it counts. The watchdog gates ``loop_en`` and ``locked`` from the ``fb`` domain.
+   * - ``rst_n``
+     - false path
+     - asserted asynchronously and released through a synchroniser in each domain
+
+Results of ``signoff sim signoff/sampling_clock.toml flow --corner tt`` on commit ``9792b37``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast
+     - judged
+   * - setup slack, ns
+     - 1.216
+     - 4.176
+     - 1.216 (``logic_setup``, at least 0)
+   * - hold slack, ns
+     - 0.372
+     - 0.163
+     - 0.163 (``logic_hold``, at least 0)
+   * - router violations after the last iteration
+     -
+     -
+     - 0 (``logic_route``, at most 0), and no antenna violation
+
+The die is 228.4 um square (0.052 mm2). After repair the core holds 2552 cells of 24574 um2, 51 % of the core
+area, with 296 flops, 69 clock buffers and inverters and 161 repair buffers. The slow corner's longest paths run
+from the Gray synchroniser through the Gray-to-binary chain and the slip arithmetic into the sequencer, and the
+flow's repair after global routing started from -1.225 ns there (``doc/design_notes/flow-setup-slow-corner.md``).
+
+The same bench runs the two reset cases and ``cold_start_tt`` of the logic bench on the synthesised netlist
+(``1_2_yosys.v``) and on the routed one (``6_final.v``), with the PDK's cell models in Icarus
+(``sampling_clock.logic.run_netlist``). The models are functional, and every flop has 100 ps from clock to output
+so that the zero-delay clock tree cannot race the data. An unknown output after reset fails a case, and a failed
+case fails the bench with no figure. In the run above all six passed, and the cold start locked at 36.86 us on
+band 2 and trim 9 on both netlists, as on the RTL. These cases belong to the flow bench because the netlists exist
+only after the flow, and the logic bench must stay quick to run on the RTL alone. With one flop of ``band``
+changed to a flop without reset in a copy of ``6_final.v``, all three cases failed on ``band`` reading ``10X``.
+
+The run took 919 s of wall time and 1536 CPU-s with two threads on a loaded machine. Pin access alone, once for
+global and once for detailed routing, took 4.8 and 5.7 CPU-minutes, and the router's iterations 10.9.

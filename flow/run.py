@@ -33,6 +33,7 @@ class FlowError(Exception):
 NUMBER = r"(-?\d+(?:\.\d+)?(?:[eE][-+]?\d+)?)"
 CORNER_LINE = re.compile(r"corner (\S+)")
 SLACK_LINE = re.compile(r"worst slack (max|min) " + NUMBER)
+UNTIMED_NS = 1e6
 VIOLATIONS_LINE = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?")
 
 
@@ -55,7 +56,11 @@ def corner_slacks(text):
             kind = "setup" if slack.group(1) == "max" else "hold"
             if kind in slacks[corner]:
                 raise FlowError(f"{kind} slack of corner {corner} reported twice")
-            slacks[corner][kind] = float(slack.group(2))
+            value = float(slack.group(2))
+            # OpenSTA gives 1e30 where a corner has no timed path, which would read as a huge slack
+            if abs(value) > UNTIMED_NS:
+                raise FlowError(f"corner {corner} has no timed {kind} path")
+            slacks[corner][kind] = value
         else:
             raise FlowError(f"corner slack report line {number} not understood: {line!r}")
     for name in CORNERS:
@@ -139,8 +144,7 @@ def figures(work):
     slacks = corner_slacks(read(reports / "6_corner_slack.rpt"))
     route_log = read(logs / "5_2_route.log")
     violations = route_violations(route_log)
-    drc_path = reports / "5_route_drc.rpt"
-    listed = drc_report_violations(drc_path.read_text()) if drc_path.is_file() else 0
+    listed = drc_report_violations(read(reports / "5_route_drc.rpt"))
     if listed != violations:
         raise FlowError(f"the router counts {violations} violations and its DRC report lists {listed}")
     antennas = antenna_violations(route_log)

@@ -35,6 +35,7 @@ def test_worst_setup_at_fast_and_hold_at_slow_in_the_other_order():
     ("flow_corner_slack_no_fast.rpt", "no slack for corner fast"),
     ("flow_corner_slack_no_hold.rpt", "no hold slack for corner fast"),
     ("flow_corner_slack_garbled.rpt", "line 2 not understood"),
+    ("flow_corner_slack_untimed.rpt", "corner fast has no timed setup path"),
 ])
 def test_corner_slacks_refuse_a_missing_or_garbled_report(name, message):
     with pytest.raises(flow.FlowError, match=message):
