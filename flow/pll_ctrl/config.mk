@@ -23,6 +23,10 @@ export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.60
 
+# One site of padding either side of every cell. It cut pin access and detailed routing by a quarter.
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 1
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
 # REPORTS
 export TNS_END_PERCENT = 100
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/pll_ctrl/corner_slack.tcl
