@@ -5,6 +5,7 @@ import shutil
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -116,6 +117,24 @@ def antenna_violations(log_text):
     return int(found[-1])
 
 
+def drc_items(text):
+    """Markers in the KLayout DRC report of the final GDS, each counted as often as its multiplicity."""
+    try:
+        root = ElementTree.fromstring(text)
+    except ElementTree.ParseError as error:
+        raise FlowError(f"KLayout DRC report not readable: {error}") from error
+    items = root.find("items")
+    if root.tag != "report-database" or items is None:
+        raise FlowError("KLayout DRC report has no item list")
+    count = 0
+    for item in items.findall("item"):
+        multiplicity = item.findtext("multiplicity", "1").strip()
+        if not multiplicity.isdigit():
+            raise FlowError(f"KLayout DRC item multiplicity not understood: {multiplicity!r}")
+        count += int(multiplicity)
+    return count
+
+
 # FLOW
 def run_flow(work):
     shutil.rmtree(work, ignore_errors=True)
@@ -124,7 +143,7 @@ def run_flow(work):
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name the stock flow")
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"FLOW_VARIANT={VARIANT}",
-               f"NUM_CORES={THREADS}", str(work / "logs" / PLATFORM / DESIGN / VARIANT / "6_report.log")]
+               f"NUM_CORES={THREADS}", str(work / "logs" / PLATFORM / DESIGN / VARIANT / "6_report.log"), "drc"]
     with open(work / "flow.log", "w") as log:
         result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
     if result.returncode != 0:
@@ -148,7 +167,8 @@ def figures(work):
     if listed != violations:
         raise FlowError(f"the router counts {violations} violations and its DRC report lists {listed}")
     antennas = antenna_violations(route_log)
-    return slacks, violations + antennas
+    drc = drc_items(read(reports / "6_drc.lyrdb"))
+    return slacks, {"router": violations, "antenna": antennas, "drc": drc}
 
 
 def gate_level(work):
@@ -185,7 +205,8 @@ def main():
     worst = worst_slacks(slacks)
     print(f"setup_slack_ns = {worst['setup'][0]:.3f}")
     print(f"hold_slack_ns = {worst['hold'][0]:.3f}")
-    print(f"route_violations = {violations}")
+    print(f"router {violations['router']}, antenna {violations['antenna']}, KLayout DRC {violations['drc']}")
+    print(f"route_violations = {sum(violations.values())}")
     return 0
 
 

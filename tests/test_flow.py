@@ -81,3 +81,17 @@ def test_drc_report_counts_each_violation():
     assert flow.drc_report_violations("") == 0
     with pytest.raises(flow.FlowError, match="line 1 not understood"):
         flow.drc_report_violations("Tool stopped before writing the report\n")
+
+
+def test_drc_items_count_each_marker_by_its_multiplicity():
+    assert flow.drc_items(case("flow_drc.lyrdb")) == 3
+    assert flow.drc_items(case("flow_drc_clean.lyrdb")) == 0
+
+
+@pytest.mark.parametrize("name, message", [
+    ("flow_drc_cut.lyrdb", "not readable"),
+    ("flow_drc_no_items.lyrdb", "no item list"),
+])
+def test_drc_items_refuse_a_cut_or_incomplete_report(name, message):
+    with pytest.raises(flow.FlowError, match=message):
+        flow.drc_items(case(name))
