@@ -286,7 +286,7 @@ Place and route
 
 ``flow/run.py`` (``make flow``, and the ``flow`` bench of ``signoff/sampling_clock.toml``) runs ``pll_ctrl`` through
 the stock OpenROAD flow in ``$FLOW_HOME`` on its sky130hd platform, from synthesis (Yosys with ``read_slang``)
-through routing, extraction and the final report. The design's configuration is ``flow/pll_ctrl/config.mk`` and
+through routing, extraction, the final report and the flow's KLayout DRC of the final GDS. The design's configuration is ``flow/pll_ctrl/config.mk`` and
 its constraints are ``flow/pll_ctrl/constraint.sdc``. The flow runs in ``build/flow/pll_ctrl``, which the script
 empties first, with ``WORK_HOME`` pointing there, so nothing of the flow is copied into the project and nothing is
 written into ``$FLOW_HOME``.
@@ -304,7 +304,9 @@ written into ``$FLOW_HOME``.
    * - hold margin
      - ``HOLD_SLACK_MARGIN = 0.1`` ns
    * - floorplan
-     - ``CORE_UTILIZATION = 45``, square, 4 um margin, ``PLACE_DENSITY = 0.60``
+     - ``CORE_UTILIZATION = 45``, square, 4 um margin, ``PLACE_DENSITY = 0.60``, one site of padding either side
+       of every cell in placement, which cut pin access and detailed routing by a quarter
+       (``doc/design_notes/flow-cost.md``)
    * - threads
      - ``NUM_CORES = 2`` for every step, fixed so that the routed result does not depend on the machine
    * - corner report
@@ -341,7 +343,7 @@ a phase-window flop that takes the other clock as data, or the asynchronous set 
      - false path
      - asserted asynchronously and released through a synchroniser in each domain
 
-Results of ``signoff sim signoff/sampling_clock.toml flow --corner tt`` on commit ``9792b37``:
+Results of ``signoff sim signoff/sampling_clock.toml flow --corner tt`` on commit ``78c2947``:
 
 .. list-table::
    :header-rows: 1
@@ -351,22 +353,26 @@ Results of ``signoff sim signoff/sampling_clock.toml flow --corner tt`` on commi
      - fast
      - judged
    * - setup slack, ns
-     - 1.216
-     - 4.176
-     - 1.216 (``logic_setup``, at least 0)
+     - 1.034
+     - 4.183
+     - 1.034 (``logic_setup``, at least 0)
    * - hold slack, ns
-     - 0.372
-     - 0.163
-     - 0.163 (``logic_hold``, at least 0)
-   * - router violations after the last iteration
+     - 0.383
+     - 0.170
+     - 0.170 (``logic_hold``, at least 0)
+   * - violations
      -
      -
-     - 0 (``logic_route``, at most 0), and no antenna violation
+     - 0 (``logic_route``, at most 0): router 0 after its last iteration, antenna check 0, KLayout DRC 0
 
-The die is 228.4 um square (0.052 mm2). After repair the core holds 2552 cells of 24574 um2, 51 % of the core
-area, with 296 flops, 69 clock buffers and inverters and 161 repair buffers. The slow corner's longest paths run
-from the Gray synchroniser through the Gray-to-binary chain and the slip arithmetic into the sequencer, and the
-flow's repair after global routing started from -1.225 ns there (``doc/design_notes/flow-setup-slow-corner.md``).
+``route_violations`` is the sum of the detailed router's count after its last iteration (which must agree with
+its DRC report), the nets that the antenna check after routing still finds, and the markers of the KLayout DRC
+deck of the platform on the final GDS.
+
+The die is 228.4 um square (0.052 mm2). After repair the core holds 2568 cells of 24789 um2, 52 % of the core
+area, with 296 flops, 72 clock buffers and inverters and 174 repair buffers. The slow corner's longest paths run
+from the Gray synchroniser through the Gray-to-binary chain and the slip arithmetic into the sequencer. The flow's
+repair after global routing started from -1.555 ns on 34 endpoints (``doc/design_notes/flow-setup-slow-corner.md``).
 
 The same bench runs the two reset cases and ``cold_start_tt`` of the logic bench on the synthesised netlist
 (``1_2_yosys.v``) and on the routed one (``6_final.v``), with the PDK's cell models in Icarus
@@ -375,7 +381,9 @@ so that the zero-delay clock tree cannot race the data. An unknown output after 
 case fails the bench with no figure. In the run above all six passed, and the cold start locked at 36.86 us on
 band 2 and trim 9 on both netlists, as on the RTL. These cases belong to the flow bench because the netlists exist
 only after the flow, and the logic bench must stay quick to run on the RTL alone. With one flop of ``band``
-changed to a flop without reset in a copy of ``6_final.v``, all three cases failed on ``band`` reading ``10X``.
+changed to a flop without reset in a copy of the routed netlist of an earlier run, all three cases failed on
+``band`` reading ``10X``.
 
-The run took 919 s of wall time and 1536 CPU-s with two threads on a loaded machine. Pin access alone, once for
-global and once for detailed routing, took 4.8 and 5.7 CPU-minutes, and the router's iterations 10.9.
+The run took 831 s of wall time and 1279 CPU-s (21.3 CPU-minutes) with two threads on a machine shared with
+ngspice runs. Routing took most of it: pin access ran twice (206 CPU-s before global routing and 174 in the detailed
+router), the router's five iterations took 539 CPU-s and the KLayout DRC 90 CPU-s.

@@ -139,13 +139,14 @@ def drc_items(text):
 def run_flow(work):
     shutil.rmtree(work, ignore_errors=True)
     work.mkdir(parents=True)
-    flow_home = os.environ.get("FLOW_HOME")
+    flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     if not flow_home or not (Path(flow_home) / "Makefile").is_file():
         raise FlowError("FLOW_HOME does not name the stock flow")
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", f"FLOW_VARIANT={VARIANT}",
                f"NUM_CORES={THREADS}", str(work / "logs" / PLATFORM / DESIGN / VARIANT / "6_report.log"), "drc"]
+    environment = dict(os.environ, PDK_ROOT=os.environ.get("PDK_ROOT", "/opt/pdk"))
     with open(work / "flow.log", "w") as log:
-        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, env=environment)
     if result.returncode != 0:
         tail = (work / "flow.log").read_text(errors="replace").splitlines()[-20:]
         raise FlowError("the flow stopped with exit code {}:\n{}".format(result.returncode, "\n".join(tail)))
@@ -179,7 +180,8 @@ def gate_level(work):
         failures, cases, entries = logic.run_netlist(work / "gate" / Path(name).stem, results / name)
         for entry in entries:
             first_line = entry["message"].splitlines()[0] if entry["message"] else ""
-            print(f"{name} case {entry['case']:24s} {entry['result']} {first_line}".rstrip())
+            notes = ", ".join(f"{key} {value}" for key, value in entry["notes"].items() if key != "registers")
+            print(f"{name} case {entry['case']:24s} {entry['result']} {first_line}  {notes}".rstrip())
         if failures:
             failed.append(f"{failures} of {cases} cases on {name}")
     if failed:

@@ -10,8 +10,12 @@ chain, the difference `fb_seen - fb_seen_last`, the slip sum and its clamp, and 
 In the first run (45 % utilisation) the timing repair after global routing started from a worst setup slack of
 -1.225 ns on 30 endpoints, with the global router's parasitics. The flow's own repair (15 cells sized up, 4 buffers,
 8 pin swaps) ended at +0.007 ns. After detailed routing the extraction gave +1.216 ns at the slow corner and
-+4.176 ns at the fast corner. A run at 30 % utilisation started its repair at -1.170 ns, because the longer
-wires of the larger die cost as much as they save in congestion.
++4.176 ns at the fast corner. A run at 30 % utilisation started its repair at -1.170 ns, so the larger die did not
+relieve these paths.
+
+With one site of cell padding, as the flow now runs (commit `78c2947`), the repair in the floorplan started at
+-1.731 ns on 32 endpoints before any wire, the one after global routing at -1.555 ns on 34 endpoints and ended at
++0.027 ns, and the extraction gave +1.034 ns at the slow corner and +4.183 ns at the fast one.
 
 ## Fix
 
