@@ -145,8 +145,14 @@ def results_table(entries, failures, cases, cpu_s, revision, command):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, sources=SOURCES, defines=None, cases=None):
+def run(folder, sources=SOURCES, defines=None, cases=None, build_args=("-Wall",)):
     """Builds and runs the bench on the given sources: every declared case, or the named ones."""
+    declared = declared_cases(TEST_FILE)
+    if cases is not None:
+        unknown = [name for name in cases if name not in declared]
+        if unknown:
+            raise BenchError(f"the bench declares no case {unknown}")
+        declared = list(cases)
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise BenchError(f"{tool} is not on PATH")
@@ -163,19 +169,13 @@ def run(folder, sources=SOURCES, defines=None, cases=None):
 
     runner = get_runner("icarus")
     runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build", timescale=("1ps", "1ps"),
-                 defines=defines or {}, build_args=["-Wall"] if defines is None else [], always=True,
+                 defines=defines or {}, build_args=list(build_args), always=True,
                  log_file=folder / "build.log")
     python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     runner.test(test_module=TEST_MODULE, hdl_toplevel=TOP, build_dir=folder / "sim_build", test_dir=folder,
                 results_xml=str(results), seed=SEED, log_file=folder / "sim.log", testcase=cases,
                 extra_env={"LOGIC_RESULTS": str(records), "PYTHONPATH": python_path, "PYTHONDONTWRITEBYTECODE": "1"})
 
-    declared = declared_cases(TEST_FILE)
-    if cases is not None:
-        unknown = [name for name in cases if name not in declared]
-        if unknown:
-            raise BenchError(f"the bench declares no case {unknown}")
-        declared = list(cases)
     entries = read_records(records)
     failures, cases = tally(declared, reported_cases(results), entries)
     return failures, cases, [entries[name] for name in declared]
@@ -188,7 +188,7 @@ def run_netlist(folder, netlist, cases=GATE_CASES):
     missing = [str(path) for path in [netlist, *models] if not path.is_file()]
     if missing:
         raise BenchError(f"no {', '.join(missing)}")
-    return run(folder, [SOURCES[0], *models, netlist], CELL_DEFINES, cases)
+    return run(folder, [SOURCES[0], *models, netlist], CELL_DEFINES, cases, build_args=())
 
 
 def main(arguments=None):

@@ -57,3 +57,17 @@ def test_missing_or_garbled_records_fail(tmp_path):
         logic.read_records(garbled)
     with pytest.raises(logic.BenchError):
         logic.reported_cases(tmp_path / "results.xml")
+
+
+def test_a_gate_level_run_names_only_declared_cases(tmp_path):
+    with pytest.raises(logic.BenchError, match="declares no case"):
+        logic.run(tmp_path, cases=["cold_start_tt", "no_such_case"])
+
+
+def test_a_gate_level_run_needs_its_netlist(tmp_path):
+    with pytest.raises(logic.BenchError, match="6_final.v"):
+        logic.run_netlist(tmp_path, tmp_path / "6_final.v")
+
+
+def test_the_gate_level_cases_are_declared():
+    assert set(logic.GATE_CASES) <= set(logic.declared_cases(logic.TEST_FILE))
