@@ -343,7 +343,8 @@ a phase-window flop that takes the other clock as data, or the asynchronous set 
      - false path
      - asserted asynchronously and released through a synchroniser in each domain
 
-Results of ``signoff sim signoff/sampling_clock.toml flow --corner tt`` on commit ``78c2947``:
+Results of ``signoff sim signoff/sampling_clock.toml flow --corner tt`` on commits ``78c2947`` and ``a93311d``,
+which printed the same figures:
 
 .. list-table::
    :header-rows: 1
@@ -378,12 +379,14 @@ The same bench runs the two reset cases and ``cold_start_tt`` of the logic bench
 (``1_2_yosys.v``) and on the routed one (``6_final.v``), with the PDK's cell models in Icarus
 (``sampling_clock.logic.run_netlist``). The models are functional, and every flop has 100 ps from clock to output
 so that the zero-delay clock tree cannot race the data. An unknown output after reset fails a case, and a failed
-case fails the bench with no figure. In the run above all six passed, and the cold start locked at 36.86 us on
+case fails the bench with no figure. In both runs all six passed, and the cold start locked at 36.86 us on
 band 2 and trim 9 on both netlists, as on the RTL. These cases belong to the flow bench because the netlists exist
 only after the flow, and the logic bench must stay quick to run on the RTL alone. With one flop of ``band``
 changed to a flop without reset in a copy of the routed netlist of an earlier run, all three cases failed on
 ``band`` reading ``10X``.
 
-The run took 831 s of wall time and 1279 CPU-s (21.3 CPU-minutes) with two threads on a machine shared with
-ngspice runs. Routing took most of it: pin access ran twice (206 CPU-s before global routing and 174 in the detailed
-router), the router's five iterations took 539 CPU-s and the KLayout DRC 90 CPU-s.
+The run on ``78c2947`` took 831 s of wall time and 1279 CPU-s (21.3 CPU-minutes) with two threads on a machine
+shared with ngspice runs. Routing took most of it: pin access ran twice (206 CPU-s before global routing and 174 in
+the detailed router), the router's five iterations took 539 CPU-s and the KLayout DRC 90 CPU-s. The run on ``a93311d``,
+on the same machine at another time, took 1025 s and 1588 CPU-s (26.5 CPU-minutes), so the bench's cost moves by
+a quarter between runs.
