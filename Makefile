@@ -44,8 +44,9 @@ test: deps
 	$(PYTHON) -m pytest -q tests
 
 # The loop bench at tt, run directly so that its progress shows: signoff sim prints a bench's output only at the end
-loop: deps netlists
-	$(PYTHON) -m sampling_clock.loop --transistors all --corner tt --out build/loop
+loop: deps netlists layout
+	signoff extract signoff/ilfd.toml ilfd
+	$(PYTHON) -m sampling_clock.loop --transistors all --ilfd build/extracted/ilfd.spice --corner tt --out build/loop
 
 signoff: deps netlists layout
 	@mkdir -p build

@@ -21,14 +21,22 @@ class BenchError(Exception):
     pass
 
 
-def cell_text(transistors, netlist=None):
-    """The leaf cells: the sign-off netlist with its drawn fingers merged, or xschem netlists and behavioural stand-ins."""
+def cell_text(transistors, netlist=None, extracted=None):
+    """The leaf cells: the sign-off netlist with its drawn fingers merged, or xschem netlists and behavioural stand-ins,
+    with any block of `extracted` (block to netlist) taken from its extraction, fingers merged."""
     if netlist is not None:
         return fingers.merge(Path(netlist).read_text())
+    extracted = extracted or {}
     lines = []
-    if set(BLOCKS) - set(transistors):
+    if set(BLOCKS) - set(transistors) - set(extracted):
         lines.append(f".include {ROOT}/spice/behavioural/digital.spice")
     for block in BLOCKS:
+        if block in extracted:
+            path = Path(extracted[block])
+            if not path.exists():
+                raise BenchError(f"{path} is missing: run make layout, then signoff extract signoff/ilfd.toml {block}")
+            lines.append(fingers.merge(path.read_text()).rstrip())
+            continue
         if block in transistors:
             path = ROOT / "build/netlist" / f"{block}.spice"
             if not path.exists():

@@ -376,6 +376,7 @@ def main(argv=None):
     parser.add_argument("--transistors", default=None, help="comma-separated blocks as transistors, the rest behavioural (outside sign-off)")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="build/loop")
+    parser.add_argument("--ilfd", default=None, help="the drawn ILFD's extraction in place of its schematic (outside sign-off)")
     arguments = parser.parse_args(argv)
 
     given = bench.signoff() if arguments.transistors is None else None
@@ -387,7 +388,8 @@ def main(argv=None):
         if unknown := set(transistors) - set(BLOCKS) - {"all"}:
             parser.error(f"unknown blocks: {sorted(unknown)}")
         header = standalone_header(process, vdd, temp)
-        cells = cell_text(BLOCKS if "all" in transistors else transistors)
+        extracted = {"ilfd": arguments.ilfd} if arguments.ilfd else None
+        cells = cell_text(BLOCKS if "all" in transistors else transistors, extracted=extracted)
         corner = arguments.corner
         folder = Path(arguments.out)
         standalone_init(folder)
