@@ -16,6 +16,9 @@ all: netlists
 deps:
 	@command -v ngspice >/dev/null && command -v xschem >/dev/null && command -v magic >/dev/null \
 	  && command -v signoff >/dev/null || { echo "ngspice, xschem, magic and signoff must be on PATH"; exit 1; }
+	@command -v openroad >/dev/null && command -v yosys >/dev/null && command -v klayout >/dev/null \
+	  && test -f "$${FLOW_HOME:-/opt/orfs/flow}/Makefile" \
+	  || { echo "the logic's flow needs openroad, yosys and klayout on PATH and OpenROAD-flow-scripts in FLOW_HOME"; exit 1; }
 	$(PYTHON) -m pip install -q -r requirements.txt
 
 # NETLISTS
