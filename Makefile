@@ -8,7 +8,7 @@ CONFIGS := signoff/sampling_clock.toml signoff/ilfd.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout deps test loop logic signoff check plots swaps clean
+.PHONY: all netlists layout deps test loop logic signoff check plots swaps crossings clean
 
 all: netlists
 
@@ -75,6 +75,12 @@ swaps: deps netlists
 
 plots: deps
 	$(PYTHON) doc/plots/make_plots.py
+
+# Each block's shortest bench and the model at the crossings, three ngspice runs at a time; results in
+# build/crossings/results.txt
+crossings: deps netlists layout
+	signoff extract $(CONFIG) ilfd
+	$(PYTHON) -m sampling_clock.crossings run
 
 clean:
 	rm -rf build
