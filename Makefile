@@ -76,11 +76,13 @@ swaps: deps netlists
 plots: deps
 	$(PYTHON) doc/plots/make_plots.py
 
-# Each block's shortest bench and the model at the crossings, three ngspice runs at a time; results in
-# build/crossings/results.txt
+# Each block's shortest bench and the model at the crossings, three ngspice runs at a time. The results go to
+# build/crossings/results.txt and the tables of doc/crossings.rst; a failed run or a missed limit fails the target.
 crossings: deps netlists layout
 	signoff extract $(CONFIG) ilfd
-	$(PYTHON) -m sampling_clock.crossings run
+	$(PYTHON) -m sampling_clock.crossings run; status=$$?; \
+	$(PYTHON) -m sampling_clock.crossings table build/crossings/results.txt doc/crossings.rst || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -216,3 +216,16 @@ def test_held_loop_reports_a_band_that_misses():
     assert figures["cold_band"] != figures["hot_band"]
     assert "misses 1.440 GHz" in trouble
     assert "vctrl_held_v" not in figures
+
+
+def test_tables_keep_the_text_above_the_marker(tmp_path):
+    document = tmp_path / "crossings.rst"
+    document.write_text("Crossings\n=========\n\nOur notes.\n\n" + crossings.MARKER + "\n\nold table\n")
+    crossings.write_tables(CASES / "crossings_results.txt", document, "abcdef12")
+    text = document.read_text()
+    assert text.startswith("Crossings\n=========\n\nOur notes.\n\n" + crossings.MARKER)
+    assert "old table" not in text and "``abcdef12``" in text
+    assert "1.4496 (miss, at most 1.4 (phase_window_delay))" in text
+    assert "no value for start_us" in text
+    with pytest.raises(CrossingError, match="no status line"):
+        crossings.write_tables(CASES / "crossings_results_cut.txt", document, "abcdef12")
