@@ -81,7 +81,7 @@ plots: deps
 crossings: deps netlists layout
 	signoff extract $(CONFIG) ilfd
 	$(PYTHON) -m sampling_clock.crossings run; status=$$?; \
-	$(PYTHON) -m sampling_clock.crossings table build/crossings/results.txt doc/crossings.rst || status=1; \
+	$(PYTHON) -m sampling_clock.crossings table doc/crossings.rst build/crossings/results.txt || status=1; \
 	exit $$status
 
 clean:

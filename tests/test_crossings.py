@@ -229,3 +229,16 @@ def test_tables_keep_the_text_above_the_marker(tmp_path):
     assert "no value for start_us" in text
     with pytest.raises(CrossingError, match="no status line"):
         crossings.write_tables(CASES / "crossings_results_cut.txt", document, "abcdef12")
+
+
+def test_plan_orders_jobs_and_their_needs():
+    chosen = crossings.choose_crossings(SIGNOFF)
+    holds = crossings.hold_pairs(SIGNOFF, chosen)
+    jobs = crossings.plan_jobs(["ss_cold"], holds, crossings.BENCHES, ["ss", "ss_cold"], ["ss_cold"])
+    by_name = {(job.crossing, job.bench): job for job in jobs}
+    assert by_name[("ss_cold", "ilfd")].needs == (("ss_cold", "vco"),)
+    assert by_name[("ss_cold", "outbuf")].needs == (("ss_cold", "vddc"),)
+    assert by_name[("ss_cold", "supply")].needs == (("ss_cold", "model"),)
+    assert by_name[("ss_hold", "hold")].needs == (("ss_cold", "model"), ("ss", "model"))
+    assert min(jobs, key=lambda job: job.priority).bench == "vco"
+    assert by_name[("ss_cold", "vco")].priority < by_name[("ss_cold", "ilfd")].priority
