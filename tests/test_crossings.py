@@ -238,7 +238,7 @@ def test_plan_orders_jobs_and_their_needs():
     by_name = {(job.crossing, job.bench): job for job in jobs}
     assert by_name[("ss_cold", "ilfd")].needs == (("ss_cold", "vco"),)
     assert by_name[("ss_cold", "outbuf")].needs == (("ss_cold", "vddc"),)
-    assert by_name[("ss_cold", "supply")].needs == (("ss_cold", "model"),)
+    assert by_name[("ss_cold", "supply")].needs == (("ss_cold", "model"), ("ss_cold", "step"))
     assert by_name[("ss_hold", "hold")].needs == (("ss_cold", "model"), ("ss", "model"))
     assert min(jobs, key=lambda job: job.priority).bench == "vco"
     assert by_name[("ss_cold", "vco")].priority < by_name[("ss_cold", "ilfd")].priority
