@@ -289,6 +289,13 @@ PLAN_LIMITS = {
     "hold.bandwidth_held_mhz": [(1, 3, "spec: bandwidth")],
     "hold.phase_margin_held_deg": [(50, None, "spec: phase_margin")],
     "hold.icp_r_held_relative": [(0.9, 1.1, "plan: Icp R within 10 % of nominal (R7)")],
+    "supply.supply_dj_pp_ps": [(None, 10, "supply_dj")],
+    "model_long_start.bandwidth_mhz": [(1, 3, "bandwidth")],
+    "model_long_start.phase_margin_deg": [(50, None, "phase_margin")],
+    "model_long_start.lock_time_us": [(None, 40, "lock_time")],
+    "model_long_start.icp_r_relative": [(0.9, 1.1, "plan: Icp R within 10 % of nominal (R7)")],
+    "step.bandwidth_lock_mhz": [(1, 3, "bandwidth, at the lock point only")],
+    "step.phase_margin_lock_deg": [(50, None, "phase_margin, at the lock point only")],
 }
 
 
@@ -709,8 +716,10 @@ def rst_table(header, rows):
     return lines
 
 
-def tables(runs, commit):
-    """The results as rst tables, one for each bench, with every figure and failure."""
+def tables(runs, commit, limits=None):
+    """The results as rst tables, one for each bench, with every figure and failure. A figure that a limit bears on
+    and that its run did not judge is judged here."""
+    limits = {**spec_limits(), **PLAN_LIMITS} if limits is None else limits
     names = []
     for name, _ in runs:
         if name not in names:
@@ -733,6 +742,8 @@ def tables(runs, commit):
             for name in here:
                 value = runs[(name, bench)]["figures"].get(figure)
                 verdict = [item for item in runs[(name, bench)]["verdicts"] if item[0] == figure]
+                if not verdict and value is not None:
+                    verdict = [item for item in verdicts(bench, {figure: value}, limits)]
                 cell = "" if value is None else f"{value:.5g}"
                 if verdict:
                     cell += " " + ", ".join(f"({item[3]}, {item[2]})" for item in verdict)
@@ -740,7 +751,8 @@ def tables(runs, commit):
             rows.append(row)
         rows.append(["status"] + [runs[(name, bench)]["status"] for name in here])
         rows.append(["failures"] + ["; ".join(runs[(name, bench)]["failures"]) or "none" for name in here])
-        rows.append(["CPU s"] + [f"{runs[(name, bench)]['cpu_s']:.0f}" for name in here])
+        rows.append(["CPU s"] + ["not recorded" if runs[(name, bench)]["cpu_s"] is None
+                                 else f"{runs[(name, bench)]['cpu_s']:.0f}" for name in here])
         lines += rst_table(["figure", *here], rows) + [""]
     return lines
 

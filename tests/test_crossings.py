@@ -255,3 +255,14 @@ def test_held_run_needs_two_whole_fits(tmp_path):
     assert result["troubles"] == [f"not run: no whole fit under {tmp_path / 'ss_cold'}"]
     assert crossings.fitted_params(tmp_path / "ss") == tmp_path / "ss" / "model" / "params.json"
     assert crossings.fitted_params(tmp_path / "ff") is None
+
+
+def test_tables_judge_a_figure_its_run_left_unjudged(tmp_path):
+    results = tmp_path / "results.txt"
+    results.write_text("ff_hot\tsupply\tfigure\tsupply_dj_pp_ps\t12.5\nff_hot\tsupply\tstatus\tran\n"
+                       "ss\tsupply\tfigure\tsupply_dj_pp_ps\t8.5\nss\tsupply\tstatus\tran\n")
+    document = tmp_path / "crossings.rst"
+    crossings.write_tables([results], document, "abcdef12")
+    text = document.read_text()
+    assert "12.5 (miss, at most 10 (supply_dj))" in text
+    assert "8.5 (met, at most 10 (supply_dj))" in text
