@@ -444,18 +444,22 @@ def model_cells(folder):
     return "\n".join(lines) + "\n"
 
 
-def model_figures(params):
+def model_figures(params, figures=None):
+    """Loop figures of fitted parameters; the lock point's come first, so that they stay in figures when a later
+    step fails."""
     from sampling_clock import model
 
-    figures = {}
+    figures = {} if figures is None else figures
     vlock, kvco = params.lock_point()
     unity, margin = model.loop_figures(params)
-    judged = model.judged_loop(params)
     up, down = params.pump_a(vlock)
+    figures.update({"bandwidth_lock_mhz": unity / 1e6, "phase_margin_lock_deg": margin,
+                    "icp_r_relative": icp_r_relative(params, up, down), "vctrl_lock_v": vlock,
+                    "kvco_mhz_per_v": kvco / 1e6, "lock_band": params.lock_band(), "lock_trim": params.lock_trim})
+    judged = model.judged_loop(params)
     low, high = model.lock_range_v(params)
     figures.update({
         "bandwidth_mhz": judged["bandwidth_hz"] / 1e6, "phase_margin_deg": judged["phase_margin_deg"],
-        "bandwidth_lock_mhz": unity / 1e6, "phase_margin_lock_deg": margin,
         "bandwidth_low_gain_mhz": judged["bandwidth_low_hz"] / 1e6,
         "bandwidth_high_gain_mhz": judged["bandwidth_high_hz"] / 1e6,
         "icp_r_relative": icp_r_relative(params, up, down),
@@ -536,8 +540,16 @@ def model_main(name, corner, folder, start_run=None):
         blocks.vco_start_run = long_start_run(blocks, start_run)
     params, _ = blocks.fit(header(corner), model_cells(folder), corner.vdd, name, folder / "blocks")
     params.to_json(folder / "params.json")
-    for figure, value in model_figures(params).items():
-        print(f"{figure} = {value:.6g}")
+    print_figures(params)
+
+
+def print_figures(params):
+    figures = {}
+    try:
+        model_figures(params, figures)
+    finally:
+        for figure, value in figures.items():
+            print(f"{figure} = {value:.6g}")
 
 
 STEP_TRIM = 8          # the transistor loop's preset trim at every corner
@@ -587,12 +599,15 @@ def supply_main(name, corner, folder):
         print(f"{figure} = {value:.6g}")
 
 
-def held_loop(cold, hot):
+def held_loop(cold, hot, cold_lock_high_hz=None):
     """Calibrate with the cold parameters, then hold the band and trim and lock with the hot ones.
 
     Returns the figures and the reason the held loop failed to lock, or None."""
     from sampling_clock import model
 
+    if cold_lock_high_hz is not None:
+        cold = copy.deepcopy(cold)
+        cold.lock_high_hz = cold_lock_high_hz
     calibration = model.cold_start(cold, 1)
     band, trim = calibration["band"], calibration["trim"]
     figures = {"cold_band": band, "cold_trim": trim, "cold_vctrl_v": calibration["vctrl_v"], "hot_band": hot.lock_band(),
@@ -631,10 +646,10 @@ def held_loop(cold, hot):
     return figures, None
 
 
-def hold_main(cold_path, hot_path):
+def hold_main(cold_path, hot_path, cold_lock_high_hz=None):
     from sampling_clock import model
 
-    figures, trouble = held_loop(model.Params.from_json(cold_path), model.Params.from_json(hot_path))
+    figures, trouble = held_loop(model.Params.from_json(cold_path), model.Params.from_json(hot_path), cold_lock_high_hz)
     for figure, value in figures.items():
         print(f"{figure} = {value:.6g}")
     if trouble:
@@ -979,11 +994,13 @@ def last_line(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Shortest benches and the model at the crossings of the corners")
-    parser.add_argument("action", nargs="?", default="run", choices=("run", "list", "model", "hold", "supply", "step", "table"))
+    parser.add_argument("action", nargs="?", default="run", choices=("run", "list", "model", "hold", "supply", "step", "figures", "table"))
     parser.add_argument("names", nargs="*", help="model and supply: a corner or crossing; hold: cold and hot "
                         "params.json; table: the document, then results files")
     parser.add_argument("--results", default="results.txt", help="run: name of the results file in the out folder")
     parser.add_argument("--commit", help="table: the commit of the run, if not the present one")
+    parser.add_argument("--cold-lock-high", type=float, help="hold: the cold ILFD lock range's top, Hz, from the "
+                        "ilfd deck, where the fit's two-step bisection leaves it at 1.44 GHz")
     parser.add_argument("--start-run", type=float, help="model: length of the fit's VCO start run, s")
     parser.add_argument("--long-start", nargs="*", help="run: crossings whose model fit takes a longer VCO start run")
     parser.add_argument("--step", nargs="*", help="run: crossings that take the model's step fit, where its whole "
@@ -1029,7 +1046,14 @@ def main(argv=None):
         if arguments.action == "hold":
             if len(arguments.names) != 2:
                 raise CrossingError("hold takes the cold and the hot params.json")
-            return hold_main(*arguments.names)
+            return hold_main(*arguments.names, arguments.cold_lock_high)
+        if arguments.action == "figures":
+            if len(arguments.names) != 1:
+                raise CrossingError("figures takes one params.json")
+            from sampling_clock import model
+
+            print_figures(model.Params.from_json(arguments.names[0]))
+            return 0
         return run_all(Path(arguments.out), arguments.only, arguments.benches, arguments.results, arguments.step,
                        arguments.long_start)
     except (CrossingError, ValueError, OSError) as error:
