@@ -76,12 +76,21 @@ swaps: deps netlists
 plots: deps
 	$(PYTHON) doc/plots/make_plots.py
 
-# Each block's shortest bench and the model at the crossings, three ngspice runs at a time. The results go to
-# build/crossings/results.txt and the tables of doc/crossings.rst; a failed run or a missed limit fails the target.
+# Each block's shortest bench and the model at the crossings, three ngspice runs at a time. The second pass refits
+# the model with a longer VCO start run where the fit's own run ends too soon and adds the supply and held runs; the
+# third gives the figures of that refit and holds it with the deck's ILFD lock range. The results go to
+# build/crossings/results*.txt and the tables of doc/crossings.rst; a failed run or a missed limit fails the target.
+CROSSINGS := $(PYTHON) -m sampling_clock.crossings
+
 crossings: deps netlists layout
 	signoff extract $(CONFIG) ilfd
-	$(PYTHON) -m sampling_clock.crossings run; status=$$?; \
-	$(PYTHON) -m sampling_clock.crossings table doc/crossings.rst build/crossings/results.txt || status=1; \
+	status=0; \
+	$(CROSSINGS) run || status=1; \
+	$(CROSSINGS) run --benches model_long_start hold supply --long-start ss_cold ff_rc_high \
+	  --results results_extra.txt || status=1; \
+	$(CROSSINGS) run --benches none --figures ss_cold --deck-lock ss_hold --results results_refit.txt || status=1; \
+	$(CROSSINGS) table doc/crossings.rst $(addprefix build/crossings/,results.txt results_extra.txt results_refit.txt) \
+	  || status=1; \
 	exit $$status
 
 clean:

@@ -224,7 +224,7 @@ def test_tables_keep_the_text_above_the_marker(tmp_path):
     crossings.write_tables(CASES / "crossings_results.txt", document, "abcdef12")
     text = document.read_text()
     assert text.startswith("Crossings\n=========\n\nOur notes.\n\n" + crossings.MARKER)
-    assert "old table" not in text and "``abcdef12``" in text
+    assert "old table" not in text and "(commit abcdef12)" in text
     assert "1.4496 (miss, at most 1.4 (phase_window_delay))" in text
     assert "no value for start_us" in text
     with pytest.raises(CrossingError, match="no status line"):
@@ -266,3 +266,16 @@ def test_tables_judge_a_figure_its_run_left_unjudged(tmp_path):
     text = document.read_text()
     assert "12.5 (miss, at most 10 (supply_dj))" in text
     assert "8.5 (met, at most 10 (supply_dj))" in text
+
+
+def test_deck_lock_hold_and_refigured_fit_are_planned(tmp_path):
+    chosen = crossings.choose_crossings(SIGNOFF)
+    holds = crossings.hold_pairs(SIGNOFF, chosen)
+    jobs = crossings.plan_jobs([], {}, (), figures=["ss_cold"], deck_lock=["ss_hold"], pairs=holds)
+    assert [(job.crossing, job.bench) for job in jobs] == [("ss_cold", "model_figures"), ("ss_hold_deck_lock", "hold")]
+    assert ("ss_cold", "model_long_start") in jobs[1].needs and ("ss", "model") in jobs[1].needs
+    (tmp_path / "results.txt").write_text((CASES / "crossings_results.txt").read_text())
+    assert crossings.deck_figure(tmp_path, "ss_cold", "window", "delay_ns") == pytest.approx(1.44964)
+    assert crossings.deck_figure(tmp_path, "ss_cold", "ilfd", "lock_high_ghz") is None
+    result = crossings.figures_job(tmp_path / "ff", tmp_path / "ff" / "model_figures")
+    assert result["troubles"] == [f"not run: no fit under {tmp_path / 'ff'}"]

@@ -17,7 +17,9 @@ At ss, 1.71 V, 85 C with low resistors and capacitors the model bench's figures 
 
 The same happens at the ff sign-off corner, where a 2 mV segment (0.863 to 0.865 V) reads 56.1 MHz/V against 77 to 88 MHz/V either side. That segment sets the bandwidth of 1.084 MHz there, which the README gives as the ff figure of the `bandwidth` row (the model's fit here reproduces it). At ff and 85 C with low passives a 3 mV segment reads 64.2 MHz/V against 75.6 to 77.3 MHz/V either side.
 
-Without the short segments the margin at this crossing is 53.5 degrees or more over the lock range and the bandwidth 1.26 to 1.52 MHz, both inside their rows, so this is a fault of the measurement and not of the loop.
+At ss and -40 C with high passives (the fit with the longer start run, `build/crossings/ss_cold/model_long_start`) a 2 mV segment from 1.017 to 1.019 V falls by 0.6 MHz, so `range_gains` stops with "band 1's tuning curve falls somewhere in its lock range" and that fit has no judged bandwidth, margin or lock time. Its lock point gives 1.742 MHz and 55.35 degrees.
+
+Without the short segments the margin at ss and 85 C with low passives is 53.5 degrees or more over the lock range and the bandwidth 1.26 to 1.52 MHz, both inside their rows, so this is a fault of the measurement and not of the loop.
 
 ## Proposed fix
 

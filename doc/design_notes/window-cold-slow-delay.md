@@ -18,7 +18,18 @@ The high-resistance poly has a positive temperature coefficient (tc1 = 0.51e-3 p
 
 The spread over all the corners and crossings now runs from 0.796 ns (ff sign-off corner) to 1.450 ns, a ratio of 1.82 against the 2.0 that the row allows, so a centred cell fits with about 4 % margin at each end.
 
-The bench's fb level comes from the supply (1.50 V at 1.71 V), while the vddc bench at the same crossing gives 1.36 V under its 6 mA load. The crossing run is therefore optimistic about the fb swing.
+Scratch runs of the same deck through the crossings script separate the two parts (fb level 1.50 V unless given):
+
+| run | `delay_ns` |
+|---|---|
+| ss, 1.71 V, 85 C, R and C high (sign-off ss) | 1.261 |
+| ss, 1.71 V, 27 C, R and C high | 1.336 |
+| ss, 1.71 V, -40 C, R and C nominal | 1.255 |
+| ss, 1.71 V, -40 C, R and C high | 1.450 |
+| the same, fb level 1.42 V | 1.467 |
+| the same, fb level 1.361 V (vddc bench at the crossing) | 1.485 |
+
+The bench's fb level comes from the supply (1.50 V at 1.71 V), while the vddc bench at the same crossing gives 1.361 V under its 6 mA load, so the crossing run is optimistic about the fb cell by up to 35 ps.
 
 ## Proposed fix
 
