@@ -238,8 +238,7 @@ def test_plan_orders_jobs_and_their_needs():
     by_name = {(job.crossing, job.bench): job for job in jobs}
     assert by_name[("ss_cold", "ilfd")].needs == (("ss_cold", "vco"),)
     assert by_name[("ss_cold", "outbuf")].needs == (("ss_cold", "vddc"),)
-    assert by_name[("ss_cold", "supply")].needs == (
-        ("ss_cold", "model"), ("ss_cold", "model_long_start"), ("ss_cold", "step"))
+    assert by_name[("ss_cold", "supply")].needs == (("ss_cold", "model"), ("ss_cold", "model_long_start"))
     assert by_name[("ss_hold", "hold")].needs == (
         ("ss_cold", "model"), ("ss_cold", "model_long_start"), ("ss", "model"), ("ss", "model_long_start"))
     assert min(jobs, key=lambda job: job.priority).bench == "vco"
@@ -249,8 +248,6 @@ def test_plan_orders_jobs_and_their_needs():
 def test_held_run_needs_two_whole_fits(tmp_path):
     (tmp_path / "ss" / "model").mkdir(parents=True)
     (tmp_path / "ss" / "model" / "params.json").write_text((CASES / "params_ss.json").read_text())
-    (tmp_path / "ss_cold" / "step").mkdir(parents=True)
-    (tmp_path / "ss_cold" / "step" / "params.json").write_text((CASES / "params_ss.json").read_text())
     result = crossings.hold_job(tmp_path / "ss_cold" / "model", tmp_path / "ss" / "model", tmp_path / "ss_hold" / "hold")
     assert result["troubles"] == [f"not run: no whole fit under {tmp_path / 'ss_cold'}"]
     assert crossings.fitted_params(tmp_path / "ss") == tmp_path / "ss" / "model" / "params.json"
