@@ -78,7 +78,8 @@ plots: deps
 
 # Each block's shortest bench and the model at the crossings, three ngspice runs at a time. The second pass refits
 # the model with a longer VCO start run where the fit's own run ends too soon and adds the supply and held runs; the
-# third gives the figures of that refit and holds it with the deck's ILFD lock range. The results go to
+# third gives the figures of that refit, holds it with the deck's ILFD lock range and reruns the supply runs where
+# they had not settled. The results go to
 # build/crossings/results*.txt and the tables of doc/crossings.rst; a failed run or a missed limit fails the target.
 CROSSINGS := $(PYTHON) -m sampling_clock.crossings
 
@@ -88,7 +89,8 @@ crossings: deps netlists layout
 	$(CROSSINGS) run || status=1; \
 	$(CROSSINGS) run --benches model_long_start hold supply --long-start ss_cold ff_rc_high \
 	  --results results_extra.txt || status=1; \
-	$(CROSSINGS) run --benches none --figures ss_cold --deck-lock ss_hold --results results_refit.txt || status=1; \
+	$(CROSSINGS) run --benches none --figures ss_cold --deck-lock ss_hold --long-settle ss_cold \
+	  --results results_refit.txt || status=1; \
 	$(CROSSINGS) table doc/crossings.rst $(addprefix build/crossings/,results.txt results_extra.txt results_refit.txt) \
 	  || status=1; \
 	exit $$status

@@ -89,11 +89,11 @@ How the runs are made
 The results come from three runs on the circuits of commit ``33c647d``: the whole set (``results.txt``, started at
 ``71ca9db``; the fit and held processes it started read the script as committed later, up to ``6e5a89e``, whose fit
 and held run are the same), a second pass for the refitted model, the supply runs and the held runs
-(``results_extra.txt``, ``6e5a89e``), and a third for the refit's figures and its held run with the deck's lock range
-(``results_refit.txt``, ``b417386e``). The passes were started by hand with the commands that ``make crossings`` now runs, after ``make netlists layout``
+(``results_extra.txt``, ``6e5a89e``), and a third for the refit's figures, its held run with the deck's lock range
+and the supply runs with a longer settle (``results_refit.txt``, ``1e1dc599``). The passes were started by hand with the commands that ``make crossings`` now runs, after ``make netlists layout``
 and the extraction. Every figure is from the schematic blocks with the extracted ILFD, or from the model fitted to them
-where the bench is ``model``, ``supply`` or ``hold``. The three runs took 231 CPU-minutes in all on a shared machine,
-and the scratch runs named below about 10 more.
+where the bench is ``model``, ``supply`` or ``hold``. The three passes took 212.3, 25.3 and 5.7 CPU-minutes on a shared
+machine, and the scratch runs named below about 10 more.
 
 Results against the rows
 ------------------------
@@ -170,7 +170,7 @@ mismatch rows were not run at the crossings.
      - 35.71
      - 35.78 (the same fit)
    * - ``supply_dj`` (at most 10 ps pp, model)
-     - **no figure**
+     - 4.50 (300 ns settle)
      - 9.09
      - 8.78
      - 3.05
@@ -233,7 +233,9 @@ changed.
 - The model fit stopped at ``ss_cold`` and ``ff_rc_high`` because its 320 ns VCO start run ends too soon there. Both
   were refitted with a 640 ns start run (``model_long_start``). ``doc/design_notes/model-fit-start-cold.md``.
 - The supply runs at ``ss_cold`` refused their run: an output delay still drifts 4.34 ps a ripple period after the
-  40 ns settle, against 2 ps. No supply DJ figure exists there (same note).
+  40 ns settle, against 2 ps. With the edge run settled for 300 ns (``supply_long_settle``, the third pass) they give
+  4.50 ps pp, of which 3.23 ps is the outputs' own edge modulation and 1.26 ps the VCO's (pushing 5.8 MHz/V). Same
+  note.
 - ``benches/blocks/tspc.sp`` at ``ss_cold`` (``vddc`` 1.361 V): the chain divides by 16 at 720 MHz from every forced
   state and at 300 MHz, but miscounts at 1.0 GHz, the first step of its highest-frequency search, so ``fmax_ghz`` is
   printed as 0 and its failed measures are recorded as failures. Scratch runs with finer steps give 0.95 GHz at
@@ -265,8 +267,8 @@ What was not run
 ----------------
 
 - The mismatch samples of the ilfd and window benches, and the transistor loop, at the crossings.
-- The supply DJ at ``ss_cold`` (refused, above), and the model's judged bandwidth, margin and lock time there
-  (stopped by the short segment). The lock point's figures are given instead.
+- The model's judged bandwidth, margin and lock time at ``ss_cold`` (stopped by the short segment). The lock point's
+  figures are given instead.
 - Crossings with resistors and capacitors apart from each other (``hl``, ``lh``), which sign-off does not allow on
   this kit.
 
@@ -275,7 +277,7 @@ What was not run
 Generated tables
 ----------------
 
-Written by ``python3 -m sampling_clock.crossings table`` from ``build/crossings/results.txt``, ``build/crossings/results_extra.txt``, ``build/crossings/results_refit.txt`` (commit 71ca9db to 6e5a89e, 6e5a89e and b417386e), a later file's run taking the place of an earlier one's. Figures are as printed by each bench. A judged figure carries its limit and verdict. CPU seconds are those of the bench's processes on a shared machine.
+Written by ``python3 -m sampling_clock.crossings table`` from ``build/crossings/results.txt``, ``build/crossings/results_extra.txt``, ``build/crossings/results_refit.txt`` (commit 71ca9db to 6e5a89e, 6e5a89e and 1e1dc599), a later file's run taking the place of an earlier one's. Figures are as printed by each bench. A judged figure carries its limit and verdict. CPU seconds are those of the bench's processes on a shared machine.
 
 ``vco``
 ~~~~~~~
@@ -1697,6 +1699,33 @@ Written by ``python3 -m sampling_clock.crossings table`` from ``build/crossings/
      - 136
      - 141
 
+``supply_long_settle``
+~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold
+   * - ``band``
+     - 1
+   * - ``supply_dj_edge_pp_ps``
+     - 3.2326
+   * - ``supply_dj_pp_ps``
+     - 4.4955 (met, at most 10 (supply_dj))
+   * - ``supply_dj_vco_pp_ps``
+     - 1.2629
+   * - ``vco_pushing_mhz_per_v``
+     - 5.7773
+   * - ``vctrl_v``
+     - 1.005
+   * - status
+     - ran
+   * - failures
+     - none
+   * - CPU s
+     - 332
+
 ``hold``
 ~~~~~~~~
 
@@ -1770,5 +1799,5 @@ Written by ``python3 -m sampling_clock.crossings table`` from ``build/crossings/
    * - CPU s
      - 5
      - 6
-     - 5
+     - 6
 

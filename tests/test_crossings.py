@@ -268,8 +268,11 @@ def test_tables_judge_a_figure_its_run_left_unjudged(tmp_path):
 def test_deck_lock_hold_and_refigured_fit_are_planned(tmp_path):
     chosen = crossings.choose_crossings(SIGNOFF)
     holds = crossings.hold_pairs(SIGNOFF, chosen)
-    jobs = crossings.plan_jobs([], {}, (), figures=["ss_cold"], deck_lock=["ss_hold"], pairs=holds)
-    assert [(job.crossing, job.bench) for job in jobs] == [("ss_cold", "model_figures"), ("ss_hold_deck_lock", "hold")]
+    jobs = crossings.plan_jobs([], {}, (), figures=["ss_cold"], deck_lock=["ss_hold"], pairs=holds,
+                               long_settle=["ss_cold"])
+    assert [(job.crossing, job.bench) for job in jobs] == [
+        ("ss_cold", "supply_long_settle"), ("ss_cold", "model_figures"), ("ss_hold_deck_lock", "hold")]
+    jobs = jobs[1:]
     assert ("ss_cold", "model_long_start") in jobs[1].needs and ("ss", "model") in jobs[1].needs
     (tmp_path / "results.txt").write_text((CASES / "crossings_results.txt").read_text())
     assert crossings.deck_figure(tmp_path, "ss_cold", "window", "delay_ns") == pytest.approx(1.44964)

@@ -21,5 +21,5 @@ Lengthen the start run of `vco_start_run` to 640 ns. Its CPU time doubles (45 to
 
 ## Other runs too short or too coarse at these crossings
 
-- The supply runs (`supply.sensitivities`) at ss and -40 C refused their run: an output delay still drifts 4.34 ps a ripple period after their 40 ns settle, against 2 ps. The model's supply DJ there was not taken. A longer settle at that crossing would show it.
+- The supply runs (`supply.sensitivities`) at ss and -40 C refused their run: an output delay still drifts 4.34 ps a ripple period after their 40 ns settle, against 2 ps. With the edge run settled for 300 ns before the same 2.1 ripple periods (`supply_long_settle` in the crossings script, a copy of the two runs that differs only in that settle) the drift is within its limit and the supply DJ is 4.50 ps pp. The same change in `supply.py` at the cold crossings would cost about 200 more CPU-seconds a run.
 - The fit's two-step bisection of the ILFD lock range reads its top as 1.44 GHz at ss and -40 C (locked at 1.44 GHz, not at 2.32 or 1.88 GHz), where the ilfd deck finds 1.7175 GHz. With that bound the model's ring sits at the edge of its lock range at the lock point, and the cold start at this crossing did not lock within 8 windows. A third bisection step would try 1.66 GHz, inside the deck's range. The held run in `doc/crossings.rst` takes the deck's 1.7175 GHz for this reason.
