@@ -82,18 +82,20 @@ How the runs are made
   loop figures come from ``model.loop_figures`` and ``model.judged_loop``. The held run calibrates with the cold
   parameters (``model.cold_start``, band and trim search as the logic runs them), then holds that band and trim in a
   ``model.Pll`` with the hot parameters and locks it. Its bandwidth and margin are taken at the held band's lock point
-  with the pump current there. ``supply.sensitivities`` then gives the supply DJ at each crossing's lock point.
+  with the pump current there. ``supply.sensitivities`` then gives the supply DJ at each crossing's lock point, with
+  a longer settle of its edge run at ``ss_cold``.
 - Three processes run at a time, each ngspice run on one thread. Every figure is the bench's own printed value, and a
   missing figure, a failed measure, a refusal or a non-zero exit is recorded as a failure.
 
-The results come from three runs on the circuits of commit ``33c647d``: the whole set (``results.txt``, started at
-``71ca9db``; the fit and held processes it started read the script as committed later, up to ``6e5a89e``, whose fit
-and held run are the same), a second pass for the refitted model, the supply runs and the held runs
-(``results_extra.txt``, ``6e5a89e``), and a third for the refit's figures, its held run with the deck's lock range
-and the supply runs with a longer settle (``results_refit.txt``, ``1e1dc599``). The passes were started by hand with the commands that ``make crossings`` now runs, after ``make netlists layout``
-and the extraction. Every figure is from the schematic blocks with the extracted ILFD, or from the model fitted to them
-where the bench is ``model``, ``supply`` or ``hold``. The three passes took 212.3, 25.3 and 5.7 CPU-minutes on a shared
-machine, and the scratch runs named below about 10 more.
+The results come from three passes of ``make crossings``: the whole set (``results.txt``, started at ``71ca9db``; the
+fit and held processes it started read the script as committed later, up to ``6e5a89e``, whose fit and held run are
+the same), a second pass for the refitted model, the supply runs and the held runs (``results_extra.txt``,
+``6e5a89e``), and a third for the refit's figures, its held run with the deck's lock range and the supply runs with a
+longer settle (``results_refit.txt``, ``1e1dc599``), all on the circuits of ``33c647d``. The passes were started by
+hand with the commands that ``make crossings`` now runs, after ``make netlists layout`` and the extraction. Every
+figure is from the schematic blocks with the extracted ILFD, or from the model fitted to them where the bench is
+``model``, ``supply`` or ``hold``. The three passes took 212.3, 25.3 and 5.7 CPU-minutes on a shared machine, and the
+scratch runs named below about 10 more.
 
 Results against the rows
 ------------------------
