@@ -8,7 +8,7 @@ CONFIGS := signoff/sampling_clock.toml signoff/ilfd.toml
 LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout deps test loop logic flow signoff check plots swaps power clean
+.PHONY: all netlists layout deps test loop logic flow signoff check plots swaps power crossings clean
 
 all: netlists
 
@@ -88,6 +88,25 @@ power: deps netlists layout
 
 plots: deps
 	$(PYTHON) doc/plots/make_plots.py
+
+# Each block's shortest bench and the model at the crossings, three ngspice runs at a time. The second pass refits
+# the model with a longer VCO start run where the fit's own run ends too soon and adds the supply and held runs; the
+# third gives the figures of that refit, holds it with the deck's ILFD lock range and reruns the supply runs where
+# they had not settled. The results go to
+# build/crossings/results*.txt and the tables of doc/crossings.rst; a failed run or a missed limit fails the target.
+CROSSINGS := $(PYTHON) -m sampling_clock.crossings
+
+crossings: deps netlists layout
+	signoff extract $(CONFIG) ilfd
+	status=0; \
+	$(CROSSINGS) run || status=1; \
+	$(CROSSINGS) run --benches model_long_start hold supply --long-start ss_cold ff_rc_high \
+	  --results results_extra.txt || status=1; \
+	$(CROSSINGS) run --benches none --figures ss_cold --deck-lock ss_hold --long-settle ss_cold \
+	  --results results_refit.txt || status=1; \
+	$(CROSSINGS) table doc/crossings.rst $(addprefix build/crossings/,results.txt results_extra.txt results_refit.txt) \
+	  || status=1; \
+	exit $$status
 
 clean:
 	rm -rf build
