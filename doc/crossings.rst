@@ -226,7 +226,7 @@ changed.
   locks, and its lock range covers the VCO's bands there, but the top of that range (1.7175 GHz) is under the plan's
   2.04 GHz. ``vddc`` is 1.361 V at this crossing. ``doc/design_notes/ilfd-trim-reach-cold.md``.
 - ``lock_high_ghz`` under the plan's 2.04 GHz at ``ss_rc_low`` too (1.995 GHz), the same search grid as at the ss
-  sign-off corner (``ilfd_lock_high_ss`` in ``signoff/pending``).
+  sign-off corner at the time (see "Changes after the runs").
 - ``phase_window_delay`` at ``ss_cold``: 1.450 ns, and 1.485 ns with the fb level at the vddc bench's 1.361 V
   (scratch run). ``doc/design_notes/window-cold-slow-delay.md``.
 - ``bandwidth`` and ``phase_margin`` at ``ss_rc_low``: set by a 1 mV segment of the fitted tuning curve, a fault of
@@ -246,6 +246,50 @@ changed.
   ``cp_dummy_tracking``) is 39.5, 54.3, 37.2 and 34.0 mV from ``vctrl`` at ``ss_cold``, ``ff_hot``, ``ss_rc_low`` and
   ``ff_rc_high``. At ``ff_hot`` the worst is a 5 ns DN-only pulse at 0.4 V, and it is still 50.7 mV at 0.6 V.
   ``doc/design_notes/cp-dummy-crossings.md``.
+
+Changes after the runs
+----------------------
+
+Two faults of the benches that the crossings showed were mended afterwards. Neither was rerun at the crossings.
+
+- The model's range gains now take the slope of tuning segments at least 15 mV long, merging closer readings
+  (``spread_points`` in ``sampling_clock/model.py``). Judged again with that code, the fitted parameters of the
+  crossing runs above give (model, no new simulation):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - fit
+       - ``bandwidth``, MHz (1 to 3)
+       - range, MHz
+       - ``phase_margin``, deg (at least 50)
+     * - ``ss_cold`` (``model_long_start``)
+       - 1.051
+       - 1.051 to 1.767
+       - 55.14
+     * - ``ff_hot``
+       - 1.245
+       - 1.245 to 1.428
+       - 55.17
+     * - ``ss_rc_low``
+       - 1.260
+       - 1.260 to 1.517
+       - 53.53
+     * - ``ff_rc_high`` (``model_long_start``)
+       - 1.180
+       - 1.180 to 1.839
+       - 58.36
+     * - ss sign-off corner
+       - 1.161
+       - 1.161 to 1.472
+       - 58.76
+     * - ff sign-off corner
+       - 1.168
+       - 1.168 to 1.592
+       - 54.73
+
+- The ilfd bench's high lock search now tries 2.04 GHz before it bisects (``doc/design_notes/ilfd-dac-range.md``),
+  so the ``ss_rc_low`` figure of 1.995 GHz above came from the older search.
 
 Other figures against the plan
 ------------------------------
@@ -269,8 +313,8 @@ What was not run
 ----------------
 
 - The mismatch samples of the ilfd and window benches, and the transistor loop, at the crossings.
-- The model's judged bandwidth, margin and lock time at ``ss_cold`` (stopped by the short segment). The lock point's
-  figures are given instead.
+- The model's judged lock time at ``ss_cold`` (the fit stopped on the short segment in that pass). Its bandwidth and
+  margin, judged afterwards from the same fit, are under "Changes after the runs".
 - Crossings with resistors and capacitors apart from each other (``hl``, ``lh``), which sign-off does not allow on
   this kit.
 

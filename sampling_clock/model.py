@@ -11,6 +11,7 @@ TRIMS = 16
 SUBSTEP = 0.5e-9    # longest step of the phase integration while the filter moves
 TIME_TOLERANCE = 1e-15
 BANDWIDTH_HZ = (1e6, 3e6)           # limits of the unity-gain frequency, to pick the nearer one
+GAIN_SPAN_V = 15e-3                 # shortest tuning segment whose slope is a gain
 
 
 def _placeholder_bands():
@@ -474,11 +475,26 @@ def lock_range_v(params, band=None):
     return float(inside[0]), float(inside[-1])
 
 
+def spread_points(vctrl_points, frequency, span=GAIN_SPAN_V):
+    """Tuning points at least span apart: the first, each next one that far on, and the last in place of a closer one."""
+    kept = [0]
+    for index in range(1, len(vctrl_points)):
+        if vctrl_points[index] - vctrl_points[kept[-1]] >= span:
+            kept.append(index)
+    if kept[-1] != len(vctrl_points) - 1:
+        if len(kept) > 1:
+            kept[-1] = len(vctrl_points) - 1
+        else:
+            kept.append(len(vctrl_points) - 1)
+    return vctrl_points[kept], frequency[kept]
+
+
 def range_gains(params, band=None):
     """VCO gains in Hz/V over the lock range: the lock point's own and the slope of every curve segment in the range."""
     band = params.lock_band() if band is None else band
     low, high = lock_range_v(params, band)
     vctrl_points, frequency = (numpy.asarray(values, dtype=float) for values in params.bands[band])
+    vctrl_points, frequency = spread_points(vctrl_points, frequency)
     slopes = numpy.diff(frequency) / numpy.diff(vctrl_points)
     touching = (vctrl_points[1:] > low) & (vctrl_points[:-1] < high)
     gains = [float(value) for value in slopes[touching]]

@@ -200,6 +200,27 @@ def test_bandwidth_is_judged_at_the_end_nearer_its_limit():
     assert high > 2.5e6 and judged["bandwidth_hz"] == pytest.approx(high)
 
 
+
+@pytest.mark.parametrize("offset_hz", [30e3, -30e3])
+def test_a_segment_of_a_few_mv_gives_no_gain(offset_hz):
+    params = stepped_params(60e6, 60e6)
+    vctrl = [-10.0, 0.7, 0.9, 0.901, 1.1, 10.0]
+    params.bands[3] = [vctrl, [1.44e9 + 80e6 * (v - 0.9) for v in vctrl]]
+    params.bands[3][1][3] += offset_hz
+    params.kvco_hz_per_v = 80e6
+    gains = model.range_gains(params, 3)
+    assert gains == pytest.approx([80e6] * len(gains), rel=2e-3)
+    params.bands[3][0][3] = 0.92    # the same reading 20 mV on is a segment of its own
+    params.bands[3][1][3] = 1.44e9 + 80e6 * 0.02 + 40e6 * 0.02
+    assert max(model.range_gains(params, 3)) == pytest.approx(120e6, rel=1e-3)
+
+
+def test_spread_points_keeps_both_ends():
+    vctrl, frequency = model.spread_points(numpy.array([0.4, 0.405, 0.5, 0.6, 0.61]), numpy.arange(5.0))
+    assert list(vctrl) == [0.4, 0.5, 0.61] and list(frequency) == [0.0, 2.0, 4.0]
+    vctrl, _ = model.spread_points(numpy.array([0.4, 0.41]), numpy.arange(2.0))
+    assert list(vctrl) == [0.4, 0.41]
+
 # PHASE STEP
 def test_phase_step_settles_as_the_second_order_loop():
     r = 4e3

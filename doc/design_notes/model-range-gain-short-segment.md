@@ -24,3 +24,9 @@ Without the short segments the margin at ss and 85 C with low passives is 53.5 d
 ## Proposed fix
 
 In `range_gains`, merge tuning points closer than the reading's resolution before taking slopes (for example 20 mV, the lock step), or take each gain over at least that span around the point. The judged figures must still come from the worst gain over the lock range. A test with two readings 1 mV apart and 30 kHz off the line must give the line's gain. This is in `sampling_clock/model.py`, so it was not changed here.
+
+## Fix
+
+`range_gains` now takes its slopes from tuning points at least 15 mV apart (`spread_points`, `GAIN_SPAN_V`): a reading closer than that to the last kept point is dropped, and the last point of the curve replaces a kept point closer than 15 mV to it. The lock step's 20 mV segment still counts. `tests/test_model.py` gives a straight curve with a reading 1 mV on and 30 kHz off the line, in both signs, which must give the line's gain, and a reading 20 mV on that must count.
+
+Judged again from the fitted parameters (model, no new simulation): at ss, 85 C with low passives 1.260 MHz and 53.53 degrees; at ss, -40 C with high passives 1.051 MHz and 55.14 degrees; at the ff sign-off corner of the clean-clone run of eabfa78 1.168 MHz and 54.73 degrees, against 1.084 MHz and 54.19 degrees before. The tt and ss sign-off figures do not move (1.212 MHz and 55.75 degrees, 1.161 MHz and 58.76 degrees).
