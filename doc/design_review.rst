@@ -432,3 +432,81 @@ benches. Each row names the check or run that covers its fix.
      - minor
      - Open. The loop and model benches merge the fingers (the loop fell from 132 to 111 CPU-minutes).
      - ``signoff_cost`` in ``signoff/pending``
+
+Flow, crossings and release
+---------------------------
+
+Found while the logic went through the stock OpenROAD flow, the crossings were run (``make crossings``,
+``doc/crossings.rst``), the benches were given one ngspice runner and the datasheet was written. Each row names the
+test or run that covers its fix, or says "open".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - The logic's slow-corner paths from the Gray synchroniser through the slip arithmetic to the sequencer start
+       at -1.555 ns of setup slack in the repair after global routing.
+     - minor
+     - None in the RTL: the stock flow's repair closes them, with about 1 ns left of the 22.2 ns period
+       (``doc/design_notes/flow-setup-slow-corner.md``). A longer chain there needs a register after the
+       synchroniser.
+     - ``flow`` bench (``setup_slack_ns`` 1.034, ``hold_slack_ns`` 0.170, ``route_violations`` 0)
+   * - E2
+     - The flow's per-corner slack hook failed on a command this OpenSTA lacks, and the failed step left its log
+       behind, so ``make`` took the step as done and a rerun read no figure.
+     - minor
+     - The hook uses ``worst_slack -corner``, and ``flow/run.py`` starts from an empty folder and trusts only the
+       flow's exit code (``doc/design_notes/flow-corner-slack-report.md``).
+     - ``tests/test_flow.py`` (missing, cut and untimed reports fail); ``flow`` bench
+   * - E3
+     - The model judged ``bandwidth`` and ``phase_margin`` on the slope of tuning segments 1 to 3 mV long, between
+       readings of different runs. One set the ff bandwidth to 1.084 MHz (56.1 MHz/V against 77 to 88 either
+       side), and at ss, 85 C with low passives one failed both rows (0.654 MHz, 46.66 degrees).
+     - serious
+     - Slopes are taken over tuning points at least 15 mV apart
+       (``doc/design_notes/model-range-gain-short-segment.md``).
+     - ``tests/test_model.py`` (a 1 mV reading 30 kHz off a line, both signs); ``model`` bench at every corner
+   * - E4
+     - A stand-alone run of the loop deck wrote table rows whose printed time repeated the row before (steps under
+       the printed resolution at an edge), and the table reader refused them. The loop bench reads its table the
+       same way.
+     - minor
+     - A row whose time repeats the one before is dropped; time running back still fails.
+     - ``tests/test_waveform.py``
+   * - E5
+     - The Python benches had four ngspice runners with different log checks (the loop's caught only ``Error`` and
+       its own failure lines), three parsers of ``name = value`` lines, two CPU readings, and the model imported
+       simulation code around a circle of imports.
+     - minor
+     - One runner, ``sampling_clock/ngspice.py``, with the strictest check of the four. The model holds only its
+       equations and its bench moved to ``model_bench.py``. Every deck text is unchanged
+       (``doc/design_notes/bench-runner.md``).
+     - ``tests/test_ngspice.py``, ``tests/test_imports.py``; 81 decks compared before and after; ``loop``,
+       ``model`` and ``pump`` at tt with the same figures
+   * - E6
+     - ``make loop`` ran for about 35 minutes without a word, and under ``signoff sim`` ngspice reports no
+       simulated time.
+     - minor
+     - ``make loop`` extracts the drawn ILFD (``signoff extract``) and runs the loop bench directly at tt on it,
+       printing the simulated time every minute.
+     - ``tests/test_ngspice.py`` (progress reading), ``tests/test_bench.py``; a run of ``make loop``
+   * - E7
+     - At ss, 1.71 V, -40 C with high passives the ILFD trim ends on code 15 (``trim_reach``), the phase-window
+       delay is 1.450 ns (``phase_window_delay``, at most 1.4) and the TSPC divider miscounts at 1.0 GHz; at the
+       cold crossings the model fit's VCO start run and the supply runs' settle are too short.
+     - serious
+     - Open. Causes and proposed fixes are in ``doc/design_notes/ilfd-trim-reach-cold.md``,
+       ``window-cold-slow-delay.md``, ``tspc-cold-fmax.md`` and ``model-fit-start-cold.md``.
+     - ``crossing_trim_reach``, ``crossing_window_delay``, ``crossing_tspc_fmax`` and ``crossing_model_runs`` in
+       ``signoff/pending``
+   * - E8
+     - The pump's dummy node is 34 to 54 mV from ``vctrl`` at the crossings, against the plan's 20 mV.
+     - minor
+     - Open, with the corner figures (``doc/design_notes/cp-dummy-crossings.md``).
+     - ``cp_dummy_tracking`` in ``signoff/pending``
