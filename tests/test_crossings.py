@@ -85,17 +85,26 @@ def test_header_takes_the_passive_corner_apart_from_the_transistors(tmp_path):
         crossings.header(Corner("nokit", 1.8, 27))
 
 
-def test_block_deck_takes_the_crossing():
+@pytest.fixture
+def netlists(tmp_path, monkeypatch):
+    """A project root with the one netlist that the block case includes, so the test needs no build."""
+    (tmp_path / "build/netlist").mkdir(parents=True)
+    (tmp_path / "build/netlist/bias.spice").write_text(".subckt bias\n.ends\n")
+    monkeypatch.setattr(crossings, "ROOT", tmp_path)
+    return tmp_path
+
+
+def test_block_deck_takes_the_crossing(netlists):
     text = (CASES / "crossings_block.sp").read_text()
     deck = crossings.block_deck(text, Corner("ss", 1.71, -40, "high", "high"), vddc=1.452)
     assert deck.splitlines()[0] == "small block testbench"
     assert ".param vsup=1.71 tcorner=-40" in deck
     assert ".param vddc=1.452 vdd_step=0" in deck
     assert "sky130.lib.spice" not in deck and "parameters_res_nom" not in deck
-    assert f".include {crossings.ROOT / 'build/netlist/bias.spice'}" in deck or "bias.spice is missing" in deck
+    assert f".include {netlists / 'build/netlist/bias.spice'}" in deck
 
 
-def test_block_deck_refuses_what_it_cannot_set():
+def test_block_deck_refuses_what_it_cannot_set(netlists):
     text = (CASES / "crossings_block.sp").read_text()
     with pytest.raises(CrossingError, match="no vddc level"):
         crossings.block_deck(text, SIGNOFF["ss"])
