@@ -19,18 +19,14 @@ gate, and only the last inverter of each output chain sits on VDD.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of eabfa78 on 2026-12-21, with `../shared`
+Every figure below comes from one run of `.ci/run` on a clean clone of 3aff80a on 2026-12-21, with `../shared`
 read-only beside it, an empty `HOME` and `CI=true`: `signoff run signoff/sampling_clock.toml` and `signoff run
 signoff/ilfd.toml`. The ILFD is simulated from the extraction of its layout (Magic, capacitance only) and every other
-block from its schematic. That run was not green. `signoff/ilfd.toml` ended `SIGNOFF PASS`, but
-`signoff/sampling_clock.toml` ended `SIGNOFF FAIL` on three rows that are not on the pending list: `lock_corners` and
-`model_agreement` at ss, where the loop had not settled within its 2.2 us, and `vco_start` at tt and ff, where the
-vco bench's charge check refused its lock figures. The repair of that check came after the run and was checked by
-single-bench runs at tt and ff only (`doc/design_notes/vco-charge-drift.md`). A longer loop run at ss was void, so
-`lock_corners` and `model_agreement` at ss are now pending (`doc/design_notes/loop-ss-settling.md`). In the run, all four planted faults were caught: with `ilfd_stage_swap` the quadrature error read 57.5, 42.9 and 105.3 degrees at tt, ss and ff, with `filter_resistor` the margin read 15.2 to 21.6 degrees, with `band_search` 21 of the 30 logic cases failed, and `injection_width` failed LVS of the drawn ILFD. Rows marked "model" come from the edge-by-edge model
-(`sampling_clock/model.py`) fitted to transistor block runs at the same corner, and the jitter is an estimate.
-Corners: tt (1.8 V, 27 C), ss (1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Rows that are
-not met, and parts not built yet, are listed with their reasons in `signoff/pending`.
+block from its schematic. The first run ended `SIGNOFF FAIL` and the second `SIGNOFF PASS`. The first failed on the four rows of the vco bench alone: at each corner the vco deck was stopped by the sign-off's 30-minute allowance for a deck, because a stand-alone `make loop` ran beside the sign-off and loaded the machine beyond its 8 cores. Every other row passed, and all four planted faults were caught: with `ilfd_stage_swap` the quadrature error read 42.9 to 105.3 degrees, with `filter_resistor` the margin read 15.2 to 21.6 degrees, with `band_search` 21 of the 30 logic cases failed, and `injection_width` failed LVS of the drawn ILFD. The vco bench now has a 60-minute allowance (commit a2db616), and the vco rows below come from `signoff sim signoff/sampling_clock.toml vco -j 3` on a clean clone of that commit (run `vco_check`, schematic with the extracted ILFD as its load), not from the whole sign-off. Rows marked "model" come from the edge-by-edge model (`sampling_clock/model.py`)
+fitted to transistor block runs at the same corner, and the jitter is an estimate. Corners: tt (1.8 V, 27 C), ss
+(1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Figures of the plan and of the review that
+are not met, and the misses found at the crossings (`doc/crossings.rst`), are listed with their reasons in
+`signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same rows with their sources.
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
@@ -46,15 +42,15 @@ not met, and parts not built yet, are listed with their reasons in `signoff/pend
 | `duty_mismatch` | at most 2 %, 16 samples | 0.97 worst | | | ilfd | met |
 | `ilfd_drawn_quadrature` (`signoff/ilfd.toml`) | at most 3 deg | 0.085 | 0.062 | 0.117 | ilfd_core | met (extracted ILFD alone) |
 | `lock_time` | at most 40 us | 35.9 | 35.7 | 35.5 | model | met (worst of 8 starting phases) |
-| `bandwidth` | 1 to 3 MHz | 1.21 | 1.16 | 1.08 | model | met (end of the lock range nearer a limit) |
-| `phase_margin` | at least 50 deg | 55.8 | 58.8 | 54.2 | model | met (worst gain of the lock range, varactor lag included) |
-| `lock_typical` | at most 50 ps | 20.6 | | | loop | met |
-| `lock_corners` | at most 50 ps | 20.6 | not settled | 18.6 | loop | not met at ss: still moving 9.0 ps a window at the end of 2.2 us (pending, `doc/design_notes/loop-ss-settling.md`) |
-| `model_agreement` | at most 20 % | 5.9 | 12.6 | 5.8 | loop | not met at ss: the loop bench refused its unsettled run there, so the figure printed at ss was not taken (pending) |
+| `bandwidth` | 1 to 3 MHz | 1.21 | 1.16 | 1.17 | model | met (end of the lock range nearer a limit) |
+| `phase_margin` | at least 50 deg | 55.8 | 58.8 | 54.7 | model | met (worst gain of the lock range, varactor lag included) |
+| `lock_typical` | at most 50 ps | 21.4 | | | loop | met |
+| `lock_corners` | at most 50 ps | 21.4 | 15.0 | 18.6 | loop | met |
+| `model_agreement` | at most 20 % | 5.9 | 12.6 | 5.8 | loop | met |
 | `power` | at most 36 mW | 14.79 | (13.02) | (16.58) | loop | met (the row is at tt) |
 | `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 30 | | | logic | met (RTL around the model) |
-| `logic_setup`, `logic_hold`, `logic_route` | | | | | flow | not built |
-| `vco_start` (project) | at most 1.4 us | no value | 0.240 | no value | vco | failed at tt and ff in this run, which printed no lock figures there; met at 0.244 and 0.249 us in single runs with the repaired check (`doc/design_notes/vco-charge-drift.md`) |
+| `logic_setup`, `logic_hold`, `logic_route` | at least 0 ns, at least 0 ns, no violation | 1.034 ns, 0.170 ns, 0 | | | flow | met (stock OpenROAD flow on sky130hd, slow and fast corners in one run with a 5 % derate) |
+| `vco_start` (project) | at most 1.4 us | 0.244 | 0.240 | 0.249 | vco | met |
 | `trim_direction` (project) | at least 1 MHz | 33.3 | 24.2 | 42.7 | ilfd | met |
 | `trim_reach` (project) | codes 1 to 14 | 7 | 11 | 4 | ilfd | met |
 | `trim_reach_mismatch` (project) | codes 1 to 14, 16 samples | 6 to 9 | | | ilfd | met |
@@ -65,28 +61,28 @@ Other figures that the same benches print:
 
 | figure | tt | ss | ff | note |
 |---|---|---|---|---|
-| VCO gain at the lock point, MHz/V (vco bench, held `vctrl`) | refused | 72.8 | refused | plan 80 +-20 % |
-| lock band and `vctrl` for 1.44 GHz | refused | 1, 1.105 V | refused | inside 0.6 to 1.2 V |
-| varactor capacitance on `vctrl`, pF | refused | 2.07 | refused | inversion-mode slices; the model's C2 adds the 0.3 pF MIM and the pump |
+| VCO gain at the lock point, MHz/V (vco bench, held `vctrl`) | 83.7 | 72.8 | 85.9 | plan 80 +-20 % |
+| lock band and `vctrl` for 1.44 GHz | 2, 0.857 V | 1, 1.105 V | 4, 0.899 V | inside 0.6 to 1.2 V |
+| varactor capacitance on `vctrl`, pF | 2.71 | 2.07 | 2.60 | inversion-mode slices; the model's C2 adds the 0.3 pF MIM and the pump |
 | varactor lag pole and zero, MHz (model fit) | 6.00, 6.92 | 4.24, 4.67 | 7.82, 9.18 | gate networks of the slices |
 | margin and bandwidth at the lock point's own gain (model) | 56.2 deg, 1.46 MHz | 59.7 deg, 1.32 MHz | 55.4 deg, 1.53 MHz | printed beside the judged figures |
-| bandwidth at the lowest and highest gain of the lock range, MHz (model) | 1.21, 1.54 | 1.16, 1.47 | 1.08, 1.60 | |
+| bandwidth at the lowest and highest gain of the lock range, MHz (model) | 1.21, 1.54 | 1.16, 1.47 | 1.17, 1.59 | |
 | lock range in `vctrl`, V (model) | 0.68 to 1.10 | 0.66 to 1.14 | 0.70 to 1.06 | half a band step either side at the preset |
-| offset pickup 20 to 60 ns after a `vctrl` step, % | refused | 0.73 | refused | under 2 |
-| pushing, MHz/V | refused | -18.0 | refused | plan under 15 |
-| ILFD lock range, input GHz | below 0.4 to 2.37 | below 0.4 to 2.00 | below 0.4 to 2.73 | at least 0.84 to 2.04 |
+| offset pickup 20 to 60 ns after a `vctrl` step, % | 0.87 | 0.73 | 0.61 | under 2 |
+| pushing, MHz/V | -7.3 | -18.0 | -7.8 | plan under 15 |
+| ILFD lock range, input GHz | below 0.4 to 2.409 | below 0.4 to 2.040 | below 0.4 to 2.777 | at least 0.84 to 2.04; the high search tries 2.04 first |
 | ring free-running, codes 0 and 15, MHz | 409, 1014 | 325, 819 | 518, 1258 | a higher code is faster |
 | Icp R relative to nominal (model) | 1.020 | 1.008 | 1.017 | within +-10 % of 500 uA and 7.5 kohm |
 | supply DJ, VCO term and edge term, ps pp (model) | 3.03, 1.67 | 6.43, 2.15 | 2.11, 1.43 | 18 mV pp at 10 MHz on VDD |
 | pump UP and DN current at lock, uA (pump bench) | 512, 510 | 440, 438 | 602, 601 | |
 | pump bench static offset, ps, and `vctrl` drift, uV a cycle | 35.6, -3.07 | 36.0, -2.12 | 37.4, 7.15 | the bench fails at 10 uV a cycle or more |
-| loop `ngspice_minutes` | 34.5 | 30.7 | 36.8 | under 30 is the single-run form; see below |
-| loop `lock_drift_ps` | 2.04 | 8.98 | 0.10 | at most 5 |
-| loop outputs over the judged window: quadrature error, deg, and duty error, % | 0.13, 0.33 | refused | 0.11, 0.85 | |
+| loop `ngspice_minutes` | 52.0 | 48.8 | 52.5 | under 30 is the single-run form; see below |
+| loop `lock_drift_ps` | 0.00 | 2.04 | 0.02 | at most 5 |
+| loop outputs over the judged window: quadrature error, deg, and duty error, % | 0.13, 0.34 | 0.26, 0.86 | 0.10, 0.85 | |
 
 The transistor loop starts from its preset codes with `vctrl` at the pump's preset and a 1 ns reference phase
 step, in one ngspice run: the reference and `loop_en` are drawn at the first feedback edge after a 360 ns start.
-The PFD is held in reset until `loop_en` rises. The loop is judged over the last 10 reference cycles of the 2.2 us
+The PFD is held in reset until `loop_en` rises. The loop is judged over the last 10 reference cycles of the 2.8 us
 after `loop_en`, once the mean phase error moves less than 5 ps from one 10-cycle window to the next. The loop
 bench then fits the model at the same corner, with the varactor lag, starts it in the same state, and compares the
 phase error cycle by cycle (`model_phase.txt` in the run folder).
@@ -97,8 +93,8 @@ lock point, and `lock_time` at the worst of 8 starting phases of `loop_en` over 
 into the tuning response (`doc/design_notes/model-varactor-lag.md`). To hold the margin with both, the filter is
 R 7.5 kohm and C1 61.2 pF, R C1 being kept at 0.46 us (`doc/design_notes/lpf-margin-with-lag.md`).
 
-The jitter estimate at tt is 0.87 ps rms, split by source in `doc/plots/phase_noise.png` (plotted from the same
-run; `doc/design_notes/noise-estimate.md`). It is an estimate from `.noise` at the cycle's bias points and the impulse
+The jitter estimate at tt is 0.87 ps rms: the pump 0.74, the VCO 0.43, the filter resistor 0.11 and
+the assumed reference 0.09 (by source from `python3 -m sampling_clock.noise_table`, `doc/datasheet_noise.rst`) (`doc/plots/phase_noise.png`, `doc/design_notes/noise-estimate.md`). It is an estimate from `.noise` at the cycle's bias points and the impulse
 sensitivity function of 20 charge kicks, because ngspice has no periodic noise analysis.
 
 ## The drawn ILFD
@@ -114,37 +110,52 @@ reaches its bus on an equal stub. In the run above, `signoff/ilfd.toml` read an 
 ring runs at about 0.65 of its bare schematic, so the trim ladder's range was moved up to recentre the trim
 (`doc/design_notes/ilfd-dac-range.md`).
 
+## The logic's flow
+
+`pll_ctrl` goes through the stock OpenROAD flow on sky130hd by one script (`flow/run.py`, `flow/pll_ctrl/`), with
+the reference clock at 45 MHz, `fb` at 10 ns, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners
+repaired and timed in one run with a 5 % derate. In the run above the `flow` bench read 1.034 ns of
+setup slack (slow corner), 0.170 ns of hold slack (fast corner) and 0 router, antenna
+and KLayout DRC violations. The synthesised and the routed netlists pass the reset tests and the cold-start case
+of the logic bench in Icarus with the kit's cell models (`doc/pll_ctrl.rst`).
+
 ## Sign-off cost
 
-The two sign-off runs took 88.9 min and 366.4 CPU-minutes together on 8 cores, as `.ci/run`
-printed them (87.4 min and 362.7 CPU-minutes for `sampling_clock.toml`, 1.5 min and
+The two sign-off runs took 107.2 min and 481.8 CPU-minutes together on 8 cores, as `.ci/run`
+printed them (105.8 min and 478.1 CPU-minutes for `sampling_clock.toml`, 1.4 min and
 3.7 for `ilfd.toml`). With the drawn ILFD the bar for both together, faults included, is 83 CPU-minutes on
 the machine of this kind whose sign-off printed 83.4 CPU-minutes and whose loop bench took 7.8 ngspice minutes at tt.
 The design before the margin repairs (commit d139714), with its loop bench run alone at tt on this machine beside
 other runs (load 7 to 8 on 8 cores), printed 29.86 ngspice minutes, 3.83 times as long, so the bar here is 318
-CPU-minutes. The run is over it: 366.4 CPU-minutes is about 96 at the speed of the 83.4 machine. The vco and pump decks were made cheaper by keeping only the vectors they read and, in
+CPU-minutes. The run is over it: 481.8 CPU-minutes is about 126 at the speed of the 83.4 machine. It was made while a stand-alone `make loop` shared the machine (load 9 to 11 on 8 cores), which raised every bench's CPU time, and its three vco runs were stopped at 30 minutes each. The vco and pump decks were made cheaper by keeping only the vectors they read and, in
 the vco deck, shorter sweep slots, and the loop and model benches merge the extracted ILFD's parallel fingers
 (`doc/design_notes/signoff-cost.md`, `loop-extracted-ilfd.md`). The deck benches (`vco`, `ilfd`, `ilfd_core`) still
-simulate every drawn finger.
+simulate every drawn finger. Since the run of eabfa78 the loop runs 2.8 us after `loop_en` instead of 2.2 us (`doc/design_notes/loop-ss-settling.md`), and the logic's flow
+bench was added (`doc/design_notes/flow-cost.md`).
 
 Each bench's share of that run, as wall time of its run folders (each ngspice run is single-threaded, so this is
-close to its CPU time), with the CPU time the bench prints itself where it does:
+close to its CPU time), with the CPU time the bench prints itself where it does (the flow runs on two threads and
+prints its own):
 
 | bench | tt | ss | ff | 16 samples at tt | total, min |
 |---|---|---|---|---|---|
-| loop | 38.1 (37.5) | 34.4 (33.6) | 40.5 (39.7) |  | 110.7 |
-| model | 13.9 (13.5) | 9.7 (9.3) | 10.4 (10.3) |  | 33.2 |
-| vco | 26.2 | 25.1 | 25.1 |  | 76.4 |
-| pump | 9.4 (9.0) | 9.2 (8.9) | 10.6 (10.3) |  | 28.2 |
-| ilfd | 8.0 | 7.0 | 9.5 | 31.6 | 56.0 |
-| window | 0.2 | 0.2 | 0.2 | 3.0 | 3.5 |
-| logic | 2.9 |  |  |  | 2.9 |
-| fault `band_search` | 1.8 |  |  | | 1.8 |
-| fault `filter_resistor` | 14.8 (14.3) | 10.4 (9.9) | 11.3 (11.2) | | 35.4 |
-| fault `ilfd_stage_swap` | 4.8 | 4.1 | 6.9 | | 15.7 |
-| ilfd_core | 1.0 | 0.9 | 1.2 |  | 3.2 |
+| loop | 57.2 (53.5) | 52.4 (48.5) | 56.7 (51.8) |  | 153.8 |
+| model | 15.7 (13.8) | 11.4 (10.0) | 15.6 (13.7) |  | 37.5 |
+| vco | 14.9 | 14.1 | 15.5 |  | 44.6 |
+| pump | 11.1 (9.7) | 10.5 (9.2) | 11.2 (9.8) |  | 28.6 |
+| ilfd | 16.2 | 14.8 | 19.9 | 51.9 | 102.9 |
+| window | 0.3 | 0.2 | 0.2 | 4.3 | 5.0 |
+| logic | 5.4 |  |  |  | 5.4 |
+| flow | 23.0 (30.7) |  |  |  | 30.7 |
+| fault `band_search` | 1.9 |  |  | | 1.9 |
+| fault `filter_resistor` | 13.1 (12.9) | 9.5 (9.4) | 9.4 (9.4) | | 31.6 |
+| fault `ilfd_stage_swap` | 5.3 | 4.7 | 5.4 | | 15.4 |
+| ilfd_core | 1.0 | 1.0 | 1.2 |  | 3.2 |
 | fault `injection_width` |  |  |  | | 0.0 |
-| all bench runs | | | | | 366.8 |
+| all bench runs | | | | | 460.5 |
+
+The vco row is the last write of each stopped run, which ran 30 minutes; the separate `vco_check` run took about 25
+minutes a corner at three at a time. The ilfd samples and the loop ran while the machine was loaded beyond its cores.
 
 The loop bench's `ngspice_minutes` on this machine is over the 30 minutes a corner under which the specification
 lets the loop run whole on transistors. On the 83.4 machine the same bench took 7.8 minutes.
