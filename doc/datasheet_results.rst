@@ -1,9 +1,9 @@
 .. Generated file, do not edit.
-.. Made by: python3 doc/datasheet_tables.py /work/ci/main/build/signoff/sampling_clock/report.json /work/ci/main/build/signoff/ilfd/report.json --run 'clean-clone sign-off of eabfa78' --out doc/datasheet_results.rst
-.. From the clean-clone sign-off of eabfa78.
+.. Made by: python3 doc/datasheet_tables.py /work/ci/main/build/signoff/sampling_clock/report.json /work/ci/main/build/signoff/ilfd/report.json --run 'clean-clone sign-off of 3aff80a'
+.. From the clean-clone sign-off of 3aff80a.
 
-Every figure in these tables comes from the clean-clone sign-off of eabfa78 (``sampling_clock`` ended SIGNOFF FAIL, ``ilfd`` ended SIGNOFF PASS).
-25 of 31 rows are met. Not met: ``lock_corners``, ``model_agreement``, ``logic_setup``, ``logic_hold``, ``logic_route``, ``vco_start`` (project).
+Every figure in these tables comes from the clean-clone sign-off of 3aff80a (``sampling_clock`` ended SIGNOFF FAIL, ``ilfd`` ended SIGNOFF PASS).
+27 of 31 rows are met. Not met: ``vco_low``, ``vco_high``, ``vco_overlap``, ``vco_start`` (project).
 A blank cell is a corner at which the specification does not judge the row. A figure marked "printed, not taken" is one the bench printed at a corner whose run passed, in a row that took no value because another corner failed.
 
 .. list-table::
@@ -19,25 +19,25 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - state
    * - ``vco_low``
      - at most 1.41 GHz
-     - 1.273
-     - 1.216
-     - 1.334
+     - no value
+     - no value
+     - no value
      - schematic, ILFD extracted (``vco``)
-     - met
+     - failed: 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
    * - ``vco_high``
      - at least 1.47 GHz
-     - 1.557
-     - 1.499
-     - 1.618
+     - no value
+     - no value
+     - no value
      - schematic, ILFD extracted (``vco``)
-     - met
+     - failed: 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
    * - ``vco_overlap``
      - at least 0 MHz
-     - 27.65
-     - 22.01
-     - 33.74
+     - no value
+     - no value
+     - no value
      - schematic, ILFD extracted (``vco``)
-     - met
+     - failed: 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
    * - ``jitter``
      - at most 1.5 ps rms
      - 0.8692
@@ -112,37 +112,37 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - 1 to 3 MHz
      - 1.212
      - 1.161
-     - 1.084
+     - 1.168
      - model, ILFD extracted (``model``)
      - met
    * - ``phase_margin``
      - at least 50 deg
      - 55.75
      - 58.76
-     - 54.19
+     - 54.73
      - model, ILFD extracted (``model``)
      - met
    * - ``lock_typical``
      - at most 50 ps
-     - 20.64
+     - 21.41
      -
      -
      - schematic, ILFD extracted (``loop``)
      - met
    * - ``lock_corners``
      - at most 50 ps
-     - 20.64 (printed, not taken)
-     - no value
-     - 18.6 (printed, not taken)
+     - 21.41
+     - 15.03
+     - 18.64
      - schematic, ILFD extracted (``loop``)
-     - failed: 1 of 3 runs gave no value: at ss, the command of bench loop exited with 1: loop: the phase error still moves 9.0 ps from one 10-cycle window to the next at the end of the run, over 5 ps, so it has not settled
+     - met
    * - ``model_agreement``
      - at most 20 %
-     - 5.93 (printed, not taken)
-     - no value
-     - 5.752 (printed, not taken)
+     - 5.929
+     - 12.57
+     - 5.752
      - schematic, ILFD extracted (``loop``)
-     - failed: 1 of 3 runs gave no value: at ss, the command of bench loop exited with 1: loop: the phase error still moves 9.0 ps from one 10-cycle window to the next at the end of the run, over 5 ps, so it has not settled
+     - met
    * - ``power``
      - at most 36 mW
      - 14.79
@@ -166,32 +166,32 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - met
    * - ``logic_setup``
      - at least 0 ns
-     - no value
+     - 1.034
      -
      -
      - routed logic (``flow``)
-     - not met, pending: pll_ctrl is built and passes its bench, but its flow script is not built yet
+     - met
    * - ``logic_hold``
      - at least 0 ns
-     - no value
+     - 0.17
      -
      -
      - routed logic (``flow``)
-     - not met, pending: pll_ctrl is built and passes its bench, but its flow script is not built yet
+     - met
    * - ``logic_route``
      - at most 0 violations
-     - no value
+     - 0
      -
      -
      - routed logic (``flow``)
-     - not met, pending: pll_ctrl is built and passes its bench, but its flow script is not built yet
+     - met
    * - ``vco_start`` (project)
      - at most 1.4 us
      - no value
      - no value
      - no value
      - schematic, ILFD extracted (``vco``)
-     - failed: 2 of 3 runs gave no value: at tt, no line 'start_us = number' was printed (only: wa, wb, tsc, f_low_ghz, f_high_ghz, overlap_mhz, tgrow, tstarta and 4 more)
+     - failed: 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
    * - ``trim_direction`` (project)
      - at least 1 MHz
      - 33.25
