@@ -423,10 +423,12 @@ benches. Each row names the check or run that covers its fix.
      - serious
      - The check takes out the same drift as ``vctrl_cap_pf`` and keeps its 2 % tolerance
        (``doc/design_notes/vco-charge-drift.md``).
-     - ``vco_start`` and the vco bench's lock figures; single runs at tt and ff named in the note. Not yet covered
-       by a clean-clone run.
+     - ``vco_start`` and the vco bench's lock figures at tt, ss and ff (run ``vco_check`` of a2db616, 0.244, 0.240
+       and 0.249 us). The clean-clone run of 3aff80a stopped the vco deck at its 30-minute allowance, so it gave no
+       figure (``doc/design_notes/vco-time-allowance.md``).
    * - D9
-     - The two sign-off runs printed 366.4 CPU-minutes together against a bar of 318 here. The deck benches
+     - The two sign-off runs printed 366.4 CPU-minutes together against a bar of 318 here (481.8 in the run of
+       3aff80a, on a machine loaded beyond its cores, with the 2.8 us loop and the flow bench). The deck benches
        simulate every drawn finger, and the vco, ilfd and stage-swap runs rose from 46, 37 and 9 to 76, 56 and 16
        CPU-minutes.
      - minor
@@ -495,7 +497,8 @@ test or run that covers its fix, or says "open".
      - minor
      - ``make loop`` extracts the drawn ILFD (``signoff extract``) and runs the loop bench directly at tt on it,
        printing the simulated time every minute.
-     - ``tests/test_ngspice.py`` (progress reading), ``tests/test_bench.py``; a run of ``make loop``
+     - ``tests/test_ngspice.py`` (progress reading), ``tests/test_bench.py``; a run of ``make loop`` on 4516b09
+       (progress every minute, ``lock_phase_ps`` 21.42 and ``power_mw`` 14.79, as the sign-off's loop bench)
    * - E7
      - At ss, 1.71 V, -40 C with high passives the ILFD trim ends on code 15 (``trim_reach``), the phase-window
        delay is 1.450 ns (``phase_window_delay``, at most 1.4) and the TSPC divider miscounts at 1.0 GHz; at the
@@ -510,3 +513,11 @@ test or run that covers its fix, or says "open".
      - minor
      - Open, with the corner figures (``doc/design_notes/cp-dummy-crossings.md``).
      - ``cp_dummy_tracking`` in ``signoff/pending``
+   * - E9
+     - In the clean-clone run of 3aff80a the vco deck was stopped at every corner by the sign-off's default 30
+       minutes for a deck, because a stand-alone ``make loop`` ran beside the sign-off and loaded the machine beyond
+       its cores. Every other row passed.
+     - serious
+     - The vco bench has a 60-minute allowance, as the loop has 90 (``doc/design_notes/vco-time-allowance.md``).
+     - ``vco_check``: ``signoff sim signoff/sampling_clock.toml vco -j 3`` on a clean clone of a2db616, every vco
+       row met. Not yet covered by a whole clean-clone run.
