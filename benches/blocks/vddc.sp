@@ -7,7 +7,7 @@ vddc block testbench
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
 .param vsup=1.8 tcorner=27
 
-.include /work/main/build/netlist/vddc.spice
+.include build/netlist/vddc.spice
 .csparam vsup=vsup tcorner=tcorner
 
 .param tramp=100n ripple=0 vstart=0
