@@ -30,9 +30,9 @@ are not met, and the misses found at the crossings (`doc/crossings.rst`), are li
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| `vco_low` | at most 1.41 GHz | 1.273 | 1.216 | 1.334 | vco | met |
-| `vco_high` | at least 1.47 GHz | 1.557 | 1.499 | 1.618 | vco | met |
-| `vco_overlap` | at least 0 MHz | 27.6 | 22.0 | 33.7 | vco | met |
+| `vco_low` | at most 1.41 GHz | 1.273 | 1.216 | 1.334 | vco | met in the `vco_check` run; no value in the sign-off run (stopped at 30 minutes) |
+| `vco_high` | at least 1.47 GHz | 1.557 | 1.499 | 1.618 | vco | met in the `vco_check` run; no value in the sign-off run (stopped at 30 minutes) |
+| `vco_overlap` | at least 0 MHz | 27.6 | 22.0 | 33.7 | vco | met in the `vco_check` run; no value in the sign-off run (stopped at 30 minutes) |
 | `jitter` | at most 1.5 ps rms | 0.87 (estimate) | | | model | met |
 | `spur` | at most -40 dBc | -85.4 | -86.6 | -86.0 | pump | met (balanced run, one tank phase) |
 | `supply_dj` | at most 10 ps pp | 4.71 | 8.58 | 3.54 | model | met (at the lock point) |
@@ -50,7 +50,7 @@ are not met, and the misses found at the crossings (`doc/crossings.rst`), are li
 | `power` | at most 36 mW | 14.79 | (13.02) | (16.58) | loop | met (the row is at tt) |
 | `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 30 | | | logic | met (RTL around the model) |
 | `logic_setup`, `logic_hold`, `logic_route` | at least 0 ns, at least 0 ns, no violation | 1.034 ns, 0.170 ns, 0 | | | flow | met (stock OpenROAD flow on sky130hd, slow and fast corners in one run with a 5 % derate) |
-| `vco_start` (project) | at most 1.4 us | 0.244 | 0.240 | 0.249 | vco | met |
+| `vco_start` (project) | at most 1.4 us | 0.244 | 0.240 | 0.249 | vco | met in the `vco_check` run; no value in the sign-off run (stopped at 30 minutes) |
 | `trim_direction` (project) | at least 1 MHz | 33.3 | 24.2 | 42.7 | ilfd | met |
 | `trim_reach` (project) | codes 1 to 14 | 7 | 11 | 4 | ilfd | met |
 | `trim_reach_mismatch` (project) | codes 1 to 14, 16 samples | 6 to 9 | | | ilfd | met |
