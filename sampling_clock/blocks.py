@@ -720,10 +720,13 @@ def loaded_curve(points, loaded_hz, loaded_v):
     return voltage, [value + shift for value in held], shift
 
 
-def vco_start_run(runs, trim, band, vctrl, settled):
+VCO_START_STOP = 320e-9
+
+
+def vco_start_run(runs, trim, band, vctrl, settled, stop=VCO_START_STOP):
     """vco_en to within 0.2 % of the settled frequency at the same band and control voltage."""
     vdd = runs.vdd
-    enable_at, stop = 5e-9, 320e-9
+    enable_at = 5e-9
     enable_wave = pwl([(0, 0), (enable_at, 0), (enable_at + 0.1e-9, vdd)])
     band_waves = [f"{vdd * (band >> bit & 1)}" for bit in range(3)]
     body = vco_body(runs, trim, f"{vctrl}", enable_wave, band_waves)

@@ -1,5 +1,6 @@
 import argparse
 import copy
+import functools
 import json
 import math
 import os
@@ -482,47 +483,10 @@ LONG_START = 640e-9
 
 
 def long_start_run(blocks, stop):
-    """The model fit's VCO start run, as blocks.vco_start_run makes it, with a longer run. At the cold crossings
-    with high resistors and capacitors the VCO comes within 0.2 % about 0.3 us after vco_en, and the fit's own
-    320 ns run then ends inside the four windows it needs after the start."""
-    import numpy
-
-    from sampling_clock import waveform
-
-    def run(runs, trim, band, vctrl, settled):
-        vdd = runs.vdd
-        enable_at = 5e-9
-        enable_wave = blocks.pwl([(0, 0), (enable_at, 0), (enable_at + 0.1e-9, vdd)])
-        band_waves = [f"{vdd * (band >> bit & 1)}" for bit in range(3)]
-        body = blocks.vco_body(runs, trim, f"{vctrl}", enable_wave, band_waves)
-        control = ["save v(vco_p) v(vco_n)", f"tran {blocks.STEP:.4e} {stop:.6e} 0 {blocks.STEP:.4e}",
-                   "wrdata vco_start.txt v(vco_p) v(vco_n)"]
-        runs.simulate("vco_start", runs.deck("model VCO start", body, control))
-        times, columns = waveform.read_table(runs.folder / "vco_start.txt", ["v(vco_p)", "v(vco_n)"])
-        edges = waveform.crossings(times, columns["v(vco_p)"] - columns["v(vco_n)"], 0.0, "rise")
-        window = blocks.START_WINDOW
-        start = None
-        for window_end in numpy.arange(stop, enable_at, -window):
-            inside = edges[(edges >= window_end - window) & (edges <= window_end)]
-            if len(inside) < 4 or abs((len(inside) - 1) / (inside[-1] - inside[0]) / settled - 1) > blocks.START_TOLERANCE:
-                start = window_end
-                break
-        if start is None:
-            raise blocks.BlockError("the VCO runs at its settled frequency from the first window")
-        if start > stop - 4 * window:
-            raise blocks.BlockError(f"the VCO is still more than 0.2 % off {stop - start:.3g} s before the end of the "
-                                    f"{stop * 1e9:.0f} ns start run")
-        centres = numpy.arange(start + window, stop, window)
-        offsets = numpy.array([blocks.window_frequency(edges, centre - window / 2, centre + window / 2) - settled
-                               for centre in centres])
-        settle_hz, settle_s = 0.0, 1e-6
-        if len(offsets) >= 3 and (numpy.all(offsets > 0) or numpy.all(offsets < 0)):
-            slope, intercept = numpy.polyfit(centres - start, numpy.log(abs(offsets)), 1)
-            if slope < 0:
-                settle_hz, settle_s = float(numpy.sign(offsets[0]) * numpy.exp(intercept)), float(-1 / slope)
-        return start - enable_at, settle_hz, settle_s
-
-    return run
+    """The model fit's VCO start run with a longer run. At the cold crossings with high resistors and capacitors the
+    VCO comes within 0.2 % about 0.3 us after vco_en, and the fit's own 320 ns run then ends inside the four
+    windows it needs after the start."""
+    return functools.partial(blocks.vco_start_run, stop=stop)
 
 
 def model_main(name, corner, folder, start_run=None):

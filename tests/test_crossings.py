@@ -288,3 +288,17 @@ def test_deck_lock_hold_and_refigured_fit_are_planned(tmp_path):
     assert crossings.deck_figure(tmp_path, "ss_cold", "ilfd", "lock_high_ghz") is None
     result = crossings.figures_job(tmp_path / "ff", tmp_path / "ff" / "model_figures")
     assert result["troubles"] == [f"not run: no fit under {tmp_path / 'ff'}"]
+
+
+def test_long_start_run_lengthens_only_the_run():
+    seen = {}
+
+    class Blocks:
+        @staticmethod
+        def vco_start_run(runs, trim, band, vctrl, settled, stop=320e-9):
+            seen.update(args=(runs, trim, band, vctrl, settled), stop=stop)
+            return 1.0, 2.0, 3.0
+
+    run = crossings.long_start_run(Blocks, 640e-9)
+    assert run("runs", 8, 2, 0.9, 1.44e9) == (1.0, 2.0, 3.0)
+    assert seen == {"args": ("runs", 8, 2, 0.9, 1.44e9), "stop": 640e-9}
