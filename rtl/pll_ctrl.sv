@@ -263,7 +263,7 @@ module pll_ctrl (
   logic [3:0]  search_code, trim_cal;
   logic [2:0]  found_band;
   logic [9:0]  chosen_count;
-  logic        measure_done, order_ok;
+  logic        measure_done;
   logic        band_keep, trim_keep;
   logic [3:0]  trim_next, trim_offset;
   logic [2:0]  band_next;
@@ -296,7 +296,7 @@ module pll_ctrl (
   logic [7:0] band_seen;
   logic [2:0] pair_low, pair_high, chosen, other, wanted;
   logic [9:0] low_distance, high_distance, chosen_now;
-  logic       other_exists, need_count, lower_ok, upper_ok;
+  logic       other_exists, need_count;
 
   assign pair_low      = (found_band == 3'd7) ? 3'd6 : found_band;
   assign pair_high     = pair_low + 3'd1;
@@ -309,10 +309,6 @@ module pll_ctrl (
   assign wanted        = !band_seen[pair_low] ? pair_low : !band_seen[pair_high] ? pair_high : other;
   assign need_count    = !band_seen[pair_low] || !band_seen[pair_high] || (other_exists && !band_seen[other]);
 
-  // Counts fall as the band code rises
-  assign lower_ok = chosen == 3'd0 || band_count[chosen - 3'd1] > chosen_now;
-  assign upper_ok = chosen == 3'd7 || band_count[chosen + 3'd1] < chosen_now;
-
   always_ff @(posedge ref_clk or negedge ref_rst_n)
     if (!ref_rst_n) begin
       band_seen <= '0;
@@ -322,6 +318,37 @@ module pll_ctrl (
     end else if (measure_done && (state == S_BAND || state == S_NEIGHBOUR)) begin
       band_seen[band_q]  <= 1'b1;
       band_count[band_q] <= count;
+    end
+
+  // BAND ORDER AND SPREAD
+  // The first eight cycles of the trim-offset check step through the table in code order. Every counted band must
+  // read less than the counted band below it, not only the chosen band's neighbours, because an inversion further
+  // away can still steer the search onto a band that needs vctrl outside its range.
+  logic [2:0] scan_band;
+  logic [9:0] scan_count, scan_last, count_high, count_low;
+  logic       scan_valid, scan_started, order_ok, band_flat;
+
+  assign scan_band  = timer[2:0];
+  assign scan_valid = state == S_CHECK && timer < 13'd8 && band_seen[scan_band];
+  assign scan_count = band_count[scan_band];
+  assign band_flat  = count_high - count_low <= 10'd1;
+
+  always_ff @(posedge ref_clk or negedge ref_rst_n)
+    if (!ref_rst_n) begin
+      scan_started <= 1'b0;
+      scan_last    <= '0;
+      order_ok     <= 1'b0;
+      count_high   <= '0;
+      count_low    <= '0;
+    end else if (state == S_SELECT) begin
+      scan_started <= 1'b0;
+      order_ok     <= 1'b1;
+    end else if (scan_valid) begin
+      scan_started <= 1'b1;
+      scan_last    <= scan_count;
+      if (scan_started && scan_count >= scan_last) order_ok <= 1'b0;
+      if (!scan_started || scan_count > count_high) count_high <= scan_count;
+      if (!scan_started || scan_count < count_low) count_low <= scan_count;
     end
 
   always_ff @(posedge ref_clk or negedge ref_rst_n)
@@ -336,7 +363,6 @@ module pll_ctrl (
       clean         <= '0;
       found_band    <= '0;
       chosen_count  <= '0;
-      order_ok      <= 1'b0;
       count_start   <= '0;
       band_q        <= 3'd4;
       trim_q        <= 4'd8;
@@ -464,7 +490,6 @@ module pll_ctrl (
               state  <= S_NEIGHBOUR;
             end else begin
               chosen_count <= chosen_now;
-              order_ok     <= lower_ok && upper_ok;
               band_q       <= chosen;
               trim_q       <= trim_offset;
               state        <= S_CHECK;
@@ -472,11 +497,12 @@ module pll_ctrl (
           end
 
           // Trim-offset check. A locked ring keeps the count, and quantisation allows one count of change. A ring
-          // that does not follow the VCO also breaks the band order, so it is judged first.
+          // that does not follow the VCO also breaks the band order, so it is judged first. Band counts that all lie
+          // within one count come from a ring that follows neither the VCO nor the trim.
           S_CHECK:
             if (measure_done) begin
               timer <= '0;
-              if (check_change > 10'd1 || count == '0) begin
+              if (check_change > 10'd1 || count == '0 || band_flat) begin
                 cause      <= C_TRIM;
                 cal_fail_q <= 1'b1;
                 vco_en_q   <= 1'b0;
