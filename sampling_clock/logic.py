@@ -92,6 +92,7 @@ NOTE_FORMATS = {
     "loss_limit_us": "loss bound {} us",
     "locked_outside_window_cycles": "{} cycles locked with the edges outside",
     "manual_lock_us": "lock {} us after restart",
+    "band_4_vctrl_v": "band 4 needs ``vctrl`` = {} V",
 }
 UNLISTED_NOTES = ("params", "registers")
 SOURCES_RUN = ["rtl", "tests/logic", "tests/cases", "sampling_clock/logic.py", "sampling_clock/model.py"]

@@ -301,6 +301,28 @@ async def band_order_reversed_below(dut, notes):
     await failing_part(dut, notes, params, CAUSE_ORDER)
 
 
+@case("band 3 at 133 counts above band 2 at 129, band 4 at 125.5, so band 4 reaches 1.44 GHz only at 1.315 V",
+      "``cal_fail`` with cause 1, never locked")
+async def band_order_reversed_away(dut, notes):
+    """The search ends on the pair of bands 3 and 4 and chooses band 4, whose own neighbours are in order."""
+    params = corners.corner_params("tt")[0]
+    for band, count in ((2, 129.0), (3, 133.0), (4, 125.5)):
+        params = corners.band_at_count(params, band, count)
+    vctrl, _ = params.lock_point(band=4)
+    notes["band_4_vctrl_v"] = round(float(vctrl), 3)
+    assert vctrl > 1.2, f"band 4 reaches 1.44 GHz at {vctrl:.3f} V, inside the tuning range"
+    await failing_part(dut, notes, params, CAUSE_ORDER)
+
+
+@case("VCO never starts, and the ring runs at its code 8 frequency on every trim code",
+      "``cal_fail`` with cause 2, never locked")
+async def silent_vco_fixed_ring(dut, notes):
+    """The trim-offset recount cannot move, so only the flat band counts show that the ring ignores the VCO."""
+    params = corners.corner_params("tt")[0]
+    params.ring_hz = [params.ring_hz[8]] * len(params.ring_hz)
+    await failing_part(dut, notes, params, CAUSE_TRIM, vco_dead=True)
+
+
 @case("no pump current",
       "two time-outs, ``cal_fail`` with cause 4")
 async def dead_pump(dut, notes):
