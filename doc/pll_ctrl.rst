@@ -59,18 +59,49 @@ Both ends of a window see the same synchroniser delay, so the delay only eats in
    or above 128. Every band count is kept. The search ends on a pair of adjacent bands, the kept code and the next
    slower one (bands 6 and 7 when every bit was kept), and the band of the pair whose count is nearer 128 is chosen
    (a tie keeps the lower code).
-#. Counts fall as the code rises, so the chosen band must read less than its lower neighbour and more than its
-   upper neighbour. A band of the pair or a neighbour that the search did not visit is counted now. This is one
-   count at most, and none when the search already visited both neighbours.
+#. A band of the pair or a neighbour of the chosen band that the search did not visit is counted now. This is one
+   count at most, and none when the search already visited both neighbours. Counts fall as the code rises, so every
+   counted band must read less than each counted band of a lower code.
 #. The chosen band is counted again with ``trim`` moved 3 codes toward mid-range. A ring locked to the VCO keeps its
    count, and one count of change is allowed for quantisation. A free-running ring moves by far more, and a count
    with no ``fb`` edge fails too. The chosen band's count must also lie within ``CALTOL`` of 128.
 #. ``trim`` returns to its calibrated code and ``loop_en`` rises. ``locked`` is asserted after 128 consecutive
    cycles in which the edges lie inside the phase window and the running slip stays within one count.
 
-The checks of steps 4 and 5 are judged together at the end of the trim-offset check. A ring that does not follow the
-VCO also reads band counts that do not fall, so that check comes first and is reported as cause 2, ahead of the band
-order (cause 1) and ``CALTOL`` (cause 3). A recount with no ``fb`` edge at all is also cause 2.
+The checks of steps 4 and 5 are judged together at the end of the trim-offset check. The band order is found in its
+first eight cycles, which step through the table of counts in code order. A ring that does not follow the VCO also
+reads band counts that do not fall, so that check comes first and is reported as cause 2, ahead of the band order
+(cause 1) and ``CALTOL`` (cause 3). A recount with no ``fb`` edge at all is also cause 2, and so are band counts that
+all lie within one count of each other. The second shows a ring that follows neither the VCO nor the trim, for
+example a silent VCO with a ring whose trim has no effect, where the recount with ``trim`` moved cannot change.
+Every calibration visits band 4 and band 2 or 6, two band steps apart, so a VCO that tunes at all spreads the counts
+by far more than one.
+
+Band checks and the tuning range
+--------------------------------
+
+The order check covers every band that the search and the neighbour counts visited. That is four or five of the
+eight bands, always including band 4, band 2 or 6, and the chosen band with both its neighbours. An inversion among
+them sets ``cal_fail`` with cause 1 wherever it lies, not only next to the chosen band. With band 2 at 129 counts,
+band 3 at 133 and band 4 at 125.5, the search ends on bands 3 and 4 and chooses band 4, whose neighbours are in
+order. Band 4 reaches 1.44 GHz only at ``vctrl`` = 1.315 V. The inversion of bands 2 and 3 now fails the part
+(``band_order_reversed_away``), where the check of the neighbours alone let it lock.
+
+When the counted bands are in order, the pair that the search ends on brackets 128 counts, so the chosen band lies
+within about half a band step of the target. The checks are made on counts at the preset ``vctrl`` and never see
+``vctrl`` itself, so they cannot see:
+
+* an inversion among bands that were not counted. It cannot steer the search, which depends only on counted bands.
+* a curve in order whose step around the target is wide. With the tt parameters of the logic bench
+  (``tests/cases/params_tt.json``) the gain is 70.7 MHz/V and the preset 0.889 V, so the nearer end of the 0.6 to
+  1.2 V range is 1.8 counts away. The steps of the fitted curves are 2.3 to 3.7 counts at the three corners. A step
+  of more than about 3.6 counts, such as a bank capacitor that adds too much, can leave the chosen band beyond the
+  range, and ``CALTOL`` (3 counts, 33.75 MHz) stops it only at 3 counts.
+* ``vctrl`` moving out of the range after lock, with temperature or supply. The loop stays locked until the pump
+  or the varactors run out of range and the slip reaches ``LOCKTOL``.
+
+Seeing these would take a window comparator on ``vctrl``: two comparators against 0.6 and 1.2 V derived from
+``vddc``, with their outputs synchronised into the ``ref`` domain. The design does not have one.
 
 .. list-table::
    :header-rows: 1
@@ -135,8 +166,9 @@ failed run for a time-out (no lock within 1024 cycles of ``loop_en``) and for a 
 1.44 GHz ends in ``cal_fail`` and never in ``locked``.
 
 Note that a stopped VCO is seen only through the drift of the free-running ring. A ring that is off 720 MHz by a
-fraction e takes 1 ns / (22.2 ns e) cycles to leave the window, and one window more to drop ``locked``. The fitted
-tt ring is 0.5 % fast at trim 8, and ``locked`` falls 3.1 us after the VCO stops. A ring 10 ppm off takes 103 us.
+fraction e takes 1 ns / (22.2 ns e) cycles to leave the window, and one window more to drop ``locked``. A ring far
+off drops it sooner, because the slip reaches ``LOCKTOL`` first. The tt ring of the logic bench is calibrated to
+trim 9, 4 % slow, and ``locked`` falls 1.2 us after the VCO stops. A ring 10 ppm off takes 103 us.
 
 Reference watchdog
 ------------------
@@ -219,10 +251,10 @@ Causes 2, 1 and 3 are listed in the order in which they are judged at the end of
    * - cause
      - meaning
    * - 2
-     - the ring does not follow the VCO. The recount with ``trim`` moved differs by more than one, or it has no
-       ``fb`` edge.
+     - the ring does not follow the VCO. The recount with ``trim`` moved differs by more than one or has no ``fb``
+       edge, or every band count lies within one count of the others.
    * - 1
-     - the chosen band's count does not lie between its neighbours' counts
+     - the counted bands are out of order, one reading at least as much as a band of a lower code
    * - 3
      - the chosen band's count is outside ``CALTOL``
    * - 4
