@@ -306,12 +306,13 @@ pin. The model's loop sees neither.
 .. include:: pll_ctrl_results.rst
 
 The planted fault ``tests/faults/band_search.patch`` reverses the band decision. With it applied to a copy of
-commit ``59befaa1``, 21 of the 30 cases fail in the same bench.
+commit ``8a7dba7``, 22 of the 32 cases fail in the same bench. The three band-order cases end with cause 3 instead
+of 1.
 
-``yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"`` reports no latches and no problems, and 2282 cells
-of which 296 are flops. With ``synth -flatten``, ``dfflibmap`` and ``abc`` on the sky130hd tt library the design
-has 296 flops and 17730 um2 of cells, of which the band count table takes 86 flops. It is not the flow and says
-nothing of timing.
+``yosys -p "read_slang rtl/pll_ctrl.sv; synth -top pll_ctrl"`` reports no latches and no problems, and 2530 cells
+of which 327 are flops. With ``synth -flatten``, ``dfflibmap`` and ``abc`` on the sky130hd tt library the design
+has 327 flops and 18664 um2 of cells. The band count table takes 86 of the flops and the scan of its order and
+spread 31. It is not the flow and says nothing of timing.
 
 Place and route
 ---------------
