@@ -376,8 +376,7 @@ a phase-window flop that takes the other clock as data, or the asynchronous set 
      - false path
      - asserted asynchronously and released through a synchroniser in each domain
 
-Results of ``signoff sim signoff/sampling_clock.toml flow --corner tt`` on commits ``78c2947`` and ``a93311d``,
-which printed the same figures:
+Results of ``signoff sim signoff/sampling_clock.toml flow --corner tt`` on commit ``b9e0bea``:
 
 .. list-table::
    :header-rows: 1
@@ -387,13 +386,13 @@ which printed the same figures:
      - fast
      - judged
    * - setup slack, ns
-     - 1.034
-     - 4.183
-     - 1.034 (``logic_setup``, at least 0)
+     - 1.264
+     - 4.075
+     - 1.264 (``logic_setup``, at least 0)
    * - hold slack, ns
-     - 0.383
-     - 0.170
-     - 0.170 (``logic_hold``, at least 0)
+     - 0.370
+     - 0.161
+     - 0.161 (``logic_hold``, at least 0)
    * - violations
      -
      -
@@ -403,10 +402,13 @@ which printed the same figures:
 its DRC report), the nets that the antenna check after routing still finds, and the markers of the KLayout DRC
 deck of the platform on the final GDS.
 
-The die is 228.4 um square (0.052 mm2). After repair the core holds 2568 cells of 24789 um2, 52 % of the core
-area, with 296 flops, 72 clock buffers and inverters and 174 repair buffers. The slow corner's longest paths run
+The die is 226.1 um square (0.051 mm2). After repair the core holds 2511 cells of 24456 um2, 52 % of the core
+area, with 327 flops, 80 clock buffers and inverters and 157 repair buffers. The slow corner's longest paths run
 from the Gray synchroniser through the Gray-to-binary chain and the slip arithmetic into the sequencer. The flow's
-repair after global routing started from -1.555 ns on 34 endpoints (``doc/design_notes/flow-setup-slow-corner.md``).
+repair after global routing started from -1.725 ns on 58 endpoints (``doc/design_notes/flow-setup-slow-corner.md``).
+The RTL before the band scan (commit ``607d40e``) gave 1.034 and 0.170 ns in the same bench, on a 228.4 um die
+with 2568 cells and 296 flops. The scan adds 31 flops and removes the comparators of the chosen band with its
+neighbours.
 
 The same bench runs the two reset cases and ``cold_start_tt`` of the logic bench on the synthesised netlist
 (``1_2_yosys.v``) and on the routed one (``6_final.v``), with the PDK's cell models in Icarus
@@ -422,4 +424,5 @@ The run on ``78c2947`` took 831 s of wall time and 1279 CPU-s (21.3 CPU-minutes)
 shared with ngspice runs. Routing took most of it: pin access ran twice (206 CPU-s before global routing and 174 in
 the detailed router), the router's five iterations took 539 CPU-s and the KLayout DRC 90 CPU-s. The run on ``a93311d``,
 on the same machine at another time, took 1025 s and 1588 CPU-s (26.5 CPU-minutes), so the bench's cost moves by
-a quarter between runs.
+a quarter between runs. On another machine the run on ``b9e0bea`` took 404 s and 623 CPU-s (10.4 CPU-minutes),
+and the same script on a copy of ``607d40e`` 453 s and 699 CPU-s (11.7 CPU-minutes).
