@@ -72,36 +72,10 @@ The checks of steps 4 and 5 are judged together at the end of the trim-offset ch
 first eight cycles, which step through the table of counts in code order. A ring that does not follow the VCO also
 reads band counts that do not fall, so that check comes first and is reported as cause 2, ahead of the band order
 (cause 1) and ``CALTOL`` (cause 3). A recount with no ``fb`` edge at all is also cause 2, and so are band counts that
-all lie within one count of each other. The second shows a ring that follows neither the VCO nor the trim, for
-example a silent VCO with a ring whose trim has no effect, where the recount with ``trim`` moved cannot change.
-Every calibration visits band 4 and band 2 or 6, two band steps apart, so a VCO that tunes at all spreads the counts
-by far more than one.
-
-Band checks and the tuning range
---------------------------------
-
-The order check covers every band that the search and the neighbour counts visited. That is four or five of the
-eight bands, always including band 4, band 2 or 6, and the chosen band with both its neighbours. An inversion among
-them sets ``cal_fail`` with cause 1 wherever it lies, not only next to the chosen band. With band 2 at 129 counts,
-band 3 at 133 and band 4 at 125.5, the search ends on bands 3 and 4 and chooses band 4, whose neighbours are in
-order. Band 4 reaches 1.44 GHz only at ``vctrl`` = 1.315 V. The inversion of bands 2 and 3 now fails the part
-(``band_order_reversed_away``), where the check of the neighbours alone let it lock.
-
-When the counted bands are in order, the pair that the search ends on brackets 128 counts, so the chosen band lies
-within about half a band step of the target. The checks are made on counts at the preset ``vctrl`` and never see
-``vctrl`` itself, so they cannot see:
-
-* an inversion among bands that were not counted. It cannot steer the search, which depends only on counted bands.
-* a curve in order whose step around the target is wide. With the tt parameters of the logic bench
-  (``tests/cases/params_tt.json``) the gain is 70.7 MHz/V and the preset 0.889 V, so the nearer end of the 0.6 to
-  1.2 V range is 1.8 counts away. The steps of the fitted curves are 2.3 to 3.7 counts at the three corners. A step
-  of more than about 3.6 counts, such as a bank capacitor that adds too much, can leave the chosen band beyond the
-  range, and ``CALTOL`` (3 counts, 33.75 MHz) stops it only at 3 counts.
-* ``vctrl`` moving out of the range after lock, with temperature or supply. The loop stays locked until the pump
-  or the varactors run out of range and the slip reaches ``LOCKTOL``.
-
-Seeing these would take a window comparator on ``vctrl``: two comparators against 0.6 and 1.2 V derived from
-``vddc``, with their outputs synchronised into the ``ref`` domain. The design does not have one.
+all lie within one count of each other. Such flat counts come from a ring that follows neither the VCO nor the
+trim, for example a silent VCO with a ring whose trim has no effect, where the recount with ``trim`` moved cannot
+change. Every calibration visits band 4 and band 2 or 6, two band steps apart, so a VCO that tunes at all spreads
+the counts by far more than one.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +111,33 @@ Seeing these would take a window comparator on ``vctrl``: two comparators agains
 The VCO start time (``vco_en`` to within 0.2 % of its final frequency) must stay below the 64-cycle wait, and the
 ``vco`` bench's row ``vco_start`` holds it there. The whole sequence must fit the 40 us lock time with the loop's
 own settling, which leaves at least 3.7 us for the loop to bring its edges inside the phase window.
+
+Band checks and the tuning range
+--------------------------------
+
+The order check covers every band that the search and the neighbour counts visited. That is four or five of the
+eight bands, always including band 4, band 2 or 6, and the chosen band with both its neighbours. An inversion among
+them sets ``cal_fail`` with cause 1 wherever it lies, not only next to the chosen band. With band 2 at 129 counts,
+band 3 at 133 and band 4 at 125.5, the search ends on bands 3 and 4 and chooses band 4, whose neighbours are in
+order. Band 4 reaches 1.44 GHz only at ``vctrl`` = 1.315 V. The inversion of bands 2 and 3 fails the part
+(``band_order_reversed_away``), where a check of the chosen band's neighbours alone would let it lock.
+
+When the counted bands are in order and the target lies inside the bank, the pair that the search ends on brackets
+128 counts, so the chosen band lies within about half a band step of the target. The checks are made on counts at
+the preset ``vctrl`` and never see ``vctrl`` itself, so they cannot see:
+
+* an inversion among bands that were not counted. It cannot steer the search, which depends only on counted bands.
+* a curve in order whose step around the target is wide. With the tt parameters of the logic bench
+  (``tests/cases/params_tt.json``) the gain is 70.7 MHz/V and the preset 0.889 V, so the nearer end of the 0.6 to
+  1.2 V range is 1.8 counts away. The steps of the fitted curves are 2.3 to 3.7 counts at the three corners. A step
+  of more than about 3.6 counts, such as a bank capacitor that adds too much, can leave the chosen band beyond the
+  range, and ``CALTOL`` (3 counts, 33.75 MHz) stops it only at 3 counts.
+* ``vctrl`` moving out of the range after lock, with temperature or supply. The loop stays locked until the pump
+  or the varactors run out of range and the slip reaches ``LOCKTOL``.
+
+Seeing the last two would take a window comparator on ``vctrl``, which is new analog hardware: two comparators
+against 0.6 and 1.2 V derived from ``vddc``, with their outputs synchronised into the ``ref`` domain. The design does
+not have one.
 
 Lock and loss of lock
 ---------------------
