@@ -202,8 +202,8 @@ target of 128 (one count is 0.78 % of frequency).
 #. ``vco_en`` rises, and after 64 cycles a 3-step binary search sets ``band``. The neighbouring band is counted
    where the search did not visit it, and the band whose count is nearer 128 is kept.
 #. The chosen band is counted again with ``trim`` moved 3 codes. A ring locked to the VCO keeps its count. A ring
-   that moves, counts that do not fall as the band code rises, or a count outside ``CALTOL`` sets ``cal_fail``
-   after a second failed run.
+   that moves, band counts that all lie within one count of each other, counted bands whose counts do not fall as
+   the code rises, or a count outside ``CALTOL`` sets ``cal_fail`` at once.
 #. ``loop_en`` rises, and ``locked`` is asserted after 128 consecutive cycles with every edge inside the 1 ns
    phase window and the slip within one count.
 
