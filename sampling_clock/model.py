@@ -62,6 +62,7 @@ class Params:
     vco_fast_ratio: float = 1.0          # share of a vctrl step that the VCO follows at once
     vco_lag_s: float = 0.0               # the rest follows with this time constant (varactor gate networks)
     vctrl_cap_fast_ratio: float = 1.0    # the same share for the varactor capacitance on vctrl
+    vctrl_charge: list = field(default_factory=list)    # lock band: [vctrl in V, settled varactor charge in C]
     generator: str = "placeholder values typed in from the plan, not fitted"
 
     def to_json(self, path):
@@ -93,6 +94,10 @@ class Params:
             raise ValueError("the varactor lag needs a time constant of at least 0 and positive fast shares")
         if not 0 <= self.vctrl_cap_f <= self.c2_f:
             raise ValueError("the varactor capacitance on vctrl is more than the whole of C2")
+        if self.vctrl_charge:
+            vctrl, charge = self.vctrl_charge
+            if len(vctrl) < 2 or len(vctrl) != len(charge) or numpy.any(numpy.diff(vctrl) <= 0):
+                raise ValueError("the varactor charge needs rising vctrl points, one charge each")
 
     # Derived quantities
     def vco_hz(self, vctrl, band):
@@ -412,27 +417,28 @@ def lag_pole_zero_hz(params):
     return pole, pole / params.vco_fast_ratio
 
 
-def open_loop_gain(params, frequency_hz, gain_hz_per_v=None):
+def open_loop_gain(params, frequency_hz, gain_hz_per_v=None, varactor_f=None):
     """Loop gain at the locked operating point, with the half-period sampling delay, the divider delay and the
-    varactor lag; gain_hz_per_v replaces the lock point's VCO gain."""
+    varactor lag; gain_hz_per_v and varactor_f replace the lock point's VCO gain and varactor capacitance."""
     frequency_hz = numpy.asarray(frequency_hz, dtype=float)
     s = 2j * numpy.pi * frequency_hz
     vctrl, gain = params.lock_point()
     if gain_hz_per_v is not None:
         gain = gain_hz_per_v
+    varactor = params.vctrl_cap_f if varactor_f is None else varactor_f
+    fixed = params.c2_f - params.vctrl_cap_f
     up, down = params.pump_a(vctrl)
     icp = (up + down) / 2
     tuning, capacitance = varactor_lag(params, s)
-    admittance = (s * (params.c2_f - params.vctrl_cap_f * (1 - capacitance))
-                  + s * params.c1_f / (1 + s * params.r_ohm * params.c1_f))
+    admittance = s * (fixed + varactor * capacitance) + s * params.c1_f / (1 + s * params.r_ohm * params.c1_f)
     delay = 1 / (2 * params.ref_hz) + params.divider_delay_s
     return icp / admittance * gain * tuning / (params.n * s) * numpy.exp(-s * delay)
 
 
-def loop_figures(params, gain_hz_per_v=None):
+def loop_figures(params, gain_hz_per_v=None, varactor_f=None):
     """Unity-gain frequency in Hz and phase margin in degrees."""
     def gain(frequency):
-        return open_loop_gain(params, frequency, gain_hz_per_v)
+        return open_loop_gain(params, frequency, gain_hz_per_v, varactor_f)
 
     low, high = 1e3, 1e9
     if abs(gain(low)) < 1 or abs(gain(high)) > 1:
@@ -489,30 +495,50 @@ def spread_points(vctrl_points, frequency, span=GAIN_SPAN_V):
     return vctrl_points[kept], frequency[kept]
 
 
+def varactor_cap_f(params, low, high):
+    """Mean settled varactor capacitance on vctrl from low to high, the rise of the varactor charge over the span."""
+    if not params.vctrl_charge:
+        if params.vctrl_cap_f > 0:
+            raise ValueError("no varactor charge along the lock band, so C2 is known at the lock point alone")
+        return 0.0
+    vctrl, charge = params.vctrl_charge
+    if low < vctrl[0] - 1e-9 or high > vctrl[-1] + 1e-9:
+        raise ValueError(f"the varactor charge was read from {vctrl[0]:.3f} to {vctrl[-1]:.3f} V, "
+                         f"not over {low:.3f} to {high:.3f} V")
+    capacitance = float((numpy.interp(high, vctrl, charge) - numpy.interp(low, vctrl, charge)) / (high - low))
+    if capacitance <= 0:
+        raise ValueError(f"the varactor charge does not rise from {low:.3f} to {high:.3f} V")
+    return capacitance
+
+
 def range_gains(params, band=None):
-    """VCO gains in Hz/V over the lock range: the lock point's own and the slope of every curve segment in the range."""
+    """VCO gain in Hz/V and varactor capacitance in F over the lock range, each pair taken over one span of vctrl:
+    the lock point's own step, and every curve segment that reaches into the range."""
     band = params.lock_band() if band is None else band
     low, high = lock_range_v(params, band)
     vctrl_points, frequency = (numpy.asarray(values, dtype=float) for values in params.bands[band])
     vctrl_points, frequency = spread_points(vctrl_points, frequency)
     slopes = numpy.diff(frequency) / numpy.diff(vctrl_points)
-    touching = (vctrl_points[1:] > low) & (vctrl_points[:-1] < high)
-    gains = [float(value) for value in slopes[touching]]
-    gains.append(params.lock_point(band)[1])
-    if min(gains) <= 0:
+    touching = numpy.nonzero((vctrl_points[1:] > low) & (vctrl_points[:-1] < high))[0]
+    pairs = [(float(slopes[index]), varactor_cap_f(params, vctrl_points[index], vctrl_points[index + 1]))
+             for index in touching]
+    pairs.append((params.lock_point(band)[1], params.vctrl_cap_f))
+    if min(gain for gain, _ in pairs) <= 0:
         raise ValueError(f"band {band}'s tuning curve falls somewhere in its lock range")
-    return gains
+    return pairs
 
 
 def judged_loop(params):
     """Margin and bandwidth over the lock range: the smallest margin, and the bandwidth nearer its limits."""
-    gains = range_gains(params)
-    figures = [(gain, *loop_figures(params, gain)) for gain in sorted(set(gains))]
-    margin = min(figures, key=lambda item: item[2])
-    lowest, highest = figures[0], figures[-1]
-    bandwidth = lowest if lowest[1] - BANDWIDTH_HZ[0] < BANDWIDTH_HZ[1] - highest[1] else highest
-    return {"phase_margin_deg": margin[2], "margin_gain_hz_per_v": margin[0], "bandwidth_hz": bandwidth[1],
-            "bandwidth_gain_hz_per_v": bandwidth[0], "bandwidth_low_hz": lowest[1], "bandwidth_high_hz": highest[1]}
+    points = sorted(set(range_gains(params)))
+    figures = [(gain, varactor, *loop_figures(params, gain, varactor)) for gain, varactor in points]
+    margin = min(figures, key=lambda item: item[3])
+    lowest = min(figures, key=lambda item: item[2])
+    highest = max(figures, key=lambda item: item[2])
+    bandwidth = lowest if lowest[2] - BANDWIDTH_HZ[0] < BANDWIDTH_HZ[1] - highest[2] else highest
+    return {"phase_margin_deg": margin[3], "margin_gain_hz_per_v": margin[0], "margin_varactor_f": margin[1],
+            "bandwidth_hz": bandwidth[2], "bandwidth_gain_hz_per_v": bandwidth[0], "bandwidth_varactor_f": bandwidth[1],
+            "bandwidth_low_hz": lowest[2], "bandwidth_high_hz": highest[2]}
 
 
 # PHASE STEP

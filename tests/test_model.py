@@ -21,6 +21,18 @@ def linear_params(icp=ICP, r=R, c1=C1, c2=1.8e-12, overlap=0.0, divider_delay=0.
                         reset_overlap_s=overlap, divider_delay_s=divider_delay, vctrl_min_v=-10.0, vctrl_max_v=10.0)
 
 
+def third_order(icp, r, c1, c2, kvco, n, delay):
+    """Unity-gain frequency and margin of Icp K (1 + sRC1) / (N (C1 + C2) s^2 (1 + sRCs)) with a pure delay.
+
+    With x = w^2, |G| = 1 is the cubic Tp^2 x^3 + x^2 - a^2 Tz^2 x - a^2 = 0, which has one positive root."""
+    a = icp * kvco / (n * (c1 + c2))
+    zero, pole = r * c1, r * c1 * c2 / (c1 + c2)
+    roots = numpy.roots([pole ** 2, 1.0, -(a * zero) ** 2, -a ** 2])
+    x = max(root.real for root in roots if abs(root.imag) < 1e-9 * abs(root))
+    omega = math.sqrt(x)
+    return omega / (2 * math.pi), math.degrees(math.atan(omega * zero) - math.atan(omega * pole) - omega * delay)
+
+
 def type_two(icp, r, c1, kvco, n, delay):
     """Unity-gain frequency and margin of Icp K (1 + sRC1) / (N C1 s^2) with a pure delay."""
     a = icp * kvco / (n * c1)
@@ -34,6 +46,14 @@ def test_type_two_loop_matches_closed_form():
     params = linear_params(c2=1e-18)
     unity, margin = model.loop_figures(params)
     expected_unity, expected_margin = type_two(ICP, R, C1, KVCO, 32, 1 / (2 * 45e6))
+    assert unity == pytest.approx(expected_unity, rel=1e-3)
+    assert margin == pytest.approx(expected_margin, abs=0.05)
+
+
+def test_third_order_loop_matches_closed_form():
+    params = linear_params(c2=6e-12)
+    unity, margin = model.loop_figures(params)
+    expected_unity, expected_margin = third_order(ICP, R, C1, 6e-12, KVCO, 32, 1 / (2 * 45e6))
     assert unity == pytest.approx(expected_unity, rel=1e-3)
     assert margin == pytest.approx(expected_margin, abs=0.05)
 
@@ -187,6 +207,79 @@ def test_margin_is_judged_at_the_steepest_gain_in_the_range(gains):
     assert judged["bandwidth_low_hz"] < judged["bandwidth_high_hz"]
 
 
+def charged(params, below_f, lock_f, above_f, fixed_f=1e-12):
+    """Band 3's varactors with below_f and above_f of capacitance either side of the 0.9 V preset, and lock_f read
+    by the lock point's own step."""
+    params.c2_f, params.vctrl_cap_f = fixed_f + lock_f, lock_f
+    params.vctrl_charge = [[-10.0, 0.9, 10.0], [-below_f * 10.9, 0.0, above_f * 9.1]]
+    return params
+
+
+def test_range_ends_take_their_own_varactor_capacitance():
+    params = charged(stepped_params(60e6, 60e6, (100e6, 40e6)), below_f=9e-12, lock_f=3e-12, above_f=1.5e-12)
+    params.kvco_hz_per_v = 80e6
+    params.icp_up_a = params.icp_dn_a = 250e-6
+    judged = model.judged_loop(params)
+    delay = 1 / (2 * 45e6)
+
+    # The steep end sits below the preset, where the varactors hold three times the lock point's capacitance
+    steep_unity, steep_margin = third_order(250e-6, R, C1, 1e-12 + 9e-12, 100e6, 32, delay)
+    _, held_margin = third_order(250e-6, R, C1, 1e-12 + 3e-12, 100e6, 32, delay)
+    assert judged["phase_margin_deg"] == pytest.approx(steep_margin, abs=0.05)
+    assert judged["margin_gain_hz_per_v"] == pytest.approx(100e6)
+    assert judged["margin_varactor_f"] == pytest.approx(9e-12)
+    assert held_margin - steep_margin > 10
+
+    # The shallow end sits above it, with half the lock point's capacitance, and its bandwidth is the one judged
+    shallow_unity, _ = third_order(250e-6, R, C1, 1e-12 + 1.5e-12, 40e6, 32, delay)
+    held_unity, _ = third_order(250e-6, R, C1, 1e-12 + 3e-12, 40e6, 32, delay)
+    assert shallow_unity < 1.5e6
+    assert judged["bandwidth_hz"] == pytest.approx(shallow_unity, rel=1e-3)
+    assert judged["bandwidth_varactor_f"] == pytest.approx(1.5e-12)
+    assert judged["bandwidth_high_hz"] == pytest.approx(steep_unity, rel=1e-3)
+    assert shallow_unity / held_unity - 1 > 0.02
+
+    # The lock point keeps its own step's capacitance
+    lock_unity, lock_margin = model.loop_figures(params)
+    assert (lock_unity, lock_margin) == pytest.approx(third_order(250e-6, R, C1, 4e-12, 80e6, 32, delay), rel=1e-3)
+
+
+def test_varactor_capacitance_is_the_rise_of_its_charge_over_the_segment():
+    params = charged(stepped_params(60e6, 60e6), below_f=4e-12, lock_f=3e-12, above_f=2e-12)
+    params.vctrl_charge = [[0.5, 0.9, 1.0, 1.3], [-1.6e-12, 0.0, 0.3e-12, 0.9e-12]]
+    assert model.varactor_cap_f(params, 0.5, 0.9) == pytest.approx(4e-12)
+    assert model.varactor_cap_f(params, 0.9, 1.3) == pytest.approx(2.25e-12)
+    assert model.varactor_cap_f(params, 0.7, 1.0) == pytest.approx(0.3e-12 / 0.3 + 0.8e-12 / 0.3)
+    with pytest.raises(ValueError, match="not over"):
+        model.varactor_cap_f(params, 0.4, 0.9)
+    with pytest.raises(ValueError, match="not over"):
+        model.judged_loop(params)
+
+
+def test_fitted_varactors_without_their_charge_are_refused():
+    params = lagged(stepped_params(60e6, 60e6), cap=1.5e-12)
+    with pytest.raises(ValueError, match="lock point alone"):
+        model.judged_loop(params)
+    params.vctrl_cap_f = 0.0
+    assert model.varactor_cap_f(params, 0.5, 0.9) == 0.0
+
+
+@pytest.mark.parametrize("charge", [[[0.9, 0.5], [0.0, 1e-12]], [[0.5, 0.9, 1.0], [0.0, 1e-12]], [[0.5], [0.0]]])
+def test_garbled_varactor_charge_fails(charge):
+    params = charged(stepped_params(60e6, 60e6), below_f=4e-12, lock_f=3e-12, above_f=2e-12)
+    params.vctrl_charge = charge
+    with pytest.raises(ValueError, match="varactor charge"):
+        params.check()
+
+
+def test_varactor_charge_that_falls_fails():
+    params = charged(stepped_params(60e6, 60e6), below_f=4e-12, lock_f=3e-12, above_f=2e-12)
+    params.vctrl_charge = [[0.5, 0.9, 0.91, 1.3], [-1.6e-12, 0.0, -0.01e-12, 0.9e-12]]
+    assert model.varactor_cap_f(params, 0.5, 1.3) == pytest.approx(2.5e-12 / 0.8)
+    with pytest.raises(ValueError, match="does not rise from 0.900 to 0.910 V"):
+        model.varactor_cap_f(params, 0.9, 0.91)
+
+
 def test_bandwidth_is_judged_at_the_end_nearer_its_limit():
     params = stepped_params(60e6, 60e6, (40e6, 90e6))
     params.icp_up_a = params.icp_dn_a = 300e-6
@@ -208,11 +301,11 @@ def test_a_segment_of_a_few_mv_gives_no_gain(offset_hz):
     params.bands[3] = [vctrl, [1.44e9 + 80e6 * (v - 0.9) for v in vctrl]]
     params.bands[3][1][3] += offset_hz
     params.kvco_hz_per_v = 80e6
-    gains = model.range_gains(params, 3)
+    gains = [gain for gain, _ in model.range_gains(params, 3)]
     assert gains == pytest.approx([80e6] * len(gains), rel=2e-3)
     params.bands[3][0][3] = 0.92    # the same reading 20 mV on is a segment of its own
     params.bands[3][1][3] = 1.44e9 + 80e6 * 0.02 + 40e6 * 0.02
-    assert max(model.range_gains(params, 3)) == pytest.approx(120e6, rel=1e-3)
+    assert max(gain for gain, _ in model.range_gains(params, 3)) == pytest.approx(120e6, rel=1e-3)
 
 
 def test_spread_points_keeps_both_ends():
