@@ -23,6 +23,7 @@ LOCK_SETTLE = 250e-9                 # vco_lock: bias and tank common mode settl
 LOCK_STEP = 20e-3
 LOCK_STEP_RUN = 100e-9
 LOCK_SLOT = 30e-9                    # vco_lock: one tuning point, its lag left over taken out
+CHARGE_SETTLED = 0.02                # vco_lock: largest move of a slot's corrected charge step between its last windows
 LAG_FROM = 2e-9                      # the lag fit skips the tank's own response to the step
 LAG_TIMES = numpy.geomspace(2e-9, 200e-9, 400)
 RANGE_POINTS = 5                     # tuning points across the lock range
@@ -613,9 +614,33 @@ def settle_points(readings, step_times, read_windows, fast_ratio, lag):
     return settled
 
 
-def vco_lock_run(runs, trim, band, vctrl, levels, slot=LOCK_SLOT):
+def varactor_charge(times, charge, leak, leak_at, step_times, ends, cap_fast_ratio, lag):
+    """Settled charge that the varactors draw from vctrl by the end of each slot, against the first slot.
+
+    The source's charge is read over the last window of each slot and over the one before it. The leak line is
+    taken out of both, and so is the share of each step that the gate networks have not yet let through. The two
+    readings of every slot's step must then agree."""
+    read = []
+    for shift in (0.0, READ):
+        windows = [(end - READ - shift, end - shift) for end in ends]
+        readings = [-(window_mean(times, charge, start, stop) - leak * ((start + stop) / 2 - leak_at))
+                    for start, stop in windows]
+        settled = settle_points(readings, step_times, windows, cap_fast_ratio, lag)
+        read.append(numpy.array(settled) - settled[0])
+    last, earlier = read
+    for index in range(1, len(ends)):
+        step = last[index] - last[index - 1]
+        moved = abs(step - (earlier[index] - earlier[index - 1]))
+        if moved > CHARGE_SETTLED * abs(step):
+            raise BlockError(f"the varactor charge of a tuning slot still moves {moved / abs(step):.1%} of its step "
+                             f"between its last two windows after the lag is taken out")
+    return [float(value) for value in last]
+
+
+def vco_lock_run(runs, trim, band, vctrl, levels, slot=LOCK_SLOT, read_charge=False):
     """From a settled bias: a 20 mV step at the lock point for capacitance, gain and the varactor lag, then the
-    tuning curve at each of levels, one slot each, in the order given."""
+    tuning curve at each of levels, one slot each, in the order given, and with read_charge the varactor charge
+    there too."""
     vdd = runs.vdd
     step_at = LOCK_SETTLE
     levels_at = step_at + LOCK_STEP_RUN
@@ -672,8 +697,17 @@ def vco_lock_run(runs, trim, band, vctrl, levels, slot=LOCK_SLOT):
     corrected = settle_points(readings, step_times, windows, fast_ratio, lag)
     curve = {vctrl: settled, vctrl + LOCK_STEP: stepped}
     curve.update({float(level): value for level, value in zip(levels, corrected[1:])})
-    return {"settled_hz": settled, "vctrl_cap_f": capacitance, "kvco_hz_per_v": (stepped - settled) / LOCK_STEP,
-            "points": curve, "vco_fast_ratio": fast_ratio, "vco_lag_s": lag, "vctrl_cap_fast_ratio": cap_fast_ratio}
+    result = {"settled_hz": settled, "vctrl_cap_f": capacitance, "kvco_hz_per_v": (stepped - settled) / LOCK_STEP,
+              "points": curve, "vco_fast_ratio": fast_ratio, "vco_lag_s": lag, "vctrl_cap_fast_ratio": cap_fast_ratio}
+
+    # Varactor charge on the same points, zero at the lock point
+    if read_charge:
+        drawn = varactor_charge(times, columns["charge"], leak, step_at - window / 2, step_times,
+                                [levels_at] + ends, cap_fast_ratio, lag)
+        charge = {vctrl: 0.0, vctrl + LOCK_STEP: capacitance * LOCK_STEP}
+        charge.update({float(level): capacitance * LOCK_STEP + value for level, value in zip(levels, drawn[1:])})
+        result["charge"] = [sorted(charge), [charge[level] for level in sorted(charge)]]
+    return result
 
 
 def window_mean(times, values, start, stop):
@@ -823,7 +857,7 @@ def fit(header, cells, vdd, corner, folder):
 
     # The lock run reads the range from below, in equal steps, after the step at the lock point
     levels_read = [float(value) for value in numpy.linspace(low - RANGE_MARGIN, high + RANGE_MARGIN, RANGE_POINTS)]
-    point = vco_lock_run(runs, lock_trim, lock_band, vlock, levels_read)
+    point = vco_lock_run(runs, lock_trim, lock_band, vlock, levels_read, read_charge=True)
     span = (min(point["points"]), max(point["points"]))
     curve = {level: value for level, value in zip(voltage, frequency) if not span[0] <= level <= span[1]}
     curve.update({float(level): float(value) for level, value in point["points"].items()})
@@ -850,7 +884,7 @@ def fit(header, cells, vdd, corner, folder):
         c2_mim_f=pump["c2_filter_f"], vctrl_cap_f=point["vctrl_cap_f"],
         kvco_hz_per_v=float(point["kvco_hz_per_v"]), vco_settle_hz=settle_hz, vco_settle_s=settle_s,
         vco_fast_ratio=point["vco_fast_ratio"], vco_lag_s=point["vco_lag_s"],
-        vctrl_cap_fast_ratio=point["vctrl_cap_fast_ratio"],
+        vctrl_cap_fast_ratio=point["vctrl_cap_fast_ratio"], vctrl_charge=point["charge"],
         generator=f"python3 -m sampling_clock.model_bench (--params-out, or params.json in its run folder), block runs at {corner}",
     )
     params.check()

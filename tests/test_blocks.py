@@ -226,3 +226,41 @@ def test_cycle_means_remove_the_ripple():
     middle, mean = blocks.cycle_means(times, 0.9 + 0.04 * numpy.sin(2 * numpy.pi * 1.44e9 * (times - 0.3e-9)), edges)
     assert mean == pytest.approx(numpy.full(len(edges) - 1, 0.9), abs=1e-5)
     assert middle[0] == pytest.approx(0.3e-9 + 0.5 / 1.44e9)
+
+
+def lock_run_charge(capacitances, levels, ratio, lag, leak=-9e-8, start_v=0.826, slot=30e-9):
+    """Source charge of a lock run's slots: each step's charge is drawn a share at once and the rest with the lag,
+    on a leak line and the tank's ripple."""
+    step_times = [250.5e-9] + [351e-9 + index * slot for index in range(len(levels))]
+    volts = [start_v] + list(levels)
+    times = numpy.arange(0, step_times[-1] + slot, 1 / (50 * 1.44e9))
+    drawn = numpy.zeros_like(times)
+    for index in range(1, len(volts)):
+        since = numpy.maximum(times - step_times[index], 0.0)
+        step = capacitances[index - 1] * (volts[index] - volts[index - 1])
+        drawn += step * (1 - (1 - ratio) * numpy.exp(-since / lag)) * (times > step_times[index])
+    charge = -drawn + leak * times + 5e-15 * numpy.sin(2 * numpy.pi * 2.88e9 * times)
+    ends = [350e-9] + [351e-9 + (index + 1) * slot - 1e-9 for index in range(len(levels))]
+    return times, charge, step_times, ends
+
+
+def test_varactor_charge_takes_out_the_leak_and_the_lag_left_in_each_slot():
+    levels = [0.582, 0.733, 0.884, 1.034, 1.185]
+    capacitances = [2.9e-12, 3.05e-12, 2.75e-12, 2.46e-12, 2.17e-12]
+    times, charge, step_times, ends = lock_run_charge(capacitances, levels, 0.85, 26.5e-9)
+    drawn = blocks.varactor_charge(times, charge, -9e-8, 230e-9, step_times, ends, 0.85, 26.5e-9)
+    expected = numpy.cumsum([0.0] + [c * (high - low) for c, low, high in zip(capacitances, [0.826] + levels, levels)])
+    assert drawn == pytest.approx(list(expected), abs=1.5e-15)
+    segment = (drawn[2] - drawn[1]) / (levels[1] - levels[0])
+    assert segment == pytest.approx(3.05e-12, rel=0.01)
+
+    # Read as if every step were drawn at once, the tails left in the slots show between their last two windows
+    with pytest.raises(blocks.BlockError, match="still moves"):
+        blocks.varactor_charge(times, charge, -9e-8, 230e-9, step_times, ends, 1.0, 26.5e-9)
+
+
+def test_varactor_charge_refuses_a_slot_still_moving():
+    levels = [0.582, 0.733, 0.884, 1.034, 1.185]
+    times, charge, step_times, ends = lock_run_charge([2.9e-12] * 5, levels, 0.6, 80e-9)
+    with pytest.raises(blocks.BlockError, match="still moves"):
+        blocks.varactor_charge(times, charge, -9e-8, 230e-9, step_times, ends, 0.85, 26.5e-9)
