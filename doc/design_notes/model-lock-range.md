@@ -12,17 +12,18 @@ The band search keeps the band whose frequency at the preset is nearest 1.44 GHz
 
 The `vco_lock` run now reads the lock band at five levels spread evenly from 50 mV below to 50 mV above that range, from the bottom up, 30 ns each, after its 20 mV step. A slot of 30 ns leaves 4 to 6 % of each level step in the varactor lag, so each reading is corrected with the fitted fast share and time constant (`blocks.settle_points`), and the last two 10 ns windows of every slot must agree within the sweep's 0.1 %. Inside the span of these levels the lock band's curve uses only the lock run's points, so the slope is never taken between two runs. Outside it the sweep's 0.4 V and 1.4 V points stay.
 
-The gains are the lock point's own 20 mV gain and the slope of every curve segment that reaches into the range. The bench judges `phase_margin` at the gain with the smallest margin and `bandwidth` at the lowest or highest gain, whichever is nearer its limit, and prints the lock point's own figures beside them.
+The gains are the lock point's own 20 mV gain and the slope of every curve segment that reaches into the range, each with the varactor capacitance over the same span (`model-range-varactor-capacitance.md`). The bench judges `phase_margin` at the point with the smallest margin and `bandwidth` at the lowest or highest bandwidth, whichever is nearer its limit, and prints the lock point's own figures beside them.
 
 | printed figure | meaning |
 |---|---|
 | `phase_margin_deg`, `bandwidth_mhz` | judged figures |
 | `phase_margin_lock_deg`, `bandwidth_lock_mhz` | at the lock point's own gain |
-| `bandwidth_low_gain_mhz`, `bandwidth_high_gain_mhz` | at the lowest and highest gain of the range |
+| `bandwidth_low_gain_mhz`, `bandwidth_high_gain_mhz` | lowest and highest bandwidth of the range (at its lowest and highest gain in every run so far) |
+| `vctrl_cap_margin_pf`, `vctrl_cap_bandwidth_pf` | varactor capacitance of the judged margin and bandwidth |
 | `kvco_margin_mhz_per_v` | gain of the judged margin |
 | `lock_range_low_v`, `lock_range_high_v` | the range in `vctrl` |
 
-C2 and the lag are taken at the lock point for every gain. The varactor capacitance is larger at lower `vctrl`, so the margin at a steep segment below the lock point (ss) is somewhat optimistic, and one above it (tt) somewhat pessimistic. The smallest margin need not come at the steepest gain: at ff it comes at the lowest, where the crossover falls toward the filter zero.
+The lag is taken at the lock point for every gain. The smallest margin need not come at the steepest gain: at ff it comes at the lowest, where the crossover falls toward the filter zero.
 
 ## Lock time
 
