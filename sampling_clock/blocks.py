@@ -23,6 +23,7 @@ LOCK_SETTLE = 250e-9                 # vco_lock: bias and tank common mode settl
 LOCK_STEP = 20e-3
 LOCK_STEP_RUN = 100e-9
 LOCK_SLOT = 30e-9                    # vco_lock: one tuning point, its lag left over taken out
+LOCK_FIRST_SLOT = 60e-9              # vco_lock: the lowest point, reached by the run's largest step
 CHARGE_SETTLED = 0.02                # vco_lock: largest move of a slot's corrected charge step between its last windows
 LAG_FROM = 2e-9                      # the lag fit skips the tank's own response to the step
 LAG_TIMES = numpy.geomspace(2e-9, 200e-9, 400)
@@ -637,19 +638,20 @@ def varactor_charge(times, charge, leak, leak_at, step_times, ends, cap_fast_rat
     return [float(value) for value in last]
 
 
-def vco_lock_run(runs, trim, band, vctrl, levels, slot=LOCK_SLOT, read_charge=False):
+def vco_lock_run(runs, trim, band, vctrl, levels, slot=LOCK_SLOT, first_slot=None, read_charge=False):
     """From a settled bias: a 20 mV step at the lock point for capacitance, gain and the varactor lag, then the
-    tuning curve at each of levels, one slot each, in the order given, and with read_charge the varactor charge
-    there too."""
+    tuning curve at each of levels, one slot each (the first may be longer), in the order given, and with
+    read_charge the varactor charge there too."""
     vdd = runs.vdd
     step_at = LOCK_SETTLE
     levels_at = step_at + LOCK_STEP_RUN
     edge = 1e-9
+    lengths = [slot if first_slot is None else first_slot] + [slot] * (len(levels) - 1)
+    ends = [levels_at + float(value) for value in numpy.cumsum(lengths)]
     points = [(0, vctrl), (step_at, vctrl), (step_at + edge, vctrl + LOCK_STEP), (levels_at, vctrl + LOCK_STEP)]
-    for index, level in enumerate(levels):
-        begin = levels_at + index * slot
-        points += [(begin + edge, level), (begin + slot, level)]
-    stop = levels_at + len(levels) * slot
+    for level, length, end in zip(levels, lengths, ends):
+        points += [(end - length + edge, level), (end, level)]
+    stop = ends[-1]
     band_waves = [f"{vdd * (band >> bit & 1)}" for bit in range(3)]
     body = vco_body(runs, trim, pwl(points), f"{vdd}", band_waves)
     control = ["save v(vco_p) v(vco_n) i(Vctl)", f"tran {STEP:.4e} {stop:.6e} 0 {STEP:.4e}",
@@ -686,13 +688,12 @@ def vco_lock_run(runs, trim, band, vctrl, levels, slot=LOCK_SLOT, read_charge=Fa
                                 (step_at - 2 * window - 10e-9, step_at - 1e-9))
 
     # Each tuning point is read at the end of its slot and freed of the lag that is left
-    ends = [levels_at + (index + 1) * slot for index in range(len(levels))]
     readings = [stepped] + [window_frequency(edges, end - READ, end) for end in ends]
-    for end, reading in zip(ends, readings[1:]):
+    for end, length, reading in zip(ends, lengths, readings[1:]):
         if abs(window_frequency(edges, end - 2 * READ, end - READ) / reading - 1) > SETTLED_FRACTION:
             raise BlockError(f"the VCO still moves {abs(window_frequency(edges, end - 2 * READ, end - READ) / reading - 1):.2%} "
-                             f"at the end of a {slot * 1e9:.0f} ns tuning slot")
-    step_times = [middle] + [end - slot + edge / 2 for end in ends]
+                             f"at the end of a {length * 1e9:.0f} ns tuning slot")
+    step_times = [middle] + [end - length + edge / 2 for end, length in zip(ends, lengths)]
     windows = [(levels_at - READ, levels_at)] + [(end - READ, end) for end in ends]
     corrected = settle_points(readings, step_times, windows, fast_ratio, lag)
     curve = {vctrl: settled, vctrl + LOCK_STEP: stepped}
@@ -857,7 +858,7 @@ def fit(header, cells, vdd, corner, folder):
 
     # The lock run reads the range from below, in equal steps, after the step at the lock point
     levels_read = [float(value) for value in numpy.linspace(low - RANGE_MARGIN, high + RANGE_MARGIN, RANGE_POINTS)]
-    point = vco_lock_run(runs, lock_trim, lock_band, vlock, levels_read, read_charge=True)
+    point = vco_lock_run(runs, lock_trim, lock_band, vlock, levels_read, first_slot=LOCK_FIRST_SLOT, read_charge=True)
     span = (min(point["points"]), max(point["points"]))
     curve = {level: value for level, value in zip(voltage, frequency) if not span[0] <= level <= span[1]}
     curve.update({float(level): float(value) for level, value in point["points"].items()})

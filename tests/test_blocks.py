@@ -228,19 +228,20 @@ def test_cycle_means_remove_the_ripple():
     assert middle[0] == pytest.approx(0.3e-9 + 0.5 / 1.44e9)
 
 
-def lock_run_charge(capacitances, levels, ratio, lag, leak=-9e-8, start_v=0.826, slot=30e-9):
+def lock_run_charge(capacitances, levels, ratio, lag, leak=-9e-8, start_v=0.826, first_slot=60e-9, slot=30e-9):
     """Source charge of a lock run's slots: each step's charge is drawn a share at once and the rest with the lag,
     on a leak line and the tank's ripple."""
-    step_times = [250.5e-9] + [351e-9 + index * slot for index in range(len(levels))]
+    lengths = [first_slot] + [slot] * (len(levels) - 1)
+    ends = [350e-9] + [350e-9 + float(value) for value in numpy.cumsum(lengths)]
+    step_times = [250.5e-9] + [end - length + 0.5e-9 for end, length in zip(ends[1:], lengths)]
     volts = [start_v] + list(levels)
-    times = numpy.arange(0, step_times[-1] + slot, 1 / (50 * 1.44e9))
+    times = numpy.arange(0, ends[-1] + 1e-9, 1 / (50 * 1.44e9))
     drawn = numpy.zeros_like(times)
     for index in range(1, len(volts)):
         since = numpy.maximum(times - step_times[index], 0.0)
         step = capacitances[index - 1] * (volts[index] - volts[index - 1])
         drawn += step * (1 - (1 - ratio) * numpy.exp(-since / lag)) * (times > step_times[index])
     charge = -drawn + leak * times + 5e-15 * numpy.sin(2 * numpy.pi * 2.88e9 * times)
-    ends = [350e-9] + [351e-9 + (index + 1) * slot - 1e-9 for index in range(len(levels))]
     return times, charge, step_times, ends
 
 

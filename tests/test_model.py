@@ -249,7 +249,7 @@ def test_varactor_capacitance_is_the_rise_of_its_charge_over_the_segment():
     params.vctrl_charge = [[0.5, 0.9, 1.0, 1.3], [-1.6e-12, 0.0, 0.3e-12, 0.9e-12]]
     assert model.varactor_cap_f(params, 0.5, 0.9) == pytest.approx(4e-12)
     assert model.varactor_cap_f(params, 0.9, 1.3) == pytest.approx(2.25e-12)
-    assert model.varactor_cap_f(params, 0.7, 1.0) == pytest.approx(0.3e-12 / 0.3 + 0.8e-12 / 0.3)
+    assert model.varactor_cap_f(params, 0.7, 1.0) == pytest.approx(1.1e-12 / 0.3)
     with pytest.raises(ValueError, match="not over"):
         model.varactor_cap_f(params, 0.4, 0.9)
     with pytest.raises(ValueError, match="not over"):

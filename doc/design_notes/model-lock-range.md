@@ -10,7 +10,7 @@ The VCO puts a ripple of 60 to 90 mV at twice its frequency onto `vctrl` when on
 
 The band search keeps the band whose frequency at the preset is nearest 1.44 GHz. If the curves move as a whole from part to part, that band locks wherever its curve lies between the midpoints to its two neighbours at the preset, so the range in `vctrl` is read off the lock band's curve (`model.lock_range_v`).
 
-The `vco_lock` run now reads the lock band at five levels spread evenly from 50 mV below to 50 mV above that range, from the bottom up, 30 ns each, after its 20 mV step. A slot of 30 ns leaves 4 to 6 % of each level step in the varactor lag, so each reading is corrected with the fitted fast share and time constant (`blocks.settle_points`), and the last two 10 ns windows of every slot must agree within the sweep's 0.1 %. Inside the span of these levels the lock band's curve uses only the lock run's points, so the slope is never taken between two runs. Outside it the sweep's 0.4 V and 1.4 V points stay.
+The `vco_lock` run now reads the lock band at five levels spread evenly from 50 mV below to 50 mV above that range, from the bottom up, 30 ns each (60 ns for the lowest, `model-range-varactor-capacitance.md`), after its 20 mV step. A slot of 30 ns leaves 4 to 6 % of each level step in the varactor lag, so each reading is corrected with the fitted fast share and time constant (`blocks.settle_points`), and the last two 10 ns windows of every slot must agree within the sweep's 0.1 %. Inside the span of these levels the lock band's curve uses only the lock run's points, so the slope is never taken between two runs. Outside it the sweep's 0.4 V and 1.4 V points stay.
 
 The gains are the lock point's own 20 mV gain and the slope of every curve segment that reaches into the range, each with the varactor capacitance over the same span (`model-range-varactor-capacitance.md`). The bench judges `phase_margin` at the point with the smallest margin and `bandwidth` at the lowest or highest bandwidth, whichever is nearer its limit, and prints the lock point's own figures beside them.
 
