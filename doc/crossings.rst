@@ -290,6 +290,12 @@ Two faults of the benches that the crossings showed were mended afterwards. Neit
 
 - The ilfd bench's high lock search now tries 2.04 GHz before it bisects (``doc/design_notes/ilfd-dac-range.md``),
   so the ``ss_rc_low`` figure of 1.995 GHz above came from the older search.
+- The model now judges each gain of the lock range with the varactor capacitance read over the same segment, and the
+  fit holds the lock run's lowest point for 60 ns instead of 30. Only the ``ss_cold`` fit was rerun with that code
+  (``python3 -m sampling_clock.crossings model ss_cold --start-run 6.4e-7``, model): its judged ``bandwidth`` is
+  0.966 MHz, below 1, at the lowest segment of the range (54.8 MHz/V, 3.40 pF), and ``phase_margin`` 55.03 degrees.
+  Its lock time was not judged, because the fit's ILFD lock range ends at 1.44 GHz.
+  ``doc/design_notes/model-range-varactor-capacitance.md``.
 
 Other figures against the plan
 ------------------------------
