@@ -1,10 +1,11 @@
 import argparse
+import math
 import sys
 from pathlib import Path
 
 import numpy
 
-from sampling_clock import bench, blocks, model, ngspice, waveform
+from sampling_clock import bench, blocks, model, ngspice, spur, waveform
 from sampling_clock.bench import BLOCKS, PRESETS, ROOT, STEP, cell_text
 from sampling_clock.ngspice import CORNERS, NgspiceError, standalone_header, standalone_init
 
@@ -39,6 +40,8 @@ PUMP_DELAY = 2e-9     # loop_en after the aligned feedback edge
 RISE = 100e-12
 GRID = 1e-9           # idle corners after START
 EDGE_TOLERANCE = 20e-12
+GAIN_SPAN = 0.05      # half-width of the tuning-curve slope around the judged vctrl, V
+VCO_PERIOD = REF_PERIOD / 32
 
 
 class LoopError(Exception):
@@ -282,6 +285,36 @@ def say(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
 
 
+def locked_spur(times, vctrl, stop, params, band):
+    """Reference spur from vctrl over the last WINDOW reference cycles before stop, with its line drift fitted out.
+
+    The gain is the fitted tuning curve's slope at the window's mean vctrl, scaled by the varactor lag at the
+    reference frequency, since the gate networks let the VCO follow only part of a 45 MHz ripple."""
+    near = times > stop - WINDOW * REF_PERIOD - 4 * VCO_PERIOD
+    smooth_t, smooth_v = spur.boxcar(times[near], vctrl[near], VCO_PERIOD)
+
+    # The boxcar's record ends half a tank period early, so the window ends one tank period before stop
+    start = stop - VCO_PERIOD - WINDOW * REF_PERIOD
+    ripple, drift = spur.harmonic_on_line(smooth_t, smooth_v, REF_HZ, start, WINDOW)
+    level = spur.window_mean(smooth_t, smooth_v, start, start + WINDOW * REF_PERIOD)
+    points = params.bands[band][0]
+    if not (points[0] <= level - GAIN_SPAN and level + GAIN_SPAN <= points[-1]):
+        raise LoopError(f"the judged vctrl {level:.3f} V lies too near the end of the fitted tuning curve "
+                        f"({points[0]:.3f} to {points[-1]:.3f} V) for its slope")
+    settled = (params.vco_hz(level + GAIN_SPAN, band) - params.vco_hz(level - GAIN_SPAN, band)) / (2 * GAIN_SPAN)
+    lag, _ = model.varactor_lag(params, numpy.array([2j * numpy.pi * REF_HZ]))
+    gain = float(settled * abs(lag[0]))
+    vco = spur.spur_dbc(ripple, gain, REF_HZ)
+    return {
+        "spur_ripple_uv": ripple * 1e6,
+        "spur_line_uv_per_cycle": drift * REF_PERIOD * 1e6,
+        "spur_kvco_mhz_per_v": float(settled) / 1e6,
+        "spur_gain_45mhz_mhz_per_v": gain / 1e6,
+        "spur_vco_dbc": vco,
+        "spur_out_dbc": vco - 20 * math.log10(2),
+    }
+
+
 def run(folder, header, cells, vdd, corner):
     preset = PRESETS[corner]
     folder.mkdir(parents=True, exist_ok=True)
@@ -362,6 +395,12 @@ def run(folder, header, cells, vdd, corner):
         raise LoopError(f"the phase error still moves {drift * 1e12:.1f} ps from one {WINDOW}-cycle window to the "
                         f"next at the end of the run, over {SETTLED * 1e12:.0f} ps, so it has not settled", figures)
     figures["lock_phase_ps"] = float(numpy.max(numpy.abs(last))) * 1e12
+
+    # REFERENCE SPUR OF THE LOCKED LOOP
+    try:
+        figures.update(locked_spur(times, columns["v(xdut.vctrl)"], stop, params, preset["band"]))
+    except (LoopError, waveform.MeasurementError) as error:
+        raise LoopError(f"locked spur: {error}", figures) from None
 
     # Outputs over the judged window
     judged = times > window[0]

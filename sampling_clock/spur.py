@@ -33,6 +33,37 @@ def harmonic_amplitude(t, v, frequency, start, periods=1):
     return float(2 * abs(np.sum(samples * phasor)) / RESAMPLE)
 
 
+def harmonic_on_line(t, v, frequency, start, periods):
+    """Peak amplitude at frequency and slope of the level, fitted together over whole periods from start.
+
+    A straight line and the harmonic are fitted at once by least squares, because a ramp left in the record leaks
+    into the bin of a short window and a line fitted alone takes part of the harmonic with it."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 16:
+        raise MeasurementError(f"harmonic on line: {len(t)} samples, too few or of unequal length")
+    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
+        raise MeasurementError("harmonic on line: the record holds a value that is not a number")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("harmonic on line: time does not rise monotonically")
+    if frequency <= 0 or periods < 1 or int(periods) != periods:
+        raise MeasurementError(f"harmonic on line: frequency {frequency} or period count {periods} is not usable")
+    stop = start + periods / frequency
+    if start < t[0] or stop > t[-1] * (1 + 1e-12):
+        raise MeasurementError(f"harmonic on line: window {start:.4e} to {stop:.4e} s lies outside the record "
+                               f"{t[0]:.4e} to {t[-1]:.4e} s")
+    inside = np.count_nonzero((t >= start) & (t <= stop))
+    if inside < 16:
+        raise MeasurementError(f"harmonic on line: only {inside} samples in the window")
+
+    grid = (stop - start) * np.arange(RESAMPLE) / RESAMPLE
+    samples = np.interp(start + grid, t, v)
+    angle = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.ones(RESAMPLE), grid, np.cos(angle), np.sin(angle)])
+    (_, slope, cosine, sine), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return float(np.hypot(cosine, sine)), float(slope)
+
+
 def boxcar(t, v, width, step=1e-12):
     """Moving average over width on a uniform grid, centred; nulls every harmonic of 1 / width."""
     t = np.asarray(t, dtype=float)

@@ -7,6 +7,7 @@ from sampling_clock import loop, ngspice
 from sampling_clock.loop import (
     PHASE_STEP, PUMP_DELAY, REF_PERIOD, RISE, SETTLE, START, LoopError, aligned_edge, check_redrawn)
 from sampling_clock.ngspice import NgspiceError
+from sampling_clock.waveform import MeasurementError
 
 VDD = 1.8
 FB_PERIOD = 22.0e-9
@@ -182,3 +183,51 @@ def test_long_shape_is_loaded_whole(tmp_path):
     expected[2] = 5e-9
     assert len(loaded) == len(expected) > 1000
     assert loaded == pytest.approx(expected, rel=2e-5, abs=1e-15)
+
+
+# LOCKED SPUR
+
+def linear_params(gain=80e6, lag=26.5e-9, fast=0.8):
+    from sampling_clock.model import BANDS, Params
+    bands = [[[0.3, 1.5], [1.44e9 + gain * (0.3 - 0.85), 1.44e9 + gain * (1.5 - 0.85)]] for _ in range(BANDS)]
+    return Params(bands=bands, vco_lag_s=lag, vco_fast_ratio=fast)
+
+
+def locked_vctrl(ripple, drift=0.0, level=0.85, cycles=14):
+    t = np.arange(0.0, cycles * REF_PERIOD, 13.9e-12)
+    tank = 0.08 * np.sin(2 * np.pi * 2.88e9 * t + 0.2)
+    return t, level + ripple * np.cos(2 * np.pi * t / REF_PERIOD + 1.1) + drift * t / REF_PERIOD + tank
+
+
+def test_locked_spur_of_a_known_ripple():
+    # 100 uV at 80 MHz/V, the lag leaving |1 + j 0.8 w T| / |1 + j w T| of it at 45 MHz
+    omega = 2 * np.pi * 45e6 * 26.5e-9
+    gain = 80e6 * abs(1 + 0.8j * omega) / abs(1 + 1j * omega)
+    expected = 20 * np.log10(gain * 100e-6 / 45e6 / 2)
+    t, v = locked_vctrl(100e-6, drift=3e-6)
+    figures = loop.locked_spur(t, v, t[-1], linear_params(), 2)
+    assert figures["spur_ripple_uv"] == pytest.approx(100, rel=3e-3)
+    assert figures["spur_line_uv_per_cycle"] == pytest.approx(3, abs=0.05)
+    assert figures["spur_kvco_mhz_per_v"] == pytest.approx(80, rel=1e-6)
+    assert figures["spur_gain_45mhz_mhz_per_v"] == pytest.approx(gain / 1e6, rel=1e-6)
+    assert figures["spur_vco_dbc"] == pytest.approx(expected, abs=0.03)
+    assert figures["spur_out_dbc"] == pytest.approx(expected - 6.02, abs=0.03)
+
+
+def test_locked_spur_follows_the_gain_and_the_lag():
+    t, v = locked_vctrl(100e-6)
+    base = loop.locked_spur(t, v, t[-1], linear_params(), 2)["spur_vco_dbc"]
+    assert loop.locked_spur(t, v, t[-1], linear_params(gain=160e6), 2)["spur_vco_dbc"] - base == pytest.approx(6.02, abs=0.01)
+    assert loop.locked_spur(t, v, t[-1], linear_params(lag=0.0), 2)["spur_vco_dbc"] > base + 1.5
+
+
+def test_locked_spur_needs_the_curve_around_vctrl_and_a_clean_record():
+    t, v = locked_vctrl(100e-6, level=1.48)
+    with pytest.raises(LoopError):
+        loop.locked_spur(t, v, t[-1], linear_params(), 2)
+    t, v = locked_vctrl(100e-6)
+    v[-500] = np.nan
+    with pytest.raises(MeasurementError):
+        loop.locked_spur(t, v, t[-1], linear_params(), 2)
+    with pytest.raises(MeasurementError):
+        loop.locked_spur(t[-2000:], v[-2000:], t[-1], linear_params(), 2)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from sampling_clock.spur import (boxcar, harmonic_amplitude, loaded_gain, lock_point, next_offset, spur_dbc, tank_charge,
+from sampling_clock.spur import (boxcar, harmonic_amplitude, harmonic_on_line, loaded_gain, lock_point, next_offset, spur_dbc, tank_charge,
                                   tank_frequency, tank_span, window_drift, window_mean, zero_phase)
 from sampling_clock.waveform import MeasurementError
 
@@ -64,6 +64,37 @@ def test_harmonic_garbled_record_fails():
         harmonic_amplitude(t[::-1], v, REF, 0.0)
     with pytest.raises(MeasurementError):
         harmonic_amplitude(t[:5], v[:5], REF, 0.0)
+
+
+# HARMONIC ON A LINE
+
+@pytest.mark.parametrize("slope", [0.0, 2e-6 / PERIOD, -5e-6 / PERIOD])
+def test_harmonic_on_line_reads_amplitude_and_slope_under_a_ramp(slope):
+    t, v = ripple(64e-6, cycles=11, extra=lambda t: slope * t + 3e-6 * np.cos(2 * np.pi * 2 * REF * t))
+    amplitude, fitted = harmonic_on_line(t, v, REF, 0.4 * PERIOD, 10)
+    assert amplitude == pytest.approx(64e-6, rel=2e-3)
+    assert fitted == pytest.approx(slope, abs=0.05e-6 / PERIOD)
+
+
+def test_harmonic_on_line_keeps_what_a_plain_bin_loses_to_a_ramp():
+    # 100 uV a cycle over 10 cycles puts 32 uV into a plain bin
+    t, v = ripple(64e-6, cycles=11, extra=lambda t: 100e-6 / PERIOD * t)
+    assert abs(harmonic_amplitude(t, v, REF, 0.0, 10) / 64e-6 - 1) > 0.1
+    assert harmonic_on_line(t, v, REF, 0.0, 10)[0] == pytest.approx(64e-6, rel=2e-3)
+
+
+def test_harmonic_on_line_garbled_or_short_record_fails():
+    t, v = ripple(64e-6, cycles=11)
+    with pytest.raises(MeasurementError):
+        harmonic_on_line(t, v, REF, 2 * PERIOD, 10)
+    bad = v.copy()
+    bad[50] = np.nan
+    with pytest.raises(MeasurementError):
+        harmonic_on_line(t, bad, REF, 0.0, 10)
+    with pytest.raises(MeasurementError):
+        harmonic_on_line(t[::-1], v, REF, 0.0, 10)
+    with pytest.raises(MeasurementError):
+        harmonic_on_line(t, v, REF, 0.0, 0.5)
 
 
 # BOXCAR
