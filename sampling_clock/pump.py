@@ -41,16 +41,19 @@ TRANSFER_TO = 12.5e-9    # the latest pulse ends near 7.5 ns
 RIPPLE_STEP = 13.9e-12  # 50 steps of the tank period
 DIVIDE = 32
 COUNT_DELAY = 1e-9   # in the tank's bridge and again in the counter
-REF_DELAY = 1.0e-9   # ref after the bridge and the counter, at every corner
+REF_DELAY = 1.0868e-9   # ref after the bridge and the counter, the worst of four tank phases at tt
 HOLD_CONDUCTANCE = 5e-3
 TIE_FILTER = (200, 20e-12)   # each tie's current is read behind this RC, clear of the tank's ripple current
-# Balance search: first cycle and number of cycles of each reading of the charge that the ties take up a cycle.
-# The ties stay on through the search, so that a move of fb settles within a cycle instead of through the filter.
-SEARCH = ((5, 2), (9, 2))
+# Balance search: first cycle and number of cycles of each reading of the charge a cycle, and whether it is the
+# charge that the ties take up or the drift of C1 once they are gone. The tied readings settle a move of fb within a
+# cycle instead of through the filter. The free VCO and pump balance up to about 1 fC a cycle away from the tied
+# ones at some tank phases, so a last reading in the free run, over two windows of one cycle, corrects that.
+SEARCH = ((5, 2, "tied"), (9, 2, "tied"), (14, 1, "free"))
+FILTER_CAPACITANCE = 64e-12   # C1 and vctrl's own, to turn a drift of C1 into charge (an error only slows the step)
 ALTER_AT = 0.25      # offsets change this far into the next cycle, clear of every edge
 LARGEST_MOVE = 200e-12
 RIPPLE_HOLD = (262e-9, 282e-9)
-RIPPLE_READ = 300e-9   # the judged windows start at the first cycle after this
+RIPPLE_READ = 510e-9   # four R C2 time constants after the free move; the judged windows start at the next cycle
 WINDOW = 3           # reference cycles in each of the two windows compared
 LEAD = 2e-9          # each cycle read from just before its reference edge
 SETTLED_DB = 2.0     # largest change of the spur between the two windows
@@ -115,18 +118,20 @@ def oscillator(vdd, band, ilfd=True):
 
 
 def hold(level, span, nodes=("vctrl", "xlpf.c1_top")):
-    """vctrl and the top of C1 tied to the level, each through an RC and a conductance that fades over span.
+    """vctrl and the top of C1 tied to the level, each through an RC and a conductance, all of which fade over span.
 
-    pwl() in a B source runs on along its last segment, so a point at 1 s keeps the tie at zero after span."""
+    The series resistor fades with the conductance, because a fixed one would leave the tie's capacitor on the node
+    for the rest of the run. pwl() in a B source runs on along its last segment, so a point at 1 s keeps the tie at
+    zero after span."""
     begin, end = span
     resistance, capacitance = TIE_FILTER
+    fade = f"pwl(time, 0, 1, {begin:.6e}, 1, {end:.6e}, 0, 1, 0)"
     lines = []
     for node, name in zip(nodes, ("", "_c1")):
-        lines += [f"Rtie{name} {node} tie{name} {resistance:g}",
+        lines += [f"Btie{name} {node} tie{name} I=(v({node})-v(tie{name}))/{resistance:g}*{fade}",
                   f"Ctie{name} tie{name} 0 {capacitance:g}",
                   f"Vtie{name} tie{name} held{name} 0",
-                  f"Bhold{name} held{name} 0 I=(v(held{name})-{level:.6f})*{HOLD_CONDUCTANCE:g}"
-                  f"*pwl(time, 0, 1, {begin:.6e}, 1, {end:.6e}, 0, 1, 0)"]
+                  f"Bhold{name} held{name} 0 I=(v(held{name})-{level:.6f})*{HOLD_CONDUCTANCE:g}*{fade}"]
     return lines
 
 
@@ -293,9 +298,10 @@ def transfer_deck(header, cells, vdd, vctrl, phases):
     return "\n".join(lines) + "\n"
 
 
-def search_control(vdd, ref_delay, offset, slope, stop, table, vectors):
-    """The run stops after each reading of SEARCH, takes the charge the ties took up a cycle over whole multiples of
-    32 tank periods from just before the reference edge, and moves the fb delay by next_offset."""
+def search_control(vdd, ref_delay, offset, slope, stop, table, vectors, filter_top="xlpf.c1_top"):
+    """The run stops after each reading of SEARCH, takes the charge a cycle over whole multiples of 32 tank periods
+    from just before the reference edge, and moves the fb delay by next_offset. A tied reading is the charge that
+    the ties took up, and a free one the drift of C1 between two such windows."""
     period = DIVIDE / TARGET_HZ
     lines = [
         "set num_threads=1",
@@ -312,14 +318,14 @@ def search_control(vdd, ref_delay, offset, slope, stop, table, vectors):
         "  echo first_edge failed",
         "end",
     ]
-    for index, (cycle, cycles) in enumerate(SEARCH):
+    for index, (cycle, cycles, kind) in enumerate(SEARCH):
+        windows = 1 if kind == "tied" else 2
         lines += [
-            f"let when = origin + {cycle + cycles + ALTER_AT} * {period:.6e}",
+            f"let when = origin + {cycle + windows * cycles + ALTER_AT} * {period:.6e}",
             "stop when time > $&when",
             "resume",
             "delete all",
             "let vd = v(vco_p) - v(vco_n)",
-            "let tied = i(Vtie) + i(Vtie_c1)",
             "let edge = -1",
             "let first = -1",
             "let last = -1",
@@ -327,9 +333,29 @@ def search_control(vdd, ref_delay, offset, slope, stop, table, vectors):
             f"meas tran edge when v(ref)={vdd / 2} rise={cycle + 1}",
             f"let start = edge - {LEAD:.6e}",
             "meas tran first when vd=0 rise=1 from=$&start",
-            f"meas tran last when vd=0 rise={DIVIDE * cycles + 1} from=$&start",
-            "meas tran charge integ tied from=$&first to=$&last",
-            f"let charge = charge / {cycles}",
+            f"meas tran last when vd=0 rise={windows * DIVIDE * cycles + 1} from=$&start",
+        ]
+        if kind == "tied":
+            lines += [
+                "let tied = i(Vtie) + i(Vtie_c1)",
+                "meas tran charge integ tied from=$&first to=$&last",
+                f"let charge = charge / {cycles}",
+            ]
+        else:
+            lines += [
+                "let middle = -1",
+                "let early = -1",
+                "let late = -1",
+                f"meas tran middle when vd=0 rise={DIVIDE * cycles + 1} from=$&start",
+                f"meas tran early avg v({filter_top}) from=$&first to=$&middle",
+                f"meas tran late avg v({filter_top}) from=$&middle to=$&last",
+                "if middle < first | early < 0 | late < 0",
+                "  let charge = 1",
+                "else",
+                f"  let charge = {FILTER_CAPACITANCE:.4e} * (late - early) / {cycles}",
+                "end",
+            ]
+        lines += [
             "if broken > 0 | edge < 0 | first < start | last < first | abs(charge) > 1e-12",
             "  let broken = 1",
             f"  echo charge {index} failed",

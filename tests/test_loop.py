@@ -217,7 +217,8 @@ def test_locked_spur_of_a_known_ripple():
 def test_locked_spur_follows_the_gain_and_the_lag():
     t, v = locked_vctrl(100e-6)
     base = loop.locked_spur(t, v, t[-1], linear_params(), 2)["spur_vco_dbc"]
-    assert loop.locked_spur(t, v, t[-1], linear_params(gain=160e6), 2)["spur_vco_dbc"] - base == pytest.approx(6.02, abs=0.01)
+    doubled = loop.locked_spur(t, v, t[-1], linear_params(gain=160e6), 2)["spur_vco_dbc"]
+    assert doubled - base == pytest.approx(6.02, abs=0.01)
     assert loop.locked_spur(t, v, t[-1], linear_params(lag=0.0), 2)["spur_vco_dbc"] > base + 1.5
 
 

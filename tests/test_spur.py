@@ -3,8 +3,8 @@ import math
 import numpy as np
 import pytest
 
-from sampling_clock.spur import (boxcar, harmonic_amplitude, harmonic_on_line, loaded_gain, lock_point, next_offset, spur_dbc, tank_charge,
-                                  tank_frequency, tank_span, window_drift, window_mean, zero_phase)
+from sampling_clock.spur import (boxcar, harmonic_amplitude, harmonic_on_line, loaded_gain, lock_point, next_offset,
+                                  spur_dbc, tank_charge, tank_frequency, tank_span, window_drift, window_mean, zero_phase)
 from sampling_clock.waveform import MeasurementError
 
 REF = 45e6
@@ -225,12 +225,17 @@ def test_ripple_deck_releases_vctrl_before_the_judged_windows():
     import re
     from sampling_clock.pump import RIPPLE_READ, ripple_deck
     deck = ripple_deck("* header", "* cells", 1.8, 2, 0.71, 1e-9, 30e-12, 500e-6, "ripple.txt")
-    tie = re.search(r"^Bhold held 0 I=\(v\(held\)-0\.710000\)\*0\.005\*pwl\(time, 0, 1, (\S+), 1, (\S+), 0, 1, 0\)$",
-                    deck, re.MULTILINE)
+    fade = r"\*pwl\(time, 0, 1, (\S+), 1, (\S+), 0, 1, 0\)$"
+    tie = re.search(r"^Bhold held 0 I=\(v\(held\)-0\.710000\)\*0\.005" + fade, deck, re.MULTILINE)
     assert tie, "vctrl is not tied to the lock point"
     assert float(tie.group(1)) < float(tie.group(2)) < RIPPLE_READ
-    assert "Rtie vctrl tie 200" in deck
-    assert "Rtie_c1 xlpf.c1_top tie_c1 200" in deck
+    for node, name in (("vctrl", "tie"), ("xlpf.c1_top", "tie_c1")):
+        series = re.search(rf"^Btie\S* {re.escape(node)} {name} I=\(v\({re.escape(node)}\)-v\({name}\)\)/200" + fade,
+                           deck, re.MULTILINE)
+        assert series and series.groups() == tie.groups(), f"the tie's resistor on {node} does not fade with it"
+
+        # nothing else may join the node to the tie's capacitor, which would stay on it after the fade
+        assert not re.search(rf"^[RC]\S* {re.escape(node)} {name}\b", deck, re.MULTILINE)
 
 
 def test_locked_period_is_the_mean_spacing():
@@ -407,7 +412,7 @@ def test_balance_slope_uses_the_pair_around_zero():
     assert balance_slope(phases, [-1.02e-12, 20e-15, 1.04e-12]) == pytest.approx(0.52e-3, rel=1e-9)
 
 
-def search_echo(offsets, charges, altered=(1.6e-7, 2.5e-7)):
+def search_echo(offsets, charges, altered=(1.6e-7, 2.5e-7, 3.7e-7)):
     lines = [f"charge {index} {charge:.6e}" for index, charge in enumerate(charges)]
     lines += [f"offset {index} {offset:.6e}" for index, offset in enumerate(offsets)]
     lines += [f"altered {index} {when:.6e}" for index, when in enumerate(altered)]
@@ -418,15 +423,15 @@ def test_search_record_accepts_the_rule_and_refuses_another_move():
     from sampling_clock.pump import LARGEST_MOVE, PumpError, search_record
     charge = lambda offset: 450e-6 * (offset - 26e-12)
     offsets = [40e-12]
-    for _ in range(2):
+    for _ in range(3):
         offsets.append(next_offset(offsets[-1], charge(offsets[-1]), 500e-6, LARGEST_MOVE))
-    charges = [charge(offset) for offset in offsets[:2]]
+    charges = [charge(offset) for offset in offsets[:3]]
     found, read, altered = search_record(search_echo(offsets, charges), 500e-6)
-    assert found[-1] == pytest.approx(26e-12, abs=0.2e-12)
+    assert found[-1] == pytest.approx(26e-12, abs=0.1e-12)
     assert read == pytest.approx(charges, rel=1e-5)
-    assert altered == pytest.approx([1.6e-7, 2.5e-7])
+    assert altered == pytest.approx([1.6e-7, 2.5e-7, 3.7e-7])
     with pytest.raises(PumpError, match="rule"):
-        search_record(search_echo(offsets[:2] + [offsets[2] + 1e-12], charges), 500e-6)
+        search_record(search_echo(offsets[:3] + [offsets[3] + 1e-12], charges), 500e-6)
 
 
 @pytest.mark.parametrize("text", ["charge 0 5e-15\noffset 0 4e-11\n",
@@ -452,21 +457,27 @@ def test_alteration_between_edges_only():
 
 def test_search_in_ngspice_balances_a_known_pump(tmp_path):
     """The pump gives 500 uA for as long as ref leads fb, less 1 uA throughout, and the load draws 2 uA, so the
-    ties take up nothing at 3 uA x 32 tank periods / 500 uA, 133.3 ps, though the slope given is 5 % low."""
+    ties take up nothing at 3 uA x 32 tank periods / 500 uA, 133.3 ps, though the slope given is 5 % low. Once the
+    ties are gone a further 0.5 uA is drawn, which the free reading must find from the drift of the filter."""
     import subprocess
     from sampling_clock import pump
-    iup, bias, load = 500e-6, 1e-6, 2e-6
+    iup, bias, load, extra = 500e-6, 1e-6, 2e-6, 0.5e-6
     period = 32 / 1.44e9
-    end = sum(pump.SEARCH[-1]) + 2
+    tied = max(cycle + cycles for cycle, cycles, kind in pump.SEARCH if kind == "tied")
+    free = [(cycle, cycles) for cycle, cycles, kind in pump.SEARCH if kind == "free"]
+    assert pump.SEARCH[-1][2] == "free" and len(free) == 1
+    release = ((tied + 1) * period, (tied + 1.6) * period)
+    end = free[0][0] + 2 * free[0][1] + 2
     lines = ["balance search on a behavioural pump",
              "Vp vco_p 0 SIN(0 0.3 1.44e9)", "Vn vco_n 0 SIN(0 -0.3 1.44e9)",
              *pump.locked_clocks(1.8, 1e-9, 150e-12),
              f"Bpump 0 vctrl I={iup}*max(0, v(ref)/1.8-v(fb)/{pump.FB_HIGH})-{bias}",
-             f"Iload vctrl 0 {load}", "Cvctrl vctrl 0 1p", "Rfilter vctrl top 10k", "Cfilter top 0 10p",
-             *pump.hold(0.9, (end * period, (end + 1) * period), ("vctrl", "top")),
+             f"Iload vctrl 0 {load}", f"Iextra vctrl 0 PWL(0 0 {release[1]:.6e} 0 {release[1] + 1e-9:.6e} {extra})",
+             "Cvctrl vctrl 0 1p", "Rfilter vctrl top 10k", f"Cfilter top 0 {pump.FILTER_CAPACITANCE - 1e-12:.4e}",
+             *pump.hold(0.9, release, ("vctrl", "top")),
              ".control",
              *pump.search_control(1.8, 1e-9, 150e-12, 0.95 * iup, end * period, "search.txt",
-                                  ["v(ref)", "v(vco_p)", "v(vco_n)", "i(Vtie)", "i(Vtie_c1)"]),
+                                  ["v(ref)", "v(vco_p)", "v(vco_n)", "i(Vtie)", "i(Vtie_c1)", "v(top)"], "top"),
              ".endc", ".end"]
     (tmp_path / "search.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -474,5 +485,7 @@ def test_search_in_ngspice_balances_a_known_pump(tmp_path):
     offsets, charges, altered = pump.search_record(done.stdout, 0.95 * iup)
     assert charges[0] == pytest.approx(iup * 150e-12 - (bias + load) * period, rel=0.01)
     assert offsets[0] == pytest.approx(150e-12, abs=1e-16)
-    assert offsets[-1] == pytest.approx((bias + load) * period / iup, abs=0.2e-12)
+    assert offsets[-2] == pytest.approx((bias + load) * period / iup, abs=0.2e-12)
+    assert charges[-1] == pytest.approx(-extra * period, rel=0.05)
+    assert offsets[-1] == pytest.approx((bias + load + extra) * period / iup, abs=1.5e-12)
     assert len(altered) == len(pump.SEARCH)

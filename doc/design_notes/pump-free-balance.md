@@ -1,0 +1,40 @@
+# Pump bench: the free run balanced away from the tied one
+
+The pump bench finds the `fb` offset at which the pump's net charge a cycle matches what the VCO draws, by two Newton steps on the charge that the ties on `vctrl` and C1 take up (`pump-balanced-run.md`). It then releases the ties and refuses the run if `vctrl` drifts 10 uV a cycle or more in the judged windows. With the ties' capacitors no longer left on the filter (`pump-tie-capacitor.md`), the runs at ref delays of 1.0868 and 1.1736 ns at tt and 1.2604 ns at ss were still refused.
+
+## Cause
+
+In those runs `vctrl` and C1 drifted together once `vctrl` had settled against C1, so the free run was truly out of balance, by about 0.4 to 0.8 fC a cycle. The tied readings before it had come back within 0.14 fC. While tied, `vctrl` carries less of its 45 MHz ripple (the tie is about 300 ohm there), and the pump and the VCO draw a little differently with the ripple than without it. The difference depends on the tank phase at the pulse.
+
+`python3 -m sampling_clock.pump --corner C --ref-delay D`, schematic, with the ties' capacitors removed and the two tied steps only:
+
+| corner | ref delay | `vctrl_drift_uv_per_cycle` | `c1_drift_uv_per_cycle` | result |
+|---|---|---|---|---|
+| tt | 1.0000 ns | -4.28 | -1.15 | -83.6 dBc |
+| tt | 1.0868 ns | -21.3 | -11.9 | refused |
+| tt | 1.1736 ns | -20.7 | -6.72 | refused |
+| tt | 1.2604 ns | +7.06 | +6.89 | -81.7 dBc |
+| ss | 1.2604 ns | -19.4 | -5.52 | refused |
+
+## Fix
+
+A third step is taken in the free run. After the ties have faded (262 to 282 ns), the run reads the mean of C1 over reference cycles 14 and 15, each over 32 tank periods, turns the change into charge with 64 pF (C1 and about 3 pF on `vctrl`), and moves `fb` by the same Newton rule. An error in the 64 pF only scales the step. The judged windows now start at the first reference edge after 510 ns, four `R C2` time constants after that move, instead of 300 ns.
+
+We also tried tying the top of C1 alone, so that `vctrl` would keep its ripple during the search. The moves of `fb` then settled through the filter's own pole, the second step overshot, and at tt and 1.0868 ns `vctrl` drifted -92 uV a cycle. That variant was dropped.
+
+`tests/test_spur.py` runs the search in ngspice on a behavioural pump whose load grows by 0.5 uA when the ties are gone, and checks that the free step finds that charge within 5 % and moves `fb` to the new balance.
+
+## Tank phases
+
+The same command with the bench as it is now:
+
+| corner | ref delay | free step | `vctrl_drift_uv_per_cycle` | `c1_drift_uv_per_cycle` | `ripple_uv` | `spur_dbc` |
+|---|---|---|---|---|---|---|
+| tt | 1.0000 ns | -0.05 fC | -0.64 | -0.80 | 78.4 | -83.5 dBc |
+| tt | 1.0868 ns | -0.68 fC | +0.47 | +0.17 | 114.9 | -80.1 dBc |
+| tt | 1.1736 ns | -0.33 fC | -0.57 | -0.87 | 106.2 | -80.9 dBc |
+| tt | 1.2604 ns | +0.44 fC | -2.28 | -2.38 | 36.6 | -90.1 dBc |
+| ss | 1.0868 ns | +0.22 fC | -2.07 | +0.37 | 137.1 | -77.7 dBc |
+| ss | 1.2604 ns | -0.23 fC | +2.17 | -2.36 | 81.8 | -82.1 dBc |
+
+Every phase now balances. The spur moves by about 10 dB with the tank phase, which is more than the pulse's shape explains by hand, and we have not traced it. The bench therefore judges every corner at 1.0868 ns, the worst of the four phases at tt.
