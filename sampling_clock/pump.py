@@ -57,7 +57,9 @@ RIPPLE_READ = 510e-9   # four R C2 time constants after the free move; the judge
 WINDOW = 3           # reference cycles in each of the two windows compared
 LEAD = 2e-9          # each cycle read from just before its reference edge
 SETTLED_DB = 2.0     # largest change of the spur between the two windows
-BALANCED = 10e-6     # largest vctrl drift a reference cycle, V
+# Largest drift of C1 a reference cycle, V. The balance is judged on C1, because the tank's edges reach the divider
+# up to a time step late and move the mean of vctrl from cycle to cycle by up to 90 uV, which C1 smooths.
+BALANCED = 10e-6
 
 
 # Outside sign-off: process, resistor and capacitor corner, supply and temperature, as the sign-off sets them
@@ -584,8 +586,8 @@ def run(folder, header, cells, vdd, corner, ref_delay=REF_DELAY):
     figures["vco_ghz"] = final["vco_ghz"]
     figures["vctrl_drift_uv_per_cycle"] = final["drift"] * 1e6
     figures["c1_drift_uv_per_cycle"] = final["filter_drift"] * 1e6
-    if not abs(final["drift"]) < BALANCED:
-        raise PumpError(f"vctrl drifts {final['drift'] * 1e6:.1f} uV a cycle in the judged windows, over "
+    if not abs(final["filter_drift"]) < BALANCED:
+        raise PumpError(f"C1 drifts {final['filter_drift'] * 1e6:.1f} uV a cycle in the judged windows, over "
                         f"{BALANCED * 1e6:.0f} uV, so the run is not in balance", figures)
 
     # LOADED GAIN BETWEEN THE BALANCED RUN AND A SECOND VCO BELOW IT

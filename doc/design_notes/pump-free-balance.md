@@ -38,3 +38,28 @@ The same command with the bench as it is now:
 | ss | 1.2604 ns | -0.23 fC | +2.17 | -2.36 | 81.8 | -82.1 dBc |
 
 Every phase now balances. The spur moves by about 10 dB with the tank phase, which is more than the pulse's shape explains by hand, and we have not traced it. The bench therefore judges every corner at 1.0868 ns, the worst of the four phases at tt.
+
+## Balance judged on C1
+
+With the ties' capacitors gone, nothing smooths `vctrl` any more, and in the sign-off form (extracted ILFD) its mean over one reference cycle moved by up to 90 uV from cycle to cycle at ff, while C1 moved by less than 4 uV a cycle. The tank's crossings reach the XSPICE divider up to a time step late, so each pump pulse lands up to 14 ps off, and the filter's resistor lets `vctrl` follow each pulse's charge while C1 averages it. The first ff run of the bench above read a `vctrl` drift of +16.3 uV a cycle between its two 3-cycle windows against 0.09 uV a cycle on C1, and was refused.
+
+The net charge a cycle is what C1 integrates, so the bench now judges the balance on the drift of C1, with the same 10 uV a cycle (about 0.64 fC a cycle), and prints the drift of `vctrl` beside it. In steady state an imbalance moves both nodes alike, so the test is as strict as before on imbalance. A slope left on `vctrl` alone would reach the spur through the harmonic's bin, by about a third of the slope a cycle for these windows (5 uV for the 16.3 uV above, against a ripple of 250 uV or more), which is under 0.2 dB, and the 2 dB settle test between the windows still applies.
+
+## Sign-off form and cost
+
+`signoff sim signoff/sampling_clock.toml pump --corner C` (schematic, the ILFD from its extraction):
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| `spur_dbc` | -71.88 dBc | -69.96 dBc | -71.68 dBc |
+| `ripple_uv` | 271.4 | 361.4 | 271.9 |
+| `static_offset_ps` | 39.6 | 19.5 | 22.0 |
+| `search_2_charge_fc` (free step) | +0.32 | +0.38 | +0.51 |
+| `vctrl_drift_uv_per_cycle` | -2.08 | +0.99 | +16.3 |
+| `c1_drift_uv_per_cycle` | -7.06 | +1.24 | -0.09 |
+| `kvco_mhz_per_v` | 84.5 | 79.2 | 86.2 |
+| CPU minutes | 5.12 | 5.60 | 5.74 |
+
+The extracted ILFD raises the ripple about 2.5 times over the schematic runs above. The tt and ss columns come from one run of the three corners on two cores (`--corner tt,ss,ff -j 2`), whose ff run was refused on the `vctrl` drift as described above. The ff column is a second run (`--corner ff`) after the balance was moved to C1, with the same search and the same readings.
+
+The bench before this change took 4.85 CPU-minutes at tt in the same form (607d40e's `pump.py`, run beside the ff runs) and read -85.36 dBc. The ripple run now simulates 672 ns instead of 462 ns, 45 % more, and it is about two thirds of the bench, so the bench costs about 30 % more. On the 3.7 CPU-minutes a corner of the last clean-clone run that is about 1.1 CPU-minutes a corner. The CPU time of every run here moved with the load that other runs put on the machine.
