@@ -41,7 +41,7 @@ TRANSFER_TO = 12.5e-9    # the latest pulse ends near 7.5 ns
 RIPPLE_STEP = 13.9e-12  # 50 steps of the tank period
 DIVIDE = 32
 COUNT_DELAY = 1e-9   # in the tank's bridge and again in the counter
-REF_DELAY = 1.0868e-9   # ref after the bridge and the counter, the worst of four tank phases at tt
+REF_DELAY = 1.0e-9   # ref after the bridge and the counter, the worst of four tank phases at tt (extracted ILFD)
 HOLD_CONDUCTANCE = 5e-3
 TIE_FILTER = (200, 20e-12)   # each tie's current is read behind this RC, clear of the tank's ripple current
 # Balance search: first cycle and number of cycles of each reading of the charge a cycle, and whether it is the

@@ -1,6 +1,6 @@
 # Loop: the reference spur of the locked loop
 
-The `spur` row is judged by the pump bench, which drives the PFD with clean 100 ps edges at one tank phase and balances itself at 35 to 47 ps of static offset. The transistor loop holds 0.9 to 24.8 ps, with `fb` coming slowly from the divider, so its pulses have another shape. The loop bench now also prints the spur of its own locked `vctrl`, beside the pump bench's figure. It adds no simulation.
+The `spur` row is judged by the pump bench, which drives the PFD with clean 100 ps edges at one tank phase and balances itself at 35 to 39 ps of static offset. The transistor loop holds 0.9 to 24.8 ps, with `fb` coming slowly from the divider, so its pulses have another shape. The loop bench now also prints the spur of its own locked `vctrl`, beside the pump bench's figure. It adds no simulation.
 
 ## How it is read
 

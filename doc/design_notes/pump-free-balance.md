@@ -26,7 +26,7 @@ We also tried tying the top of C1 alone, so that `vctrl` would keep its ripple d
 
 ## Tank phases
 
-The same command with the bench as it is now:
+The same command with the bench as it is now, schematic with the ILFD from its schematic:
 
 | corner | ref delay | free step | `vctrl_drift_uv_per_cycle` | `c1_drift_uv_per_cycle` | `ripple_uv` | `spur_dbc` |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,16 @@ The same command with the bench as it is now:
 | ss | 1.0868 ns | +0.22 fC | -2.07 | +0.37 | 137.1 | -77.7 dBc |
 | ss | 1.2604 ns | -0.23 fC | +2.17 | -2.36 | 81.8 | -82.1 dBc |
 
-Every phase now balances. The spur moves by about 10 dB with the tank phase, which is more than the pulse's shape explains by hand, and we have not traced it. The bench therefore judges every corner at 1.0868 ns, the worst of the four phases at tt.
+Every phase now balances. On the ILFD's schematic the spur moves by about 10 dB with the tank phase. The sign-off simulates the ILFD from its extraction, so the four phases were run again at tt in that form, from the header and netlist that `signoff sim` wrote for the pump bench at tt (`pump.run` called with them and `--ref-delay`'s values, schematic, the ILFD extracted):
+
+| ref delay | free step | `vctrl_drift_uv_per_cycle` | `c1_drift_uv_per_cycle` | `ripple_uv` | `spur_dbc` |
+|---|---|---|---|---|---|
+| 1.0000 ns | +0.27 fC | +19.5 | +1.82 | 331.6 | -70.14 dBc |
+| 1.0868 ns | +0.32 fC | -2.08 | -7.06 | 271.4 | -71.88 dBc |
+| 1.1736 ns | -0.36 fC | -46.0 | -2.62 | 287.6 | -70.55 dBc |
+| 1.2604 ns | +0.29 fC | -10.3 | -0.61 | 295.6 | -70.33 dBc |
+
+With the extracted ILFD the four phases lie within 1.8 dB, and 1.0 ns is the worst. The bench judges every corner there. The 1.0868 ns row is the sign-off run below. The spread on the schematic is larger than the pulse's shape explains by hand, and we have not traced it.
 
 ## Balance judged on C1
 
@@ -47,19 +56,19 @@ The net charge a cycle is what C1 integrates, so the bench now judges the balanc
 
 ## Sign-off form and cost
 
-`signoff sim signoff/sampling_clock.toml pump --corner C` (schematic, the ILFD from its extraction):
+`signoff sim signoff/sampling_clock.toml pump --corner tt,ss,ff -j 2` (schematic, the ILFD from its extraction), the bench as it is now at 1.0 ns, and the same bench at 1.0868 ns before the phase was moved (tt and ss from one such run, ff from a second run once the balance was judged on C1):
 
-| figure | tt | ss | ff |
-|---|---|---|---|
-| `spur_dbc` | -71.88 dBc | -69.96 dBc | -71.68 dBc |
-| `ripple_uv` | 271.4 | 361.4 | 271.9 |
-| `static_offset_ps` | 39.6 | 19.5 | 22.0 |
-| `search_2_charge_fc` (free step) | +0.32 | +0.38 | +0.51 |
-| `vctrl_drift_uv_per_cycle` | -2.08 | +0.99 | +16.3 |
-| `c1_drift_uv_per_cycle` | -7.06 | +1.24 | -0.09 |
-| `kvco_mhz_per_v` | 84.5 | 79.2 | 86.2 |
-| CPU minutes | 5.12 | 5.60 | 5.74 |
+| figure | tt | ss | ff | tt, 1.0868 ns | ss, 1.0868 ns | ff, 1.0868 ns |
+|---|---|---|---|---|---|---|
+| `spur_dbc` | -70.14 dBc | -70.37 dBc | -70.22 dBc | -71.88 dBc | -69.96 dBc | -71.68 dBc |
+| `ripple_uv` | 331.6 | 344.9 | 291.4 | 271.4 | 361.4 | 271.9 |
+| `static_offset_ps` | 35.1 | 35.7 | 38.8 | 39.6 | 19.5 | 22.0 |
+| `search_2_charge_fc` (free step) | +0.27 | +0.13 | -0.85 | +0.32 | +0.38 | +0.51 |
+| `vctrl_drift_uv_per_cycle` | +19.5 | +24.5 | +1.10 | -2.08 | +0.99 | +16.3 |
+| `c1_drift_uv_per_cycle` | +1.82 | -1.23 | +4.96 | -7.06 | +1.24 | -0.09 |
+| `kvco_mhz_per_v` | 84.5 | 79.1 | 86.2 | 84.5 | 79.2 | 86.2 |
+| CPU minutes | 5.46 | 4.91 | 4.49 | 5.12 | 5.60 | 5.74 |
 
-The extracted ILFD raises the ripple about 2.5 times over the schematic runs above. The tt and ss columns come from one run of the three corners on two cores (`--corner tt,ss,ff -j 2`), whose ff run was refused on the `vctrl` drift as described above. The ff column is a second run (`--corner ff`) after the balance was moved to C1, with the same search and the same readings.
+The extracted ILFD raises the ripple about 2.5 times over the schematic runs above. The three corners lie within 0.3 dB, the highest -70.1 dBc at tt, 30 dB inside the specification's -40 dBc.
 
-The bench before this change took 4.85 CPU-minutes at tt in the same form (607d40e's `pump.py`, run beside the ff runs) and read -85.36 dBc. The ripple run now simulates 672 ns instead of 462 ns, 45 % more, and it is about two thirds of the bench, so the bench costs about 30 % more. On the 3.7 CPU-minutes a corner of the last clean-clone run that is about 1.1 CPU-minutes a corner. The CPU time of every run here moved with the load that other runs put on the machine.
+The bench before this change took 4.85 CPU-minutes at tt in the same form (607d40e's `pump.py`, `signoff sim ... pump --corner tt`, run beside an ff run) and read -85.36 dBc. The ripple run now simulates 672 ns instead of 462 ns, 45 % more, and it is about two thirds of the bench, so the bench costs about 30 % more. On the 3.7 CPU-minutes a corner of the last clean-clone run that is about 1.1 CPU-minutes a corner, 3.3 for the three. The CPU time of every run here moved with the load that other runs put on the machine.
