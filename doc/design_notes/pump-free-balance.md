@@ -4,7 +4,7 @@ The pump bench finds the `fb` offset at which the pump's net charge a cycle matc
 
 ## Cause
 
-In those runs `vctrl` and C1 drifted together once `vctrl` had settled against C1, so the free run was truly out of balance, by about 0.4 to 0.8 fC a cycle. The tied readings before it had come back within 0.14 fC. While tied, `vctrl` carries less of its 45 MHz ripple (the tie is about 300 ohm there), and the pump and the VCO draw a little differently with the ripple than without it. The difference depends on the tank phase at the pulse.
+In those runs `vctrl` and C1 drifted together once `vctrl` had settled against C1, so the free run was truly out of balance, by about 0.4 to 0.8 fC a cycle. The tied readings before it had come back within 0.14 fC. We have not separated the cause. While tied, `vctrl` carries less of its 45 MHz ripple (the tie is about 300 ohm there), so the pump and the VCO see another waveform than in the free run, and the difference depends on the tank phase at the pulse.
 
 `python3 -m sampling_clock.pump --corner C --ref-delay D`, schematic, with the ties' capacitors removed and the two tied steps only:
 
@@ -37,7 +37,7 @@ The same command with the bench as it is now, schematic with the ILFD from its s
 | ss | 1.0868 ns | +0.22 fC | -2.07 | +0.37 | 137.1 | -77.7 dBc |
 | ss | 1.2604 ns | -0.23 fC | +2.17 | -2.36 | 81.8 | -82.1 dBc |
 
-Every phase now balances. On the ILFD's schematic the spur moves by about 10 dB with the tank phase. The sign-off simulates the ILFD from its extraction, so the four phases were run again at tt in that form, from the header and netlist that `signoff sim` wrote for the pump bench at tt (`pump.run` called with them and `--ref-delay`'s values, schematic, the ILFD extracted):
+Every phase now balances. On the ILFD's schematic the spur moves by about 10 dB with the tank phase. The sign-off simulates the ILFD from its extraction, so the four phases were run again at tt in that form, from the header and netlist that `signoff sim` wrote for the pump bench at tt (the bench's `run` given that header and netlist and each ref delay, schematic, the ILFD extracted):
 
 | ref delay | free step | `vctrl_drift_uv_per_cycle` | `c1_drift_uv_per_cycle` | `ripple_uv` | `spur_dbc` |
 |---|---|---|---|---|---|
@@ -50,7 +50,7 @@ With the extracted ILFD the four phases lie within 1.8 dB, and 1.0 ns is the wor
 
 ## Balance judged on C1
 
-With the ties' capacitors gone, nothing smooths `vctrl` any more, and in the sign-off form (extracted ILFD) its mean over one reference cycle moved by up to 90 uV from cycle to cycle at ff, while C1 moved by less than 4 uV a cycle. The tank's crossings reach the XSPICE divider up to a time step late, so each pump pulse lands up to 14 ps off, and the filter's resistor lets `vctrl` follow each pulse's charge while C1 averages it. The first ff run of the bench above read a `vctrl` drift of +16.3 uV a cycle between its two 3-cycle windows against 0.09 uV a cycle on C1, and was refused.
+With the ties' capacitors gone, nothing smooths `vctrl` any more, and in the sign-off form (extracted ILFD) its mean over one reference cycle moved by up to 90 uV from cycle to cycle at ff, while C1 moved by less than 4 uV a cycle. The reference period of the ripple run jumps by 7 to 14 ps every few cycles, because the `adc_bridge` on the tank adds up to a time step of delay, so the pulses land a little off from cycle to cycle. The filter's resistor lets `vctrl` follow each pulse's charge while C1 averages it. The first ff run at 1.0868 ns (below) read a `vctrl` drift of +16.3 uV a cycle between its two 3-cycle windows against 0.09 uV a cycle on C1, and was refused. The final runs at 1.0 ns read +19.5 and +24.5 uV a cycle on `vctrl` at tt and ss, against +1.8 and -1.2 on C1.
 
 The net charge a cycle is what C1 integrates, so the bench now judges the balance on the drift of C1, with the same 10 uV a cycle (about 0.64 fC a cycle), and prints the drift of `vctrl` beside it. In steady state an imbalance moves both nodes alike, so the test is as strict as before on imbalance. A slope left on `vctrl` alone would reach the spur through the harmonic's bin, by about a third of the slope a cycle for these windows (5 uV for the 16.3 uV above, against a ripple of 250 uV or more), which is under 0.2 dB, and the 2 dB settle test between the windows still applies.
 
