@@ -93,3 +93,5 @@ The new and old benches were run side by side at tt on the same loaded machine (
 | total | 5.52 CPU-min | 7.74 CPU-min |
 
 The new bench costs 1.40 times the old one. In the same session it took 6.71 and 7.36 CPU-minutes at ss and ff. CPU time on this machine grows with its load, and the old bench took 3.94 CPU-minutes at tt when the machine was quieter.
+
+The bench has since changed: its ties fade whole and the free run gets a third balance step, judged on the drift of C1 (`pump-tie-capacitor.md`, `pump-free-balance.md`). The figures above are those of the bench described here.
