@@ -521,3 +521,79 @@ test or run that covers its fix, or says "open".
      - The vco bench has a 60-minute allowance, as the loop has 90 (``doc/design_notes/vco-time-allowance.md``).
      - ``vco_check``: ``signoff sim signoff/sampling_clock.toml vco -j 3`` on a clean clone of a2db616, every vco
        row met. Not yet covered by a whole clean-clone run.
+
+Review of the drawn ILFD, the flow and the release
+--------------------------------------------------
+
+Held after the drawn ILFD, the margin repairs, the flow and the datasheet landed, on the clean-clone sign-off of
+70816a2, by reading the netlists, the layout and the benches, with six single-thread decks and held-out cases
+against the RTL. The rows below name the test or run that shows each fault gone, or say what stays open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - W1_CASE
+     - serious
+     - W1_FIX
+     - W1_COVER
+   * - W2
+     - The ``spur`` row came from the pump bench alone, with clean 100 ps edges at one tank phase and 35 to 41 ps
+       of static offset, while the loop holds 0.9 to 24.8 ps. Its ties also left 20 pF behind 200 ohm on
+       ``vctrl`` and C1 through the judged windows, so it read the spur about 14 dB low (-97.5 against -83.6 dBc
+       at tt with the ILFD schematic), and it refused its balance at 1.0868 and 1.1736 ns at tt and 1.2604 ns at
+       ss.
+     - moderate
+     - The ties fade whole, and a third balance step on the drift of C1 balances the free run at every tank phase.
+       The balance is judged on the drift of C1 (10 uV a cycle), because ``vctrl``'s mean per cycle jumps by up to
+       90 uV with the tank's edge bridge while C1 stays smooth. The four phases lie within 1.8 dB at tt with the
+       extracted ILFD, and every corner is judged at the worst of them, 1.0 ns. The loop bench prints the spur of
+       its own locked ``vctrl`` (``spur_vco_dbc``, ``spur_out_dbc``), and the datasheet gives the hand bound
+       beside both (``doc/design_notes/pump-tie-capacitor.md``, ``pump-free-balance.md``,
+       ``loop-locked-spur.md``).
+     - ``spur`` (``pump`` bench) and ``spur_vco_dbc``, ``spur_out_dbc`` (``loop`` bench) at every corner in the
+       sign-off; ``tests/test_spur.py``, ``tests/test_loop.py``. The phases were searched at tt only
+       (``pump_tank_phase`` in ``signoff/pending``).
+   * - W3
+     - The pump dummy's tracking was judged on 5 ns pulses only. On 20 ns single-sided pulses, as in acquisition,
+       the dummy is up to 64 mV from ``vctrl`` (DN only, tt) and 44 mV (UP only, ff), and it leaves up to
+       -30.4 fC (ss) for the next pulse.
+     - minor
+     - ``benches/blocks/cp.sp`` drives 5 and 20 ns UP-only and DN-only pulses and reads the distance and the
+       charge error: the charge that a 200 ps overlap one reference period later delivers to ``vctrl``, less the
+       same overlap's charge after a rest, settled within 1 fC. The 20 mV limit stands and is still missed
+       (``doc/design_notes/cp-dummy-long-pulses.md``).
+     - ``benches/blocks/cp.sp`` at tt, ss and ff (not part of the sign-off); open as ``cp_dummy_tracking`` in
+       ``signoff/pending``
+   * - W4
+     - ``judged_loop`` paired every gain of the lock range with the lock point's C2. The varactor capacitance on
+       ``vctrl`` falls as ``vctrl`` rises (3.08 pF from 0.55 to 0.72 V against 2.20 pF at the lock step at ss),
+       so steep segments below the lock point were judged with too little C2 and those above it with too much.
+     - minor
+     - The ``vco_lock`` run of the model fit reads the varactor charge at each tuning point, with the leak and the
+       lag left in each slot taken out, and holds its lowest point 60 ns. The model pairs each gain with the rise
+       of the charge over the same segment (``doc/design_notes/model-range-varactor-capacitance.md``). At the
+       ``ss_cold`` crossing the bandwidth is then 0.966 MHz against 1.
+     - ``phase_margin`` and ``bandwidth`` (``model`` bench, which prints ``vctrl_cap_margin_pf`` and
+       ``vctrl_cap_bandwidth_pf``) at every corner; ``tests/test_model.py``
+       (``test_range_ends_take_their_own_varactor_capacitance``, a closed-form third-order loop) and
+       ``tests/test_blocks.py`` (charge readings); fault ``filter_resistor``. The crossing is open as
+       ``crossing_bandwidth`` in ``signoff/pending``.
+   * - W5
+     - With band 3 at 133 counts above band 2 at 129 and band 4 at 125.5, the search chose band 4, whose
+       neighbours are in order, and the part locked at ``vctrl`` = 1.315 V, outside 0.6 to 1.2 V, unflagged. A
+       silent VCO with a ring that the trim does not move reported cause 1, where the document gives cause 2.
+     - moderate
+     - The first eight cycles of the trim-offset check scan every counted band in code order. Counts out of order
+       give cause 1, and counts that all lie within one count give cause 2, judged with the trim-offset recount.
+       No count is added and lock times are unchanged. ``doc/pll_ctrl.rst`` states what the check cannot see
+       (uncounted bands, an ordered curve with a step wider than the range, ``vctrl`` drift after lock), which
+       would need a window comparator on ``vctrl`` (``doc/design_notes/logic-band-order-away.md``).
+     - ``logic`` bench cases ``band_order_reversed_away`` (cause 1) and ``silent_vco_fixed_ring`` (cause 2), with
+       every case passing; ``flow`` bench on the new RTL; fault ``band_search``
