@@ -136,22 +136,28 @@ proc mos {kind name x y w nf net_even net_odd net_gate net_guard xs} {
     }
 
     # guard ring side to its supply spine
+    # On a finger under 1.6 um the straps come within 0.34 um of the centre line, so the guard line
+    # takes the level of the odd strap instead. That strap must then end short of the guard side.
     set gx [expr {$x + $guard_side * ([lindex $stripes end] + 0.57)}]
+    set gy $y
+    if {$half - 0.25 < 0.54} { set gy [expr {$y - ($half - 0.25)}] }
     set spine_x [dict get $xs $net_guard]
-    via1 $gx $y
-    hline metal2 [expr {min($gx, $spine_x) - 0.15}] [expr {max($gx, $spine_x) + 0.15}] $y 0.4
-    spine_drop $net_guard $spine_x $y
+    via1 $gx $gy
+    hline metal2 [expr {min($gx, $spine_x) - 0.15}] [expr {max($gx, $spine_x) + 0.15}] $gy 0.4
+    spine_drop $net_guard $spine_x $gy
 }
 
 # FLOORPLAN (um, slice origin at the stack centre, top of the head's n-well at y = 0)
 # Device rows: name, kind, finger width, fingers, even stripes, odd stripes, gate, centre y.
+# Every row has an even finger count, so both outer stripes carry the even net. A mirrored slice is then
+# wired exactly as the slice it mirrors, and the two outputs of a stage see the same source and drain.
 set rows {
-    head       p 3.0  12 vddc head  ginj_head -2.595
-    ring_p     p 3.0  9  head q_out in_main   -9.185
-    latch_p    p 2.7  5  head q_out in_latch  -15.625
-    ring_n     n 2.25 2  tail q_out in_main   -29.54
-    latch_n    n 2.2  1  tail q_out in_latch  -34.255
-    tail       n 2.5  3  VSS  tail  ginj_tail -39.095
+    head       p 3.0   12 vddc head  ginj_head -2.595
+    ring_p     p 2.7   10 head q_out in_main   -9.185
+    latch_p    p 2.25  6  head q_out in_latch  -15.625
+    ring_n     n 2.25  2  tail q_out in_main   -29.54
+    latch_n    n 1.1   2  tail q_out in_latch  -34.255
+    tail       n 1.875 4  VSS  tail  ginj_tail -39.095
 }
 
 # The output and the two ring inputs are 1.2 um apart, so their spines couple little.

@@ -15,16 +15,16 @@ One slice holds one output: its head PMOS, ring inverter, latch inverter and tai
 | row in the slice | device | fingers |
 |---|---|---|
 | 1 | head PMOS 36/0.15 | 12 x 3 um |
-| 2 | ring PMOS 27/0.15 | 9 x 3 um |
-| 3 | latch PMOS 13.5/0.15 | 5 x 2.7 um |
+| 2 | ring PMOS 27/0.15 | 10 x 2.7 um |
+| 3 | latch PMOS 13.5/0.15 | 6 x 2.25 um |
 | channel | nine metal2 tracks: four phases, each between two VSS shields | |
 | 4 | ring NMOS 4.5/0.15 | 2 x 2.25 um |
-| 5 | latch NMOS 2.2/0.15 | 1 x 2.2 um |
-| 6 | tail NMOS 7.5/0.15 | 3 x 2.5 um |
+| 5 | latch NMOS 2.2/0.15 | 2 x 1.1 um |
+| 6 | tail NMOS 7.5/0.15 | 4 x 1.875 um |
 | rails | VSS, then the vbp and vbn tracks | |
 | below | head MIM 10 x 10, the vco_p and vco_n buses, tail MIM 7 x 7 | |
 
-The fingers are those of the schematic, 2.2 to 3 um, so no gate is longer than 3 um. Every transistor has its own guard ring. The gates are strapped from both ends, because the generator puts the contacts of alternate fingers at opposite ends of the gates at 0.15 um length.
+The fingers are those of the schematic, 1.1 to 3 um, so no gate is longer than 3 um. Every device has an even number of fingers, so both outer stripes carry the same net and a mirrored slice is wired exactly as the slice it mirrors (`ilfd-even-fingers.md`). Every transistor has its own guard ring. The gates are strapped from both ends, because the generator puts the contacts of alternate fingers at opposite ends of the gates at 0.15 um length.
 
 A dummy column at each end of the row repeats the six transistor rows at two fingers each, with every terminal on its own supply (VSS or vddc). LVS drops these shorted dummies. The same columns tie the channel's shields to VSS.
 
