@@ -23,7 +23,7 @@ CORNERS = {
 }
 SHIFT = 0.01
 # threshold mismatch coefficients of the kit's models_global.spice, V um
-PELGROM = {"nfet": 3.356e-3, "pfet": 5.856e-3}
+PELGROM = {"nfet_01v8": 3.356e-3, "pfet_01v8": 5.856e-3, "pfet_01v8_hvt": 5.5e-3}
 NODES = ("q0", "q90", "q180", "q270")
 
 
@@ -64,7 +64,7 @@ def scan_copy(netlist):
         elif words and words[0].upper().startswith("XM") and "fet" in line:
             name = words[0]
             size = {key.upper(): value for key, value in (word.split("=", 1) for word in words if "=" in word)}
-            kind = "pfet" if "pfet" in words[5] else "nfet"
+            kind = words[5].replace("sky130_fd_pr__", "")
             devices.append((name, PELGROM[kind] / (float(size["L"]) * float(size["W"])) ** 0.5))
             body.append(f"V{name} g_{name} {words[2]} {{dv_{name}}}")
             body.append(" ".join([words[0], words[1], f"g_{name}"] + words[3:]))
@@ -156,6 +156,8 @@ def main():
     parser.add_argument("--netlist", default=str(ROOT / "build/netlist/outbuf.spice"))
     parser.add_argument("--out", default=str(ROOT / "build/outbuf_mismatch"))
     parser.add_argument("--nominal", action="store_true", help="the run without offsets alone")
+    parser.add_argument("--half", action="store_true",
+                        help="scan the outp chain and its pair devices only, and take the outn chain as its mirror")
     parser.add_argument("-j", type=int, default=4)
     args = parser.parse_args()
 
@@ -166,6 +168,9 @@ def main():
     runs = ["nominal"] + [name for name, _ in devices]
     if args.nominal:
         runs, devices, args.j = ["nominal"], [], 1
+    elif args.half:
+        devices = [(name, sigma) for name, sigma in devices if name.endswith("P") or name.endswith("PS")]
+        runs = ["nominal"] + [name for name, _ in devices]
     groups = [runs[k::args.j] for k in range(args.j)]
 
     def simulate(index):
@@ -208,7 +213,7 @@ def main():
             total[phase] += (change[phase] * sigma / SHIFT) ** 2
         print(f"{name:10s} {change['clk0']:9.3f} {change['clk180']:11.3f} {1e3 * sigma:9.2f} {share:8.3f}")
     # Adjacent outputs come from different buffers, so a spacing takes the sum of two independent spreads.
-    spread = max(total.values()) ** 0.5
+    spread = (total["clk0"] + total["clk180"]) ** 0.5 if args.half else max(total.values()) ** 0.5
     print(f"threshold spread of one output {spread:.3f} deg rms, of a spacing {spread * 2 ** 0.5:.3f} deg rms")
     return 1 if failed else 0
 
