@@ -11,38 +11,38 @@ C {ipin.sym} -500 -310 0 0 {name=p4 lab=inp}
 C {ipin.sym} -500 -280 0 0 {name=p5 lab=inn}
 C {opin.sym} -500 -250 0 0 {name=p6 lab=outp}
 C {opin.sym} -500 -220 0 0 {name=p7 lab=outn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1P L=0.15 W=4.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {4.8 um nf=2: its threshold mismatch sets the quadrature spread, so it is 4x the first cut (about 8 fF on the ring node)} 110 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1P L=0.15 W=12 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {12 um nf=5: its threshold acts on the ring's slow falling edge and set most of the quadrature spread. Its gate slows the ring, which the trim ladder makes up at ss} 110 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=vddc}
 C {lab_pin.sym} -20 -100 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 20 -70 0 1 {name=l10 lab=stage1_p}
 C {lab_pin.sym} 20 -100 0 1 {name=l11 lab=vddc}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=MN1P L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2.4 um: half of the PMOS for a mid-rail threshold} 110 90 0 0 0.2 0.2 {}
+T {2.4 um: its threshold acts on the ring's fast rising edge and adds little, and a wider one loads the ring} 110 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 70 0 1 {name=l12 lab=stage1_p}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=inp}
 C {lab_pin.sym} 20 130 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l15 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP2P L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {5 um nf=2: about fan-out 1 from stage 1, for fast edges into the pair} 410 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -100 0 0 {name=MP2P L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 um nf=4: it rises against the pair's NMOS, so its threshold moved the output 0.44 deg per 10 mV at 5 um} 410 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 -130 0 1 {name=l16 lab=vddc}
 C {lab_pin.sym} 280 -100 0 0 {name=l17 lab=stage1_p}
 C {lab_pin.sym} 320 -70 0 1 {name=l18 lab=stage2_p}
 C {lab_pin.sym} 320 -100 0 1 {name=l19 lab=vddc}
-C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MN2P L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2.5 um: half of the PMOS} 410 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 100 0 0 {name=MN2P L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5 um nf=2: half of the PMOS} 410 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 70 0 1 {name=l20 lab=stage2_p}
 C {lab_pin.sym} 280 100 0 0 {name=l21 lab=stage1_p}
 C {lab_pin.sym} 320 130 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l23 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP3P L=0.15 W=26 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {26 um: fan-out 4 into the last stage} 710 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -100 0 0 {name=MP3P L=0.15 W=28 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {28 um nf=8: fan-out 4 into the last stage} 710 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 -130 0 1 {name=l24 lab=vddc}
 C {lab_pin.sym} 580 -100 0 0 {name=l25 lab=stage2_p}
 C {lab_pin.sym} 620 -70 0 1 {name=l26 lab=drive_p}
 C {lab_pin.sym} 620 -100 0 1 {name=l27 lab=vddc}
-C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN3P L=0.15 W=11 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {11 um: P/N of 2.4 centres the duty between ss and ff, against the skew of the last stage on VDD with a vddc input} 710 90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 100 0 0 {name=MN3P L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 um nf=4: P/N of 2.8 centres the duty between ss and ff, against the skew of the last stage on VDD with a vddc input} 710 90 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 70 0 1 {name=l28 lab=drive_p}
 C {lab_pin.sym} 580 100 0 0 {name=l29 lab=stage2_p}
 C {lab_pin.sym} 620 130 0 1 {name=l30 lab=VSS}
@@ -59,38 +59,38 @@ C {lab_pin.sym} 1020 70 0 1 {name=l36 lab=outp}
 C {lab_pin.sym} 980 100 0 0 {name=l37 lab=drive_p}
 C {lab_pin.sym} 1020 130 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1020 100 0 1 {name=l39 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1N L=0.15 W=4.8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {1.2 um: as in the outp chain} 110 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1N L=0.15 W=12 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {12 um nf=5: as in the outp chain} 110 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l40 lab=vddc}
 C {lab_pin.sym} -20 600 0 0 {name=l41 lab=inn}
 C {lab_pin.sym} 20 630 0 1 {name=l42 lab=stage1_n}
 C {lab_pin.sym} 20 600 0 1 {name=l43 lab=vddc}
 C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MN1N L=0.15 W=2.4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {0.6 um: as in the outp chain} 110 790 0 0 0.2 0.2 {}
+T {2.4 um: as in the outp chain} 110 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 770 0 1 {name=l44 lab=stage1_n}
 C {lab_pin.sym} -20 800 0 0 {name=l45 lab=inn}
 C {lab_pin.sym} 20 830 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 20 800 0 1 {name=l47 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP2N L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {5 um: as in the outp chain} 410 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 600 0 0 {name=MP2N L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {10 um nf=4: as in the outp chain} 410 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 570 0 1 {name=l48 lab=vddc}
 C {lab_pin.sym} 280 600 0 0 {name=l49 lab=stage1_n}
 C {lab_pin.sym} 320 630 0 1 {name=l50 lab=stage2_n}
 C {lab_pin.sym} 320 600 0 1 {name=l51 lab=vddc}
-C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MN2N L=0.15 W=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2.5 um: as in the outp chain} 410 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 800 0 0 {name=MN2N L=0.15 W=5 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {5 um nf=2: as in the outp chain} 410 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 770 0 1 {name=l52 lab=stage2_n}
 C {lab_pin.sym} 280 800 0 0 {name=l53 lab=stage1_n}
 C {lab_pin.sym} 320 830 0 1 {name=l54 lab=VSS}
 C {lab_pin.sym} 320 800 0 1 {name=l55 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP3N L=0.15 W=26 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {26 um: as in the outp chain} 710 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MP3N L=0.15 W=28 nf=8 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {28 um nf=8: as in the outp chain} 710 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 570 0 1 {name=l56 lab=vddc}
 C {lab_pin.sym} 580 600 0 0 {name=l57 lab=stage2_n}
 C {lab_pin.sym} 620 630 0 1 {name=l58 lab=drive_n}
 C {lab_pin.sym} 620 600 0 1 {name=l59 lab=vddc}
-C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MN3N L=0.15 W=11 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {11 um: as in the outp chain} 710 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 800 0 0 {name=MN3N L=0.15 W=10 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 um nf=4: as in the outp chain} 710 790 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 770 0 1 {name=l60 lab=drive_n}
 C {lab_pin.sym} 580 800 0 0 {name=l61 lab=stage2_n}
 C {lab_pin.sym} 620 830 0 1 {name=l62 lab=VSS}
@@ -107,26 +107,26 @@ C {lab_pin.sym} 1020 770 0 1 {name=l68 lab=outn}
 C {lab_pin.sym} 980 800 0 0 {name=l69 lab=drive_n}
 C {lab_pin.sym} 1020 830 0 1 {name=l70 lab=VSS}
 C {lab_pin.sym} 1020 800 0 1 {name=l71 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=MPXP L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {4 um: 0.8 of stage 2, so each crossing lands near the mean of both chains and the duty error of the ring is mostly removed} 410 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=MPXP L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 um nf=2: 0.8 of stage 2, so each crossing lands near the mean of both chains and the duty error of the ring is mostly removed} 410 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 220 0 1 {name=l72 lab=vddc}
 C {lab_pin.sym} 280 250 0 0 {name=l73 lab=stage2_n}
 C {lab_pin.sym} 320 280 0 1 {name=l74 lab=stage2_p}
 C {lab_pin.sym} 320 250 0 1 {name=l75 lab=vddc}
-C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MNXP L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2 um: half of the PMOS} 410 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MNXP L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 um nf=2: half of the PMOS} 410 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 320 370 0 1 {name=l76 lab=stage2_p}
 C {lab_pin.sym} 280 400 0 0 {name=l77 lab=stage2_n}
 C {lab_pin.sym} 320 430 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} 320 400 0 1 {name=l79 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MPXN L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {4 um: same pair, other direction} 710 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MPXN L=0.15 W=8 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {8 um nf=2: same pair, other direction} 710 240 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 220 0 1 {name=l80 lab=vddc}
 C {lab_pin.sym} 580 250 0 0 {name=l81 lab=stage2_p}
 C {lab_pin.sym} 620 280 0 1 {name=l82 lab=stage2_n}
 C {lab_pin.sym} 620 250 0 1 {name=l83 lab=vddc}
-C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNXN L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-T {2 um: half of the PMOS} 710 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 400 0 0 {name=MNXN L=0.15 W=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {4 um nf=2: half of the PMOS} 710 390 0 0 0.2 0.2 {}
 C {lab_pin.sym} 620 370 0 1 {name=l84 lab=stage2_n}
 C {lab_pin.sym} 580 400 0 0 {name=l85 lab=stage2_p}
 C {lab_pin.sym} 620 430 0 1 {name=l86 lab=VSS}
