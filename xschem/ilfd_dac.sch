@@ -128,7 +128,7 @@ C {sky130_fd_pr/res_high_po_0p35.sym} 1200 450 0 0 {name=Rlad_out L=1.5 model=re
 C {lab_pin.sym} 1200 420 0 0 {name=l97 lab=lad3}
 C {lab_pin.sym} 1200 480 0 0 {name=l98 lab=vbn}
 C {lab_pin.sym} 1180 450 0 0 {name=l99 lab=VSS}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 450 0 0 {name=Rbase L=1.95 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1500 450 0 0 {name=Rbase L=2.2 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {lab_pin.sym} 1500 420 0 0 {name=l100 lab=vddc}
 C {lab_pin.sym} 1500 480 0 0 {name=l101 lab=vbn}
 C {lab_pin.sym} 1480 450 0 0 {name=l102 lab=VSS}
@@ -200,7 +200,7 @@ T {L=7.47: 2R} 680 390 0 0 0.2 0.2 {}
 T {L=3.64: R} 805 590 0 0 0.2 0.2 {}
 T {L=7.47: 2R} 930 390 0 0 0.2 0.2 {}
 T {L=1.5: 8 uA more a code into the tail reference, so ss reaches 720 MHz by code 12 on the drawn ring} 1230 390 0 0 0.2 0.2 {}
-T {L=1.95: raises the trim curve at ss, where the output buffers load the ring, so ss reaches 720 MHz by code 12} 1530 390 0 0 0.2 0.2 {}
+T {L=2.2: raises the trim curve at ss, where the output buffers load the ring, so ss trims at code 11 as before} 1530 390 0 0 0.2 0.2 {}
 T {1.875/0.15: a quarter of a tail, so its mismatch moves every tail by twice a tail's own} 1845 395 0 0 0.2 0.2 {}
 T {5.625/0.15: three times the tail reference, head current in a fixed ratio} 1845 845 0 0 0.2 0.2 {}
 T {9/0.15 nf=2: a quarter of a head, at the head's current density} 1845 695 0 0 0.2 0.2 {}

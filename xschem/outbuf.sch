@@ -11,8 +11,8 @@ C {ipin.sym} -500 -310 0 0 {name=p4 lab=inp}
 C {ipin.sym} -500 -280 0 0 {name=p5 lab=inn}
 C {opin.sym} -500 -250 0 0 {name=p6 lab=outp}
 C {opin.sym} -500 -220 0 0 {name=p7 lab=outn}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1P L=0.15 W=12 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {12 um nf=5: its threshold acts on the ring's slow falling edge and set most of the quadrature spread. Its gate slows the ring, which the trim ladder makes up at ss} 110 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1P L=0.15 W=9.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {9.6 um nf=4: its threshold acts on the ring's slow falling edge and set most of the quadrature spread. At 12 um its gate narrowed the ILFD's lock range at ss} 110 -110 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -130 0 1 {name=l8 lab=vddc}
 C {lab_pin.sym} -20 -100 0 0 {name=l9 lab=inp}
 C {lab_pin.sym} 20 -70 0 1 {name=l10 lab=stage1_p}
@@ -59,8 +59,8 @@ C {lab_pin.sym} 1020 70 0 1 {name=l36 lab=outp}
 C {lab_pin.sym} 980 100 0 0 {name=l37 lab=drive_p}
 C {lab_pin.sym} 1020 130 0 1 {name=l38 lab=VSS}
 C {lab_pin.sym} 1020 100 0 1 {name=l39 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1N L=0.15 W=12 nf=5 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-T {12 um nf=5: as in the outp chain} 110 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP1N L=0.15 W=9.6 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {9.6 um nf=4: as in the outp chain} 110 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 570 0 1 {name=l40 lab=vddc}
 C {lab_pin.sym} -20 600 0 0 {name=l41 lab=inn}
 C {lab_pin.sym} 20 630 0 1 {name=l42 lab=stage1_n}
