@@ -11,3 +11,5 @@ A first correction of stage 3 alone (30/9 um) overshot to 48.25 % at ss and 49.3
 The version that followed made the pair 0.8 of stage 2 (4/2 um against 5/2.5 um) and set stage 3 to 26/10 um. With a 50 % input the deck then gave 50.04 % at tt, 49.85 % at ss and 49.87 % at ff. With a 47 % input it gave 49.51 %, 49.25 % and 49.47 %.
 
 Those figures came from clean trapezoids. The deck now drives the buffer from the ring itself, and the ring's waveform showed a large error at ff that the trapezoids hid. The last stage's pull-up is now half hvt and half standard threshold, the first stage is 4.8/2.4 um, and stage 3 is 26/11 um (`ilfd-ff-duty.md`, `ilfd-head-mismatch.md`).
+
+The chain was later resized for matching: stage 1 at 9.6/2.4 um, stage 2 at 10/5 um, the pair at 8/4 um and stage 3 at 28/10 um (`outbuf-quadrature-mismatch.md`).

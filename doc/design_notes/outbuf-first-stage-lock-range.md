@@ -13,5 +13,19 @@ The fit's 1.88 GHz lock deck, rerun at ss with other buffers (`lock_high_1.sp` i
 | stage 1 PMOS 9.6 um | 10 | yes |
 | stage 1 PMOS 12 um | 10 | no |
 | stage 1 PMOS 12 um | 11 | yes |
+| stage 1 PMOS 9.6 um, `Rbase` L=2.1 | 10 | no |
+| stage 1 PMOS 9.6 um, `Rbase` L=2.1 | 11 | yes |
 
-The gate of the first stage is the ring node's only load outside the ILFD, and at ss the weak injection of that deck no longer pulled the more heavily loaded ring to 940 MHz. The final buffer keeps the 9.6 um stage 1 PMOS with `Rbase` at L=2.1.
+The gate of the first stage is the ring node's only load outside the ILFD, and at ss the weak injection of that deck no longer pulled the more heavily loaded ring to 940 MHz.
+
+The 9.6 um stage 1 PMOS with `Rbase` at L=2.1 failed the model bench at ss in the same way. The fit's ring table put code 10 at 707.5 MHz and code 11 at 736.2 MHz, so it measured the lock range at code 10, where the same deck did not lock at 1.88 GHz. With that ladder it locked at code 11. The ladder is now at L=2.2, which slows the ring by about 1 % at ss. The fit then picks code 11 at 725.4 MHz and locks at 1.88 GHz, and `signoff sim signoff/sampling_clock.toml model --corner ss` meets its rows:
+
+| figure at ss | before | 9.6 um, L=2.2 |
+|---|---|---|
+| lock range of the fit, GHz | 0.66 to 1.88 (code 11) | 0.92 to 1.88 (code 11) |
+| `supply_dj`, ps pp | 8.578 | 8.535 |
+| `lock_time`, us | 35.69 | 38.13 |
+| `bandwidth`, MHz | 1.161 | 1.163 |
+| `phase_margin`, deg | 58.76 | 58.77 |
+
+The fit's lock range still depends on where 720 MHz falls between two codes, and it measured 1.88 GHz as the top in both runs, which is the last step of a two-step search. Before the change the ring sat at 716.1 MHz at code 11 and was also pulled to 940 MHz.

@@ -63,7 +63,7 @@ Larger gates lower the mismatch, but the first stage is the ring node's only loa
 
 The doubled version failed the trim at ss (`ilfd-trim-reach-buffer-load.md`), and the 12 um first stage narrowed the ILFD's lock range at ss until the model bench no longer locked (`outbuf-first-stage-lock-range.md`). A stronger stage 1 NMOS or a weaker pair only moved the spread from one device to another.
 
-The final version doubles stage 1 PMOS, stage 2 and the pair, and keeps the stage 1 NMOS at 2.4 um, since it hardly counts. Every finger keeps the width it had (2.4 um in stage 1, 2.5 um in stage 2, 4 and 2 um in the pair), so no new model bin is met at ff (`outbuf-ff-model-bin.md`). Stage 3 went from 26/11 to 28/10 um, with 3.5 um fingers, to centre the duty again, since the faster stage 2 had raised it to 51.1 % at tt in the scan deck. The scan then gives 50.19 % at tt. The trim ladder's `Rbase` (`xschem/ilfd_dac.sch`) went from L=2.55 to 2.1, which gives back the ring speed that the wider stage 1 PMOS takes at ss.
+The final version doubles stage 1 PMOS, stage 2 and the pair, and keeps the stage 1 NMOS at 2.4 um, since it hardly counts. Every finger keeps the width it had (2.4 um in stage 1, 2.5 um in stage 2, 4 and 2 um in the pair), so no new model bin is met at ff (`outbuf-ff-model-bin.md`). Stage 3 went from 26/11 to 28/10 um, with 3.5 um fingers, to centre the duty again, since the faster stage 2 had raised it to 51.1 % at tt in the scan deck. The scan then gives 50.19 % at tt, with `Rbase` at L=2.1. The trim ladder's `Rbase` (`xschem/ilfd_dac.sch`) went from L=2.55 to 2.2, which gives back most of the ring speed that the wider stage 1 PMOS takes at ss (`ilfd-trim-reach-buffer-load.md`, `outbuf-first-stage-lock-range.md`).
 
 ## Results
 
@@ -71,22 +71,22 @@ The final version doubles stage 1 PMOS, stage 2 and the pair, and keeps the stag
 
 | sample | tt, deg | tt duty, % | tt trim | ss, deg | ss duty, % | ss trim |
 |---|---|---|---|---|---|---|
-| 1 | 2.04 | 0.80 | 8 | 2.42 | 1.19 | 13 |
+| 1 | 2.04 | 0.81 | 9 | 2.43 | 1.19 | 13 |
 | 2 | 1.23 | 0.63 | 7 | 1.70 | 0.94 | 12 |
-| 3 | 0.81 | 0.61 | 6 | 0.82 | 0.80 | 10 |
-| 4 | 0.60 | 0.56 | 6 | 0.82 | 0.76 | 11 |
-| 5 | 1.39 | 0.71 | 7 | 1.76 | 1.02 | 12 |
-| 6 | 1.67 | 0.62 | 5 | 1.96 | 0.86 | 10 |
-| 7 | 1.26 | 0.51 | 6 | 1.67 | 0.78 | 10 |
-| 8 | 0.41 | 0.40 | 7 | 0.43 | 0.60 | 11 |
-| 9 | 1.02 | 0.68 | 6 | 1.34 | 1.00 | 11 |
-| 10 | 0.59 | 0.36 | 8 | 0.76 | 0.58 | 13 |
-| 11 | 1.61 | 0.53 | 6 | 2.08 | 0.76 | 11 |
-| 12 | 0.73 | 0.45 | 7 | 0.96 | 0.65 | 11 |
-| 13 | 0.28 | 0.42 | 6 | 0.37 | 0.61 | 11 |
-| 14 | 1.27 | 0.49 | 6 | 1.49 | 0.69 | 11 |
-| 15 | 0.83 | 0.46 | 6 | 1.09 | 0.66 | 11 |
-| 16 | 0.47 | 0.39 | 6 | 0.67 | 0.62 | 10 |
+| 3 | 0.81 | 0.61 | 6 | 0.83 | 0.81 | 11 |
+| 4 | 0.60 | 0.56 | 7 | 0.82 | 0.76 | 11 |
+| 5 | 1.38 | 0.70 | 8 | 1.76 | 1.01 | 12 |
+| 6 | 1.66 | 0.62 | 6 | 1.96 | 0.86 | 10 |
+| 7 | 1.26 | 0.51 | 6 | 1.67 | 0.79 | 11 |
+| 8 | 0.41 | 0.39 | 7 | 0.43 | 0.59 | 12 |
+| 9 | 1.01 | 0.68 | 6 | 1.34 | 1.00 | 11 |
+| 10 | 0.59 | 0.37 | 9 | 0.76 | 0.58 | 13 |
+| 11 | 1.62 | 0.53 | 7 | 2.08 | 0.76 | 11 |
+| 12 | 0.73 | 0.44 | 7 | 0.96 | 0.65 | 11 |
+| 13 | 0.28 | 0.41 | 6 | 0.37 | 0.60 | 11 |
+| 14 | 1.27 | 0.49 | 6 | 1.48 | 0.69 | 11 |
+| 15 | 0.84 | 0.47 | 7 | 1.09 | 0.65 | 12 |
+| 16 | 0.47 | 0.39 | 6 | 0.67 | 0.63 | 11 |
 
 The worst of the 16 samples, over the versions run this way:
 
@@ -95,9 +95,37 @@ The worst of the 16 samples, over the versions run this way:
 | as it was (odd finger counts) | 2.78 | 3.71 | 0.97 | 1.68 | 6 to 9, 11 to 13 |
 | stages 1 and 2 and the pair doubled, old ladder | 2.17 | 2.61 | 1.03 | 1.50 | 8 to 10, 12 to 15 |
 | stage 1 PMOS 7.2, `Rbase` L=2.25 | 2.15 | 2.58 | 0.96 | 1.38 | 6 to 9, 10 to 13 |
-| stage 1 PMOS 9.6, `Rbase` L=2.1 (final) | 2.04 | 2.42 | 0.80 | 1.19 | 5 to 8, 10 to 13 |
+| stage 1 PMOS 9.6, `Rbase` L=2.1 | 2.04 | 2.42 | 0.80 | 1.19 | 5 to 8, 10 to 13 |
 | stage 1 PMOS 12, `Rbase` L=1.95 | 1.96 | 2.33 | 0.69 | 1.06 | 5 to 8, 10 to 13 |
+| final, stage 1 PMOS 9.6, `Rbase` L=2.2 | 2.04 | 2.43 | 0.81 | 1.19 | 6 to 9, 10 to 13 |
 
 The even finger counts give every ring finger of the extraction a new place in the draw, so the samples of the ring changed with them, and sample 1 became the worst. A copy of that sample with the doubled buffers that also wrote the ring nodes had them within 1.20 degrees at tt, against 2.17 at the outputs, so most of what is left in that sample comes from the ring. At tt the worst sample is 0.04 degrees above the 2.0 degrees that we aimed for, and the 12 um first stage that met it cost the lock range.
 
-RESULTS
+The corner runs of the same commands (`--corner ff --samples 0` for ff) and the other benches that the buffers touch, before (607d40e) and after, all on this machine:
+
+| figure | before, tt / ss / ff | after, tt / ss / ff |
+|---|---|---|
+| `quadrature_corners`, deg | 0.079 / 0.121 / | 0.075 / 0.119 / 0.023 |
+| `duty`, % | 0.35 / 0.89 / | 0.31 / 0.48 / 0.52 |
+| `trim_direction`, MHz | 33.3 / 24.2 / | 30.6 / 22.6 / 40.5 |
+| `trim_reach`, code | 7 / 11 / | 7 / 11 / 3 |
+| ILFD lock range, top, GHz | 2.409 / 2.04 / | 2.409 / 2.04 / 2.704 |
+| `ilfd_drawn_quadrature` (`signoff run signoff/ilfd.toml`), deg | | 0.086 / 0.084 / 0.110 |
+| `supply_dj` (model bench), ps pp | 4.707 / 8.578 / | 4.665 / 8.535 / |
+| `power` (loop bench), mW | 14.79 / / | 15.13 / / |
+
+The ff figures before are in the clean-clone sign-off run of 3aff80a (0.030 degrees, 0.86 %, 42.7 MHz, code 4). `signoff run signoff/ilfd.toml` passed DRC, LVS and its planted fault, with 5178 um2 and 484.7 fF of extracted wiring. The model bench's edge term of `supply_dj` went from 1.674 to 1.626 ps at tt and from 2.145 to 2.102 ps at ss, and the loop bench read 21.26 ps of lock phase and 5.99 % of model agreement at tt. The larger pre-drivers cost 0.34 mW at tt.
+
+CPU time of each run (user seconds of the command):
+
+| run | before | after |
+|---|---|---|
+| `ilfd --corner tt -j 2`, 16 samples and the corner | 999 | 1015 |
+| `ilfd --corner ss -j 2`, 16 samples and the corner | 977 | 915 |
+| `ilfd --corner ff --samples 0 -j 1` | | 284 |
+| `model --corner tt -j 1` | 402 | 395 |
+| `model --corner ss -j 1` | 246 | 240 |
+| `loop --corner tt -j 1` | 1000 (15.26 ngspice minutes) | 1066 (16.24) |
+| `signoff run signoff/ilfd.toml -j 1` | | 131 |
+
+The runs shared the machine with other work, so differences of a few percent are within its spread.
