@@ -11,7 +11,7 @@ Every row now has an even count at the same total width, so both outer stripes c
 | latch NMOS 2.2/0.15 | 1 x 2.2 um | 2 x 1.1 um |
 | tail NMOS 7.5/0.15 | 3 x 2.5 um | 4 x 1.875 um |
 
-The head PMOS (12 fingers) and ring NMOS (2) were already even. The phase nodes now hold their drains on the inner stripes only.
+The head PMOS (12 fingers) and ring NMOS (2) were already even. The phase nodes now hold their drains on the inner stripes only. The generator draws the tail fingers at 1.88 um, so the tail is 7.52 um wide in the extraction, inside the 1 % that LVS allows.
 
 ## LVS failure on the narrow latch NMOS
 
