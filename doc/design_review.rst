@@ -539,10 +539,23 @@ against the RTL. The rows below name the test or run that shows each fault gone,
      - fix
      - covered by
    * - W1
-     - W1_CASE
+     - At ss the 16 mismatch samples on the extraction read 3.71 degrees (``quadrature``, limit 3) and 1.68 %
+       (``duty_mismatch``), and 2.78 degrees at tt. About 2 degrees of the worst sample arose in ``outbuf``: the
+       stage 2 PMOS rising against the cross-coupled pair's NMOS, and the stage 1 PMOS on the ring's slow falling
+       edge. The two halves of each ring stage were mirror images with odd finger counts, so source and drain
+       were swapped between them.
      - serious
-     - W1_FIX
-     - W1_COVER
+     - A gate offset scan (``benches/blocks/outbuf_mismatch.py``) ranked the buffer devices. Stage 1 PMOS, stage
+       2 and the pair are doubled at the same finger widths, stage 3 is 28/10 um to centre the duty, and the trim
+       ladder's ``Rbase`` is at L=2.2 to give back the ring speed at ss. Every ILFD row has an even finger count,
+       so mirrored slices match in source and drain (``doc/design_notes/outbuf-quadrature-mismatch.md``,
+       ``ilfd-even-fingers.md``, ``ilfd-trim-reach-buffer-load.md``). A 12 um first stage read 1.96 degrees at tt
+       but narrowed the ILFD's lock range at ss until the model bench found no lock there
+       (``outbuf-first-stage-lock-range.md``).
+     - ``quadrature`` and ``duty_mismatch`` (``ilfd`` bench, 16 samples at tt and at ss, extracted) in the
+       sign-off; the trim rows, ``quadrature_corners`` and ``duty`` at every corner; ``signoff/ilfd.toml``
+       (DRC, LVS, ``ilfd_drawn_quadrature``). The aim of 2.0 degrees at tt is missed by 0.04
+       (``outbuf_quadrature_tt`` in ``signoff/pending``).
    * - W2
      - The ``spur`` row came from the pump bench alone, with clean 100 ps edges at one tank phase and 35 to 41 ps
        of static offset, while the loop holds 0.9 to 24.8 ps. Its ties also left 20 pF behind 200 ohm on
