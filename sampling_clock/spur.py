@@ -5,26 +5,32 @@ from sampling_clock.waveform import MeasurementError
 RESAMPLE = 16384  # points over the window
 
 
-def harmonic_amplitude(t, v, frequency, start, periods=1):
-    """Peak amplitude of the component at frequency over a whole number of its periods from start."""
+def _window(t, v, frequency, start, periods, name):
+    """The record as arrays and the end of a window of whole periods from start, refusing what can't be read."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 16:
-        raise MeasurementError(f"harmonic: {len(t)} samples, too few or of unequal length")
+        raise MeasurementError(f"{name}: {len(t)} samples, too few or of unequal length")
     if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
-        raise MeasurementError("harmonic: the record holds a value that is not a number")
+        raise MeasurementError(f"{name}: the record holds a value that is not a number")
     if np.any(np.diff(t) <= 0):
-        raise MeasurementError("harmonic: time does not rise monotonically")
+        raise MeasurementError(f"{name}: time does not rise monotonically")
     if frequency <= 0 or periods < 1 or int(periods) != periods:
-        raise MeasurementError(f"harmonic: frequency {frequency} or period count {periods} is not usable")
-    period = periods / frequency
-    stop = start + period
+        raise MeasurementError(f"{name}: frequency {frequency} or period count {periods} is not usable")
+    stop = start + periods / frequency
     if start < t[0] or stop > t[-1] * (1 + 1e-12):
-        raise MeasurementError(f"harmonic: window {start:.4e} to {stop:.4e} s lies outside the record "
+        raise MeasurementError(f"{name}: window {start:.4e} to {stop:.4e} s lies outside the record "
                                f"{t[0]:.4e} to {t[-1]:.4e} s")
     inside = np.count_nonzero((t >= start) & (t <= stop))
     if inside < 16:
-        raise MeasurementError(f"harmonic: only {inside} samples in the window")
+        raise MeasurementError(f"{name}: only {inside} samples in the window")
+    return t, v, stop
+
+
+def harmonic_amplitude(t, v, frequency, start, periods=1):
+    """Peak amplitude of the component at frequency over a whole number of its periods from start."""
+    t, v, stop = _window(t, v, frequency, start, periods, "harmonic")
+    period = stop - start
 
     # Uniform resample, then a rectangle-rule DFT bin, which is exact for a periodic record
     grid = start + period * np.arange(RESAMPLE) / RESAMPLE
@@ -38,23 +44,7 @@ def harmonic_on_line(t, v, frequency, start, periods):
 
     A straight line and the harmonic are fitted at once by least squares, because a ramp left in the record leaks
     into the bin of a short window and a line fitted alone takes part of the harmonic with it."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.ndim != 1 or t.shape != v.shape or len(t) < 16:
-        raise MeasurementError(f"harmonic on line: {len(t)} samples, too few or of unequal length")
-    if not np.all(np.isfinite(t)) or not np.all(np.isfinite(v)):
-        raise MeasurementError("harmonic on line: the record holds a value that is not a number")
-    if np.any(np.diff(t) <= 0):
-        raise MeasurementError("harmonic on line: time does not rise monotonically")
-    if frequency <= 0 or periods < 1 or int(periods) != periods:
-        raise MeasurementError(f"harmonic on line: frequency {frequency} or period count {periods} is not usable")
-    stop = start + periods / frequency
-    if start < t[0] or stop > t[-1] * (1 + 1e-12):
-        raise MeasurementError(f"harmonic on line: window {start:.4e} to {stop:.4e} s lies outside the record "
-                               f"{t[0]:.4e} to {t[-1]:.4e} s")
-    inside = np.count_nonzero((t >= start) & (t <= stop))
-    if inside < 16:
-        raise MeasurementError(f"harmonic on line: only {inside} samples in the window")
+    t, v, stop = _window(t, v, frequency, start, periods, "harmonic on line")
 
     grid = (stop - start) * np.arange(RESAMPLE) / RESAMPLE
     samples = np.interp(start + grid, t, v)
