@@ -1,9 +1,9 @@
 .. Generated file, do not edit.
-.. Made by: python3 doc/datasheet_tables.py /work/ci/main/build/signoff/sampling_clock/report.json /work/ci/main/build/signoff/ilfd/report.json --run 'clean-clone sign-off of 3aff80a'
-.. From the clean-clone sign-off of 3aff80a.
+.. Made by: python3 doc/datasheet_tables.py /work/ci/main/build/signoff/sampling_clock/report.json /work/ci/main/build/signoff/ilfd/report.json --run 'clean-clone sign-off of dd1ebb4'
+.. From the clean-clone sign-off of dd1ebb4.
 
-Every figure in these tables comes from the clean-clone sign-off of 3aff80a (``sampling_clock`` ended SIGNOFF FAIL, ``ilfd`` ended SIGNOFF PASS).
-27 of 31 rows are met. Not met: ``vco_low``, ``vco_high``, ``vco_overlap``, ``vco_start`` (project).
+Every figure in these tables comes from the clean-clone sign-off of dd1ebb4 (``sampling_clock`` ended SIGNOFF PASS, ``ilfd`` ended SIGNOFF PASS).
+31 of 31 rows are met.
 A blank cell is a corner at which the specification does not judge the row. A figure marked "printed, not taken" is one the bench printed at a corner whose run passed, in a row that took no value because another corner failed.
 
 .. list-table::
@@ -19,84 +19,84 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - state
    * - ``vco_low``
      - at most 1.41 GHz
-     - no value
-     - no value
-     - no value
+     - 1.273
+     - 1.216
+     - 1.334
      - schematic, ILFD extracted (``vco``)
-     - failed: 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
+     - met
    * - ``vco_high``
      - at least 1.47 GHz
-     - no value
-     - no value
-     - no value
+     - 1.557
+     - 1.499
+     - 1.618
      - schematic, ILFD extracted (``vco``)
-     - failed: 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
+     - met
    * - ``vco_overlap``
      - at least 0 MHz
-     - no value
-     - no value
-     - no value
+     - 27.63
+     - 22
+     - 33.73
      - schematic, ILFD extracted (``vco``)
-     - failed: 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
+     - met
    * - ``jitter``
      - at most 1.5 ps rms
-     - 0.8692
+     - 0.8697
      -
      -
      - model, ILFD extracted (``model``)
      - met
    * - ``jitter_stretch`` (stretch)
      - at most 1.2 ps rms
-     - 0.8692
+     - 0.8697
      -
      -
      - model, ILFD extracted (``model``)
      - met (stretch)
    * - ``spur``
      - at most -40 dBc
-     - -85.36
-     - -86.62
-     - -86.01
+     - -71.88
+     - -69.7
+     - -71.17
      - schematic, ILFD extracted (``pump``)
      - met
    * - ``spur_stretch`` (stretch)
      - at most -45 dBc
-     - -85.36
-     - -86.62
-     - -86.01
+     - -71.88
+     - -69.7
+     - -71.17
      - schematic, ILFD extracted (``pump``)
      - met (stretch)
    * - ``supply_dj``
      - at most 10 ps pp
-     - 4.707
-     - 8.578
-     - 3.541
+     - 4.665
+     - 8.535
+     - 3.502
      - model, ILFD extracted (``model``)
      - met
    * - ``quadrature``
      - at most 3 deg, 16 samples
-     - 2.777 worst (sample 10), 16 of 16 from 0.3954 to 2.777
+     - 2.425 worst (sample 1), 32 of 16 from 0.281 to 2.425
      -
      -
      - schematic, ILFD extracted (``ilfd``)
      - met
    * - ``quadrature_corners``
      - at most 3 deg
-     - 0.0791
-     - 0.1206
-     - 0.0302
+     - 0.075
+     - 0.1191
+     - 0.0225
      - schematic, ILFD extracted (``ilfd``)
      - met
    * - ``duty``
      - at most 2 %
-     - 0.348
-     - 0.8886
-     - 0.8559
+     - 0.3144
+     - 0.4797
+     - 0.5239
      - schematic, ILFD extracted (``ilfd``)
      - met
    * - ``duty_mismatch``
      - at most 2 %, 16 samples
-     - 0.9679 worst (sample 9), 16 of 16 from 0.3119 to 0.9679
+     - 1.192 worst (sample 1), 32 of 16 from 0.3667 to 1.192
      -
      -
      - schematic, ILFD extracted (``ilfd``)
@@ -104,48 +104,48 @@ A blank cell is a corner at which the specification does not judge the row. A fi
    * - ``lock_time``
      - at most 40 us
      - 35.89
-     - 35.69
-     - 35.51
+     - 38.13
+     - 35.56
      - model, ILFD extracted (``model``)
      - met
    * - ``bandwidth``
      - 1 to 3 MHz
-     - 1.212
-     - 1.161
-     - 1.168
+     - 1.191
+     - 1.125
+     - 1.143
      - model, ILFD extracted (``model``)
      - met
    * - ``phase_margin``
      - at least 50 deg
-     - 55.75
-     - 58.76
-     - 54.73
+     - 56.16
+     - 57.21
+     - 53.85
      - model, ILFD extracted (``model``)
      - met
    * - ``lock_typical``
      - at most 50 ps
-     - 21.41
+     - 21.26
      -
      -
      - schematic, ILFD extracted (``loop``)
      - met
    * - ``lock_corners``
      - at most 50 ps
-     - 21.41
-     - 15.03
-     - 18.64
+     - 21.26
+     - 17.01
+     - 18.47
      - schematic, ILFD extracted (``loop``)
      - met
    * - ``model_agreement``
      - at most 20 %
-     - 5.929
-     - 12.57
-     - 5.752
+     - 5.986
+     - 11.92
+     - 5.713
      - schematic, ILFD extracted (``loop``)
      - met
    * - ``power``
      - at most 36 mW
-     - 14.79
+     - 15.13
      -
      -
      - schematic, ILFD extracted (``loop``)
@@ -159,21 +159,21 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - met
    * - ``logic_cases``
      - at least 6 cases
-     - 30
+     - 32
      -
      -
      - RTL (``logic``)
      - met
    * - ``logic_setup``
      - at least 0 ns
-     - 1.034
+     - 1.264
      -
      -
      - routed logic (``flow``)
      - met
    * - ``logic_hold``
      - at least 0 ns
-     - 0.17
+     - 0.161
      -
      -
      - routed logic (``flow``)
@@ -187,23 +187,23 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - met
    * - ``vco_start`` (project)
      - at most 1.4 us
-     - no value
-     - no value
-     - no value
+     - 0.243
+     - 0.2431
+     - 0.2493
      - schematic, ILFD extracted (``vco``)
-     - failed: 3 of 3 runs gave no value: at tt, ngspice had not finished after 30 minutes (patience = 3 triples every time-out)
+     - met
    * - ``trim_direction`` (project)
      - at least 1 MHz
-     - 33.25
-     - 24.23
-     - 42.69
+     - 30.58
+     - 22.56
+     - 40.45
      - schematic, ILFD extracted (``ilfd``)
      - met
    * - ``trim_reach`` (project)
      - 1 to 14 code
      - 7
      - 11
-     - 4
+     - 3
      - schematic, ILFD extracted (``ilfd``)
      - met
    * - ``trim_reach_mismatch`` (project)
@@ -229,9 +229,9 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - met
    * - ``ilfd_drawn_quadrature``
      - at most 3 deg
-     - 0.08488
-     - 0.06156
-     - 0.1166
+     - 0.08618
+     - 0.08359
+     - 0.1102
      - extracted (``ilfd_core``)
      - met
 
@@ -248,7 +248,7 @@ The drawn ILFD, from the same run:
      - 5178 um2
      - ``ilfd`` LVS
    * - extracted wiring of ``ilfd``
-     - 483.5 fF
+     - 484.7 fF
      - ``ilfd`` extraction
    * - DRC of ``ilfd``
      - no violation
@@ -257,17 +257,17 @@ The drawn ILFD, from the same run:
      - 40 devices and 10 ports match
      - ``ilfd``
    * - margin of ``quadrature``
-     - 0.2234 deg (2.777 at tt sample 10 against at most 3 deg, 16 samples)
+     - 0.5748 deg (2.425 at ss sample 1 against at most 3 deg, 16 samples)
      - schematic, ILFD extracted (``ilfd``)
    * - margin of ``quadrature_corners``
-     - 2.879 deg (0.1206 at ss against at most 3 deg)
+     - 2.881 deg (0.1191 at ss against at most 3 deg)
      - schematic, ILFD extracted (``ilfd``)
    * - margin of ``duty``
-     - 1.111 % (0.8886 at ss against at most 2 %)
+     - 1.476 % (0.5239 at ff against at most 2 %)
      - schematic, ILFD extracted (``ilfd``)
    * - margin of ``duty_mismatch``
-     - 1.032 % (0.9679 at tt sample 9 against at most 2 %, 16 samples)
+     - 0.8083 % (1.192 at ss sample 1 against at most 2 %, 16 samples)
      - schematic, ILFD extracted (``ilfd``)
    * - margin of ``ilfd_drawn_quadrature``
-     - 2.883 deg (0.1166 at ff against at most 3 deg)
+     - 2.89 deg (0.1102 at ff against at most 3 deg)
      - extracted (``ilfd_core``)

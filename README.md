@@ -19,43 +19,51 @@ gate, and only the last inverter of each output chain sits on VDD.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of 3aff80a on 2026-12-21, with `../shared`
+Every figure below comes from one run of `.ci/run` on a clean clone of dd1ebb4 on 2026-12-22, with `../shared`
 read-only beside it, an empty `HOME` and `CI=true`: `signoff run signoff/sampling_clock.toml` and `signoff run
-signoff/ilfd.toml`. The ILFD is simulated from the extraction of its layout (Magic, capacitance only) and every other
-block from its schematic. The first run ended `SIGNOFF FAIL` and the second `SIGNOFF PASS`. The first failed on the four rows of the vco bench alone: at each corner the vco deck was stopped by the sign-off's 30-minute allowance for a deck, because a stand-alone `make loop` ran beside the sign-off and loaded the machine beyond its 8 cores. Every other row passed, and all four planted faults were caught: with `ilfd_stage_swap` the quadrature error read 42.9 to 105.3 degrees, with `filter_resistor` the margin read 15.2 to 21.6 degrees, with `band_search` 21 of the 30 logic cases failed, and `injection_width` failed LVS of the drawn ILFD. The vco bench now has a 60-minute allowance (commit a2db616), and the vco rows below come from `signoff sim signoff/sampling_clock.toml vco -j 3` on a clean clone of that commit (run `vco_check`, schematic with the extracted ILFD as its load), not from the whole sign-off. Rows marked "model" come from the edge-by-edge model (`sampling_clock/model.py`)
+signoff/ilfd.toml`, both `SIGNOFF PASS` (28 of 28 rows and 3 of 3 faults, and 6 of 6 checks with the `injection_width`
+fault caught), 430 tests. The ILFD is simulated from the extraction of its layout (Magic, capacitance only) and every
+other block from its schematic. Rows marked "model" come from the edge-by-edge model (`sampling_clock/model.py`)
 fitted to transistor block runs at the same corner, and the jitter is an estimate. Corners: tt (1.8 V, 27 C), ss
-(1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Figures of the plan and of the review that
-are not met, and the misses found at the crossings (`doc/crossings.rst`), are listed with their reasons in
-`signoff/pending`. The datasheet (`doc/datasheet.rst`) gives the same rows with their sources.
+(1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Figures not met, and the misses found at the
+crossings (`doc/crossings.rst`), are listed with their reasons in `signoff/pending`. The datasheet
+(`doc/datasheet.rst`) gives the same rows with their sources.
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| `vco_low` | at most 1.41 GHz | 1.273 | 1.216 | 1.334 | vco | met in the `vco_check` run; no value in the sign-off run (stopped at 30 minutes) |
-| `vco_high` | at least 1.47 GHz | 1.557 | 1.499 | 1.618 | vco | met in the `vco_check` run; no value in the sign-off run (stopped at 30 minutes) |
-| `vco_overlap` | at least 0 MHz | 27.6 | 22.0 | 33.7 | vco | met in the `vco_check` run; no value in the sign-off run (stopped at 30 minutes) |
+| `vco_low` | at most 1.41 GHz | 1.273 | 1.216 | 1.334 | vco | met |
+| `vco_high` | at least 1.47 GHz | 1.557 | 1.499 | 1.618 | vco | met |
+| `vco_overlap` | at least 0 MHz | 27.6 | 22.0 | 33.7 | vco | met |
 | `jitter` | at most 1.5 ps rms | 0.87 (estimate) | | | model | met |
-| `spur` | at most -40 dBc | -85.4 | -86.6 | -86.0 | pump | met (balanced run, one tank phase) |
-| `supply_dj` | at most 10 ps pp | 4.71 | 8.58 | 3.54 | model | met (at the lock point) |
-| `quadrature_corners` | at most 3 deg | 0.079 | 0.121 | 0.030 | ilfd | met |
-| `quadrature` | at most 3 deg, 16 samples | 2.78 worst | | | ilfd | met |
-| `duty` | at most 2 % | 0.35 | 0.89 | 0.86 | ilfd | met |
-| `duty_mismatch` | at most 2 %, 16 samples | 0.97 worst | | | ilfd | met |
-| `ilfd_drawn_quadrature` (`signoff/ilfd.toml`) | at most 3 deg | 0.085 | 0.062 | 0.117 | ilfd_core | met (extracted ILFD alone) |
-| `lock_time` | at most 40 us | 35.9 | 35.7 | 35.5 | model | met (worst of 8 starting phases) |
-| `bandwidth` | 1 to 3 MHz | 1.21 | 1.16 | 1.17 | model | met (end of the lock range nearer a limit) |
-| `phase_margin` | at least 50 deg | 55.8 | 58.8 | 54.7 | model | met (worst gain of the lock range, varactor lag included) |
-| `lock_typical` | at most 50 ps | 21.4 | | | loop | met |
-| `lock_corners` | at most 50 ps | 21.4 | 15.0 | 18.6 | loop | met |
-| `model_agreement` | at most 20 % | 5.9 | 12.6 | 5.8 | loop | met |
-| `power` | at most 36 mW | 14.79 | (13.02) | (16.58) | loop | met (the row is at tt) |
-| `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 30 | | | logic | met (RTL around the model) |
-| `logic_setup`, `logic_hold`, `logic_route` | at least 0 ns, at least 0 ns, no violation | 1.034 ns, 0.170 ns, 0 | | | flow | met (stock OpenROAD flow on sky130hd, slow and fast corners in one run with a 5 % derate) |
-| `vco_start` (project) | at most 1.4 us | 0.244 | 0.240 | 0.249 | vco | met in the `vco_check` run; no value in the sign-off run (stopped at 30 minutes) |
-| `trim_direction` (project) | at least 1 MHz | 33.3 | 24.2 | 42.7 | ilfd | met |
-| `trim_reach` (project) | codes 1 to 14 | 7 | 11 | 4 | ilfd | met |
-| `trim_reach_mismatch` (project) | codes 1 to 14, 16 samples | 6 to 9 | | | ilfd | met |
-| `phase_window_delay` (project) | 0.7 to 1.4 ns | 1.009 | 1.261 | 0.796 | window | met |
-| `phase_window_skew` (project) | -50 to 50 ps, 16 samples | -21.6 worst | | | window | met |
+| `spur` | at most -40 dBc | -71.9 | -69.7 | -71.2 | pump | met (balanced on C1, worst of four tank phases at tt) |
+| `supply_dj` | at most 10 ps pp | 4.67 | 8.54 | 3.50 | model | met (before the output-chain resize: 4.71, 8.58, 3.54 in the run of 3aff80a) |
+| `quadrature_corners` | at most 3 deg | 0.075 | 0.119 | 0.023 | ilfd | met |
+| `quadrature` | at most 3 deg, 16 samples at tt and ss | 2.04 worst | 2.43 worst | | ilfd | met; the aim of 2.0 at tt is missed by 0.04 (`outbuf_quadrature_tt` in `signoff/pending`) |
+| `duty` | at most 2 % | 0.31 | 0.48 | 0.52 | ilfd | met |
+| `duty_mismatch` | at most 2 %, 16 samples at tt and ss | 0.81 worst | 1.19 worst | | ilfd | met |
+| `lock_time` | at most 40 us | 35.9 | 38.1 | 35.6 | model | met, **thin at ss: 1.9 us (under a tenth of the limit) to spare** |
+| `bandwidth` | 1 to 3 MHz | 1.19 | 1.13 | 1.14 | model | met (each segment of the lock range with its own varactor capacitance) |
+| `phase_margin` | at least 50 deg | 56.2 | 57.2 | 53.9 | model | met (worst gain of the lock range, varactor lag and capacitance included) |
+| `lock_typical` | at most 50 ps | 21.3 | | | loop | met |
+| `lock_corners` | at most 50 ps | 21.3 | 17.0 | 18.5 | loop | met |
+| `model_agreement` | at most 20 % | 6.0 | 11.9 | 5.7 | loop | met |
+| `power` | at most 36 mW | 15.13 | (13.32) | (16.95) | loop | met (the row is at tt; 14.79 before the output-chain resize, run of 3aff80a) |
+| `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 32 | | | logic | met (RTL around the model) |
+| `ilfd_drawn_quadrature` (`signoff/ilfd.toml`) | at most 3 deg | see the datasheet | | | ilfd_core | met |
+
+The loop bench also reads the reference spur from its own locked `vctrl` over the judged window: -86.7 / -74.2 /
+-86.8 dBc at 1.44 GHz and 6 dB lower at the outputs (tt / ss / ff). By hand, 35 ps of static offset landing as one
+impulse a cycle gives -56 dBc at 1.44 GHz, and -75 to -77 dBc if the overlap charge cancels it 0.3 to 0.4 ns later.
+
+Risks: `lock_time` at ss keeps 1.9 us of 40, and `quadrature` at ss 0.57 degrees of 3, both model or 16-sample
+figures for a part made by the million. The pump dummy still misses its 20 mV on 20 ns pulses (`cp_dummy_tracking`).
+
+Sign-off cost of this run: 39.1 min and 188.6 CPU-minutes together on 8 cores. The yardstick on the idle machine
+after it read 57.2, 55.8 and 50.2 s, so the cost is 225 yardsticks by the smallest. The bar for this change (5 % over
+195 yardsticks, plus about 18 for the 16 new samples at ss) is about 223, so the run is about 1 % over it, inside the
+yardstick's own spread but not under the bar (`signoff_cost` in `signoff/pending`).
+
+The tables below the next line are from earlier runs where they name them.
 
 Other figures that the same benches print:
 
