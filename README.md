@@ -49,21 +49,26 @@ crossings (`doc/crossings.rst`), are listed with their reasons in `signoff/pendi
 | `model_agreement` | at most 20 % | 6.0 | 11.9 | 5.7 | loop | met |
 | `power` | at most 36 mW | 15.13 | (13.32) | (16.95) | loop | met (the row is at tt; 14.79 before the output-chain resize, run of 3aff80a) |
 | `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 32 | | | logic | met (RTL around the model) |
-| `ilfd_drawn_quadrature` (`signoff/ilfd.toml`) | at most 3 deg | see the datasheet | | | ilfd_core | met |
+| `logic_setup`, `logic_hold`, `logic_route` | at least 0 ns, at least 0 ns, no violation | 1.264 ns, 0.161 ns, 0 | | | flow | met (stock OpenROAD flow on sky130hd, slow and fast corners in one run with a 5 % derate) |
+| `ilfd_drawn_quadrature` (`signoff/ilfd.toml`) | at most 3 deg | 0.086 | 0.084 | 0.110 | ilfd_core | met (extracted ILFD alone) |
+| `vco_start` (project) | at most 1.4 us | 0.243 | 0.243 | 0.249 | vco | met |
+| `trim_direction` (project) | at least 1 MHz | 30.6 | 22.6 | 40.5 | ilfd | met |
+| `trim_reach` (project) | codes 1 to 14 | 7 | 11 | 3 | ilfd | met |
+| `trim_reach_mismatch` (project) | codes 1 to 14, 16 samples | 6 to 9 | | | ilfd | met |
+| `phase_window_delay` (project) | 0.7 to 1.4 ns | 1.009 | 1.261 | 0.796 | window | met |
+| `phase_window_skew` (project) | -50 to 50 ps, 16 samples | -21.6 worst | | | window | met |
 
 The loop bench also reads the reference spur from its own locked `vctrl` over the judged window: -86.7 / -74.2 /
 -86.8 dBc at 1.44 GHz and 6 dB lower at the outputs (tt / ss / ff). By hand, 35 ps of static offset landing as one
 impulse a cycle gives -56 dBc at 1.44 GHz, and -75 to -77 dBc if the overlap charge cancels it 0.3 to 0.4 ns later.
 
-Risks: `lock_time` at ss keeps 1.9 us of 40, and `quadrature` at ss 0.57 degrees of 3, both model or 16-sample
-figures for a part made by the million. The pump dummy still misses its 20 mV on 20 ns pulses (`cp_dummy_tracking`).
+Risks: `lock_time` at ss keeps 1.9 us of its 40 (model), under a tenth of the limit. `quadrature` at ss keeps 0.57
+degrees of 3, judged on 16 samples for a part made by the million. The pump dummy still misses its 20 mV on 20 ns
+pulses (`cp_dummy_tracking`).
 
-Sign-off cost of this run: 39.1 min and 188.6 CPU-minutes together on 8 cores. The yardstick on the idle machine
-after it read 57.2, 55.8 and 50.2 s, so the cost is 225 yardsticks by the smallest. The bar for this change (5 % over
-195 yardsticks, plus about 18 for the 16 new samples at ss) is about 223, so the run is about 1 % over it, inside the
-yardstick's own spread but not under the bar (`signoff_cost` in `signoff/pending`).
-
-The tables below the next line are from earlier runs where they name them.
+The cost of this run, and each bench's share, are under "Sign-off cost" below. The "Other figures" table that
+follows is from the clean-clone run of 3aff80a, before the output-chain resize and the pump and model changes, and
+is not yet redrawn from the run of dd1ebb4.
 
 Other figures that the same benches print:
 
@@ -111,10 +116,11 @@ The ILFD is the one block that is drawn, because its matching sets the quadratur
 `doc/design_notes/ilfd-layout.md`, `doc/plots/ilfd_layout.png`). One slice, holding one output's head, ring and
 latch inverters, tail, coupling MIMs and bias resistors, is drawn once and placed four times, mirrored, in the order
 q0, q90, q270, q180, with a dummy column at each end. The VCO buses run between the two rows of MIMs, and every MIM
-reaches its bus on an equal stub. In the run above, `signoff/ilfd.toml` read an area of 5178 um2 and
-483.5 fF of extracted wiring, with DRC and LVS clean. On the extraction, the worst quadrature error is
-2.78 degrees over the 16 samples against 3 (margin 0.22 degrees) and the worst duty error
-0.97 % against 2 (margin 1.03 %), both at tt from the `ilfd` bench (extracted). The drawn
+reaches its bus on an equal stub. Every row of the slice has an even finger count, so the mirrored slices match
+in source and drain (`doc/design_notes/ilfd-even-fingers.md`). In the run above, `signoff/ilfd.toml` read an area
+of 5178 um2, with DRC and LVS clean. On the extraction, the worst quadrature error over the 16 samples is 2.04
+degrees at tt and 2.43 at ss against 3, and the worst duty error 0.81 % and 1.19 % against 2, from the `ilfd`
+bench (ILFD extracted, buffers schematic). The drawn
 ring runs at about 0.65 of its bare schematic, so the trim ladder's range was moved up to recentre the trim
 (`doc/design_notes/ilfd-dac-range.md`).
 
@@ -122,51 +128,41 @@ ring runs at about 0.65 of its bare schematic, so the trim ladder's range was mo
 
 `pll_ctrl` goes through the stock OpenROAD flow on sky130hd by one script (`flow/run.py`, `flow/pll_ctrl/`), with
 the reference clock at 45 MHz, `fb` at 10 ns, the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners
-repaired and timed in one run with a 5 % derate. In the run above the `flow` bench read 1.034 ns of
-setup slack (slow corner), 0.170 ns of hold slack (fast corner) and 0 router, antenna
+repaired and timed in one run with a 5 % derate. In the run above the `flow` bench read 1.264 ns of
+setup slack (slow corner), 0.161 ns of hold slack (fast corner) and 0 router, antenna
 and KLayout DRC violations. The synthesised and the routed netlists pass the reset tests and the cold-start case
 of the logic bench in Icarus with the kit's cell models (`doc/pll_ctrl.rst`).
 
 ## Sign-off cost
 
-The two sign-off runs took 107.2 min and 481.8 CPU-minutes together on 8 cores, as `.ci/run`
-printed them (105.8 min and 478.1 CPU-minutes for `sampling_clock.toml`, 1.4 min and
-3.7 for `ilfd.toml`). With the drawn ILFD the bar for both together, faults included, is 83 CPU-minutes on
-the machine of this kind whose sign-off printed 83.4 CPU-minutes and whose loop bench took 7.8 ngspice minutes at tt.
-The design before the margin repairs (commit d139714), with its loop bench run alone at tt on this machine beside
-other runs (load 7 to 8 on 8 cores), printed 29.86 ngspice minutes, 3.83 times as long, so the bar here is 318
-CPU-minutes. The run is over it: 481.8 CPU-minutes is about 126 at the speed of the 83.4 machine. It was made while a stand-alone `make loop` shared the machine (load 9 to 11 on 8 cores), which raised every bench's CPU time, and its three vco runs were stopped at 30 minutes each. The vco and pump decks were made cheaper by keeping only the vectors they read and, in
-the vco deck, shorter sweep slots, and the loop and model benches merge the extracted ILFD's parallel fingers
-(`doc/design_notes/signoff-cost.md`, `loop-extracted-ilfd.md`). The deck benches (`vco`, `ilfd`, `ilfd_core`) still
-simulate every drawn finger. Since the run of eabfa78 the loop runs 2.8 us after `loop_en` instead of 2.2 us (`doc/design_notes/loop-ss-settling.md`), and the logic's flow
-bench was added (`doc/design_notes/flow-cost.md`).
+The clean-clone run of dd1ebb4 took 39.1 min and 188.6 CPU-minutes together on 8 cores, as `.ci/run` printed them
+(38.6 min and 187.3 CPU-minutes for `sampling_clock.toml`, 0.5 min and 1.4 for `ilfd.toml`). The yardstick
+(`../shared/yardstick/run`) on the idle machine after it read 57.2, 55.8 and 50.2 s, so the cost is 225
+yardsticks by the smallest. The bar for this design is 5 % over the 195 yardsticks of the clean-clone run of
+70816a2, plus about 18 for the 16 mismatch samples at ss that the `quadrature` and `duty_mismatch` rows now take,
+about 223 in all. The run is about 1 % over it, inside the yardstick's own spread but not under the bar
+(`signoff_cost` in `signoff/pending`). The bar of 120 yardsticks for the whole sign-off is not yet worked on.
 
-Each bench's share of that run, as wall time of its run folders (each ngspice run is single-threaded, so this is
-close to its CPU time), with the CPU time the bench prints itself where it does (the flow runs on two threads and
-prints its own):
+Each bench's share of that run, as the time span of its run folders in minutes. Each ngspice run is
+single-threaded, so this is close to its CPU time, except for the flow, which runs on two threads. Yardsticks are
+minutes times 60 over 50.2 s.
 
-| bench | tt | ss | ff | 16 samples at tt | total, min |
-|---|---|---|---|---|---|
-| loop | 57.2 (53.5) | 52.4 (48.5) | 56.7 (51.8) |  | 153.8 |
-| model | 15.7 (13.8) | 11.4 (10.0) | 15.6 (13.7) |  | 37.5 |
-| vco | 14.9 | 14.1 | 15.5 |  | 44.6 |
-| pump | 11.1 (9.7) | 10.5 (9.2) | 11.2 (9.8) |  | 28.6 |
-| ilfd | 16.2 | 14.8 | 19.9 | 51.9 | 102.9 |
-| window | 0.3 | 0.2 | 0.2 | 4.3 | 5.0 |
-| logic | 5.4 |  |  |  | 5.4 |
-| flow | 23.0 (30.7) |  |  |  | 30.7 |
-| fault `band_search` | 1.9 |  |  | | 1.9 |
-| fault `filter_resistor` | 13.1 (12.9) | 9.5 (9.4) | 9.4 (9.4) | | 31.6 |
-| fault `ilfd_stage_swap` | 5.3 | 4.7 | 5.4 | | 15.4 |
-| ilfd_core | 1.0 | 1.0 | 1.2 |  | 3.2 |
-| fault `injection_width` |  |  |  | | 0.0 |
-| all bench runs | | | | | 460.5 |
+| bench | tt | ss | ff | samples | total, min | yardsticks |
+|---|---|---|---|---|---|---|
+| loop | 17.2 | 17.5 | 18.6 | | 53.3 | 63.7 |
+| vco | 11.6 | 11.3 | 12.4 | | 35.3 | 42.2 |
+| ilfd | 3.3 | 3.3 | 3.9 | 16 x 0.87 at tt, 16 x 0.77 at ss | 36.8 | 44.0 |
+| model | 6.0 | 4.2 | 4.9 | | 15.1 | 18.0 |
+| pump | 5.0 | 5.0 | 4.9 | | 14.9 | 17.8 |
+| flow (wall, two threads) | 6.5 | | | | 6.5 | 7.8 (wall) |
+| window | 0.1 | 0.1 | 0.1 | 16 x 0.1 at tt | 1.9 | 2.3 |
+| logic | 1.1 | | | | 1.1 | 1.3 |
+| ilfd_core | 0.4 | 0.4 | 0.4 | | 1.2 | 1.4 |
+| fault `filter_resistor` (model bench at three corners) | | | | | 13.7 | 16.4 |
+| fault `ilfd_stage_swap` (ilfd bench at three corners) | | | | | 5.6 | 6.7 |
+| fault `band_search` | | | | | 0.7 | 0.8 |
 
-The vco row is the last write of each stopped run, which ran 30 minutes; the separate `vco_check` run took about 25
-minutes a corner at three at a time. The ilfd samples and the loop ran while the machine was loaded beyond its cores.
-
-The loop bench's `ngspice_minutes` on this machine is over the 30 minutes a corner under which the specification
-lets the loop run whole on transistors. On the 83.4 machine the same bench took 7.8 minutes.
+The longest single run is the loop at ff, 18.6 minutes or 22 yardsticks.
 
 ## Running it
 
