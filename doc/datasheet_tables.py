@@ -29,6 +29,7 @@ class Row:
     high: float = None
     corners: tuple = CORNERS
     samples: int = 0
+    sampled_corners: int = 1    # samples are drawn at the typical corner unless the row names its corners
     stretch: bool = False
     project: bool = False
 
@@ -72,6 +73,7 @@ def spec_rows(entries, project):
             rows.append(Row(name=entry["name"], figure=entry["figure"], unit=entry.get("unit", ""),
                             low=entry.get("min"), high=entry.get("max"),
                             corners=tuple(entry.get("corners", CORNERS)), samples=int(entry.get("samples", 0)),
+                            sampled_corners=len(entry["corners"]) if "corners" in entry else 1,
                             stretch=bool(entry.get("stretch", False)), project=project))
         except KeyError as missing:
             raise DatasheetError(f"a [[spec]] row has no {missing}") from None
@@ -279,8 +281,8 @@ def cell(result, corner):
         chosen = result.figures["worst"]
         low = min(figure.value for figure in result.samples)
         high = max(figure.value for figure in result.samples)
-        sample = chosen.where.split("sample")[-1].strip() if "sample" in chosen.where else chosen.where
-        return (f"{number(chosen.value)} worst (sample {sample}), {len(result.samples)} of {row.samples} "
+        expected = row.samples * row.sampled_corners
+        return (f"{number(chosen.value)} worst ({chosen.where}), {len(result.samples)} of {expected} "
                 f"from {number(low)} to {number(high)}")
     if corner not in row.corners:
         return ""

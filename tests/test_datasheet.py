@@ -75,8 +75,14 @@ def test_missing_figure(generated):
 
 def test_samples_worst(generated):
     row = rows_of(generated)["``e_samples``"]
-    assert row["tt"] == "30.2 worst (sample 3), 4 of 4 from -21.6 to 30.2"
+    assert row["tt"] == "30.2 worst (tt sample 3), 4 of 4 from -21.6 to 30.2"
     assert row["limit"] == "-50 to 50 ps, 4 samples"
+
+
+def test_samples_at_two_corners(generated):
+    row = rows_of(generated)["``h_two_corners``"]
+    assert row["tt"] == "2.4 worst (ss sample 2), 4 of 4 from 0.8 to 2.4"
+    assert row["ss"] == ""
 
 
 def test_stretch_and_project_rows(generated):
@@ -84,7 +90,7 @@ def test_stretch_and_project_rows(generated):
     assert rows["``f_stretch`` (stretch)"]["state"] == "met (stretch)"
     assert rows["``g_project`` (project)"]["ff"] == "4"
     assert "3 of 7 rows are met" not in generated
-    assert "5 of 8 rows are met" in generated
+    assert "6 of 9 rows are met" in generated
 
 
 def test_drawn_report(generated):

@@ -36,6 +36,15 @@ samples = 4
 unit = "ps"
 
 [[spec]]
+name = "h_two_corners"
+figure = "ilfd.quad_error_deg"
+max = 3
+samples = 2
+corners = ["tt", "ss"]
+reason = "mismatch at the typical and the slow corner"
+unit = "deg"
+
+[[spec]]
 name = "f_stretch"
 figure = "vco.f_low_ghz"
 max = 1.4
