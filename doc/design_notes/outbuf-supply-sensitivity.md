@@ -18,3 +18,5 @@ Two terms set the floor:
 At ss, -40 C the final version gives -119 / 89 ps/V on VDD and -913 / -1101 ps/V on vddc, which is 3.8 ps pp by the same sum. The supply jitter figure of the model must use these measured sensitivities at each corner, not the 1.6 ps share.
 
 The buffer has since changed for duty and matching: a first stage of 4.8/2.4 um, stage 3 at 26/11 um, and a last-stage pull-up of 50 um hvt beside 50 um standard threshold (`ilfd-ff-duty.md`). The deck now drives the buffer from the ring itself. At ss it gives -85 / 67 ps/V on VDD and -421 / -579 ps/V on vddc, which is 2.3 ps pp by the same sum, still above the 1.6 ps share. The ss, -40 C case has not been rerun.
+
+For the quadrature the first three stages were resized again (`outbuf-quadrature-mismatch.md`): stage 1 at 9.6/2.4 um, stage 2 at 10/5 um, the cross-coupled pair at 8/4 um and stage 3 at 28/10 um, with the last stage unchanged. The same deck at ss (`benches/blocks/outbuf.sp` with the ss section, 85 C, 1.71 V and vddc 1.45 V, run outside sign-off in `/tmp/ob`) gives -86 / 64 ps/V on VDD and -333 / -492 ps/V on vddc, 2.2 ps pp by the same sum for the rising edge. The larger first stages made the vddc term smaller, and the figure is still above the 1.6 ps share. The model's `supply_dj` row uses its own measured sensitivities at each corner and is met.
