@@ -34,6 +34,7 @@ STEP_PUMP_LEVELS = (0.4, 0.8, 1.2)   # the phase step keeps vctrl inside 0.5 to 
 RING_SETTLE = 8e-9
 RING_RUN = 24e-9
 LOCK_STEPS = 2
+LOCK_SEARCH_STEPS = 25               # time steps an input cycle in the lock range search, 50 a cycle of q0
 DIVIDER_NODES = ("v(tap0)", "v(xdiv.div2)", "v(xdiv.div4)", "v(xdiv.div8)", "v(fb)")
 INJECTION_V = 0.3                    # VCO-like swing on each side, through half the coil's parallel resistance
 
@@ -340,12 +341,20 @@ def trim_lines(code, vdd):
     return [f"alter Vt{bit} dc={vdd if code >> bit & 1 else 0}" for bit in range(4)]
 
 
-def ring_runs(runs, codes=range(16), vco=True, run=RING_RUN, settle=RING_SETTLE, largest=15e-12):
-    """Free-running ring at every trim code, with the VCO present and off as in the trim search."""
+def ring_runs(runs, codes=range(16), vco=True, run=RING_RUN, settle=RING_SETTLE, largest=15e-12, rising=False):
+    """Free-running ring at every trim code, with the VCO present and off as in the trim search.
+
+    With rising, codes are given in rising order and each run after the first lasts 7 periods of the code before
+    it, where that is shorter than run gives, because a higher code is faster."""
     control = ["save v(q0) v(q180)"]
-    for code in codes:
+    for index, code in enumerate(codes):
         length = run(code) if callable(run) else run
-        control += [*trim_lines(code, runs.vdd), f"tran 1p {length:.4e} {settle:.4e} {largest:.4e}",
+        if rising and index:
+            control += [f"let length = {length:.4e}", f"if ring_{codes[index - 1]} > {7 / (length - settle):.6e}",
+                        f"  let length = {settle:.4e} + 7 / ring_{codes[index - 1]}", "end"]
+        else:
+            control.append(f"let length = {length:.4e}")
+        control += [*trim_lines(code, runs.vdd), f"tran 1p $&length {settle:.4e} {largest:.4e}",
                     "let diff = v(q0) - v(q180)", "let ta = -1", "let tb = -1",
                     "meas tran ta when diff=0 rise=1", "meas tran tb when diff=0 rise=6",
                     f"let ring_{code} = 5 / (tb - ta)", f"echo ring_{code} = $&ring_{code}",
@@ -355,18 +364,21 @@ def ring_runs(runs, codes=range(16), vco=True, run=RING_RUN, settle=RING_SETTLE,
     return [found[f"ring_{code}"] for code in codes]
 
 
-def locked_run(runs, frequency, trim, name, cycles=36):
-    """One injected run; True when q0 holds one phase to the input over two windows."""
+def locked_run(runs, frequency, trim, name, cycles=36, divider=True, steps=50):
+    """One injected run; True when q0 holds one phase to the input over two windows. Without divider, only the
+    ring's outputs are kept. steps is the number of time steps in a cycle of the input."""
     settle = 20
+    vectors = ["v(q0)", "v(q180)"]
+    if divider:
+        vectors = ["v(vco_p)", "v(vco_n)", *vectors, *DIVIDER_NODES]
     control = [*trim_lines(trim, runs.vdd),
                f"alter @Vinjp[sin] = [ 0.8 {INJECTION_V} {frequency:.6e} 0 0 0 ]",
                f"alter @Vinjn[sin] = [ 0.8 {INJECTION_V} {frequency:.6e} 0 0 180 ]",
-               "save v(vco_p) v(vco_n) v(q0) v(q180) " + " ".join(DIVIDER_NODES),
-               f"tran 1p {cycles * 2 / frequency:.6e} 0 {1 / (50 * frequency):.4e}",
-               "wrdata ring_lock.txt v(vco_p) v(vco_n) v(q0) v(q180) " + " ".join(DIVIDER_NODES)]
+               "save " + " ".join(vectors),
+               f"tran 1p {cycles * 2 / frequency:.6e} 0 {1 / (steps * frequency):.4e}",
+               "wrdata ring_lock.txt " + " ".join(vectors)]
     runs.simulate(name, runs.deck("model ILFD lock", ring_body(runs, True), control))
-    times, columns = waveform.read_table(runs.folder / "ring_lock.txt",
-                                         ["v(vco_p)", "v(vco_n)", "v(q0)", "v(q180)", *DIVIDER_NODES])
+    times, columns = waveform.read_table(runs.folder / "ring_lock.txt", vectors)
     edges = waveform.crossings(times, columns["v(q0)"] - columns["v(q180)"], 0.0, "rise")
     edges = edges[edges > settle * 2 / frequency]
     half = (cycles - settle) // 2
@@ -380,22 +392,25 @@ def locked_run(runs, frequency, trim, name, cycles=36):
 
 
 def lock_runs(runs, trim):
-    """Lock range at the ILFD input by bisection, and the delay from a VCO edge to fb at 1.44 GHz."""
+    """Lock range at the ILFD input on the points of a bisection, and the delay from a VCO edge to fb at 1.44 GHz."""
     locked, times, columns = locked_run(runs, 1.44e9, trim, "lock_1440", cycles=36)
     if not locked:
         raise BlockError(f"the ring does not lock to 1.44 GHz at trim {trim}")
     delay = divider_delay(times, columns)
 
-    low_locked, low_free = 1.44e9, 0.4e9
+    # Low side: the points that the bisection can reach, lowest first. The first one that locks is the bisection's
+    # answer, since both take the range as one interval, and at most corners the lowest point locks.
+    grid = [0.4e9 + (1.44e9 - 0.4e9) * index / 2 ** LOCK_STEPS for index in range(2 ** LOCK_STEPS + 1)]
+    low_locked, low_free = 1.44e9, grid[-2]
+    for step, index in enumerate(range(1, 2 ** LOCK_STEPS)):
+        if locked_run(runs, grid[index], trim, f"lock_low_{step}", divider=False, steps=LOCK_SEARCH_STEPS)[0]:
+            low_locked, low_free = grid[index], grid[index - 1]
+            break
+
     high_locked, high_free = 1.44e9, 3.2e9
     for step in range(LOCK_STEPS):
-        frequency = (low_locked + low_free) / 2
-        if locked_run(runs, frequency, trim, f"lock_low_{step}")[0]:
-            low_locked = frequency
-        else:
-            low_free = frequency
         frequency = (high_locked + high_free) / 2
-        if locked_run(runs, frequency, trim, f"lock_high_{step}")[0]:
+        if locked_run(runs, frequency, trim, f"lock_high_{step}", divider=False, steps=LOCK_SEARCH_STEPS)[0]:
             high_locked = frequency
         else:
             high_free = frequency
@@ -828,7 +843,8 @@ def fit(header, cells, vdd, corner, folder):
     preset = pump["vctrl_preset_v"]
 
     # Ring at a subset of codes, the rest interpolated; the curve must rise with the code
-    measured = ring_runs(runs, RING_CODES, run=lambda code: 5e-9 + 7 / ring_floor_hz(code), settle=5e-9, largest=25e-12)
+    measured = ring_runs(runs, RING_CODES, run=lambda code: 5e-9 + 7 / ring_floor_hz(code), settle=5e-9, largest=25e-12,
+                         rising=True)
     if numpy.any(numpy.diff(measured) <= 0):
         raise BlockError(f"the ring's free-running frequency does not rise with the trim code: {measured}")
     ring = [float(value) for value in numpy.interp(range(16), RING_CODES, measured)]

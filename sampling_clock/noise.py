@@ -28,7 +28,9 @@ RAIL_START = 30e-9      # ring locked and vddc past its load step
 RAIL_HZ = 40e6
 RAIL_AMPS = 1e-3
 RAIL_PERIODS = 2.2
-RAIL_STEP = 1 / (100 * VCO_HZ)    # at 200 steps a cycle the worst edge moved by under 0.1 %
+# The rail term is a few thousandths of a picosecond in the jitter, so 50 steps a cycle serve. The worst edge
+# moved by 0.3 % against 100 steps a cycle, and the printed jitter not at all.
+RAIL_STEP = 1 / (50 * VCO_HZ)
 
 BIAS_POINTS = 16
 SWEEP = "dec 5 1e3 1.44e9"

@@ -265,3 +265,75 @@ def test_varactor_charge_refuses_a_slot_still_moving():
     times, charge, step_times, ends = lock_run_charge([2.9e-12] * 5, levels, 0.6, 80e-9)
     with pytest.raises(blocks.BlockError, match="still moves"):
         blocks.varactor_charge(times, charge, -9e-8, 230e-9, step_times, ends, 0.85, 26.5e-9)
+
+
+# LOCK RANGE SEARCH
+def bisection(inside, locked, free):
+    for _ in range(blocks.LOCK_STEPS):
+        frequency = (locked + free) / 2
+        if inside(frequency):
+            locked = frequency
+        else:
+            free = frequency
+    return locked, free
+
+
+@pytest.mark.parametrize("low", [0.3e9, 0.5e9, 0.7e9, 0.95e9, 1.2e9, 1.3e9])
+@pytest.mark.parametrize("high", [1.6e9, 2.0e9, 2.5e9, 3.0e9])
+def test_lock_search_gives_the_bisection_answer(monkeypatch, low, high):
+    tried = []
+
+    def locked_run(runs, frequency, trim, name, **options):
+        tried.append((name, frequency, options))
+        return low <= frequency <= high, None, None
+
+    monkeypatch.setattr(blocks, "locked_run", locked_run)
+    monkeypatch.setattr(blocks, "divider_delay", lambda times, columns: 3e-9)
+    found = blocks.lock_runs(None, 7)
+
+    inside = lambda frequency: low <= frequency <= high
+    low_locked, low_free = bisection(inside, 1.44e9, 0.4e9)
+    high_locked, high_free = bisection(inside, 1.44e9, 3.2e9)
+    assert found["lock_low_hz"] == low_locked
+    assert found["lock_high_hz"] == high_locked
+    assert found["lock_resolution_hz"] == max(low_locked - low_free, high_free - high_locked)
+    assert found["divider_delay_s"] == 3e-9
+
+    # Only the 1.44 GHz run keeps the divider and the finer step, and a ring that locks far down needs one low run
+    assert tried[0][2] == {"cycles": 36}
+    assert all(options == {"divider": False, "steps": blocks.LOCK_SEARCH_STEPS} for _, _, options in tried[1:])
+    low_runs = [name for name, _, _ in tried if name.startswith("lock_low")]
+    assert len(low_runs) == (1 if low < 0.66e9 else 2 if low < 0.92e9 else 3)
+    assert len(tried) == 1 + len(low_runs) + blocks.LOCK_STEPS
+
+
+def test_lock_search_fails_without_lock_at_1440(monkeypatch):
+    monkeypatch.setattr(blocks, "locked_run", lambda *arguments, **options: (False, None, None))
+    with pytest.raises(blocks.BlockError, match="does not lock"):
+        blocks.lock_runs(None, 7)
+
+
+# RING RUNS
+def test_ring_runs_after_the_first_last_seven_periods_of_the_code_before(monkeypatch, tmp_path):
+    runs = blocks.Runs("* header", "", 1.8, tmp_path)
+    decks = []
+
+    def simulate(name, text):
+        decks.append(text)
+        return "".join(f"ring_{code} = {400e6 + 40e6 * code}\n" for code in (0, 3, 6))
+
+    monkeypatch.setattr(blocks, "ring_body", lambda runs, injection: [])
+    monkeypatch.setattr(runs, "simulate", simulate)
+    floor = lambda code: 5e-9 + 7 / blocks.ring_floor_hz(code)
+    found = blocks.ring_runs(runs, (0, 3, 6), run=floor, settle=5e-9, largest=25e-12, rising=True)
+    assert found == [400e6, 520e6, 640e6]
+
+    lines = decks[0].splitlines()
+    runs_at = [index for index, line in enumerate(lines) if line.startswith("tran 1p $&length 5.0000e-09 2.5000e-11")]
+    assert len(runs_at) == 3
+    assert f"let length = {floor(0):.4e}" in lines[:runs_at[0]]
+    for code, earlier, start, stop in ((3, 0, runs_at[0], runs_at[1]), (6, 3, runs_at[1], runs_at[2])):
+        block = lines[start:stop]
+        assert f"let length = {floor(code):.4e}" in block
+        assert f"if ring_{earlier} > {7 / (floor(code) - 5e-9):.6e}" in block
+        assert f"  let length = 5.0000e-09 + 7 / ring_{earlier}" in block
