@@ -6,7 +6,7 @@ The edge-by-edge model (`sampling_clock/model.py`) takes every parameter from sh
 |---|---|---|
 | `pump` | bias, pfd, cp, lpf | preset (operating point with `loop_en` low), UP and DN current at 0.2 to 1.6 V with the PFD driving the pump, reset overlap, R, C1 and the MIM part of C2 from an ac sweep of the filter, the pump's own capacitance on `vctrl` |
 | `ring` | vco (off), bias, vddc, ilfd_dac, ilfd, tapbuf, tspc_div16, outbuf | free-running ring at trim codes 0, 3, 6, 9, 12 and 15, the rest interpolated |
-| `lock_*` | vddc, ilfd_dac, ilfd, tapbuf, tspc_div16, outbuf, injected through 180 ohm | lock range at the ILFD input (two bisection steps a side), VCO edge to `fb` edge at 1.44 GHz |
+| `lock_*` | vddc, ilfd_dac, ilfd, tapbuf, tspc_div16, outbuf, injected through 180 ohm | lock range at the ILFD input on the points of two bisection steps a side (`model-lock-search.md`), VCO edge to `fb` edge at 1.44 GHz |
 | `vco_sweep` | vco, coil, bias, vddc, ilfd_dac, ilfd | every band at 0.4, 0.9 and 1.4 V in one run, 24 ns a point after a band step and 30 ns after a level step |
 | `vco_preset` | the same, with `vctrl` on the pump at its preset and on the filter | the offset of every band from the held curves, and the preset as the mean of the loaded `vctrl` |
 | `vco_lock` | the same | gain, capacitance on `vctrl` and the varactor lag from a 20 mV step at the lock point, 250 ns after the operating point, then five points across the lock range (`model-lock-range.md`) |
