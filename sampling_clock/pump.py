@@ -53,7 +53,10 @@ FILTER_CAPACITANCE = 64e-12   # C1 and vctrl's own, to turn a drift of C1 into c
 ALTER_AT = 0.25      # offsets change this far into the next cycle, clear of every edge
 LARGEST_MOVE = 200e-12
 RIPPLE_HOLD = (262e-9, 282e-9)
-RIPPLE_READ = 510e-9   # four R C2 time constants after the free move; the judged windows start at the next cycle
+# The judged windows start at the first reference edge from here, two cycles after the free move. The spur read
+# over three cycles repeats every two or four cycles at ss and ff, so a start moved by other than a multiple of four
+# cycles moves it by up to 1 dB.
+RIPPLE_READ = 420e-9
 WINDOW = 3           # reference cycles in each of the two windows compared
 LEAD = 2e-9          # each cycle read from just before its reference edge
 SETTLED_DB = 2.0     # largest change of the spur between the two windows
@@ -210,12 +213,20 @@ def vco_deck(header, cells, vdd, band):
         ".control",
         "set num_threads=1",
         "save v(vco_p) v(vco_n)",
+        f"stop when time > {ends[-2]:.6e}",
         f"tran {VCO_STEP:.4e} {ends[-1]:.6e} {VCO_START / 2:.6e}",
-        "let vd = v(vco_p) - v(vco_n)",
+        "delete all",
+        "let needed = 1",
     ]
+
+    # The last level is run only where the lock point's fit needs it, that is where the second level is below the
+    # target. The run up to the stop is the same either way.
     for index, end in enumerate(ends):
         window = end - 25e-9
+        if index == len(ends) - 1:
+            lines += ["if needed > 0", "resume"]
         lines += [
+            "let vd = v(vco_p) - v(vco_n)",
             "let first = -1",
             "let last = -1",
             f"meas tran first when vd=0 fall=1 from={window:.6e}",
@@ -225,10 +236,23 @@ def vco_deck(header, cells, vdd, band):
             "else",
             f"  let frequency = {VCO_COUNT} / (last - first)",
             f"  echo vco_level {index} $&frequency",
-            "end",
         ]
+        if index == 1:
+            lines += [f"  if frequency >= {TARGET_HZ:.6e}", "    let needed = 0", "  end"]
+        lines += ["end"]
+        if index == len(ends) - 1:
+            lines += ["end"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def held_frequencies(text):
+    """Frequencies of the held levels, the last one only where the second level lies below the target."""
+    printed = any(line.split()[:2] == ["vco_level", str(len(LEVELS) - 1)] for line in text.splitlines())
+    frequencies = tagged(text, "vco_level", len(LEVELS) if printed else len(LEVELS) - 1)
+    if not printed and not frequencies[1] >= TARGET_HZ:
+        raise PumpError(f"the held run stopped at {LEVELS[-2]} V with {LEVELS[1]} V below the target")
+    return frequencies
 
 
 def gain_deck(header, cells, vdd, band, level, table):
@@ -300,10 +324,11 @@ def transfer_deck(header, cells, vdd, vctrl, phases):
     return "\n".join(lines) + "\n"
 
 
-def search_control(vdd, ref_delay, offset, slope, stop, table, vectors, filter_top="xlpf.c1_top"):
+def search_control(vdd, ref_delay, offset, slope, stop, table, vectors, filter_top="xlpf.c1_top", read=None):
     """The run stops after each reading of SEARCH, takes the charge a cycle over whole multiples of 32 tank periods
     from just before the reference edge, and moves the fb delay by next_offset. A tied reading is the charge that
-    the ties took up, and a free one the drift of C1 between two such windows."""
+    the ties took up, and a free one the drift of C1 between two such windows. Given read, the run ends just after
+    the last of 2 WINDOW + 1 reference edges from there, counted on the edges so far, and echoes the first."""
     period = DIVIDE / TARGET_HZ
     lines = [
         "set num_threads=1",
@@ -380,6 +405,16 @@ def search_control(vdd, ref_delay, offset, slope, stop, table, vectors, filter_t
     lines += [
         f"echo offset {len(SEARCH)} $&offset",
         "delete all",
+    ]
+    if read is not None:
+        lines += [
+            f"let period = (edge - origin) / {SEARCH[-1][0]}",
+            f"let judged = origin + ceil(({read + LEAD:.6e} - origin) / period) * period",
+            f"let finish = judged + {2 * WINDOW} * period + 1e-9",
+            "echo judged $&judged",
+            "stop when time > $&finish",
+        ]
+    lines += [
         "resume",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -410,7 +445,7 @@ def ripple_deck(header, cells, vdd, band, vctrl, ref_delay, offset, slope, table
         ".options klu",
         "",
         ".control",
-        *search_control(vdd, ref_delay, offset, slope, stop, table, vectors),
+        *search_control(vdd, ref_delay, offset, slope, stop, table, vectors, read=RIPPLE_READ),
         ".endc",
         ".end",
     ]
@@ -455,6 +490,21 @@ def search_record(text, slope):
     return offsets, charges, altered
 
 
+def judged_start(text, read=RIPPLE_READ):
+    """Start of the judged windows, a quarter cycle before the first edge that the ripple run counted its end from."""
+    found = [line.split() for line in text.splitlines() if line.split()[:1] == ["judged"]]
+    if len(found) != 1 or len(found[0]) != 2:
+        raise PumpError(f"the ripple run echoed its first judged edge {len(found)} times, not once")
+    try:
+        judged = float(found[0][1])
+    except ValueError:
+        raise PumpError(f"judged: cannot read '{' '.join(found[0])}'") from None
+    if not read + LEAD <= judged <= read + LEAD + 1.01 * REF_PERIOD:
+        raise PumpError(f"the ripple run counted the judged windows from {judged * 1e9:.3f} ns, not from the first "
+                        f"edge after {(read + LEAD) * 1e9:.1f} ns")
+    return judged - LEAD - REF_PERIOD / 4
+
+
 def check_alterations(edges, altered, reference):
     """Every move of the fb delay must fall between a pulse and the next falling clock edge."""
     edges = numpy.asarray(edges, dtype=float)
@@ -494,7 +544,9 @@ def ripple(folder, header, cells, vdd, band, vctrl, ref_delay, offset, slope):
     deck = folder / "pump_ripple.sp"
     table = folder / "pump_ripple.txt"
     deck.write_text(ripple_deck(header, cells, vdd, band, vctrl, ref_delay, offset, slope, table.name))
-    offsets, charges, altered = search_record(simulate(deck, folder), slope)
+    text = simulate(deck, folder)
+    offsets, charges, altered = search_record(text, slope)
+    read = judged_start(text)
     times, columns = waveform.read_table(table, ["v(vctrl)", "v(xlpf.c1_top)", "v(ref)", "v(vco_p)", "v(vco_n)"])
     tank = columns["v(vco_p)"] - columns["v(vco_n)"]
     edges = waveform.crossings(times, columns["v(ref)"], vdd / 2, "rise")
@@ -502,14 +554,14 @@ def ripple(folder, header, cells, vdd, band, vctrl, ref_delay, offset, slope):
     if len(edges) < 2 or len(swings) < 32:
         raise PumpError(f"{len(edges)} reference edges and {len(swings)} oscillator cycles in the ripple run, too few")
     period = float(numpy.mean(numpy.diff(swings[-2 * WINDOW * DIVIDE:])))
-    reference = locked_period(edges[edges >= RIPPLE_READ], period)
+    reference = locked_period(edges[edges >= read], period)
     check_alterations(edges, altered, reference)
 
     # The tank swing reaches vctrl through the varactors; a moving average over one tank period removes it
     smooth_t, smooth_v = spur.boxcar(times, columns["v(vctrl)"], period)
-    starts = [edge - LEAD for edge in edges if edge - LEAD >= RIPPLE_READ]
+    starts = [edge - LEAD for edge in edges if edge - LEAD >= read]
     if len(starts) < 2 * WINDOW + 1 or starts[2 * WINDOW] > smooth_t[-1]:
-        raise PumpError(f"the ripple run holds {len(starts)} cycles after {RIPPLE_READ * 1e9:.0f} ns, "
+        raise PumpError(f"the ripple run holds {len(starts)} cycles after {read * 1e9:.1f} ns, "
                         f"{2 * WINDOW + 1} are needed")
     windows = [starts[0], starts[WINDOW]]
     amplitudes = [spur.harmonic_amplitude(smooth_t, smooth_v, 1 / reference, start, WINDOW) for start in windows]
@@ -555,8 +607,8 @@ def run(folder, header, cells, vdd, corner, ref_delay=REF_DELAY):
     # HELD TUNING CURVE, FOR THE LOCK POINT
     deck = folder / "pump_vco.sp"
     deck.write_text(vco_deck(header, cells, vdd, band))
-    frequencies = tagged(simulate(deck, folder), "vco_level", len(LEVELS))
-    vctrl, _ = spur.lock_point(LEVELS, frequencies, TARGET_HZ)
+    frequencies = held_frequencies(simulate(deck, folder))
+    vctrl, _ = spur.lock_point(LEVELS[:len(frequencies)], frequencies, TARGET_HZ)
     figures["lock_vctrl_v"] = vctrl
 
     # PUMP CURRENTS AND FIRST OFFSET AT THE LOCK POINT

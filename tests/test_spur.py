@@ -204,6 +204,54 @@ def test_tagged_garbled_value_fails():
         tagged("vco_level 0 1.4x4E+09\n", "vco_level", 1)
 
 
+# HELD TUNING RUN
+
+def test_held_frequencies_take_three_levels_where_the_second_reaches_the_target():
+    from sampling_clock.pump import LEVELS, TARGET_HZ, held_frequencies
+    text = "vco_level 0 1.42E+09\nvco_level 1 1.45E+09\nvco_level 2 1.47E+09\n"
+    assert held_frequencies(text) == [1.42e9, 1.45e9, 1.47e9]
+    assert len(LEVELS) == 4 and TARGET_HZ < 1.45e9
+
+
+@pytest.mark.parametrize("text", ["vco_level 0 1.40E+09\nvco_level 1 1.43E+09\nvco_level 2 1.45E+09\n",
+                                  "vco_level 0 1.40E+09\nvco_level 1 1.43E+09\nvco_level 2 1.45E+09\n"
+                                  "vco_level 3 failed\n",
+                                  "vco_level 0 1.42E+09\nvco_level 1 1.45E+09\n"])
+def test_held_frequencies_missing_a_needed_level_fail(text):
+    from sampling_clock.pump import PumpError, held_frequencies
+    with pytest.raises(PumpError):
+        held_frequencies(text)
+
+
+@pytest.mark.parametrize("gain, levels", [(80e6, 3), (40e6, 4)])
+def test_held_run_in_ngspice_stops_once_the_fit_has_its_levels(tmp_path, gain, levels):
+    """A behavioural oscillator at 1.425 GHz at the first level, rising by gain a volt. At 80 MHz/V the second level
+    reaches the target and the run must end before the last level; at 40 MHz/V it must run all four."""
+    import re
+    import subprocess
+    from sampling_clock import pump
+    deck = pump.vco_deck("* header", "* cells", 1.8, 2)
+    control = deck[deck.index(".control"):deck.index(".endc")]
+    source = re.search(r"^Vvctrl .*$", deck, re.MULTILINE).group(0)
+    lines = ["held run on a behavioural oscillator", source, "Rvctrl vctrl_drive vctrl 100", "Rload vctrl 0 1meg",
+             f"Bphase 0 phase I=2*pi*(1.425e9+{gain:g}*(v(vctrl)-{pump.LEVELS[0]}))", "Cphase phase 0 1",
+             "Bp vco_p 0 V=0.3*sin(v(phase))", "Bn vco_n 0 V=-0.3*sin(v(phase))",
+             control, "let finish = time[length(time) - 1]", "echo finish $&finish", ".endc", ".end"]
+    (tmp_path / "held.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "held.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0
+    frequencies = pump.held_frequencies(done.stdout)
+    assert len(frequencies) == levels
+    expected = [1.425e9 + gain * (level - pump.LEVELS[0]) for level in pump.LEVELS[:levels]]
+    assert frequencies == pytest.approx(expected, rel=2e-4)
+    finish = float(re.search(r"^finish (\S+)", done.stdout, re.MULTILINE).group(1))
+    last_level = pump.VCO_START + pump.VCO_LEVEL * (len(pump.LEVELS) - 2)
+    if levels == 3:
+        assert last_level <= finish < last_level + 1e-9
+    else:
+        assert finish == pytest.approx(last_level + pump.VCO_LEVEL, abs=1e-12)
+
+
 # CLOCKS DIVIDED FROM THE TANK
 
 def model_delay(deck, model):
@@ -446,6 +494,19 @@ def test_search_record_missing_failed_or_garbled_step_fails(text):
         search_record(text, 500e-6)
 
 
+@pytest.mark.parametrize("text", ["", "judged 4.3E-07\njudged 4.3E-07\n", "judged 4.3x-07\n", "judged 4.1E-07\n",
+                                  "judged 4.5E-07\n"])
+def test_judged_start_missing_twice_garbled_or_off_its_edge_fails(text):
+    from sampling_clock.pump import PumpError, judged_start
+    with pytest.raises(PumpError):
+        judged_start(text, 420e-9)
+
+
+def test_judged_start_sits_a_quarter_cycle_before_the_edge_less_the_lead():
+    from sampling_clock.pump import LEAD, REF_PERIOD, judged_start
+    assert judged_start("judged 4.3E-07\n", 420e-9) == pytest.approx(430e-9 - LEAD - REF_PERIOD / 4, abs=1e-15)
+
+
 def test_alteration_between_edges_only():
     from sampling_clock.pump import PumpError, check_alterations
     edges = 8e-9 + PERIOD * np.arange(8)
@@ -489,3 +550,36 @@ def test_search_in_ngspice_balances_a_known_pump(tmp_path):
     assert charges[-1] == pytest.approx(-extra * period, rel=0.05)
     assert offsets[-1] == pytest.approx((bias + load + extra) * period / iup, abs=1.5e-12)
     assert len(altered) == len(pump.SEARCH)
+
+
+def test_search_in_ngspice_ends_after_the_judged_edges(tmp_path):
+    """Given the start of the judged windows, the run must echo the first edge from there and end just after the
+    last of the 2 WINDOW + 1 edges that the windows need, well before the run's own stop."""
+    import subprocess
+    from sampling_clock import pump, waveform
+    period = 32 / 1.44e9
+    read = 20.3 * period
+    bound = 40 * period
+    lines = ["judged windows on a behavioural pump",
+             "Vp vco_p 0 SIN(0 0.3 1.44e9)", "Vn vco_n 0 SIN(0 -0.3 1.44e9)",
+             *pump.locked_clocks(1.8, 1e-9, 150e-12),
+             "Bpump 0 vctrl I=500u*max(0, v(ref)/1.8-v(fb)/1.5)-3u",
+             "Cvctrl vctrl 0 1p", "Rfilter vctrl top 10k", "Cfilter top 0 63p",
+             *pump.hold(0.9, (12 * period, 12.6 * period), ("vctrl", "top")),
+             ".control",
+             *pump.search_control(1.8, 1e-9, 150e-12, 500e-6, bound, "search.txt",
+                                  ["v(ref)", "v(vco_p)", "v(vco_n)", "i(Vtie)", "i(Vtie_c1)", "v(top)"], "top",
+                                  read=read),
+             ".endc", ".end"]
+    (tmp_path / "search.sp").write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", "search.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0
+    pump.search_record(done.stdout, 500e-6)
+    times, columns = waveform.read_table(tmp_path / "search.txt", ["v(ref)"])
+    edges = waveform.crossings(times, columns["v(ref)"], 0.9, "rise")
+    start = pump.judged_start(done.stdout, read)
+    judged = [edge for edge in edges if edge - pump.LEAD >= start]
+    assert judged[0] - pump.LEAD >= read > judged[0] - pump.LEAD - period
+    assert len(judged) == 2 * pump.WINDOW + 1
+    assert judged[-1] < times[-1] < judged[-1] + 1.5e-9
+
