@@ -53,9 +53,9 @@ FILTER_CAPACITANCE = 64e-12   # C1 and vctrl's own, to turn a drift of C1 into c
 ALTER_AT = 0.25      # offsets change this far into the next cycle, clear of every edge
 LARGEST_MOVE = 200e-12
 RIPPLE_HOLD = (262e-9, 282e-9)
-# The judged windows start at the first reference edge from here, two cycles after the free move. The spur read
-# over three cycles repeats every two or four cycles at ss and ff, so a start moved by other than a multiple of four
-# cycles moves it by up to 1 dB.
+# The judged windows start at the first reference edge from here, the third after the free move. The spur read over
+# three cycles repeats every two or four cycles at ss and ff, so a start moved by other than a multiple of four
+# cycles moves it by up to 0.7 dB.
 RIPPLE_READ = 420e-9
 WINDOW = 3           # reference cycles in each of the two windows compared
 LEAD = 2e-9          # each cycle read from just before its reference edge
