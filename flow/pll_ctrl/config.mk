@@ -29,4 +29,9 @@ export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
 # REPORTS
 export TNS_END_PERCENT = 100
+
+# No row reads the stage metrics or the IR drop of the final report, so both are left out
+export SKIP_REPORT_METRICS = 1
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 export POST_FINAL_REPORT_TCL = $(PROJECT_ROOT)/flow/pll_ctrl/corner_slack.tcl
