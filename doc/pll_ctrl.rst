@@ -346,6 +346,9 @@ written into ``$FLOW_HOME``.
    * - corner report
      - ``flow/pll_ctrl/corner_slack.tcl``, sourced by the final step (``POST_FINAL_REPORT_TCL``), writes the worst
        setup and hold slack of each corner after extraction
+   * - reports
+     - ``SKIP_REPORT_METRICS = 1``, and empty ``PWR_NETS_VOLTAGES`` and ``GND_NETS_VOLTAGES`` so that the final
+       step runs no IR drop analysis. No row reads either (``doc/design_notes/flow-cost.md``).
 
 The four clocks are asynchronous to each other, because every crossing between them is a two-flop synchroniser,
 a phase-window flop that takes the other clock as data, or the asynchronous set of the lost flag.
