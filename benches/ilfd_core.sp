@@ -91,6 +91,7 @@ let swing = 0
 let amp = 0
 let cycles = 20
 let half = 10
+let whole = 20
 let attempt = 0
 let settle = 0
 let tstart = 0
@@ -229,7 +230,8 @@ let amp = swing*swing*2/(vecmax(v(in_p)) - vecmin(v(in_p)))
 * INJECTED RUN
 * 1.44 GHz with 50 steps a cycle. The ring settles for 30 output cycles, then 22 are written: 20 are judged
 * and the last 2 hold the edges that close them. A run that has not locked, or whose two half windows differ
-* by 0.05 degrees or more in any mean spacing, is made once more after 90 cycles of settling.
+* by 0.05 degrees or more in any mean spacing, is made once more after 90 cycles of settling. A ring that
+* has not locked is still read, so that its spacing shows how far it is off, and the lock row fails it.
 alter @Vinjp[sin] = [ $&common $&amp 1.44g 0 0 0 ]
 alter @Vinjn[sin] = [ $&common $&amp 1.44g 0 0 180 ]
 while attempt < 2
@@ -243,8 +245,10 @@ while attempt < 2
 
   * EDGES
   * Cycle k runs from the k-th rise of q0 to the next one. Every other edge is the first of its kind after
-  * the rise that opens its cycle. A meas that fails keeps the -1 set before it.
+  * the rise that opens its cycle. A meas that fails keeps the -1 set before it. A ring slower than the
+  * input has fewer cycles in the window, and is read over all but the last of them, at least 8.
   let failed = 0
+  let whole = cycles
   let rise0 = vector(21)*0
   let rise90 = vector(20)*0
   let rise180 = vector(20)*0
@@ -259,14 +263,17 @@ while attempt < 2
     let edge = -1
     meas tran edge when v(q0)=$&threshold rise=$&number
     if edge < 0
-      let failed = 1
+      let whole = k - 2
+      if whole < 8
+        let failed = 1
+      end
       break
     end
     let rise0[k] = edge
     let k = k + 1
   end
   let k = 0
-  while k < cycles & failed = 0
+  while k < whole & failed = 0
     let start = rise0[k]
     let edge = -1
     meas tran edge when v(q90)=$&threshold rise=1 td=$&start
@@ -304,15 +311,16 @@ while attempt < 2
   * LOCK
   * Both halves of the judged window must hold one phase of q0 to the input, and the same phase.
   let locked = 0
+  let half = floor(whole/2)
   if failed = 0
-    let angle = pi*1.44e9*rise0[0,cycles-1]
+    let angle = pi*1.44e9*rise0[0,whole-1]
     let cos1 = mean(cos(angle[0,half-1]))
     let sin1 = mean(sin(angle[0,half-1]))
-    let cos2 = mean(cos(angle[half,cycles-1]))
-    let sin2 = mean(sin(angle[half,cycles-1]))
+    let cos2 = mean(cos(angle[half,whole-1]))
+    let sin2 = mean(sin(angle[half,whole-1]))
     let size1 = sqrt(cos1^2 + sin1^2)
     let size2 = sqrt(cos2^2 + sin2^2)
-    if size1 > 0.9995 & size2 > 0.9995
+    if size1 > 0.9995 & size2 > 0.9995 & whole = cycles
       if (cos1*cos2 + sin1*sin2) > 0.9994*size1*size2
         let locked = 1
       end
@@ -322,24 +330,25 @@ while attempt < 2
   * QUADRATURE AND DUTY
   * Spacings are in degrees of each cycle's own period. The worst over pairs and cycles is judged, and the
   * duty of each output is its mean over the cycles.
-  if locked = 1
-    let period = rise0[1,cycles] - rise0[0,cycles-1]
-    let space1 = 360*(rise90 - rise0[0,cycles-1])/period
-    let space2 = 360*(rise180 - rise90)/period
-    let space3 = 360*(rise270 - rise180)/period
-    let space4 = 360*(rise0[1,cycles] - rise270)/period
+  if failed = 0
+    let last = whole - 1
+    let period = rise0[1,whole] - rise0[0,last]
+    let space1 = 360*(rise90[0,last] - rise0[0,last])/period
+    let space2 = 360*(rise180[0,last] - rise90[0,last])/period
+    let space3 = 360*(rise270[0,last] - rise180[0,last])/period
+    let space4 = 360*(rise0[1,whole] - rise270[0,last])/period
     let quad = max(vecmax(abs(space1 - 90)), vecmax(abs(space2 - 90)))
     let quad = max(quad, max(vecmax(abs(space3 - 90)), vecmax(abs(space4 - 90))))
-    let drift = abs(mean(space1[half,cycles-1]) - mean(space1[0,half-1]))
-    let drift = max(drift, abs(mean(space2[half,cycles-1]) - mean(space2[0,half-1])))
-    let drift = max(drift, abs(mean(space3[half,cycles-1]) - mean(space3[0,half-1])))
-    let drift = max(drift, abs(mean(space4[half,cycles-1]) - mean(space4[0,half-1])))
-    let duty0 = 100*mean((fall0 - rise0[0,cycles-1])/period)
-    let duty90 = 100*mean((fall90 - rise90)/period)
-    let duty180 = 100*mean((fall180 - rise180)/period)
-    let duty270 = 100*mean((fall270 - rise270)/period)
+    let drift = abs(mean(space1[half,last]) - mean(space1[0,half-1]))
+    let drift = max(drift, abs(mean(space2[half,last]) - mean(space2[0,half-1])))
+    let drift = max(drift, abs(mean(space3[half,last]) - mean(space3[0,half-1])))
+    let drift = max(drift, abs(mean(space4[half,last]) - mean(space4[0,half-1])))
+    let duty0 = 100*mean((fall0[0,last] - rise0[0,last])/period)
+    let duty90 = 100*mean((fall90[0,last] - rise90[0,last])/period)
+    let duty180 = 100*mean((fall180[0,last] - rise180[0,last])/period)
+    let duty270 = 100*mean((fall270[0,last] - rise270[0,last])/period)
     let dutyerr = max(max(abs(duty0 - 50), abs(duty90 - 50)), max(abs(duty180 - 50), abs(duty270 - 50)))
-    if drift < 0.05
+    if drift < 0.05 & locked = 1
       let settled = 1
       break
     end
@@ -357,11 +366,10 @@ if failed > 0
   quit 1
 end
 if locked = 0
-  echo "ilfd_core: the ring did not lock to the input"
-  quit 1
+  echo "ilfd_core: the ring did not lock to the input, so its spacing is read over $&whole cycles of its own"
 end
 echo "quad_drift_deg = $&drift"
-if settled = 0
+if locked = 1 & settled = 0
   echo "ilfd_core: the spacings still drift after 90 cycles of settling"
   quit 1
 end

@@ -255,8 +255,8 @@ covers its fix.
      - serious
      - The spacing is printed first, and only the duty figure is left out when the duty reading refuses the record
        (``doc/design_notes/ilfd-post-stage-swap.md``).
-     - fault ``ilfd_stage_swap`` and
-       ``tests/test_waveform.py::test_post_gives_spacing_but_no_duty_for_an_irregular_output``
+     - ``tests/test_waveform.py::test_post_gives_spacing_but_no_duty_for_an_irregular_output``; the fault
+       ``ilfd_stage_swap`` now runs on the ``ilfd_core`` bench (D3)
    * - U5
      - The phase window's two 1 ns delay cells were ideal delays in the logic's testbench top and were not built.
      - minor
@@ -382,8 +382,10 @@ benches. Each row names the check or run that covers its fix.
        them.
      - serious
      - The patch draws the same swap in the layout script, so schematic and layout still match in LVS, and the
-       fault is built with ``make netlists layout``.
-     - fault ``ilfd_stage_swap`` (``quadrature_corners``)
+       fault is built with ``make netlists layout``. It runs in ``signoff/ilfd.toml`` on the ``ilfd_core``
+       bench, which reads the spacing of a ring that has not locked, and the project row ``ilfd_drawn_lock``
+       fails such a ring (``doc/design_notes/ilfd-stage-swap-fault.md``).
+     - fault ``ilfd_stage_swap`` (``ilfd_drawn_quadrature``), ``tests/test_ilfd_core.py``
    * - D4
      - With the extraction the loop deck's operating point was found at some corners and not others, each small
        change of the circuit moving which, and ngspice's transient method then ran for over 8 minutes.
@@ -404,8 +406,9 @@ benches. Each row names the check or run that covers its fix.
      - At ss the ilfd bench prints an upper lock edge of 1.995 GHz on the extraction, below the plan's 2.04 GHz.
        Its bisection locked at 1.995 and not at 2.0875 GHz, and a run at 2.04 GHz alone locks.
      - minor
-     - The high-edge search tries the planned 2.04 GHz right after 4.4 GHz and bisects the rest, so a part that
-       locks at the plan's edge prints at least that (``doc/design_notes/ilfd-dac-range.md``).
+     - The high-edge search tries the planned 2.04 GHz first and bisects the rest, so a part that locks at the
+       plan's edge prints at least that (``doc/design_notes/ilfd-dac-range.md``). The end point of 4.4 GHz is
+       tried last, only when every step below it locked (``doc/design_notes/ilfd-lock-search-order.md``).
      - ``ilfd`` bench at ss on the extraction (``lock_high_ghz`` 2.04)
    * - D7
      - In the clean-clone run of eabfa78 the loop at ss had not settled within 2.2 us after ``loop_en`` (9.0 ps a

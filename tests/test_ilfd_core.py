@@ -110,12 +110,20 @@ def test_reversed_ring_reads_half_a_cycle(tmp_path):
     assert figures["quad_error_deg"] == pytest.approx(180.0, abs=0.1)
 
 
-def test_ring_off_the_input_fails(tmp_path):
+def test_ring_off_the_input_reads_unlocked(tmp_path):
     code, figures, text = run_measurement(tmp_path, ring(period=1 / 700e6))
-    assert code != 0
+    assert code == 0
     assert figures["locked"] == 0
-    assert "quad_error_deg" not in figures
+    assert figures["settle_cycles"] == 90
     assert "did not lock" in text
+
+
+def test_slow_swapped_ring_reads_its_spacing(tmp_path):
+    code, figures, text = run_measurement(tmp_path, ring(period=1 / 600e6, orders=(0, 3, 2, 1)))
+    assert code == 0
+    assert figures["locked"] == 0
+    assert figures["quad_error_deg"] == pytest.approx(180.0, abs=0.1)
+    assert "over 17 cycles" in text
 
 
 def test_missing_edges_fail(tmp_path):

@@ -51,6 +51,7 @@ crossings (`doc/crossings.rst`), are listed with their reasons in `signoff/pendi
 | `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 32 | | | logic | met (RTL around the model) |
 | `logic_setup`, `logic_hold`, `logic_route` | at least 0 ns, at least 0 ns, no violation | 1.264 ns, 0.161 ns, 0 | | | flow | met (stock OpenROAD flow on sky130hd, slow and fast corners in one run with a 5 % derate) |
 | `ilfd_drawn_quadrature` (`signoff/ilfd.toml`) | at most 3 deg | 0.086 | 0.084 | 0.110 | ilfd_core | met (extracted ILFD alone) |
+| `ilfd_drawn_lock` (`signoff/ilfd.toml`, project) | locked (1) | 1 | 1 | 1 | ilfd_core | met (extracted ILFD alone; from `signoff sim`, not yet in a clean-clone run) |
 | `vco_start` (project) | at most 1.4 us | 0.243 | 0.243 | 0.249 | vco | met |
 | `trim_direction` (project) | at least 1 MHz | 30.6 | 22.6 | 40.5 | ilfd | met |
 | `trim_reach` (project) | codes 1 to 14 | 7 | 11 | 3 | ilfd | met |
