@@ -96,6 +96,7 @@ let highfree = 4.4e9
 let highplan = 2.04e9
 let lowopen = 0
 let highopen = 0
+let highbound = 0
 let skip = 0
 let anchor = 0
 let code = 0
@@ -131,6 +132,18 @@ let common = 0
 let amp = 0
 let vhi = 0
 let sample = 0
+let attempt = 0
+let drivestart = 0
+let drivestop = 0
+let settled = 0
+let level = 0
+let spacedrift = 0
+let dutydrift = 0
+let output = 0
+let risecos = vector(8)*0
+let risesin = vector(8)*0
+let fallcos = vector(8)*0
+let fallsin = vector(8)*0
 op
 let vhi = v(vdd)
 let sample = v(sample_flag)
@@ -266,30 +279,133 @@ alter Vt2 dc = $&level2
 alter Vt3 dc = $&level3
 
 * VCO DRIVE
-* The tank starts from its operating point and a kick. Its swing has grown by 15 ns and drifts by under 1 %
-* over the judged window, 40 to 76 ns, which holds 25 output cycles. The outputs are judged locked or not.
+* The tank starts from its operating point and a kick, and its swing has grown by 8 ns. The VCO's bias and the
+* ring's phases then still settle, so the run judges its own settling over the outputs' rising and falling
+* edges: between the two halves of the window, no spacing of neighbouring outputs may move by 0.02 degrees
+* or more, and no duty by 0.02 % or more. The first window is 32 to 56 ns (17 output cycles). A run that
+* misses either bound is made once more and judged from 40 to 76 ns, and one that misses them again gives
+* no figures.
 alter Rinjp = 1e12
 alter Rinjn = 1e12
 alter Rlinkp = 1e-3
 alter Rlinkn = 1e-3
 alter Vddv dc = $&vhi
 alter Ven dc = $&vhi
-tran 1p 76n 40n 7p
-linearize
-let vd = v(vco_p) - v(vco_n)
-let n = length(vd)
-let before = vd[0,n-2]
-let after = vd[1,n-1]
-let tafter = time[1,n-1]
-let edge = (before le 0) and (after gt 0)
-let count = mean(edge)*length(edge)
-if count > 2
-  let first = vecmin(tafter + (1 - edge))
-  let last = vecmax(tafter*edge)
-  let fvco = (count - 1)/(last - first)
+let level = vhi/2
+while attempt < 2
+  let drivestart = 32e-9 + 8e-9*attempt
+  let drivestop = 56e-9 + 20e-9*attempt
+  tran 1p $&drivestop $&drivestart 7p
+  linearize
+  let vd = v(vco_p) - v(vco_n)
+  let n = length(vd)
+  let before = vd[0,n-2]
+  let after = vd[1,n-1]
+  let tafter = time[1,n-1]
+  let edge = (before le 0) and (after gt 0)
+  let count = mean(edge)*length(edge)
+  let fvco = 0
+  if count > 2
+    let first = vecmin(tafter + (1 - edge))
+    let last = vecmax(tafter*edge)
+    let fvco = (count - 1)/(last - first)
+  end
+
+  * SETTLING
+  * Each output's rising and falling edges in each half are summed as phasors at the output frequency of that
+  * half, which clk0's own rises give, so that the slow drift of the VCO does not read as a spacing. Slots 0 to
+  * 3 hold clk0 to clk270 in the first half, and slots 4 to 7 in the second. Every output's halves are shifted
+  * by its nominal delay after clk0 and kept a cycle inside the window, so that all of them sum the same cycles.
+  * Edges are interpolated between the two points around them, because a whole 1 ps point is 0.26 degrees.
+  let settled = 0
+  if fvco > 0
+    let period = 2/fvco
+    let tmid = (drivestart + drivestop)/2
+    let tbefore = time[0,n-2]
+    let output = 0
+    foreach phase clk0 clk90 clk180 clk270
+      let wave = v($phase) - level
+      let before = wave[0,n-2]
+      let after = wave[1,n-1]
+      let rise = (before le 0) and (after gt 0)
+      let fall = (before gt 0) and (after le 0)
+      let risetime = tbefore - before*(tafter - tbefore)/((after - before)*rise + 1 - rise)
+      let falltime = tbefore - before*(tafter - tbefore)/((after - before)*fall + 1 - fall)
+      let shift = output*period/4
+      let rise1 = rise and (risetime ge drivestart + period + shift) and (risetime lt tmid + shift)
+      let rise2 = rise and (risetime ge tmid + shift) and (risetime lt drivestop - period + shift)
+      let shift = shift + period/2
+      let fall1 = fall and (falltime ge drivestart + period + shift) and (falltime lt tmid + shift)
+      let fall2 = fall and (falltime ge tmid + shift) and (falltime lt drivestop - period + shift)
+      if output = 0
+        let fout1 = fvco/2
+        let fout2 = fvco/2
+        let count = mean(rise1)*length(rise1)
+        if count > 2
+          let fout1 = (count - 1)/(vecmax(risetime*rise1) - vecmin(risetime + 1 - rise1))
+        end
+        let count = mean(rise2)*length(rise2)
+        if count > 2
+          let fout2 = (count - 1)/(vecmax(risetime*rise2) - vecmin(risetime + 1 - rise2))
+        end
+      end
+      let risecos[output] = mean(rise1*cos(2*pi*fout1*risetime))*length(rise1)
+      let risesin[output] = mean(rise1*sin(2*pi*fout1*risetime))*length(rise1)
+      let fallcos[output] = mean(fall1*cos(2*pi*fout1*falltime))*length(fall1)
+      let fallsin[output] = mean(fall1*sin(2*pi*fout1*falltime))*length(fall1)
+      let risecos[output + 4] = mean(rise2*cos(2*pi*fout2*risetime))*length(rise2)
+      let risesin[output + 4] = mean(rise2*sin(2*pi*fout2*risetime))*length(rise2)
+      let fallcos[output + 4] = mean(fall2*cos(2*pi*fout2*falltime))*length(fall2)
+      let fallsin[output + 4] = mean(fall2*sin(2*pi*fout2*falltime))*length(fall2)
+      let output = output + 1
+    end
+
+    * Each move is the angle between the first half's phase difference and the second half's. One past a
+    * quarter turn, or a half without edges, counts as a whole half cycle.
+    let spacedrift = 0
+    let dutydrift = 0
+    let output = 0
+    while output < 4
+      let next = (output + 1) % 4
+      let x1 = risecos[next]*risecos[output] + risesin[next]*risesin[output]
+      let y1 = risesin[next]*risecos[output] - risecos[next]*risesin[output]
+      let x2 = risecos[next + 4]*risecos[output + 4] + risesin[next + 4]*risesin[output + 4]
+      let y2 = risesin[next + 4]*risecos[output + 4] - risecos[next + 4]*risesin[output + 4]
+      let move = 180
+      if x1*x2 + y1*y2 > 0
+        let move = abs(atan((x1*y2 - y1*x2)/(x1*x2 + y1*y2)))*180/pi
+      end
+      let spacedrift = max(spacedrift, move)
+      let x1 = fallcos[output]*risecos[output] + fallsin[output]*risesin[output]
+      let y1 = fallsin[output]*risecos[output] - fallcos[output]*risesin[output]
+      let x2 = fallcos[output + 4]*risecos[output + 4] + fallsin[output + 4]*risesin[output + 4]
+      let y2 = fallsin[output + 4]*risecos[output + 4] - fallcos[output + 4]*risesin[output + 4]
+      let move = 50
+      if x1*x2 + y1*y2 > 0
+        let move = abs(atan((x1*y2 - y1*x2)/(x1*x2 + y1*y2)))*50/pi
+      end
+      let dutydrift = max(dutydrift, move)
+      let output = output + 1
+    end
+    if spacedrift < 0.02 & dutydrift < 0.02
+      let settled = 1
+      break
+    end
+  end
+  let attempt = attempt + 1
+end
+if fvco > 0
   let fin = fvco
   let vcoghz = fvco/1e9
   echo "vco_ghz = $&vcoghz"
+end
+let drivens = drivestart*1e9
+echo "drive_start_ns = $&drivens"
+echo "drive_spacing_drift_deg = $&spacedrift"
+echo "drive_duty_drift_pct = $&dutydrift"
+if settled = 0
+  echo "ilfd: the outputs still drift between the halves of the 40 to 76 ns window"
+  quit 1
 end
 let swing = (vecmax(v(vco_p)) - vecmin(v(vco_p)))/2
 let common = mean(v(vco_p))
@@ -316,10 +432,11 @@ end
 * LOCK SEARCH ON SINES
 * Corner runs only. A first run at 1.44 GHz scales the source so that the ring's input swings as far as the
 * VCO did. Step 0 then runs at 1.44 GHz and gives the anchor, step 1 tries 0.4 GHz and steps 2 to 6 bisect the
-* low edge, step 7 tries 4.4 GHz, step 8 tries the planned high edge of 2.04 GHz and steps 9 to 13 bisect what
-* is left. A plain bisection from 1.44 GHz never tries 2.04 GHz, so a part that locks there could print up to
-* one step below it. An edge beyond its end point is printed as a bound under its own name. A run settles, then two equal windows must each hold one phase to
-* the input, and the same phase.
+* low edge, step 8 tries the planned high edge of 2.04 GHz and steps 9 to 13 bisect up to 4.4 GHz. A plain
+* bisection from 1.44 GHz never tries 2.04 GHz, so a part that locks there could print up to one step below it.
+* The end point of 4.4 GHz is tried last (step 14), and only when every high step locked, since a free step
+* below it already bounds the edge. An edge beyond its end point is printed as a bound under its own name. A
+* run settles, then two equal windows must each hold one phase to the input, and the same phase.
 if sample < 0.5 & swing > 0.1
   alter Ven dc = 0
   alter Vddv dc = 0
@@ -337,7 +454,7 @@ if sample < 0.5 & swing > 0.1
   linearize
   let amp = swing*swing*2/(vecmax(v(in_p)) - vecmin(v(in_p)))
 
-  while step < 14
+  while step < 15
     let skip = 0
     if step = 0
       let fin = 1.44e9
@@ -350,15 +467,17 @@ if sample < 0.5 & swing > 0.1
       let skip = lowopen
     end
     if step = 7
-      let fin = highfree
+      let skip = 1
     end
     if step = 8
       let fin = highplan
-      let skip = highopen
     end
-    if step > 8
+    if step > 8 & step < 14
       let fin = (highlocked + highfree)/2
-      let skip = highopen
+    end
+    if step = 14
+      let fin = highfree
+      let skip = highbound
     end
     if skip = 0
       let settle = 20
@@ -413,14 +532,15 @@ if sample < 0.5 & swing > 0.1
           let lowfree = fin
         end
       end
-      if step >= 7
+      if step >= 8
         if locked = 1
           let highlocked = fin
-          if step = 7
+          if step = 14
             let highopen = 1
           end
         else
           let highfree = fin
+          let highbound = 1
         end
       end
     end
