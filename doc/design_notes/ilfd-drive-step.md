@@ -1,6 +1,6 @@
 # ilfd bench: a coarser step for the VCO drive, refused
 
-The VCO drive of `benches/ilfd.sp` runs at a 7 ps step, about 99 points a VCO cycle, and the step bound sets nearly every time point of it. We tried 14 ps (50 a VCO cycle, the step of `ilfd_core.sp`) on the full 96 ns drive of mismatch sample 1 at tt, trim code 9 (scratch runs `exp/d_s1_7p` and `exp/d_s1_14p`, extracted ILFD, written from 0 ns):
+The VCO drive of `benches/ilfd.sp` runs at a 7 ps step, about 99 points a VCO cycle, and the step bound sets nearly every time point of it. We tried 14 ps (50 a VCO cycle, the step of `ilfd_core.sp`) on the full 96 ns drive of mismatch sample 1 at tt, trim code 9 (scratch runs `build/cost3/exp/d_s1_7p` and `d_s1_14p`, extracted ILFD, written from 0 ns):
 
 | step | time points | CPU s | quad 40 to 76 ns, deg | duty 40 to 76 ns, % | quad 60 to 96 ns | duty 60 to 96 ns |
 |---|---|---|---|---|---|---|

@@ -26,7 +26,7 @@ The last column is read per cycle by the waveform module, so it differs a little
 
 ## Results
 
-Extracted ILFD, `signoff sim signoff/sampling_clock.toml ilfd --corner C --samples 16 --out build/cost3/NAME -j 1`. Before: `main_s16`, `main_ss16` and `main_ff` (deck of 8313bd8). After: `new_tt16`, `new_ss16` and `new_ff`. Every sample tried the same codes and kept its trim code, and every run was accepted on the first window.
+Extracted ILFD, `signoff sim signoff/sampling_clock.toml ilfd --corner C --samples 16 --out build/cost3/NAME -j 1`. Before: `main_s16`, `main_ss16` and `main_ff` (deck of 8313bd8). After: `new_tt16`, `new_ss16` and `new_ff`. Every sample tried the same codes and kept its trim code, and every run was accepted on the first window. The run folders, and the scratch runs under `exp/`, are in `build/cost3/`.
 
 | sample | codes tried | trim code | quad before, deg | quad after | duty before, % | duty after | spacing move, deg | duty move, % |
 |---|---|---|---|---|---|---|---|---|

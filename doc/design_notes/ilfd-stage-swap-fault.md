@@ -13,7 +13,7 @@ We applied the patch with `git apply` to a scratch copy of this branch, ran `mak
 - The bench lists `edge` in `may_fail`, since the q0 count of a slow ring ends on a failed `meas`. Every `edge` is preset to -1 and tested, as before.
 - `tests/test_ilfd_core.py`: the ring 20 MHz off its input now prints `locked = 0` and its figures, and a slow reversed ring is read over 17 cycles at 180 degrees.
 
-A locked ring takes the same path as before, so its figures do not move. Runs of the previous deck (`core_main_*`) and of the new one (`core_new_*`), extracted ILFD, no fault:
+A locked ring takes the same path as before, so its figures do not move. Runs of the previous deck (`core_main_*`) and of the new one (`core_new_*`), extracted ILFD, no fault, each in `build/cost3/` of the copy that made it:
 
 | figure | tt before | tt after | ss before | ss after | ff before | ff after |
 |---|---|---|---|---|---|---|
