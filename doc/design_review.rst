@@ -599,7 +599,8 @@ against the RTL. The rows below name the test or run that shows each fault gone,
      - ``phase_margin`` and ``bandwidth`` (``model`` bench, which prints ``vctrl_cap_margin_pf`` and
        ``vctrl_cap_bandwidth_pf``) at every corner; ``tests/test_model.py``
        (``test_range_ends_take_their_own_varactor_capacitance``, a closed-form third-order loop) and
-       ``tests/test_blocks.py`` (charge readings); fault ``filter_resistor``. The crossing is open as
+       ``tests/test_blocks.py`` (charge readings). The fault ``filter_resistor`` now fails ``filter_zero`` on
+       the filter alone (``lpf`` bench), not this row. The crossing is open as
        ``crossing_bandwidth`` in ``signoff/pending``.
    * - W5
      - With band 3 at 133 counts above band 2 at 129 and band 4 at 125.5, the search chose band 4, whose
