@@ -106,6 +106,20 @@ let tmax = 13p
 let curve = 0
 let dv = 0
 let thold = 250n
+let npause = 5
+let tpause = vector(npause)
+let ipause = -1
+let tnext = 0
+let redraw = 0
+let holdok = 0
+let fref = 0
+let startfail = 0
+let nctl = 2 * npause + 2
+let ctltime = vector(nctl)
+let nedge = 2 * npause
+let edges = vector(nedge)
+let nsup = 2 * nedge + 2
+let suptime = vector(nsup)
 let vhalf = 25m
 let qafter = 0
 let drift = 0
@@ -355,55 +369,190 @@ if lockband >= 0
 
   * LOCK RUN
   * The tail is off until vco_en rises at 50 ns, and vctrl sits 25 mV below the estimated lock
-  * point. At 1.6 us after vco_en, so that a start-up beyond the 1.4 us limit still reads as a
-  * number, vctrl steps to 25 mV above it. VDD then goes 50 mV down and 50 mV up, each for 250 ns.
-  * Every frequency comes from the last 80 cycles before the end of its hold.
+  * point. The run pauses 0.8 us after vco_en and every 0.2 us after that, and vctrl steps to 25 mV
+  * above the estimate at the first pause where the first hold has settled and the start-up has
+  * been within 0.2 % for 100 ns. The last pause, 1.6 us after vco_en, always takes the step, so
+  * that a start-up beyond the 1.4 us limit still reads as a number. VDD then goes 50 mV down and
+  * 50 mV up, each for 250 ns. Every frequency comes from the last 80 cycles before the end of its hold.
   alterparam tkick = 50n
   reset
-  let tstep = ten + 1.6u
-  let wend[0] = tstep
-  let wend[1] = tstep + thold
-  let wend[2] = tstep + 2 * thold
-  let wend[3] = tstep + 3 * thold
-  let wavec = vector(8)
-  let wavec[1] = vest - vhalf
-  let wavec[2] = tstep
-  let wavec[3] = vest - vhalf
-  let wavec[4] = tstep + 1n
-  let wavec[5] = vest + vhalf
-  let wavec[6] = wend[3]
-  let wavec[7] = vest + vhalf
-  let waved = vector(12)
-  let waved[1] = vsup
-  let waved[2] = wend[1]
-  let waved[3] = vsup
-  let waved[4] = wend[1] + 1n
-  let waved[5] = vsup - 50m
-  let waved[6] = wend[2]
-  let waved[7] = vsup - 50m
-  let waved[8] = wend[2] + 1n
-  let waved[9] = vsup + 50m
-  let waved[10] = wend[3]
-  let waved[11] = vsup + 50m
+  let k = 0
+  while k < npause
+    let tpause[k] = ten + 0.8u + k * 0.2u
+    let k = k + 1
+  end
+  let tend = tpause[npause - 1] + 3 * thold
+
+  * Every edge that any pause could draw is a corner of its source from the start, and a pause
+  * only changes the values. ngspice drops the breakpoints of a source altered during a run.
+  let k = 0
+  while k < npause
+    let ctltime[2 * k + 1] = tpause[k]
+    let ctltime[2 * k + 2] = tpause[k] + 1n
+    let k = k + 1
+  end
+  let ctltime[nctl - 1] = tend
+  let k = 0
+  while k < npause
+    let edges[2 * k] = tpause[k] + thold
+    let edges[2 * k + 1] = tpause[k] + 2 * thold
+    let k = k + 1
+  end
+  let k = 0
+  while k < nedge
+    let j = k + 1
+    while j < nedge
+      if edges[j] < edges[k]
+        let f = edges[k]
+        let edges[k] = edges[j]
+        let edges[j] = f
+      end
+      let j = j + 1
+    end
+    let k = k + 1
+  end
+  let k = 0
+  while k < nedge
+    let suptime[2 * k + 1] = edges[k]
+    let suptime[2 * k + 2] = edges[k] + 1n
+    let k = k + 1
+  end
+  let suptime[nsup - 1] = tend
   let wavee[1] = 0
   let wavee[2] = ten
   let wavee[3] = 0
   let wavee[4] = ten + 1n
   let wavee[5] = vsup
-  alter @Vb0[pwl] = wave0
-  alter @Vb1[pwl] = wave1
-  alter @Vb2[pwl] = wave2
-  alter @Vctl[pwl] = wavec
-  alter @Ven[pwl] = wavee
-  alter @Vdd[pwl] = waved
-  let tend = wend[3]
-  save v(vco_p) v(vco_n) v(vvar1) v(vvar2) v(vvar3) i(Vctl)
-  tran $&tmax $&tend 0 $&tmax
-  let vd = v(vco_p) - v(vco_n)
-
-  * HOLDS
   let m = cycles + 1
   let n = 2 * cycles + 1
+
+  let tstep = tpause[npause - 1]
+  let ipause = -1
+  let redraw = 1
+  while redraw > 0
+    * STEP AND SUPPLY WAVEFORMS
+    let wend[0] = tstep
+    let wend[1] = tstep + thold
+    let wend[2] = tstep + 2 * thold
+    let wend[3] = tstep + 3 * thold
+    let wavec = vector(2 * nctl)
+    let k = 0
+    while k < nctl
+      let wavec[2 * k] = ctltime[k]
+      let wavec[2 * k + 1] = vest - vhalf
+      if ctltime[k] > tstep + 0.5n
+        let wavec[2 * k + 1] = vest + vhalf
+      end
+      let k = k + 1
+    end
+    let waved = vector(2 * nsup)
+    let k = 0
+    while k < nsup
+      let waved[2 * k] = suptime[k]
+      let waved[2 * k + 1] = vsup
+      if suptime[k] > wend[1] + 0.5n
+        let waved[2 * k + 1] = vsup - 50m
+      end
+      if suptime[k] > wend[2] + 0.5n
+        let waved[2 * k + 1] = vsup + 50m
+      end
+      let k = k + 1
+    end
+
+    if ipause < 0
+      alter @Vb0[pwl] = wave0
+      alter @Vb1[pwl] = wave1
+      alter @Vb2[pwl] = wave2
+      alter @Vctl[pwl] = wavec
+      alter @Ven[pwl] = wavee
+      alter @Vdd[pwl] = waved
+      save v(vco_p) v(vco_n) v(vvar1) v(vvar2) v(vvar3) i(Vctl)
+      let ipause = 0
+      let tnext = tpause[0] - 2n
+      stop when time > $&tnext
+      tran $&tmax $&tend 0 $&tmax
+    else
+      alter @Vctl[pwl] = wavec
+      alter @Vdd[pwl] = waved
+      delete all
+      let tnext = wend[3]
+      stop when time > $&tnext
+      resume
+    end
+    let redraw = 0
+
+    * PAUSES
+    * The first hold's window and the start-up windows end before the pause, so the figures
+    * read here are the ones the run keeps.
+    while ipause < npause
+      let vd = v(vco_p) - v(vco_n)
+      let tfrom = tpause[ipause] - 64n
+      let wa = -1
+      let wb = -1
+      let tsc = -1
+      meas tran wa trig vd val=0 fall=1 td=$&tfrom targ vd val=0 fall=$&m td=$&tfrom
+      meas tran wb trig vd val=0 fall=$&m td=$&tfrom targ vd val=0 fall=$&n td=$&tfrom
+      meas tran tsc when vd=0 fall=$&n from=$&tfrom
+      let holdok = 0
+      if wa > 0 and wb > 0 and tsc > 0 and tsc < tpause[ipause]
+        if abs(cycles / wb - cycles / wa) <= ftol
+          let holdok = 1
+        end
+      end
+      let fref = cycles / wb
+
+      * START-UP
+      * Each 10-cycle window after the swing first reaches 0.2 V is compared with the settled
+      * frequency of the first hold.
+      let startfail = 0
+      let tgrow = -1
+      meas tran tgrow when vd=0.2 rise=1 from=$&ten
+      if tgrow < 0
+        let startfail = 1
+        let tgrow = tpause[ipause]
+      end
+      let tsettle = tgrow
+      let twindow = tgrow
+      while twindow < tpause[ipause] - 12n
+        let tstarta = -1
+        let tstartb = -1
+        meas tran tstarta when vd=0 fall=1 from=$&twindow
+        meas tran tstartb when vd=0 fall=11 from=$&twindow
+        if tstarta < 0 or tstartb < 0
+          let startfail = startfail + 1
+        end
+        let fwindow = 10 / (tstartb - tstarta)
+        if abs(fwindow / fref - 1) > 2m
+          let tsettle = tstartb
+        end
+        let twindow = twindow + 10n
+      end
+
+      if ipause eq npause - 1
+        let ipause = npause
+        delete all
+        resume
+      else
+        if holdok > 0 and startfail eq 0 and tsettle <= tpause[ipause] - 100n
+          let tstep = tpause[ipause]
+          let ipause = npause
+          let redraw = 1
+        else
+          let ipause = ipause + 1
+          let tnext = tpause[ipause] - 2n
+          delete all
+          stop when time > $&tnext
+          resume
+        end
+      end
+    end
+  end
+  let vd = v(vco_p) - v(vco_n)
+  let tstep_us = (tstep - ten) / 1u
+  let npoint = length(vd)
+  echo "lock run: vctrl step $&tstep_us us after vco_en, $&npoint time points"
+
+  * HOLDS
   let k = 0
   while k < 4
     let tfrom = wend[k] - 64n
@@ -431,31 +580,8 @@ if lockband >= 0
   let kvco_mhz_per_v = kvco / 1e6
   let pushing_mhz_per_v = (fwin[3] - fwin[2]) / 0.1 / 1e6
 
-  * START-UP
-  * Each 10-cycle window after the swing first reaches 0.2 V is compared with the settled
-  * frequency of the first hold.
-  let tgrow = -1
-  meas tran tgrow when vd=0.2 rise=1 from=$&ten
-  if tgrow < 0
-    let failed = failed + 1
-    let tgrow = tstep
-  end
-  let tsettle = tgrow
-  let twindow = tgrow
-  while twindow < tstep - 12n
-    let tstarta = -1
-    let tstartb = -1
-    meas tran tstarta when vd=0 fall=1 from=$&twindow
-    meas tran tstartb when vd=0 fall=11 from=$&twindow
-    if tstarta < 0 or tstartb < 0
-      let failed = failed + 1
-    end
-    let fwindow = 10 / (tstartb - tstarta)
-    if abs(fwindow / fwin[0] - 1) > 2m
-      let tsettle = tstartb
-    end
-    let twindow = twindow + 10n
-  end
+  * START-UP FIGURE
+  let failed = failed + startfail
   let start_us = (tsettle - ten) / 1u
   if tsettle > tstep - 100n
     echo "start-up: more than 0.2 % off within 100 ns of the vctrl step, no figure"
@@ -495,21 +621,50 @@ if lockband >= 0
   end
 
   * OFFSET PICKUP
-  * Each offset 20 to 60 ns after the vctrl step against its mean over the 40 ns before it,
-  * as a share of the step.
+  * Each offset 20 to 60 ns after the vctrl step against its mean over the 40 ns before it, as a
+  * share of the step. The offsets still settle from vco_en with a time constant of a few hundred
+  * ns, so their drift is fitted as a decay through three 40 ns windows 100 ns apart before the
+  * step and carried on over the 60 ns to the window after it. A ratio above one is carried on as
+  * a straight line, and one at or below zero is no decay and carries nothing.
+  compose pickfrom values 240e-9 140e-9 40e-9
+  let pickwin = vector(3)
   let k = 1
   while k <= 3
-    let tfrom = tstep - 40n
-    let pickbefore = -1
-    meas tran pickbefore avg v(vvar$&k) from=$&tfrom to=$&tstep
+    let j = 0
+    while j < 3
+      let tfrom = tstep - pickfrom[j]
+      let tto = tfrom + 40n
+      let pickmean = -1
+      meas tran pickmean avg v(vvar$&k) from=$&tfrom to=$&tto
+      if pickmean < 0
+        let failed = failed + 1
+      end
+      let pickwin[j] = pickmean
+      let j = j + 1
+    end
     let tfrom = tstep + 20n
     let tto = tstep + 60n
     let pickafter = -1
     meas tran pickafter avg v(vvar$&k) from=$&tfrom to=$&tto
-    if pickbefore < 0 or pickafter < 0
+    if pickafter < 0
       let failed = failed + 1
     end
-    let pick = abs(pickafter - pickbefore) / (2 * vhalf) * 100
+    let early = pickwin[1] - pickwin[0]
+    let late = pickwin[2] - pickwin[1]
+    let carry = 0.6
+    if early ne 0
+      let decay = late / early
+      if decay <= 0
+        let carry = 0
+      end
+      if decay > 0 and decay < 1
+        let carry = decay * (1 - exp(0.6 * ln(decay))) / (1 - decay)
+      end
+    end
+    let pickdrift = late * carry
+    let pick = abs(pickafter - pickwin[2] - pickdrift) / (2 * vhalf) * 100
+    let pickraw = abs(pickafter - pickwin[2]) / (2 * vhalf) * 100
+    echo "offset $&k: pickup $&pick %, $&pickraw % before the drift is taken out"
     if pick > offset_pickup_pct
       let offset_pickup_pct = pick
     end
