@@ -120,6 +120,7 @@ let nedge = 2 * npause
 let edges = vector(nedge)
 let nsup = 2 * nedge + 2
 let suptime = vector(nsup)
+let tswap = 0
 let vhalf = 25m
 let qafter = 0
 let drift = 0
@@ -403,9 +404,9 @@ if lockband >= 0
     let j = k + 1
     while j < nedge
       if edges[j] < edges[k]
-        let f = edges[k]
+        let tswap = edges[k]
         let edges[k] = edges[j]
-        let edges[j] = f
+        let edges[j] = tswap
       end
       let j = j + 1
     end
