@@ -55,6 +55,21 @@ The ff main run is `main_ff_x`. The hold differences are read from the `meas` li
 
 `vctrl_cap_pf` moves by +1.7 % at ff. The four charge windows of the two ff runs show why. The charge on `vctrl` leaks at -3.28 fC per 60 ns before the step at 0.8 us and at -3.75 fC per 60 ns before the step at 1.6 us, and the capacitance carries that slope on over the 250 ns hold as a straight line. The raw charge step is the same in both runs (142.7 and 142.9 fC), so the difference is 2 fC of leak, 1.5 % of the step. At tt and ss the two slopes agree within 2 % and the figure moves by 0.24 % and 0.03 %. A leak that is still changing at 0.8 us is therefore what the ff figure carries, and a fit of that leak would need more windows before the step than the charge check has.
 
+## First pause at 1.0 us, not kept
+
+A scratch variant with the pauses from 1.0 us on (`cand10_ss`, `cand10_ff`) took the step at 1.0 us at both corners, with a lock run of 138546 time points, so the bench would be 286 k time points (-14 %) instead of 270 k. It moves the ff capacitance by about half as much:
+
+| figure | ss main | ss, 0.8 us | ss, 1.0 us | ff main | ff, 0.8 us | ff, 1.0 us |
+|---|---|---|---|---|---|---|
+| `lock_vctrl_v` | 1.106552 | 1.106250 | 1.106401 | 0.900741 | 0.900667 | 0.900694 |
+| `kvco_mhz_per_v` | 72.678 | 72.492 | 72.585 | 85.970 | 85.878 | 85.929 |
+| `vctrl_cap_pf` | 2.0606 | 2.0599 | 2.0671 | 2.5411 | 2.5841 | 2.5669 |
+| `offset_pickup_pct` | 0.7236 | 0.7053 | 0.7092 | 0.6078 | 0.6026 | 0.6044 |
+| `pushing_mhz_per_v` | -17.963 | -17.989 | -17.973 | -7.8507 | -7.8507 | -7.8559 |
+| charge move, % of the step | 0.273 | 0.264 | 0.355 | 0.005 | 0.130 | 0.048 |
+
+The deck keeps the first pause at 0.8 us. The ff capacitance still moves by +1.0 % at 1.0 us, so the later pause does not remove the cause, which is the leak's slope taken before the step.
+
 ## Cost
 
 The bench is 270 k time points instead of 332 k (-18.5 %). Side by side at tt on this machine, at a load of 2 to 3 on 8 cores (`pair_main_tt`, `pair_cand_tt`), the bench took 598 CPU-seconds with the old deck and 492 with the new one (-17.7 %), that is 11.3 and 9.3 yardsticks at the 52.9 s of the yardstick on this machine when idle. The other runs printed 484 s (`cand_ss`, load 5 to 9) and 594 s (`main_ss`, load 9 to 11), and 521 s (`cand_ff`, load 9 to 11).
