@@ -28,13 +28,25 @@ OP_SETTINGS = ("", "rshunt=1e9", "gmin=1e-9", "rshunt=1e9 gmin=1e-9")
 OP_FALLBACK = "optran 1 1 1 1n 1n 0"   # a failed setting hands over to a 1 ns transient method and is refused
 STEPPING_WARNING = ("Warning: source stepping failed",)   # the transient method then takes over
 
-# The first feedback edge after START is the aligned one, near 370 ns at every corner. The step fit takes the VCO
-# as settled there, though it still runs 0.4 to 0.5 MHz high, so an earlier start would put the model comparison
-# further into the VCO's start-up drift.
-START = 360e-9    # pump off while the VCO, ring and divider start
-SETTLE = 2.8e-6   # pump on, time to settle after the phase step
+# vctrl starts near the lock point rather than at the pump's preset. A source held on the pump's preset input and a
+# copy of vctrl held on C1 set both filter nodes while loop_en is low. The VCO starts at HOLD_FIRST, the
+# free-running feedback period is read, and the hold is moved once by the frequency error over the plan's VCO gain.
+# Both holds let go as loop_en rises, and the preset switch opens with it.
+HOLD_FIRST = 0.9          # V
+HOLD_GAIN = 80e6          # Hz/V, for the one move of the hold
+HOLD_CONDUCTANCE = 0.01   # S, 100 ohm on each held node
+FREE_FROM = 270e-9        # free-running feedback periods at the first hold are counted from here
+FREE_PERIODS = 3
+HOLD_MOVE = 360e-9        # the hold is moved here
+START = 430e-9            # pump off while the VCO settles on the moved hold; the next feedback edge is aligned
+
+# The run ends at the first reference cycle from FIRST_CHECK on whose window passes the settling rule, at the
+# latest SETTLE after loop_en. Checks start after the undershoot, where the window means pass each other once.
+SETTLE = 2.8e-6
 WINDOW = 10       # reference cycles judged at the end
 SETTLED = 5e-12   # largest move of the mean phase error from the window before to the judged one
+STOP_DRIFT = 4.8e-12      # the deck's own check, inside SETTLED so that the table's reading agrees with it
+FIRST_CHECK = 50          # reference cycles after loop_en at the first settling check
 STEADY = 0.01     # largest spread of the last three feedback periods before the pump comes on, in reference periods
 PUMP_DELAY = 2e-9     # loop_en after the aligned feedback edge
 RISE = 100e-12
@@ -42,6 +54,7 @@ GRID = 1e-9           # idle corners after START
 EDGE_TOLERANCE = 20e-12
 GAIN_SPAN = 0.05      # half-width of the tuning-curve slope around the judged vctrl, V
 VCO_PERIOD = REF_PERIOD / 32
+TARGET_HZ = 32 * REF_HZ
 
 
 class LoopError(Exception):
@@ -117,8 +130,75 @@ def nodeset_lines(voltages, per_line=8):
 
 
 def run_length():
-    """The transient's final time; the run itself stops SETTLE after loop_en, a little before it."""
+    """The transient's final time; the run itself stops at a settling check, SETTLE after loop_en at the latest."""
     return idle_corners()[-1] + PUMP_DELAY + SETTLE + REF_PERIOD
+
+
+def check_cycles():
+    """Reference cycles after the aligned edge at which the deck checks the settling rule."""
+    last = int((PUMP_DELAY + SETTLE + PHASE_STEP) / REF_PERIOD - 0.75)
+    return list(range(FIRST_CHECK, last + 1))
+
+
+def check_time(aligned, cycle):
+    """A check stands between the reference edge of its cycle and the next, so that edge is the last judged one."""
+    return aligned - PHASE_STEP + (cycle + 0.75) * REF_PERIOD
+
+
+def hold_lines(vdd):
+    release = f"max(0, min(1, 1 - v(loop_en_drive) / {vdd}))"
+    return [
+        "* FILTER HELD UNTIL LOOP_EN",
+        f"Vhold hold 0 {HOLD_FIRST}",
+        f"Bhold_preset xdut.vpreset 0 I = (v(xdut.vpreset) - v(hold)) * {HOLD_CONDUCTANCE} * {release}",
+        f"Bhold_c1 xdut.xlpf.c1_top 0 I = (v(xdut.xlpf.c1_top) - v(xdut.vctrl)) * {HOLD_CONDUCTANCE} * {release}",
+    ]
+
+
+def settling_lines(vdd):
+    """Control lines that pause at each check and end the run at the first one whose window moved less than STOP_DRIFT."""
+    cycles = check_cycles()
+    first_edge = f"fb_aligned - {PHASE_STEP:.6e}"
+    return [
+        f"let check_cycle = {cycles[0]}",
+        "let run_end = -1",
+        f"while check_cycle <= {cycles[-1]}",
+        f"  let check_at = {first_edge} + (check_cycle + 0.75) * {REF_PERIOD:.9e}",
+        "  delete all",
+        "  stop when time=$&check_at",
+        "  resume",
+        "  let earlier = 0",
+        "  let later = 0",
+        "  let index = 0",
+        f"  repeat {2 * WINDOW}",
+        f"    let ref_from = {first_edge} + (check_cycle - {2 * WINDOW - 1} + index - 0.25) * {REF_PERIOD:.9e}",
+        "    let ref_edge = -1",
+        f"    meas tran ref_edge when v(ref)={vdd / 2} rise=1 td=$&ref_from",
+        *["    " + line for line in failed("ref_edge < ref_from", "a reference edge was not found at a settling check")],
+        f"    let fb_from = ref_edge - {REF_PERIOD / 2:.9e}",
+        "    let fb_edge = -1",
+        "    meas tran fb_edge when v(fb)=$&fb_threshold rise=1 td=$&fb_from",
+        *["    " + line for line in failed("fb_edge < fb_from", "a feedback edge was not found at a settling check")],
+        f"    if index < {WINDOW}",
+        "      let earlier = earlier + fb_edge - ref_edge",
+        "    else",
+        "      let later = later + fb_edge - ref_edge",
+        "    end",
+        "    let index = index + 1",
+        "  end",
+        f"  let check_drift = (later - earlier) / {WINDOW}",
+        "  print check_at",
+        "  print check_drift",
+        f"  if abs(check_drift) < {STOP_DRIFT:.3e}",
+        "    let run_end = check_at",
+        "    break",
+        "  end",
+        "  let check_cycle = check_cycle + 1",
+        "end",
+        "if run_end < 0",
+        "  let run_end = check_at",
+        "end",
+    ]
 
 
 def deck(header, cells, vdd, corner, preset, table, nodeset=None):
@@ -149,6 +229,8 @@ def deck(header, cells, vdd, corner, preset, table, nodeset=None):
         "Cload180 clk180 0 200f",
         "Cload270 clk270 0 200f",
         ".ic v(xdut.vco_p)=1.0 v(xdut.vco_n)=0.8 " + " ".join(f"v(xdut.{node})={level}" for node, level in RING_START.items()),
+        "",
+        *hold_lines(vdd),
         ".options klu",
         *nodeset_lines(nodeset or {}),
         "",
@@ -156,15 +238,31 @@ def deck(header, cells, vdd, corner, preset, table, nodeset=None):
         "set num_threads=1",
         OP_FALLBACK,
         f"save {' '.join(RECORDED)} i(Vsupply)",
-        f"stop when time={START:.6e}",
+        f"stop when time={HOLD_MOVE:.6e}",
         f"tran {STEP:.4e} {run_length():.6e}",
         "",
-        "* FREE-RUNNING FEEDBACK",
+        "* FREE-RUNNING FEEDBACK AT THE FIRST HOLD",
         "let vddc_level = -1",
-        f"meas tran vddc_level avg v(xdut.vddc) from={START / 2:.6e} to={START:.6e}",
+        f"meas tran vddc_level avg v(xdut.vddc) from={HOLD_MOVE / 2:.6e} to={HOLD_MOVE:.6e}",
         *failed("vddc_level <= 0", "vddc was not measured over the start"),
         "let fb_threshold = vddc_level / 2",
         "print fb_threshold",
+        "let free_first = -1",
+        "let free_last = -1",
+        f"meas tran free_first when v(fb)=$&fb_threshold rise=1 td={FREE_FROM:.6e}",
+        *failed(f"free_first < {FREE_FROM:.6e}", "no feedback edge at the first hold"),
+        f"meas tran free_last when v(fb)=$&fb_threshold rise={FREE_PERIODS + 1} td={FREE_FROM:.6e}",
+        *failed("free_last <= free_first", "too few feedback edges at the first hold"),
+        "",
+        "* HOLD MOVED ONTO THE LOCK POINT",
+        f"let free_hz = {32 * FREE_PERIODS} / (free_last - free_first)",
+        f"let hold_level = {HOLD_FIRST} + ({TARGET_HZ:.6e} - free_hz) / {HOLD_GAIN:.6e}",
+        *failed("hold_level < 0.3 or hold_level > 1.5", "the moved hold lies outside 0.3 to 1.5 V"),
+        "alter @Vhold[dc] = hold_level",
+        "print free_hz hold_level",
+        "delete all",
+        f"stop when time={START:.6e}",
+        "resume",
         "",
         "* NEXT FEEDBACK EDGE",
         "delete all",
@@ -184,13 +282,13 @@ def deck(header, cells, vdd, corner, preset, table, nodeset=None):
         # start with idle 1 ns corners after the start, and the redrawn shapes keep the next one of them.
         f"let corner = {START:.6e} + ceil((now - {START:.6e}) / {GRID:.6e} + 0.001) * {GRID:.6e}",
         f"let loop_on = fb_aligned + {PUMP_DELAY:.6e}",
-        f"let run_end = loop_on + {SETTLE:.6e}",
         *redraw("Vref", "ref", reference_points(vdd)),
         *redraw("Vloop_en", "enable", enable_points(vdd)),
         "print loop_on",
-        "delete all",
-        "stop when time=$&run_end",
-        "resume",
+        "",
+        "* SETTLING CHECKS",
+        *settling_lines(vdd),
+        "print run_end",
         "",
         "* LOCKED WINDOW",
         "let supply_current = 1",
@@ -214,9 +312,9 @@ def aligned_edge(fb_edges, loop_on):
     """The last feedback edge before the pump comes on, after a settled free-running stretch."""
     fb_edges = numpy.asarray(fb_edges, dtype=float)
     before = fb_edges[fb_edges < loop_on]
-    if numpy.count_nonzero(before > START / 2) < 4:
-        raise LoopError(f"the divider gave {numpy.count_nonzero(before > START / 2)} feedback edges between "
-                        f"{START / 2 * 1e9:.0f} ns and loop_en, at least 4 needed")
+    if numpy.count_nonzero(before > HOLD_MOVE) < 4:
+        raise LoopError(f"the divider gave {numpy.count_nonzero(before > HOLD_MOVE)} feedback edges between "
+                        f"the hold's move at {HOLD_MOVE * 1e9:.0f} ns and loop_en, at least 4 needed")
     spacing = numpy.diff(before[-4:])
     if numpy.ptp(spacing) > STEADY * REF_PERIOD:
         raise LoopError(f"the feedback period still moves when the pump comes on: {spacing * 1e12} ps")
@@ -224,6 +322,15 @@ def aligned_edge(fb_edges, loop_on):
         raise LoopError(f"loop_en rises {(loop_on - before[-1]) * 1e9:.3f} ns after the last feedback edge, "
                         f"not {PUMP_DELAY * 1e9:.0f} ns")
     return float(before[-1])
+
+
+def check_end(stop, run_end, aligned):
+    """The table ends where the deck ended the run, at one of its settling checks."""
+    if abs(stop - run_end) > 0.1e-9:
+        raise LoopError(f"the table ends at {stop:.6e} s, the deck at {run_end:.6e} s")
+    checks = numpy.array([check_time(aligned, cycle) for cycle in check_cycles()])
+    if numpy.min(abs(checks - stop)) > 0.1e-9:
+        raise LoopError(f"the run ends {(stop - aligned) * 1e6:.4f} us after the aligned edge, at no settling check")
 
 
 def check_redrawn(ref_edges, enable_edges, aligned, loop_on):
@@ -276,7 +383,8 @@ def operating_point(folder, text):
             tried.append(choice or "default")
             continue
         voltages = raw_first_point(folder / f"op_{index}.raw")
-        held = {"xdut.vco_p", "xdut.vco_n", *(f"xdut.{node}" for node in RING_START)}
+        # The hold source's node has no matrix entry of its own, which a nodeset needs under KLU
+        held = {"xdut.vco_p", "xdut.vco_n", "hold", *(f"xdut.{node}" for node in RING_START)}
         return choice or "default", spent, {node: value for node, value in voltages.items() if node not in held}
     raise LoopError(f"no setting found the operating point ({', '.join(tried)} tried)")
 
@@ -325,11 +433,12 @@ def run(folder, header, cells, vdd, corner):
     say(f"operating point found with {stepping} stepping")
     path = folder / "loop.sp"
     path.write_text(deck(header, cells, vdd, corner, preset, "loop.txt", nodeset))
-    say(f"closed-loop transient to {run_length() * 1e6:.3f} us, 1 ns reference step, pump on "
-        f"{PUMP_DELAY * 1e9:.0f} ns after the feedback edge near {START * 1e9:.0f} ns; progress every minute")
+    say(f"closed-loop transient, filter held near the lock point, 1 ns reference step, pump on "
+        f"{PUMP_DELAY * 1e9:.0f} ns after the feedback edge near {START * 1e9:.0f} ns, ended at the first settled "
+        f"check or {run_length() * 1e6:.3f} us; progress every minute")
     done = ngspice.run(path, folder, tolerated=STEPPING_WARNING, end_s=run_length(), label="loop")
     seconds, cpu = done.wall_seconds, done.cpu_seconds
-    found = ngspice.values(done.log, ["loop_on", "supply_current"])
+    found = ngspice.values(done.log, ["loop_on", "run_end", "supply_current", "free_hz", "hold_level"])
     loop_on = found["loop_on"]
     power_mw = -found["supply_current"] * vdd * 1e3
     say(f"transient done in {seconds / 60:.1f} min; reading the waveforms")
@@ -341,8 +450,7 @@ def run(folder, header, cells, vdd, corner):
     aligned = aligned_edge(fb_rise, loop_on)
     check_redrawn(ref_rise, waveform.crossings(times, columns["v(loop_en)"], vdd / 2, "rise"), aligned, loop_on)
     stop = float(times[-1])
-    if abs(stop - loop_on - SETTLE) > 0.1e-9:
-        raise LoopError(f"the run ends {(stop - loop_on) * 1e6:.4f} us after loop_en, not {SETTLE * 1e6:.2f} us")
+    check_end(stop, found["run_end"], aligned)
     window = (stop - WINDOW * REF_PERIOD, stop)
 
     # Phase record for the plot; cycles may slip while the loop acquires, so pairs are taken loosely here
@@ -360,11 +468,20 @@ def run(folder, header, cells, vdd, corner):
     offsets = waveform.edge_offsets(times[tail], columns["v(ref)"][tail], columns["v(fb)"][tail], vdd / 2, fb_level)
     drift = abs(waveform.window_drift(offsets, WINDOW))
     last = numpy.asarray(offsets[-WINDOW:])
+    # Start state handed to the model: vctrl and C1 held together, and the VCO's own frequency there
+    start_v = spur.window_mean(times, columns["v(xdut.vctrl)"], aligned - 2 * REF_PERIOD, aligned)
+    free = fb_rise[(fb_rise > aligned - 3.5 * REF_PERIOD) & (fb_rise <= aligned)]
+    start_hz = 32 * (len(free) - 1) / (free[-1] - free[0])
     figures = {
         "power_mw": power_mw,
         "ngspice_minutes": seconds / 60,
         "ngspice_cpu_minutes": cpu / 60,
         "op_cpu_minutes": op_cpu / 60,
+        "settle_us": (stop - loop_on) * 1e6,
+        "hold_first_mhz": found["free_hz"] / 1e6,
+        "hold_moved_v": found["hold_level"],
+        "vctrl_start_v": start_v,
+        "start_offset_mhz": (start_hz - TARGET_HZ) / 1e6,
         "vctrl_final_v": float(numpy.interp(stop, times, columns["v(xdut.vctrl)"])),
         "lock_drift_ps": drift * 1e12,
     }
@@ -374,10 +491,11 @@ def run(folder, header, cells, vdd, corner):
     say(f"fitting the model to block runs at {corner} for the comparison")
     try:
         params, cpu = blocks.fit_step(header, cells, vdd, corner, folder / "model", preset["band"], preset["trim"])
+        params.to_json(folder / "model" / "params.json")
         recorded = numpy.loadtxt(folder / "loop_phase.txt", skiprows=1, ndmin=2)
         aligned = recorded[0, 0] - REF_PERIOD + PHASE_STEP
         error_pct, model_errors = model.model_error_pct(params, recorded[:, 1], preset["band"], preset["trim"],
-                                                        PHASE_STEP, aligned)
+                                                        PHASE_STEP, aligned, start_v)
     except (blocks.BlockError, NgspiceError, ValueError, OSError) as error:
         raise LoopError(f"model comparison: {error}", figures) from None
     with open(folder / "model_phase.txt", "w") as record:

@@ -1,4 +1,5 @@
 import copy
+import dataclasses
 import json
 import math
 from dataclasses import asdict, dataclass, field, fields
@@ -542,12 +543,14 @@ def judged_loop(params):
 
 
 # PHASE STEP
-def step_response(params, cycles, step_s=1e-9, band=None, trim=None, pll_class=Pll, aligned_s=None):
+def step_response(params, cycles, step_s=1e-9, band=None, trim=None, pll_class=Pll, aligned_s=None, start_v=None):
     """fb minus ref at every reference edge after a reference phase step, the pump coming on with it.
 
-    The loop starts as the transistor loop bench starts it: VCO running at the preset vctrl, the
-    reference step_s ahead of fb, and the pump turned on 2 ns after the last aligned pair, at aligned_s
-    after vco_en where given."""
+    The loop starts as the transistor loop bench starts it: VCO running at the preset vctrl, or with vctrl and
+    C1 held at start_v where given, the reference step_s ahead of fb, and the pump turned on 2 ns after the last
+    aligned pair, at aligned_s after vco_en where given."""
+    if start_v is not None:
+        params = dataclasses.replace(params, vctrl_preset_v=float(start_v))
     pll = pll_class(params)
     pll.band = params.lock_band() if band is None else band
     pll.trim = params.lock_trim if trim is None else trim
@@ -573,12 +576,13 @@ def step_response(params, cycles, step_s=1e-9, band=None, trim=None, pll_class=P
     return nearest - references
 
 
-def model_error_pct(params, transistor_errors, band, trim, step_s=1e-9, aligned_s=None):
+def model_error_pct(params, transistor_errors, band, trim, step_s=1e-9, aligned_s=None, start_v=None):
     """Largest difference of the model's phase error from the transistor run's, cycle by cycle, as a share of the step."""
     transistor_errors = numpy.asarray(transistor_errors, dtype=float)
     if len(transistor_errors) < 10:
         raise ValueError(f"{len(transistor_errors)} transistor cycles are too few to compare")
-    model_errors = step_response(params, len(transistor_errors), step_s, band, trim, aligned_s=aligned_s)
+    model_errors = step_response(params, len(transistor_errors), step_s, band, trim, aligned_s=aligned_s,
+                                 start_v=start_v)
     return float(numpy.max(abs(model_errors - transistor_errors)) / step_s * 100), model_errors
 
 

@@ -122,14 +122,68 @@ def test_every_meas_is_checked():
     lines = text.splitlines()
     control = lines[lines.index(".control"):]
     assert "set num_threads=1" in control
+    control = [line.strip() for line in control]
     measured = [line.split()[2] for line in control if line.startswith("meas ")]
-    assert measured == ["vddc_level", "fb_aligned", "supply_current"]
+    assert measured == ["vddc_level", "free_first", "free_last", "fb_aligned", "ref_edge", "fb_edge", "supply_current"]
     for name in measured:
         preset = control.index(next(line for line in control if line.startswith(f"let {name} =")))
         meas = control.index(next(line for line in control if line.startswith(f"meas tran {name} ")))
         check = next(line for line in control[meas:] if line.startswith("if "))
         assert preset < meas
         assert name in check
+
+
+# SETTLING CHECKS
+
+def test_checks_cover_the_run_after_the_undershoot():
+    cycles = loop.check_cycles()
+    assert cycles[0] == loop.FIRST_CHECK
+    assert np.all(np.diff(cycles) == 1)
+    last = loop.check_time(ALIGNED, cycles[-1])
+    assert last <= ALIGNED + PUMP_DELAY + SETTLE < last + REF_PERIOD
+    assert loop.check_time(loop.idle_corners()[-1], cycles[-1]) < loop.run_length()
+
+
+def test_run_must_end_at_a_check():
+    end = loop.check_time(ALIGNED, 70)
+    loop.check_end(end, end, ALIGNED)
+    with pytest.raises(LoopError, match="no settling check"):
+        loop.check_end(end + REF_PERIOD / 2, end + REF_PERIOD / 2, ALIGNED)
+    with pytest.raises(LoopError, match="the deck at"):
+        loop.check_end(end, end + REF_PERIOD, ALIGNED)
+    with pytest.raises(LoopError, match="no settling check"):
+        early = loop.check_time(ALIGNED, loop.FIRST_CHECK - 1)
+        loop.check_end(early, early, ALIGNED)
+
+
+def edge_pwl(edges, vdd=VDD):
+    points = ["0 0"]
+    for edge in edges:
+        start = edge - RISE / 2
+        points += [f"{start:.12e} 0", f"{start + RISE:.12e} {vdd}", f"{start + REF_PERIOD / 2:.12e} {vdd}",
+                   f"{start + REF_PERIOD / 2 + RISE:.12e} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+@pytest.mark.parametrize("decay", [14.0, 60.0])
+def test_deck_stops_at_the_first_settled_window(tmp_path, decay):
+    cycles = np.arange(1, 131)
+    ref = ALIGNED - PHASE_STEP + RISE / 2 + cycles * REF_PERIOD
+    offsets = 21e-12 + 400e-12 * np.exp(-cycles / decay)
+    deck = ["settling checks", f"Vref ref 0 {edge_pwl(ref)}", f"Vfb fb 0 {edge_pwl(ref + offsets)}",
+            "Rref ref 0 1k", "Rfb fb 0 1k", ".control", "set num_threads=1", "set numdgt=10", "stop when time=100n",
+            f"tran 20p {ref[-1]:.6e}", f"let fb_aligned = {ALIGNED:.9e}", f"let fb_threshold = {VDD / 2}",
+            *loop.settling_lines(VDD), "print run_end", ".endc", ".end"]
+    (tmp_path / "checks.sp").write_text("\n".join(deck) + "\n")
+    done = ngspice.run(tmp_path / "checks.sp", tmp_path)
+
+    drifts = {cycle: np.mean(offsets[cycle - 10:cycle]) - np.mean(offsets[cycle - 20:cycle - 10])
+              for cycle in loop.check_cycles()}
+    passed = [cycle for cycle, drift in drifts.items() if abs(drift) < loop.STOP_DRIFT]
+    expected = passed[0] if passed else loop.check_cycles()[-1]
+    assert (decay == 14.0) == bool(passed)
+    assert ngspice.value(done.log, "run_end") == pytest.approx(loop.check_time(ALIGNED, expected), abs=1e-12)
+    assert ngspice.value(done.log, "check_drift") == pytest.approx(drifts[expected], abs=0.15e-12)
 
 
 def test_failed_check_stops_ngspice(tmp_path):

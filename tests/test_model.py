@@ -341,6 +341,21 @@ def test_frequency_offset_shows_in_the_first_error():
     assert errors[0] == pytest.approx(expected, abs=1e-13)
 
 
+def test_held_start_sets_the_first_error():
+    params = linear_params(icp=1e-12)
+    errors = model.step_response(params, 3, start_v=0.9 + 4.5e6 / KVCO)
+    assert errors[0] == pytest.approx(1e-9 + 32 / 1.4445e9 - 1 / 45e6, abs=1e-13)
+    assert params.vctrl_preset_v == 0.9
+    assert model.step_response(params, 3, start_v=0.9) == pytest.approx(model.step_response(params, 3), abs=1e-15)
+
+
+def test_held_start_moves_the_loop_as_a_frequency_offset():
+    params = linear_params()
+    moved = dataclasses.replace(params, bands=[[curve[0], [value + 2e6 for value in curve[1]]] for curve in params.bands])
+    held = model.step_response(params, 200, start_v=0.9 + 2e6 / KVCO)
+    assert held == pytest.approx(model.step_response(moved, 200), abs=1e-15)
+
+
 class SwappedPump(model.Pll):
     def pump_current(self, vctrl):
         return -super().pump_current(vctrl)
