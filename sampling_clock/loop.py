@@ -46,6 +46,7 @@ SETTLE = 2.8e-6
 WINDOW = 10       # reference cycles judged at the end
 SETTLED = 5e-12   # largest move of the mean phase error from the window before to the judged one
 STOP_DRIFT = 4.8e-12      # the deck's own check, inside SETTLED so that the table's reading agrees with it
+SPUR_SETTLED = 0.1        # largest move of the 45 MHz ripple on vctrl from the window before, as a share of it
 FIRST_CHECK = 50          # reference cycles after loop_en at the first settling check
 STEADY = 0.01     # largest spread of the last three feedback periods before the pump comes on, in reference periods
 PUMP_DELAY = 2e-9     # loop_en after the aligned feedback edge
@@ -155,8 +156,45 @@ def hold_lines(vdd):
     ]
 
 
+def spur_probe_lines():
+    omega = f"{2 * math.pi * REF_HZ:.9e}"
+    return [
+        "* 45 MHZ PROBES ON VCTRL",
+        *[f"Bprobe_{name} probe_{name} 0 V = {value}" for name, value in (
+            ("vcos", f"v(xdut.vctrl) * cos({omega} * time)"), ("vsin", f"v(xdut.vctrl) * sin({omega} * time)"),
+            ("cos", f"cos({omega} * time)"), ("sin", f"sin({omega} * time)"),
+            ("tcos", f"time * cos({omega} * time)"), ("tsin", f"time * sin({omega} * time)"))],
+    ]
+
+
+def ripple_lines(name, start):
+    """Control lines for the 45 MHz amplitude of vctrl over WINDOW reference cycles from the vector start.
+
+    The level and its ramp are read from the means of the two halves, which whole periods leave free of the ripple,
+    and taken out through the integrals of the bare basis over the same points, so that the window's ends, which
+    fall between time points, cancel."""
+    span = WINDOW * REF_PERIOD
+    lines = [f"let {name}_to = {start} + {span:.9e}", f"let {name}_half = {start} + {span / 2:.9e}"]
+    for probe in ("vcos", "vsin", "cos", "sin", "tcos", "tsin"):
+        lines += [f"let {name}_{probe} = 1e9",
+                  f"meas tran {name}_{probe} integ v(probe_{probe}) from=$&{start} to=$&{name}_to",
+                  *failed(f"{name}_{probe} > 1e8", "the 45 MHz ripple on vctrl was not measured")]
+    for half, low, high in (("first", start, f"{name}_half"), ("second", f"{name}_half", f"{name}_to")):
+        lines += [f"let {name}_{half} = -1",
+                  f"meas tran {name}_{half} avg v(xdut.vctrl) from=$&{low} to=$&{high}",
+                  *failed(f"{name}_{half} < 0", "the mean of vctrl was not measured")]
+    return lines + [
+        f"let {name}_slope = ({name}_second - {name}_first) / {span / 2:.9e}",
+        f"let {name}_level = {name}_first - {name}_slope * ({start} + {span / 4:.9e})",
+        f"let {name}_c = {name}_vcos - {name}_level * {name}_cos - {name}_slope * {name}_tcos",
+        f"let {name}_s = {name}_vsin - {name}_level * {name}_sin - {name}_slope * {name}_tsin",
+        f"let {name} = 2 * sqrt({name}_c * {name}_c + {name}_s * {name}_s) / {span:.9e}",
+    ]
+
+
 def settling_lines(vdd):
-    """Control lines that pause at each check and end the run at the first one whose window moved less than STOP_DRIFT."""
+    """Control lines that pause at each check and end the run at the first one whose window moved less than STOP_DRIFT
+    in its mean phase error and less than SPUR_SETTLED in its 45 MHz ripple on vctrl."""
     cycles = check_cycles()
     first_edge = f"fb_aligned - {PHASE_STEP:.6e}"
     return [
@@ -190,8 +228,16 @@ def settling_lines(vdd):
         "  print check_at",
         "  print check_drift",
         f"  if abs(check_drift) < {STOP_DRIFT:.3e}",
-        "    let run_end = check_at",
-        "    break",
+        f"    let ripple_from = check_at - {2 * WINDOW * REF_PERIOD:.9e}",
+        *["    " + line for line in ripple_lines("ripple_before", "ripple_from")],
+        f"    let ripple_from = check_at - {WINDOW * REF_PERIOD:.9e}",
+        *["    " + line for line in ripple_lines("ripple_last", "ripple_from")],
+        "    print ripple_before",
+        "    print ripple_last",
+        f"    if abs(ripple_last - ripple_before) < {SPUR_SETTLED} * ripple_last",
+        "      let run_end = check_at",
+        "      break",
+        "    end",
         "  end",
         "  let check_cycle = check_cycle + 1",
         "end",
@@ -231,6 +277,7 @@ def deck(header, cells, vdd, corner, preset, table, nodeset=None):
         ".ic v(xdut.vco_p)=1.0 v(xdut.vco_n)=0.8 " + " ".join(f"v(xdut.{node})={level}" for node, level in RING_START.items()),
         "",
         *hold_lines(vdd),
+        *spur_probe_lines(),
         ".options klu",
         *nodeset_lines(nodeset or {}),
         "",
@@ -398,12 +445,16 @@ def locked_spur(times, vctrl, stop, params, band):
 
     The gain is the fitted tuning curve's slope at the window's mean vctrl, scaled by the varactor lag at the
     reference frequency, since the gate networks let the VCO follow only part of a 45 MHz ripple."""
-    near = times > stop - WINDOW * REF_PERIOD - 4 * VCO_PERIOD
+    near = times > stop - 2 * WINDOW * REF_PERIOD - 4 * VCO_PERIOD
     smooth_t, smooth_v = spur.boxcar(times[near], vctrl[near], VCO_PERIOD)
 
     # The boxcar's record ends half a tank period early, so the window ends one tank period before stop
     start = stop - VCO_PERIOD - WINDOW * REF_PERIOD
     ripple, drift = spur.harmonic_on_line(smooth_t, smooth_v, REF_HZ, start, WINDOW)
+    before, _ = spur.harmonic_on_line(smooth_t, smooth_v, REF_HZ, start - WINDOW * REF_PERIOD, WINDOW)
+    if abs(ripple - before) > SPUR_SETTLED * ripple:
+        raise LoopError(f"the 45 MHz ripple on vctrl moves from {before * 1e6:.1f} to {ripple * 1e6:.1f} uV over the "
+                        f"last two windows, more than {SPUR_SETTLED:.0%}, so it has not settled")
     level = spur.window_mean(smooth_t, smooth_v, start, start + WINDOW * REF_PERIOD)
     points = params.bands[band][0]
     if not (points[0] <= level - GAIN_SPAN and level + GAIN_SPAN <= points[-1]):

@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from sampling_clock import loop, ngspice
+from sampling_clock import loop, ngspice, spur
 from sampling_clock.loop import (
     PHASE_STEP, PUMP_DELAY, REF_PERIOD, RISE, SETTLE, START, LoopError, aligned_edge, check_redrawn)
 from sampling_clock.ngspice import NgspiceError
@@ -124,7 +124,10 @@ def test_every_meas_is_checked():
     assert "set num_threads=1" in control
     control = [line.strip() for line in control]
     measured = [line.split()[2] for line in control if line.startswith("meas ")]
-    assert measured == ["vddc_level", "free_first", "free_last", "fb_aligned", "ref_edge", "fb_edge", "supply_current"]
+    ripple = [f"ripple_{window}_{part}" for window in ("before", "last")
+              for part in ("vcos", "vsin", "cos", "sin", "tcos", "tsin", "first", "second")]
+    assert measured == ["vddc_level", "free_first", "free_last", "fb_aligned", "ref_edge", "fb_edge", *ripple,
+                        "supply_current"]
     for name in measured:
         preset = control.index(next(line for line in control if line.startswith(f"let {name} =")))
         meas = control.index(next(line for line in control if line.startswith(f"meas tran {name} ")))
@@ -165,25 +168,59 @@ def edge_pwl(edges, vdd=VDD):
     return "PWL(" + " ".join(points) + ")"
 
 
-@pytest.mark.parametrize("decay", [14.0, 60.0])
-def test_deck_stops_at_the_first_settled_window(tmp_path, decay):
+def ripple_amplitude(cycle, tail):
+    """45 MHz amplitude of the test vctrl over the window ending at a check, as spur.harmonic_on_line reads it."""
+    stop = loop.check_time(ALIGNED, cycle)
+    t = np.linspace(stop - 2 * WINDOW_SPAN, stop, 40001)
+    v = sample_vctrl(t, tail)
+    return (spur.harmonic_on_line(t, v, loop.REF_HZ, stop - 2 * WINDOW_SPAN, loop.WINDOW)[0],
+            spur.harmonic_on_line(t, v, loop.REF_HZ, stop - WINDOW_SPAN, loop.WINDOW)[0])
+
+
+WINDOW_SPAN = loop.WINDOW * REF_PERIOD
+RIPPLE_TAU = 0.3e-6
+
+
+def sample_vctrl(t, tail):
+    return 0.8 + 2e3 * (t - ALIGNED) + (60e-6 + tail * np.exp(-(t - ALIGNED) / RIPPLE_TAU)) * np.sin(2 * np.pi * 45e6 * t + 0.7)
+
+
+@pytest.mark.parametrize("decay, tail", [(14.0, 0.0), (60.0, 0.0), (14.0, 20e-3)])
+def test_deck_stops_at_the_first_settled_window(tmp_path, decay, tail):
     cycles = np.arange(1, 131)
     ref = ALIGNED - PHASE_STEP + RISE / 2 + cycles * REF_PERIOD
     offsets = 21e-12 + 400e-12 * np.exp(-cycles / decay)
+    vctrl = (f"0.8 + 2e3 * (time - {ALIGNED:.6e}) + (60e-6 + {tail} * exp(-(time - {ALIGNED:.6e}) / {RIPPLE_TAU}))"
+             f" * sin({2 * np.pi * 45e6:.9e} * time + 0.7)")
     deck = ["settling checks", f"Vref ref 0 {edge_pwl(ref)}", f"Vfb fb 0 {edge_pwl(ref + offsets)}",
-            "Rref ref 0 1k", "Rfb fb 0 1k", ".control", "set num_threads=1", "set numdgt=10", "stop when time=100n",
-            f"tran 20p {ref[-1]:.6e}", f"let fb_aligned = {ALIGNED:.9e}", f"let fb_threshold = {VDD / 2}",
+            "Rref ref 0 1k", "Rfb fb 0 1k", f"Bvctrl xdut.vctrl 0 V = {vctrl}", "Rvctrl xdut.vctrl 0 1k",
+            *loop.spur_probe_lines(), ".control", "set num_threads=1", "set numdgt=10", "stop when time=100n",
+            f"tran 20p {ref[-1]:.6e} 0 50p", f"let fb_aligned = {ALIGNED:.9e}", f"let fb_threshold = {VDD / 2}",
             *loop.settling_lines(VDD), "print run_end", ".endc", ".end"]
     (tmp_path / "checks.sp").write_text("\n".join(deck) + "\n")
     done = ngspice.run(tmp_path / "checks.sp", tmp_path)
 
     drifts = {cycle: np.mean(offsets[cycle - 10:cycle]) - np.mean(offsets[cycle - 20:cycle - 10])
               for cycle in loop.check_cycles()}
-    passed = [cycle for cycle, drift in drifts.items() if abs(drift) < loop.STOP_DRIFT]
+    passed = []
+    for cycle, drift in drifts.items():
+        if abs(drift) < loop.STOP_DRIFT:
+            before, last = ripple_amplitude(cycle, tail)
+            if abs(last - before) < loop.SPUR_SETTLED * last:
+                passed.append(cycle)
+                break
     expected = passed[0] if passed else loop.check_cycles()[-1]
     assert (decay == 14.0) == bool(passed)
     assert ngspice.value(done.log, "run_end") == pytest.approx(loop.check_time(ALIGNED, expected), abs=1e-12)
     assert ngspice.value(done.log, "check_drift") == pytest.approx(drifts[expected], abs=0.15e-12)
+    if not passed:
+        return
+    before, last = ripple_amplitude(expected, tail)
+    assert ngspice.value(done.log, "ripple_last") == pytest.approx(last, rel=0.01)
+    assert ngspice.value(done.log, "ripple_before") == pytest.approx(before, rel=0.01)
+    if tail:
+        phase_only = next(cycle for cycle, drift in drifts.items() if abs(drift) < loop.STOP_DRIFT)
+        assert expected > phase_only + 5
 
 
 def test_failed_check_stops_ngspice(tmp_path):
@@ -247,7 +284,7 @@ def linear_params(gain=80e6, lag=26.5e-9, fast=0.8):
     return Params(bands=bands, vco_lag_s=lag, vco_fast_ratio=fast)
 
 
-def locked_vctrl(ripple, drift=0.0, level=0.85, cycles=14):
+def locked_vctrl(ripple, drift=0.0, level=0.85, cycles=24):
     t = np.arange(0.0, cycles * REF_PERIOD, 13.9e-12)
     tank = 0.08 * np.sin(2 * np.pi * 2.88e9 * t + 0.2)
     return t, level + ripple * np.cos(2 * np.pi * t / REF_PERIOD + 1.1) + drift * t / REF_PERIOD + tank
