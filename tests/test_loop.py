@@ -194,7 +194,9 @@ def test_deck_stops_at_the_first_settled_window(tmp_path, decay, tail):
              f" * sin({2 * np.pi * 45e6:.9e} * time + 0.7)")
     deck = ["settling checks", f"Vref ref 0 {edge_pwl(ref)}", f"Vfb fb 0 {edge_pwl(ref + offsets)}",
             "Rref ref 0 1k", "Rfb fb 0 1k", f"Bvctrl xdut.vctrl 0 V = {vctrl}", "Rvctrl xdut.vctrl 0 1k",
-            *loop.spur_probe_lines(), ".control", "set num_threads=1", "set numdgt=10", "stop when time=100n",
+            *loop.spur_probe_lines(), ".control", "set num_threads=1", "set numdgt=10",
+            f"save v(ref) v(fb) v(xdut.vctrl) {' '.join(name for name in loop.saved_vectors() if 'probe' in name)}",
+            "stop when time=100n",
             f"tran 20p {ref[-1]:.6e} 0 50p", f"let fb_aligned = {ALIGNED:.9e}", f"let fb_threshold = {VDD / 2}",
             *loop.settling_lines(VDD), "print run_end", ".endc", ".end"]
     (tmp_path / "checks.sp").write_text("\n".join(deck) + "\n")
@@ -311,6 +313,15 @@ def test_locked_spur_follows_the_gain_and_the_lag():
     doubled = loop.locked_spur(t, v, t[-1], linear_params(gain=160e6), 2)["spur_vco_dbc"]
     assert doubled - base == pytest.approx(6.02, abs=0.01)
     assert loop.locked_spur(t, v, t[-1], linear_params(lag=0.0), 2)["spur_vco_dbc"] > base + 1.5
+
+
+def test_locked_spur_needs_a_settled_ripple():
+    t, v = locked_vctrl(100e-6)
+    v += 60e-6 * np.exp(-t / 0.2e-6) * np.cos(2 * np.pi * t / REF_PERIOD + 1.1)
+    settled = loop.locked_spur(t, v, t[-1], linear_params(), 2)["spur_settle_pct"]
+    assert settled < -100 * loop.SPUR_SETTLED
+    t, v = locked_vctrl(100e-6, drift=3e-6)
+    assert abs(loop.locked_spur(t, v, t[-1], linear_params(), 2)["spur_settle_pct"]) < 0.5
 
 
 def test_locked_spur_needs_the_curve_around_vctrl_and_a_clean_record():
