@@ -40,8 +40,10 @@ FREE_PERIODS = 3
 HOLD_MOVE = 360e-9        # the hold is moved here
 START = 430e-9            # pump off while the VCO settles on the moved hold; the next feedback edge is aligned
 
-# The run ends at the first reference cycle from FIRST_CHECK on whose window passes the settling rule, at the
-# latest SETTLE after loop_en. Checks start after the undershoot, where the window means pass each other once.
+# The run ends at the first reference cycle from FIRST_CHECK on at which both the phase error and the 45 MHz ripple
+# on vctrl have settled, at the latest SETTLE after loop_en. The ripple needs a rule of its own because the net pump
+# charge of a loop still settling raises it several times over after the phase error has met its own rule. Checks
+# start after the undershoot, where the window means pass each other once.
 SETTLE = 2.8e-6
 WINDOW = 10       # reference cycles judged at the end
 SETTLED = 5e-12   # largest move of the mean phase error from the window before to the judged one
@@ -56,6 +58,8 @@ EDGE_TOLERANCE = 20e-12
 GAIN_SPAN = 0.05      # half-width of the tuning-curve slope around the judged vctrl, V
 VCO_PERIOD = REF_PERIOD / 32
 TARGET_HZ = 32 * REF_HZ
+
+# Ripple probes, integrated by the deck over each window
 PROBES = {"vcos": "v(xdut.vctrl) * cos({omega} * time)", "vsin": "v(xdut.vctrl) * sin({omega} * time)",
           "cos": "cos({omega} * time)", "sin": "sin({omega} * time)",
           "tcos": "time * cos({omega} * time)", "tsin": "time * sin({omega} * time)"}
