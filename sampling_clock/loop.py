@@ -242,7 +242,11 @@ def settling_lines(vdd):
         *["    " + line for line in ripple_lines("ripple_last", "ripple_from")],
         "    print ripple_before",
         "    print ripple_last",
-        f"    if abs(ripple_last - ripple_before) < {SPUR_SETTLED} * ripple_last",
+        "    let ripple_move_c = ripple_last_c - ripple_before_c",
+        "    let ripple_move_s = ripple_last_s - ripple_before_s",
+        f"    let ripple_move = 2 * sqrt(ripple_move_c * ripple_move_c + ripple_move_s * ripple_move_s) / {WINDOW * REF_PERIOD:.9e}",
+        "    print ripple_move",
+        f"    if ripple_move < {SPUR_SETTLED} * ripple_last",
         "      let run_end = check_at",
         "      break",
         "    end",
@@ -449,6 +453,20 @@ def say(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
 
 
+def ripple_phasor(times, values, start):
+    """45 MHz phasor of a record over WINDOW reference cycles from start, fitted with a line, in phase with time zero.
+
+    The ripple of a loop still settling adds the net pump charge's own phasor to the steady one, and the sum can pass
+    through the steady amplitude on its way, so the settling of the spur is judged on the phasor."""
+    grid = start + WINDOW * REF_PERIOD * numpy.arange(spur.RESAMPLE) / spur.RESAMPLE
+    if start < times[0] or grid[-1] > times[-1]:
+        raise waveform.MeasurementError(f"ripple phasor: {start:.4e} s and {WINDOW} cycles lie outside the record")
+    angle = 2 * numpy.pi * REF_HZ * grid
+    basis = numpy.column_stack([numpy.ones(len(grid)), grid - start, numpy.cos(angle), numpy.sin(angle)])
+    (_, _, cosine, sine), *_ = numpy.linalg.lstsq(basis, numpy.interp(grid, times, values), rcond=None)
+    return complex(cosine, sine)
+
+
 def locked_spur(times, vctrl, stop, params, band):
     """Reference spur from vctrl over the last WINDOW reference cycles before stop, with its line drift fitted out.
 
@@ -460,7 +478,7 @@ def locked_spur(times, vctrl, stop, params, band):
     # The boxcar's record ends half a tank period early, so the window ends one tank period before stop
     start = stop - VCO_PERIOD - WINDOW * REF_PERIOD
     ripple, drift = spur.harmonic_on_line(smooth_t, smooth_v, REF_HZ, start, WINDOW)
-    before, _ = spur.harmonic_on_line(smooth_t, smooth_v, REF_HZ, start - WINDOW * REF_PERIOD, WINDOW)
+    move = abs(ripple_phasor(smooth_t, smooth_v, start) - ripple_phasor(smooth_t, smooth_v, start - WINDOW * REF_PERIOD))
     level = spur.window_mean(smooth_t, smooth_v, start, start + WINDOW * REF_PERIOD)
     points = params.bands[band][0]
     if not (points[0] <= level - GAIN_SPAN and level + GAIN_SPAN <= points[-1]):
@@ -472,7 +490,7 @@ def locked_spur(times, vctrl, stop, params, band):
     vco = spur.spur_dbc(ripple, gain, REF_HZ)
     return {
         "spur_ripple_uv": ripple * 1e6,
-        "spur_settle_pct": (ripple - before) / ripple * 100,
+        "spur_settle_pct": move / ripple * 100,
         "spur_line_uv_per_cycle": drift * REF_PERIOD * 1e6,
         "spur_kvco_mhz_per_v": float(settled) / 1e6,
         "spur_gain_45mhz_mhz_per_v": gain / 1e6,

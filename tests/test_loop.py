@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from sampling_clock import loop, ngspice, spur
+from sampling_clock import loop, ngspice
 from sampling_clock.loop import (
     PHASE_STEP, PUMP_DELAY, REF_PERIOD, RISE, SETTLE, START, LoopError, aligned_edge, check_redrawn)
 from sampling_clock.ngspice import NgspiceError
@@ -173,8 +173,7 @@ def ripple_amplitude(cycle, tail):
     stop = loop.check_time(ALIGNED, cycle)
     t = np.linspace(stop - 2 * WINDOW_SPAN, stop, 40001)
     v = sample_vctrl(t, tail)
-    return (spur.harmonic_on_line(t, v, loop.REF_HZ, stop - 2 * WINDOW_SPAN, loop.WINDOW)[0],
-            spur.harmonic_on_line(t, v, loop.REF_HZ, stop - WINDOW_SPAN, loop.WINDOW)[0])
+    return loop.ripple_phasor(t, v, stop - 2 * WINDOW_SPAN), loop.ripple_phasor(t, v, stop - WINDOW_SPAN)
 
 
 WINDOW_SPAN = loop.WINDOW * REF_PERIOD
@@ -208,7 +207,7 @@ def test_deck_stops_at_the_first_settled_window(tmp_path, decay, tail):
     for cycle, drift in drifts.items():
         if abs(drift) < loop.STOP_DRIFT:
             before, last = ripple_amplitude(cycle, tail)
-            if abs(last - before) < loop.SPUR_SETTLED * last:
+            if abs(last - before) < loop.SPUR_SETTLED * abs(last):
                 passed.append(cycle)
                 break
     expected = passed[0] if passed else loop.check_cycles()[-1]
@@ -218,8 +217,9 @@ def test_deck_stops_at_the_first_settled_window(tmp_path, decay, tail):
     if not passed:
         return
     before, last = ripple_amplitude(expected, tail)
-    assert ngspice.value(done.log, "ripple_last") == pytest.approx(last, rel=0.01)
-    assert ngspice.value(done.log, "ripple_before") == pytest.approx(before, rel=0.01)
+    assert ngspice.value(done.log, "ripple_last") == pytest.approx(abs(last), rel=0.01)
+    assert ngspice.value(done.log, "ripple_before") == pytest.approx(abs(before), rel=0.01)
+    assert ngspice.value(done.log, "ripple_move") == pytest.approx(abs(last - before), rel=0.02, abs=0.2e-6)
     if tail:
         phase_only = next(cycle for cycle, drift in drifts.items() if abs(drift) < loop.STOP_DRIFT)
         assert expected > phase_only + 5
@@ -318,8 +318,15 @@ def test_locked_spur_follows_the_gain_and_the_lag():
 def test_locked_spur_needs_a_settled_ripple():
     t, v = locked_vctrl(100e-6)
     v += 60e-6 * np.exp(-t / 0.2e-6) * np.cos(2 * np.pi * t / REF_PERIOD + 1.1)
-    settled = loop.locked_spur(t, v, t[-1], linear_params(), 2)["spur_settle_pct"]
-    assert settled < -100 * loop.SPUR_SETTLED
+    assert loop.locked_spur(t, v, t[-1], linear_params(), 2)["spur_settle_pct"] > 100 * loop.SPUR_SETTLED
+
+    # A part in quadrature that falls from 50 to 30 uV moves the amplitude by 6.6 % and the phasor by 18 %
+    t, v = locked_vctrl(100e-6)
+    fall = 10 * REF_PERIOD / np.log(5 / 3)
+    v += 50e-6 * np.exp(-(t - (t[-1] - 20 * REF_PERIOD)) / fall) * np.sin(2 * np.pi * t / REF_PERIOD + 1.1)
+    figures = loop.locked_spur(t, v, t[-1], linear_params(), 2)
+    assert figures["spur_ripple_uv"] == pytest.approx(np.hypot(100, 30), rel=0.02)
+    assert figures["spur_settle_pct"] > 100 * loop.SPUR_SETTLED
     t, v = locked_vctrl(100e-6, drift=3e-6)
     assert abs(loop.locked_spur(t, v, t[-1], linear_params(), 2)["spur_settle_pct"]) < 0.5
 
