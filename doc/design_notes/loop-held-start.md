@@ -17,6 +17,7 @@ The run prints the first reading (`hold_first_mhz`), the moved hold (`hold_moved
 |---|---|---|---|---|---|
 | `a_tt` | tt | 1447.50 | 0.8062 | 0.8081 | -0.89 |
 | `a_ss` | ss | 1426.04 | 1.0745 | 1.069 | -1.82 |
+| `c_ff` | ff | 1444.66 | 0.8418 | 0.8435 | -1.14 |
 
 The one move lands within about 2 MHz of the target. The residue is the VCO's own start-up drift over the first reading, which is still about 1 MHz at 300 ns, and the gain's error over the move. A second move would cost another 100 ns or more of start, and the model's step response (below) shows that a start 15 mV off the lock point settles no later than one on it, so one move is kept.
 
@@ -26,20 +27,20 @@ The one move lands within about 2 MHz of the target. The residue is the VCO's ow
 
 ## Effect on the step
 
-The ILFD is simulated from its extraction in every run here. `ref_tt` is the bench of 8313bd8, and `a_tt` and `a_ss` are the held start with the run ended on the phase-error rule alone (`loop-settled-end.md`). The folders are under `build/cost3/`.
+The ILFD is simulated from its extraction in every run here. `ref_tt` and `ref_ss` are the bench of 8313bd8, `a_tt` and `a_ss` are the held start with the run ended on the phase-error rule alone, and `c_ff` the held start with the amplitude rule of `loop-settled-end.md`. The folders are under `build/cost3/`.
 
-| | `ref_tt` | `a_tt` | `a_ss` |
-|---|---|---|---|
-| aligned `fb` edge | 369.7 ns | 436.3 ns | 445.8 ns |
-| first phase error | 863 ps | 972 ps | 961 ps |
-| largest undershoot | -435 ps at cycle 14 | -68 ps at cycle 21 | -125 ps at cycle 23 |
-| `vctrl` at the reference edges | 0.792 to 0.974 V | 0.825 to 0.903 V | 1.080 to 1.169 V |
-| first cycle that meets the settling rule | 83 | 66 | 87 |
-| `model_error_pct` | 5.99 | 4.93 | 6.14 |
+| | `ref_tt` | `a_tt` | `ref_ss` | `a_ss` | `c_ff` |
+|---|---|---|---|---|---|
+| aligned `fb` edge | 369.7 ns | 436.3 ns | 378.6 ns | 445.8 ns | 449.6 ns |
+| first phase error | 863 ps | 972 ps | 1186 ps | 961 ps | 971 ps |
+| largest undershoot | -435 ps at cycle 14 | -68 ps at cycle 21 | none, -17 ps at the end | -125 ps at cycle 23 | -110 ps at cycle 18 |
+| `vctrl` at the reference edges | 0.792 to 0.974 V | 0.825 to 0.903 V | 0.899 to 1.106 V | 1.080 to 1.169 V | 0.824 to 0.946 V |
+| first cycle that meets the phase-error rule | 83 | 66 | 111 | 87 | 64 |
+| `model_error_pct` | 5.99 | 4.93 | 11.92 | 6.14 | 4.72 |
 
-The first phase error is larger because the VCO no longer runs about 6 MHz fast when the pump comes on. The undershoot falls to a sixth at tt. With the loop started from its lock point, the settling time is set by the loop's own response to the 1 ns step, which halves the window drift every 10 cycles at tt. The model fitted to `ref_tt`'s cells (`exp/fit_tt`) meets the rule at cycle 88 from the preset and at cycle 78 from its lock point, and at cycle 73 to 81 from 15 mV below or above it.
+At tt the first phase error is larger because the VCO no longer runs about 6 MHz fast when the pump comes on, and at ss smaller because it no longer runs slow. The undershoot falls to a sixth at tt. With the loop started from its lock point, the settling time is set by the loop's own response to the 1 ns step, which halves the window drift every 10 cycles at tt. The model fitted to `ref_tt`'s cells (`exp/fit_tt`) meets the rule at cycle 88 from the preset and at cycle 78 from its lock point, and at cycle 73 to 81 from 15 mV below or above it.
 
-At ss the rule was first met at cycle 87 from the held start, against about cycle 108 (2.4 us after `loop_en`) from the preset in the run `loop28_ss` recorded in `loop-ss-settling.md`. `model_error_pct` at ss was 11.9 in the clean-clone run of dd1ebb4, so the held start also improved the agreement there, because the model no longer has to follow the slew.
+At ss the rule was first met at cycle 87 from the held start. From the preset (`ref_ss`) it was first met at cycle 111, 2.5 us after `loop_en`, and the window drift was still 2.3 ps at the end. `model_error_pct` at ss falls from 11.92 to 6.14, because the model no longer has to follow the slew.
 
 ## The VCO's start
 
