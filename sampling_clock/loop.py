@@ -40,7 +40,7 @@ FREE_PERIODS = 3
 HOLD_MOVE = 360e-9        # the hold is moved here
 START = 430e-9            # pump off while the VCO settles on the moved hold; the next feedback edge is aligned
 
-# The run ends at the first reference cycle from FIRST_CHECK on at which both the phase error and the 45 MHz ripple
+# The run ends at the first reference cycle from FIRST_CHECK on at which both the phase error and the 45 MHz phasor
 # on vctrl have settled, at the latest SETTLE after loop_en. The ripple needs a rule of its own because the net pump
 # charge of a loop still settling raises it several times over after the phase error has met its own rule. Checks
 # start after the undershoot, where the window means pass each other once.
@@ -48,7 +48,7 @@ SETTLE = 2.8e-6
 WINDOW = 10       # reference cycles judged at the end
 SETTLED = 5e-12   # largest move of the mean phase error from the window before to the judged one
 STOP_DRIFT = 4.8e-12      # the deck's own check, inside SETTLED so that the table's reading agrees with it
-SPUR_SETTLED = 0.1        # largest move of the 45 MHz ripple on vctrl from the window before, as a share of it
+SPUR_SETTLED = 0.1        # largest move of the 45 MHz phasor on vctrl from the window before, as a share of it
 FIRST_CHECK = 50          # reference cycles after loop_en at the first settling check
 STEADY = 0.01     # largest spread of the last three feedback periods before the pump comes on, in reference periods
 PUMP_DELAY = 2e-9     # loop_en after the aligned feedback edge
@@ -176,7 +176,7 @@ def spur_probe_lines():
 
 
 def ripple_lines(name, start):
-    """Control lines for the 45 MHz amplitude of vctrl over WINDOW reference cycles from the vector start.
+    """Control lines for the 45 MHz phasor of vctrl, and its magnitude, over WINDOW reference cycles from the vector start.
 
     The level and its ramp are read from the means of the two halves, which whole periods leave free of the ripple,
     and taken out through the integrals of the bare basis over the same points, so that the window's ends, which
@@ -202,7 +202,7 @@ def ripple_lines(name, start):
 
 def settling_lines(vdd):
     """Control lines that pause at each check and end the run at the first one whose window moved less than STOP_DRIFT
-    in its mean phase error and less than SPUR_SETTLED in its 45 MHz ripple on vctrl."""
+    in its mean phase error and less than SPUR_SETTLED in its 45 MHz phasor on vctrl."""
     cycles = check_cycles()
     first_edge = f"fb_aligned - {PHASE_STEP:.6e}"
     return [
@@ -544,6 +544,7 @@ def run(folder, header, cells, vdd, corner):
     offsets = waveform.edge_offsets(times[tail], columns["v(ref)"][tail], columns["v(fb)"][tail], vdd / 2, fb_level)
     drift = abs(waveform.window_drift(offsets, WINDOW))
     last = numpy.asarray(offsets[-WINDOW:])
+
     # Start state handed to the model: vctrl and C1 held together, and the VCO's own frequency there
     start_v = spur.window_mean(times, columns["v(xdut.vctrl)"], aligned - 2 * REF_PERIOD, aligned)
     free = fb_rise[(fb_rise > aligned - 3.5 * REF_PERIOD) & (fb_rise <= aligned)]
