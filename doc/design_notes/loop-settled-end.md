@@ -72,6 +72,27 @@ Time points are rows of `loop.txt` (about 75 a simulated ns in every run). CPU i
 
 The step fit (`blocks.fit_step`) took 1.0 to 1.1 CPU-minutes in each. Against the bench of 8313bd8 run at about the same load, `c_tt` cost 12 % less CPU and 15 % fewer time points, and `c_ss` about the same. The phase-error rule alone took 40 % of the time points out at tt and 25 % at ss, but those runs read the spur before it had settled.
 
+## The phasor rule at ff
+
+`d_ff` is the bench as it now stands. Its deck met the phasor rule at the 90th cycle, 2.01 us after `loop_en`, with a move of 9.4 %, and the table's own reading of the same window, through the tank-period boxcar and one tank period earlier, moved by 19.1 %.
+
+| figure | `c_ff` | `d_ff` |
+|---|---|---|
+| `lock_phase_ps` | 18.35 | 18.22 |
+| `lock_drift_ps` | 0.489 | 0.028 |
+| `model_error_pct` | 4.719 | 4.718 |
+| `power_mw` | 16.95 | 16.95 |
+| `spur_ripple_uv` | 37.06 | 44.15 |
+| `spur_settle_pct` | 16.1 (amplitude) | 19.1 (phasor) |
+| `spur_vco_dbc` | -91.06 | -89.54 |
+| `clk_quad_error_deg` | 0.1388 | 0.1318 |
+| `clk_duty_error_pct` | 0.5148 | 0.5148 |
+| `settle_us` | 1.591 | 2.014 |
+| simulated, time points | 2.043 us, 157.8 k | 2.465 us, 190.5 k |
+| bench CPU s, load | 638, 2 to 4 | 761, 2 |
+
+At ff the ripple is about 45 uV, and read window by window it still moves by 10 to 20 % from one cycle's window to the next (52.9, 57.1 and 46.5 uV at cycles 88 to 90 in the table of `d_ff`). A 10 % rule on so small a ripple is met by chance, so the ff spur of `d_ff` is no better settled than that of `c_ff`, and the bench says so through `spur_settle_pct`.
+
 ## What is left
 
 Read settled on its phasor, the locked spur needs the loop to run about as long as the fixed 2.8 us, or longer at ss, so this bench cannot reach 7 CPU-minutes a corner while it reads that figure. The lock, power, model and output figures are settled by the phase-error rule at 1.5 to 2.0 us after `loop_en`. The spur of the locked loop would need a bench of its own that starts from a settled loop, or a reading that separates the net charge of the settling loop from the steady ripple. Neither was tried.
