@@ -21,7 +21,7 @@ The clean-clone run of dd1ebb4 printed -74.2 dBc at ss against -86.7 and -86.8 a
 
 The second candidate (`c_tt`, `c_ss`, `c_ff`) judged the ripple on its amplitude. At ff it stopped 1.59 us after `loop_en` with the amplitude at 37 uV and -91.1 dBc, because the net charge's phasor, falling, passed the steady one at an angle and the sum dipped through the steady amplitude. The table's own reading of the window before differed by 16 %. The amplitude is therefore no rule, and the rule is now judged on the phasor (`d_ff`).
 
-Judged on the phasor, none of the other runs had settled when it ended. In the table of `c_tt` the phasor turned by 42 degrees over the last window at 59.7 uV, and in `ref_tt`, 0.5 us later in the step, it still turned by 8 degrees a window (a 14 % move) at 58 to 59 uV. At tt the amplitude has come within a few percent by about 2.8 us after `loop_en`, but a residue at right angles to it is still decaying. At ss the move was 27 % at the end of `c_ss` and 47 % at the end of `ref_ss`.
+Judged on the phasor, none of the other runs had settled when it ended. In the table of `c_tt` the phasor turned by 42 degrees over the last window at 59.7 uV, and at the end of `ref_tt`, from the preset, it still turned by 8 degrees a window (a 14 % move) at 58 to 59 uV. At tt the amplitude has come within a few percent by about 2.8 us after `loop_en`, but a residue at right angles to it is still decaying. At ss the move was 27 % at the end of `c_ss` and 47 % at the end of `ref_ss`.
 
 ## Results
 
@@ -72,27 +72,32 @@ Time points are rows of `loop.txt` (about 75 a simulated ns in every run). CPU i
 
 The step fit (`blocks.fit_step`) took 1.0 to 1.1 CPU-minutes in each. Against the bench of 8313bd8 run at about the same load, `c_tt` cost 12 % less CPU and 15 % fewer time points, and `c_ss` about the same. The phase-error rule alone took 40 % of the time points out at tt and 25 % at ss, but those runs read the spur before it had settled.
 
-## The phasor rule at ff
+## The phasor rule
 
-`d_ff` is the bench as it now stands. Its deck met the phasor rule at the 90th cycle, 2.01 us after `loop_en`, with a move of 9.4 %, and the table's own reading of the same window, through the tank-period boxcar and one tank period earlier, moved by 19.1 %.
+`d_tt` and `d_ff` are the bench as it now stands. `d_ss` was not run.
 
-| figure | `c_ff` | `d_ff` |
-|---|---|---|
-| `lock_phase_ps` | 18.35 | 18.22 |
-| `lock_drift_ps` | 0.489 | 0.028 |
-| `model_error_pct` | 4.719 | 4.718 |
-| `power_mw` | 16.95 | 16.95 |
-| `spur_ripple_uv` | 37.06 | 44.15 |
-| `spur_settle_pct` | 16.1 (amplitude) | 19.1 (phasor) |
-| `spur_vco_dbc` | -91.06 | -89.54 |
-| `clk_quad_error_deg` | 0.1388 | 0.1318 |
-| `clk_duty_error_pct` | 0.5148 | 0.5148 |
-| `settle_us` | 1.591 | 2.014 |
-| simulated, time points | 2.043 us, 157.8 k | 2.465 us, 190.5 k |
-| bench CPU s, load | 638, 2 to 4 | 761, 2 |
+| figure | `ref_tt` | `d_tt` | `c_ff` | `d_ff` |
+|---|---|---|---|---|
+| `lock_phase_ps` | 21.26 | 21.27 | 18.35 | 18.22 |
+| `lock_drift_ps` | 0.167 | 0.131 | 0.489 | 0.028 |
+| `model_error_pct` | 5.986 | 4.928 | 4.719 | 4.718 |
+| `power_mw` | 15.13 | 15.13 | 16.95 | 16.95 |
+| `vctrl_final_v` | 0.7907 | 0.8248 | 0.8346 | 0.8282 |
+| `spur_ripple_uv` | 59.57 | 60.90 | 37.06 | 44.15 |
+| `spur_settle_pct` | | 8.3 (phasor) | 16.1 (amplitude) | 19.1 (phasor) |
+| `spur_line_uv_per_cycle` | 2.403 | 1.274 | 1.422 | -4.266 |
+| `spur_vco_dbc` | -86.74 | -86.55 | -91.06 | -89.54 |
+| `spur_out_dbc` | -92.76 | -92.57 | -97.08 | -95.56 |
+| `clk_quad_error_deg` | 0.1162 | 0.1163 | 0.1388 | 0.1318 |
+| `clk_duty_error_pct` | 0.3002 | 0.3005 | 0.5148 | 0.5148 |
+| `settle_us` | 2.8 (fixed) | 2.503 | 1.591 | 2.014 |
+| simulated, time points | 3.172 us, 241.0 k | 2.941 us, 223.5 k | 2.043 us, 157.8 k | 2.465 us, 190.5 k |
+| bench CPU s, load | 860, 4 to 7 | 849, 1 to 2 | 638, 2 to 4 | 761, 2 |
 
-At ff the ripple is about 45 uV, and read window by window it still moves by 10 to 20 % from one cycle's window to the next (52.9, 57.1 and 46.5 uV at cycles 88 to 90 in the table of `d_ff`). A 10 % rule on so small a ripple is met by chance, so the ff spur of `d_ff` is no better settled than that of `c_ff`, and the bench says so through `spur_settle_pct`.
+At tt the deck met both rules 2.50 us after `loop_en`, the table's own reading agreed (8.3 %), and every figure is within its spread of `ref_tt` except `model_error_pct` and `vctrl_final_v`, for the reasons above. The spur moved by 0.19 dB. The run is 7 % shorter in time points than `ref_tt`. The CPU times were taken at different loads and do not show it.
+
+At ff the deck met the phasor rule at the 90th cycle, 2.01 us after `loop_en`, with a move of 9.4 %, and the table's reading of the same window, through the tank-period boxcar and one tank period earlier, moved by 19.1 %. The ripple there is about 45 uV, and read window by window it still moves by 10 to 20 % from one cycle's window to the next (52.9, 57.1 and 46.5 uV at cycles 88 to 90 in the table of `d_ff`). A 10 % rule on so small a ripple is met by chance, so the ff spur of `d_ff` is no better settled than that of `c_ff`, and the bench says so through `spur_settle_pct`. At ss the ripple of `c_ss` still moved by 27 % on its phasor at 2.68 us, so the ss run will reach its last check, as the fixed-length bench did.
 
 ## What is left
 
-Read settled on its phasor, the locked spur needs the loop to run about as long as the fixed 2.8 us, or longer at ss, so this bench cannot reach 7 CPU-minutes a corner while it reads that figure. The lock, power, model and output figures are settled by the phase-error rule at 1.5 to 2.0 us after `loop_en`. The spur of the locked loop would need a bench of its own that starts from a settled loop, or a reading that separates the net charge of the settling loop from the steady ripple. Neither was tried.
+Read settled on its phasor, the locked spur needs the loop to run about as long as the fixed 2.8 us at tt and ss, and its reading at ff is not steady enough for a 10 % rule. This bench therefore cannot reach 7 CPU-minutes a corner while it reads that figure. The lock, power, model and output figures are settled by the phase-error rule alone at 1.5 to 2.0 us after `loop_en` (`a_tt`, `a_ss`, `c_ff`), which would take 25 to 40 % of the time points out. The spur of the locked loop would then need a reading of its own from a settled loop, or one that separates the net charge of the settling loop from the steady ripple. Neither was tried.
