@@ -122,14 +122,107 @@ def test_every_meas_is_checked():
     lines = text.splitlines()
     control = lines[lines.index(".control"):]
     assert "set num_threads=1" in control
+    control = [line.strip() for line in control]
     measured = [line.split()[2] for line in control if line.startswith("meas ")]
-    assert measured == ["vddc_level", "fb_aligned", "supply_current"]
+    ripple = [f"ripple_{window}_{part}" for window in ("before", "last")
+              for part in ("vcos", "vsin", "cos", "sin", "tcos", "tsin", "first", "second")]
+    assert measured == ["vddc_level", "free_first", "free_last", "fb_aligned", "ref_edge", "fb_edge", *ripple,
+                        "supply_current"]
     for name in measured:
         preset = control.index(next(line for line in control if line.startswith(f"let {name} =")))
         meas = control.index(next(line for line in control if line.startswith(f"meas tran {name} ")))
         check = next(line for line in control[meas:] if line.startswith("if "))
         assert preset < meas
         assert name in check
+
+
+# SETTLING CHECKS
+
+def test_checks_cover_the_run_after_the_undershoot():
+    cycles = loop.check_cycles()
+    assert cycles[0] == loop.FIRST_CHECK
+    assert np.all(np.diff(cycles) == 1)
+    last = loop.check_time(ALIGNED, cycles[-1])
+    assert last <= ALIGNED + PUMP_DELAY + SETTLE < last + REF_PERIOD
+    assert loop.check_time(loop.idle_corners()[-1], cycles[-1]) < loop.run_length()
+
+
+def test_run_must_end_at_a_check():
+    end = loop.check_time(ALIGNED, 70)
+    loop.check_end(end, end, ALIGNED)
+    with pytest.raises(LoopError, match="no settling check"):
+        loop.check_end(end + REF_PERIOD / 2, end + REF_PERIOD / 2, ALIGNED)
+    with pytest.raises(LoopError, match="the deck at"):
+        loop.check_end(end, end + REF_PERIOD, ALIGNED)
+    with pytest.raises(LoopError, match="no settling check"):
+        early = loop.check_time(ALIGNED, loop.FIRST_CHECK - 1)
+        loop.check_end(early, early, ALIGNED)
+
+
+def edge_pwl(edges, vdd=VDD):
+    points = ["0 0"]
+    for edge in edges:
+        start = edge - RISE / 2
+        points += [f"{start:.12e} 0", f"{start + RISE:.12e} {vdd}", f"{start + REF_PERIOD / 2:.12e} {vdd}",
+                   f"{start + REF_PERIOD / 2 + RISE:.12e} 0"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def ripple_amplitude(cycle, tail):
+    """45 MHz amplitude of the test vctrl over the window ending at a check, as spur.harmonic_on_line reads it."""
+    stop = loop.check_time(ALIGNED, cycle)
+    t = np.linspace(stop - 2 * WINDOW_SPAN, stop, 40001)
+    v = sample_vctrl(t, tail)
+    return loop.ripple_phasor(t, v, stop - 2 * WINDOW_SPAN), loop.ripple_phasor(t, v, stop - WINDOW_SPAN)
+
+
+WINDOW_SPAN = loop.WINDOW * REF_PERIOD
+RIPPLE_TAU = 0.3e-6
+
+
+def sample_vctrl(t, tail):
+    return 0.8 + 2e3 * (t - ALIGNED) + (60e-6 + tail * np.exp(-(t - ALIGNED) / RIPPLE_TAU)) * np.sin(2 * np.pi * 45e6 * t + 0.7)
+
+
+@pytest.mark.parametrize("decay, tail", [(14.0, 0.0), (60.0, 0.0), (14.0, 20e-3)])
+def test_deck_stops_at_the_first_settled_window(tmp_path, decay, tail):
+    cycles = np.arange(1, 131)
+    ref = ALIGNED - PHASE_STEP + RISE / 2 + cycles * REF_PERIOD
+    offsets = 21e-12 + 400e-12 * np.exp(-cycles / decay)
+    vctrl = (f"0.8 + 2e3 * (time - {ALIGNED:.6e}) + (60e-6 + {tail} * exp(-(time - {ALIGNED:.6e}) / {RIPPLE_TAU}))"
+             f" * sin({2 * np.pi * 45e6:.9e} * time + 0.7)")
+    deck = ["settling checks", f"Vref ref 0 {edge_pwl(ref)}", f"Vfb fb 0 {edge_pwl(ref + offsets)}",
+            "Rref ref 0 1k", "Rfb fb 0 1k", f"Bvctrl xdut.vctrl 0 V = {vctrl}", "Rvctrl xdut.vctrl 0 1k",
+            *loop.spur_probe_lines(), ".control", "set num_threads=1", "set numdgt=10",
+            f"save v(ref) v(fb) v(xdut.vctrl) {' '.join(name for name in loop.saved_vectors() if 'probe' in name)}",
+            "stop when time=100n",
+            f"tran 20p {ref[-1]:.6e} 0 50p", f"let fb_aligned = {ALIGNED:.9e}", f"let fb_threshold = {VDD / 2}",
+            *loop.settling_lines(VDD), "print run_end", ".endc", ".end"]
+    (tmp_path / "checks.sp").write_text("\n".join(deck) + "\n")
+    done = ngspice.run(tmp_path / "checks.sp", tmp_path)
+
+    drifts = {cycle: np.mean(offsets[cycle - 10:cycle]) - np.mean(offsets[cycle - 20:cycle - 10])
+              for cycle in loop.check_cycles()}
+    passed = []
+    for cycle, drift in drifts.items():
+        if abs(drift) < loop.STOP_DRIFT:
+            before, last = ripple_amplitude(cycle, tail)
+            if abs(last - before) < loop.SPUR_SETTLED * abs(last):
+                passed.append(cycle)
+                break
+    expected = passed[0] if passed else loop.check_cycles()[-1]
+    assert (decay == 14.0) == bool(passed)
+    assert ngspice.value(done.log, "run_end") == pytest.approx(loop.check_time(ALIGNED, expected), abs=1e-12)
+    assert ngspice.value(done.log, "check_drift") == pytest.approx(drifts[expected], abs=0.15e-12)
+    if not passed:
+        return
+    before, last = ripple_amplitude(expected, tail)
+    assert ngspice.value(done.log, "ripple_last") == pytest.approx(abs(last), rel=0.01)
+    assert ngspice.value(done.log, "ripple_before") == pytest.approx(abs(before), rel=0.01)
+    assert ngspice.value(done.log, "ripple_move") == pytest.approx(abs(last - before), rel=0.02, abs=0.2e-6)
+    if tail:
+        phase_only = next(cycle for cycle, drift in drifts.items() if abs(drift) < loop.STOP_DRIFT)
+        assert expected > phase_only + 5
 
 
 def test_failed_check_stops_ngspice(tmp_path):
@@ -193,7 +286,7 @@ def linear_params(gain=80e6, lag=26.5e-9, fast=0.8):
     return Params(bands=bands, vco_lag_s=lag, vco_fast_ratio=fast)
 
 
-def locked_vctrl(ripple, drift=0.0, level=0.85, cycles=14):
+def locked_vctrl(ripple, drift=0.0, level=0.85, cycles=24):
     t = np.arange(0.0, cycles * REF_PERIOD, 13.9e-12)
     tank = 0.08 * np.sin(2 * np.pi * 2.88e9 * t + 0.2)
     return t, level + ripple * np.cos(2 * np.pi * t / REF_PERIOD + 1.1) + drift * t / REF_PERIOD + tank
@@ -220,6 +313,22 @@ def test_locked_spur_follows_the_gain_and_the_lag():
     doubled = loop.locked_spur(t, v, t[-1], linear_params(gain=160e6), 2)["spur_vco_dbc"]
     assert doubled - base == pytest.approx(6.02, abs=0.01)
     assert loop.locked_spur(t, v, t[-1], linear_params(lag=0.0), 2)["spur_vco_dbc"] > base + 1.5
+
+
+def test_locked_spur_needs_a_settled_ripple():
+    t, v = locked_vctrl(100e-6)
+    v += 60e-6 * np.exp(-t / 0.2e-6) * np.cos(2 * np.pi * t / REF_PERIOD + 1.1)
+    assert loop.locked_spur(t, v, t[-1], linear_params(), 2)["spur_settle_pct"] > 100 * loop.SPUR_SETTLED
+
+    # A part in quadrature that falls from 50 to 30 uV moves the amplitude by 6.6 % and the phasor by 18 %
+    t, v = locked_vctrl(100e-6)
+    fall = 10 * REF_PERIOD / np.log(5 / 3)
+    v += 50e-6 * np.exp(-(t - (t[-1] - 20 * REF_PERIOD)) / fall) * np.sin(2 * np.pi * t / REF_PERIOD + 1.1)
+    figures = loop.locked_spur(t, v, t[-1], linear_params(), 2)
+    assert figures["spur_ripple_uv"] == pytest.approx(np.hypot(100, 30), rel=0.02)
+    assert figures["spur_settle_pct"] > 100 * loop.SPUR_SETTLED
+    t, v = locked_vctrl(100e-6, drift=3e-6)
+    assert abs(loop.locked_spur(t, v, t[-1], linear_params(), 2)["spur_settle_pct"]) < 0.5
 
 
 def test_locked_spur_needs_the_curve_around_vctrl_and_a_clean_record():
