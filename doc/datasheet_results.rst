@@ -1,9 +1,9 @@
 .. Generated file, do not edit.
-.. Made by: python3 doc/datasheet_tables.py /work/ci/main/build/signoff/sampling_clock/report.json /work/ci/main/build/signoff/ilfd/report.json --run 'clean-clone sign-off of dd1ebb4'
-.. From the clean-clone sign-off of dd1ebb4.
+.. Made by: python3 doc/datasheet_tables.py /work/ci/main/build/signoff/sampling_clock/report.json /work/ci/main/build/signoff/ilfd/report.json --run 'clean-clone sign-off of e0e1c05'
+.. From the clean-clone sign-off of e0e1c05.
 
-Every figure in these tables comes from the clean-clone sign-off of dd1ebb4 (``sampling_clock`` ended SIGNOFF PASS, ``ilfd`` ended SIGNOFF PASS).
-31 of 31 rows are met.
+Every figure in these tables comes from the clean-clone sign-off of e0e1c05 (``sampling_clock`` ended SIGNOFF PASS, ``ilfd`` ended SIGNOFF PASS).
+34 of 34 rows are met.
 A blank cell is a corner at which the specification does not judge the row. A figure marked "printed, not taken" is one the bench printed at a corner whose run passed, in a row that took no value because another corner failed.
 
 .. list-table::
@@ -54,16 +54,16 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - met (stretch)
    * - ``spur``
      - at most -40 dBc
-     - -71.88
-     - -69.7
-     - -71.17
+     - -71.76
+     - -69.74
+     - -71.09
      - schematic, ILFD extracted (``pump``)
      - met
    * - ``spur_stretch`` (stretch)
      - at most -45 dBc
-     - -71.88
-     - -69.7
-     - -71.17
+     - -71.76
+     - -69.74
+     - -71.09
      - schematic, ILFD extracted (``pump``)
      - met (stretch)
    * - ``supply_dj``
@@ -75,28 +75,28 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - met
    * - ``quadrature``
      - at most 3 deg, 16 samples
-     - 2.425 worst (sample 1), 32 of 16 from 0.281 to 2.425
+     - 2.427 worst (ss sample 1), 32 of 32 from 0.2815 to 2.427
      -
      -
      - schematic, ILFD extracted (``ilfd``)
      - met
    * - ``quadrature_corners``
      - at most 3 deg
-     - 0.075
-     - 0.1191
+     - 0.0733
+     - 0.1268
      - 0.0225
      - schematic, ILFD extracted (``ilfd``)
      - met
    * - ``duty``
      - at most 2 %
-     - 0.3144
-     - 0.4797
-     - 0.5239
+     - 0.3157
+     - 0.4841
+     - 0.5242
      - schematic, ILFD extracted (``ilfd``)
      - met
    * - ``duty_mismatch``
      - at most 2 %, 16 samples
-     - 1.192 worst (sample 1), 32 of 16 from 0.3667 to 1.192
+     - 1.196 worst (ss sample 1), 32 of 32 from 0.3675 to 1.196
      -
      -
      - schematic, ILFD extracted (``ilfd``)
@@ -124,23 +124,23 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - met
    * - ``lock_typical``
      - at most 50 ps
-     - 21.26
+     - 21.27
      -
      -
      - schematic, ILFD extracted (``loop``)
      - met
    * - ``lock_corners``
      - at most 50 ps
-     - 21.26
-     - 17.01
-     - 18.47
+     - 21.27
+     - 20.75
+     - 18.22
      - schematic, ILFD extracted (``loop``)
      - met
    * - ``model_agreement``
      - at most 20 %
-     - 5.986
-     - 11.92
-     - 5.713
+     - 4.928
+     - 6.137
+     - 4.718
      - schematic, ILFD extracted (``loop``)
      - met
    * - ``power``
@@ -208,7 +208,7 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - met
    * - ``trim_reach_mismatch`` (project)
      - 1 to 14 code, 16 samples
-     - 9 worst (sample 1), 16 of 16 from 6 to 9
+     - 9 worst (tt sample 1), 16 of 16 from 6 to 9
      -
      -
      - schematic, ILFD extracted (``ilfd``)
@@ -222,16 +222,37 @@ A blank cell is a corner at which the specification does not judge the row. A fi
      - met
    * - ``phase_window_skew`` (project)
      - -50 to 50 ps, 16 samples
-     - -21.6 worst (sample 16), 16 of 16 from -21.6 to -0.561
+     - -21.6 worst (tt sample 16), 16 of 16 from -21.6 to -0.561
      -
      -
      - schematic (``window``)
+     - met
+   * - ``filter_zero`` (project)
+     - 230 to 530 kHz
+     - 346.6
+     - 267.9
+     - 463
+     - schematic (``lpf``)
+     - met
+   * - ``filter_pole`` (project)
+     - 45 to 105 MHz
+     - 67.52
+     - 52.09
+     - 90.26
+     - schematic (``lpf``)
      - met
    * - ``ilfd_drawn_quadrature``
      - at most 3 deg
      - 0.08618
      - 0.08359
      - 0.1102
+     - extracted (``ilfd_core``)
+     - met
+   * - ``ilfd_drawn_lock`` (project)
+     - at least 1 flag
+     - 1
+     - 1
+     - 1
      - extracted (``ilfd_core``)
      - met
 
@@ -257,16 +278,16 @@ The drawn ILFD, from the same run:
      - 40 devices and 10 ports match
      - ``ilfd``
    * - margin of ``quadrature``
-     - 0.5748 deg (2.425 at ss sample 1 against at most 3 deg, 16 samples)
+     - 0.5727 deg (2.427 at ss sample 1 against at most 3 deg, 16 samples)
      - schematic, ILFD extracted (``ilfd``)
    * - margin of ``quadrature_corners``
-     - 2.881 deg (0.1191 at ss against at most 3 deg)
+     - 2.873 deg (0.1268 at ss against at most 3 deg)
      - schematic, ILFD extracted (``ilfd``)
    * - margin of ``duty``
-     - 1.476 % (0.5239 at ff against at most 2 %)
+     - 1.476 % (0.5242 at ff against at most 2 %)
      - schematic, ILFD extracted (``ilfd``)
    * - margin of ``duty_mismatch``
-     - 0.8083 % (1.192 at ss sample 1 against at most 2 %, 16 samples)
+     - 0.8042 % (1.196 at ss sample 1 against at most 2 %, 16 samples)
      - schematic, ILFD extracted (``ilfd``)
    * - margin of ``ilfd_drawn_quadrature``
      - 2.89 deg (0.1102 at ff against at most 3 deg)

@@ -19,10 +19,10 @@ gate, and only the last inverter of each output chain sits on VDD.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of dd1ebb4 on 2026-12-22, with `../shared`
+Every figure below comes from one run of `.ci/run` on a clean clone of e0e1c05 on 2026-12-22, with `../shared`
 read-only beside it, an empty `HOME` and `CI=true`: `signoff run signoff/sampling_clock.toml` and `signoff run
-signoff/ilfd.toml`, both `SIGNOFF PASS` (28 of 28 rows and 3 of 3 faults, and 6 of 6 checks with the `injection_width`
-fault caught), 430 tests. The ILFD is simulated from the extraction of its layout (Magic, capacitance only) and every
+signoff/ilfd.toml`, both `SIGNOFF PASS` (30 of 30 rows and 2 of 2 faults, and 6 of 6 checks with 3 of 3 rows and the
+`injection_width` and `ilfd_stage_swap` faults caught), 489 tests. The ILFD is simulated from the extraction of its layout (Magic, capacitance only) and every
 other block from its schematic. Rows marked "model" come from the edge-by-edge model (`sampling_clock/model.py`)
 fitted to transistor block runs at the same corner, and the jitter is an estimate. Corners: tt (1.8 V, 27 C), ss
 (1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Figures not met, and the misses found at the
@@ -35,71 +35,81 @@ crossings (`doc/crossings.rst`), are listed with their reasons in `signoff/pendi
 | `vco_high` | at least 1.47 GHz | 1.557 | 1.499 | 1.618 | vco | met |
 | `vco_overlap` | at least 0 MHz | 27.6 | 22.0 | 33.7 | vco | met |
 | `jitter` | at most 1.5 ps rms | 0.87 (estimate) | | | model | met |
-| `spur` | at most -40 dBc | -71.9 | -69.7 | -71.2 | pump | met (balanced on C1, worst of four tank phases at tt) |
-| `supply_dj` | at most 10 ps pp | 4.67 | 8.54 | 3.50 | model | met (before the output-chain resize: 4.71, 8.58, 3.54 in the run of 3aff80a) |
-| `quadrature_corners` | at most 3 deg | 0.075 | 0.119 | 0.023 | ilfd | met |
-| `quadrature` | at most 3 deg, 16 samples at tt and ss | 2.04 worst | 2.43 worst | | ilfd | met; the aim of 2.0 at tt is missed by 0.04 (`outbuf_quadrature_tt` in `signoff/pending`) |
-| `duty` | at most 2 % | 0.31 | 0.48 | 0.52 | ilfd | met |
-| `duty_mismatch` | at most 2 %, 16 samples at tt and ss | 0.81 worst | 1.19 worst | | ilfd | met |
+| `spur` | at most -40 dBc | -71.8 | -69.7 | -71.1 | pump | met (balanced on C1, worst of four tank phases at tt) |
+| `supply_dj` | at most 10 ps pp | 4.67 | 8.54 | 3.50 | model | met |
+| `quadrature_corners` | at most 3 deg | 0.073 | 0.127 | 0.023 | ilfd | met |
+| `quadrature` | at most 3 deg, 16 samples at tt and ss | 2.03 worst | 2.43 worst | | ilfd | met; the aim of 2.0 at tt is missed by 0.03 (`outbuf_quadrature_tt` in `signoff/pending`) |
+| `duty` | at most 2 % | 0.32 | 0.48 | 0.52 | ilfd | met |
+| `duty_mismatch` | at most 2 %, 16 samples at tt and ss | 0.81 worst | 1.20 worst | | ilfd | met |
 | `lock_time` | at most 40 us | 35.9 | 38.1 | 35.6 | model | met, **thin at ss: 1.9 us (under a tenth of the limit) to spare** |
 | `bandwidth` | 1 to 3 MHz | 1.19 | 1.13 | 1.14 | model | met (each segment of the lock range with its own varactor capacitance) |
 | `phase_margin` | at least 50 deg | 56.2 | 57.2 | 53.9 | model | met (worst gain of the lock range, varactor lag and capacitance included) |
 | `lock_typical` | at most 50 ps | 21.3 | | | loop | met |
-| `lock_corners` | at most 50 ps | 21.3 | 17.0 | 18.5 | loop | met |
-| `model_agreement` | at most 20 % | 6.0 | 11.9 | 5.7 | loop | met |
-| `power` | at most 36 mW | 15.13 | (13.32) | (16.95) | loop | met (the row is at tt; 14.79 before the output-chain resize, run of 3aff80a) |
+| `lock_corners` | at most 50 ps | 21.3 | 20.8 | 18.2 | loop | met |
+| `model_agreement` | at most 20 % | 4.9 | 6.1 | 4.7 | loop | met (the model starts from the same held `vctrl` as the transistor run) |
+| `power` | at most 36 mW | 15.13 | (13.32) | (16.95) | loop | met (the row is at tt) |
 | `logic_bench`, `logic_cases` | 0 failures, at least 6 cases | 0 of 32 | | | logic | met (RTL around the model) |
 | `logic_setup`, `logic_hold`, `logic_route` | at least 0 ns, at least 0 ns, no violation | 1.264 ns, 0.161 ns, 0 | | | flow | met (stock OpenROAD flow on sky130hd, slow and fast corners in one run with a 5 % derate) |
 | `ilfd_drawn_quadrature` (`signoff/ilfd.toml`) | at most 3 deg | 0.086 | 0.084 | 0.110 | ilfd_core | met (extracted ILFD alone) |
-| `ilfd_drawn_lock` (`signoff/ilfd.toml`, project) | locked (1) | 1 | 1 | 1 | ilfd_core | met (extracted ILFD alone; from `signoff sim`, not yet in a clean-clone run) |
+| `ilfd_drawn_lock` (`signoff/ilfd.toml`, project) | locked (1) | 1 | 1 | 1 | ilfd_core | met (extracted ILFD alone) |
 | `vco_start` (project) | at most 1.4 us | 0.243 | 0.243 | 0.249 | vco | met |
+| `filter_zero` (project) | 230 to 530 kHz | 346.6 | 267.9 | 463.0 | lpf | met (filter alone; the `filter_resistor` fault is judged here) |
+| `filter_pole` (project) | 45 to 105 MHz | 67.5 | 52.1 | 90.3 | lpf | met (filter alone, with its own MIM only) |
 | `trim_direction` (project) | at least 1 MHz | 30.6 | 22.6 | 40.5 | ilfd | met |
 | `trim_reach` (project) | codes 1 to 14 | 7 | 11 | 3 | ilfd | met |
 | `trim_reach_mismatch` (project) | codes 1 to 14, 16 samples | 6 to 9 | | | ilfd | met |
 | `phase_window_delay` (project) | 0.7 to 1.4 ns | 1.009 | 1.261 | 0.796 | window | met |
 | `phase_window_skew` (project) | -50 to 50 ps, 16 samples | -21.6 worst | | | window | met |
 
-The loop bench also reads the reference spur from its own locked `vctrl` over the judged window: -86.7 / -74.2 /
--86.8 dBc at 1.44 GHz and 6 dB lower at the outputs (tt / ss / ff). By hand, 35 ps of static offset landing as one
+The loop bench also reads the reference spur from its own locked `vctrl` over the judged window: -86.6 / -77.7 /
+-89.5 dBc at 1.44 GHz and 6 dB lower at the outputs (tt / ss / ff). Only the tt figure has settled: its 45 MHz
+phasor moved 8.3 % over the last window, against 21.5 % at ss and 19.1 % at ff, where the run reached its
+2.8 us end unsettled at ss, and at ff the in-run check passed on one window while the table reads a 19.1 % move (`loop_locked_spur` in `signoff/pending`,
+`doc/design_notes/loop-settled-end.md`). The -74.2 dBc that the fixed-length bench printed at ss in the run of dd1ebb4
+had not settled either. By hand, 35 ps of static offset landing as one
 impulse a cycle gives -56 dBc at 1.44 GHz, and -75 to -77 dBc if the overlap charge cancels it 0.3 to 0.4 ns later.
 
 Risks: `lock_time` at ss keeps 1.9 us of its 40 (model), under a tenth of the limit. `quadrature` at ss keeps 0.57
 degrees of 3, judged on 16 samples for a part made by the million. The pump dummy still misses its 20 mV on 20 ns
-pulses (`cp_dummy_tracking`).
+pulses (`cp_dummy_tracking`). The tuning range's edges keep less than a tenth of their limits: `vco_high` reads
+1.499 GHz at ss against at least 1.47 (29 MHz, 2 % of the limit) and `vco_low` 1.334 GHz at ff against at most 1.41
+(76 MHz, 5 %), on the schematic VCO.
 
-The cost of this run, and each bench's share, are under "Sign-off cost" below. The "Other figures" table that
-follows is from the clean-clone run of 3aff80a, before the output-chain resize and the pump and model changes, and
-is not yet redrawn from the run of dd1ebb4.
-
-Other figures that the same benches print:
+The cost of this run, and each bench's share, are under "Sign-off cost" below. Other figures that the same benches
+print, from the same run:
 
 | figure | tt | ss | ff | note |
 |---|---|---|---|---|
-| VCO gain at the lock point, MHz/V (vco bench, held `vctrl`) | 83.7 | 72.8 | 85.9 | plan 80 +-20 % |
-| lock band and `vctrl` for 1.44 GHz | 2, 0.857 V | 1, 1.105 V | 4, 0.899 V | inside 0.6 to 1.2 V |
-| varactor capacitance on `vctrl`, pF | 2.71 | 2.07 | 2.60 | inversion-mode slices; the model's C2 adds the 0.3 pF MIM and the pump |
-| varactor lag pole and zero, MHz (model fit) | 6.00, 6.92 | 4.24, 4.67 | 7.82, 9.18 | gate networks of the slices |
-| margin and bandwidth at the lock point's own gain (model) | 56.2 deg, 1.46 MHz | 59.7 deg, 1.32 MHz | 55.4 deg, 1.53 MHz | printed beside the judged figures |
-| bandwidth at the lowest and highest gain of the lock range, MHz (model) | 1.21, 1.54 | 1.16, 1.47 | 1.17, 1.59 | |
+| VCO gain at the lock point, MHz/V (vco bench, held `vctrl`) | 83.6 | 72.5 | 85.9 | plan 80 +-20 % |
+| lock band and `vctrl` for 1.44 GHz | 2, 0.858 V | 1, 1.106 V | 4, 0.901 V | inside 0.6 to 1.2 V |
+| varactor capacitance on `vctrl`, pF | 2.68 | 2.06 | 2.58 | inversion-mode slices; the model's C2 adds the 0.3 pF MIM and the pump |
+| varactor lag pole and zero, MHz (model fit) | 5.93, 6.84 | 4.29, 4.73 | 7.82, 9.17 | gate networks of the slices |
+| margin and bandwidth at the lock point's own gain (model) | 56.2 deg, 1.47 MHz | 59.7 deg, 1.32 MHz | 55.4 deg, 1.53 MHz | printed beside the judged figures |
+| bandwidth at the lowest and highest gain of the lock range, MHz (model) | 1.19, 1.56 | 1.13, 1.46 | 1.14, 1.60 | |
 | lock range in `vctrl`, V (model) | 0.68 to 1.10 | 0.66 to 1.14 | 0.70 to 1.06 | half a band step either side at the preset |
-| offset pickup 20 to 60 ns after a `vctrl` step, % | 0.87 | 0.73 | 0.61 | under 2 |
-| pushing, MHz/V | -7.3 | -18.0 | -7.8 | plan under 15 |
-| ILFD lock range, input GHz | below 0.4 to 2.409 | below 0.4 to 2.040 | below 0.4 to 2.777 | at least 0.84 to 2.04; the high search tries 2.04 first |
-| ring free-running, codes 0 and 15, MHz | 409, 1014 | 325, 819 | 518, 1258 | a higher code is faster |
+| offset pickup after a `vctrl` step, % | 0.86 | 0.71 | 0.60 | under 2; the offsets' drift fitted out (`doc/design_notes/vco-lock-run-pause.md`) |
+| pushing, MHz/V | -7.4 | -18.0 | -7.9 | plan under 15 |
+| ILFD lock range, input GHz | below 0.4 to 2.409 | below 0.4 to 2.040 | below 0.4 to 2.704 | at least 0.84 to 2.04; the high search tries 2.04 first |
+| ring free-running, codes 0 and 15, MHz | 447, 1012 | 355, 814 | 568, 1263 | a higher code is faster |
 | Icp R relative to nominal (model) | 1.020 | 1.008 | 1.017 | within +-10 % of 500 uA and 7.5 kohm |
-| supply DJ, VCO term and edge term, ps pp (model) | 3.03, 1.67 | 6.43, 2.15 | 2.11, 1.43 | 18 mV pp at 10 MHz on VDD |
+| supply DJ, VCO term and edge term, ps pp (model) | 3.04, 1.63 | 6.43, 2.10 | 2.12, 1.39 | 18 mV pp at 10 MHz on VDD |
 | pump UP and DN current at lock, uA (pump bench) | 512, 510 | 440, 438 | 602, 601 | |
-| pump bench static offset, ps, and `vctrl` drift, uV a cycle | 35.6, -3.07 | 36.0, -2.12 | 37.4, 7.15 | the bench fails at 10 uV a cycle or more |
-| loop `ngspice_minutes` | 52.0 | 48.8 | 52.5 | under 30 is the single-run form; see below |
-| loop `lock_drift_ps` | 0.00 | 2.04 | 0.02 | at most 5 |
-| loop outputs over the judged window: quadrature error, deg, and duty error, % | 0.13, 0.34 | 0.26, 0.86 | 0.10, 0.85 | |
+| pump bench static offset, ps, and C1 drift, uV a cycle | 33.8, 3.0 | 35.9, 5.4 | 38.7, 6.4 | the bench fails at 10 uV a cycle of C1 drift or more |
+| loop ngspice CPU-minutes, and time from `loop_en` to the end of the run, us | 14.4, 2.50 | 14.7, 2.79 | 12.9, 2.01 | the run ends at its first settled check, 2.8 us at most |
+| loop `lock_drift_ps` | 0.13 | 0.70 | 0.03 | at most 5 |
+| loop outputs over the judged window: quadrature error, deg, and duty error, % | 0.12, 0.30 | 0.22, 0.44 | 0.13, 0.51 | |
 
-The transistor loop starts from its preset codes with `vctrl` at the pump's preset and a 1 ns reference phase
-step, in one ngspice run: the reference and `loop_en` are drawn at the first feedback edge after a 360 ns start.
-The PFD is held in reset until `loop_en` rises. The loop is judged over the last 10 reference cycles of the 2.8 us
-after `loop_en`, once the mean phase error moves less than 5 ps from one 10-cycle window to the next. The loop
-bench then fits the model at the same corner, with the varactor lag, starts it in the same state, and compares the
-phase error cycle by cycle (`model_phase.txt` in the run folder).
+The transistor loop starts from its preset codes with a 1 ns reference phase step, in one ngspice run. While
+`loop_en` is low, the testbench holds `vpreset` and C1 through 100 ohm near the corner's own lock point: the VCO
+starts with the hold at 0.9 V, the free-running feedback period after 270 ns gives its frequency error, and at 360 ns
+the hold moves once by that error over 80 MHz/V. The reference and `loop_en` are drawn at the first feedback edge
+after 430 ns, and the holds let go as `loop_en` rises (`doc/design_notes/loop-held-start.md`). The transistor run
+therefore no longer shows acquisition from the pump's preset, which the model judges in `lock_time`. From the 50th
+reference cycle the run checks itself once a cycle and ends at the first check where the mean phase error moves
+less than 5 ps from one 10-cycle window to the next and the 45 MHz phasor of `vctrl` less than 10 %, or 2.8 us
+after `loop_en` at the latest (`doc/design_notes/loop-settled-end.md`). The loop is judged over the last 10
+reference cycles. The loop bench then fits the model at the same corner, with the varactor lag, starts it from the
+same held `vctrl`, and compares the phase error cycle by cycle (`model_phase.txt` in the run folder).
 
 The model judges `phase_margin` and `bandwidth` over the whole lock range that calibration can leave, not at one
 lock point, and `lock_time` at the worst of 8 starting phases of `loop_en` over a feedback period
@@ -136,34 +146,43 @@ of the logic bench in Icarus with the kit's cell models (`doc/pll_ctrl.rst`).
 
 ## Sign-off cost
 
-The clean-clone run of dd1ebb4 took 39.1 min and 188.6 CPU-minutes together on 8 cores, as `.ci/run` printed them
-(38.6 min and 187.3 CPU-minutes for `sampling_clock.toml`, 0.5 min and 1.4 for `ilfd.toml`). The yardstick
-(`../shared/yardstick/run`) on the idle machine after it read 57.2, 55.8 and 50.2 s, so the cost is 225
-yardsticks by the smallest. The bar for this design is 5 % over the 195 yardsticks of the clean-clone run of
-70816a2, plus about 18 for the 16 mismatch samples at ss that the `quadrature` and `duty_mismatch` rows now take,
-about 223 in all. The run is about 1 % over it, inside the yardstick's own spread but not under the bar
-(`signoff_cost` in `signoff/pending`). The bar of 120 yardsticks for the whole sign-off is not yet worked on.
+The clean-clone run of e0e1c05 took 28.5 min and 150.9 CPU-minutes together on 8 cores, as `.ci/run` printed them
+(26.9 min and 146.4 CPU-minutes for `sampling_clock.toml`, 1.6 min and 4.5 for `ilfd.toml`). The yardstick
+(`../shared/yardstick/run`) read 56.4, 63.0 and 68.7 s in three runs right after it, so the cost is **161
+yardsticks** by the smallest (the same machine read 52.9 s idle before the day's work, which would give 171). The
+clean-clone run of dd1ebb4 cost 225 yardsticks. The bar of 120 for the whole sign-off, and of 12 for any one bench
+run, is not met: the loop bench takes 15 to 17 yardsticks a corner (`signoff_cost` in `signoff/pending`,
+`doc/design_notes/signoff-cost.md`).
 
-Each bench's share of that run, as the time span of its run folders in minutes. Each ngspice run is
+Each bench's share of the run of e0e1c05, as the time span of its run folders in minutes. Each ngspice run is
 single-threaded, so this is close to its CPU time, except for the flow, which runs on two threads. Yardsticks are
-minutes times 60 over 50.2 s.
+minutes times 60 over 56.4 s. Every bench shares the 8 cores with seven others, so each reads about 20 % more CPU
+time here than alone on an idle machine.
 
 | bench | tt | ss | ff | samples | total, min | yardsticks |
 |---|---|---|---|---|---|---|
-| loop | 17.2 | 17.5 | 18.6 | | 53.3 | 63.7 |
-| vco | 11.6 | 11.3 | 12.4 | | 35.3 | 42.2 |
-| ilfd | 3.3 | 3.3 | 3.9 | 16 x 0.87 at tt, 16 x 0.77 at ss | 36.8 | 44.0 |
-| model | 6.0 | 4.2 | 4.9 | | 15.1 | 18.0 |
-| pump | 5.0 | 5.0 | 4.9 | | 14.9 | 17.8 |
-| flow (wall, two threads) | 6.5 | | | | 6.5 | 7.8 (wall) |
-| window | 0.1 | 0.1 | 0.1 | 16 x 0.1 at tt | 1.9 | 2.3 |
-| logic | 1.1 | | | | 1.1 | 1.3 |
-| ilfd_core | 0.4 | 0.4 | 0.4 | | 1.2 | 1.4 |
-| fault `filter_resistor` (model bench at three corners) | | | | | 13.7 | 16.4 |
-| fault `ilfd_stage_swap` (ilfd bench at three corners) | | | | | 5.6 | 6.7 |
-| fault `band_search` | | | | | 0.7 | 0.8 |
+| loop | 15.8 | 16.1 | 14.7 | | 46.6 | 49.6 |
+| vco | 9.9 | 9.6 | 10.3 | | 29.8 | 31.7 |
+| ilfd | 3.1 | 2.6 | 3.4 | 16 x 0.69 at tt, 16 x 0.70 at ss | 31.2 | 33.2 |
+| model | 5.6 | 4.5 | 4.6 | | 14.7 | 15.6 |
+| pump | 4.1 | 4.2 | 4.3 | | 12.7 | 13.5 |
+| flow (wall, two threads) | 5.9 | | | | 5.9 | 6.3 (wall) |
+| window | 0.1 | 0.1 | 0.1 | 16 x 0.09 at tt | 1.7 | 1.8 |
+| logic | 1.1 | | | | 1.1 | 1.2 |
+| lpf | 0.01 | 0.02 | 0.01 | | 0.04 | 0.04 |
+| ilfd_core (`signoff/ilfd.toml`) | 0.5 | 0.4 | 0.5 | | 1.4 | 1.5 |
+| fault `filter_resistor` (lpf bench at three corners) | | | | | 0.02 | 0.02 |
+| fault `ilfd_stage_swap` (ilfd_core bench at three corners, `signoff/ilfd.toml`) | | | | | 1.1 | 1.1 |
+| fault `band_search` | | | | | 0.8 | 0.9 |
+| fault `injection_width` (`signoff/ilfd.toml`, LVS) | | | | | 0.07 | 0.1 |
 
-The longest single run is the loop at ff, 18.6 minutes or 22 yardsticks.
+The longest single run is the loop at ss, 16.1 minutes or 17.1 yardsticks, and the vco bench takes 10.3 minutes
+(10.9 yardsticks) at ff. Against the run of dd1ebb4, the two faults moved to their shortest benches saved about 18
+CPU-minutes, and the vco lock run's earlier step, the ilfd deck's shorter VCO drive, and the model, pump and flow cuts
+about 14 more. The loop bench read 6.7 CPU-minutes less, but its own time points fell by only about 7 % at tt
+(223.5 k against 241.0 k); the rest is the lighter load of a shorter sign-off. Its held start and settled end saved
+little, because the locked spur on `vctrl` takes as long to settle as the slew from the preset did
+(`doc/design_notes/loop-settled-end.md`).
 
 ## Running it
 
@@ -177,7 +196,7 @@ On a fresh machine, two commands do all the set-up:
 
 | command | what it does |
 |---|---|
-| `make loop` | installs the Python packages, netlists the schematics, draws and extracts the ILFD, and runs the main job: the whole transistor PLL at the typical corner with the drawn ILFD's extraction, from preset codes with a 1 ns reference phase step, printing the simulated time every minute (about 35 minutes here) |
+| `make loop` | installs the Python packages, netlists the schematics, draws and extracts the ILFD, and runs the main job: the whole transistor PLL at the typical corner with the drawn ILFD's extraction, from preset codes with the filter held near its lock point and a 1 ns reference phase step, printing the simulated time every minute (about 35 minutes here) |
 | `make check` | the tests that CI runs (`.ci/run` calls it): measurement tests, then `signoff run` of `signoff/sampling_clock.toml` (every block, at every corner) and of `signoff/ilfd.toml` (the drawn ILFD: DRC, LVS, extraction and its own bench), the wall and CPU time of each and of both together, then the pending list |
 
 Other targets: `make netlists`, `make layout` (the ILFD's layout, `build/layout/ilfd.mag`), `make test`, `make logic` (the logic bench alone), `make flow` (the logic through the stock OpenROAD flow, `doc/pll_ctrl.rst`), `make power` (supply power of each block in the locked loop at tt), `make crossings` (each block's shortest bench at the crossings, recorded in `doc/crossings.rst`; not part of CI), `make swaps` (the loop with the blocks swapped from behavioural to

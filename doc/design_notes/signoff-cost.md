@@ -321,3 +321,51 @@ The hold differences are read from the `meas` lines of each `run.log`. The after
 Every figure except `offset_pickup_pct` stayed within 0.4 %. The pickup moved by 1 to 2 %, which is more than its printed resolution. Its worst offset is `vvar2` at every corner. At the 0.8 us pause `vvar2` still drifts by 0.043 to 0.070 % of the step over the 60 ns between the windows, so without the correction the pickup reads 1.0064, 0.8946 and 0.7120 % at tt, ss and ff (5 to 6 % high). With the correction it reads below main, because the reading of main at 1.6 us also carries a drift of its own. The same candidate with the first pause held at 1.6 us (`corr16_tt`, `corr16_ss`, `corr16_ff`) reads 0.9492, 0.8281 and 0.6735 %, 0.69, 1.74 and 0.28 % below main, with `kvco_mhz_per_v` and `lock_vctrl_v` the same to every digit and every other figure within 0.15 %. Its charge check read 1.044, 1.863 and 1.501 %, so drawing the step at a pause moved the ss margin by 0.012 points. The 0.8 us pause reads 0.83, 0.37 and 0.70 % below the corrected 1.6 us readings, so a straight-line correction does not take out all of the drift at 0.8 us.
 
 A shorter first hold therefore needs an offset pickup that does not depend on when the step is drawn, for example one that fits the decay of the offsets (about 0.37 us at tt in `exp/lock_save`) or reads them in a run of their own. The other figures and every check hold with a first pause at 0.8 us, and the lock run's time points fall by a third.
+
+## Fourth round: every bench, and the faults on their shortest benches
+
+The bar is now 120 yardsticks for the whole sign-off and 12 for any one bench run. Each bench was worked on apart,
+and each lever has its own note with its before and after runs. The clean-clone run of dd1ebb4 (225 yardsticks) is
+the before, and the clean-clone run of e0e1c05 the after (161 yardsticks, README "Sign-off cost").
+
+| bench or fault | lever | kept | note | dd1ebb4, min | e0e1c05, min |
+|---|---|---|---|---|---|
+| fault `filter_resistor` | judged on the filter alone (`lpf` bench, `filter_zero`) instead of `phase_margin` | yes | `fault-filter-alone.md` | 13.7 | 0.02 |
+| fault `ilfd_stage_swap` | judged on `ilfd_core` in `signoff/ilfd.toml`, with the new `ilfd_drawn_lock` row | yes | `ilfd-stage-swap-fault.md` | 5.6 | 1.1 |
+| vco | step drawn at the first settled pause from 0.8 us, offsets' drift fitted as a decay | yes | `vco-lock-run-pause.md` | 35.3 | 29.8 |
+| ilfd | VCO drive judged 32 to 56 ns with its own settling check; lock search tries 4.4 GHz last | yes | `ilfd-drive-window.md`, `ilfd-lock-search-order.md` | 36.8 | 31.2 |
+| ilfd | a 14 ps drive step | no | `ilfd-drive-step.md` | | |
+| model | lock range search from below, ring runs sized from the code before, rail run at 50 steps a cycle | yes | `model-bench-cost.md` | 15.1 | 14.7 |
+| pump | held run stops at three levels where the fit has them, ripple judged from edge 19 and ended at its last judged edge | yes | `pump-held-levels.md`, `pump-judged-windows.md` | 14.9 | 12.7 |
+| pump | earlier release of the second VCO in the gain run | no | `pump-gain-release.md` | | |
+| flow | stage metrics and the final IR-drop analysis left out (stock settings) | yes | `flow-cost.md` | 6.5 (wall) | 5.9 (wall) |
+| loop | filter held near the lock point before `loop_en`, run ended at its first settled check | yes | `loop-held-start.md`, `loop-settled-end.md` | 53.3 | 46.6 |
+
+The minutes are the time spans of the run folders of each clean-clone run. The after run met a lighter load
+(a 28.5-minute sign-off against 39.1), which lowers every bench's CPU time by some percent, so the side-by-side
+figures in each note are the fair comparison: the vco bench -17.7 % at tt, an ilfd sample -17 %, the model bench
+-5.3 % at tt, the pump's ripple run -15 %, the flow 2 to 3 %, and the loop's time points -7 % at tt.
+
+Every row kept its figure within its spread, except where a note gives the reason: `model_agreement` fell at ss
+(11.9 to 6.1 %) because the model no longer follows a slew, `vctrl_cap_pf` of the vco bench rose 1.7 % at ff and
+`offset_pickup_pct` fell 0.9 to 2.5 % (the leak slope and the offsets' drift are read earlier), and the ilfd
+samples' worst quadrature moved from 2.037 to 2.034 degrees at tt and from 2.425 to 2.427 at ss.
+
+### The loop, three attempts
+
+The loop bench holds its longest runs (15 to 17 yardsticks a corner). Ended on the phase-error rule alone
+(`a_tt`, `a_ss` in `loop-settled-end.md`) it stopped 1.48 and 1.95 us after `loop_en`, 25 to 40 % fewer time
+points, with every judged figure in place, but the locked spur on `vctrl` read -72.8 dBc against -86.7 at tt,
+because the pump still delivers a net charge each cycle. Judged on the ripple's amplitude (`c_*`) the ff run
+stopped in a dip. Judged on the 45 MHz phasor (`d_*`, kept) the runs end at 2.50, 2.79 and 2.01 us, and the ss
+spur had not settled by 2.8 us. So the spur reading, which judges no row, sets the loop's cost. The next attempt
+should read the locked spur in a bench of its own that starts balanced (the pump bench already balances the
+loop at its lock point), so that the transistor loop can end on its phase-error rule.
+
+### Still over the bar
+
+At 161 yardsticks the sign-off is 41 over the bar, and the loop bench is 5 over the 12 a run may take. Besides the
+loop above, the vco deck (10.9 yardsticks at ff) still spends half its time on a band sweep whose slots are
+already at their settling tolerance, and each of the 32 ilfd samples simulates 4 or 5 free-running ring codes of
+24 ns whose frequency still drifts at the end of the count (`ilfd-drive-window.md`). The model, vco and pump
+benches each characterise the VCO at the lock point on their own, because benches share no results.
