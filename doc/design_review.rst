@@ -435,7 +435,11 @@ benches. Each row names the check or run that covers its fix.
        simulate every drawn finger, and the vco, ilfd and stage-swap runs rose from 46, 37 and 9 to 76, 56 and 16
        CPU-minutes.
      - minor
-     - Open. The loop and model benches merge the fingers (the loop fell from 132 to 111 CPU-minutes).
+     - Open. The loop and model benches merge the fingers (the loop fell from 132 to 111 CPU-minutes). The faults
+       now run on the filter alone and on ``ilfd_core``, and the vco, ilfd, model, pump and loop benches end on
+       their own settling checks: the clean-clone run of e0e1c05 cost 161 yardsticks (150.9 CPU-minutes, 56.4 s
+       yardstick) against the bar of 120, with the loop at 17 a run against 12
+       (``doc/design_notes/signoff-cost.md``, fourth round).
      - ``signoff_cost`` in ``signoff/pending``
 
 Flow, crossings and release
