@@ -296,18 +296,19 @@ Two benches read the 45 MHz reference spur, and a hand estimate bounds it.
      - ``loop`` bench, last 10 reference cycles; settled at tt only (``loop_locked_spur`` in ``signoff/pending``)
    * - hand estimate at 1.44 GHz, dBc
      - -56
-     - 
-     - 
+     -
+     -
      - 35 ps of static offset landing as one charge impulse a cycle
    * - hand estimate at 1.44 GHz, dBc
      - -75 to -77
-     - 
-     - 
+     -
+     -
      - the same offset charge cancelled by the reset overlap 0.3 to 0.4 ns later
 
 All bench figures are from the clean-clone sign-off of e0e1c05 (schematic blocks, ILFD extracted). The pump bench
 holds the loop at one tank phase, the worst of four at tt (``pump_tank_phase`` in ``signoff/pending``), and reads
-higher than the locked loop. Both lie between the two hand estimates.
+higher than the locked loop. The pump bench's figures lie between the two hand estimates, and the locked loop's
+settled figure at tt lies below both.
 
 Phase noise and jitter
 ----------------------
