@@ -2,6 +2,7 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from deck_text import control_lines
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "ilfd_core.sp"
@@ -12,11 +13,7 @@ RAIL = 1.6
 
 
 def deck_lines(first, last):
-    """Lines of the bench's control section from the one starting with `first` up to the one starting with `last`."""
-    lines = DECK.read_text().splitlines()
-    begin = next(index for index, line in enumerate(lines) if line.startswith(first))
-    end = next(index for index, line in enumerate(lines) if index > begin and line.startswith(last))
-    return lines[begin:end]
+    return control_lines(DECK, first, last)
 
 
 def run_deck(folder, name, lines):
