@@ -453,20 +453,6 @@ def say(message):
     print(f"loop: {message}", file=sys.stderr, flush=True)
 
 
-def ripple_phasor(times, values, start):
-    """45 MHz phasor of a record over WINDOW reference cycles from start, fitted with a line, in phase with time zero.
-
-    The ripple of a loop still settling adds the net pump charge's own phasor to the steady one, and the sum can pass
-    through the steady amplitude on its way, so the settling of the spur is judged on the phasor."""
-    grid = start + WINDOW * REF_PERIOD * numpy.arange(spur.RESAMPLE) / spur.RESAMPLE
-    if start < times[0] or grid[-1] > times[-1]:
-        raise waveform.MeasurementError(f"ripple phasor: {start:.4e} s and {WINDOW} cycles lie outside the record")
-    angle = 2 * numpy.pi * REF_HZ * grid
-    basis = numpy.column_stack([numpy.ones(len(grid)), grid - start, numpy.cos(angle), numpy.sin(angle)])
-    (_, _, cosine, sine), *_ = numpy.linalg.lstsq(basis, numpy.interp(grid, times, values), rcond=None)
-    return complex(cosine, sine)
-
-
 def locked_spur(times, vctrl, stop, params, band):
     """Reference spur from vctrl over the last WINDOW reference cycles before stop, with its line drift fitted out.
 
@@ -477,8 +463,11 @@ def locked_spur(times, vctrl, stop, params, band):
 
     # The boxcar's record ends half a tank period early, so the window ends one tank period before stop
     start = stop - VCO_PERIOD - WINDOW * REF_PERIOD
-    ripple, drift = spur.harmonic_on_line(smooth_t, smooth_v, REF_HZ, start, WINDOW)
-    move = abs(ripple_phasor(smooth_t, smooth_v, start) - ripple_phasor(smooth_t, smooth_v, start - WINDOW * REF_PERIOD))
+    # The spur's settling is judged on the phasor, because the net pump charge of a loop still settling adds its
+    # own phasor to the steady one and the sum can pass through the steady amplitude on its way
+    last, drift = spur.phasor_on_line(smooth_t, smooth_v, REF_HZ, start, WINDOW)
+    before, _ = spur.phasor_on_line(smooth_t, smooth_v, REF_HZ, start - WINDOW * REF_PERIOD, WINDOW)
+    ripple, move = abs(last), abs(last - before)
     level = spur.window_mean(smooth_t, smooth_v, start, start + WINDOW * REF_PERIOD)
     points = params.bands[band][0]
     if not (points[0] <= level - GAIN_SPAN and level + GAIN_SPAN <= points[-1]):

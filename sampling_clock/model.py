@@ -1,8 +1,7 @@
 import copy
-import dataclasses
 import json
 import math
-from dataclasses import asdict, dataclass, field, fields
+from dataclasses import asdict, dataclass, field, fields, replace
 from pathlib import Path
 
 import numpy
@@ -550,7 +549,7 @@ def step_response(params, cycles, step_s=1e-9, band=None, trim=None, pll_class=P
     C1 held at start_v where given, the reference step_s ahead of fb, and the pump turned on 2 ns after the last
     aligned pair, at aligned_s after vco_en where given."""
     if start_v is not None:
-        params = dataclasses.replace(params, vctrl_preset_v=float(start_v))
+        params = replace(params, vctrl_preset_v=float(start_v))
     pll = pll_class(params)
     pll.band = params.lock_band() if band is None else band
     pll.trim = params.lock_trim if trim is None else trim

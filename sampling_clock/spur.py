@@ -39,11 +39,12 @@ def harmonic_amplitude(t, v, frequency, start, periods=1):
     return float(2 * abs(np.sum(samples * phasor)) / RESAMPLE)
 
 
-def harmonic_on_line(t, v, frequency, start, periods):
-    """Peak amplitude at frequency and slope of the level, fitted together over whole periods from start.
+def phasor_on_line(t, v, frequency, start, periods):
+    """Phasor at frequency, in phase with start, and slope of the level, fitted together over whole periods from start.
 
     A straight line and the harmonic are fitted at once by least squares, because a ramp left in the record leaks
-    into the bin of a short window and a line fitted alone takes part of the harmonic with it."""
+    into the bin of a short window and a line fitted alone takes part of the harmonic with it. Windows a whole
+    number of periods apart give phasors that can be compared."""
     t, v, stop = _window(t, v, frequency, start, periods, "harmonic on line")
 
     grid = (stop - start) * np.arange(RESAMPLE) / RESAMPLE
@@ -51,7 +52,13 @@ def harmonic_on_line(t, v, frequency, start, periods):
     angle = 2 * np.pi * frequency * grid
     basis = np.column_stack([np.ones(RESAMPLE), grid, np.cos(angle), np.sin(angle)])
     (_, slope, cosine, sine), *_ = np.linalg.lstsq(basis, samples, rcond=None)
-    return float(np.hypot(cosine, sine)), float(slope)
+    return complex(cosine, sine), float(slope)
+
+
+def harmonic_on_line(t, v, frequency, start, periods):
+    """Peak amplitude at frequency and slope of the level, fitted together over whole periods from start."""
+    phasor, slope = phasor_on_line(t, v, frequency, start, periods)
+    return float(abs(phasor)), slope
 
 
 def boxcar(t, v, width, step=1e-12):

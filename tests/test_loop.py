@@ -3,7 +3,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from sampling_clock import loop, ngspice
+from sampling_clock import loop, ngspice, spur
 from sampling_clock.loop import (
     PHASE_STEP, PUMP_DELAY, REF_PERIOD, RISE, SETTLE, START, LoopError, aligned_edge, check_redrawn)
 from sampling_clock.ngspice import NgspiceError
@@ -169,11 +169,13 @@ def edge_pwl(edges, vdd=VDD):
 
 
 def ripple_amplitude(cycle, tail):
-    """45 MHz amplitude of the test vctrl over the window ending at a check, as spur.harmonic_on_line reads it."""
+    """45 MHz phasors of the test vctrl over the window ending at a check and the one before, as the bench reads them."""
     stop = loop.check_time(ALIGNED, cycle)
     t = np.linspace(stop - 2 * WINDOW_SPAN, stop, 40001)
     v = sample_vctrl(t, tail)
-    return loop.ripple_phasor(t, v, stop - 2 * WINDOW_SPAN), loop.ripple_phasor(t, v, stop - WINDOW_SPAN)
+    before, _ = spur.phasor_on_line(t, v, loop.REF_HZ, stop - 2 * WINDOW_SPAN, loop.WINDOW)
+    last, _ = spur.phasor_on_line(t, v, loop.REF_HZ, stop - WINDOW_SPAN, loop.WINDOW)
+    return before, last
 
 
 WINDOW_SPAN = loop.WINDOW * REF_PERIOD
