@@ -431,7 +431,8 @@ and the ring, taps and divider well under theirs.
 Open items
 ----------
 
-- The sign-off's cost is over its bar: 161 yardsticks against 120, and 17 for the loop at one corner against 12
+- The sign-off's cost is over its bar: 163 yardsticks against 120 in the clean-clone run of c3f214b, and 18 for the
+  loop at one corner against 12
   (``signoff_cost`` in ``signoff/pending``).
 - The loop bench's spur from its own locked ``vctrl`` has settled at tt only (``loop_locked_spur``).
 - ``make power`` does not run with the current loop bench (above).

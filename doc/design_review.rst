@@ -437,8 +437,8 @@ benches. Each row names the check or run that covers its fix.
      - minor
      - Open. The loop and model benches merge the fingers (the loop fell from 132 to 111 CPU-minutes). The faults
        now run on the filter alone and on ``ilfd_core``, and the vco, ilfd, model, pump and loop benches end on
-       their own settling checks: the clean-clone run of e0e1c05 cost 161 yardsticks (150.9 CPU-minutes, 56.4 s
-       yardstick) against the bar of 120, with the loop at 17 a run against 12
+       their own settling checks: the clean-clone run of c3f214b cost 163 yardsticks (152.4 CPU-minutes, 56.2 s
+       yardstick) against the bar of 120, with the loop at 18 a run against 12
        (``doc/design_notes/signoff-cost.md``, fourth round).
      - ``signoff_cost`` in ``signoff/pending``
 

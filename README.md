@@ -22,7 +22,9 @@ gate, and only the last inverter of each output chain sits on VDD.
 Every figure below comes from one run of `.ci/run` on a clean clone of e0e1c05 on 2026-12-22, with `../shared`
 read-only beside it, an empty `HOME` and `CI=true`: `signoff run signoff/sampling_clock.toml` and `signoff run
 signoff/ilfd.toml`, both `SIGNOFF PASS` (30 of 30 rows and 2 of 2 faults, and 6 of 6 checks with 3 of 3 rows and the
-`injection_width` and `ilfd_stage_swap` faults caught), 489 tests. The ILFD is simulated from the extraction of its layout (Magic, capacitance only) and every
+`injection_width` and `ilfd_stage_swap` faults caught), 489 tests. A second clean-clone run, of c3f214b (a refactor of
+the loop bench's spur fit and of two tests, checked to give the same figures), printed every row's figures the same
+to the last digit (`spec/values.csv` of both runs compared). The ILFD is simulated from the extraction of its layout (Magic, capacitance only) and every
 other block from its schematic. Rows marked "model" come from the edge-by-edge model (`sampling_clock/model.py`)
 fitted to transistor block runs at the same corner, and the jitter is an estimate. Corners: tt (1.8 V, 27 C), ss
 (1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Figures not met, and the misses found at the
@@ -146,38 +148,38 @@ of the logic bench in Icarus with the kit's cell models (`doc/pll_ctrl.rst`).
 
 ## Sign-off cost
 
-The clean-clone run of e0e1c05 took 28.5 min and 150.9 CPU-minutes together on 8 cores, as `.ci/run` printed them
-(26.9 min and 146.4 CPU-minutes for `sampling_clock.toml`, 1.6 min and 4.5 for `ilfd.toml`). The yardstick
-(`../shared/yardstick/run`) read 56.4, 63.0 and 68.7 s in three runs right after it, so the cost is **161
-yardsticks** by the smallest (the same machine read 52.9 s idle before the day's work, which would give 171). The
-clean-clone run of dd1ebb4 cost 225 yardsticks. The bar of 120 for the whole sign-off, and of 12 for any one bench
-run, is not met: the loop bench takes 15 to 17 yardsticks a corner (`signoff_cost` in `signoff/pending`,
+The last clean-clone run, of c3f214b, took 28.9 min and 152.4 CPU-minutes together on 8 cores, as `.ci/run`
+printed them (27.5 min and 148.4 CPU-minutes for `sampling_clock.toml`, 1.5 min and 4.0 for `ilfd.toml`). The
+yardstick (`../shared/yardstick/run`) read 57.3, 57.8 and 56.2 s in three runs right after it on the idle machine,
+so the cost is **163 yardsticks** by the smallest. The run of e0e1c05 before it cost 161 (150.9 CPU-minutes, 56.4 s),
+and the clean-clone run of dd1ebb4 225. The bar of 120 for the whole sign-off, and of 12 for any one bench run, is
+not met: the loop bench takes 16 to 18 yardsticks a corner (`signoff_cost` in `signoff/pending`,
 `doc/design_notes/signoff-cost.md`).
 
-Each bench's share of the run of e0e1c05, as the time span of its run folders in minutes. Each ngspice run is
+Each bench's share of the run of c3f214b, as the time span of its run folders in minutes. Each ngspice run is
 single-threaded, so this is close to its CPU time, except for the flow, which runs on two threads. Yardsticks are
-minutes times 60 over 56.4 s. Every bench shares the 8 cores with seven others, so each reads about 20 % more CPU
+minutes times 60 over 56.2 s. Every bench shares the 8 cores with seven others, so each reads about 20 % more CPU
 time here than alone on an idle machine.
 
 | bench | tt | ss | ff | samples | total, min | yardsticks |
 |---|---|---|---|---|---|---|
-| loop | 15.8 | 16.1 | 14.7 | | 46.6 | 49.6 |
-| vco | 9.9 | 9.6 | 10.3 | | 29.8 | 31.7 |
-| ilfd | 3.1 | 2.6 | 3.4 | 16 x 0.69 at tt, 16 x 0.70 at ss | 31.2 | 33.2 |
-| model | 5.6 | 4.5 | 4.6 | | 14.7 | 15.6 |
-| pump | 4.1 | 4.2 | 4.3 | | 12.7 | 13.5 |
-| flow (wall, two threads) | 5.9 | | | | 5.9 | 6.3 (wall) |
-| window | 0.1 | 0.1 | 0.1 | 16 x 0.09 at tt | 1.7 | 1.8 |
-| logic | 1.1 | | | | 1.1 | 1.2 |
-| lpf | 0.01 | 0.02 | 0.01 | | 0.04 | 0.04 |
-| ilfd_core (`signoff/ilfd.toml`) | 0.5 | 0.4 | 0.5 | | 1.4 | 1.5 |
+| loop | 16.2 | 16.8 | 14.9 | | 47.9 | 51.1 |
+| vco | 10.1 | 9.4 | 10.2 | | 29.7 | 31.8 |
+| ilfd | 3.2 | 2.9 | 3.7 | 16 x 0.73 at tt, 16 x 0.73 at ss | 33.1 | 35.3 |
+| model | 5.3 | 4.1 | 4.6 | | 14.0 | 14.9 |
+| pump | 4.1 | 3.6 | 4.0 | | 11.7 | 12.4 |
+| flow (wall, two threads) | 6.3 | | | | 6.3 | 6.7 (wall) |
+| window | 0.1 | 0.1 | 0.1 | 16 x 0.09 at tt | 1.8 | 1.9 |
+| logic | 1.2 | | | | 1.2 | 1.3 |
+| lpf | 0.01 | 0.01 | 0.01 | | 0.03 | 0.03 |
+| ilfd_core (`signoff/ilfd.toml`) | 0.4 | 0.4 | 0.4 | | 1.2 | 1.3 |
 | fault `filter_resistor` (lpf bench at three corners) | | | | | 0.02 | 0.02 |
-| fault `ilfd_stage_swap` (ilfd_core bench at three corners, `signoff/ilfd.toml`) | | | | | 1.1 | 1.1 |
-| fault `band_search` | | | | | 0.8 | 0.9 |
-| fault `injection_width` (`signoff/ilfd.toml`, LVS) | | | | | 0.07 | 0.1 |
+| fault `ilfd_stage_swap` (ilfd_core bench at three corners, `signoff/ilfd.toml`) | | | | | 1.0 | 1.0 |
+| fault `band_search` | | | | | 0.7 | 0.7 |
+| fault `injection_width` (`signoff/ilfd.toml`, LVS) | | | | | 0.05 | 0.1 |
 
-The longest single run is the loop at ss, 16.1 minutes or 17.1 yardsticks, and the vco bench takes 10.3 minutes
-(10.9 yardsticks) at ff. Against the run of dd1ebb4, the two faults moved to their shortest benches saved about 18
+The longest single run is the loop at ss, 16.8 minutes or 17.9 yardsticks, and the vco bench takes 10.2 minutes
+(10.9 yardsticks) at ff. Between the run of dd1ebb4 and that of e0e1c05, the two faults moved to their shortest benches saved about 18
 CPU-minutes, and the vco lock run's earlier step, the ilfd deck's shorter VCO drive, and the model, pump and flow cuts
 about 14 more. The loop bench read 6.7 CPU-minutes less, but its own time points fell by only about 7 % at tt
 (223.5 k against 241.0 k); the rest is the lighter load of a shorter sign-off. Its held start and settled end saved

@@ -364,7 +364,8 @@ loop at its lock point), so that the transistor loop can end on its phase-error 
 
 ### Still over the bar
 
-At 161 yardsticks the sign-off is 41 over the bar, and the loop bench is 5 over the 12 a run may take. Besides the
+The clean-clone run of c3f214b, with the same figures, cost 163 yardsticks (152.4 CPU-minutes, 56.2 s). At that
+the sign-off is 43 over the bar, and the loop bench is 6 over the 12 a run may take. Besides the
 loop above, the vco deck (10.9 yardsticks at ff) still spends half its time on a band sweep whose slots are
 already at their settling tolerance, and each of the 32 ilfd samples simulates 4 or 5 free-running ring codes of
 24 ns whose frequency still drifts at the end of the count (`ilfd-drive-window.md`). The model, vco and pump
