@@ -100,6 +100,10 @@ scratch runs named below about 10 more.
 Results against the rows
 ------------------------
 
+These runs were made on the circuits of ``33c647d`` and have not been repeated on the present ones. The output
+buffers and the trim ladder (``0b2dfb3``, ``3e82f99``) and the ILFD's finger counts (``e4c8caa``) changed after them,
+so the figures in this file do not describe the present design.
+
 Rows of the specification and of the project that the shortest benches print. The ILFD rows are the nominal run; its
 mismatch rows were not run at the crossings.
 
@@ -294,6 +298,9 @@ Two faults of the benches that the crossings showed were mended afterwards. Neit
   fit holds the lock run's lowest point for 60 ns instead of 30. Only the ``ss_cold`` fit was rerun with that code
   (``python3 -m sampling_clock.crossings model ss_cold --start-run 6.4e-7``, model): its judged ``bandwidth`` is
   0.966 MHz, below 1, at the lowest segment of the range (54.8 MHz/V, 3.40 pF), and ``phase_margin`` 55.03 degrees.
+  This figure takes the segment's mean gain. The tuning curve flattens toward the segment's low end, and a part
+  calibrated at ss 85 C on band 0 (``doc/pll_ctrl.rst``) and cooled locks there, where the gain is lower and the
+  bandwidth misses 1 MHz by more than this figure shows. That case was not run: only calibrated cold, held hot was.
   Its lock time was not judged, because the fit's ILFD lock range ends at 1.44 GHz.
   ``doc/design_notes/model-range-varactor-capacitance.md``.
 

@@ -599,7 +599,8 @@ against the RTL. The rows below name the test or run that shows each fault gone,
      - The ``vco_lock`` run of the model fit reads the varactor charge at each tuning point, with the leak and the
        lag left in each slot taken out, and holds its lowest point 60 ns. The model pairs each gain with the rise
        of the charge over the same segment (``doc/design_notes/model-range-varactor-capacitance.md``). At the
-       ``ss_cold`` crossing the bandwidth is then 0.966 MHz against 1.
+       ``ss_cold`` crossing the bandwidth is then 0.966 MHz against 1 at the segment's mean gain; a part
+       calibrated on band 0 at ss 85 C and cooled locks lower on it and misses by more.
      - ``phase_margin`` and ``bandwidth`` (``model`` bench, which prints ``vctrl_cap_margin_pf`` and
        ``vctrl_cap_bandwidth_pf``) at every corner; ``tests/test_model.py``
        (``test_range_ends_take_their_own_varactor_capacitance``, a closed-form third-order loop) and
@@ -618,3 +619,21 @@ against the RTL. The rows below name the test or run that shows each fault gone,
        would need a window comparator on ``vctrl`` (``doc/design_notes/logic-band-order-away.md``).
      - ``logic`` bench cases ``band_order_reversed_away`` (cause 1) and ``silent_vco_fixed_ring`` (cause 2), with
        every case passing; ``flow`` bench on the new RTL; fault ``band_search``
+
+Documents read against the runs
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - X1
+     - The band choice resolves one count; at ss it can end on band 0, below the judged lock range.
+     - moderate
+     - Documents state it.
+     - open: no run judges band 0 at ss (``band_choice_one_count`` in ``signoff/pending``)

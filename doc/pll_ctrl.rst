@@ -123,8 +123,8 @@ order. Band 4 reaches 1.44 GHz only at ``vctrl`` = 1.315 V. The inversion of ban
 (``band_order_reversed_away``), where a check of the chosen band's neighbours alone would let it lock.
 
 When the counted bands are in order and the target lies inside the bank, the pair that the search ends on brackets
-128 counts, so the chosen band lies within about half a band step of the target. The checks are made on counts at
-the preset ``vctrl`` and never see ``vctrl`` itself, so they cannot see:
+128 counts, so the chosen band lies within about half a band step and one count of the target. The checks are made
+on counts at the preset ``vctrl`` and never see ``vctrl`` itself, so they cannot see:
 
 * an inversion among bands that were not counted. It cannot steer the search, which depends only on counted bands.
 * a curve in order whose step around the target is wide. With the tt parameters of the logic bench

@@ -105,7 +105,8 @@ class Params:
         return numpy.interp(vctrl, vctrl_points, frequency)
 
     def lock_band(self):
-        """The band the search settles on: nearest the target frequency with vctrl at the preset."""
+        """The band nearest the target frequency with vctrl at the preset. The search, comparing whole counts, can end
+        on its neighbour where the two lie within a count of the same distance from the target."""
         target = self.n * self.ref_hz
         return min(range(BANDS), key=lambda code: abs(self.vco_hz(self.vctrl_preset_v, code) - target))
 
@@ -458,10 +459,11 @@ def loop_figures(params, gain_hz_per_v=None, varactor_f=None):
 
 
 def lock_range_v(params, band=None):
-    """The lowest and highest vctrl at which a part can lock in this band.
+    """The lowest and highest vctrl at which a part can lock in this band, if it is the band nearer the target.
 
-    Calibration keeps the band whose frequency at the preset is nearest n times the reference, so a part locks
-    where this band's curve lies within half a band step of its frequency at the preset, the curve moved as a whole."""
+    This is the range where this band's curve lies within half a band step of its frequency at the preset, the curve
+    moved as a whole. Calibration compares whole counts (11.25 MHz at the VCO), so where two bands lie within a count
+    of the same distance from the target either can be chosen, and a part can then lock outside this range."""
     band = params.lock_band() if band is None else band
     preset = params.vctrl_preset_v
     here = float(params.vco_hz(preset, band))

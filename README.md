@@ -28,14 +28,15 @@ to the last digit (`spec/values.csv` of both runs compared). The ILFD is simulat
 other block from its schematic. Rows marked "model" come from the edge-by-edge model (`sampling_clock/model.py`)
 fitted to transistor block runs at the same corner, and the jitter is an estimate. Corners: tt (1.8 V, 27 C), ss
 (1.71 V, 85 C, resistors and capacitors high), ff (1.89 V, -40 C, low). Figures not met, and the misses found at the
-crossings (`doc/crossings.rst`), are listed with their reasons in `signoff/pending`. The datasheet
+crossings (`doc/crossings.rst`; those runs were made on the circuits of 33c647d and have not been repeated on the
+present ones), are listed with their reasons in `signoff/pending`. The datasheet
 (`doc/datasheet.rst`) gives the same rows with their sources.
 
 | row | limit | tt | ss | ff | bench | status |
 |---|---|---|---|---|---|---|
-| `vco_low` | at most 1.41 GHz | 1.273 | 1.216 | 1.334 | vco | met |
-| `vco_high` | at least 1.47 GHz | 1.557 | 1.499 | 1.618 | vco | met |
-| `vco_overlap` | at least 0 MHz | 27.6 | 22.0 | 33.7 | vco | met |
+| `vco_low` | at most 1.41 GHz | 1.273 | 1.216 | 1.334 | vco, `vctrl` 0.4 to 1.4 V | met |
+| `vco_high` | at least 1.47 GHz | 1.557 | 1.499 | 1.618 | vco, `vctrl` 0.4 to 1.4 V | met |
+| `vco_overlap` | at least 0 MHz | 27.6 | 22.0 | 33.7 | vco, `vctrl` 0.4 to 1.4 V | met (read over a wider span than 0.6 to 1.2 V, where the overlap is smaller and was not read) |
 | `jitter` | at most 1.5 ps rms | 0.87 (estimate) | | | model | met |
 | `spur` | at most -40 dBc | -71.8 | -69.7 | -71.1 | pump | met (balanced on C1, worst of four tank phases at tt) |
 | `supply_dj` | at most 10 ps pp | 4.67 | 8.54 | 3.50 | model | met |
@@ -75,7 +76,7 @@ Risks: `lock_time` at ss keeps 1.9 us of its 40 (model), under a tenth of the li
 degrees of 3, judged on 16 samples for a part made by the million. The pump dummy still misses its 20 mV on 20 ns
 pulses (`cp_dummy_tracking`). The tuning range's edges keep less than a tenth of their limits: `vco_high` reads
 1.499 GHz at ss against at least 1.47 (29 MHz, 2 % of the limit) and `vco_low` 1.334 GHz at ff against at most 1.41
-(76 MHz, 5 %), on the schematic VCO.
+(76 MHz, 5 %), on the schematic VCO with `vctrl` at 1.4 and 0.4 V, beyond 0.6 to 1.2 V.
 
 The cost of this run, and each bench's share, are under "Sign-off cost" below. Other figures that the same benches
 print, from the same run:
@@ -83,12 +84,12 @@ print, from the same run:
 | figure | tt | ss | ff | note |
 |---|---|---|---|---|
 | VCO gain at the lock point, MHz/V (vco bench, held `vctrl`) | 83.6 | 72.5 | 85.9 | plan 80 +-20 % |
-| lock band and `vctrl` for 1.44 GHz | 2, 0.858 V | 1, 1.106 V | 4, 0.901 V | inside 0.6 to 1.2 V |
+| lock band and `vctrl` for 1.44 GHz | 2, 0.858 V | 1, 1.106 V | 4, 0.901 V | the band of this run, inside 0.6 to 1.2 V; at ss the search can also end on band 0 (lock range row below) |
 | varactor capacitance on `vctrl`, pF | 2.68 | 2.06 | 2.58 | inversion-mode slices; the model's C2 adds the 0.3 pF MIM and the pump |
 | varactor lag pole and zero, MHz (model fit) | 5.93, 6.84 | 4.29, 4.73 | 7.82, 9.17 | gate networks of the slices |
 | margin and bandwidth at the lock point's own gain (model) | 56.2 deg, 1.47 MHz | 59.7 deg, 1.32 MHz | 55.4 deg, 1.53 MHz | printed beside the judged figures |
 | bandwidth at the lowest and highest gain of the lock range, MHz (model) | 1.19, 1.56 | 1.13, 1.46 | 1.14, 1.60 | |
-| lock range in `vctrl`, V (model) | 0.68 to 1.10 | 0.66 to 1.14 | 0.70 to 1.06 | half a band step either side at the preset |
+| lock range in `vctrl`, V (model) | 0.68 to 1.10 | 0.66 to 1.14 | 0.70 to 1.06 | the range of the band nearer the target, half a band step either side at the preset; the choice compares whole counts (11.25 MHz at the VCO), so where two bands lie within a count of the same distance from the target either can be chosen, and at ss this lets the search end on band 0, which locks below this range |
 | offset pickup after a `vctrl` step, % | 0.86 | 0.71 | 0.60 | under 2; the offsets' drift fitted out (`doc/design_notes/vco-lock-run-pause.md`) |
 | pushing, MHz/V | -7.4 | -18.0 | -7.9 | plan under 15 |
 | ILFD lock range, input GHz | below 0.4 to 2.409 | below 0.4 to 2.040 | below 0.4 to 2.704 | at least 0.84 to 2.04; the high search tries 2.04 first |
@@ -113,10 +114,13 @@ after `loop_en` at the latest (`doc/design_notes/loop-settled-end.md`). The loop
 reference cycles. The loop bench then fits the model at the same corner, with the varactor lag, starts it from the
 same held `vctrl`, and compares the phase error cycle by cycle (`model_phase.txt` in the run folder).
 
-The model judges `phase_margin` and `bandwidth` over the whole lock range that calibration can leave, not at one
-lock point, and `lock_time` at the worst of 8 starting phases of `loop_en` over a feedback period
-(`doc/design_notes/model-lock-range.md`). It carries the pole and zero that the varactor slices' gate networks put
-into the tuning response (`doc/design_notes/model-varactor-lag.md`). To hold the margin with both, the filter is
+The model judges `phase_margin` and `bandwidth` over the lock range of the band nearer the target, not at one lock
+point, and `lock_time` at the worst of 8 starting phases of `loop_en` over a feedback period
+(`doc/design_notes/model-lock-range.md`). The band choice compares whole counts of `fb` (11.25 MHz at the VCO), so
+where two bands lie within a count of the same distance from the target either can be chosen: at ss the search can
+also end on band 0, which locks below that range, where `phase_margin` and `bandwidth` are not judged
+(`band_choice_one_count` in `signoff/pending`). It carries the pole and zero that the varactor slices' gate networks
+put into the tuning response (`doc/design_notes/model-varactor-lag.md`). To hold the margin with both, the filter is
 R 7.5 kohm and C1 61.2 pF, R C1 being kept at 0.46 us (`doc/design_notes/lpf-margin-with-lag.md`).
 
 The jitter estimate at tt is 0.87 ps rms: the pump 0.74, the VCO 0.43, the filter resistor 0.11 and
@@ -201,7 +205,7 @@ On a fresh machine, two commands do all the set-up:
 | `make loop` | installs the Python packages, netlists the schematics, draws and extracts the ILFD, and runs the main job: the whole transistor PLL at the typical corner with the drawn ILFD's extraction, from preset codes with the filter held near its lock point and a 1 ns reference phase step, printing the simulated time every minute (about 35 minutes here) |
 | `make check` | the tests that CI runs (`.ci/run` calls it): measurement tests, then `signoff run` of `signoff/sampling_clock.toml` (every block, at every corner) and of `signoff/ilfd.toml` (the drawn ILFD: DRC, LVS, extraction and its own bench), the wall and CPU time of each and of both together, then the pending list |
 
-Other targets: `make netlists`, `make layout` (the ILFD's layout, `build/layout/ilfd.mag`), `make test`, `make logic` (the logic bench alone), `make flow` (the logic through the stock OpenROAD flow, `doc/pll_ctrl.rst`), `make power` (supply power of each block in the locked loop at tt), `make crossings` (each block's shortest bench at the crossings, recorded in `doc/crossings.rst`; not part of CI), `make swaps` (the loop with the blocks swapped from behavioural to
+Other targets: `make netlists`, `make layout` (the ILFD's layout, `build/layout/ilfd.mag`), `make test`, `make logic` (the logic bench alone), `make flow` (the logic through the stock OpenROAD flow, `doc/pll_ctrl.rst`), `make power` (supply power of each block in the locked loop at tt), `make crossings` (each block's shortest bench at the crossings, recorded in `doc/crossings.rst` from runs on the circuits of 33c647d, not repeated on the present ones; not part of CI), `make swaps` (the loop with the blocks swapped from behavioural to
 transistors one at a time), `make plots`.
 
 ## Layout of the sources

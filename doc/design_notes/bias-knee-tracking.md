@@ -22,7 +22,7 @@ The offsets fall by about 1.9 mV/K, and the native threshold by about 1.25 mV/K,
 
 ## Effect
 
-The band search runs at the operating temperature, so the lock point after calibration stays within half a band step of the preset, 0.75 to 1.0 V in the vco bench at tt, ss and ff. A loop calibrated cold and held hot will see `vctrl` fall by about 0.1 V from the knees alone. At tt that would take the loop run's final `vctrl` of 0.69 V to about 0.6 V, the bottom of the intended range.
+The band search runs at the operating temperature, so the band chosen at calibration lies within about half a band step and one count of the target at the preset, and its lock point was 0.75 to 1.0 V in the vco bench at tt, ss and ff. A loop calibrated cold and held hot will see `vctrl` fall by about 0.1 V from the knees alone. At tt that would take the loop run's final `vctrl` of 0.69 V to about 0.6 V, the bottom of the intended range.
 
 ## Status
 

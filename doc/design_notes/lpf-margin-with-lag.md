@@ -7,7 +7,7 @@ The filter was R = 10 kohm (two 5 kohm segments of `res_high_po_0p69`, L = 9.5 u
 Two effects that the model did not carry take that margin below the specification's 50 degrees.
 
 - The varactor gate networks make the VCO follow only about 84 % of a `vctrl` step at once, and the rest with a time constant of 26.5 ns at tt. This is a pole at 6.0 MHz and a zero at 7.1 MHz, and the varactor capacitance on `vctrl` falls by about 15 % above them (`model-varactor-lag.md`). At a 1.7 MHz crossover the pair costs about 2.4 degrees.
-- A part can lock wherever its band lies within half a band step of its frequency at the preset. At tt that is 0.69 to 1.10 V on band 2, and the tuning curve read in 0.1 to 0.15 V steps reaches 88 to 89 MHz/V there, against 70.7 MHz/V at the lock point (`model-lock-range.md`). The steepest gain moves the crossover up by about a fifth, closer to the C2 pole, the sampling delay and the lag.
+- A part whose search ends on the band nearer the target can lock wherever that band lies within half a band step of its frequency at the preset (`model-lock-range.md` gives the other case). At tt that is 0.69 to 1.10 V on band 2, and the tuning curve read in 0.1 to 0.15 V steps reaches 88 to 89 MHz/V there, against 70.7 MHz/V at the lock point (`model-lock-range.md`). The steepest gain moves the crossover up by about a fifth, closer to the C2 pole, the sampling delay and the lag.
 
 C1 alone can't win this back. We estimated the margin with the model's loop gain on the tt parameters then in `tests/cases/params_tt.json`, with a lag of 0.853 and 22.5 ns and the gain raised by 10 to 15 %. At 10 kohm it stayed below 53 degrees even with 72 pF, and R C1 would then grow from 0.45 to 0.72 us, which slows the settling tail that the loop bench must see flat within 2.2 us. We lowered R as well, which lowers the crossover and moves it away from every pole above it, and raised C1 to hold R C1 near 0.46 us.
 

@@ -1,6 +1,6 @@
 # Model: judged over the lock range, from the loaded VCO
 
-The model bench used to read `bandwidth`, `phase_margin` and `lock_time` at one operating point. The gain and the tuning curve came from runs with an ideal source on `vctrl`, and the lock time from one starting phase. Calibration can leave a part at any lock point within half a band step of the preset, and `loop_en` can rise at any phase of `fb`, so each of these rows is now judged at the worst of that set.
+The model bench used to read `bandwidth`, `phase_margin` and `lock_time` at one operating point. The gain and the tuning curve came from runs with an ideal source on `vctrl`, and the lock time from one starting phase. Calibration can leave a part at any lock point of the band nearer the target, within half a band step of its frequency at the preset, and `loop_en` can rise at any phase of `fb`, so each of these rows is now judged at the worst of that set. Where two bands lie within a count of the same distance from the target, the search can also end on the other one, which is not judged (below).
 
 ## Loaded VCO
 
@@ -8,7 +8,7 @@ The VCO puts a ripple of 60 to 90 mV at twice its frequency onto `vctrl` when on
 
 ## Lock range and gains
 
-The band search keeps the band whose frequency at the preset is nearest 1.44 GHz. If the curves move as a whole from part to part, that band locks wherever its curve lies between the midpoints to its two neighbours at the preset, so the range in `vctrl` is read off the lock band's curve (`model.lock_range_v`).
+The band search keeps the band whose frequency at the preset is nearest 1.44 GHz. If the curves move as a whole from part to part, that band locks wherever its curve lies between the midpoints to its two neighbours at the preset, so the range in `vctrl` is read off the lock band's curve (`model.lock_range_v`). This is the range of the band nearer the target. The choice compares whole counts (11.25 MHz at the VCO), so where two bands lie within a count of the same distance from the target either can be chosen; at ss this lets the search end on band 0, which locks below this range and whose gains the bench does not judge.
 
 The `vco_lock` run now reads the lock band at five levels spread evenly from 50 mV below to 50 mV above that range, from the bottom up, 30 ns each (60 ns for the lowest, `model-range-varactor-capacitance.md`), after its 20 mV step. A slot of 30 ns leaves 4 to 6 % of each level step in the varactor lag, so each reading is corrected with the fitted fast share and time constant (`blocks.settle_points`), and the last two 10 ns windows of every slot must agree within the sweep's 0.1 %. Inside the span of these levels the lock band's curve uses only the lock run's points, so the slope is never taken between two runs. Outside it the sweep's 0.4 V and 1.4 V points stay.
 

@@ -71,4 +71,4 @@ The fit at ss, 1.71 V, -40 C with high passives (`python3 -m sampling_clock.cros
 
 The lock time at this crossing could not be judged. The fit's ILFD lock range ends at 1.44 GHz (`doc/crossings.rst`), so the edge-by-edge loop does not settle within its eight windows.
 
-We did not change the filter for this crossing. By the model, R raised by 10 % with C1 kept would give 1.041 MHz and 53.26 degrees there, and 55.38, 55.83 and 55.09 degrees with 1.283, 1.214 and 1.226 MHz at tt, ss and ff. These figures come from the fitted parameters above with R scaled, not from a simulation, and the loop bench would have to be rerun at every corner with such a filter.
+We did not change the filter for this crossing, and no remedy is proposed here. The 0.966 MHz takes the segment's mean gain. The tuning curve flattens toward the low end of that segment. A part whose search ends on band 0 at ss 85 C (`doc/pll_ctrl.rst`) keeps that band when it cools, since the chip does not calibrate again while it stays locked, and locks at the low end, where the gain is lower and the bandwidth misses 1 MHz by more than this figure shows. That case was not run: `doc/crossings.rst` has calibrated cold, held hot only.
