@@ -462,8 +462,7 @@ def lock_range_v(params, band=None):
     """The lowest and highest vctrl at which a part can lock in this band, if it is the band nearer the target.
 
     This is the range where this band's curve lies within half a band step of its frequency at the preset, the curve
-    moved as a whole. Calibration compares whole counts (11.25 MHz at the VCO), so where two bands lie within a count
-    of the same distance from the target either can be chosen, and a part can then lock outside this range."""
+    moved as a whole. A part whose search ends on the neighbour (see lock_band) can lock outside it."""
     band = params.lock_band() if band is None else band
     preset = params.vctrl_preset_v
     here = float(params.vco_hz(preset, band))

@@ -84,12 +84,12 @@ print, from the same run:
 | figure | tt | ss | ff | note |
 |---|---|---|---|---|
 | VCO gain at the lock point, MHz/V (vco bench, held `vctrl`) | 83.6 | 72.5 | 85.9 | plan 80 +-20 % |
-| lock band and `vctrl` for 1.44 GHz | 2, 0.858 V | 1, 1.106 V | 4, 0.901 V | the band of this run, inside 0.6 to 1.2 V; at ss the search can also end on band 0 (lock range row below) |
+| lock band and `vctrl` for 1.44 GHz | 2, 0.858 V | 1, 1.106 V | 4, 0.901 V | the band of this run, inside 0.6 to 1.2 V; at ss the search can also end on band 0 (below) |
 | varactor capacitance on `vctrl`, pF | 2.68 | 2.06 | 2.58 | inversion-mode slices; the model's C2 adds the 0.3 pF MIM and the pump |
 | varactor lag pole and zero, MHz (model fit) | 5.93, 6.84 | 4.29, 4.73 | 7.82, 9.17 | gate networks of the slices |
 | margin and bandwidth at the lock point's own gain (model) | 56.2 deg, 1.47 MHz | 59.7 deg, 1.32 MHz | 55.4 deg, 1.53 MHz | printed beside the judged figures |
 | bandwidth at the lowest and highest gain of the lock range, MHz (model) | 1.19, 1.56 | 1.13, 1.46 | 1.14, 1.60 | |
-| lock range in `vctrl`, V (model) | 0.68 to 1.10 | 0.66 to 1.14 | 0.70 to 1.06 | the range of the band nearer the target, half a band step either side at the preset; the choice compares whole counts (11.25 MHz at the VCO), so where two bands lie within a count of the same distance from the target either can be chosen, and at ss this lets the search end on band 0, which locks below this range |
+| lock range in `vctrl`, V (model) | 0.68 to 1.10 | 0.66 to 1.14 | 0.70 to 1.06 | the range of the band nearer the target, half a band step either side at the preset; at ss the search can also end on band 0, below this range (paragraph below) |
 | offset pickup after a `vctrl` step, % | 0.86 | 0.71 | 0.60 | under 2; the offsets' drift fitted out (`doc/design_notes/vco-lock-run-pause.md`) |
 | pushing, MHz/V | -7.4 | -18.0 | -7.9 | plan under 15 |
 | ILFD lock range, input GHz | below 0.4 to 2.409 | below 0.4 to 2.040 | below 0.4 to 2.704 | at least 0.84 to 2.04; the high search tries 2.04 first |
